@@ -1,0 +1,77 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# accuracy checks that may never be waived as a whole; a row may only name a cell,
+# edge or arc that was left out of the written library, with its measured error
+ACCURACY = {
+    "reference": "kit median",
+    "kit_median": "kit median",
+    "unseen": "unseen points",
+    "timed_paths": "timed paths",
+    "tau_agreement": "tau agreement",
+    "tau_methods": "tau agreement",
+}
+KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_.*/+-]+)*$")
+MEASURED = re.compile(r"\d+(\.\d+)?\s*(%|percent|ps)")
+
+
+class PendingError(ValueError):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"missing pending list {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not KEY.match(parts[0]):
+            raise PendingError(f"{path}:{number}: unreadable row {line!r}")
+        rows.append((number, parts[0], parts[1].strip()))
+    return rows
+
+
+def waived_accuracy(rows):
+    """Rows that waive an accuracy check as a whole."""
+    found = []
+    for number, key, reason in rows:
+        fields = key.split(":")
+        for index, field in enumerate(fields):
+            name = field.lower().replace("-", "_")
+            check = next((ACCURACY[prefix] for prefix in ACCURACY if name.startswith(prefix)), None)
+            if check is None:
+                continue
+            item = fields[index + 1] if index + 1 < len(fields) else ""
+            # a named item (a cell, edge or arc) with its measured error is allowed
+            if not item or "*" in item or not MEASURED.search(reason):
+                found.append((number, key, check))
+            break
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bumtbf.check.pending")
+    parser.add_argument("path", nargs="?", default="signoff/pending")
+    arguments = parser.parse_args(argv)
+    try:
+        rows = read(arguments.path)
+    except PendingError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 2
+    print(f"signoff/pending: {len(rows)} open rows")
+    for number, key, reason in rows:
+        print(f"  {key}  {reason}")
+    waived = waived_accuracy(rows)
+    for number, key, check in waived:
+        print(f"pending: line {number} waives the {check} accuracy check as a whole: {key}",
+              file=sys.stderr)
+    return 1 if waived else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

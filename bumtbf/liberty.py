@@ -1,0 +1,321 @@
+import math
+import os
+import re
+from pathlib import Path
+
+from .table import check_table
+
+REQUIRED_FAMILIES = ("delay", "constraint", "capacitance")
+TIMING_FAMILIES = ("delay", "constraint", "pulse")
+
+DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise",
+               "combinational_fall", "clear", "preset", "three_state_enable",
+               "three_state_disable"}
+CONSTRAINT_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+                    "min_pulse_width"}
+TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+
+# tables in the order they are written, and the pairs that must come together
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DELAY_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+# largest magnitudes taken as SI; a table in ns, ps or fF lies far above them
+LARGEST_TIME = 1e-6
+LARGEST_CAPACITANCE = 1e-9
+
+# header attributes that name a group, written after the groups so that readers can resolve them
+AFTER_GROUPS = {"default_operating_conditions"}
+
+INDENT = "  "
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def number(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise LibertyError(f"non-finite value {value}")
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def format_attribute(name, value):
+    if isinstance(value, (list, tuple)):
+        return f"{name} ({', '.join(str(part) for part in value)});"
+    if isinstance(value, bool):
+        return f"{name} : {'true' if value else 'false'};"
+    return f"{name} : {value};"
+
+
+def format_index(name, values, scale):
+    texts = [number(value / scale) for value in values]
+
+    # points closer than the written precision would collapse into one
+    for lower, upper in zip(texts, texts[1:]):
+        if not float(upper) > float(lower):
+            raise LibertyError(f"{name} points {lower} and {upper} are not distinct when written")
+    return f'{name} ("{", ".join(texts)}");'
+
+
+def format_values(values, scale):
+    """A 1-D row or a 2-D table as a Liberty values attribute, scaled into library units."""
+    if values and not isinstance(values[0], (list, tuple)):
+        return [f'values ("{", ".join(number(value / scale) for value in values)}");']
+    lines = ["values ( \\"]
+    for i, row in enumerate(values):
+        end = ", \\" if i < len(values) - 1 else " \\"
+        lines.append(f'{INDENT}"{", ".join(number(value / scale) for value in row)}"{end}')
+    lines.append(");")
+    return lines
+
+
+def format_group(head, lines):
+    return [f"{head} {{"] + [INDENT + line for line in lines] + ["}"]
+
+
+def format_table(name, template, index_1, index_2, values, index_scales, value_scale):
+    """One table group; index_2 None gives a 1-D table."""
+    axis_1, axis_2, rows = check_table(index_1, index_2, values, name)
+    body = [format_index("index_1", axis_1, index_scales[0])]
+    if axis_2 is not None:
+        body.append(format_index("index_2", axis_2, index_scales[1]))
+    body += format_values(rows, value_scale)
+    return format_group(f"{name} ({template})", body)
+
+
+def _check_magnitude(values, largest, name):
+    flat = [v for row in values for v in row] if values and isinstance(values[0], list) else values
+    worst = max((abs(value) for value in flat), default=0.0)
+    if worst > largest:
+        raise LibertyError(f"{name} reaches {worst:.7g}, above {largest:g}: not in SI units")
+
+
+def _template_size(header, name):
+    group = header.templates.get(name)
+    if group is None:
+        raise LibertyError(f"template {name} is not in the kit's Liberty header")
+    return sum(1 for key in ("variable_1", "variable_2", "variable_3") if key in group)
+
+
+def format_arc(arc, cell, header, family):
+    where = f"{cell.name} {family} arc {arc.get('related_pin')}->{arc.get('pin')}" \
+            f" {arc.get('timing_type')}"
+    for key in ("pin", "related_pin", "timing_type", "template", "index_1", "tables"):
+        if key not in arc:
+            raise LibertyError(f"{where} has no {key}")
+    for key in ("pin", "related_pin"):
+        if arc[key] not in cell.pins:
+            raise LibertyError(f"{where}: {cell.name} has no pin {arc[key]}")
+    if cell.pins[arc["related_pin"]].direction != "input":
+        raise LibertyError(f"{where}: related pin {arc['related_pin']} is not an input")
+
+    pin = cell.pins[arc["pin"]]
+    timing_type = arc["timing_type"]
+    tables = arc["tables"]
+    if not isinstance(tables, dict) or not tables:
+        raise LibertyError(f"{where} has no tables")
+
+    if timing_type in DELAY_TYPES:
+        if pin.direction != "output":
+            raise LibertyError(f"{where}: a delay arc must end on an output, {pin.name} is "
+                               f"{pin.direction}")
+        if arc.get("timing_sense") not in TIMING_SENSES:
+            raise LibertyError(f"{where} has timing_sense {arc.get('timing_sense')!r}")
+        names = DELAY_TABLES
+        for first, second in DELAY_PAIRS:
+            if (first in tables) != (second in tables):
+                raise LibertyError(f"{where} has only one of {first} and {second}")
+        scales = (header.time_unit, header.capacitance_unit)
+        limits = (LARGEST_TIME, LARGEST_CAPACITANCE)
+    elif timing_type in CONSTRAINT_TYPES:
+        if pin.direction != "input":
+            raise LibertyError(f"{where}: a constraint arc must end on an input, {pin.name} is "
+                               f"{pin.direction}")
+        if "timing_sense" in arc:
+            raise LibertyError(f"{where}: a constraint arc has no timing_sense")
+        names = CONSTRAINT_TABLES
+        scales = (header.time_unit, header.time_unit)
+        limits = (LARGEST_TIME, LARGEST_TIME)
+    else:
+        raise LibertyError(f"{where}: unknown timing_type")
+
+    unknown = sorted(set(tables) - set(names))
+    if unknown:
+        raise LibertyError(f"{where}: unknown tables {', '.join(unknown)}")
+
+    dimensions = _template_size(header, arc["template"])
+    index_2 = arc.get("index_2")
+    if dimensions != (1 if index_2 is None else 2):
+        raise LibertyError(f"{where}: template {arc['template']} has {dimensions} variables")
+
+    body = [f'related_pin : "{arc["related_pin"]}";']
+    if timing_type in DELAY_TYPES:
+        body.append(f"timing_sense : {arc['timing_sense']};")
+    body.append(f"timing_type : {timing_type};")
+    for name in names:
+        if name in tables:
+            try:
+                axis_1, axis_2, rows = check_table(arc["index_1"], index_2, tables[name], name)
+                _check_magnitude(axis_1, limits[0], f"{name} index_1")
+                _check_magnitude(axis_2 or [], limits[1], f"{name} index_2")
+                _check_magnitude(rows, LARGEST_TIME, f"{name} values")
+                body += format_table(name, arc["template"], axis_1, axis_2, rows, scales,
+                                     header.time_unit)
+            except ValueError as error:
+                raise LibertyError(f"{where}: {error}") from None
+    return arc["pin"], format_group("timing ()", body)
+
+
+def _capacitances(cell, family):
+    pins = family.get("pins")
+    if not isinstance(pins, dict):
+        raise LibertyError(f"{cell.name}: capacitance family has no pins")
+    for name in pins:
+        if name not in cell.pins:
+            raise LibertyError(f"{cell.name}: capacitance given for unknown pin {name}")
+        if cell.pins[name].direction != "input":
+            raise LibertyError(f"{cell.name}: capacitance given for {name}, which is not an input")
+
+    result = {}
+    for pin in cell.pins.values():
+        if pin.direction != "input":
+            continue
+        entry = pins.get(pin.name)
+        if entry is None:
+            raise LibertyError(f"{cell.name}: no capacitance for input {pin.name}")
+        values = {}
+        for key in ("rise_capacitance", "fall_capacitance"):
+            if key not in entry:
+                raise LibertyError(f"{cell.name} pin {pin.name} has no {key}")
+            try:
+                value = float(entry[key])
+            except (TypeError, ValueError):
+                raise LibertyError(f"{cell.name} pin {pin.name} {key} is {entry[key]!r}") from None
+            if not math.isfinite(value) or value <= 0.0:
+                raise LibertyError(f"{cell.name} pin {pin.name} {key} is {value}")
+            if value > LARGEST_CAPACITANCE:
+                raise LibertyError(f"{cell.name} pin {pin.name} {key} is {value:g}, above "
+                                   f"{LARGEST_CAPACITANCE:g}: not in farads")
+            values[key] = value
+        result[pin.name] = values
+    return result
+
+
+def _attributes(cell, families):
+    attributes = families.get("attributes", {})
+    if not isinstance(attributes, dict):
+        raise LibertyError(f"{cell.name}: attributes family is not a mapping")
+    result = {}
+    for name, value in attributes.items():
+        if not IDENTIFIER.fullmatch(name):
+            raise LibertyError(f"{cell.name}: attribute name {name!r} is not an identifier")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise LibertyError(f"{cell.name}: attribute {name} is {value!r}, not a finite number")
+        result[name] = float(value)
+    return result
+
+
+def format_cell(cell, families, header):
+    missing = [name for name in REQUIRED_FAMILIES if name not in families]
+    if missing:
+        raise LibertyError(f"{cell.name}: missing families {', '.join(missing)}")
+
+    # timing groups by the pin that holds them
+    timing = {name: [] for name in cell.pins}
+    seen = set()
+    for family in TIMING_FAMILIES:
+        if family not in families:
+            continue
+        arcs = families[family].get("arcs")
+        if not isinstance(arcs, list):
+            raise LibertyError(f"{cell.name}: {family} family has no arcs list")
+        for arc in arcs:
+            pin, lines = format_arc(arc, cell, header, family)
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+            if key in seen:
+                raise LibertyError(f"{cell.name}: arc {key[1]}->{key[0]} {key[2]} given twice")
+            seen.add(key)
+            timing[pin] += lines
+
+    capacitances = _capacitances(cell, families["capacitance"])
+    attributes = _attributes(cell, families)
+
+    body = [f"area : {number(cell.area)};"]
+    body += [f"{name} : {number(value)};" for name, value in attributes.items()]
+    body += format_group("pg_pin (VDD)", ["pg_type : primary_power;", "voltage_name : VDD;"])
+    body += format_group("pg_pin (VSS)", ["pg_type : primary_ground;", "voltage_name : VSS;"])
+    body += format_group(f"{cell.kind} ({', '.join(cell.state)})",
+                         [f'{name} : "{value}";' for name, value in cell.storage.items()])
+
+    outputs = [pin for pin in cell.pins.values() if pin.direction == "output"]
+    others = [pin for pin in cell.pins.values() if pin.direction != "output"]
+    for pin in outputs + others:
+        lines = [f"direction : {pin.direction};"]
+        if pin.clock:
+            lines.append("clock : true;")
+        if pin.function:
+            lines.append(f'function : "{pin.function}";')
+        if pin.three_state:
+            lines.append(f'three_state : "{pin.three_state}";')
+        lines += ["related_power_pin : VDD;", "related_ground_pin : VSS;"]
+        if pin.name in capacitances:
+            rise = capacitances[pin.name]["rise_capacitance"]
+            fall = capacitances[pin.name]["fall_capacitance"]
+            scale = header.capacitance_unit
+            lines += [f"capacitance : {number((rise + fall) / 2 / scale)};",
+                      f"rise_capacitance : {number(rise / scale)};",
+                      f"fall_capacitance : {number(fall / scale)};"]
+        lines += timing[pin.name]
+        body += format_group(f"pin ({pin.name})", lines)
+    return format_group(f"cell ({cell.name})", body), attributes
+
+
+def format_header(header, corner):
+    lines = []
+    deferred = []
+    for name, value in header.attributes:
+        if name in AFTER_GROUPS:
+            deferred.append(format_attribute(name, value))
+        else:
+            lines.append(format_attribute(name, value))
+    lines += [f"voltage_map (VDD, {number(corner.vdd)});", "voltage_map (VSS, 0);"]
+    for group in header.groups:
+        lines += str(group).splitlines()
+    return lines + deferred
+
+
+def format_library(header, corner, cells, generator="bumtbf emit --liberty"):
+    if not cells:
+        raise LibertyError("no cells to write")
+    names = [cell.name for cell, _ in cells]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"a cell is given twice: {', '.join(names)}")
+
+    cell_lines = []
+    defines = {}
+    for cell, families in cells:
+        lines, attributes = format_cell(cell, families, header)
+        cell_lines += lines
+        for name in attributes:
+            defines.setdefault(name, f"define ({name}, cell, float);")
+
+    body = format_header(header, corner) + list(defines.values()) + cell_lines
+    text = [f"/* generated by {generator} from the ngspice runs of bumtbf, corner {corner.name} */"]
+    text += format_group(f"library (bumtbf_{corner.name})", body)
+    return "\n".join(text) + "\n"
+
+
+def write_library(path, header, corner, cells, generator="bumtbf emit --liberty"):
+    text = format_library(header, corner, cells, generator=generator)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path

@@ -1,0 +1,130 @@
+import numpy as np
+
+from .. import kit, logic, table
+from .waveform import MeasureError, edge
+
+DATA_TRANSITION = 100e-12
+DATA_GAP = 500e-12
+
+
+def _times(bench, ramp_clock, load):
+    settle = bench.settings["simulation"]["settle_ps"] * 1e-12
+    # slow outputs: about 8 ns per pF settles the largest load of the kit's index
+    hold = settle + 8e3 * load
+    ramp_data = bench.ramp(DATA_TRANSITION)
+    ramp_fast = bench.ramp(bench.settings["simulation"]["precondition_transition_ps"] * 1e-12)
+    times = {"e1": 100e-12}
+    times["f1"] = times["e1"] + ramp_fast + hold
+    times["dr"] = times["f1"] + ramp_fast + DATA_GAP
+    times["e2"] = times["dr"] + ramp_data + DATA_GAP
+    times["f2"] = times["e2"] + ramp_clock + hold
+    times["df"] = times["f2"] + ramp_fast + DATA_GAP
+    times["e3"] = times["df"] + ramp_data + DATA_GAP
+    stop = times["e3"] + ramp_clock + hold
+    return times, stop, ramp_data, ramp_fast
+
+
+def load_deck(bench):
+    bench.load("delay.sp")
+
+
+def measure_point(bench, transition, load, output):
+    """Delays and transitions of one output for one clock transition and load.
+
+    Edge e2 stores a 1 and e3 a 0; the output's level follows its function.
+    """
+    ramp_clock = bench.ramp(transition)
+    times, stop, ramp_data, ramp_fast = _times(bench, ramp_clock, load)
+    params = dict(times, rc=ramp_clock, rd=ramp_data, rp=ramp_fast)
+    params.update({f"cl_{name.lower()}": value
+                   for name, value in bench.load_params({output: load}).items()})
+    time = bench.run(params, stop, bench.step("delay", load))
+    values = bench.vector(output)
+
+    result = {}
+    for edge_name, state in (("e2", 1), ("e3", 0)):
+        level = logic.output_level(bench.cell, output, state)
+        sense = "rise" if level else "fall"
+        clock_at = times[edge_name] + 0.5 * ramp_clock
+        end = times[edge_name] + (stop - times["e3"])
+        at, slope = edge(time, values, bench.vdd, 1 if level else -1, times[edge_name],
+                         bench.thresholds, end)
+        result[f"cell_{sense}"] = at - clock_at
+        result[f"{sense}_transition"] = slope
+    return result
+
+
+def measure_arc(bench, output, index_1, index_2, measured):
+    """Tables on the grid; points already in measured are not run again."""
+    tables = {key: np.full((len(index_1), len(index_2)), np.nan)
+              for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for i, transition in enumerate(index_1):
+        for j, load in enumerate(index_2):
+            if (transition, load) not in measured:
+                measured[(transition, load)] = measure_point(bench, transition, load, output)
+            point = measured[(transition, load)]
+            for key, value in point.items():
+                tables[key][i, j] = value
+    return tables
+
+
+def refine(bench, output, index_1, index_2, tables, measured):
+    """Add index points where a cell centre misses its interpolation.
+
+    Each centre is run once. A miss adds the midpoint of the axis whose half-step
+    change in the simulation is larger, and the added row or column is then run whole.
+    """
+    settings = bench.settings["delay"]
+    added = 0
+    for _ in range(settings["refine_rounds"]):
+        new_1, new_2 = set(), set()
+        misses = []
+        for i in range(len(index_1) - 1):
+            for j in range(len(index_2) - 1):
+                x = 0.5 * (index_1[i] + index_1[i + 1])
+                y = 0.5 * (index_2[j] + index_2[j + 1])
+                if (x, y) not in measured:
+                    measured[(x, y)] = measure_point(bench, x, y, output)
+                point = measured[(x, y)]
+                for key, value in point.items():
+                    guess = table.interpolate(index_1, index_2, tables[key].tolist(), x, y)
+                    bound = max(settings["refine_error_pct"] / 100 * abs(value),
+                                settings["refine_error_ps"] * 1e-12)
+                    if abs(guess - value) > bound:
+                        misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
+                                      f"{(guess - value) * 1e12:+.2f} ps")
+                        along_1 = abs(tables[key][i + 1, j] - tables[key][i, j])
+                        along_2 = abs(tables[key][i, j + 1] - tables[key][i, j])
+                        (new_1 if along_1 >= along_2 else new_2).add(x if along_1 >= along_2 else y)
+        if not new_1 and not new_2:
+            return index_1, index_2, tables, added
+        index_1 = sorted(set(index_1) | new_1)
+        index_2 = sorted(set(index_2) | new_2)
+        tables = measure_arc(bench, output, index_1, index_2, measured)
+        added += len(new_1) + len(new_2)
+    raise MeasureError(f"{bench.cell.name} {output}: tables still miss after "
+                       f"{settings['refine_rounds']} refinement rounds: " + "; ".join(misses))
+
+
+def run(bench):
+    """The family: every launching arc of the cell on the kit's delay index, refined."""
+    index_1, index_2 = kit.template_index(bench.header, bench.settings["delay"]["template"])
+    index_1 = [x * bench.header.time_unit for x in index_1]
+    index_2 = [x * bench.header.capacitance_unit for x in index_2]
+    load_deck(bench)
+
+    arcs = []
+    for output in bench.cell.outputs:
+        measured = {}
+        tables = measure_arc(bench, output.name, index_1, index_2, measured)
+        axis_1, axis_2, tables, added = refine(bench, output.name, index_1, index_2, tables,
+                                               measured)
+        arcs.append({
+            "pin": output.name, "related_pin": bench.cell.clock_pin, "timing_type": "rising_edge",
+            "timing_sense": "non_unate", "template": bench.settings["delay"]["template"],
+            "index_1": list(axis_1), "index_2": list(axis_2), "points_added": added,
+            "tables": {key: value.tolist() for key, value in tables.items()},
+        })
+    if not arcs:
+        raise MeasureError(f"{bench.cell.name} has no output")
+    return {"arcs": arcs}

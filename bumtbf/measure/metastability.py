@@ -1,0 +1,308 @@
+import math
+import time
+from dataclasses import asdict
+
+import numpy as np
+
+from .. import fit, logic
+from ..spice import SpiceError
+from . import capture, delay
+from .waveform import MeasureError
+
+# data levels (d0 stored by the precondition edge, d1 before the move, d2 after it)
+LEVELS = {"rise": (0, 0, 1), "fall": (1, 1, 0)}
+SIDES = {"capture": 1, "other": -1}
+# points nearest in log distance that the expected resolution time is drawn through
+NEIGHBOURS = 3
+
+
+class MetastabilityError(MeasureError):
+    pass
+
+
+class Unresolved(MetastabilityError):
+    pass
+
+
+def outcome(result, level, settings):
+    """True where the output has passed 50 percent towards level at the end of the run.
+
+    An output still between the unresolved limits raises Unresolved.
+    """
+    final = result.final()
+    low = settings["unresolved_low"] * result.vdd
+    high = settings["unresolved_high"] * result.vdd
+    if not math.isfinite(final):
+        raise MetastabilityError(f"output ends at {final!r}")
+    if low < final < high:
+        raise Unresolved(f"output at {final:.3f} V, between {low:.3f} and {high:.3f} V, "
+                         f"at the end of the window")
+    return (final > 0.5 * result.vdd) == bool(level)
+
+
+def expected_resolution(points, distance, floor):
+    """Resolution time expected at a distance from the balance point.
+
+    points are (distance, resolution time) pairs already run. The line in -ln(distance)
+    through the points nearest to distance is evaluated there, and the result is never
+    less than floor or than the resolution time of a point at least as far out.
+    """
+    known = [(float(d), float(t)) for d, t in points if t is not None]
+    expected = max([floor] + [t for d, t in known if d >= distance])
+    nearest = sorted(known, key=lambda point: abs(math.log(point[0] / distance)))[:NEIGHBOURS]
+    x = np.array([-math.log(d) for d, _ in nearest])
+    if len(nearest) >= 2 and np.ptp(x) > 0:
+        slope, intercept = np.polyfit(x, [t for _, t in nearest], 1)
+        expected = max(expected, float(slope * -math.log(distance) + intercept))
+    return expected
+
+
+def _attempt(run_offset, offset, window):
+    try:
+        return run_offset(offset, window)
+    except SpiceError as error:
+        raise MetastabilityError(f"run at offset {offset * 1e12:.6f} ps stopped: {error}") \
+            from error
+
+
+def balance_point(run_offset, level, settings, floor):
+    """Offset at which the captured value changes, by a fixed number of bisection steps.
+
+    run_offset(offset, window) returns a Capture-like run. A run above the balance point
+    captures level. The window of a run is the resolution time expected at the half width
+    of the bracket plus the margin, drawn from the captures already run.
+    """
+    bracket = settings["bracket_ps"] * 1e-12
+    margin = settings["window_margin_ps"] * 1e-12
+    runs = []
+    points = []
+
+    def captures(offset, distance):
+        window = expected_resolution(points, distance, floor) + margin
+        result = _attempt(run_offset, offset, window)
+        try:
+            captured = outcome(result, level, settings)
+        except Unresolved as error:
+            raise Unresolved(f"bisection at offset {offset * 1e12:.9f} ps, "
+                             f"window {window * 1e12:.1f} ps: {error}") from None
+        resolution = result.resolution() if captured else None
+        runs.append({"offset": offset, "window": window, "captured": captured,
+                     "t_res": resolution})
+        if resolution is not None:
+            points.append((distance, resolution))
+        return captured
+
+    # bracket ends
+    if not captures(bracket, bracket):
+        raise MetastabilityError(f"no capture with data {bracket * 1e12:.0f} ps ahead of the "
+                                 f"clock: the bracket does not hold the balance point")
+    if captures(-bracket, bracket):
+        raise MetastabilityError(f"capture with data {bracket * 1e12:.0f} ps after the "
+                                 f"clock: the bracket does not hold the balance point")
+
+    low, high = -bracket, bracket
+    for _ in range(settings["bisection_steps"]):
+        middle = 0.5 * (low + high)
+        if captures(middle, 0.5 * (high - low)):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), (low, high), runs
+
+
+def resolve(run_offset, offset, window, level, capture_side, settings):
+    """One run on a known side of the balance point.
+
+    An output still unresolved, or on the other side's value, at the end of the window may
+    be a master latch that has not settled yet, so the run is repeated once with the window
+    doubled before it raises.
+    """
+    problem = None
+    for attempt, length in enumerate((window, 2 * window)):
+        result = _attempt(run_offset, offset, length)
+        try:
+            captured = outcome(result, level, settings)
+        except Unresolved as error:
+            problem = error
+            continue
+        if captured == capture_side:
+            return result, length, attempt
+        problem = MetastabilityError("output ends on the value of the other side")
+    raise type(problem)(f"offset {offset * 1e12:.9f} ps with a {2 * window * 1e12:.1f} ps "
+                        f"window: {problem}")
+
+
+def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
+    """Resolution times at delta0 + sign * d for each distance d, deepest last.
+
+    points holds (distance, resolution time) pairs already run, and grows with each event.
+    """
+    margin = settings["window_margin_ps"] * 1e-12
+    sign = SIDES[side]
+    rows = []
+    reruns = 0
+    for distance in distances:
+        offset = delta0 + sign * distance
+        window = expected_resolution(points, distance, floor) + margin
+        result, window, attempt = resolve(run_offset, offset, window, level, side == "capture",
+                                          settings)
+        resolution = result.resolution()
+        rows.append({"d": float(distance), "offset": float(offset), "window": float(window),
+                     "t_res": resolution})
+        reruns += attempt
+        if resolution is not None:
+            points.append((distance, resolution))
+    return rows, reruns
+
+
+def unseen(run_offset, level, delta0, side_fit, side, points, floor, settings):
+    """Resolution times at the unseen offsets inside a side's fitted range."""
+    distances = [d for d in fit.unseen_distances(settings["k_first"], settings["k_last"])
+                 if side_fit.d_min < d < side_fit.d_max]
+    if not distances:
+        raise MetastabilityError(f"no unseen offset inside the fitted range "
+                                 f"{side_fit.d_min:.3g} to {side_fit.d_max:.3g} s")
+    rows, reruns = sweep(run_offset, level, delta0, distances, side, points, floor, settings)
+    missing = [row["d"] for row in rows if row["t_res"] is None]
+    if missing:
+        raise MetastabilityError(f"no late transition at unseen offsets "
+                                 f"{', '.join(f'{d:.3g}' for d in missing)} s of the {side} side")
+    error, relative, passed = fit.unseen_error(side_fit, [row["d"] for row in rows],
+                                               [row["t_res"] for row in rows], settings)
+    for row in rows:
+        row["predicted"] = float(fit.predict(side_fit, row["d"]))
+    return {"points": rows, "error": error, "error_relative": relative, "passed": passed}, reruns
+
+
+def measure_edge(run_offset, level, settings, launch, tcq0):
+    """Balance point, sweeps, fits and windows of one data edge.
+
+    launch is the edge's own launching delay, which floors the expected resolution times,
+    and tcq0 the cell's, which the windows refer to.
+    """
+    delta0, bracket, bisection = balance_point(run_offset, level, settings, launch)
+
+    # captures of the bisection, at their distance from the balance point
+    points = [(abs(run["offset"] - delta0), run["t_res"]) for run in bisection
+              if run["t_res"] is not None and run["offset"] != delta0]
+
+    distances = fit.sweep_distances(settings["k_first"], settings["k_last"])
+    sweeps = {}
+    reruns = 0
+    for side in SIDES:
+        sweeps[side], count = sweep(run_offset, level, delta0, distances, side, points, launch,
+                                    settings)
+        reruns += count
+
+    sides = {}
+    fits = {}
+    for side, rows in sweeps.items():
+        events = [row for row in rows if row["t_res"] is not None]
+        if not events:
+            sides[side] = {"events": False}
+            continue
+        try:
+            fits[side] = fit.fit_side([row["d"] for row in events],
+                                      [row["t_res"] for row in events], settings)
+        except fit.FitError as error:
+            sides[side] = {"events": True, "rejected": str(error)}
+            continue
+        figures = asdict(fits[side])
+        del figures["converged"]
+        sides[side] = {"events": True, "fit": figures}
+
+    result = {"level": level, "delta0": delta0, "bracket": list(bracket),
+              "bisection": bisection, "sweep": sweeps, "sides": sides}
+    rejected = [f"{side} side: {entry['rejected']}" for side, entry in sides.items()
+                if "rejected" in entry]
+    if not fits and not rejected:
+        rejected.append("no side has a late transition")
+    result["rejected"] = "; ".join(rejected) or None
+    if result["rejected"]:
+        result["reruns"] = reruns
+        return result, fits
+
+    checks = {}
+    for side, side_fit in fits.items():
+        checks[side], count = unseen(run_offset, level, delta0, side_fit, side, points, launch,
+                                     settings)
+        reruns += count
+    result["unseen"] = {
+        "sides": checks,
+        "error": max(check["error"] for check in checks.values()),
+        "error_relative": max(check["error_relative"] for check in checks.values()),
+        "passed": all(check["passed"] for check in checks.values()),
+    }
+    result["tau"] = max(side_fit.tau for side_fit in fits.values())
+    result["d_min"] = max(side_fit.d_min for side_fit in fits.values())
+    result["d_max"] = min(side_fit.d_max for side_fit in fits.values())
+    result["windows"] = {side: fit.side_window(side_fit, tcq0) for side, side_fit in fits.items()}
+    result["window"] = fit.edge_window(list(result["windows"].values()))
+    result["reruns"] = reruns
+    return result, fits
+
+
+def launching_delays(bench, transition, load, output):
+    """Clock-to-Q of the output for each data edge, as the delay family measures it."""
+    delay.load_deck(bench)
+    point = delay.measure_point(bench, transition, load, output)
+    delays = {}
+    for edge, levels in LEVELS.items():
+        sense = "rise" if logic.output_level(bench.cell, output, levels[2]) else "fall"
+        delays[edge] = float(point[f"cell_{sense}"])
+        if not (math.isfinite(delays[edge]) and delays[edge] > 0):
+            raise MetastabilityError(f"{bench.cell.name}: launching delay of {output} for data "
+                                     f"{edge} is {delays[edge]!r} s, not positive")
+    return delays
+
+
+def run(bench):
+    """The family: balance point, resolution sweeps, fits and windows of both data edges."""
+    settings = bench.settings["metastability"]
+    cell = bench.cell
+    transition = settings["transition_ps"] * 1e-12
+    load = settings["load_ff"] * 1e-15
+    output = capture.output_pin(bench)
+
+    # the cell's tcq0 is the later of the two launching delays, so Tw refers to one value
+    launch = launching_delays(bench, transition, load, output)
+    tcq0 = max(launch.values())
+    capture.load_deck(bench)
+
+    edges = {}
+    for edge, levels in LEVELS.items():
+        started, runs = time.time(), bench.runs
+
+        def run_offset(offset, window, levels=levels):
+            return capture.run(bench, levels, transition, transition, offset, window, load,
+                               family="metastability")
+
+        edges[edge], _ = measure_edge(run_offset, levels[2], settings, launch[edge], tcq0)
+        edges[edge]["launch_delay"] = launch[edge]
+        edges[edge]["tcq0"] = tcq0
+        edges[edge]["runs"] = bench.runs - runs
+        edges[edge]["seconds"] = time.time() - started
+
+    result = {"cell": cell.name, "corner": bench.corner.name, "output": output,
+              "transition": transition, "load": load, "launch_delay": launch, "tcq0": tcq0,
+              "edges": edges, "rejected": [f"{cell.name} data {edge}: {entry['rejected']}"
+                                           for edge, entry in edges.items() if entry["rejected"]]}
+    fitted = not result["rejected"]
+    result["tau"] = fit.cell_tau(edges["rise"]["tau"], edges["fall"]["tau"]) if fitted else None
+    result["tw"] = fit.cell_window(edges["rise"]["window"], edges["fall"]["window"]) \
+        if fitted else None
+    result["min_offset"] = max(entry["d_min"] for entry in edges.values()) if fitted else None
+    result["max_offset"] = min(entry["d_max"] for entry in edges.values()) if fitted else None
+    return _plain(result)
+
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    if isinstance(value, np.bool_):
+        return bool(value)
+    return value

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed against the specification by reviewers who had no part in it, each hunting one kind of failure (ordinary operation, limits and errors, budgets) by working concrete cases through it. A second review added the cases S1 to S4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - sg13g2_dlhq_1 with GATE to Q as falling_edge and no D to Q arc cannot be timed through, and a tcq0 taken before the closing edge inflates Tw about 1,400 times
+     - high
+     - latch arcs are GATE to Q rising_edge, D to Q combinational, setup_falling and hold_falling; tcq0 is the launching delay and must be positive
+     - not built: ``library:liberty:sg13g2_dlhq_1/typ/present``; tcq0 is checked positive in measure/metastability.py for the flip-flop
+   * - R2
+     - hold written as the boundary offset gives +56 ps where the kit has -56 ps on sg13g2_dfrbp_1
+     - high
+     - hold = -(boundary offset)
+     - tests/test_constraint.py (sign against the kit's negative rising-D hold); signoff arcs hold items; the constraint median goal
+   * - R3
+     - the chain sum took in the last stage's slack into downstream logic, about 61 decades too many at 100 MHz
+     - high
+     - only slacks between stages count; downstream slack is reported apart; no settling gives no_settling
+     - not built: ``open:sync``, ``open:sync:mtbf_by_hand``
+   * - R4
+     - four significant digits in the CSV hide a factor of 2 in MTBF at 10 MHz
+     - high
+     - log10 figures with three decimals, checked by hand to half a unit in the last digit
+     - not built: ``open:sync:mtbf_by_hand``
+   * - R5
+     - playback cancels tcq0 and reads per-edge attributes, so an error in the cell Tw or tau that sync reads passes every check
+     - high
+     - a window check measures the unresolved width directly and compares it with the cell attributes as sync reads them
+     - not built: ``open:metastability:window_check``, ``open:fault:tau_in_ns``, ``open:fault:tw_tau_swapped``
+   * - R6
+     - sync and SDF linking only the characterised cells turn tie cells and buffers into black boxes
+     - high
+     - link the kit's Liberty of the same corner for other cells and make every OpenSTA warning an error
+     - not built: ``open:sync``, ``open:sdf``
+   * - R7
+     - resume keyed by cell and corner skips a second family and emits a cell without it
+     - medium
+     - one file per cell, corner and family, written whole and hashed over its inputs; emit refuses a missing or stale family
+     - tests/test_store.py (two families in turn, a changed setting, a truncated file)
+   * - R8
+     - a specify value at the middle index is undefined on a 4-point axis and moves when points are added
+     - medium
+     - specify values are interpolated at a transition and load named in settings.toml
+     - tests/test_table.py covers the interpolation; specify models are not built: ``open:verilog:specify``
+   * - R9
+     - unseen points and playback above 1e-14 s, where the log law does not hold, fail the 5 percent or 2 ps gate on every cell
+     - high
+     - unseen points and the claim are limited to the fitted range
+     - tests/test_fit.py (refusal outside the fitted range); the unseen-point check in char
+   * - R10
+     - a 2 ns bracket cannot reach a 4.1 ns pulse width, and a 128 ps bracket misses neighbours 120 to 160 ps apart
+     - high
+     - Brent's method on a continuous criterion, bracket widened by doubling up to 6 times
+     - tests/test_constraint.py (no bracket after 6 doublings, cap reached); the CI characterisation over the full constraint grid; pulse widths not built: ``open:arc:sg13g2_dfrbp_1/CLK/min_pulse_width``
+   * - R11
+     - the run counts were about three times low
+     - medium
+     - counts derived per cell from its arc list; Brent's method cuts a constraint entry to about 12 runs
+     - measured counts and times in doc/budget.rst; ``char --dry-run`` is not built: ``open:char:dry_run``
+   * - R12
+     - the CI budget left out the fault runs
+     - high
+     - every fault build is budgeted; the sample is cut before any bound if CI on 2 cores passes 45 minutes
+     - doc/budget.rst
+   * - R13
+     - with the kit's rise and fall setup tables swapped, both of signoff's setup items still pass
+     - high
+     - the project measures setup and hold again at fixed entries and where the edges differ most, within 5 percent or 2 ps
+     - bumtbf/check/constraints.py in CI; the fault tests/faults/setup_edges_swapped.patch
+   * - R14
+     - taking both sides of delta0 as failing doubles Tw, because Q keeps its old value on one side
+     - high
+     - both sides are swept, a side with no late crossing adds no window, and Tw is the mean of the edges' windows
+     - tests/test_fit.py (windows by hand, mean against sum); tests/test_metastability.py
+   * - R15
+     - the falling-D log region ends near 1e-16 s while the rising one reaches 1e-19 s
+     - medium
+     - the region is found per side and edge, never assumed
+     - tests/test_fit.py (flattened tail excluded)
+   * - S1
+     - hold measured only with Q already at the old value sits on the metastable point, near -136 ps where the kit has -56 ps
+     - high
+     - hold is the offset at which clock-to-Q of capturing the old value (Q starting opposite) has grown 10 percent; the kept output must also stay within 10 percent of VDD there, and the stricter boundary is published
+     - measure/constraint.py; the re-measurement checks both states; tests/test_constraint.py
+   * - S2
+     - the next-stage rule accepts a stage with an active reset, and counts loads on Q only, so Q_N fanout is missed
+     - high
+     - the reset rule applies to every stage found automatically, and all outputs of a non-final stage must feed only the next stage
+     - not built: ``open:review:sync_stage_rules``
+   * - S3
+     - the 10 percent clock-to-Q rule gives a latch a setup equal to the deck's pulse width
+     - high
+     - a latch's setup is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value
+     - not built: ``open:review:latch_setup``
+   * - S4
+     - a synchroniser fed through an inverter is missing from the report
+     - high
+     - the first stage's D is traced back through all combinational cells, and logic ahead of it is noted
+     - not built: ``open:review:sync_first_stage_logic``

@@ -1,0 +1,63 @@
+bumtbf reference manual
+=======================
+
+bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty for OpenSTA and Yosys. Every figure in a written model comes from the project's own runs on the kit's transistor netlists. The kit's shipped Liberty of the same corner gives the header (units, thresholds, derates, operating conditions, table templates) and the cell interfaces (pins, functions, the ff group), and the kit's LEF gives the area. No table value is read from the kit's Liberty except in the comparisons that judge the models.
+
+.. toctree::
+
+   design_review
+   budget
+
+Corners
+-------
+
+A corner is a section of the kit's cornerMOSlv with the supply and temperature of the kit's Liberty of the same name.
+
+======  ===========  =======  ===============  =================================
+corner  MOS section  VDD (V)  temperature (C)  kit Liberty used as the reference
+======  ===========  =======  ===============  =================================
+typ     mos_tt       1.20     25               sg13g2_stdcell_typ_1p20V_25C
+fast    mos_ff       1.32     -40              sg13g2_stdcell_fast_1p32V_m40C
+slow    mos_ss       1.08     125              sg13g2_stdcell_slow_1p08V_125C
+======  ===========  =======  ===============  =================================
+
+Only typ is characterised so far. The fast and slow corners stand on signoff/pending.
+
+Simulation
+----------
+
+ngspice is loaded as a shared library through ctypes (bumtbf/spice.py). Each worker is one process with one libngspice instance, one thread and its own run folder, which holds a copy of the kit's .spiceinit and the characteriser's copy of the cell's subcircuit (cell.sp). A deck is loaded once, and every point of a sweep is run with ``alterparam``, ``reset`` and a ``tran`` command. An ngspice error, an unknown parameter, a missing vector, or a transient that ends before its stop time raises an error, and no failed run is given a value.
+
+The decks are SPICE templates in bumtbf/decks with ``{name}`` fields. Inputs are straight ramps from 0 to VDD whose 20 to 80 percent time is the table's transition, so the full ramp is the transition divided by 0.6. Delays are taken at 50 percent and transitions between 20 and 80 percent, as the kit's header gives them. The state is set by a precondition clock edge with a 100 ps transition, so that only the measured edges carry the table's transition.
+
+The largest time step is 5 percent of the output's expected transition (20 ps plus 4 ps per fF of load), and never below 2 ps for delays, 10 ps for constraints and 5 ps for metastability runs. With a 10 ps step and the solver's own error control alone, a 15 ps output transition came out 9 percent long. Because the decks' event times are round numbers, a step that divides a gap exactly leaves the time sum 1e-22 s short of the breakpoint, where ngspice stops with 'timestep too small'. The step is therefore scaled by 0.9535, off the round grid.
+
+Timing tables
+-------------
+
+=============================  ======================================  ==============================
+table                          index                                   measured
+=============================  ======================================  ==============================
+cell_rise, cell_fall           clock transition by output load, 7 x 7  clock 50 percent to output 50 percent
+rise_transition, fall_transition  as above                             output 20 to 80 percent
+setup_rising, hold_rising      data transition by clock transition, 4 x 4  see below
+capacitance                    one 100 ps ramp                         charge over swing, rise and fall
+=============================  ======================================  ==============================
+
+Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most three rounds. The written table then carries its own index.
+
+The offset is the time of the clock edge minus the time of the data edge, both at 50 percent, so a positive offset is data ahead of the clock. The setup time of a data edge is the offset at which clock-to-Q, with Q starting at the opposite level, has grown 10 percent over its value with the data 1.5 ns ahead. The hold time is found in two states. With Q starting opposite to the old data, the boundary is the offset at which clock-to-Q of capturing the old value has grown 10 percent. With Q already at the old value, the output must also move by less than 10 percent of VDD at that offset, and where it does not, that boundary is searched as well and the stricter one is kept. Liberty's hold is the time that data must stay after the clock edge, so hold = -(boundary offset). Measuring the hold only with Q at the old value would put it at the balance point, about 80 ps past the kit's value on sg13g2_dfrbp_1.
+
+Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts at the neighbouring entry plus or minus 64 ps and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
+
+Results
+-------
+
+Results are kept in build/char/CORNER/CELL/FAMILY.json, one file for each family (delay, constraint, capacitance, metastability), written under a temporary name and renamed when complete. Each file records a hash of settings.toml, the deck templates, the kit files that were read and the package version. A family whose file has the current hash is not simulated again.
+
+The written Liberty (build/lib/CORNER/bumtbf_CORNER.lib) has the kit's header, voltage maps for VDD and VSS, and for each cell its area, pg_pins, the ff group, the pins with their capacitances and the timing groups with related_pin, timing_type and, for delays, timing_sense.
+
+Verification
+------------
+
+``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures setup and hold again by bisection on pass or fail against the kit's own netlist file, at fixed entries and at the entry where the rise and fall values differ most, within 5 percent or 2 ps. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.

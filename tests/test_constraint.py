@@ -1,0 +1,70 @@
+import pytest
+
+from bumtbf import kit
+from bumtbf.measure.constraint import SearchError, search
+
+SETTINGS = kit.load_settings()["constraint"]
+
+
+def linear(root):
+    calls = []
+
+    def criterion(offset):
+        calls.append(offset)
+        return root - offset
+    return criterion, calls
+
+
+def test_search_finds_root_from_a_far_guess():
+    criterion, calls = linear(310e-12)
+    found = search(criterion, 100e-12, SETTINGS)
+    assert found == pytest.approx(310e-12, rel=0, abs=0.1e-12)
+    assert len(calls) <= SETTINGS["max_evaluations"]
+
+
+def test_search_below_the_guess():
+    criterion, _ = linear(-250e-12)
+    assert search(criterion, 0.0, SETTINGS) == pytest.approx(-250e-12, rel=0, abs=0.1e-12)
+
+
+def test_no_bracket_after_six_doublings():
+    # six doublings of the 64 ps half width reach guess +/- 4096 ps, and a root just past is not found
+    reach = SETTINGS["initial_half_width_ps"] * 2 ** SETTINGS["max_doublings"] * 1e-12
+    inside, _ = linear(reach - 1e-12)
+    assert search(inside, 0.0, dict(SETTINGS, max_evaluations=40)) == pytest.approx(
+        reach - 1e-12, rel=0, abs=0.1e-12)
+    outside, _ = linear(reach + 1e-12)
+    with pytest.raises(SearchError, match="no bracket"):
+        search(outside, 0.0, dict(SETTINGS, max_evaluations=40))
+
+
+def test_cap_reached():
+    # a step criterion leaves Brent's method bisecting: 128 ps to 0.1 ps needs about 11 halvings
+    def step(offset):
+        return 1.0 if offset < 37.3e-12 else -1.0
+    with pytest.raises(SearchError, match="cap"):
+        search(step, 0.0, dict(SETTINGS, max_evaluations=8))
+    assert search(step, 0.0, dict(SETTINGS, max_evaluations=16)) == pytest.approx(
+        37.3e-12, rel=0, abs=0.1e-12)
+
+
+def test_garbled_criterion_value_fails():
+    with pytest.raises((SearchError, ValueError)):
+        search(lambda offset: float("nan"), 0.0, SETTINGS)
+
+
+def test_hold_sign_against_the_kit(run_python):
+    # the kit's rising-D hold of sg13g2_dfrbp_1 at its first index is -56 ps
+    result = run_python("""
+from bumtbf import kit
+from bumtbf.bench import Bench
+from bumtbf.spice import Session
+from bumtbf.measure.constraint import ConstraintBench
+session = Session("run", kit.pdk_root(), kit.kit_path("spiceinit"))
+bench = Bench.create("sg13g2_dfrbp_1", "typ", "run", session=session)
+hold, peak = ConstraintBench(bench).hold("rise", 18.6e-12, 18.6e-12, 0.0)
+print(hold * 1e12, peak)
+""")
+    hold_ps, peak = (float(x) for x in result.stdout.split())
+    assert -80 < hold_ps < -30
+    assert peak < 0.1 * 1.2

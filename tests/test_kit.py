@@ -1,0 +1,76 @@
+import pytest
+
+from bumtbf import kit, logic
+
+
+def test_unknown_cell():
+    with pytest.raises(kit.KitError, match="unknown cell"):
+        kit.read_cell("sg13g2_nosuch_1", kit.corner("typ"))
+
+
+def test_wrong_kit_name():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.check_pdk("nokit")
+
+
+def test_missing_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.pdk_root()
+
+
+def test_pdk_root_without_the_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="holds no"):
+        kit.pdk_root()
+
+
+def test_unknown_corner():
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        kit.corner("nocorner")
+
+
+def test_corner_sections_exist():
+    for name in ("typ", "fast", "slow"):
+        kit.check_section(kit.corner(name))
+
+
+def test_header_units_and_thresholds():
+    header = kit.read_header(kit.corner("typ"))
+    assert header.time_unit == 1e-9 and header.capacitance_unit == 1e-12
+    assert header.thresholds["slew_lower_threshold_pct_rise"] == 20
+    assert kit.template_index(header, "CONSTRAINT_4x4")[0] == [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def test_cell_interface_and_area():
+    cell = kit.read_cell("sg13g2_dfrbp_1", kit.corner("typ"))
+    assert (cell.kind, cell.clock_pin, cell.data_pin) == ("ff", "CLK", "D")
+    assert [pin.name for pin in cell.outputs] == ["Q", "Q_N"]
+    assert cell.area == pytest.approx(13.92 * 3.78)
+
+
+@pytest.mark.parametrize("name, side", [
+    ("sg13g2_dfrbp_1", {"RESET_B": 1}),
+    ("sg13g2_sdfrbpq_1", {"RESET_B": 1, "SCD": 1, "SCE": 0}),
+    ("sg13g2_sdfbbp_1", {"RESET_B": 1, "SCD": 1, "SCE": 0, "SET_B": 1}),
+    ("sg13g2_dlhq_1", {}),
+])
+def test_side_states(name, side):
+    assert logic.side_states(kit.read_cell(name, kit.corner("typ"))) == side
+
+
+@pytest.mark.parametrize("text, values, expected", [
+    ("(SCE*SCD)+(!SCE*D)", {"SCE": 0, "SCD": 1, "D": 0}, 0),
+    ("(SCE*SCD)+(!SCE*D)", {"SCE": 1, "SCD": 1, "D": 0}, 1),
+    ("!RESET_B", {"RESET_B": 1}, 0),
+    ("A B'", {"A": 1, "B": 0}, 1),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+])
+def test_function_values(text, values, expected):
+    assert logic.evaluate(text, values) == expected
+
+
+@pytest.mark.parametrize("text", ["(A*B", "A**", "A+C", "A $ B"])
+def test_garbled_function_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.evaluate(text, {"A": 1, "B": 0})

@@ -1,0 +1,44 @@
+# bumtbf
+
+bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice. For each flip-flop it measures clock-to-Q, setup, hold and pin capacitance on the kit's own index grids, sweeps the data-to-clock offset around the balance point to fit the metastability resolution constant tau and window Tw, and writes Liberty that OpenSTA and Yosys read. Every number in a written model comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty gives only the header (units, thresholds, templates, operating conditions) and the cell interfaces, and serves as the reference that the models are compared with.
+
+The reference manual is in doc/, starting with doc/index.rst.
+
+## Set-up
+
+Both commands run from a clone, with `PDK_ROOT` pointing at the folder that holds ihp-sg13g2.
+
+The main job, which characterises the CI sample (sg13g2_dfrbp_1 at typ) and writes its Liberty to build/lib/typ/bumtbf_typ.lib:
+
+    python3 -m pip install -e . && bumtbf char && bumtbf emit --liberty
+
+The tests:
+
+    python3 -m pip install -e . && python3 -m pytest -q
+
+`.ci/run` calls the second command, then characterises the sample afresh, emits it, measures its setup and hold again against the kit's own netlist, prints the open items and runs the sign-off.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, scipy, matplotlib, liberty-parser and pytest | the package and its tests, installed by pip from pyproject.toml |
+| ngspice 45 with libngspice | every simulation, driven in process |
+| the ihp-sg13g2 kit in `$PDK_ROOT` | models (cornerMOSlv), cell netlists, Liberty header, LEF |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| `signoff` | the project's sign-off (see below) |
+
+libngspice is driven through the project's own ctypes binding (bumtbf/spice.py). InSpice, the binding that the request names first, does not import on Python 3.11 in the version that pip serves for it (its source uses an f-string form that needs Python 3.12), so it is not used.
+
+## Commands
+
+| command | writes |
+|---|---|
+| `bumtbf char --corner typ --cells sg13g2_dfrbp_1` | build/char/CORNER/CELL/FAMILY.json, one file for each measurement family |
+| `bumtbf emit --liberty` | build/lib/CORNER/bumtbf_CORNER.lib |
+
+`char` resumes. A family whose file exists with the same inputs hash (settings, decks, kit files read, package version) is not simulated again, and `--force` redoes it. `--only delay,constraint` limits a call to some families, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `emit` refuses a cell with a missing or stale family and names it.
+
+## Sign-off
+
+The project needs the `signoff` command that is installed on the machine. CI runs `signoff run signoff/bumtbf.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists every part of the specification that is not built or not met yet. No release is cut while that list holds a row.
