@@ -65,6 +65,10 @@ class Session:
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngSpice_Init(self._send_char, self._send_stat, self._exit, None, None, None, None)
         _instance = self
+
+        # ngspice built with OpenMP evaluates devices on 2 threads unless told, whatever
+        # OMP_NUM_THREADS says
+        self.command("set num_threads=1")
         self.deck = None
         self.params = {}
         self.runs = 0

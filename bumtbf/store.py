@@ -6,6 +6,10 @@ from pathlib import Path
 from . import __version__, kit
 from .bench import DECKS, prepare_netlist
 
+PACKAGE = Path(__file__).resolve().parent
+# the code that produces a family's numbers; the writers and checks are left out
+MEASURING_CODE = ("spice.py", "bench.py", "kit.py", "logic.py", "fit.py", "measure/*.py")
+
 FAMILIES = ("delay", "constraint", "capacitance", "metastability")
 
 
@@ -25,6 +29,9 @@ def inputs_hash(cell, corner_name, settings_path=kit.SETTINGS):
     digest.update(Path(settings_path).read_bytes())
     for deck in sorted(DECKS.glob("*.sp")):
         digest.update(deck.name.encode() + deck.read_bytes())
+    for pattern in MEASURING_CODE:
+        for source in sorted(PACKAGE.glob(pattern)):
+            digest.update(source.name.encode() + source.read_bytes())
     for key in ("models", "spiceinit", "lef"):
         digest.update(kit.kit_path(key, settings=settings).read_bytes())
     digest.update(kit.kit_path("liberty", corner, settings).read_bytes())

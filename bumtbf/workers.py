@@ -34,6 +34,7 @@ def _unit(cell, corner, family, build, expected_hash):
 def run_units(units, build, jobs):
     """Run (cell, corner, family, hash) units; a failed unit is reported, never replaced."""
     os.environ["OMP_NUM_THREADS"] = "1"
+    os.environ["OPENBLAS_NUM_THREADS"] = "1"
     context = multiprocessing.get_context("spawn")
     slots = context.Manager().Queue()
     for index in range(jobs):

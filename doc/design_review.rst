@@ -56,7 +56,7 @@ The plan was reviewed against the specification by reviewers who had no part in 
      - unseen points and playback above 1e-14 s, where the log law does not hold, fail the 5 percent or 2 ps gate on every cell
      - high
      - unseen points and the claim are limited to the fitted range
-     - tests/test_fit.py (refusal outside the fitted range); the unseen-point check in char
+     - tests/test_fit.py (refusal outside the fitted range); the unseen-point gate bumtbf/check/unseen.py in CI, with tests/test_unseen.py
    * - R10
      - a 2 ns bracket cannot reach a 4.1 ns pulse width, and a 128 ps bracket misses neighbours 120 to 160 ps apart
      - high
@@ -65,8 +65,8 @@ The plan was reviewed against the specification by reviewers who had no part in 
    * - R11
      - the run counts were about three times low
      - medium
-     - counts derived per cell from its arc list; Brent's method cuts a constraint entry to about 12 runs
-     - measured counts and times in doc/budget.rst; ``char --dry-run`` is not built: ``open:char:dry_run``
+     - Brent's method cuts a constraint entry to about 10 runs; counts per cell from its arc list are still to come
+     - measured counts and times in doc/budget.rst (1,063 runs for sg13g2_dfrbp_1 at typ); ``char --dry-run`` is not built: ``open:char:dry_run``
    * - R12
      - the CI budget left out the fault runs
      - high

@@ -50,6 +50,19 @@ The offset is the time of the clock edge minus the time of the data edge, both a
 
 Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts at the neighbouring entry plus or minus 64 ps and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
 
+Metastability
+-------------
+
+The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop.
+
+1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose transient stopped early, stops the search with an error.
+2. The resolution time (clock edge to the last 50 percent crossing of Q) is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window.
+3. On each side with events, the log region is the longest run of consecutive points whose slope d(t_res)/d(-ln d) lies within 3 percent of the run's median slope, with at least 8 points. t_res = a - tau ln(d) is fitted there by least squares, and the fit has converged when tau of the upper and lower halves of the region agree within 2 percent. A fit that has not converged is rejected, and the edge then gets no figures.
+4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values.
+5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and their worst error against the fit must be at most 5 percent or 2 ps.
+
+The model is claimed only over the fitted range of offsets. The balance-point run, the window check and the written attributes are not built yet and stand on signoff/pending.
+
 Results
 -------
 

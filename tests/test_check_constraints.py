@@ -49,7 +49,11 @@ def written(tmp_path_factory):
                                            arc("hold_rising", HOLD)]))])
     hold_only = write_library(folder / "hold_only.lib", header, corner,
                               [(cell, families([arc("hold_rising", HOLD)]))])
-    return {"both": both, "hold_only": hold_only, "folder": folder}
+    rise_only = write_library(folder / "rise_only.lib", header, corner,
+                              [(cell, families([arc("setup_rising",
+                                                    {"rise_constraint": SETUP["rise_constraint"]}),
+                                                arc("hold_rising", HOLD)]))])
+    return {"both": both, "hold_only": hold_only, "rise_only": rise_only, "folder": folder}
 
 
 # choice of the widest entry
@@ -198,6 +202,7 @@ def failing_inputs(written):
     return {
         "missing": (written["folder"] / "absent.lib", "no Liberty file"),
         "no setup": (written["hold_only"], "no setup_rising arc"),
+        "no setup fall": (written["rise_only"], "no sg13g2_dfrbp_1 setup_rising fall_constraint"),
         "short row": (garble(written, "short.lib", row, row.rsplit(",", 1)[0]), "3 values"),
         "not a number": (garble(written, "word.lib", row, row.replace(",", ", x", 1)),
                          "not a number"),
@@ -205,8 +210,8 @@ def failing_inputs(written):
     }
 
 
-@pytest.mark.parametrize("case", ["missing", "no setup", "short row", "not a number",
-                                  "unparsed"])
+@pytest.mark.parametrize("case", ["missing", "no setup", "no setup fall", "short row",
+                                  "not a number", "unparsed"])
 def test_bad_liberty_fails(written, case, capsys):
     path, message = failing_inputs(written)[case]
     with pytest.raises(CheckError, match=message):

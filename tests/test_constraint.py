@@ -68,3 +68,14 @@ print(hold * 1e12, peak)
     hold_ps, peak = (float(x) for x in result.stdout.split())
     assert -80 < hold_ps < -30
     assert peak < 0.1 * 1.2
+
+
+def test_guess_from_entries_found():
+    import numpy as np
+    from bumtbf.measure.constraint import predict
+    values = np.array([[10.0, 14.0, np.nan], [30.0, np.nan, np.nan], [np.nan] * 3])
+    assert predict(values, 0, 0, 5.0) == 5.0
+    assert predict(values, 0, 2, 5.0) == 14.0
+    assert predict(values, 1, 1, 5.0) == 34.0
+    values[1, 0], values[2, 0] = 30.0, np.nan
+    assert predict(values, 2, 0, 5.0) == 50.0

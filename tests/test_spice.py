@@ -37,13 +37,17 @@ def test_early_stop_raises(run_python):
     assert "raised analysis ended" in result.stdout
 
 
-def test_timestep_too_small_raises(run_python):
-    result = run_python(session_code("""
-        try:
-            session.run({}, "tran 10p 5n 0 1e-30", stop=5e-9)
-        except SpiceError as error:
-            print("raised")
-    """))
+def test_singular_circuit_raises(run_python):
+    result = run_python("""
+from bumtbf import kit
+from bumtbf.spice import Session, SpiceError
+session = Session("run", kit.pdk_root(), kit.kit_path("spiceinit"))
+session.load("loop.sp", "* two sources in parallel\\nv1 a 0 1\\nv2 a 0 2\\nr1 a 0 1k\\n.end\\n")
+try:
+    session.run({}, "tran 10p 1n", stop=1e-9)
+except SpiceError as error:
+    print("raised")
+""")
     assert "raised" in result.stdout
 
 

@@ -136,6 +136,19 @@ class ConstraintBench:
         return -boundary, self.settings["disturbance"] * self.bench.vdd - margin
 
 
+def predict(values, i, j, first):
+    """Starting guess for entry (i, j) from the entries already found."""
+    if j > 0 and i > 0:
+        return values[i, j - 1] + values[i - 1, j] - values[i - 1, j - 1]
+    if j > 0:
+        return values[i, j - 1]
+    if i > 1:
+        return 2 * values[i - 1, 0] - values[i - 2, 0]
+    if i > 0:
+        return values[i - 1, 0]
+    return first
+
+
 def run(bench):
     """The family: setup and hold of the data pin against the clock on the kit's index."""
     settings = bench.settings["constraint"]
@@ -149,17 +162,14 @@ def run(bench):
     hold = {edge: np.full((len(index_1), len(index_2)), np.nan) for edge in ("rise", "fall")}
     hold_parts = {edge: [] for edge in ("rise", "fall")}
     for edge in ("rise", "fall"):
-        setup_guess, hold_guess = 100e-12, 0.0
         for i, transition_data in enumerate(index_1):
             for j, transition_clock in enumerate(index_2):
-                if j == 0 and i > 0:
-                    setup_guess, hold_guess = setup[edge][i - 1, 0], hold[edge][i - 1, 0]
                 setup[edge][i, j] = searches.setup(edge, transition_data, transition_clock,
-                                                   setup_guess)
-                value, peak = searches.hold(edge, transition_data, transition_clock, hold_guess)
+                                                   predict(setup[edge], i, j, 100e-12))
+                value, peak = searches.hold(edge, transition_data, transition_clock,
+                                            predict(hold[edge], i, j, 0.0))
                 hold[edge][i, j] = value
                 hold_parts[edge].append([i, j, peak])
-                setup_guess, hold_guess = setup[edge][i, j], hold[edge][i, j]
 
     def arc(timing_type, tables):
         return {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": timing_type,

@@ -71,11 +71,22 @@ def measure_arc(bench, output, index_1, index_2, measured):
 def refine(bench, output, index_1, index_2, tables, measured):
     """Add index points where a cell centre misses its interpolation.
 
-    Each centre is run once. A miss adds the midpoint of the axis whose half-step
-    change in the simulation is larger, and the added row or column is then run whole.
+    Each centre is run once. Where it misses, the midpoints of the cell's lower edges
+    along each axis are run too, and the midpoint of the axis that misses more is added.
+    Added rows and columns are then run whole.
     """
     settings = bench.settings["delay"]
     added = 0
+
+    def point(x, y):
+        if (x, y) not in measured:
+            measured[(x, y)] = measure_point(bench, x, y, output)
+        return measured[(x, y)]
+
+    def bound(value):
+        return max(settings["refine_error_pct"] / 100 * abs(value),
+                   settings["refine_error_ps"] * 1e-12)
+
     for _ in range(settings["refine_rounds"]):
         new_1, new_2 = set(), set()
         misses = []
@@ -83,19 +94,21 @@ def refine(bench, output, index_1, index_2, tables, measured):
             for j in range(len(index_2) - 1):
                 x = 0.5 * (index_1[i] + index_1[i + 1])
                 y = 0.5 * (index_2[j] + index_2[j + 1])
-                if (x, y) not in measured:
-                    measured[(x, y)] = measure_point(bench, x, y, output)
-                point = measured[(x, y)]
-                for key, value in point.items():
-                    guess = table.interpolate(index_1, index_2, tables[key].tolist(), x, y)
-                    bound = max(settings["refine_error_pct"] / 100 * abs(value),
-                                settings["refine_error_ps"] * 1e-12)
-                    if abs(guess - value) > bound:
-                        misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
-                                      f"{(guess - value) * 1e12:+.2f} ps")
-                        along_1 = abs(tables[key][i + 1, j] - tables[key][i, j])
-                        along_2 = abs(tables[key][i, j + 1] - tables[key][i, j])
-                        (new_1 if along_1 >= along_2 else new_2).add(x if along_1 >= along_2 else y)
+                centre = point(x, y)
+                missed = [key for key, value in centre.items()
+                          if abs(table.interpolate(index_1, index_2, tables[key].tolist(), x, y)
+                                 - value) > bound(value)]
+                if not missed:
+                    continue
+                along_1, along_2 = point(x, index_2[j]), point(index_1[i], y)
+                for key in missed:
+                    error = centre[key] - table.interpolate(index_1, index_2,
+                                                            tables[key].tolist(), x, y)
+                    misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
+                                  f"{error * 1e12:+.2f} ps")
+                    miss_1 = abs(along_1[key] - 0.5 * (tables[key][i, j] + tables[key][i + 1, j]))
+                    miss_2 = abs(along_2[key] - 0.5 * (tables[key][i, j] + tables[key][i, j + 1]))
+                    (new_1 if miss_1 > miss_2 else new_2).add(x if miss_1 > miss_2 else y)
         if not new_1 and not new_2:
             return index_1, index_2, tables, added
         index_1 = sorted(set(index_1) | new_1)

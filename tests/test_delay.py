@@ -1,0 +1,83 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from bumtbf import kit
+from bumtbf.measure import delay
+from bumtbf.measure.waveform import MeasureError, edge
+
+SETTINGS = kit.load_settings()
+
+
+def fake_bench(rounds=None):
+    settings = {key: dict(value) for key, value in SETTINGS.items()}
+    if rounds is not None:
+        settings["delay"]["refine_rounds"] = rounds
+    return SimpleNamespace(settings=settings, cell=SimpleNamespace(name="sg13g2_dfrbp_1"))
+
+
+def install(monkeypatch, function):
+    calls = []
+
+    def measure_point(bench, transition, load, output):
+        calls.append((transition, load))
+        value = function(transition, load)
+        return {"cell_rise": value, "cell_fall": value, "rise_transition": value,
+                "fall_transition": value}
+    monkeypatch.setattr(delay, "measure_point", measure_point)
+    return calls
+
+
+def run_refine(bench, index_1, index_2):
+    measured = {}
+    tables = delay.measure_arc(bench, "Q", index_1, index_2, measured)
+    return delay.refine(bench, "Q", index_1, index_2, tables, measured)
+
+
+def bump(size):
+    # 300 ps plus a bump on the load axis whose midpoint misses interpolation by size
+    return lambda transition, load: 300e-12 + size * 4 * (load / 1e-12) * (1 - load / 1e-12)
+
+
+def test_midpoint_just_inside_the_bound_adds_nothing(monkeypatch):
+    # the bound at 300 ps is max(3 percent, 1.5 ps) = 9 ps
+    install(monkeypatch, bump(8.9e-12))
+    index_1, index_2, _, added = run_refine(fake_bench(), [0.0, 1e-9], [0.0, 1e-12])
+    assert added == 0 and index_2 == [0.0, 1e-12]
+
+
+def test_midpoint_just_past_the_bound_adds_a_load_point(monkeypatch):
+    install(monkeypatch, bump(9.6e-12))
+    index_1, index_2, tables, added = run_refine(fake_bench(), [0.0, 1e-9], [0.0, 1e-12])
+    assert added >= 1 and 0.5e-12 in index_2 and index_1 == [0.0, 1e-9]
+
+
+def test_points_already_run_are_not_run_again(monkeypatch):
+    calls = install(monkeypatch, bump(9.6e-12))
+    run_refine(fake_bench(), [0.0, 1e-9], [0.0, 1e-12])
+    assert len(calls) == len(set(calls))
+
+
+def test_refinement_that_never_settles_fails(monkeypatch):
+    # a kink that interpolation keeps missing after one round
+    install(monkeypatch, lambda transition, load: 300e-12 + 200e-12 * abs(load / 1e-12 - 0.3))
+    with pytest.raises(MeasureError, match="still miss"):
+        run_refine(fake_bench(rounds=1), [0.0, 1e-9], [0.0, 1e-12])
+
+
+def test_edge_transition_by_hand():
+    # a linear output ramp from 0 to 1.2 V over 100 ps: 20 to 80 percent takes 60 ps
+    time = np.linspace(0, 200e-12, 2001)
+    values = np.clip((time - 50e-12) / 100e-12, 0, 1) * 1.2
+    header = kit.read_header(kit.corner("typ"))
+    at, transition = edge(time, values, 1.2, 1, 0.0, header.thresholds)
+    assert at == pytest.approx(100e-12, rel=1e-6)
+    assert transition == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_edge_without_a_crossing_fails():
+    time = np.linspace(0, 1e-9, 11)
+    header = kit.read_header(kit.corner("typ"))
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        edge(time, np.zeros(11), 1.2, 1, 0.0, header.thresholds)

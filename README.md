@@ -16,7 +16,7 @@ The tests:
 
     python3 -m pip install -e . && python3 -m pytest -q
 
-`.ci/run` calls the second command, then characterises the sample afresh, emits it, measures its setup and hold again against the kit's own netlist, prints the open items and runs the sign-off.
+`.ci/run` calls the second command, then characterises the sample afresh, emits it, checks the unseen metastability points, measures setup and hold again against the kit's own netlist, prints the open items and runs the sign-off.
 
 ## Requirements
 
