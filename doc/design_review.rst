@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification by reviewers who had no part in it, each hunting one kind of failure (ordinary operation, limits and errors, budgets) by working concrete cases through it. A second review added the cases S1 to S4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
