@@ -17,6 +17,13 @@ def _cells(text):
     return cells
 
 
+def _jobs(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError("needs at least one worker")
+    return value
+
+
 def _setup(arguments):
     kit.check_pdk(arguments.pdk)
     kit.pdk_root()
@@ -112,7 +119,7 @@ def parser():
     command.add_argument("--cells", type=_cells, default=SAMPLE)
     command.add_argument("--only", type=_cells, help="families, comma separated")
     command.add_argument("--force", action="store_true")
-    command.add_argument("--jobs", type=int, default=os.cpu_count())
+    command.add_argument("--jobs", type=_jobs, default=len(os.sched_getaffinity(0)))
     command.set_defaults(handler=char)
 
     command = commands.add_parser("emit", help="write models from the characterised families")

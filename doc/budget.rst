@@ -11,14 +11,14 @@ family         runs  time on one core (s)
 ============== ===== ==================================================
 constraint     641   800
 delay          258   555
-metastability  161   150 to 170
-capacitance    3     4 to 5
-all            1063  about 1,510
+metastability  161   151
+capacitance    3     5
+all            1063  1,515
 ============== ===== ==================================================
 
 The delay family ran 98 points on the 7 by 7 grids of Q and Q_N, the cell centres and the edge midpoints of the misses, and the rows and columns that the refinement added (the 6.6 fF and 12.2 fF loads, and a 1.885 ns transition for Q_N). The constraint family ran 64 searches (setup and hold, both data edges, 4 by 4), about 10 runs each, with one disturbance run at each hold entry.
 
-``bumtbf char --cells sg13g2_dfrbp_1 --jobs 2`` on two cores (``taskset -c 5,6``) took 791 s, and ``--jobs 4`` on four cores took 789 s, because the constraint family is one unit of work and sets the pace. ``--jobs 1`` on one core (``taskset -c 7``) took the sum of the families, as in the table.
+``bumtbf char --cells sg13g2_dfrbp_1 --jobs 2`` on two cores (``taskset -c 5,6``) took 791 s, and ``--jobs 4`` on four cores took 789 s, because the constraint family is one unit of work and sets the pace. ``--jobs 1`` on one core (``taskset -c 7``) took 1,515 s, the sum of the families.
 
 Single runs
 -----------

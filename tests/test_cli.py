@@ -28,3 +28,9 @@ def test_emit_refuses_a_truncated_family(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "emit", "--liberty"]) == 1
     assert "garbled family file" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+def test_no_workers_is_refused():
+    import pytest
+    with pytest.raises(SystemExit):
+        cli.main(["char", "--jobs", "0"])

@@ -1,11 +1,7 @@
 import textwrap
+from pathlib import Path
 
-DECK = """* rc divider
-r1 in out 1k
-c1 out 0 1p
-vin in 0 pwl(0 0 1n 1)
-.end
-"""
+DECK = (Path(__file__).resolve().parent / "cases" / "rc_divider.sp").read_text()
 
 
 def session_code(body):
