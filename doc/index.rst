@@ -46,9 +46,9 @@ capacitance                    one 100 ps ramp                         charge ov
 
 Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most three rounds. The written table then carries its own index.
 
-The offset is the time of the clock edge minus the time of the data edge, both at 50 percent, so a positive offset is data ahead of the clock. The setup time of a data edge is the offset at which clock-to-Q, with Q starting at the opposite level, has grown 10 percent over its value with the data 1.5 ns ahead. The hold time is found in two states. With Q starting opposite to the old data, the boundary is the offset at which clock-to-Q of capturing the old value has grown 10 percent. With Q already at the old value, the output must also move by less than 10 percent of VDD at that offset, and where it does not, that boundary is searched as well and the stricter one is kept. Liberty's hold is the time that data must stay after the clock edge, so hold = -(boundary offset). Measuring the hold only with Q at the old value would put it at the balance point, about 80 ps past the kit's value on sg13g2_dfrbp_1.
+The offset is the time of the clock edge minus the time of the data edge, both at 50 percent, so a positive offset is data ahead of the clock. The setup time of a data edge is the offset at which clock-to-Q, with Q starting at the opposite level, has grown 10 percent over its value with the data 1.5 ns ahead. The hold time is found in two states. With Q starting opposite to the old data, the boundary is the offset at which clock-to-Q of capturing the old value has grown 10 percent. With Q already at the old value, the output must also move by less than 10 percent of VDD at that offset, and where it does not, that boundary is searched as well and the stricter one is kept. Liberty's hold is the time that data must stay after the clock edge, so hold = -(boundary offset). Measured only with Q at the old value, the hold would sit at the balance point, where the kept output first moves.
 
-Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts at the neighbouring entry plus or minus 64 ps and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
+Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts 64 ps either side of a guess taken from the entries already found (the neighbour in the row, or the neighbour plus the step between the two entries beside it in the previous row) and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
 
 Metastability
 -------------
