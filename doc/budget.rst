@@ -38,4 +38,16 @@ The slow ramp with a light load is the costliest run, because the output still s
 Continuous integration
 ----------------------
 
-The whole ``.ci/run`` on two cores is given below with the run that made it. It must stay under 45 minutes, and where it does not, the sample is cut before any bound is.
+The whole ``.ci/run`` on two cores must stay under 45 minutes, and where it does not, the sample is cut before any bound is. It was run on a fresh clone of commit 2df8dbf with an empty HOME and ``taskset -c 2,3``, while another CI run used two other cores.
+
+====================================================  ==========
+step                                                  time (s)
+====================================================  ==========
+pytest (254 passed, 1 listed miss)                    79
+characterisation of the sample, two workers           773
+unseen-point check, re-measurement, pending list      about 150
+signoff run, of which the setup-swap fault took 305   about 310
+whole ``.ci/run``                                     1,314
+====================================================  ==========
+
+An earlier run of the same script counted its workers with ``nproc`` while OMP_NUM_THREADS=1 was set, so it characterised on one worker and took 1,925 s. The script now counts cores without that variable.
