@@ -36,8 +36,9 @@ def test_rejected_fit_must_be_listed():
     {},
     {"edges": {"rise": EDGE}},
     with_edge("fall", unseen=None),
-    with_edge("fall", unseen={"error": "2 ps", "passed": True}),
+    with_edge("fall", unseen={"error": "2 ps", "error_relative": 0.01, "passed": True}),
     with_edge("fall", unseen={"error": 1e-12, "passed": "yes"}),
+    with_edge("rise", unseen={"error": 1e-12, "passed": True}),
 ])
 def test_missing_or_garbled_result_fails(result):
     with pytest.raises(UnseenError):

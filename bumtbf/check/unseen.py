@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 from .. import kit, store
 from .pending import PendingError, read as read_pending
@@ -29,7 +28,8 @@ def judge(result, pending_keys, cell):
             continue
         unseen = entry.get("unseen")
         if not isinstance(unseen, dict) or not isinstance(unseen.get("passed"), bool) \
-                or not isinstance(unseen.get("error"), (int, float)):
+                or not all(isinstance(unseen.get(key), (int, float))
+                           for key in ("error", "error_relative")):
             raise UnseenError(f"{cell} data {edge}: no unseen-point result")
         lines.append(f"{cell} data {edge}: unseen points worst error "
                      f"{unseen['error'] * 1e12:.2f} ps ({unseen['error_relative'] * 100:.2f}%), "

@@ -95,20 +95,22 @@ def refine(bench, output, index_1, index_2, tables, measured):
                 x = 0.5 * (index_1[i] + index_1[i + 1])
                 y = 0.5 * (index_2[j] + index_2[j + 1])
                 centre = point(x, y)
-                missed = [key for key, value in centre.items()
-                          if abs(table.interpolate(index_1, index_2, tables[key].tolist(), x, y)
-                                 - value) > bound(value)]
+                errors = {key: value - table.interpolate(index_1, index_2, tables[key].tolist(),
+                                                         x, y)
+                          for key, value in centre.items()}
+                missed = [key for key, error in errors.items() if abs(error) > bound(centre[key])]
                 if not missed:
                     continue
                 along_1, along_2 = point(x, index_2[j]), point(index_1[i], y)
                 for key in missed:
-                    error = centre[key] - table.interpolate(index_1, index_2,
-                                                            tables[key].tolist(), x, y)
                     misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
-                                  f"{error * 1e12:+.2f} ps")
+                                  f"{errors[key] * 1e12:+.2f} ps")
                     miss_1 = abs(along_1[key] - 0.5 * (tables[key][i, j] + tables[key][i + 1, j]))
                     miss_2 = abs(along_2[key] - 0.5 * (tables[key][i, j] + tables[key][i, j + 1]))
-                    (new_1 if miss_1 > miss_2 else new_2).add(x if miss_1 > miss_2 else y)
+                    if miss_1 > miss_2:
+                        new_1.add(x)
+                    else:
+                        new_2.add(y)
         if not new_1 and not new_2:
             return index_1, index_2, tables, added
         index_1 = sorted(set(index_1) | new_1)
