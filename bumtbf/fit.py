@@ -52,49 +52,114 @@ def _line(d, t):
     return float(a), float(tau)
 
 
+# taus that differ by less than this share are equal to rounding, so the longer run wins
+TIE = 1e-9
+
+
+def _halves(d, t):
+    half = (len(d) + 1) // 2
+    return _line(d[:half], t[:half])[1], _line(d[-half:], t[-half:])[1]
+
+
+def _slope_run(slopes, tolerance):
+    median = np.median(slopes)
+    return bool(np.all(slopes > 0) and np.all(np.abs(slopes - median) <= tolerance * median))
+
+
 def log_region(distances, times, settings):
+    """The log region of one side: offsets and resolution times, deepest last.
+
+    Of the runs of consecutive points that meet both rules (every slope within the tolerance
+    of the run's median, tau of its halves in agreement), the one with the largest tau is
+    taken, ties going to the longer and then the deeper run.
+    """
     d, t = _side(distances, times, 2)
     order = np.argsort(-d)
     d, t = d[order], t[order]
     if np.any(np.diff(d) == 0):
         raise FitError("an offset appears twice")
 
-    # every run is tried, because a run's median moves as it grows and a run that fails
-    # can still sit inside a longer one that holds
     slopes = np.diff(t) / np.diff(-np.log(d))
     tolerance = settings["region_slope_tolerance"]
-    best = None
-    for start in range(len(slopes)):
-        for stop in range(start + 1, len(slopes) + 1):
-            run = slopes[start:stop]
-            median = np.median(run)
-            if np.any(run <= 0) or np.any(np.abs(run - median) > tolerance * median):
-                continue
-            if best is None or (stop - start, start) > best:
-                best = (stop - start, start)
+    minimum = settings["region_min_points"]
 
-    count = best[0] + 1 if best else 0
-    if count < settings["region_min_points"]:
-        raise FitError(f"log region holds {count} points, "
-                       f"at least {settings['region_min_points']} needed")
-    start = best[1]
-    return d[start:start + count], t[start:start + count]
+    # every run is tried, because a run's median moves as it grows and a run that fails
+    # can still sit inside a longer one that holds
+    candidates = []
+    longest = None
+    for start in range(len(d) - 1):
+        for stop in range(start + 2, len(d) + 1):
+            if not _slope_run(slopes[start:stop - 1], tolerance):
+                continue
+            if longest is None or stop - start > longest[1] - longest[0]:
+                longest = (start, stop)
+            if stop - start < minimum:
+                continue
+            tau = _line(d[start:stop], t[start:stop])[1]
+            upper, lower = _halves(d[start:stop], t[start:stop])
+            if abs(upper - lower) / tau <= settings["half_agreement"]:
+                candidates.append((tau, stop - start, stop, start))
+
+    if not candidates:
+        raise FitError(_no_region(d, t, longest, settings))
+    largest = max(tau for tau, *_ in candidates)
+    tied = [entry for entry in candidates if entry[0] >= largest * (1 - TIE)]
+    _, count, stop, start = max(tied, key=lambda entry: (entry[1], entry[2]))
+    return d[start:stop], t[start:stop]
+
+
+def _no_region(d, t, longest, settings):
+    count = 0 if longest is None else longest[1] - longest[0]
+    minimum = settings["region_min_points"]
+    if count < minimum:
+        return f"log region holds {count} points, at least {minimum} needed"
+    start, stop = longest
+    tau = _line(d[start:stop], t[start:stop])[1]
+    upper, lower = _halves(d[start:stop], t[start:stop])
+    return (f"no run of at least {minimum} points meets both rules: the longest run within "
+            f"the slope tolerance holds {count} points ({d[start]:.3g} to {d[stop - 1]:.3g} s), "
+            f"and tau of its upper half {upper * 1e12:.2f} ps and of its lower half "
+            f"{lower * 1e12:.2f} ps differ by {abs(upper - lower) / tau:.2%}, more than "
+            f"{settings['half_agreement']:.0%}; no shorter run agrees")
 
 
 def fit_side(distances, times, settings):
     d, t = log_region(distances, times, settings)
     a, tau = _line(d, t)
-    half = (len(d) + 1) // 2
-    tau_upper = _line(d[:half], t[:half])[1]
-    tau_lower = _line(d[-half:], t[-half:])[1]
-    spread = abs(tau_upper - tau_lower) / tau
-    if spread > settings["half_agreement"]:
-        raise FitError(f"tau of the upper half {tau_upper * 1e12:.2f} ps and of the lower half "
-                       f"{tau_lower * 1e12:.2f} ps differ by {spread:.2%}, "
-                       f"more than {settings['half_agreement']:.0%}")
+    tau_upper, tau_lower = _halves(d, t)
     residual = np.abs(t - (a - tau * np.log(d)))
     return SideFit(a, tau, len(d), float(d.min()), float(d.max()), tau_upper, tau_lower,
                    True, float(residual.max()))
+
+
+def fit_on(distances, times, region):
+    """The law t = a - tau ln(d) fitted to other times over a region already chosen."""
+    d, t = _side(distances, times, 2)
+    inside = (d >= region.d_min * (1 - 1e-9)) & (d <= region.d_max * (1 + 1e-9))
+    if int(inside.sum()) != region.points:
+        raise FitError(f"{int(inside.sum())} points lie in the fitted range "
+                       f"{region.d_min:.3g} to {region.d_max:.3g} s, {region.points} expected")
+    a, tau = _line(d[inside], t[inside])
+    return a, tau
+
+
+def bounded(distances, times, settings):
+    """Largest resolution time of a side whose resolution time has stopped growing, or None.
+
+    A side is bounded when its slope over the deepest points is under a share of its
+    largest slope between neighbours.
+    """
+    d, t = _side(distances, times, 2)
+    order = np.argsort(-d)
+    d, t = d[order], t[order]
+    count = settings["bounded_points"]
+    if len(d) < count:
+        return None
+    slopes = np.diff(t) / np.diff(-np.log(d))
+    deep = (t[-1] - t[-count]) / (np.log(d[-count]) - np.log(d[-1]))
+    if slopes.max() <= 0 or deep < settings["bounded_share"] * slopes.max():
+        return float(t.max())
+    return None
 
 
 def side_window(fit, tcq0):

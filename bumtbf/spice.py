@@ -112,7 +112,8 @@ class Session:
         self._lines.clear()
         self.command("destroy all")
         for key, value in params.items():
-            self.command(f"alterparam {key}={value:.15g}")
+            # all 17 digits, because a deep bisection step is 1e-25 s on an edge near 2 ns
+            self.command(f"alterparam {key}={value:.17g}")
         self.command("reset")
         self.command(analysis)
         self.runs += 1

@@ -8,7 +8,8 @@ from .bench import DECKS, prepare_netlist
 
 PACKAGE = Path(__file__).resolve().parent
 # the code that produces a family's numbers; the writers and checks are left out
-MEASURING_CODE = ("spice.py", "bench.py", "kit.py", "logic.py", "fit.py", "measure/*.py")
+MEASURING_CODE = ("spice.py", "bench.py", "kit.py", "logic.py", "netlist.py", "fit.py",
+                  "measure/*.py")
 
 FAMILIES = ("delay", "constraint", "capacitance", "metastability")
 

@@ -91,35 +91,101 @@ def test_region_of_seven_points_fails():
         fit_side(D, bent(7), SETTINGS)
 
 
+def framed(run_slopes):
+    # a run between a curved head and a collapsing tail, whose slopes no run shares
+    head = [0.2, 0.4, 0.6, 0.8][:16 - len(run_slopes)]
+    tail = [0.6, 0.4, 0.25, 0.15, 0.1, 0.06, 0.04][:16 - len(head) - len(run_slopes)]
+    return from_slopes(head + list(run_slopes) + tail)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_slope_within_tolerance_stays(sign):
-    slopes = [1.0] * 16
-    slopes[8] = 1 + sign * 0.029
-    d, t = log_region(D, from_slopes(slopes), SETTINGS)
-    assert len(d) == 17
+    d, t = log_region(D, framed([1, 1, 1, 1 + sign * 0.029, 1, 1, 1]), SETTINGS)
+    assert len(d) == 8
+    assert d[0] == near(1e-13) and d[-1] == near(10 ** -16.5)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_slope_past_tolerance_splits(sign):
-    slopes = [1.0] * 16
-    slopes[8] = 1 + sign * 0.031
-    d, t = log_region(D, from_slopes(slopes), SETTINGS)
+    with pytest.raises(FitError, match="holds 4 points"):
+        log_region(D, framed([1, 1, 1, 1 + sign * 0.031, 1, 1, 1]), SETTINGS)
+
+
+PER_DECADE = TAU * math.log(10)
+
+
+@pytest.mark.parametrize("shallow, deep", [(139, 150), (150, 139)])
+def test_two_plateaus_give_the_larger_tau_in_either_order(shallow, deep):
+    # 9 points at one slope per decade and 8 at the other, apart by a steep step
+    slopes = [shallow / 150] * 8 + [3.0] + [deep / 150] * 7
+    fit = fit_side(D, from_slopes(slopes) * 150 / 150, dict(SETTINGS))
+    steep = 150 / 150 * TAU
+    assert fit.tau == near(steep, rel=1e-9)
+    assert fit.points == (8 if deep == 150 else 9)
+    assert fit.d_min == near(1e-19 if deep == 150 else 1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(8, 7), (7, 8)])
+def test_equal_taus_go_to_the_longer_run(first, second):
+    d, t = log_region(D, from_slopes([1.0] * first + [3.0] + [1.0] * second), SETTINGS)
     assert len(d) == 9
-    assert d[0] == near(1e-11) and d[-1] == near(1e-15)
+    assert d[-1] == near(1e-19 if second > first else 1e-15)
 
 
-@pytest.mark.parametrize("first, second", [(1.0, 1.2), (1.2, 1.0)])
-def test_tied_runs_go_to_the_deeper(first, second):
-    d, t = log_region(D, from_slopes([first] * 7 + [3.0, 2.0] + [second] * 7), SETTINGS)
+def test_equal_taus_and_lengths_go_to_the_deeper_run():
+    d, t = log_region(D, from_slopes([1.0] * 7 + [3.0, 2.0] + [1.0] * 7), SETTINGS)
     assert len(d) == 8 and d[-1] == near(1e-19)
-    assert np.diff(t) / np.diff(-np.log(d)) == near(second * TAU)
 
 
-@pytest.mark.parametrize("shallow, deep", [(8, 7), (7, 8)])
-def test_longer_run_wins_on_either_side(shallow, deep):
-    d, t = log_region(D, from_slopes([1.0] * shallow + [3.0] + [1.2] * deep), SETTINGS)
-    assert len(d) == 9
-    assert d[-1] == near(1e-19 if deep > shallow else 1e-15)
+def longest_slope_run(d, t):
+    """Halves' spread of the longest run within the slope tolerance, the rule used before."""
+    slopes = np.diff(t) / np.diff(-np.log(d))
+    best = (0, 0)
+    for start in range(len(slopes)):
+        for stop in range(start + 1, len(slopes) + 1):
+            run = slopes[start:stop]
+            if np.all(np.abs(run - np.median(run)) <= 0.03 * np.median(run)) \
+                    and stop - start > best[1] - best[0]:
+                best = (start, stop)
+    points = slice(best[0], best[1] + 1)
+    x, y = -np.log(d[points]), t[points]
+    half = (len(x) + 1) // 2
+    upper, lower = np.polyfit(x[:half], y[:half], 1)[0], np.polyfit(x[-half:], y[-half:], 1)[0]
+    return len(x), abs(upper - lower) / np.polyfit(x, y, 1)[0]
+
+
+def test_creeping_slope_takes_the_deepest_run_that_converges():
+    # the slope creeps from 134 to 145 ps per decade: the run within 3 percent of its median
+    # spans both ends and its halves disagree, while the deepest 8 points converge
+    k = np.arange(22, 38) + 0.5
+    per_decade = 149.6 - 100 / (k - 16)
+    t = from_slopes(per_decade / (TAU * 1e12 * math.log(10)))
+    fit = fit_side(D, t, SETTINGS)
+    assert fit.points == 8 and fit.d_min == near(1e-19)
+    assert abs(fit.tau_upper - fit.tau_lower) / fit.tau < 0.02
+
+    count, spread = longest_slope_run(D, t)
+    assert count > 8 and spread > 0.02
+
+
+def test_sg13g2_dfrbp_1_rising_capture_converges_in_its_deepest_points():
+    # the rising edge that the longest-run rule rejected (halves 63.46 and 64.75 ps)
+    d, t = np.loadtxt(Path(__file__).parent / "cases" / "sg13g2_dfrbp_1_typ_rise_capture.txt",
+                      unpack=True)
+    fit = fit_side(d, t, SETTINGS)
+    assert fit.points == 8
+    assert fit.d_max == near(10 ** -15.5) and fit.d_min == near(1e-19)
+    assert fit.tau * 1e12 == pytest.approx(64.625, abs=0.005)
+
+    count, spread = longest_slope_run(d, t)
+    assert count == 12 and spread == pytest.approx(0.0201, abs=5e-4)
+
+
+def test_slope_that_creeps_everywhere_gives_no_region():
+    # 0.6 percent more slope at every step: any 8 points hold the slope rule, no halves agree
+    slopes = 1.006 ** np.arange(16)
+    with pytest.raises(FitError, match="no run of at least 8 points meets both rules"):
+        fit_side(D, from_slopes(slopes), SETTINGS)
 
 
 def test_flattened_tail_is_left_out():
@@ -140,16 +206,17 @@ def test_flat_or_falling_slopes_make_no_region(slope):
 # half agreement
 
 def halves(spread):
-    # the upper half rises at tau (1 + s/2) and the lower at tau (1 - s/2), so the whole fit keeps TAU
-    return from_slopes([1 + spread / 2] * 8 + [1 - spread / 2] * 8)
+    # 8 points whose upper half rises at tau (1 + s/2) and lower half at tau (1 - s/2)
+    return framed([1 + spread / 2] * 3 + [1.0] + [1 - spread / 2] * 3)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halves_within_agreement_converge(sign):
     fit = fit_side(D, halves(sign * 0.019), SETTINGS)
-    assert fit.converged and fit.points == 17
-    assert fit.tau == near(TAU, rel=1e-9)
-    assert abs(fit.tau_upper - fit.tau_lower) / fit.tau == near(0.019, rel=1e-6)
+    assert fit.converged and fit.points == 8
+    assert fit.tau_upper == near(TAU * (1 + sign * 0.0095), rel=1e-9)
+    assert fit.tau_lower == near(TAU * (1 - sign * 0.0095), rel=1e-9)
+    assert abs(fit.tau_upper - fit.tau_lower) / fit.tau == pytest.approx(0.019, rel=1e-2)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -165,7 +232,7 @@ def test_odd_region_shares_its_middle_point():
     # nine points; only the step on each side of the middle point departs from TAU
     t = from_slopes([0.3, 0.7] + [1.0] * 3 + [1.01, 0.99] + [1.0] * 3
                     + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
-    fit = fit_side(D, t, SETTINGS)
+    fit = fit_side(D, t, dict(SETTINGS, region_min_points=9))
     assert fit.points == 9
 
     # five points at unit spacing rising 0, 1, 2, 3, 4.01 have a least-squares slope of 10.02 / 10

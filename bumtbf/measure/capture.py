@@ -21,6 +21,8 @@ class Capture:
     time: np.ndarray
     output: np.ndarray
     vdd: float
+    # difference of the master-latch pair, where the run recorded it
+    master: np.ndarray = None
 
     def delay(self, level):
         """Time from the clock edge to the output's first 50 percent crossing towards level."""
@@ -36,6 +38,14 @@ class Capture:
     def resolution(self):
         """Time from the clock edge to the output's last 50 percent crossing, or None."""
         at = last_crossing(self.time, self.output, 0.5 * self.vdd, self.clock_edge)
+        return None if at is None else at - self.clock_edge
+
+    def master_resolution(self):
+        """Time from the clock edge to the last crossing of half VDD by the master pair's
+        difference, or None."""
+        if self.master is None:
+            return None
+        at = last_crossing(self.time, np.abs(self.master), 0.5 * self.vdd, self.clock_edge)
         return None if at is None else at - self.clock_edge
 
     def peak(self, level):
@@ -60,7 +70,7 @@ def output_pin(bench):
 
 
 def run(bench, levels, transition_data, transition_clock, offset, window, load,
-        family="constraint"):
+        family="constraint", pair=None):
     """Run the capture deck; window is the time kept after the capturing edge starts."""
     ramp_clock = bench.ramp(transition_clock)
     ramp_data = bench.ramp(transition_data)
@@ -81,4 +91,7 @@ def run(bench, levels, transition_data, transition_clock, offset, window, load,
     params.update({f"cl_{name.lower()}": value
                    for name, value in bench.load_params({output: load}).items()})
     time = bench.run(params, stop, bench.step(family, load))
-    return Capture(clock_edge, stop, time, bench.vector(output), bench.vdd)
+    master = None
+    if pair is not None:
+        master = bench.vector(f"x1.{pair[0]}") - bench.vector(f"x1.{pair[1]}")
+    return Capture(clock_edge, stop, time, bench.vector(output), bench.vdd, master)

@@ -4,7 +4,7 @@ from dataclasses import asdict
 
 import numpy as np
 
-from .. import fit, logic
+from .. import fit, logic, netlist
 from ..spice import SpiceError
 from . import capture, delay
 from .waveform import MeasureError
@@ -65,49 +65,61 @@ def _attempt(run_offset, offset, window):
             from error
 
 
-def balance_point(run_offset, level, settings, floor):
-    """Offset at which the captured value changes, by a fixed number of bisection steps.
+def bisect(run_offset, level, settings, floor, low, high, steps, runs):
+    """Bisection steps from the bracket (low, high), whose upper end captures level.
 
-    run_offset(offset, window) returns a Capture-like run. A run above the balance point
-    captures level. The window of a run is the resolution time expected at the half width
-    of the bracket plus the margin, drawn from the captures already run.
+    runs holds the runs already made and grows with each step. The window of a run is the
+    resolution time expected at the half width of the bracket plus the margin, drawn from
+    the captures already run. A run still unresolved at the end of its window is repeated
+    once with the window doubled before it raises.
     """
-    bracket = settings["bracket_ps"] * 1e-12
     margin = settings["window_margin_ps"] * 1e-12
-    runs = []
-    points = []
 
     def captures(offset, distance):
+        points = [(run["distance"], run["t_res"]) for run in runs if run["t_res"] is not None]
         window = expected_resolution(points, distance, floor) + margin
-        result = _attempt(run_offset, offset, window)
-        try:
-            captured = outcome(result, level, settings)
-        except Unresolved as error:
-            raise Unresolved(f"bisection at offset {offset * 1e12:.9f} ps, "
-                             f"window {window * 1e12:.1f} ps: {error}") from None
-        resolution = result.resolution() if captured else None
-        runs.append({"offset": offset, "window": window, "captured": captured,
-                     "t_res": resolution})
-        if resolution is not None:
-            points.append((distance, resolution))
-        return captured
+        problem = None
+        for attempt, length in enumerate((window, 2 * window)):
+            result = _attempt(run_offset, offset, length)
+            try:
+                captured = outcome(result, level, settings)
+            except Unresolved as error:
+                problem = error
+                continue
+            resolution = result.resolution() if captured else None
+            runs.append({"offset": offset, "distance": distance, "window": length,
+                         "captured": captured, "t_res": resolution, "reruns": attempt})
+            return captured
+        raise Unresolved(f"bisection at offset {offset * 1e12:.9f} ps, window "
+                         f"{window * 1e12:.1f} ps and again {2 * window * 1e12:.1f} ps: "
+                         f"{problem}")
 
-    # bracket ends
-    if not captures(bracket, bracket):
-        raise MetastabilityError(f"no capture with data {bracket * 1e12:.0f} ps ahead of the "
-                                 f"clock: the bracket does not hold the balance point")
-    if captures(-bracket, bracket):
-        raise MetastabilityError(f"capture with data {bracket * 1e12:.0f} ps after the "
-                                 f"clock: the bracket does not hold the balance point")
+    if not runs:
+        if not captures(high, high):
+            raise MetastabilityError(f"no capture with data {high * 1e12:.0f} ps ahead of the "
+                                     f"clock: the bracket does not hold the balance point")
+        if captures(low, -low):
+            raise MetastabilityError(f"capture with data {-low * 1e12:.0f} ps after the "
+                                     f"clock: the bracket does not hold the balance point")
 
-    low, high = -bracket, bracket
-    for _ in range(settings["bisection_steps"]):
+    for _ in range(steps):
         middle = 0.5 * (low + high)
         if captures(middle, 0.5 * (high - low)):
             high = middle
         else:
             low = middle
     return 0.5 * (low + high), (low, high), runs
+
+
+def balance_point(run_offset, level, settings, floor):
+    """Offset at which the captured value changes, by a fixed number of bisection steps.
+
+    run_offset(offset, window) returns a Capture-like run. A run above the balance point
+    captures level.
+    """
+    bracket = settings["bracket_ps"] * 1e-12
+    return bisect(run_offset, level, settings, floor, -bracket, bracket,
+                  settings["bisection_steps"], [])
 
 
 def resolve(run_offset, offset, window, level, capture_side, settings):
@@ -148,7 +160,7 @@ def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
                                           settings)
         resolution = result.resolution()
         rows.append({"d": float(distance), "offset": float(offset), "window": float(window),
-                     "t_res": resolution})
+                     "t_res": resolution, "t_master": result.master_resolution()})
         reruns += attempt
         if resolution is not None:
             points.append((distance, resolution))
@@ -157,7 +169,7 @@ def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
 
 def unseen(run_offset, level, delta0, side_fit, side, points, floor, settings):
     """Resolution times at the unseen offsets inside a side's fitted range."""
-    distances = [d for d in fit.unseen_distances(settings["k_first"], settings["k_last"])
+    distances = [d for d in fit.unseen_distances(settings["k_first"], settings["k_deep"])
                  if side_fit.d_min < d < side_fit.d_max]
     if not distances:
         raise MetastabilityError(f"no unseen offset inside the fitted range "
@@ -174,49 +186,92 @@ def unseen(run_offset, level, delta0, side_fit, side, points, floor, settings):
     return {"points": rows, "error": error, "error_relative": relative, "passed": passed}, reruns
 
 
+def judge_side(rows, settings):
+    """The entry of one side and its fit, or None where the side has no fit."""
+    events = [row for row in rows if row["t_res"] is not None]
+    if not events:
+        return {"events": False}, None
+    d = [row["d"] for row in events]
+    t = [row["t_res"] for row in events]
+    try:
+        bound = fit.bounded(d, t, settings)
+        if bound is not None:
+            return {"events": True, "bounded": bound}, None
+        side_fit = fit.fit_side(d, t, settings)
+    except fit.FitError as error:
+        return {"events": True, "rejected": str(error)}, None
+
+    figures = asdict(side_fit)
+    del figures["converged"]
+    entry = {"events": True, "fit": figures}
+
+    # the master pair's divergence over the same region, where the runs recorded it
+    masters = [row.get("t_master") for row in events]
+    if all(value is not None for value in masters):
+        try:
+            a, tau = fit.fit_on(d, masters, side_fit)
+            entry["master"] = {"a": a, "tau": tau}
+        except fit.FitError as error:
+            entry["master"] = {"rejected": str(error)}
+    return entry, side_fit
+
+
+def _distances(rows, delta0):
+    for row in rows:
+        row["d"] = abs(row["offset"] - delta0)
+
+
 def measure_edge(run_offset, level, settings, launch, tcq0):
     """Balance point, sweeps, fits and windows of one data edge.
 
     launch is the edge's own launching delay, which floors the expected resolution times,
     and tcq0 the cell's, which the windows refer to.
     """
-    delta0, bracket, bisection = balance_point(run_offset, level, settings, launch)
+    bracket = settings["bracket_ps"] * 1e-12
+    bisection = []
+    delta0, (low, high), _ = bisect(run_offset, level, settings, launch, -bracket, bracket,
+                                    settings["bisection_steps"], bisection)
 
     # captures of the bisection, at their distance from the balance point
     points = [(abs(run["offset"] - delta0), run["t_res"]) for run in bisection
               if run["t_res"] is not None and run["offset"] != delta0]
 
+    # both sides to the usual depth
     distances = fit.sweep_distances(settings["k_first"], settings["k_last"])
     sweeps = {}
-    reruns = 0
+    reruns = sum(run["reruns"] for run in bisection)
     for side in SIDES:
         sweeps[side], count = sweep(run_offset, level, delta0, distances, side, points, launch,
                                     settings)
         reruns += count
+    judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
 
-    sides = {}
-    fits = {}
-    for side, rows in sweeps.items():
-        events = [row for row in rows if row["t_res"] is not None]
-        if not events:
-            sides[side] = {"events": False}
-            continue
-        try:
-            fits[side] = fit.fit_side([row["d"] for row in events],
-                                      [row["t_res"] for row in events], settings)
-        except fit.FitError as error:
-            sides[side] = {"events": True, "rejected": str(error)}
-            continue
-        figures = asdict(fits[side])
-        del figures["converged"]
-        sides[side] = {"events": True, "fit": figures}
+    # deeper, where a side with events is neither bounded nor fitted
+    deep = [side for side, (entry, _) in judged.items() if "rejected" in entry]
+    if deep:
+        before = len(bisection)
+        delta0, (low, high), _ = bisect(run_offset, level, settings, launch, low, high,
+                                        settings["bisection_steps_deep"]
+                                        - settings["bisection_steps"], bisection)
+        reruns += sum(run["reruns"] for run in bisection[before:])
+        for rows in sweeps.values():
+            _distances(rows, delta0)
+        deeper = fit.sweep_distances(settings["k_last"], settings["k_deep"])[1:]
+        for side in deep:
+            rows, count = sweep(run_offset, level, delta0, deeper, side, points, launch,
+                                settings)
+            sweeps[side] += rows
+            reruns += count
+        judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
 
-    result = {"level": level, "delta0": delta0, "bracket": list(bracket),
-              "bisection": bisection, "sweep": sweeps, "sides": sides}
+    sides = {side: entry for side, (entry, _) in judged.items()}
+    fits = {side: side_fit for side, (_, side_fit) in judged.items() if side_fit is not None}
+    result = {"level": level, "delta0": delta0, "bracket": [low, high], "bisection": bisection,
+              "deep": deep, "sweep": sweeps, "sides": sides}
     rejected = [f"{side} side: {entry['rejected']}" for side, entry in sides.items()
                 if "rejected" in entry]
     if not fits and not rejected:
-        rejected.append("no side has a late transition")
+        rejected.append("no side has a late transition that is not bounded")
     result["rejected"] = "; ".join(rejected) or None
     if result["rejected"]:
         result["reruns"] = reruns
@@ -233,9 +288,12 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
         "error_relative": max(check["error_relative"] for check in checks.values()),
         "passed": all(check["passed"] for check in checks.values()),
     }
-    result["tau"] = max(side_fit.tau for side_fit in fits.values())
-    result["d_min"] = max(side_fit.d_min for side_fit in fits.values())
-    result["d_max"] = min(side_fit.d_max for side_fit in fits.values())
+    # the edge's tau and range are those of its steepest side
+    steepest = max(fits, key=lambda side: fits[side].tau)
+    result["side"] = steepest
+    result["tau"] = fits[steepest].tau
+    result["tau_master"] = sides[steepest].get("master", {}).get("tau")
+    result["d_min"], result["d_max"] = fits[steepest].d_min, fits[steepest].d_max
     result["windows"] = {side: fit.side_window(side_fit, tcq0) for side, side_fit in fits.items()}
     result["window"] = fit.edge_window(list(result["windows"].values()))
     result["reruns"] = reruns
@@ -267,6 +325,7 @@ def run(bench):
     # the cell's tcq0 is the later of the two launching delays, so Tw refers to one value
     launch = launching_delays(bench, transition, load, output)
     tcq0 = max(launch.values())
+    pair = netlist.latch_pair(bench.netlist, cell.data_pin)
     capture.load_deck(bench)
 
     edges = {}
@@ -275,7 +334,7 @@ def run(bench):
 
         def run_offset(offset, window, levels=levels):
             return capture.run(bench, levels, transition, transition, offset, window, load,
-                               family="metastability")
+                               family="metastability", pair=pair)
 
         edges[edge], _ = measure_edge(run_offset, levels[2], settings, launch[edge], tcq0)
         edges[edge]["launch_delay"] = launch[edge]
@@ -284,15 +343,14 @@ def run(bench):
         edges[edge]["seconds"] = time.time() - started
 
     result = {"cell": cell.name, "corner": bench.corner.name, "output": output,
-              "transition": transition, "load": load, "launch_delay": launch, "tcq0": tcq0,
+              "pair": list(pair), "transition": transition, "load": load,
+              "launch_delay": launch, "tcq0": tcq0,
               "edges": edges, "rejected": [f"{cell.name} data {edge}: {entry['rejected']}"
                                            for edge, entry in edges.items() if entry["rejected"]]}
     fitted = not result["rejected"]
     result["tau"] = fit.cell_tau(edges["rise"]["tau"], edges["fall"]["tau"]) if fitted else None
     result["tw"] = fit.cell_window(edges["rise"]["window"], edges["fall"]["window"]) \
         if fitted else None
-    result["min_offset"] = max(entry["d_min"] for entry in edges.values()) if fitted else None
-    result["max_offset"] = min(entry["d_max"] for entry in edges.values()) if fitted else None
     return _plain(result)
 
 
