@@ -194,7 +194,7 @@ class Cell:
     outputs: list
 
 
-def _clean(value):
+def clean(value):
     return None if value is None else str(value).strip().strip('"')
 
 
@@ -211,9 +211,9 @@ def read_cell(name, corner_, settings=None):
     data_pins = []
     for pin in cell.get_groups("pin"):
         pin_name = str(pin.args[0])
-        pins[pin_name] = Pin(pin_name, _clean(pin["direction"]), _clean(pin.get("function")),
-                             _clean(pin.get("clock")) == "true", _clean(pin.get("three_state")))
-        if _clean(pin.get("nextstate_type")) == "data":
+        pins[pin_name] = Pin(pin_name, clean(pin["direction"]), clean(pin.get("function")),
+                             clean(pin.get("clock")) == "true", clean(pin.get("three_state")))
+        if clean(pin.get("nextstate_type")) == "data":
             data_pins.append(pin_name)
 
     storage = None
@@ -225,7 +225,7 @@ def read_cell(name, corner_, settings=None):
     if storage is None:
         raise KitError(f"{name} has neither an ff nor a latch group")
     kind, group = storage
-    attributes = {attr.name: _clean(attr.value) for attr in group.attributes}
+    attributes = {attr.name: clean(attr.value) for attr in group.attributes}
     clock_key = "clocked_on" if kind == "ff" else "enable"
     data_key = "next_state" if kind == "ff" else "data_in"
     clock_pin = attributes[clock_key]

@@ -29,10 +29,6 @@ class CheckError(RuntimeError):
     pass
 
 
-def _clean(value):
-    return None if value is None else str(value).strip().strip('"')
-
-
 def _one(groups, what):
     if not groups:
         raise CheckError(f"no {what}")
@@ -70,7 +66,7 @@ def read_tables(path, cell_name, data_pin, clock_pin):
     except (LibertyParserError, ValueError) as error:
         raise CheckError(f"{path} is not readable Liberty: {error}") from None
 
-    unit = _clean(library.get("time_unit"))
+    unit = kit.clean(library.get("time_unit"))
     if unit is None:
         raise CheckError(f"{path} has no time_unit")
     try:
@@ -78,17 +74,17 @@ def read_tables(path, cell_name, data_pin, clock_pin):
     except kit.KitError as error:
         raise CheckError(f"{path}: {error}") from None
 
-    cells = [group for group in library.get_groups("cell") if _clean(group.args[0]) == cell_name]
+    cells = [group for group in library.get_groups("cell") if kit.clean(group.args[0]) == cell_name]
     cell = _one(cells, f"cell {cell_name} in {path}")
-    pins = [group for group in cell.get_groups("pin") if _clean(group.args[0]) == data_pin]
+    pins = [group for group in cell.get_groups("pin") if kit.clean(group.args[0]) == data_pin]
     pin = _one(pins, f"pin {data_pin} in cell {cell_name}")
 
     tables = {}
     for kind in KINDS:
         timing_type = f"{kind}_rising"
         arcs = [group for group in pin.get_groups("timing")
-                if _clean(group.get("timing_type")) == timing_type
-                and _clean(group.get("related_pin")) == clock_pin]
+                if kit.clean(group.get("timing_type")) == timing_type
+                and kit.clean(group.get("related_pin")) == clock_pin]
         arc = _one(arcs, f"{timing_type} arc {clock_pin}->{data_pin} in {cell_name}")
 
         found = {}

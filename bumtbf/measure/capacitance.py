@@ -20,7 +20,7 @@ def measure_pin(bench, pin):
     t2 = t1 + ramp + GAP
     stop = t2 + ramp + GAP
     time = bench.run({"rp": ramp, "t1": t1, "t2": t2}, stop, bench.step("capacitance", 0.0))
-    current = bench.vector(f"vpin#branch")
+    current = bench.vector("vpin#branch")
 
     # leakage before each edge is taken off so that only the charge moved by the edge counts
     result = {}

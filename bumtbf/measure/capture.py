@@ -7,6 +7,17 @@ from .waveform import first_crossing, last_crossing
 
 GAP = 300e-12
 
+# data levels (d0 stored by the precondition edge, d1 before the move, d2 after it)
+# for each criterion and data edge
+LEVELS = {
+    ("setup", "rise"): (0, 0, 1),
+    ("setup", "fall"): (1, 1, 0),
+    ("hold", "rise"): (1, 0, 1),
+    ("hold", "fall"): (0, 1, 0),
+    ("disturb", "rise"): (0, 0, 1),
+    ("disturb", "fall"): (1, 1, 0),
+}
+
 
 @dataclass
 class Capture:
@@ -27,7 +38,6 @@ class Capture:
     def delay(self, level):
         """Time from the clock edge to the output's first 50 percent crossing towards level."""
         direction = 1 if level else -1
-        found = None
         try:
             found = first_crossing(self.time, self.output, 0.5 * self.vdd, direction,
                                    self.clock_edge - 1e-12)
@@ -58,7 +68,7 @@ class Capture:
 
 
 def load_deck(bench):
-    bench.load("constraint.sp")
+    bench.load("capture.sp")
 
 
 def output_pin(bench):

@@ -12,18 +12,6 @@ class SearchError(MeasureError):
     pass
 
 
-# data levels (d0 stored by the precondition edge, d1 before the move, d2 after it)
-# for each criterion and data edge
-LEVELS = {
-    ("setup", "rise"): (0, 0, 1),
-    ("setup", "fall"): (1, 1, 0),
-    ("hold", "rise"): (1, 0, 1),
-    ("hold", "fall"): (0, 1, 0),
-    ("disturb", "rise"): (0, 0, 1),
-    ("disturb", "fall"): (1, 1, 0),
-}
-
-
 def search(criterion, guess, settings):
     """Root of a criterion that is positive below the boundary offset and negative above it.
 
@@ -68,18 +56,18 @@ class ConstraintBench:
         self.relaxed = {}
         capture.load_deck(bench)
 
-    def window(self, transition_clock):
+    def window(self):
         settle = self.bench.settings["simulation"]["settle_ps"] * 1e-12
         return settle + 8e3 * self.load
 
     def relaxed_delay(self, kind, edge, transition_clock):
         key = (kind, edge, transition_clock)
         if key not in self.relaxed:
-            levels = LEVELS[(kind, edge)]
+            levels = capture.LEVELS[(kind, edge)]
             far = self.settings["relaxed_offset_ps"] * 1e-12
             offset = far if kind == "setup" else -far
             run = capture.run(self.bench, levels, transition_clock, transition_clock, offset,
-                              self.window(transition_clock), self.load)
+                              self.window(), self.load)
             delay = run.delay(levels[2] if kind == "setup" else levels[1])
             if delay is None or delay <= 0:
                 raise MeasureError(f"{self.bench.cell.name}: no relaxed {kind} capture "
@@ -89,10 +77,10 @@ class ConstraintBench:
 
     def pushout(self, kind, edge, transition_data, transition_clock):
         """Criterion for setup or hold: clock-to-Q growth past the limit."""
-        levels = LEVELS[(kind, edge)]
+        levels = capture.LEVELS[(kind, edge)]
         captured = levels[2] if kind == "setup" else levels[1]
         limit = (1 + self.settings["pushout"]) * self.relaxed_delay(kind, edge, transition_clock)
-        window = self.window(transition_clock) + 2 * limit
+        window = self.window() + 2 * limit
         sign = 1 if kind == "setup" else -1
 
         def criterion(offset):
@@ -107,12 +95,12 @@ class ConstraintBench:
 
     def disturbance(self, edge, transition_data, transition_clock):
         """Criterion for hold: the kept output must move less than its limit."""
-        levels = LEVELS[("disturb", edge)]
+        levels = capture.LEVELS[("disturb", edge)]
         limit = self.settings["disturbance"] * self.bench.vdd
 
         def criterion(offset):
             run = capture.run(self.bench, levels, transition_data, transition_clock, offset,
-                              self.window(transition_clock), self.load)
+                              self.window(), self.load)
             return -(run.peak(levels[1]) - limit)
         return criterion
 

@@ -9,8 +9,8 @@ from ..spice import SpiceError
 from . import capture, delay
 from .waveform import MeasureError
 
-# data levels (d0 stored by the precondition edge, d1 before the move, d2 after it)
-LEVELS = {"rise": (0, 0, 1), "fall": (1, 1, 0)}
+# a data edge moves the data as a setup search does
+LEVELS = {edge: capture.LEVELS[("setup", edge)] for edge in ("rise", "fall")}
 SIDES = {"capture": 1, "other": -1}
 # points nearest in log distance that the expected resolution time is drawn through
 NEIGHBOURS = 3
