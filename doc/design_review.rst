@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was reviewed again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V7. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,38 @@ The plan was checked against the specification by working concrete cases through
      - high
      - the first stage's D is traced back through all combinational cells, and logic ahead of it is noted
      - not built: ``open:review:sync_first_stage_logic``
+   * - V1
+     - the longest run of points within 3 percent of its median slope prefers a long shallow plateau to a deeper one (9 points at 139 ps per decade against 8 at 150, tau 60.4 against 65.1 ps, MTBF 4.8 decades optimistic at 100 MHz); on the rising edge of sg13g2_dfrbp_1 the slope creeps from 141.6 to 149.6 ps per decade, so that run's halves differ by 2.01 percent and the edge was rejected
+     - high
+     - of the runs of at least 8 points that meet both rules at once, the one with the largest tau is taken, ties going to the longer and then the deeper run
+     - tests/test_fit.py (two plateaus in both orders, a creeping slope, a slope that creeps everywhere, the rising capture side of sg13g2_dfrbp_1 from tests/cases); the CI characterisation fits the rising edge (64.63 ps, 3.16e-16 to 1e-19 s)
+   * - V2
+     - the window check compared the cell pair at tcq0 + 10 tau with the average of both edges, which fails a clean cell whenever the falling window exceeds 0.53 of the rising one
+     - high
+     - each edge is measured at two resolution times inside its own fitted range, then the cell pair is checked against the larger measured tau and the mean measured window
+     - not built: ``open:metastability:window_check``
+   * - V3
+     - with falling data the slave, transparent while CLK is high, reads the hovering master (net6 0.61 V, net4 0.59 V) as a low and pulls Q through 50 percent before the master resolves, so Q's tau on that edge sits about 8 percent under the master's, and one edge's figures alone make MTBF 5 to 7 decades optimistic
+     - medium
+     - the metastability runs record when the master pair's difference passes half of VDD and fit a master-based tau per edge on the output's region; sync uses only the cell pair
+     - tests/test_metastability.py (master tau on the output's region); the slope table of Q and the master pair in the reference manual
+   * - V4
+     - a side with a few late events and no qualifying run rejects the whole edge
+     - low
+     - such an edge stays rejected and is listed by name, because no model is claimed where its law is unknown
+     - tests/test_metastability.py (no region even at 1e-22 s)
+   * - V5
+     - on sg13g2_dlhq_1 with rising data the capture side's resolution time stops at 411 ps from 1e-15 s down, while the late transitions sit on the other side and still curve at 1e-19 s, so both sides failed the rules
+     - high
+     - a side whose slope over its deepest three points is under 10 percent of its largest slope is bounded, reported with its bound and adds no window; a side with events that is neither bounded nor fitted at 1e-19 s is swept to 1e-22 s after the bisection is continued to 52 steps
+     - tests/test_metastability.py (a saturating side beside a fitted one on either side, a side that converges only when swept deeper); the latch is characterised with ``library:liberty:sg13g2_dlhq_1/typ/present``
+   * - V6
+     - a bisection run still unresolved at the end of its window stops the family (at the slow corner the 40-step bisection of sg13g2_dfrbp_1 stopped at its fourth step with Q at 0.743 V after an 836 ps window)
+     - high
+     - such a run is repeated once with the window doubled before it raises, as sweep runs already were
+     - tests/test_metastability.py (a hover held by the doubled window, and one that is not)
+   * - V7
+     - the plan's delta0 of rising data (136.2 ps) disagreed with the characterisation (94.67 ps) by about half the clock ramp
+     - low
+     - the plan's figure was read with the data ramp placed half a clock ramp (41.7 ps) late, and is 94.5 ps in the project's offset
+     - tests/test_metastability.py (delta0 of rising data within 2 ps of 94.5 ps, on the cell)

@@ -3,10 +3,7 @@ bumtbf reference manual
 
 bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty for OpenSTA and Yosys. Every figure in a written model comes from the project's own runs on the kit's transistor netlists. The kit's shipped Liberty of the same corner gives the header (units, thresholds, derates, operating conditions, table templates) and the cell interfaces (pins, functions, the ff group), and the kit's LEF gives the area. No table value is read from the kit's Liberty except in the comparisons that judge the models.
 
-.. toctree::
-
-   design_review
-   budget
+The other pages are the design review (design_review.rst), with the failing cases found in the plan and the test or run that covers each, and the budget of runs and times (budget.rst).
 
 Corners
 -------
@@ -35,14 +32,14 @@ The largest time step is 5 percent of the output's expected transition (20 ps pl
 Timing tables
 -------------
 
-=============================  ======================================  ==============================
-table                          index                                   measured
-=============================  ======================================  ==============================
-cell_rise, cell_fall           clock transition by output load, 7 x 7  clock 50 percent to output 50 percent
-rise_transition, fall_transition  as above                             output 20 to 80 percent
-setup_rising, hold_rising      data transition by clock transition, 4 x 4  see below
-capacitance                    one 100 ps ramp                         charge over swing, rise and fall
-=============================  ======================================  ==============================
+================================  ==========================================  =====================================
+table                             index                                       measured
+================================  ==========================================  =====================================
+cell_rise, cell_fall              clock transition by output load, 7 x 7      clock 50 percent to output 50 percent
+rise_transition, fall_transition  as above                                    output 20 to 80 percent
+setup_rising, hold_rising         data transition by clock transition, 4 x 4  see below
+capacitance                       one 100 ps ramp                             charge over swing, rise and fall
+================================  ==========================================  =====================================
 
 Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most three rounds. The written table then carries its own index.
 
@@ -53,15 +50,35 @@ Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on 
 Metastability
 -------------
 
-The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop.
+The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop. The resolution time of a run is the time from that edge to the last 50 percent crossing of Q.
 
-1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose transient stopped early, stops the search with an error.
-2. The resolution time (clock edge to the last 50 percent crossing of Q) is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window.
-3. On each side with events, the log region is the longest run of consecutive points whose slope d(t_res)/d(-ln d) lies within 3 percent of the run's median slope, with at least 8 points. t_res = a - tau ln(d) is fitted there by least squares, and the fit has converged when tau of the upper and lower halves of the region agree within 2 percent. A fit that has not converged is rejected, and the edge then gets no figures.
-4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values.
+1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there is repeated once with the window doubled, and if Q is still unresolved, or the transient stopped early, the search stops with an error.
+2. The resolution time is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window. A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded: Q has made its move while the latch still hovers. It is reported with its largest resolution time, adds no window and does not reject the edge. A side that has events, is not bounded and has no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
+3. On each side with events, the log region is chosen among the runs of consecutive points that meet two rules at once: every slope d(t_res)/d(-ln d) lies within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
+4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau and fitted range of an edge are those of its steepest side.
 5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and their worst error against the fit must be at most 5 percent or 2 ps.
 
-The model is claimed only over the fitted range of offsets. The balance-point run, the window check and the written attributes are not built yet and stand on signoff/pending.
+Every run also records when the difference of the master-latch pair passes half of VDD. The pair is found in the cell's transistor netlist as the first cross-coupled pair reached from the data input (net6 and net4 on sg13g2_dfrbp_1, qint and qint_b on sg13g2_dlhq_1). A master-based tau is fitted per edge over the region chosen for Q, and both are kept in the family file.
+
+The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades. The balance-point run, the window check and the written attributes are not built yet and stand on signoff/pending.
+
+Slopes of Q and of the master pair
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+On sg13g2_dfrbp_1 the two data edges follow different laws, and the cause is in the cell. The master pair (net6, net4) hovers near 0.61 and 0.59 V. The slave is transparent while CLK is high and passes net4 to Q through net5 and two inverters, which read 0.59 V as a low. With rising data Q stays low until the master resolves, so Q follows the master. With falling data Q starts high and is pulled through 50 percent while the master still hovers, so Q's crossing stops following the master. Within the fitted region that drift already advances Q a little more the longer the master hovers, which is why the falling edge's tau sits under the rising edge's while the master's tau is nearly the same on both. The table below was made by a sweep of both edges to 1e-22 s with a 52-step bisection.
+
+.. include:: slope_table_typ.rst
+
+Q of rising data holds 147.5 to 149.8 ps per decade from 1e-16 s to 1e-21 s, within 2 percent of the master pair. The last decade of rising data, to 1e-22 s, reads 153 ps per decade on both Q and the pair, which was not looked into. Q of falling data peaks at 137 ps per decade over the decade to 1e-15 s, falls to 107 by 1e-19 s and to 4 by 1e-22 s, while its master pair stays at 150. The master pair's slope, about 150 ps per decade (tau near 65 ps), is the same for both data edges, as it must be for one latch. The late transitions that appear on the other side of falling data from 3.16e-21 s are Q dipping and coming back when the master resolves high. Because each slope is taken over a whole decade, the figures differ a little from slopes between neighbouring points.
+
+``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --only metastability`` at commit 9c5999a, which uses the sweep to 1e-19 s, gave the figures below. Neither edge needed the deeper sweep.
+
+=====  =========  ===========================  ==========  ================
+edge   delta0     fitted range                 tau of Q    tau of the pair
+=====  =========  ===========================  ==========  ================
+rise   94.667 ps  3.16e-16 to 1e-19 s, 8 pts   64.63 ps    65.48 ps
+fall   96.465 ps  3.16e-13 to 1e-16 s, 8 pts   59.27 ps    65.02 ps
+=====  =========  ===========================  ==========  ================
 
 Results
 -------

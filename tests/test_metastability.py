@@ -408,6 +408,6 @@ def test_bisection_on_sg13g2_dfrbp_1_rising_data(rising_bisection):
 
 
 def test_rising_balance_point_matches_the_trial_figure(rising_bisection):
-    # the design trial read 136.2 ps with the data ramp placed half a clock ramp (41.7 ps)
-    # late, which is 94.5 ps in this offset (clock 50 percent minus data 50 percent)
+    # 136.2 ps was read with the data ramp placed half a clock ramp (41.7 ps) late, which is
+    # 94.5 ps in this offset (clock 50 percent minus data 50 percent)
     assert abs(rising_bisection["delta0"] - 94.5e-12) < 2e-12

@@ -90,6 +90,8 @@ def refine(bench, output, index_1, index_2, tables, measured):
     for _ in range(settings["refine_rounds"]):
         new_1, new_2 = set(), set()
         misses = []
+
+        # cell centres against the interpolation
         for i in range(len(index_1) - 1):
             for j in range(len(index_2) - 1):
                 x = 0.5 * (index_1[i] + index_1[i + 1])
@@ -101,6 +103,8 @@ def refine(bench, output, index_1, index_2, tables, measured):
                 missed = [key for key, error in errors.items() if abs(error) > bound(centre[key])]
                 if not missed:
                     continue
+
+                # the axis that misses more gets the point
                 along_1, along_2 = point(x, index_2[j]), point(index_1[i], y)
                 for key in missed:
                     misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
@@ -113,6 +117,8 @@ def refine(bench, output, index_1, index_2, tables, measured):
                         new_2.add(y)
         if not new_1 and not new_2:
             return index_1, index_2, tables, added
+
+        # added rows and columns, run whole
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)
         tables = measure_arc(bench, output, index_1, index_2, measured)

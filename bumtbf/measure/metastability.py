@@ -264,6 +264,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
             reruns += count
         judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
 
+    # sides, fits and the reasons for a rejection
     sides = {side: entry for side, (entry, _) in judged.items()}
     fits = {side: side_fit for side, (_, side_fit) in judged.items() if side_fit is not None}
     result = {"level": level, "delta0": delta0, "bracket": [low, high], "bisection": bisection,
@@ -277,6 +278,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
         result["reruns"] = reruns
         return result, fits
 
+    # unseen points inside each fitted range
     checks = {}
     for side, side_fit in fits.items():
         checks[side], count = unseen(run_offset, level, delta0, side_fit, side, points, launch,

@@ -28,7 +28,7 @@ The tests:
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
 | `signoff` | the project's sign-off (see below) |
 
-libngspice is driven through the project's own ctypes binding (bumtbf/spice.py). InSpice, the binding that the request names first, does not import on Python 3.11: in the trial made for the design, version 1.6.3.3, the one that pip serves for Python 3.11, failed on an f-string form that needs Python 3.12. It is not installed or used here.
+libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) in place of InSpice, whose version served for Python 3.11 (1.6.3.3) uses an f-string form that needs Python 3.12. InSpice is not installed or used here, and its import was not tried on this project's machines.
 
 ## Commands
 
