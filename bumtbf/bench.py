@@ -4,7 +4,6 @@ from pathlib import Path
 from . import kit, logic
 from .spice import Session
 
-DECKS = Path(__file__).resolve().parent / "decks"
 NETLIST_COPY = "cell.sp"
 STEP_SCALE = 0.9534625892455922
 
@@ -94,7 +93,7 @@ class Bench:
                       data=self.cell.data_pin, off=0, on=f"{self.vdd:.6g}", low=0,
                       high=f"{self.vdd:.6g}")
         values.update(fields)
-        return (DECKS / deck).read_text().format(**values)
+        return (kit.DECKS / deck).read_text().format(**values)
 
     def load(self, deck, **fields):
         """Load a deck into this worker's session, with the prepared netlist beside it."""

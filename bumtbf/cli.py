@@ -1,20 +1,25 @@
 import argparse
 import os
+import signal
 import sys
 from pathlib import Path
 
 from . import kit, store
 
 SAMPLE = ["sg13g2_dfrbp_1"]
-# the most expensive families go first so that the pool ends together
-ORDER = ("constraint", "delay", "metastability", "capacitance")
+# the longest units go first so that the pool ends together: on the sample, delay took 555 s
+# of one core, the whole constraint family 800 s and metastability 151 s
+ORDER = ("delay", "constraint_hold_rise", "constraint_hold_fall", "constraint_setup_rise",
+         "constraint_setup_fall", "metastability", "capacitance")
 
 
-def _cells(text):
-    cells = [name.strip() for name in text.split(",") if name.strip()]
-    if not cells:
-        raise argparse.ArgumentTypeError("no cell named")
-    return cells
+def _names(what):
+    def parse(text):
+        names = list(dict.fromkeys(name.strip() for name in text.split(",") if name.strip()))
+        if not names:
+            raise argparse.ArgumentTypeError(f"no {what} named")
+        return names
+    return parse
 
 
 def _jobs(text):
@@ -29,19 +34,29 @@ def _setup(arguments):
     kit.pdk_root()
 
 
+def families_named(names):
+    """Families in the order they run, a group standing for its parts."""
+    chosen = set()
+    for name in names:
+        if name not in store.FAMILIES and name not in store.GROUPS:
+            known = ", ".join([*store.GROUPS, *ORDER])
+            raise kit.KitError(f"unknown family {name} (known: {known})")
+        chosen.update(store.GROUPS.get(name, (name,)))
+    return [family for family in ORDER if family in chosen]
+
+
 def char(arguments):
     _setup(arguments)
     settings = kit.load_settings()
     corner = kit.corner(arguments.corner, settings)
-    families = arguments.only or list(ORDER)
-    unknown = set(families) - set(ORDER)
-    if unknown:
-        raise kit.KitError(f"unknown family {', '.join(sorted(unknown))} (known: {', '.join(ORDER)})")
-    units = []
+    families = families_named(arguments.only or ORDER)
     for cell in arguments.cells:
         kit.read_cell(cell, corner, settings)
-        expected = store.inputs_hash(cell, corner.name)
-        for family in families:
+
+    units = []
+    for family in families:
+        for cell in arguments.cells:
+            expected = store.inputs_hash(cell, corner.name, family)
             path = store.family_path(arguments.build, corner.name, cell, family)
             if not arguments.force and store.is_current(path, expected):
                 print(f"{cell} {corner.name} {family}: current, not simulated again")
@@ -50,8 +65,14 @@ def char(arguments):
     if not units:
         return 0
 
-    from .workers import run_units
-    _, failures = run_units(units, arguments.build, arguments.jobs)
+    from .workers import Interrupted, run_units
+    try:
+        _, failures = run_units(units, arguments.build, arguments.jobs)
+    except Interrupted as error:
+        name = signal.Signals(error.signal_number).name
+        print(f"bumtbf char: interrupted by {name}, queued units cancelled, "
+              "no partial family file left", file=sys.stderr)
+        return 128 + error.signal_number
     if failures:
         for cell, corner_name, family, error in failures:
             print(f"failed: {cell} {corner_name} {family}: {error}", file=sys.stderr)
@@ -59,15 +80,23 @@ def char(arguments):
     return 0
 
 
-def load_families(build, corner, cell, families=store.FAMILIES):
-    expected = store.inputs_hash(cell, corner)
+def load_families(build, corner, cell):
+    """The families of a cell as the writer takes them, or the problems of their files."""
     loaded, problems = {}, []
-    for family in families:
+    for family in store.FAMILIES:
         try:
-            record = store.read(store.family_path(build, corner, cell, family), expected)
-            loaded[family] = record["result"]
+            path = store.family_path(build, corner, cell, family)
+            loaded[family] = store.read(path, store.inputs_hash(cell, corner, family))["result"]
         except store.StoreError as error:
             problems.append(str(error))
+    if problems:
+        return loaded, problems
+
+    parts = {name: loaded.pop(name) for name in store.CONSTRAINT_PARTS}
+    try:
+        loaded["constraint"] = store.merge_constraint(parts)
+    except store.StoreError as error:
+        problems.append(str(error))
     return loaded, problems
 
 
@@ -81,51 +110,68 @@ def emit(arguments):
     settings = kit.load_settings()
     corner = kit.corner(arguments.corner, settings)
     root = Path(arguments.build) / "char" / corner.name
-    cells = arguments.cells or sorted(path.name for path in root.iterdir() if path.is_dir()) \
-        if root.is_dir() else arguments.cells
+    cells = arguments.cells
+    if cells is None and root.is_dir():
+        cells = sorted(path.name for path in root.iterdir() if path.is_dir())
     if not cells:
         print(f"emit: nothing characterised under {root}", file=sys.stderr)
         return 1
 
-    entries, refused = [], []
-    for cell_name in cells:
-        families, problems = load_families(arguments.build, corner.name, cell_name)
-        if problems:
-            refused.append((cell_name, problems))
+    entries, problems = [], []
+    for name in cells:
+        try:
+            cell = kit.read_cell(name, corner, settings)
+        except kit.KitError as error:
+            problems.append(f"refused {name}: {error}")
             continue
-        entries.append((kit.read_cell(cell_name, corner, settings), families))
-    for cell_name, problems in refused:
-        print(f"emit: refused {cell_name}: " + "; ".join(problems), file=sys.stderr)
-    if refused:
+        families, found = load_families(arguments.build, corner.name, name)
+        problems += [f"refused {name}: {problem}" for problem in found]
+        if not found:
+            entries.append((cell, families))
+    if problems:
+        for problem in problems:
+            print(f"emit: {problem}", file=sys.stderr)
         return 1
 
     header = kit.read_header(corner, settings)
     path = Path(arguments.build) / "lib" / corner.name / f"bumtbf_{corner.name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, header, corner, entries,
-                          generator=f"bumtbf emit --liberty --corner {corner.name}")
+    try:
+        liberty.write_library(path, header, corner, entries,
+                              generator=f"bumtbf emit --liberty --corner {corner.name}")
+    except liberty.LibertyError as error:
+        print(f"emit: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {path}")
     return 0
 
 
+def _places(parser, pdk, build):
+    parser.add_argument("--pdk", default=pdk)
+    parser.add_argument("--build", default=build)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bumtbf")
-    top.add_argument("--pdk", default=os.environ.get("BUMTBF_PDK", kit.KIT))
-    top.add_argument("--build", default="build")
+    _places(top, os.environ.get("BUMTBF_PDK", kit.KIT), "build")
     commands = top.add_subparsers(dest="command", required=True)
 
+    # a subcommand's --pdk and --build override the top level's, which stay when not given
     command = commands.add_parser("char", help="characterise cells with ngspice")
+    _places(command, argparse.SUPPRESS, argparse.SUPPRESS)
     command.add_argument("--corner", default="typ")
-    command.add_argument("--cells", type=_cells, default=SAMPLE)
-    command.add_argument("--only", type=_cells, help="families, comma separated")
+    command.add_argument("--cells", type=_names("cell"), default=SAMPLE)
+    command.add_argument("--only", type=_names("family"),
+                         help="families, comma separated (constraint stands for its parts)")
     command.add_argument("--force", action="store_true")
     command.add_argument("--jobs", type=_jobs, default=len(os.sched_getaffinity(0)))
     command.set_defaults(handler=char)
 
     command = commands.add_parser("emit", help="write models from the characterised families")
+    _places(command, argparse.SUPPRESS, argparse.SUPPRESS)
     command.add_argument("--corner", default="typ")
-    command.add_argument("--cells", type=_cells)
-    command.add_argument("--liberty", action="store_true", default=True)
+    command.add_argument("--cells", type=_names("cell"))
+    command.add_argument("--liberty", action="store_true",
+                         help="write Liberty (also written when no other output is named)")
     command.add_argument("--specify", action="store_true")
     command.add_argument("--sdf", action="store_true")
     command.set_defaults(handler=emit)

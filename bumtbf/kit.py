@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 
 PACKAGE = Path(__file__).resolve().parent
 SETTINGS = PACKAGE / "settings.toml"
+DECKS = PACKAGE / "decks"
 KIT = "ihp-sg13g2"
 
 

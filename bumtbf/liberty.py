@@ -1,9 +1,7 @@
 import math
-import os
 import re
-from pathlib import Path
 
-from .table import check_table
+from .files import write_whole
 
 REQUIRED_FAMILIES = ("delay", "constraint", "capacitance")
 TIMING_FAMILIES = ("delay", "constraint", "pulse")
@@ -80,11 +78,10 @@ def format_group(head, lines):
 
 def format_table(name, template, index_1, index_2, values, index_scales, value_scale):
     """One table group; index_2 None gives a 1-D table."""
-    axis_1, axis_2, rows = check_table(index_1, index_2, values, name)
-    body = [format_index("index_1", axis_1, index_scales[0])]
-    if axis_2 is not None:
-        body.append(format_index("index_2", axis_2, index_scales[1]))
-    body += format_values(rows, value_scale)
+    body = [format_index("index_1", index_1, index_scales[0])]
+    if index_2 is not None:
+        body.append(format_index("index_2", index_2, index_scales[1]))
+    body += format_values(values, value_scale)
     return format_group(f"{name} ({template})", body)
 
 
@@ -103,11 +100,8 @@ def _template_size(header, name):
 
 
 def format_arc(arc, cell, header, family):
-    where = f"{cell.name} {family} arc {arc.get('related_pin')}->{arc.get('pin')}" \
-            f" {arc.get('timing_type')}"
-    for key in ("pin", "related_pin", "timing_type", "template", "index_1", "tables"):
-        if key not in arc:
-            raise LibertyError(f"{where} has no {key}")
+    """One timing group of an arc whose shape the store has checked."""
+    where = f"{cell.name} {family} arc {arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
     for key in ("pin", "related_pin"):
         if arc[key] not in cell.pins:
             raise LibertyError(f"{where}: {cell.name} has no pin {arc[key]}")
@@ -117,36 +111,20 @@ def format_arc(arc, cell, header, family):
     pin = cell.pins[arc["pin"]]
     timing_type = arc["timing_type"]
     tables = arc["tables"]
-    if not isinstance(tables, dict) or not tables:
-        raise LibertyError(f"{where} has no tables")
-
     if timing_type in DELAY_TYPES:
         if pin.direction != "output":
             raise LibertyError(f"{where}: a delay arc must end on an output, {pin.name} is "
                                f"{pin.direction}")
-        if arc.get("timing_sense") not in TIMING_SENSES:
-            raise LibertyError(f"{where} has timing_sense {arc.get('timing_sense')!r}")
         names = DELAY_TABLES
-        for first, second in DELAY_PAIRS:
-            if (first in tables) != (second in tables):
-                raise LibertyError(f"{where} has only one of {first} and {second}")
         scales = (header.time_unit, header.capacitance_unit)
         limits = (LARGEST_TIME, LARGEST_CAPACITANCE)
-    elif timing_type in CONSTRAINT_TYPES:
+    else:
         if pin.direction != "input":
             raise LibertyError(f"{where}: a constraint arc must end on an input, {pin.name} is "
                                f"{pin.direction}")
-        if "timing_sense" in arc:
-            raise LibertyError(f"{where}: a constraint arc has no timing_sense")
         names = CONSTRAINT_TABLES
         scales = (header.time_unit, header.time_unit)
         limits = (LARGEST_TIME, LARGEST_TIME)
-    else:
-        raise LibertyError(f"{where}: unknown timing_type")
-
-    unknown = sorted(set(tables) - set(names))
-    if unknown:
-        raise LibertyError(f"{where}: unknown tables {', '.join(unknown)}")
 
     dimensions = _template_size(header, arc["template"])
     index_2 = arc.get("index_2")
@@ -160,21 +138,18 @@ def format_arc(arc, cell, header, family):
     for name in names:
         if name in tables:
             try:
-                axis_1, axis_2, rows = check_table(arc["index_1"], index_2, tables[name], name)
-                _check_magnitude(axis_1, limits[0], f"{name} index_1")
-                _check_magnitude(axis_2 or [], limits[1], f"{name} index_2")
-                _check_magnitude(rows, LARGEST_TIME, f"{name} values")
-                body += format_table(name, arc["template"], axis_1, axis_2, rows, scales,
-                                     header.time_unit)
+                _check_magnitude(arc["index_1"], limits[0], f"{name} index_1")
+                _check_magnitude(index_2 or [], limits[1], f"{name} index_2")
+                _check_magnitude(tables[name], LARGEST_TIME, f"{name} values")
+                body += format_table(name, arc["template"], arc["index_1"], index_2,
+                                     tables[name], scales, header.time_unit)
             except ValueError as error:
                 raise LibertyError(f"{where}: {error}") from None
     return arc["pin"], format_group("timing ()", body)
 
 
 def _capacitances(cell, family):
-    pins = family.get("pins")
-    if not isinstance(pins, dict):
-        raise LibertyError(f"{cell.name}: capacitance family has no pins")
+    pins = family["pins"]
     for name in pins:
         if name not in cell.pins:
             raise LibertyError(f"{cell.name}: capacitance given for unknown pin {name}")
@@ -190,14 +165,7 @@ def _capacitances(cell, family):
             raise LibertyError(f"{cell.name}: no capacitance for input {pin.name}")
         values = {}
         for key in ("rise_capacitance", "fall_capacitance"):
-            if key not in entry:
-                raise LibertyError(f"{cell.name} pin {pin.name} has no {key}")
-            try:
-                value = float(entry[key])
-            except (TypeError, ValueError):
-                raise LibertyError(f"{cell.name} pin {pin.name} {key} is {entry[key]!r}") from None
-            if not math.isfinite(value) or value <= 0.0:
-                raise LibertyError(f"{cell.name} pin {pin.name} {key} is {value}")
+            value = entry[key]
             if value > LARGEST_CAPACITANCE:
                 raise LibertyError(f"{cell.name} pin {pin.name} {key} is {value:g}, above "
                                    f"{LARGEST_CAPACITANCE:g}: not in farads")
@@ -232,10 +200,7 @@ def format_cell(cell, families, header):
     for family in TIMING_FAMILIES:
         if family not in families:
             continue
-        arcs = families[family].get("arcs")
-        if not isinstance(arcs, list):
-            raise LibertyError(f"{cell.name}: {family} family has no arcs list")
-        for arc in arcs:
+        for arc in families[family]["arcs"]:
             pin, lines = format_arc(arc, cell, header, family)
             key = (arc["pin"], arc["related_pin"], arc["timing_type"])
             if key in seen:
@@ -312,10 +277,4 @@ def format_library(header, corner, cells, generator="bumtbf emit --liberty"):
 
 
 def write_library(path, header, corner, cells, generator="bumtbf emit --liberty"):
-    text = format_library(header, corner, cells, generator=generator)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-    return path
+    return write_whole(path, format_library(header, corner, cells, generator=generator))

@@ -1,17 +1,51 @@
 import hashlib
 import json
-import os
+import math
 from pathlib import Path
+from typing import NamedTuple
 
 from . import __version__, kit
-from .bench import DECKS, prepare_netlist
+from .files import write_whole
+from .liberty import (CONSTRAINT_TABLES, CONSTRAINT_TYPES, DELAY_PAIRS, DELAY_TABLES,
+                      DELAY_TYPES, TIMING_SENSES)
+from .table import check_table
 
-PACKAGE = Path(__file__).resolve().parent
-# the code that produces a family's numbers; the writers and checks are left out
-MEASURING_CODE = ("spice.py", "bench.py", "kit.py", "logic.py", "netlist.py", "fit.py",
-                  "measure/*.py")
+PACKAGE = kit.PACKAGE
 
-FAMILIES = ("delay", "constraint", "capacitance", "metastability")
+
+class Reads(NamedTuple):
+    sections: tuple
+    decks: tuple
+    modules: tuple
+
+
+# what each family reads besides the shared inputs below, so that a change to one of them
+# redoes that family alone
+CONSTRAINT = Reads(("constraint",), ("capture.sp",), ("measure/constraint.py", "measure/capture.py"))
+FAMILIES = {
+    "delay": Reads(("delay",), ("delay.sp",), ("measure/delay.py", "table.py")),
+    **{f"constraint_{kind}_{edge}": CONSTRAINT for kind in ("setup", "hold")
+       for edge in ("rise", "fall")},
+    "capacitance": Reads(("capacitance",), ("capacitance.sp",), ("measure/capacitance.py",)),
+    "metastability": Reads(
+        ("metastability",), ("capture.sp", "delay.sp"),
+        ("measure/metastability.py", "measure/capture.py", "measure/delay.py", "fit.py",
+         "netlist.py", "table.py")),
+}
+
+# shared inputs: settings sections besides the corner's, engine code and kit files
+SECTIONS = ("kit", "simulation")
+ENGINE = ("spice.py", "bench.py", "kit.py", "logic.py", "measure/waveform.py")
+KIT_FILES = ("models", "spiceinit", "lef")
+
+# the constraint family runs as one part for each timing type and data edge
+CONSTRAINT_PARTS = {
+    "constraint_setup_rise": ("setup", "rise"),
+    "constraint_setup_fall": ("setup", "fall"),
+    "constraint_hold_rise": ("hold", "rise"),
+    "constraint_hold_fall": ("hold", "fall"),
+}
+GROUPS = {"constraint": tuple(CONSTRAINT_PARTS)}
 
 
 class StoreError(RuntimeError):
@@ -22,47 +56,185 @@ def family_path(build, corner, cell, family):
     return Path(build) / "char" / corner / cell / f"{family}.json"
 
 
-def inputs_hash(cell, corner_name, settings_path=kit.SETTINGS):
-    """Hash of everything a family's numbers depend on."""
+def _reads(family):
+    if family is None:
+        chosen = list(FAMILIES.values())
+    elif family in FAMILIES:
+        chosen = [FAMILIES[family]]
+    else:
+        raise StoreError(f"unknown family {family!r}")
+    return [sorted({name for reads in chosen for name in getattr(reads, field)})
+            for field in Reads._fields]
+
+
+def _feed(digest, name, data):
+    digest.update(f"{name} {len(data)}\n".encode())
+    digest.update(data)
+
+
+def inputs_hash(cell, corner_name, family=None, settings_path=kit.SETTINGS):
+    """Hash of everything that a family's numbers depend on; family None covers them all."""
+    sections, decks, modules = _reads(family)
     settings = kit.load_settings(settings_path)
     corner = kit.corner(corner_name, settings)
+    chosen = {name: settings.get(name) for name in (*SECTIONS, *sections)}
+    chosen["corner"] = {corner.name: settings["corner"][corner.name]}
+
     digest = hashlib.sha256()
-    digest.update(Path(settings_path).read_bytes())
-    for deck in sorted(DECKS.glob("*.sp")):
-        digest.update(deck.name.encode() + deck.read_bytes())
-    for pattern in MEASURING_CODE:
-        for source in sorted(PACKAGE.glob(pattern)):
-            digest.update(source.name.encode() + source.read_bytes())
-    for key in ("models", "spiceinit", "lef"):
-        digest.update(kit.kit_path(key, settings=settings).read_bytes())
-    digest.update(kit.kit_path("liberty", corner, settings).read_bytes())
-    digest.update(prepare_netlist(cell, settings).encode())
-    digest.update(__version__.encode())
+    _feed(digest, "family", str(family).encode())
+    _feed(digest, "settings", json.dumps(chosen, sort_keys=True).encode())
+    for name in decks:
+        _feed(digest, name, (kit.DECKS / name).read_bytes())
+    for name in (*ENGINE, *modules):
+        _feed(digest, name, (PACKAGE / name).read_bytes())
+    for key in KIT_FILES:
+        _feed(digest, key, kit.kit_path(key, settings=settings).read_bytes())
+    _feed(digest, "liberty", kit.kit_path("liberty", corner, settings).read_bytes())
+    _feed(digest, "netlist", kit.read_subckt(cell, settings).encode())
+    _feed(digest, "version", __version__.encode())
     return digest.hexdigest()
 
 
 def write(path, record):
     """Write a family file whole or not at all."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    os.replace(partial, path)
+    return write_whole(path, json.dumps(record, indent=1, sort_keys=True) + "\n")
+
+
+def _kind(value):
+    if value is None:
+        return "null"
+    if isinstance(value, bool):
+        return "a boolean"
+    if isinstance(value, (int, float)):
+        return "a number"
+    if isinstance(value, str):
+        return "a string"
+    if isinstance(value, list):
+        return "a list"
+    return "an object"
+
+
+def _check_arcs(result, part):
+    arcs = result.get("arcs")
+    if not isinstance(arcs, list) or not arcs:
+        raise ValueError("the result has no arcs")
+    seen = set()
+    for number, arc in enumerate(arcs):
+        if not isinstance(arc, dict):
+            raise ValueError(f"arc {number} is {_kind(arc)}, not an object")
+        where = f"arc {arc.get('related_pin')}->{arc.get('pin')} {arc.get('timing_type')}"
+        for key in ("pin", "related_pin", "timing_type", "template"):
+            if not isinstance(arc.get(key), str) or not arc[key]:
+                raise ValueError(f"{where} has no {key}")
+        if "index_1" not in arc:
+            raise ValueError(f"{where} has no index_1")
+        tables = arc.get("tables")
+        if not isinstance(tables, dict) or not tables:
+            raise ValueError(f"{where} has no tables")
+
+        timing_type = arc["timing_type"]
+        if timing_type in DELAY_TYPES:
+            if arc.get("timing_sense") not in TIMING_SENSES:
+                raise ValueError(f"{where} has timing_sense {arc.get('timing_sense')!r}")
+            for first, second in DELAY_PAIRS:
+                if (first in tables) != (second in tables):
+                    raise ValueError(f"{where} has only one of {first} and {second}")
+            names = DELAY_TABLES
+        elif timing_type in CONSTRAINT_TYPES:
+            if "timing_sense" in arc:
+                raise ValueError(f"{where}: a constraint arc has no timing_sense")
+            names = CONSTRAINT_TABLES
+        else:
+            raise ValueError(f"{where}: unknown timing_type")
+        unknown = sorted(set(tables) - set(names))
+        if unknown:
+            raise ValueError(f"{where}: unknown tables {', '.join(unknown)}")
+
+        if part is not None:
+            kind, edge = part
+            if not timing_type.startswith(f"{kind}_"):
+                raise ValueError(f"{where}: the {kind} {edge} part holds {kind} arcs alone")
+            if set(tables) != {f"{edge}_constraint"}:
+                raise ValueError(f"{where} has {', '.join(sorted(tables))}, but the {kind} {edge} "
+                                 f"part holds {edge}_constraint alone")
+
+        for name, values in tables.items():
+            check_table(arc["index_1"], arc.get("index_2"), values, f"{where} {name}")
+        key = (arc["pin"], arc["related_pin"], timing_type)
+        if key in seen:
+            raise ValueError(f"{where} given twice")
+        seen.add(key)
+
+
+def _check_pins(result):
+    pins = result.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise ValueError("the result has no pins")
+    for name, entry in pins.items():
+        if not isinstance(entry, dict):
+            raise ValueError(f"pin {name} is {_kind(entry)}, not an object")
+        for key in ("rise_capacitance", "fall_capacitance"):
+            if key not in entry:
+                raise ValueError(f"pin {name} has no {key}")
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"pin {name} {key} is {value!r}")
+
+
+def _check_edges(result):
+    edges = result.get("edges")
+    if not isinstance(edges, dict) \
+            or not all(isinstance(edges.get(edge), dict) for edge in ("rise", "fall")):
+        raise ValueError("the result has no rise and fall edges")
+
+
+def check_result(family, result):
+    """The keys and types of a family's result that the writers need."""
+    if not isinstance(result, dict):
+        raise ValueError(f"the result is {_kind(result)}, not an object")
+    if family == "capacitance":
+        _check_pins(result)
+    elif family == "metastability":
+        _check_edges(result)
+    else:
+        _check_arcs(result, CONSTRAINT_PARTS.get(family))
 
 
 def read(path, expected_hash=None):
+    """The record of a family file, checked against its place, its inputs and its shape."""
     path = Path(path)
-    if not path.is_file():
+    family, cell, corner = path.stem, path.parent.name, path.parent.parent.name
+    if family not in FAMILIES:
+        raise StoreError(f"family file {path} is of no known family")
+    if not path.exists():
         raise StoreError(f"missing family file {path}")
     try:
-        record = json.loads(path.read_text())
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise StoreError(f"unreadable family file {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise StoreError(f"family file {path} is not UTF-8 text") from None
+    try:
+        record = json.loads(text)
     except json.JSONDecodeError as error:
         raise StoreError(f"garbled family file {path}: {error}") from None
+
+    if not isinstance(record, dict):
+        raise StoreError(f"family file {path} holds {_kind(record)}, not a record")
     for key in ("cell", "corner", "family", "hash", "result"):
         if key not in record:
             raise StoreError(f"family file {path} has no {key}")
+    found = (record["family"], record["cell"], record["corner"])
+    if found != (family, cell, corner):
+        raise StoreError(f"family file {path} holds {found[0]} of {found[1]} at {found[2]}, "
+                         f"not {family} of {cell} at {corner}")
     if expected_hash is not None and record["hash"] != expected_hash:
         raise StoreError(f"stale family file {path}: its inputs have changed")
+    try:
+        check_result(family, record["result"])
+    except ValueError as error:
+        raise StoreError(f"family file {path}: {error}") from None
     return record
 
 
@@ -72,3 +244,24 @@ def is_current(path, expected_hash):
     except StoreError:
         return False
     return True
+
+
+def merge_constraint(parts):
+    """The constraint family as the writer takes it: each arc with the tables of its parts."""
+    arcs = {}
+    for name in CONSTRAINT_PARTS:
+        for arc in parts[name]["arcs"]:
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+            where = f"{key[1]}->{key[0]} {key[2]}"
+            if key not in arcs:
+                arcs[key] = dict(arc, tables=dict(arc["tables"]))
+                continue
+            merged = arcs[key]
+            for field in ("template", "index_1", "index_2"):
+                if arc.get(field) != merged.get(field):
+                    raise StoreError(f"constraint parts give {where} other {field} values")
+            for table, values in arc["tables"].items():
+                if table in merged["tables"]:
+                    raise StoreError(f"constraint parts give {where} {table} twice")
+                merged["tables"][table] = values
+    return {"arcs": list(arcs.values())}

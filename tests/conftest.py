@@ -19,3 +19,61 @@ def run_python(tmp_path):
             raise AssertionError(result.stdout + result.stderr)
         return result
     return run
+
+
+# made-up results of every family of one cell, shaped as the families write them
+TRANSITIONS = [18.6e-12, 516.36e-12, 2.5074e-9]
+LOADS = [1e-15, 39e-15, 300e-15]
+
+
+def delay_arc(pin):
+    tables = {name: [[base + 0.2 * x + 3000 * y for y in LOADS] for x in TRANSITIONS]
+              for name, base in (("cell_rise", 150e-12), ("rise_transition", 15e-12),
+                                 ("cell_fall", 130e-12), ("fall_transition", 12e-12))}
+    return {"pin": pin, "related_pin": "CLK", "timing_type": "rising_edge",
+            "timing_sense": "non_unate", "template": "TIMING_DELAY_7x7ds1",
+            "index_1": list(TRANSITIONS), "index_2": list(LOADS), "tables": tables}
+
+
+def constraint_part(kind, edge):
+    base = {("setup", "rise"): 100e-12, ("setup", "fall"): 120e-12,
+            ("hold", "rise"): -50e-12, ("hold", "fall"): -30e-12}[(kind, edge)]
+    values = [[base + 0.2 * x - 0.05 * y for y in TRANSITIONS] for x in TRANSITIONS]
+    return {"arcs": [{"pin": "D", "related_pin": "CLK", "timing_type": f"{kind}_rising",
+                      "template": "CONSTRAINT_4x4", "index_1": list(TRANSITIONS),
+                      "index_2": list(TRANSITIONS), "tables": {f"{edge}_constraint": values}}],
+            "relaxed_delay": []}
+
+
+def make_results():
+    results = {
+        "delay": {"arcs": [delay_arc("Q"), delay_arc("Q_N")]},
+        "capacitance": {"pins": {
+            "CLK": {"rise_capacitance": 3.1e-15, "fall_capacitance": 2.5e-15},
+            "D": {"rise_capacitance": 1.4e-15, "fall_capacitance": 1.7e-15},
+            "RESET_B": {"rise_capacitance": 5.2e-15, "fall_capacitance": 5.0e-15}}},
+        "metastability": {"edges": {"rise": {"rejected": None}, "fall": {"rejected": None}}},
+    }
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            results[f"constraint_{kind}_{edge}"] = constraint_part(kind, edge)
+    return results
+
+
+@pytest.fixture
+def results():
+    return make_results()
+
+
+@pytest.fixture
+def characterised(tmp_path):
+    """A build holding current files of every family of sg13g2_dfrbp_1 at typ."""
+    from bumtbf import store
+
+    build = tmp_path / "build"
+    cell = "sg13g2_dfrbp_1"
+    for family, result in make_results().items():
+        store.write(store.family_path(build, "typ", cell, family),
+                    {"cell": cell, "corner": "typ", "family": family, "runs": 1, "seconds": 0.1,
+                     "hash": store.inputs_hash(cell, "typ", family), "result": result})
+    return build

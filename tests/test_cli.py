@@ -1,8 +1,35 @@
-from bumtbf import cli, store
+import json
+import shutil
+import signal
+
+import pytest
+
+from bumtbf import cli, kit, store, workers
+from bumtbf.liberty import write_library
+
+CELL = "sg13g2_dfrbp_1"
+
+
+@pytest.fixture
+def queued(monkeypatch):
+    """The units that char hands to the workers, none of them run."""
+    units = []
+
+    def run_units(chosen, build, jobs):
+        units.extend(chosen)
+        return [], []
+    monkeypatch.setattr(workers, "run_units", run_units)
+    return units
+
+
+def families_of(units):
+    return [(cell, family) for cell, _, family, _ in units]
 
 
 def test_wrong_kit_is_a_clear_error(capsys):
     assert cli.main(["--pdk", "nokit", "char"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert cli.main(["char", "--pdk", "nokit"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
 
 
@@ -16,21 +43,179 @@ def test_unknown_family_is_a_clear_error(capsys):
     assert "unknown family" in capsys.readouterr().err
 
 
-def test_emit_refuses_a_truncated_family(tmp_path, capsys):
-    cell = "sg13g2_dfrbp_1"
-    digest = store.inputs_hash(cell, "typ")
-    for family in store.FAMILIES:
-        store.write(store.family_path(tmp_path, "typ", cell, family),
-                    {"cell": cell, "corner": "typ", "family": family, "hash": digest,
-                     "result": {}})
-    path = store.family_path(tmp_path, "typ", cell, "constraint")
-    path.write_text(path.read_text()[:30])
-    assert cli.main(["--build", str(tmp_path), "emit", "--liberty"]) == 1
-    assert "garbled family file" in capsys.readouterr().err
-    assert not (tmp_path / "lib").exists()
-
-
 def test_no_workers_is_refused():
-    import pytest
     with pytest.raises(SystemExit):
         cli.main(["char", "--jobs", "0"])
+
+
+@pytest.mark.parametrize("argv, build, pdk", [
+    (["char"], "build", kit.KIT),
+    (["--build", "x", "char"], "x", kit.KIT),
+    (["char", "--build", "x"], "x", kit.KIT),
+    (["--build", "x", "--pdk", "nokit", "emit"], "x", "nokit"),
+    (["--build", "x", "emit", "--build", "y", "--pdk", "nokit"], "y", "nokit"),
+])
+def test_build_and_pdk_on_either_side(monkeypatch, argv, build, pdk):
+    monkeypatch.delenv("BUMTBF_PDK", raising=False)
+    arguments = cli.parser().parse_args(argv)
+    assert (arguments.build, arguments.pdk) == (build, pdk)
+
+
+@pytest.mark.parametrize("only", ["", " , "])
+def test_no_family_named_is_refused(capsys, only):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["char", "--only", only])
+    assert caught.value.code == 2
+    assert "no family named" in capsys.readouterr().err
+
+
+def test_family_named_twice_runs_once(tmp_path, queued):
+    assert cli.main(["char", "--build", str(tmp_path), "--only", "capacitance,capacitance",
+                     "--cells", f"{CELL},{CELL}"]) == 0
+    assert families_of(queued) == [(CELL, "capacitance")]
+
+
+def test_constraint_stands_for_its_parts(tmp_path, queued):
+    assert cli.main(["char", "--build", str(tmp_path), "--only",
+                     "capacitance,constraint,constraint_hold_fall,delay"]) == 0
+    assert [family for _, family in families_of(queued)] == [
+        "delay", "constraint_hold_rise", "constraint_hold_fall", "constraint_setup_rise",
+        "constraint_setup_fall", "capacitance"]
+    queued.clear()
+    assert cli.main(["char", "--build", str(tmp_path), "--only", "constraint_setup_rise"]) == 0
+    assert families_of(queued) == [(CELL, "constraint_setup_rise")]
+
+
+def test_longest_units_go_first(tmp_path, queued):
+    assert set(cli.ORDER) == set(store.FAMILIES)
+    other = "sg13g2_dlhq_1"
+    assert cli.main(["char", "--build", str(tmp_path), "--only", "capacitance,metastability",
+                     "--cells", f"{CELL},{other}"]) == 0
+    assert families_of(queued) == [(CELL, "metastability"), (other, "metastability"),
+                                   (CELL, "capacitance"), (other, "capacitance")]
+
+
+def test_changed_module_redoes_only_its_family(characterised, queued, tmp_path, monkeypatch):
+    package = tmp_path / "bumtbf"
+    shutil.copytree(store.PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(store, "PACKAGE", package)
+    assert cli.main(["char", "--build", str(characterised)]) == 0
+    assert queued == []
+
+    with open(package / "measure" / "constraint.py", "a") as handle:
+        handle.write("\n")
+    assert cli.main(["char", "--build", str(characterised)]) == 0
+    assert sorted(family for _, family in families_of(queued)) == sorted(store.CONSTRAINT_PARTS)
+
+
+def test_interrupted_char_says_so_once(tmp_path, monkeypatch, capsys):
+    def run_units(units, build, jobs):
+        raise workers.Interrupted(signal.SIGTERM)
+    monkeypatch.setattr(workers, "run_units", run_units)
+    assert cli.main(["char", "--build", str(tmp_path), "--only", "capacitance"]) == 143
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and "interrupted by SIGTERM" in lines[0]
+
+
+# a damaged or stale family file: char simulates it again, emit refuses it
+
+PART = "constraint_setup_fall"
+
+
+def damage(build, case):
+    path = store.family_path(build, "typ", CELL, PART)
+    if case in ("null", "number", "string"):
+        path.write_text({"null": "null", "number": "42", "string": '"x"'}[case])
+    elif case == "not utf-8":
+        path.write_bytes(path.read_bytes().replace(b'"typ"', b'"\xfftyp"'))
+    elif case == "unreadable":
+        path.unlink()
+        path.mkdir()
+    elif case == "truncated":
+        path.write_text(path.read_text()[:30])
+    elif case == "copied":
+        shutil.copyfile(store.family_path(build, "typ", CELL, "constraint_setup_rise"), path)
+    else:
+        record = json.loads(path.read_text())
+        if case == "empty result":
+            record["result"] = {}
+        else:
+            record["hash"] = "0" * 64
+        path.write_text(json.dumps(record))
+    return path
+
+
+CASES = ["null", "number", "string", "not utf-8", "unreadable", "truncated", "copied",
+         "empty result", "stale"]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_damaged_file_is_simulated_again(characterised, queued, case):
+    damage(characterised, case)
+    assert cli.main(["char", "--build", str(characterised)]) == 0
+    assert families_of(queued) == [(CELL, PART)]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_emit_refuses_a_damaged_file(characterised, capsys, case):
+    path = damage(characterised, case)
+    assert cli.main(["--build", str(characterised), "emit"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"emit: refused {CELL}: ") and str(path) in lines[0]
+    assert not (characterised / "lib").exists()
+
+
+def test_emit_refuses_a_missing_part_and_names_each_problem(characterised, capsys):
+    store.family_path(characterised, "typ", CELL, "constraint_hold_fall").unlink()
+    damage(characterised, "null")
+    assert cli.main(["emit", "--build", str(characterised)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 2
+    assert "holds null" in lines[0] and "missing family file" in lines[1]
+    assert lines[1].endswith("constraint_hold_fall.json")
+
+
+def test_emit_refuses_a_folder_that_is_no_cell(characterised, capsys):
+    (characterised / "char" / "typ" / "notes").mkdir()
+    (characterised / "char" / "typ" / "sg13g2_inv_1").mkdir()
+    assert cli.main(["emit", "--build", str(characterised)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["emit: refused notes: unknown cell 'notes': not in "
+                     "sg13g2_stdcell_typ_1p20V_25C.lib",
+                     "emit: refused sg13g2_inv_1: sg13g2_inv_1 has neither an ff nor a latch "
+                     "group"]
+    assert not (characterised / "lib").exists()
+
+
+def single_constraint_family(results):
+    """The constraint family as one unit wrote it: both edges' tables in each arc."""
+    arcs = []
+    for kind in ("setup", "hold"):
+        rise = results[f"constraint_{kind}_rise"]["arcs"][0]
+        fall = results[f"constraint_{kind}_fall"]["arcs"][0]
+        arcs.append(dict(rise, tables={"rise_constraint": rise["tables"]["rise_constraint"],
+                                       "fall_constraint": fall["tables"]["fall_constraint"]}))
+    return {"arcs": arcs}
+
+
+@pytest.mark.parametrize("flags", [[], ["--liberty"]])
+def test_emit_writes_liberty_from_the_parts(characterised, results, tmp_path, flags):
+    assert cli.main(["emit", "--build", str(characterised), *flags]) == 0
+    written = characterised / "lib" / "typ" / "bumtbf_typ.lib"
+
+    corner = kit.corner("typ")
+    families = {"delay": results["delay"], "capacitance": results["capacitance"],
+                "constraint": single_constraint_family(results)}
+    expected = write_library(tmp_path / "expected.lib", kit.read_header(corner), corner,
+                             [(kit.read_cell(CELL, corner), families)],
+                             generator="bumtbf emit --liberty --corner typ")
+    assert written.read_text() == expected.read_text()
+    assert "fall_constraint" in written.read_text()
+
+
+def test_liberty_is_a_plain_flag():
+    assert cli.parser().parse_args(["emit"]).liberty is False
+    assert cli.parser().parse_args(["emit", "--liberty"]).liberty is True
+    with pytest.raises(SystemExit):
+        cli.parser().parse_args(["emit", "--liberty", "no"])

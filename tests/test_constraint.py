@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from bumtbf import kit
@@ -79,3 +81,25 @@ def test_guess_from_entries_found():
     assert predict(values, 1, 1, 5.0) == 34.0
     values[1, 0], values[2, 0] = 30.0, np.nan
     assert predict(values, 2, 0, 5.0) == 50.0
+
+
+def test_part_on_one_entry(run_python):
+    # the part as the workers run it, on the first entry of the kit's index alone
+    result = run_python("""
+import json
+from bumtbf import kit, store, workers
+from bumtbf.bench import Bench
+from bumtbf.spice import Session
+kit.template_index = lambda header, name: [[0.0186], [0.0186]]
+session = Session("run", kit.pdk_root(), kit.kit_path("spiceinit"))
+bench = Bench.create("sg13g2_dfrbp_1", "typ", "run", session=session)
+result = workers.measure(bench, "constraint_setup_rise")
+store.check_result("constraint_setup_rise", result)
+print(json.dumps(result))
+""")
+    result = json.loads(result.stdout.splitlines()[-1])
+    arc, = result["arcs"]
+    assert (arc["pin"], arc["related_pin"], arc["timing_type"]) == ("D", "CLK", "setup_rising")
+    (value,), = arc["tables"]["rise_constraint"]
+    assert 50e-12 < value < 300e-12
+    assert [row[:2] for row in result["relaxed_delay"]] == [["setup", "rise"]]

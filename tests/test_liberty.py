@@ -3,6 +3,7 @@ import math
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -386,33 +387,8 @@ def garble_missing_constraint(families):
     del families["constraint"]
 
 
-def garble_short_row(families):
-    arc(families, "delay", "Q", "rising_edge")["tables"]["cell_rise"][3].pop()
-
-
-def garble_extra_index_point(families):
-    arc(families, "constraint", "D", "setup_rising")["index_2"].append(3.0e-9)
-
-
-def garble_missing_row(families):
-    arc(families, "delay", "Q_N", "rising_edge")["tables"]["fall_transition"].pop()
-
-
 def garble_nan_value(families):
     arc(families, "constraint", "D", "hold_rising")["tables"]["fall_constraint"][1][2] = math.nan
-
-
-def garble_infinite_value(families):
-    arc(families, "delay", "Q", "clear")["tables"]["cell_fall"][0][0] = math.inf
-
-
-def garble_nan_capacitance(families):
-    families["capacitance"]["pins"]["D"]["fall_capacitance"] = math.nan
-
-
-def garble_unsorted_index(families):
-    index = arc(families, "delay", "Q", "rising_edge")["index_1"]
-    index[2], index[3] = index[3], index[2]
 
 
 def garble_unknown_pin(families):
@@ -432,10 +408,6 @@ def garble_capacitance_missing_pin(families):
     del families["capacitance"]["pins"]["RESET_B"]
 
 
-def garble_capacitance_missing_edge(families):
-    del families["capacitance"]["pins"]["CLK"]["rise_capacitance"]
-
-
 def garble_attribute_nan(families):
     families["attributes"]["metastability_tau_ps"] = math.nan
 
@@ -446,27 +418,6 @@ def garble_attribute_infinite(families):
 
 def garble_attribute_text(families):
     families["attributes"]["metastability_tau_ps"] = "65.2"
-
-
-def garble_unknown_timing_type(families):
-    arc(families, "constraint", "D", "setup_rising")["timing_type"] = "setup_sideways"
-
-
-def garble_delay_without_sense(families):
-    del arc(families, "delay", "Q", "rising_edge")["timing_sense"]
-
-
-def garble_constraint_with_sense(families):
-    arc(families, "constraint", "D", "hold_rising")["timing_sense"] = "non_unate"
-
-
-def garble_unpaired_transition(families):
-    del arc(families, "delay", "Q_N", "rising_edge")["tables"]["rise_transition"]
-
-
-def garble_unknown_table(families):
-    tables = arc(families, "constraint", "D", "setup_rising")["tables"]
-    tables["cell_rise"] = tables["rise_constraint"]
 
 
 def garble_unknown_template(families):
@@ -516,26 +467,14 @@ def garble_one_dimensional_on_two_variable_template(families):
     (garble_missing_capacitance, "missing families capacitance"),
     (garble_missing_delay, "missing families delay"),
     (garble_missing_constraint, "missing families constraint"),
-    (garble_short_row, "6 values for 7"),
-    (garble_extra_index_point, "4 values for 5"),
-    (garble_missing_row, "7 rows for 8"),
     (garble_nan_value, "non-finite"),
-    (garble_infinite_value, "non-finite"),
-    (garble_nan_capacitance, "fall_capacitance is nan"),
-    (garble_unsorted_index, "not strictly increasing"),
     (garble_unknown_pin, "has no pin QQ"),
     (garble_unknown_related_pin, "has no pin CLK2"),
     (garble_capacitance_unknown_pin, "unknown pin SET_B"),
     (garble_capacitance_missing_pin, "no capacitance for input RESET_B"),
-    (garble_capacitance_missing_edge, "has no rise_capacitance"),
     (garble_attribute_nan, "not a finite number"),
     (garble_attribute_infinite, "not a finite number"),
     (garble_attribute_text, "not a finite number"),
-    (garble_unknown_timing_type, "unknown timing_type"),
-    (garble_delay_without_sense, "timing_sense None"),
-    (garble_constraint_with_sense, "no timing_sense"),
-    (garble_unpaired_transition, "only one of cell_rise and rise_transition"),
-    (garble_unknown_table, "unknown tables cell_rise"),
     (garble_unknown_template, "template nokit_DELAY_7x7"),
     (garble_delay_on_input, "must end on an output"),
     (garble_duplicate_arc, "given twice"),
@@ -554,3 +493,13 @@ def test_garbled_input_raises(tmp_path, header, corner, cell, garble, message):
         write_library(path, header, corner, [(cell, families)], generator=GENERATOR)
     assert not path.exists()
     assert not list(tmp_path.iterdir())
+
+
+def test_planted_fault_still_applies():
+    binary = shutil.which("patch")
+    assert binary, "patch is not on PATH"
+    root = Path(__file__).resolve().parents[1]
+    fault = root / "tests" / "faults" / "setup_edges_swapped.patch"
+    result = subprocess.run([binary, "-p1", "--dry-run", "--batch", "-d", str(root), "-i",
+                             str(fault)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -48,3 +48,17 @@ def test_project_list_has_no_waiver():
     from pathlib import Path
     listed = pending.read(Path(__file__).resolve().parents[1] / "signoff" / "pending")
     assert listed and not pending.waived_accuracy(listed)
+
+
+def test_main_names_the_list_it_read(tmp_path, capsys):
+    path = tmp_path / "open_items"
+    path.write_text("open:sdf  not written\n")
+    assert pending.main([str(path)]) == 0
+    assert capsys.readouterr().out.startswith(f"{path}: 1 open rows")
+
+
+def test_list_that_is_not_utf8_is_refused(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_bytes(b"open:sdf  not written \xff\n")
+    assert pending.main([str(path)]) == 2
+    assert capsys.readouterr().err == f"pending: pending list {path} is not UTF-8 text\n"

@@ -1,4 +1,6 @@
 import json
+import math
+import shutil
 
 import pytest
 
@@ -7,40 +9,102 @@ from bumtbf import kit, store
 CELL = "sg13g2_dfrbp_1"
 
 
-def record(family, digest):
+def record(family, digest, result=None):
     return {"cell": CELL, "corner": "typ", "family": family, "hash": digest, "runs": 1,
-            "seconds": 0.1, "result": {"value": 1.0}}
+            "seconds": 0.1, "result": result if result is not None else {"pins": {
+                "D": {"rise_capacitance": 1.4e-15, "fall_capacitance": 1.7e-15}}}}
 
 
-def test_resume_across_two_families(tmp_path):
-    digest = store.inputs_hash(CELL, "typ")
+def hashes(**keywords):
+    return {family: store.inputs_hash(CELL, "typ", family, **keywords)
+            for family in store.FAMILIES}
+
+
+def changed(before, after):
+    return sorted(family for family in before if before[family] != after[family])
+
+
+def test_resume_across_two_families(tmp_path, results):
     delay = store.family_path(tmp_path, "typ", CELL, "delay")
-    constraint = store.family_path(tmp_path, "typ", CELL, "constraint")
-    store.write(delay, record("delay", digest))
-    assert store.is_current(delay, digest)
-    assert not store.is_current(constraint, digest)
-    store.write(constraint, record("constraint", digest))
-    assert store.is_current(delay, digest) and store.is_current(constraint, digest)
+    part = store.family_path(tmp_path, "typ", CELL, "constraint_hold_rise")
+    delay_hash = store.inputs_hash(CELL, "typ", "delay")
+    part_hash = store.inputs_hash(CELL, "typ", "constraint_hold_rise")
+    store.write(delay, record("delay", delay_hash, results["delay"]))
+    assert store.is_current(delay, delay_hash)
+    assert not store.is_current(part, part_hash)
+    store.write(part, record("constraint_hold_rise", part_hash, results["constraint_hold_rise"]))
+    assert store.is_current(delay, delay_hash) and store.is_current(part, part_hash)
 
 
-def test_changed_setting_makes_families_stale(tmp_path):
+def test_every_family_has_its_own_hash():
+    found = hashes()
+    assert len(set(found.values())) == len(found)
+    assert found["delay"] == store.inputs_hash(CELL, "typ", "delay")
+
+
+def test_changed_setting_redoes_only_its_family(tmp_path):
     settings = tmp_path / "settings.toml"
     text = kit.SETTINGS.read_text()
     settings.write_text(text)
-    same = store.inputs_hash(CELL, "typ", settings)
-    assert same == store.inputs_hash(CELL, "typ")
+    same = hashes(settings_path=settings)
+    assert same == hashes()
+
     settings.write_text(text.replace("bisection_steps = 40", "bisection_steps = 41"))
-    changed = store.inputs_hash(CELL, "typ", settings)
-    path = store.family_path(tmp_path, "typ", CELL, "delay")
-    store.write(path, record("delay", same))
-    assert not store.is_current(path, changed)
+    assert changed(same, hashes(settings_path=settings)) == ["metastability"]
+    settings.write_text(text.replace("max_doublings = 6", "max_doublings = 7"))
+    assert changed(same, hashes(settings_path=settings)) == sorted(store.CONSTRAINT_PARTS)
+    settings.write_text(text.replace("settle_ps = 1000.0", "settle_ps = 1001.0"))
+    assert changed(same, hashes(settings_path=settings)) == sorted(store.FAMILIES)
+
+    # another corner's section and the checks are read by no family
+    settings.write_text(text.replace("vdd = 1.32", "vdd = 1.33").replace(
+        "error_ps = 2.0\ntolerance_ps = 0.05", "error_ps = 2.5\ntolerance_ps = 0.05"))
+    assert changed(same, hashes(settings_path=settings)) == []
+
+    settings.write_text(text.replace("bisection_steps = 40", "bisection_steps = 41"))
+    path = store.family_path(tmp_path, "typ", CELL, "metastability")
+    store.write(path, record("metastability", same["metastability"],
+                             {"edges": {"rise": {}, "fall": {}}}))
     with pytest.raises(store.StoreError, match="stale"):
-        store.read(path, changed)
+        store.read(path, store.inputs_hash(CELL, "typ", "metastability", settings))
+
+
+def test_changed_module_redoes_only_its_family(tmp_path, monkeypatch):
+    package = tmp_path / "bumtbf"
+    shutil.copytree(store.PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(store, "PACKAGE", package)
+    same = hashes()
+
+    def edit(name):
+        with open(package / name, "a") as handle:
+            handle.write("\n")
+        return hashes()
+
+    assert changed(same, edit("measure/capacitance.py")) == ["capacitance"]
+    same = hashes()
+    assert changed(same, edit("measure/constraint.py")) == sorted(store.CONSTRAINT_PARTS)
+    same = hashes()
+    assert changed(same, edit("measure/capture.py")) == sorted(
+        [*store.CONSTRAINT_PARTS, "metastability"])
+    same = hashes()
+    assert changed(same, edit("fit.py")) == ["metastability"]
+    same = hashes()
+    assert changed(same, edit("spice.py")) == sorted(store.FAMILIES)
+
+
+def test_declared_files_exist():
+    for reads in store.FAMILIES.values():
+        for name in reads.decks:
+            assert (kit.DECKS / name).is_file(), name
+        for name in (*store.ENGINE, *reads.modules):
+            assert (store.PACKAGE / name).is_file(), name
+        for name in reads.sections:
+            assert name in kit.load_settings(), name
 
 
 def test_truncated_file_fails(tmp_path):
-    path = store.family_path(tmp_path, "typ", CELL, "delay")
-    store.write(path, record("delay", "x"))
+    path = store.family_path(tmp_path, "typ", CELL, "capacitance")
+    store.write(path, record("capacitance", "x"))
     path.write_text(path.read_text()[:40])
     with pytest.raises(store.StoreError, match="garbled"):
         store.read(path)
@@ -60,3 +124,210 @@ def test_write_leaves_no_partial_file(tmp_path):
     path = store.family_path(tmp_path, "typ", CELL, "delay")
     store.write(path, record("delay", "x"))
     assert [p.name for p in path.parent.iterdir()] == ["delay.json"]
+
+
+def test_failed_write_leaves_no_partial_file(tmp_path):
+    path = store.family_path(tmp_path, "typ", CELL, "delay")
+    path.mkdir(parents=True)
+    with pytest.raises(OSError):
+        store.write(path, record("delay", "x"))
+    assert [p.name for p in path.parent.iterdir()] == ["delay.json"]
+
+
+# damaged files, each as the probes found them
+
+def write_bytes(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(data)
+
+
+def damage(path, case):
+    family = path.stem
+    digest = store.inputs_hash(CELL, "typ", family)
+    if case in ("null", "number", "string"):
+        write_bytes(path, {"null": b"null\n", "number": b"42\n", "string": b'"delay"\n'}[case])
+    elif case == "not utf-8":
+        write_bytes(path, b'{"cell": "sg13g2_dfrbp_1", "note": "\xff\xfe"}\n')
+    elif case == "unreadable":
+        path.mkdir(parents=True)
+    elif case == "copied":
+        other = store.family_path(path.parents[3], "typ", CELL, "capacitance")
+        store.write(other, record("capacitance", store.inputs_hash(CELL, "typ", "capacitance")))
+        shutil.copyfile(other, path)
+    elif case == "empty result":
+        store.write(path, record(family, digest, {}))
+
+
+PROBES = {
+    "null": "holds null, not a record",
+    "number": "holds a number, not a record",
+    "string": "holds a string, not a record",
+    "not utf-8": "is not UTF-8 text",
+    "unreadable": "unreadable family file",
+    "copied": "holds capacitance of sg13g2_dfrbp_1 at typ, not delay",
+    "empty result": "the result has no arcs",
+}
+
+
+@pytest.mark.parametrize("case", PROBES)
+def test_damaged_file_fails(tmp_path, case):
+    path = store.family_path(tmp_path, "typ", CELL, "delay")
+    damage(path, case)
+    digest = store.inputs_hash(CELL, "typ", "delay")
+    with pytest.raises(store.StoreError, match=PROBES[case]):
+        store.read(path, digest)
+    assert not store.is_current(path, digest)
+
+
+def test_empty_results_fail(tmp_path):
+    for family, message in (("capacitance", "no pins"), ("metastability", "no rise and fall"),
+                            ("constraint_setup_rise", "no arcs")):
+        path = store.family_path(tmp_path, "typ", CELL, family)
+        for result in ({}, {"arcs": [], "pins": {}, "edges": {}}):
+            store.write(path, record(family, "x", result))
+            with pytest.raises(store.StoreError, match=message):
+                store.read(path)
+
+
+def test_copy_between_constraint_parts_fails(tmp_path, results):
+    rise = store.family_path(tmp_path, "typ", CELL, "constraint_setup_rise")
+    fall = store.family_path(tmp_path, "typ", CELL, "constraint_setup_fall")
+    store.write(rise, record("constraint_setup_rise", "x", results["constraint_setup_rise"]))
+    shutil.copyfile(rise, fall)
+    with pytest.raises(store.StoreError, match="holds constraint_setup_rise"):
+        store.read(fall)
+
+    # a part with the right label but the other edge's table
+    store.write(fall, record("constraint_setup_fall", "x", results["constraint_setup_rise"]))
+    with pytest.raises(store.StoreError, match="has rise_constraint, but"):
+        store.read(fall)
+
+
+# results that the writer cannot take
+
+def first_arc(results, family):
+    return results[family]["arcs"][0]
+
+
+def garble_short_row(results):
+    first_arc(results, "delay")["tables"]["cell_rise"][1].pop()
+
+
+def garble_extra_index_point(results):
+    first_arc(results, "constraint_setup_rise")["index_2"].append(3.0e-9)
+
+
+def garble_missing_row(results):
+    results["delay"]["arcs"][1]["tables"]["fall_transition"].pop()
+
+
+def garble_nan_value(results):
+    first_arc(results, "constraint_hold_fall")["tables"]["fall_constraint"][1][2] = math.nan
+
+
+def garble_infinite_value(results):
+    first_arc(results, "delay")["tables"]["cell_fall"][0][0] = math.inf
+
+
+def garble_nan_capacitance(results):
+    results["capacitance"]["pins"]["D"]["fall_capacitance"] = math.nan
+
+
+def garble_text_capacitance(results):
+    results["capacitance"]["pins"]["D"]["fall_capacitance"] = "1.7e-15"
+
+
+def garble_unsorted_index(results):
+    index = first_arc(results, "delay")["index_1"]
+    index[1], index[2] = index[2], index[1]
+
+
+def garble_capacitance_missing_edge(results):
+    del results["capacitance"]["pins"]["CLK"]["rise_capacitance"]
+
+
+def garble_unknown_timing_type(results):
+    first_arc(results, "constraint_setup_rise")["timing_type"] = "setup_sideways"
+
+
+def garble_delay_without_sense(results):
+    del first_arc(results, "delay")["timing_sense"]
+
+
+def garble_constraint_with_sense(results):
+    first_arc(results, "constraint_hold_rise")["timing_sense"] = "non_unate"
+
+
+def garble_unpaired_transition(results):
+    del results["delay"]["arcs"][1]["tables"]["rise_transition"]
+
+
+def garble_unknown_table(results):
+    tables = first_arc(results, "delay")["tables"]
+    tables["rise_constraint"] = tables["cell_rise"]
+
+
+def garble_arc_without_pin(results):
+    del first_arc(results, "delay")["pin"]
+
+
+def garble_arcs_not_a_list(results):
+    results["delay"]["arcs"] = {"Q": first_arc(results, "delay")}
+
+
+def garble_duplicate_arc(results):
+    results["delay"]["arcs"].append(first_arc(results, "delay"))
+
+
+def garble_edges_missing_fall(results):
+    del results["metastability"]["edges"]["fall"]
+
+
+@pytest.mark.parametrize("garble, family, message", [
+    (garble_short_row, "delay", "2 values for 3"),
+    (garble_extra_index_point, "constraint_setup_rise", "3 values for 4"),
+    (garble_missing_row, "delay", "2 rows for 3"),
+    (garble_nan_value, "constraint_hold_fall", "non-finite"),
+    (garble_infinite_value, "delay", "non-finite"),
+    (garble_nan_capacitance, "capacitance", "fall_capacitance is nan"),
+    (garble_text_capacitance, "capacitance", "fall_capacitance is '1.7e-15'"),
+    (garble_unsorted_index, "delay", "not strictly increasing"),
+    (garble_capacitance_missing_edge, "capacitance", "has no rise_capacitance"),
+    (garble_unknown_timing_type, "constraint_setup_rise", "unknown timing_type"),
+    (garble_delay_without_sense, "delay", "timing_sense None"),
+    (garble_constraint_with_sense, "constraint_hold_rise", "no timing_sense"),
+    (garble_unpaired_transition, "delay", "only one of cell_rise and rise_transition"),
+    (garble_unknown_table, "delay", "unknown tables rise_constraint"),
+    (garble_arc_without_pin, "delay", "has no pin"),
+    (garble_arcs_not_a_list, "delay", "no arcs"),
+    (garble_duplicate_arc, "delay", "given twice"),
+    (garble_edges_missing_fall, "metastability", "no rise and fall edges"),
+])
+def test_garbled_result_fails(tmp_path, results, garble, family, message):
+    path = store.family_path(tmp_path, "typ", CELL, family)
+    store.write(path, record(family, "x", results[family]))
+    store.read(path)
+    garble(results)
+    store.write(path, record(family, "x", results[family]))
+    with pytest.raises(store.StoreError, match=message):
+        store.read(path)
+
+
+# the constraint parts joined for the writer
+
+def test_parts_merge_into_two_arcs(results):
+    merged = store.merge_constraint({name: results[name] for name in store.CONSTRAINT_PARTS})
+    assert [arc["timing_type"] for arc in merged["arcs"]] == ["setup_rising", "hold_rising"]
+    setup = merged["arcs"][0]
+    assert list(setup["tables"]) == ["rise_constraint", "fall_constraint"]
+    assert setup["tables"]["rise_constraint"] == \
+        results["constraint_setup_rise"]["arcs"][0]["tables"]["rise_constraint"]
+    assert setup["tables"]["fall_constraint"] == \
+        results["constraint_setup_fall"]["arcs"][0]["tables"]["fall_constraint"]
+    assert "fall_constraint" not in results["constraint_setup_rise"]["arcs"][0]["tables"]
+
+
+def test_parts_with_other_indices_fail(results):
+    results["constraint_hold_fall"]["arcs"][0]["index_2"][0] = 20e-12
+    with pytest.raises(store.StoreError, match="other index_2"):
+        store.merge_constraint({name: results[name] for name in store.CONSTRAINT_PARTS})

@@ -43,3 +43,12 @@ def test_rejected_fit_must_be_listed():
 def test_missing_or_garbled_result_fails(result):
     with pytest.raises(UnseenError):
         judge(result, set(), CELL)
+
+
+def test_main_reads_the_metastability_file(characterised, tmp_path, capsys):
+    from bumtbf.check.unseen import main
+    listed = tmp_path / "pending"
+    listed.write_text("open:sdf  not written\n")
+    arguments = ["--build", str(characterised), "--cells", CELL, "--pending", str(listed)]
+    assert main(arguments) == 2
+    assert "no unseen-point result" in capsys.readouterr().err

@@ -25,8 +25,15 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"missing pending list {path}")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise PendingError(f"unreadable pending list {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise PendingError(f"pending list {path} is not UTF-8 text") from None
+
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
@@ -63,7 +70,7 @@ def main(argv=None):
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 2
-    print(f"signoff/pending: {len(rows)} open rows")
+    print(f"{arguments.path}: {len(rows)} open rows")
     for number, key, reason in rows:
         print(f"  {key}  {reason}")
     waived = waived_accuracy(rows)

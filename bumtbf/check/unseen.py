@@ -51,7 +51,8 @@ def main(argv=None):
         failures = 0
         for cell in arguments.cells.split(","):
             path = store.family_path(arguments.build, arguments.corner, cell, "metastability")
-            record = store.read(path, store.inputs_hash(cell, arguments.corner))
+            expected = store.inputs_hash(cell, arguments.corner, "metastability")
+            record = store.read(path, expected)
             lines, failed = judge(record["result"], keys, cell)
             print("\n".join(lines))
             failures += len(failed)

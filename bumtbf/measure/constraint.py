@@ -137,8 +137,9 @@ def predict(values, i, j, first):
     return first
 
 
-def run(bench):
-    """The family: setup and hold of the data pin against the clock on the kit's index."""
+def run_part(bench, kind, edge):
+    """One part of the family: setup or hold of the data pin for one data edge, on the kit's
+    index, each entry's guess predicted from the entries of this part already found."""
     settings = bench.settings["constraint"]
     index_1, index_2 = kit.template_index(bench.header, settings["template"])
     index_1 = [x * bench.header.time_unit for x in index_1]
@@ -146,25 +147,23 @@ def run(bench):
     searches = ConstraintBench(bench)
     cell = bench.cell
 
-    setup = {edge: np.full((len(index_1), len(index_2)), np.nan) for edge in ("rise", "fall")}
-    hold = {edge: np.full((len(index_1), len(index_2)), np.nan) for edge in ("rise", "fall")}
-    hold_parts = {edge: [] for edge in ("rise", "fall")}
-    for edge in ("rise", "fall"):
-        for i, transition_data in enumerate(index_1):
-            for j, transition_clock in enumerate(index_2):
-                setup[edge][i, j] = searches.setup(edge, transition_data, transition_clock,
-                                                   predict(setup[edge], i, j, 100e-12))
-                value, peak = searches.hold(edge, transition_data, transition_clock,
-                                            predict(hold[edge], i, j, 0.0))
-                hold[edge][i, j] = value
-                hold_parts[edge].append([i, j, peak])
+    values = np.full((len(index_1), len(index_2)), np.nan)
+    disturbance = []
+    for i, transition_data in enumerate(index_1):
+        for j, transition_clock in enumerate(index_2):
+            if kind == "setup":
+                values[i, j] = searches.setup(edge, transition_data, transition_clock,
+                                              predict(values, i, j, 100e-12))
+            else:
+                values[i, j], peak = searches.hold(edge, transition_data, transition_clock,
+                                                   predict(values, i, j, 0.0))
+                disturbance.append([i, j, peak])
 
-    def arc(timing_type, tables):
-        return {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": timing_type,
-                "template": settings["template"], "index_1": index_1, "index_2": index_2,
-                "tables": {"rise_constraint": tables["rise"].tolist(),
-                           "fall_constraint": tables["fall"].tolist()}}
-
-    return {"arcs": [arc("setup_rising", setup), arc("hold_rising", hold)],
-            "hold_disturbance": hold_parts,
-            "relaxed_delay": [[*key, value] for key, value in searches.relaxed.items()]}
+    arc = {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
+           "template": settings["template"], "index_1": index_1, "index_2": index_2,
+           "tables": {f"{edge}_constraint": values.tolist()}}
+    result = {"arcs": [arc],
+              "relaxed_delay": [[*key, value] for key, value in searches.relaxed.items()]}
+    if kind == "hold":
+        result["hold_disturbance"] = disturbance
+    return result

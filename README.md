@@ -37,7 +37,11 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 | `bumtbf char --corner typ --cells sg13g2_dfrbp_1` | build/char/CORNER/CELL/FAMILY.json, one file for each measurement family |
 | `bumtbf emit --liberty` | build/lib/CORNER/bumtbf_CORNER.lib |
 
-`char` resumes. A family whose file exists with the same inputs hash (settings, decks, kit files read, package version) is not simulated again, and `--force` redoes it. `--only delay,constraint` limits a call to some families, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `emit` refuses a cell with a missing or stale family and names it.
+The families are delay, capacitance, metastability and the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall), each a unit of work with its own file. Units start longest first.
+
+`char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `--build` and `--pdk` are taken before or after the command.
+
+`emit` writes Liberty, the only output built so far, with or without `--liberty`. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
 
 ## Sign-off
 
