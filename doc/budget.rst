@@ -6,19 +6,34 @@ The figures below were measured on this project's build machine (8 cores, 24 GB)
 Runs of sg13g2_dfrbp_1 at typ
 -----------------------------
 
-============== ===== ==================================================
-family         runs  time on one core (s)
-============== ===== ==================================================
-constraint     641   800
-delay          258   555
-metastability  161   151
-capacitance    3     5
-all            1063  1,515
-============== ===== ==================================================
+The table gives the units of work of ``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --jobs 1`` at commit 1cb23aa, run on one core (``taskset -c 0``).
 
-The delay family ran 98 points on the 7 by 7 grids of Q and Q_N, the cell centres and the edge midpoints of the misses, and the rows and columns that the refinement added (the 6.6 fF and 12.2 fF loads, and a 1.885 ns transition for Q_N). The constraint family ran 64 searches (setup and hold, both data edges, 4 by 4), about 10 runs each, with one disturbance run at each hold entry.
+======================  =====  ====================
+family                  runs   time on one core (s)
+======================  =====  ====================
+delay                   258    288
+constraint_hold_rise    157    99
+constraint_hold_fall    174    121
+constraint_setup_rise   160    107
+constraint_setup_fall   150    117
+metastability           167    92
+capacitance             3      3
+all                     1069   830
+======================  =====  ====================
 
-``bumtbf char --cells sg13g2_dfrbp_1 --jobs 2`` on two cores (``taskset -c 5,6``) took 791 s, and ``--jobs 4`` on four cores took 789 s, because the constraint family is one unit of work and sets the pace. ``--jobs 1`` on one core (``taskset -c 7``) took 1,515 s, the sum of the families.
+The delay family ran 98 points on the 7 by 7 grids of Q and Q_N, the cell centres and the edge midpoints of the misses, and the rows and columns that the refinement added. Each constraint part ran 16 searches of about 10 runs, and each hold part one disturbance run at each entry. An earlier run of the same families (commit 2b3b8d6) took 1,515 s on one core while other characterisations loaded the machine, with the delay family at 555 s, so these times move by a factor of about 2 with the load on the other cores.
+
+The same command at the same commit was run with 1, 2 and 4 workers at the same time, each on cores of its own.
+
+=======  ==============  ========  ================
+workers  cores           time (s)  share of 1 core
+=======  ==============  ========  ================
+1        0               830       1.00
+2        1, 2            415       0.50
+4        3 to 6          291       0.35
+=======  ==============  ========  ================
+
+Because the constraint family now runs as four units, two workers halve the time. With four, the delay family (288 s) sets the pace, because it is one unit that measures both outputs.
 
 Single runs
 -----------

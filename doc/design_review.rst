@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was reviewed again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V7. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was reviewed again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V7. Probes of the commands as a new user would try them gave P1 to P4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was checked against the specification by working concrete cases through
      - resume keyed by cell and corner skips a second family and emits a cell without it
      - medium
      - one file per cell, corner and family, written whole and hashed over its inputs; emit refuses a missing or stale family
-     - tests/test_store.py (two families in turn, a changed setting, a truncated file)
+     - tests/test_store.py (two families in turn, a changed setting or module redoing only its family, a truncated file)
    * - R8
      - a specify value at the middle index is undefined on a 4-point axis and moves when points are added
      - medium
@@ -142,3 +142,23 @@ The plan was checked against the specification by working concrete cases through
      - low
      - the plan's figure was read with the data ramp placed half a clock ramp (41.7 ps) late, and is 94.5 ps in the project's offset
      - tests/test_metastability.py (delta0 of rising data within 2 ps of 94.5 ps, on the cell)
+   * - P1
+     - a family file copied from another family, or one with an empty result, was taken as current, because the hash covered only the cell and corner
+     - high
+     - the hash covers what each family reads, and store checks the record's cell, corner and family against its place and the result's shape on read
+     - tests/test_store.py (copied file, copy between constraint parts, empty results, every family's own hash); tests/test_cli.py (a damaged file is simulated again, emit refuses it)
+   * - P2
+     - a family file holding null, a number or a string gave a TypeError, and an unreadable or non-UTF-8 file a traceback
+     - medium
+     - each is a StoreError, which char answers by simulating again and emit by refusing the cell in one line with exit status 1
+     - tests/test_store.py and tests/test_cli.py (null, number, string, non-UTF-8, unreadable, truncated, stale)
+   * - P3
+     - after SIGINT to the main process of char the queued units ran on, and after SIGTERM the workers outlived it
+     - high
+     - a handler in the main process cancels the queued units, ends the workers and removes partial files; the workers ignore SIGINT
+     - tests/test_workers.py (SIGINT, SIGTERM and a Ctrl-C to the process group, each with queued units)
+   * - P4
+     - the constraint family was one unit of work, so char of the sample took as long on 4 cores as on 2 (789 and 791 s)
+     - medium
+     - the constraint family runs as four parts, one for each timing type and data edge
+     - doc/budget.rst (char of the sample on 1, 2 and 4 cores)

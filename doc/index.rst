@@ -83,7 +83,11 @@ fall   96.465 ps  3.16e-13 to 1e-16 s, 8 pts   59.27 ps    65.02 ps
 Results
 -------
 
-Results are kept in build/char/CORNER/CELL/FAMILY.json, one file for each family (delay, constraint, capacitance, metastability), written under a temporary name and renamed when complete. Each file records a hash of settings.toml, the deck templates, the kit files that were read and the package version. A family whose file has the current hash is not simulated again.
+Results are kept in build/char/CORNER/CELL/FAMILY.json, one file for each family, written under a temporary name and renamed when complete. The families are delay, capacitance, metastability and the constraint family, which runs as four units of work (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) so that workers can share it. ``--only constraint`` stands for the four parts, and emit merges them into the setup_rising and hold_rising arcs.
+
+Each file records a hash of what its family reads: the settings sections of the kit, the simulation, the corner and the family, its decks and measuring modules, the engine (spice.py, bench.py, kit.py, logic.py and the waveform measurements), the kit's model, .spiceinit, LEF and Liberty files, the prepared netlist of the cell and the package version. A change to one family's code therefore redoes that family alone. A family whose file has the current hash is not simulated again. The record's cell, corner and family must match its place and its result must have the shape that the writer takes, which store checks once when it reads the file. char simulates a damaged or stale family again, and emit refuses the cell in one line for each problem and exits with status 1.
+
+SIGINT or SIGTERM to char cancels the queued units, ends the workers, removes the partial file of any unit in flight, prints one line and exits with 128 plus the signal number. The workers ignore SIGINT, so a Ctrl-C at a terminal reaches only the main process.
 
 The written Liberty (build/lib/CORNER/bumtbf_CORNER.lib) has the kit's header, voltage maps for VDD and VSS, and for each cell its area, pg_pins, the ff group, the pins with their capacitances and the timing groups with related_pin, timing_type and, for delays, timing_sense.
 
