@@ -7,10 +7,9 @@ from pathlib import Path
 from . import kit, store
 
 SAMPLE = ["sg13g2_dfrbp_1"]
-# the longest units go first so that the pool ends together: on the sample, delay took 555 s
-# of one core, the whole constraint family 800 s and metastability 151 s
+# the longest units go first so that the pool ends together (doc/budget.rst)
 ORDER = ("delay", "constraint_hold_rise", "constraint_hold_fall", "constraint_setup_rise",
-         "constraint_setup_fall", "metastability", "capacitance")
+         "constraint_setup_fall", "metastability", "balance", "capacitance")
 
 
 def _names(what):
@@ -105,7 +104,7 @@ def emit(arguments):
     if arguments.specify or arguments.sdf:
         print("emit: --specify and --sdf are not built yet (see signoff/pending)", file=sys.stderr)
         return 2
-    from . import liberty
+    from . import liberty, model, report
 
     settings = kit.load_settings()
     corner = kit.corner(arguments.corner, settings)
@@ -133,14 +132,32 @@ def emit(arguments):
             print(f"emit: {problem}", file=sys.stderr)
         return 1
 
+    # a cell without a model keeps its timing; check gates on the misses, emit does not
+    try:
+        for cell, families in entries:
+            attributes, misses = model.cell_model(families["metastability"],
+                                                  families["balance"], settings)
+            for miss in misses:
+                print(f"emit: {cell.name}: no metastability model: {miss}", file=sys.stderr)
+            families["attributes"] = attributes
+    except model.ModelError as error:
+        print(f"emit: {error}", file=sys.stderr)
+        return 1
+
     header = kit.read_header(corner, settings)
+    generator = f"bumtbf emit --liberty --corner {corner.name}"
     path = Path(arguments.build) / "lib" / corner.name / f"bumtbf_{corner.name}.lib"
     try:
-        liberty.write_library(path, header, corner, entries,
-                              generator=f"bumtbf emit --liberty --corner {corner.name}")
+        liberty.write_library(path, header, corner, entries, generator=generator)
     except liberty.LibertyError as error:
         print(f"emit: {error}", file=sys.stderr)
         return 1
+    print(f"wrote {path}")
+
+    path = Path(arguments.build) / "reports" / f"metastability_{corner.name}.csv"
+    report.write_metastability_report(
+        path, [(families["metastability"], families["balance"]) for _, families in entries],
+        settings, generator)
     print(f"wrote {path}")
     return 0
 

@@ -31,6 +31,7 @@ FAMILIES = {
         ("metastability",), ("capture.sp", "delay.sp"),
         ("measure/metastability.py", "measure/capture.py", "measure/delay.py", "fit.py",
          "netlist.py", "table.py")),
+    "balance": Reads(("balance",), ("balance.sp",), ("measure/balance.py", "netlist.py")),
 }
 
 # shared inputs: settings sections besides the corner's, engine code and kit files
@@ -189,6 +190,26 @@ def _check_edges(result):
         raise ValueError("the result has no rise and fall edges")
 
 
+def _positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) \
+        and math.isfinite(value) and value > 0
+
+
+def _check_balance(result):
+    if "tau" not in result:
+        raise ValueError("the result has no tau")
+    if not _positive(result["tau"]):
+        raise ValueError(f"tau is {result['tau']!r}")
+    directions = result.get("directions")
+    if not isinstance(directions, dict) \
+            or not all(isinstance(directions.get(name), dict) for name in ("up", "down")):
+        raise ValueError("the result has no up and down directions")
+    for name in ("up", "down"):
+        value = directions[name].get("tau")
+        if not _positive(value):
+            raise ValueError(f"direction {name} tau is {value!r}")
+
+
 def check_result(family, result):
     """The keys and types of a family's result that the writers need."""
     if not isinstance(result, dict):
@@ -197,6 +218,8 @@ def check_result(family, result):
         _check_pins(result)
     elif family == "metastability":
         _check_edges(result)
+    elif family == "balance":
+        _check_balance(result)
     else:
         _check_arcs(result, CONSTRAINT_PARTS.get(family))
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was reviewed again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V7. Probes of the commands as a new user would try them gave P1 to P4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was reviewed again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was checked against the specification by working concrete cases through
      - playback cancels tcq0 and reads per-edge attributes, so an error in the cell Tw or tau that sync reads passes every check
      - high
      - a window check measures the unresolved width directly and compares it with the cell attributes as sync reads them
-     - not built: ``open:metastability:window_check``, ``open:fault:tau_in_ns``, ``open:fault:tw_tau_swapped``
+     - bumtbf/check/metastability.py in CI, with tests/test_check_metastability.py; the faults tau_in_ns and tw_tau_swapped
    * - R6
      - sync and SDF linking only the characterised cells turn tie cells and buffers into black boxes
      - high
@@ -116,12 +116,12 @@ The plan was checked against the specification by working concrete cases through
      - the window check compared the cell pair at tcq0 + 10 tau with the average of both edges, which fails a clean cell whenever the falling window exceeds 0.53 of the rising one
      - high
      - each edge is measured at two resolution times inside its own fitted range, then the cell pair is checked against the larger measured tau and the mean measured window
-     - not built: ``open:metastability:window_check``
+     - tests/test_metastability.py (the window check by hand, both sides summed); bumtbf/check/metastability.py on the clean CI sample
    * - V3
      - with falling data the slave, transparent while CLK is high, reads the hovering master (net6 0.61 V, net4 0.59 V) as a low and pulls Q through 50 percent before the master resolves, so Q's tau on that edge sits about 8 percent under the master's, and one edge's figures alone make MTBF 5 to 7 decades optimistic
      - medium
      - the metastability runs record when the master pair's difference passes half of VDD and fit a master-based tau per edge on the output's region; sync uses only the cell pair
-     - tests/test_metastability.py (master tau on the output's region); the slope table of Q and the master pair in the reference manual
+     - tests/test_metastability.py (master tau on the output's region); the slope table of Q and the master pair in the reference manual; tau_master_ps in reports/metastability_typ.csv
    * - V4
      - a side with a few late events and no qualifying run rejects the whole edge
      - low
@@ -142,6 +142,11 @@ The plan was checked against the specification by working concrete cases through
      - low
      - the plan's figure was read with the data ramp placed half a clock ramp (41.7 ps) late, and is 94.5 ps in the project's offset
      - tests/test_metastability.py (delta0 of rising data within 2 ps of 94.5 ps, on the cell)
+   * - V8
+     - (found by a probe of the latch_length fault's netlist) with falling data the slave pulls Q through 50 percent while the master still hovers, so bisection runs counted as captured with Q at 0 V and the master unresolved at the end of their window; the balance point settled about 3e-21 s on the wrong side and the deeper sweep stopped the family
+     - high
+     - a run whose master pair is still less than half of VDD apart at the end of its window is unresolved and repeated with the window doubled
+     - tests/test_metastability.py (the output across while the master hovers, the master just resolved either way)
    * - P1
      - a family file copied from another family, or one with an empty result, was taken as current, because the hash covered only the cell and corner
      - high

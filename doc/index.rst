@@ -52,15 +52,46 @@ Metastability
 
 The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop. The resolution time of a run is the time from that edge to the last 50 percent crossing of Q.
 
-1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there is repeated once with the window doubled, and if Q is still unresolved, or the transient stopped early, the search stops with an error.
+1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose master pair is still less than half of VDD apart, is repeated once with the window doubled, and if it is still unresolved, or the transient stopped early, the search stops with an error. The same rule holds for every later run of the edge.
 2. The resolution time is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window. A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded: Q has made its move while the latch still hovers. It is reported with its largest resolution time, adds no window and does not reject the edge. A side that has events, is not bounded and has no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
 3. On each side with events, the log region is chosen among the runs of consecutive points that meet two rules at once: every slope d(t_res)/d(-ln d) lies within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
 4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau and fitted range of an edge are those of its steepest side.
 5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and their worst error against the fit must be at most 5 percent or 2 ps.
+6. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose resolution ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
 
 Every run also records when the difference of the master-latch pair passes half of VDD. The pair is found in the cell's transistor netlist as the first cross-coupled pair reached from the data input (net6 and net4 on sg13g2_dfrbp_1, qint and qint_b on sg13g2_dlhq_1). A master-based tau is fitted per edge over the region chosen for Q, and both are kept in the family file.
 
-The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades. The balance-point run, the window check and the written attributes are not built yet and stand on signoff/pending.
+The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades.
+
+The master pair also decides when a run has resolved. A probe of the netlist of the latch_length fault (XP8 of sg13g2_dfrbp_1 at 260 nm, falling data, bisection continued to 52 steps) counted runs as captured with Q at 0 V while the master pair was still unresolved at the end of a 1,913 ps window. Its difference resolved only at 2.11 ns in a 6 ns run of the same offset, the other way. The slave had pulled Q through 50 percent while the master hovered, as on the falling edge of the real cell, only further. The balance point settled about 3e-21 s on the wrong side, and the deeper sweep then found capture-side runs that ended at the old value and stopped the family. With the master's rule the same probe ran to its end, and the figures of the real cell did not change (64.63 and 59.27 ps).
+
+Balance-point run
+^^^^^^^^^^^^^^^^^
+
+The balance family measures tau a second way, on the master pair alone. The clock is held in the state in which the master regenerates (CLK high for a flip-flop, GATE low for sg13g2_dlhq_1) and the data input low. The first node of the pair is forced through an ideal switch of 1 mohm, and a DC sweep of the forcing source from 0.1 to 0.9 of VDD, refined by Brent's method on operating points, finds the voltage at which the forcing current is zero, the unstable equilibrium. The two nodes do not sit at the same voltage there (0.6004 and 0.5891 V on sg13g2_dfrbp_1), so shorting them would not find it. The switch then opens with the node 10 nV above, and again 10 nV below, the equilibrium, and tau of each direction is the inverse slope of ln|v - v_eq| over its first passage from 1e-4 to 1e-2 V. The deck has its own tolerances (reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V), because the release starts 10 nV off the equilibrium. A start of 1 uV leaves the second, decaying mode visible near 1e-4 V (64.7 ps over the first decade against 65.6 ps over the second on sg13g2_dfrbp_1, in a run of the same deck with its start set to 1 uV). tau of the cell is the mean of the two directions.
+
+The fit and the balance tau must agree within 10 percent for each data edge, measured as abs(tau_fit - tau_balance) / tau_balance.
+
+Written model
+^^^^^^^^^^^^^
+
+Each cell that passes every check carries its model as cell attributes declared with ``define``. Liberty user attributes carry no unit, so the unit is in the name.
+
+===============================================  =========================================================
+attribute                                        meaning
+===============================================  =========================================================
+metastability_tau_ps                             the larger tau of the two data edges, which sync uses
+metastability_window_ps                          Tw, the mean of the two edges' windows, which sync uses
+metastability_tcq0_ps                            tcq0, to which the windows refer
+metastability_tau_rise_ps, _fall_ps              tau of each data edge
+metastability_window_rise_ps, _fall_ps           window of each data edge
+metastability_min_offset_rise_ps, _max_..._ps    fitted offset range of rising data, and the same for fall
+===============================================  =========================================================
+
+A cell gets the attributes only when both data edges were fitted, passed their unseen points, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
+
+emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, tau of Q and of the master pair, the window, tcq0, the fitted range, the point count, the unseen-point error, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
+
 
 Slopes of Q and of the master pair
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -95,3 +126,19 @@ Verification
 ------------
 
 ``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures setup and hold again by bisection on pass or fail against the kit's own netlist file, at fixed entries and at the entry where the rise and fall values differ most, within 5 percent or 2 ps. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
+
+The project's own metastability checks run in CI after emit.
+
+=====================================  =====================================================================  ======================
+check                                  method                                                                 bound
+=====================================  =====================================================================  ======================
+bumtbf.check.metastability             every miss left out of the Liberty and listed; the written edge        10 percent (tau),
+                                       attributes and the cell pair, as read_model returns them, against      20 percent (window)
+                                       the window check (the cell pair against the larger measured tau
+                                       and the mean measured window)
+bumtbf.check.playback                  the written edge attributes predict the resolution time at the         5 percent or 2 ps
+                                       unseen offsets inside the written range, simulated on the kit's
+                                       own netlist file with a 52-step bisection
+=====================================  =====================================================================  ======================
+
+Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP5 of the master latch at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback.

@@ -52,7 +52,15 @@ def make_results():
             "CLK": {"rise_capacitance": 3.1e-15, "fall_capacitance": 2.5e-15},
             "D": {"rise_capacitance": 1.4e-15, "fall_capacitance": 1.7e-15},
             "RESET_B": {"rise_capacitance": 5.2e-15, "fall_capacitance": 5.0e-15}}},
-        "metastability": {"edges": {"rise": {"rejected": None}, "fall": {"rejected": None}}},
+        "metastability": {"cell": "sg13g2_dfrbp_1",
+                          "edges": {"rise": {"rejected": None}, "fall": {"rejected": None}}},
+        "balance": {"pair": ["net6", "net4"], "clock_level": 1,
+                    "equilibrium": {"forced": 0.6004, "other": 0.5891},
+                    "directions": {"up": {"tau": 65.6e-12, "tau_low": 65.6e-12,
+                                          "tau_high": 65.7e-12, "points": 605},
+                                   "down": {"tau": 65.5e-12, "tau_low": 65.6e-12,
+                                            "tau_high": 65.5e-12, "points": 603}},
+                    "tau": 65.55e-12, "spread": 0.0015},
     }
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):

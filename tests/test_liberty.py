@@ -495,11 +495,22 @@ def test_garbled_input_raises(tmp_path, header, corner, cell, garble, message):
     assert not list(tmp_path.iterdir())
 
 
-def test_planted_fault_still_applies():
+FAULTS = sorted((Path(__file__).resolve().parent / "faults").glob("*.patch"))
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=lambda fault: fault.stem)
+def test_planted_fault_still_applies(fault):
     binary = shutil.which("patch")
     assert binary, "patch is not on PATH"
+    assert fault.read_text().startswith("Deliberate test bug")
     root = Path(__file__).resolve().parents[1]
-    fault = root / "tests" / "faults" / "setup_edges_swapped.patch"
     result = subprocess.run([binary, "-p1", "--dry-run", "--batch", "-d", str(root), "-i",
                              str(fault)], capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_every_fault_has_an_entry():
+    configuration = (Path(__file__).resolve().parents[1] / "signoff" / "bumtbf.toml").read_text()
+    assert len(FAULTS) == 4
+    for fault in FAULTS:
+        assert f'patch = "tests/faults/{fault.name}"' in configuration

@@ -39,6 +39,7 @@ class Fake:
     t_res: float = None
     vdd: float = VDD
     t_master: float = None
+    master_difference: float = None
 
     def final(self):
         return self.final_value
@@ -48,6 +49,9 @@ class Fake:
 
     def master_resolution(self):
         return self.t_master
+
+    def master_final(self):
+        return self.master_difference
 
 
 class Flop:
@@ -95,6 +99,21 @@ def test_outcome_inside_the_unresolved_band_raises(fraction):
 def test_garbled_output_raises():
     with pytest.raises(MetastabilityError):
         outcome(Fake(math.nan), 1, SETTINGS)
+    with pytest.raises(MetastabilityError):
+        outcome(Fake(VDD, master_difference=math.nan), 1, SETTINGS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_master_pair_just_resolved_decides(sign):
+    assert outcome(Fake(VDD, master_difference=sign * 0.51 * VDD), 1, SETTINGS) is True
+    assert outcome(Fake(0.0, master_difference=sign * 0.51 * VDD), 1, SETTINGS) is False
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_output_across_while_the_master_hovers_is_unresolved(sign):
+    # the slave has pulled the output through 50 percent, the master is still 0.49 VDD apart
+    with pytest.raises(Unresolved, match="master pair"):
+        outcome(Fake(0.0, master_difference=sign * 0.49 * VDD), 0, SETTINGS)
 
 
 # expected resolution time
@@ -411,3 +430,51 @@ def test_rising_balance_point_matches_the_trial_figure(rising_bisection):
     # 136.2 ps was read with the data ramp placed half a clock ramp (41.7 ps) late, which is
     # 94.5 ps in this offset (clock 50 percent minus data 50 percent)
     assert abs(rising_bisection["delta0"] - 94.5e-12) < 2e-12
+
+
+# window check
+
+def test_window_check_measures_the_law_by_hand():
+    result, fits = measure_edge(Flop(), 1, SETTINGS, LAUNCH, TCQ0)
+    check = result["window_check"]
+    region = fits["capture"]
+    shortest, longest = law(region.d_max), law(region.d_min)
+    assert check["t1"] == pytest.approx(shortest + 0.25 * (longest - shortest), rel=1e-12)
+    assert check["t2"] == pytest.approx(shortest + 0.75 * (longest - shortest), rel=1e-12)
+
+    # the offset that resolves at t is exp((A - t) / TAU) from the balance point
+    for width, time in zip(check["widths"], (check["t1"], check["t2"])):
+        assert width == pytest.approx(math.exp((A - time) / TAU), rel=2e-3)
+    assert check["tau"] == pytest.approx(TAU, rel=1e-3)
+    assert check["window"] == pytest.approx(math.exp((A - TCQ0) / TAU), rel=1e-2)
+    assert check["window"] == pytest.approx(result["window"], rel=1e-2)
+
+
+@pytest.mark.parametrize("taus", [(65e-12, 60e-12), (60e-12, 65e-12)])
+def test_window_check_sums_the_sides(taus):
+    flop = Flop(resolution=lambda d: law(d, tau=taus[0]), other=lambda d: law(d, tau=taus[1]))
+    result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0)
+    check = result["window_check"]
+    for width, time in zip(check["widths"], (check["t1"], check["t2"])):
+        expected = sum(math.exp((A - time) / tau) for tau in taus)
+        assert width == pytest.approx(expected, rel=2e-3)
+
+
+def test_window_search_without_a_bracket_raises():
+    flop = Flop(resolution=lambda d: np.minimum(law(d), 411e-12))
+    side_fit = metastability.fit.SideFit(A, TAU, 8, 1e-19, 1e-16, TAU, TAU, True, 0.0)
+    with pytest.raises(MetastabilityError, match="no bracket"):
+        metastability.width_at(flop, 1, DELTA0, "capture", side_fit, 600e-12, [], LAUNCH,
+                               SETTINGS)
+
+
+def test_window_search_past_its_cap_raises():
+    side_fit = metastability.fit.SideFit(A, TAU, 8, 1e-19, 1e-16, TAU, TAU, True, 0.0)
+    capped = dict(SETTINGS, window_check_max_evaluations=3)
+    with pytest.raises(MetastabilityError, match="cap of 3"):
+        metastability.width_at(Flop(), 1, DELTA0, "capture", side_fit, 800e-12, [], LAUNCH,
+                               capped)
+    found, count = metastability.width_at(Flop(), 1, DELTA0, "capture", side_fit, 800e-12, [],
+                                          LAUNCH, SETTINGS)
+    assert found == pytest.approx(math.exp((A - 800e-12) / TAU), rel=2e-3)
+    assert 3 < count <= SETTINGS["window_check_max_evaluations"]

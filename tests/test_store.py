@@ -51,6 +51,8 @@ def test_changed_setting_redoes_only_its_family(tmp_path):
 
     settings.write_text(text.replace("bisection_steps = 40", "bisection_steps = 41"))
     assert changed(same, hashes(settings_path=settings)) == ["metastability"]
+    settings.write_text(text.replace("start_v = 1e-8", "start_v = 2e-8"))
+    assert changed(same, hashes(settings_path=settings)) == ["balance"]
     settings.write_text(text.replace("max_doublings = 6", "max_doublings = 7"))
     assert changed(same, hashes(settings_path=settings)) == sorted(store.CONSTRAINT_PARTS)
     settings.write_text(text.replace("settle_ps = 1000.0", "settle_ps = 1001.0"))
@@ -88,6 +90,10 @@ def test_changed_module_redoes_only_its_family(tmp_path, monkeypatch):
         [*store.CONSTRAINT_PARTS, "metastability"])
     same = hashes()
     assert changed(same, edit("fit.py")) == ["metastability"]
+    same = hashes()
+    assert changed(same, edit("measure/balance.py")) == ["balance"]
+    same = hashes()
+    assert changed(same, edit("netlist.py")) == ["balance", "metastability"]
     same = hashes()
     assert changed(same, edit("spice.py")) == sorted(store.FAMILIES)
 
@@ -181,7 +187,7 @@ def test_damaged_file_fails(tmp_path, case):
 
 def test_empty_results_fail(tmp_path):
     for family, message in (("capacitance", "no pins"), ("metastability", "no rise and fall"),
-                            ("constraint_setup_rise", "no arcs")):
+                            ("constraint_setup_rise", "no arcs"), ("balance", "no tau")):
         path = store.family_path(tmp_path, "typ", CELL, family)
         for result in ({}, {"arcs": [], "pins": {}, "edges": {}}):
             store.write(path, record(family, "x", result))
@@ -283,6 +289,26 @@ def garble_edges_missing_fall(results):
     del results["metastability"]["edges"]["fall"]
 
 
+def garble_nan_tau(results):
+    results["balance"]["tau"] = math.nan
+
+
+def garble_text_tau(results):
+    results["balance"]["tau"] = "65.55e-12"
+
+
+def garble_balance_missing_down(results):
+    del results["balance"]["directions"]["down"]
+
+
+def garble_negative_direction_tau(results):
+    results["balance"]["directions"]["up"]["tau"] = -65.6e-12
+
+
+def garble_direction_without_tau(results):
+    del results["balance"]["directions"]["down"]["tau"]
+
+
 @pytest.mark.parametrize("garble, family, message", [
     (garble_short_row, "delay", "2 values for 3"),
     (garble_extra_index_point, "constraint_setup_rise", "3 values for 4"),
@@ -302,6 +328,11 @@ def garble_edges_missing_fall(results):
     (garble_arcs_not_a_list, "delay", "no arcs"),
     (garble_duplicate_arc, "delay", "given twice"),
     (garble_edges_missing_fall, "metastability", "no rise and fall edges"),
+    (garble_nan_tau, "balance", "tau is nan"),
+    (garble_text_tau, "balance", "tau is '65.55e-12'"),
+    (garble_balance_missing_down, "balance", "no up and down directions"),
+    (garble_negative_direction_tau, "balance", "direction up tau is -6.56e-11"),
+    (garble_direction_without_tau, "balance", "direction down tau is None"),
 ])
 def test_garbled_result_fails(tmp_path, results, garble, family, message):
     path = store.family_path(tmp_path, "typ", CELL, family)

@@ -66,6 +66,10 @@ class Capture:
     def final(self):
         return float(self.output[-1])
 
+    def master_final(self):
+        """Difference of the master pair at the end of the run, or None where not recorded."""
+        return None if self.master is None else float(self.master[-1])
+
 
 def load_deck(bench):
     bench.load("capture.sp")

@@ -3,6 +3,7 @@ import time
 from dataclasses import asdict
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .. import fit, logic, netlist
 from ..spice import SpiceError
@@ -27,7 +28,9 @@ class Unresolved(MetastabilityError):
 def outcome(result, level, settings):
     """True where the output has passed 50 percent towards level at the end of the run.
 
-    An output still between the unresolved limits raises Unresolved.
+    An output still between the unresolved limits raises Unresolved, and so does a master
+    pair whose difference is still under its share of VDD, because the slave can pull the
+    output through 50 percent while the master hovers.
     """
     final = result.final()
     low = settings["unresolved_low"] * result.vdd
@@ -37,6 +40,13 @@ def outcome(result, level, settings):
     if low < final < high:
         raise Unresolved(f"output at {final:.3f} V, between {low:.3f} and {high:.3f} V, "
                          f"at the end of the window")
+    master = result.master_final()
+    if master is not None:
+        if not math.isfinite(master):
+            raise MetastabilityError(f"master pair ends {master!r} V apart")
+        if abs(master) < settings["master_resolved"] * result.vdd:
+            raise Unresolved(f"master pair {abs(master):.3f} V apart at the end of the window, "
+                             f"under {settings['master_resolved']:.0%} of VDD")
     return (final > 0.5 * result.vdd) == bool(level)
 
 
@@ -186,6 +196,69 @@ def unseen(run_offset, level, delta0, side_fit, side, points, floor, settings):
     return {"points": rows, "error": error, "error_relative": relative, "passed": passed}, reruns
 
 
+def width_at(run_offset, level, delta0, side, side_fit, target, points, floor, settings):
+    """Distance from delta0 on one side at which the resolution ends at target, by Brent's method
+    on the log of the distance, bracketed around the fit's prediction."""
+    sign = SIDES[side]
+    margin = settings["window_margin_ps"] * 1e-12
+    cap = settings["window_check_max_evaluations"]
+    cache = {}
+
+    def excess(u):
+        if u not in cache:
+            if len(cache) >= cap:
+                raise MetastabilityError(f"window search on the {side} side reached its cap of "
+                                         f"{cap} evaluations")
+            distance = math.exp(u)
+            window = max(target, expected_resolution(points, distance, floor)) + margin
+            result, _, _ = resolve(run_offset, delta0 + sign * distance, window, level,
+                                   side == "capture", settings)
+            resolution = result.resolution()
+            if resolution is None:
+                raise MetastabilityError(f"no late transition at {distance:.3g} s on the "
+                                         f"{side} side during the window search")
+            cache[u] = resolution - target
+        return cache[u]
+
+    # resolution falls as the distance grows, so the bracket is [u - w, u + w] with the
+    # excess positive at its lower end
+    centre = (side_fit.a - target) / side_fit.tau
+    width = math.log(3)
+    for _ in range(settings["window_check_max_doublings"] + 1):
+        low, high = centre - width, centre + width
+        if excess(low) > 0 > excess(high):
+            break
+        width *= 2
+    else:
+        raise MetastabilityError(f"no bracket for a {target * 1e12:.1f} ps resolution on the "
+                                 f"{side} side")
+    u = brentq(excess, low, high, xtol=settings["window_check_xtol_log"], maxiter=cap)
+    return math.exp(u), len(cache)
+
+
+def window_check(run_offset, level, delta0, fits, steepest, tcq0, points, floor, settings):
+    """Unresolved width of the edge measured at two resolution times inside its fitted range,
+    and the tau and window that they give."""
+    region = fits[steepest]
+    shortest = float(fit.predict(region, region.d_max))
+    longest = float(fit.predict(region, region.d_min))
+    times = [shortest + share * (longest - shortest)
+             for share in settings["window_check_shares"]]
+    widths, runs = [], 0
+    for target in times:
+        total = 0.0
+        for side, side_fit in fits.items():
+            width, count = width_at(run_offset, level, delta0, side, side_fit, target, points,
+                                    floor, settings)
+            total += width
+            runs += count
+        widths.append(total)
+    tau = (times[1] - times[0]) / math.log(widths[0] / widths[1])
+    window = widths[0] * math.exp((times[0] - tcq0) / tau)
+    return {"t1": times[0], "t2": times[1], "widths": widths, "tau": tau, "window": window,
+            "runs": runs}
+
+
 def judge_side(rows, settings):
     """The entry of one side and its fit, or None where the side has no fit."""
     events = [row for row in rows if row["t_res"] is not None]
@@ -298,6 +371,10 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
     result["d_min"], result["d_max"] = fits[steepest].d_min, fits[steepest].d_max
     result["windows"] = {side: fit.side_window(side_fit, tcq0) for side, side_fit in fits.items()}
     result["window"] = fit.edge_window(list(result["windows"].values()))
+
+    # the window measured a second way
+    result["window_check"] = window_check(run_offset, level, delta0, fits, steepest, tcq0,
+                                          points, launch, settings)
     result["reruns"] = reruns
     return result, fits
 

@@ -1,0 +1,138 @@
+import argparse
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+from .. import fit, kit, model, netlist
+from ..bench import Bench
+from ..measure import capture, metastability
+from ..measure.waveform import MeasureError
+from ..spice import Session, SpiceError
+
+
+class PlaybackError(RuntimeError):
+    pass
+
+
+def predicted(edge_model, tcq0, distance):
+    """Resolution time that the written edge model gives at a distance from the balance point."""
+    return tcq0 + edge_model.tau * math.log(edge_model.window / distance)
+
+
+def distances(edge_model, settings):
+    """The unseen offsets that lie inside the edge's written range."""
+    found = [float(d) for d in fit.unseen_distances(settings["k_first"], settings["k_deep"])
+             if edge_model.min_offset < d < edge_model.max_offset]
+    if not found:
+        raise PlaybackError(f"no unseen offset inside the written range "
+                            f"{edge_model.min_offset:.3g} to {edge_model.max_offset:.3g} s")
+    return found
+
+
+def judge(points, settings):
+    """Worst error of (distance, simulated, predicted) points against the bound."""
+    if not points:
+        raise PlaybackError("no point to judge")
+    worst = None
+    for distance, simulated, expected in points:
+        if not all(math.isfinite(value) and value > 0 for value in (distance, simulated,
+                                                                    expected)):
+            raise PlaybackError(f"garbled point {distance!r}, {simulated!r}, {expected!r}")
+        error = abs(simulated - expected)
+        bound = max(settings["unseen_error_pct"] / 100 * simulated,
+                    settings["unseen_error_ps"] * 1e-12)
+        if worst is None or error / bound > worst[1] / worst[2]:
+            worst = (distance, error, bound, simulated)
+    distance, error, bound, simulated = worst
+    return {"distance": distance, "error": error, "bound": bound,
+            "error_relative": error / simulated, "passed": error <= bound}
+
+
+def play_edge(bench, edge, edge_model, tcq0, settings):
+    """Resolution times on the kit's own netlist at the unseen offsets of one edge."""
+    transition = settings["transition_ps"] * 1e-12
+    load = settings["load_ff"] * 1e-15
+    levels = metastability.LEVELS[edge]
+    floor = tcq0
+    pair = netlist.latch_pair(bench.netlist, bench.cell.data_pin)
+
+    def run_offset(offset, window):
+        return capture.run(bench, levels, transition, transition, offset, window, load,
+                           family="metastability", pair=pair)
+
+    # the deep step count, because a written range can reach 1e-22 s
+    bracket = settings["bracket_ps"] * 1e-12
+    bisection = []
+    delta0, _, _ = metastability.bisect(run_offset, levels[2], settings, floor, -bracket, bracket,
+                                        settings["bisection_steps_deep"], bisection)
+    points = [(abs(run["offset"] - delta0), run["t_res"]) for run in bisection
+              if run["t_res"] is not None and run["offset"] != delta0]
+    chosen = distances(edge_model, settings)
+
+    # the side that carries the late transitions, from the deepest offset on both sides
+    deepest = chosen[-1]
+    probes = {}
+    for side in metastability.SIDES:
+        rows, _ = metastability.sweep(run_offset, levels[2], delta0, [deepest], side,
+                                      list(points), floor, settings)
+        probes[side] = rows[0]["t_res"]
+    late = [side for side, value in probes.items() if value is not None]
+    if not late:
+        raise PlaybackError(f"data {edge}: no late transition at {deepest:.3g} s on either side")
+    side = max(late, key=lambda name: probes[name])
+
+    rows, _ = metastability.sweep(run_offset, levels[2], delta0, chosen[:-1], side, points,
+                                  floor, settings)
+    simulated = [(row["d"], row["t_res"]) for row in rows] + [(deepest, probes[side])]
+    missing = [d for d, value in simulated if value is None]
+    if missing:
+        raise PlaybackError(f"data {edge}: no late transition at "
+                            f"{', '.join(f'{d:.3g}' for d in missing)} s on the {side} side")
+    result = judge([(d, value, predicted(edge_model, tcq0, d)) for d, value in simulated],
+                   settings)
+    result.update(edge=edge, side=side, delta0=delta0, points=len(simulated))
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bumtbf.check.playback")
+    parser.add_argument("liberty")
+    parser.add_argument("--cells", required=True)
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--run-dir", help="folder kept for the decks (default: a temporary one)")
+    arguments = parser.parse_args(argv)
+    settings = kit.load_settings()["metastability"]
+    liberty = Path(arguments.liberty).resolve()
+
+    results = []
+    try:
+        models = {cell: model.read_model(liberty, cell) for cell in arguments.cells.split(",")}
+        with tempfile.TemporaryDirectory(prefix="bumtbf_playback_") as scratch:
+            run_dir = Path(arguments.run_dir or scratch)
+            session = Session(run_dir, kit.pdk_root(), kit.kit_path("spiceinit"))
+            for cell, cell_model in models.items():
+                bench = Bench.create(cell, arguments.corner, run_dir, session=session,
+                                     kit_netlist=True)
+                capture.load_deck(bench)
+                for edge in ("rise", "fall"):
+                    result = play_edge(bench, edge, cell_model.edges[edge], cell_model.tcq0,
+                                       settings)
+                    result["cell"] = cell
+                    results.append(result)
+                    print(f"{cell} data {edge}: {result['points']} points on the "
+                          f"{result['side']} side, worst error {result['error'] * 1e12:.2f} ps "
+                          f"({result['error_relative'] * 100:.2f}%) at {result['distance']:.3g} s, "
+                          f"bound {result['bound'] * 1e12:.2f} ps, "
+                          f"{'passed' if result['passed'] else 'FAILED'}", flush=True)
+    except (PlaybackError, model.ModelError, MeasureError, SpiceError, kit.KitError,
+            OSError) as error:
+        print(f"playback: cannot run: {error}", file=sys.stderr)
+        return 2
+    failed = [result for result in results if not result["passed"]]
+    print(f"playback: {'FAILED' if failed else 'passed'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,294 @@
+import copy
+import re
+from decimal import Decimal
+
+import pytest
+from conftest import make_results
+from test_liberty import run_sta
+
+from bumtbf import cli, kit, store
+from bumtbf.liberty import number, write_library
+from bumtbf.model import ATTRIBUTES, ModelError, cell_model, read_model
+from bumtbf.report import COLUMNS, metastability_report
+
+CELL = "sg13g2_dfrbp_1"
+LATCH = "sg13g2_dlhq_1"
+GENERATOR = "bumtbf emit --liberty --corner typ"
+SETTINGS = kit.load_settings()
+TAU = 65e-12
+BALANCE = {"tau": TAU}
+
+
+def edge(tau=TAU, window=10e-12, d_min=1e-19, d_max=3.1622776601683793e-16):
+    return {"rejected": None, "delta0": 94.6667154e-12, "tau": tau, "tau_master": 65.477e-12,
+            "window": window, "tcq0": 203.4e-12, "d_min": d_min, "d_max": d_max,
+            "side": "capture", "sides": {"capture": {"events": True, "fit": {"points": 8}},
+                                         "other": {"events": False}},
+            "unseen": {"error": 0.354e-12, "error_relative": 0.000327, "passed": True},
+            "window_check": {"t1": 1.2e-9, "t2": 1.4e-9, "widths": [1e-17, 4.6e-19],
+                             "tau": tau, "window": window}}
+
+
+def result(rise=None, fall=None, cell=CELL):
+    return {"cell": cell, "tcq0": 203.4e-12,
+            "edges": {"rise": rise or edge(), "fall": fall or edge(60e-12, 12e-12, 1e-16)}}
+
+
+# cell_model
+
+def test_limits_are_the_ones_these_cases_straddle():
+    section = SETTINGS["metastability"]
+    assert (section["tau_agreement"], section["window_check_tau"],
+            section["window_check_window"]) == (0.10, 0.10, 0.20)
+
+
+def test_passing_cell_gets_every_attribute_in_order():
+    attributes, misses = cell_model(result(), BALANCE, SETTINGS)
+    assert misses == []
+    assert list(attributes) == list(ATTRIBUTES)
+    assert attributes["metastability_tcq0_ps"] == pytest.approx(203.4)
+    assert attributes["metastability_tau_fall_ps"] == pytest.approx(60)
+    assert attributes["metastability_window_rise_ps"] == pytest.approx(10)
+    assert attributes["metastability_min_offset_fall_ps"] == pytest.approx(1e-4)
+    assert attributes["metastability_max_offset_rise_ps"] == pytest.approx(3.1622776e-4)
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_cell_tau_is_the_larger_and_window_the_mean(first, second):
+    edges = {first: edge(60e-12, 8e-12), second: edge(66e-12, 12e-12)}
+    attributes, misses = cell_model(result(**edges), BALANCE, SETTINGS)
+    assert misses == []
+    assert attributes["metastability_tau_ps"] == pytest.approx(66)
+    assert attributes["metastability_window_ps"] == pytest.approx(10)
+
+
+def tau_off_balance(entry, share):
+    entry["tau"] = entry["window_check"]["tau"] = TAU * (1 + share)
+
+
+# the fitted figure is judged against the window check's measured one
+def check_tau_off(entry, share):
+    entry["window_check"]["tau"] = entry["tau"] / (1 + share)
+
+
+def check_window_off(entry, share):
+    entry["window_check"]["window"] = entry["window"] / (1 + share)
+
+
+@pytest.mark.parametrize("change, limit", [(tau_off_balance, 0.10), (check_tau_off, 0.10),
+                                           (check_window_off, 0.20)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_gate_holds_to_its_limit(change, limit, sign):
+    inside, outside = result(), result()
+    change(inside["edges"]["rise"], sign * (limit - 0.001))
+    change(outside["edges"]["rise"], sign * (limit + 0.001))
+    assert cell_model(inside, BALANCE, SETTINGS)[1] == []
+
+    attributes, misses = cell_model(outside, BALANCE, SETTINGS)
+    assert attributes == {}
+    assert len(misses) == 1 and misses[0].startswith(f"{CELL} data rise: ")
+    assert f"{sign * (limit + 0.001) * 100:+.2f} percent" in misses[0], misses
+
+
+def test_failed_unseen_points_miss_with_their_error():
+    failed = result()
+    failed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061,
+                                         "passed": False}
+    assert cell_model(failed, BALANCE, SETTINGS) == (
+        {}, [f"{CELL} data fall: unseen points missed the fit by up to 3.10 ps or 6.10 percent"])
+
+
+def test_rejected_edge_misses_with_its_reason():
+    rejected = result()
+    rejected["edges"]["rise"] = {"rejected": "capture side: log region holds 6 points",
+                                 "delta0": 94.6e-12}
+    assert cell_model(rejected, BALANCE, SETTINGS) == (
+        {}, [f"{CELL} data rise: fit rejected: capture side: log region holds 6 points"])
+
+
+@pytest.mark.parametrize("key, balance, message", [
+    ("window_check", BALANCE, f"{CELL} data rise: no window check"),
+    ("tau", BALANCE, f"{CELL} data rise: no tau"),
+    ("unseen", BALANCE, f"{CELL} data rise: no unseen check"),
+    (None, None, f"{CELL}: no balance family"),
+    (None, {"tau": None}, f"{CELL}: no balance tau"),
+])
+def test_missing_figure_is_a_miss(key, balance, message):
+    found = result()
+    if key:
+        del found["edges"]["rise"][key]
+    assert cell_model(found, balance, SETTINGS) == ({}, [message])
+
+
+def test_missing_limit_is_an_error():
+    settings = copy.deepcopy(SETTINGS)
+    del settings["metastability"]["tau_agreement"]
+    with pytest.raises(ModelError, match="tau_agreement"):
+        cell_model(result(), BALANCE, settings)
+
+
+# read_model
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    results = make_results()
+    attributes, misses = cell_model(result(), BALANCE, SETTINGS)
+    assert misses == []
+    families = {"delay": results["delay"], "capacitance": results["capacitance"],
+                "constraint": store.merge_constraint(
+                    {name: results[name] for name in store.CONSTRAINT_PARTS}),
+                "attributes": attributes}
+    corner = kit.corner("typ")
+    path = tmp_path_factory.mktemp("model") / "bumtbf_typ.lib"
+    write_library(path, kit.read_header(corner), corner,
+                  [(kit.read_cell(CELL, corner), families)], generator=GENERATOR)
+    return path, attributes
+
+
+def test_read_model_gives_what_was_written(written):
+    path, attributes = written
+    found = read_model(path, CELL)
+    read = {"tau": found.tau, "window": found.window, "tcq0": found.tcq0}
+    for edge in ("rise", "fall"):
+        for name in ("tau", "window", "min_offset", "max_offset"):
+            read[f"{name}_{edge}"] = getattr(getattr(found, edge), name)
+    for name, value in read.items():
+        written_value = attributes[f"metastability_{name}_ps"]
+        assert value == float(Decimal(number(written_value)).scaleb(-12)), name
+        assert value == pytest.approx(written_value * 1e-12, rel=5e-6), name
+    assert found.rise.min_offset == 1e-19 and found.tau == 65e-12
+    assert found.edges == {"rise": found.rise, "fall": found.fall}
+
+
+def rewrite(path, tmp_path, name, line):
+    """The written Liberty with the line of attribute name replaced, or removed for None."""
+    text = path.read_text()
+    pattern = re.compile(rf"^( *){name} : [^;]*;\n", re.MULTILINE)
+    assert pattern.search(text), name
+    text = pattern.sub("" if line is None else rf"\g<1>{line}\n", text, count=1)
+    changed = tmp_path / "changed.lib"
+    changed.write_text(text)
+    return changed
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "no metastability_tcq0_ps"),
+    ("metastability_tcq0_ps : abc;", "metastability_tcq0_ps is abc"),
+    ("metastability_tcq0_ps : 0;", "not a finite positive number"),
+    ("metastability_tcq0_ps : -203.4;", "not a finite positive number"),
+    ("metastability_tcq0_ps : 1e400;", "not a finite positive number"),
+    ('metastability_tcq0_ps : "203.4";', "not a finite positive number"),
+    ("metastability_tcq0_ps : 203.4ps;", "not a finite positive number"),
+    ("metastability_tcq0 : 203.4;", "attribute metastability_tcq0 names no unit"),
+    ("metastability_tcq0_ns : 0.2034;", "unknown attribute metastability_tcq0_ns"),
+    ("metastability_tcq0_ps : 203.4; metastability_tcq0_ps : 203.4;", "given twice"),
+    ("metastability_tcq0_ps : 203.4; metastability_slack_ps : 1;",
+     "unknown attribute metastability_slack_ps"),
+])
+def test_read_model_refuses(written, tmp_path, line, message):
+    with pytest.raises(ModelError, match=re.escape(message)):
+        read_model(rewrite(written[0], tmp_path, "metastability_tcq0_ps", line), CELL)
+
+
+def test_read_model_refuses_an_empty_offset_range(written, tmp_path):
+    path = rewrite(written[0], tmp_path, "metastability_min_offset_rise_ps",
+                   "metastability_min_offset_rise_ps : 0.001;")
+    with pytest.raises(ModelError, match="data rise is not above its min offset"):
+        read_model(path, CELL)
+
+
+def test_read_model_refuses_missing_file_and_cell(written, tmp_path):
+    with pytest.raises(ModelError, match="missing Liberty file"):
+        read_model(tmp_path / "none.lib", CELL)
+    with pytest.raises(ModelError, match=f"has no cell {LATCH}"):
+        read_model(written[0], LATCH)
+
+
+def test_read_model_takes_the_file_at_its_word(written, tmp_path):
+    path = rewrite(written[0], tmp_path, "metastability_tau_ps", "metastability_tau_ps : 6.5e-11;")
+    assert read_model(path, CELL).tau == 6.5e-23
+
+
+def test_opensta_reads_the_attributes_without_warning(written, tmp_path):
+    assert "metastability_max_offset_fall_ps" in written[0].read_text()
+    output = run_sta(tmp_path, f"read_liberty {written[0]}\n"
+                               f"puts \"cells [llength [get_lib_cells bumtbf_typ/*]]\"\n")
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 1" in output, output
+
+
+# report
+
+def report_lines(cells):
+    return metastability_report(cells, SETTINGS, GENERATOR).splitlines()
+
+
+def test_report_rows_sorted_in_fixed_formats():
+    rejected = result(cell=LATCH)
+    rejected["edges"]["rise"] = {"rejected": "capture side: no run, of 8 points",
+                                 "delta0": 81.23456e-12, "tcq0": 190e-12}
+    lines = report_lines([(rejected, {"tau": 61e-12}), (result(), BALANCE)])
+    assert lines[0] == ("# generated by bumtbf emit --liberty --corner typ from the ngspice "
+                        "runs of bumtbf")
+    comments = [line for line in lines if line.startswith("#")]
+    assert lines[:len(comments)] == comments and len(comments) > 1
+    assert lines[len(comments)] == ",".join(COLUMNS)
+
+    rows = [line.split(",") for line in lines[len(comments) + 1:]]
+    assert all(len(row) == len(COLUMNS) for row in rows)
+    assert [row[:2] for row in rows] == [[CELL, "fall"], [CELL, "rise"], [LATCH, "fall"],
+                                         [LATCH, "rise"]]
+    assert rows[1] == [CELL, "rise", "94.667", "65.00", "65.48", "10", "203.40", "1.000e-19",
+                       "3.162e-16", "8", "0.35", "0.03", "65.00", "0.00", "65.00", "10",
+                       "65.00", "11", "ok"]
+    assert rows[0][13] == "-7.69" and rows[0][5] == "12"
+
+    # the other edge of a cell with a rejected edge keeps its figures but not the cell's
+    assert rows[2][3:16] == ["60.00", "65.48", "12", "203.40", "1.000e-16", "3.162e-16", "8",
+                             "0.35", "0.03", "61.00", "-1.64", "60.00", "12"]
+    assert rows[2][16:] == ["", "", "ok"]
+    assert rows[3] == [LATCH, "rise", "81.235"] + [""] * 15 + [
+        f"{LATCH} data rise: fit rejected: capture side: no run; of 8 points"]
+
+
+def test_report_leaves_tau_master_empty_where_none():
+    found = result()
+    found["edges"]["fall"]["tau_master"] = None
+    row = report_lines([(found, BALANCE)])[-2].split(",")
+    assert row[:2] == [CELL, "fall"] and row[4] == ""
+
+
+# emit
+
+def write_family(build, family, found):
+    store.write(store.family_path(build, "typ", CELL, family),
+                {"cell": CELL, "corner": "typ", "family": family, "runs": 1, "seconds": 0.1,
+                 "hash": store.inputs_hash(CELL, "typ", family), "result": found})
+
+
+def test_emit_writes_the_model_and_the_report(characterised, capsys):
+    write_family(characterised, "metastability", result())
+    write_family(characterised, "balance", dict(make_results()["balance"], tau=TAU))
+    assert cli.main(["emit", "--build", str(characterised)]) == 0
+    assert capsys.readouterr().err == ""
+
+    found = read_model(characterised / "lib" / "typ" / "bumtbf_typ.lib", CELL)
+    assert found.tau == 65e-12 and found.window == 11e-12
+    report = (characterised / "reports" / "metastability_typ.csv").read_text().splitlines()
+    assert report[0].startswith(f"# generated by {GENERATOR} ")
+    assert [line.split(",")[-1] for line in report[-2:]] == ["ok", "ok"]
+
+
+def test_emit_keeps_the_timing_of_a_cell_without_a_model(characterised, capsys):
+    failed = result()
+    failed["edges"]["fall"]["unseen"]["passed"] = False
+    write_family(characterised, "metastability", failed)
+    assert cli.main(["emit", "--build", str(characterised)]) == 0
+    assert capsys.readouterr().err.splitlines() == [
+        f"emit: {CELL}: no metastability model: {CELL} data fall: unseen points missed the "
+        f"fit by up to 0.35 ps or 0.03 percent"]
+
+    text = (characterised / "lib" / "typ" / "bumtbf_typ.lib").read_text()
+    assert "metastability_" not in text and "cell_rise" in text
+    with pytest.raises(ModelError, match="no metastability_tau_ps"):
+        read_model(characterised / "lib" / "typ" / "bumtbf_typ.lib", CELL)

@@ -1,0 +1,59 @@
+import math
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from bumtbf.check.playback import PlaybackError, distances, judge, predicted
+
+with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
+    SETTINGS = tomllib.load(handle)["metastability"]
+
+EDGE = SimpleNamespace(tau=64.6e-12, window=7.19e-12, min_offset=1e-19, max_offset=3.16e-16)
+TCQ0 = 203.5e-12
+
+
+def test_prediction_by_hand():
+    # 203.5 ps + 64.6 ps ln(7.19e-12 / 1e-17) = 203.5 + 64.6 * 13.4856 = 1074.67 ps
+    assert predicted(EDGE, TCQ0, 1e-17) == pytest.approx(1074.67e-12, abs=0.01e-12)
+
+
+def test_offsets_lie_inside_the_written_range():
+    found = distances(EDGE, SETTINGS)
+    assert found == sorted(found, reverse=True)
+    assert all(EDGE.min_offset < d < EDGE.max_offset for d in found)
+    assert len(found) == 7
+    with pytest.raises(PlaybackError, match="no unseen offset"):
+        distances(SimpleNamespace(tau=EDGE.tau, window=EDGE.window, min_offset=1.8e-16,
+                                  max_offset=3.1e-16), SETTINGS)
+
+
+@pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False)])
+def test_percent_bound(share, passed):
+    simulated = 1e-9
+    result = judge([(1e-17, simulated, simulated * (1 + share))], SETTINGS)
+    assert result["passed"] is passed
+    assert result["error_relative"] == pytest.approx(share, rel=1e-9)
+
+
+@pytest.mark.parametrize("error, passed", [(1.9e-12, True), (2.1e-12, False)])
+def test_floor_of_two_ps(error, passed):
+    result = judge([(1e-17, 30e-12, 30e-12 - error)], SETTINGS)
+    assert result["passed"] is passed
+    assert result["bound"] == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_is_reported_in_either_order(order):
+    points = [(1e-16, 1e-9, 1.01e-9), (1e-18, 1.2e-9, 1.3e-9)][::order]
+    result = judge(points, SETTINGS)
+    assert result["distance"] == 1e-18 and not result["passed"]
+    assert result["error"] == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("points", [[], [(1e-17, math.nan, 1e-9)], [(1e-17, 1e-9, -1e-9)],
+                                    [(0.0, 1e-9, 1e-9)]])
+def test_garbled_points_fail(points):
+    with pytest.raises(PlaybackError):
+        judge(points, SETTINGS)

@@ -16,7 +16,7 @@ The tests:
 
     python3 -m pip install -e . && python3 -m pytest -q
 
-`.ci/run` calls the second command, then characterises the sample afresh, emits it, checks the unseen metastability points, measures setup and hold again against the kit's own netlist, prints the open items and runs the sign-off.
+`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures setup and hold again against the kit's own netlist, prints the open items and runs the sign-off.
 
 ## Requirements
 
@@ -36,12 +36,15 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 |---|---|
 | `bumtbf char --corner typ --cells sg13g2_dfrbp_1` | build/char/CORNER/CELL/FAMILY.json, one file for each measurement family |
 | `bumtbf emit --liberty` | build/lib/CORNER/bumtbf_CORNER.lib |
+| | build/reports/metastability_CORNER.csv, one row for each cell and data edge |
 
 The families are delay, capacitance, metastability and the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall), each a unit of work with its own file. Units start longest first.
 
 `char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `--build` and `--pdk` are taken before or after the command.
 
-`emit` writes Liberty, the only output built so far, with or without `--liberty`. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
+`emit` writes Liberty, with or without `--liberty`, and the metastability report beside it; no other output is built so far. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
+
+A cell's metastability model is written as cell attributes in ps (metastability_tau_ps, metastability_window_ps, metastability_tcq0_ps and the figures of each data edge), described in the reference manual. A cell whose model misses a check keeps its timing in the Liberty without the model, and emit names each miss. `bumtbf.model.read_model` is the one reader of these attributes.
 
 ## Sign-off
 
