@@ -49,12 +49,14 @@ def char(arguments):
     settings = kit.load_settings()
     corner = kit.corner(arguments.corner, settings)
     families = families_named(arguments.only or ORDER)
-    for cell in arguments.cells:
-        kit.read_cell(cell, corner, settings)
+    applies = {cell: store.cell_families(kit.read_cell(cell, corner, settings))
+               for cell in arguments.cells}
 
     units = []
     for family in families:
         for cell in arguments.cells:
+            if family not in applies[cell]:
+                continue
             expected = store.inputs_hash(cell, corner.name, family)
             path = store.family_path(arguments.build, corner.name, cell, family)
             if not arguments.force and store.is_current(path, expected):
@@ -80,12 +82,13 @@ def char(arguments):
 
 
 def load_families(build, corner, cell):
-    """The families of a cell as the writer takes them, or the problems of their files."""
+    """The families of a kit cell as the writer takes them, or the problems of their files."""
     loaded, problems = {}, []
-    for family in store.FAMILIES:
+    for family in store.cell_families(cell):
         try:
-            path = store.family_path(build, corner, cell, family)
-            loaded[family] = store.read(path, store.inputs_hash(cell, corner, family))["result"]
+            path = store.family_path(build, corner, cell.name, family)
+            loaded[family] = store.read(path, store.inputs_hash(cell.name, corner,
+                                                                family))["result"]
         except store.StoreError as error:
             problems.append(str(error))
     if problems:
@@ -123,7 +126,7 @@ def emit(arguments):
         except kit.KitError as error:
             problems.append(f"refused {name}: {error}")
             continue
-        families, found = load_families(arguments.build, corner.name, name)
+        families, found = load_families(arguments.build, corner.name, cell)
         problems += [f"refused {name}: {problem}" for problem in found]
         if not found:
             entries.append((cell, families))

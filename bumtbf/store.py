@@ -49,6 +49,16 @@ CONSTRAINT_PARTS = {
 GROUPS = {"constraint": tuple(CONSTRAINT_PARTS)}
 
 
+# families that only a cell with an asynchronous clear or preset has
+ASYNCHRONOUS = ("clear", "constraint_recovery", "constraint_removal")
+
+
+def cell_families(cell):
+    """The families that apply to a kit cell, in the order of FAMILIES."""
+    asynchronous = any(key in cell.storage for key in ("clear", "preset"))
+    return [family for family in FAMILIES if asynchronous or family not in ASYNCHRONOUS]
+
+
 class StoreError(RuntimeError):
     pass
 
