@@ -102,10 +102,26 @@ def load_families(build, corner, cell):
     return loaded, problems
 
 
+def emit_verilog(build, corner, settings, entries):
+    from . import verilog
+
+    generator = f"bumtbf emit --specify --corner {corner.name}"
+    try:
+        paths = verilog.write_models(Path(build) / "verilog", entries,
+                                     kit.read_header(corner, settings), settings["specify"],
+                                     corner.name, generator)
+    except verilog.VerilogError as error:
+        print(f"emit: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
 def emit(arguments):
     _setup(arguments)
-    if arguments.specify or arguments.sdf:
-        print("emit: --specify and --sdf are not built yet (see signoff/pending)", file=sys.stderr)
+    if arguments.sdf:
+        print("emit: --sdf is not built yet (see signoff/pending)", file=sys.stderr)
         return 2
     from . import liberty, model, report
 
@@ -134,6 +150,11 @@ def emit(arguments):
         for problem in problems:
             print(f"emit: {problem}", file=sys.stderr)
         return 1
+
+    if arguments.specify:
+        status = emit_verilog(arguments.build, corner, settings, entries)
+        if status or not arguments.liberty:
+            return status
 
     # a cell without a model keeps its timing; check gates on the misses, emit does not
     try:
@@ -192,7 +213,8 @@ def parser():
     command.add_argument("--cells", type=_names("cell"))
     command.add_argument("--liberty", action="store_true",
                          help="write Liberty (also written when no other output is named)")
-    command.add_argument("--specify", action="store_true")
+    command.add_argument("--specify", action="store_true",
+                         help="write a Verilog model of each cell to BUILD/verilog")
     command.add_argument("--sdf", action="store_true")
     command.set_defaults(handler=emit)
     return top

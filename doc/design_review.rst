@@ -51,7 +51,7 @@ The plan was checked against the specification by working concrete cases through
      - a specify value at the middle index is undefined on a 4-point axis and moves when points are added
      - medium
      - specify values are interpolated at a transition and load named in settings.toml
-     - tests/test_table.py covers the interpolation; specify models are not built: ``open:verilog:specify``
+     - tests/test_table.py (off the grid in both axes and in the last interval, corners all different); tests/test_verilog.py (one specify value against a hand interpolation within 0.1 ps)
    * - R9
      - unseen points and playback above 1e-14 s, where the log law does not hold, fail the 5 percent or 2 ps gate on every cell
      - high

@@ -122,6 +122,11 @@ SIGINT or SIGTERM to char cancels the queued units, ends the workers, removes th
 
 The written Liberty (build/lib/CORNER/bumtbf_CORNER.lib) has the kit's header, voltage maps for VDD and VSS, and for each cell its area, pg_pins, the ff group, the pins with their capacitances and the timing groups with related_pin, timing_type and, for delays, timing_sense.
 
+Verilog models
+--------------
+
+``bumtbf emit --specify`` writes one model per cell in build/verilog/CELL.v from the same families as the Liberty. Its functional body is built from the ff or latch group and the pins' functions, and its specify block holds the clock-to-Q paths, the clear and preset paths, a latch's D to Q path, ``$setuphold`` for each setup and hold pair, ``$recrem`` for recovery and removal, and ``$width`` for each minimum pulse width, each only where the families hold that arc. Every value is its Liberty table interpolated at a 100 ps input transition and a 10 fF load, by the same interpolation that the tests hold off the grid, and written in ns with three decimals. Where the rise and fall tables of a setup or hold differ, the larger value is written and a comment says which edge it came from. Inverted outputs are written without a polarity, because Yosys reads ``-:`` as a part select. signoff reads the models with the Liberty (its logic and liberty checks).
+
 Verification
 ------------
 

@@ -81,6 +81,13 @@ def test_off_grid_in_one_axis_only():
     assert lookup(1.3, 0.0) == close(11.23)
 
 
+def test_below_one_axis_above_the_other():
+    # x below (dx = -0.25), y above in the last interval (dy = 60 / 40 = 1.5)
+    assert lookup(0.0, 80.0) == close(-0.625 * 17.3216 + 0.125 * 18.64
+                                      - 0.375 * 73.44 + 1.875 * 69.8816)
+    assert lookup(0.0, 80.0) == close(94.992)
+
+
 def test_just_past_each_limit():
     # slopes of the end intervals: (117 - 87.24) / 0.6, (3.82 - 3.5656) / 0.08,
     # (117 - 37) / 40, (5.8616 - 3.5656) / 4
@@ -102,6 +109,23 @@ def test_one_dimensional():
     assert interpolate_1d(index, values, 0.25) == close(2.4)
     assert interpolate_1d(index, values, 0.0) == close(0.8)
     assert interpolate_1d(index, values, 1.6) == close(12.0)
+
+
+def test_one_dimensional_last_interval_and_just_past_each_end():
+    index = [0.02, 0.1, 0.4, 1.0]
+    values = [1.0, 1.8, 3.0, 7.5]
+
+    # last interval, fraction 0.5
+    assert interpolate_1d(index, values, 0.7) == close(5.25)
+
+    # slopes of the end intervals: 0.8 / 0.08 and 4.5 / 0.6
+    assert interpolate_1d(index, values, 0.02 - 1e-6) == pytest.approx(1.0 - 10e-6, rel=1e-12)
+    assert interpolate_1d(index, values, 1.0 + 1e-6) == pytest.approx(7.5 + 7.5e-6, rel=1e-12)
+
+
+def test_one_dimensional_single_point_is_constant():
+    assert interpolate_1d([0.5], [2.5], 0.0) == close(2.5)
+    assert interpolate_1d([0.5], [2.5], 3.0) == close(2.5)
 
 
 @pytest.mark.parametrize("index_1, index_2, values, message", [

@@ -37,12 +37,15 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 | `bumtbf char --corner typ --cells sg13g2_dfrbp_1` | build/char/CORNER/CELL/FAMILY.json, one file for each measurement family |
 | `bumtbf emit --liberty` | build/lib/CORNER/bumtbf_CORNER.lib |
 | | build/reports/metastability_CORNER.csv, one row for each cell and data edge |
+| `bumtbf emit --specify` | build/verilog/CELL.v, a Verilog model of each cell with its specify block |
 
 The families are delay, capacitance, metastability and the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall), each a unit of work with its own file. Units start longest first.
 
 `char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `--build` and `--pdk` are taken before or after the command.
 
-`emit` writes Liberty, with or without `--liberty`, and the metastability report beside it; no other output is built so far. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
+`emit` writes Liberty and the metastability report beside it when `--liberty` is given or no other output is named. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
+
+`emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written. `--sdf` is not built yet.
 
 A cell's metastability model is written as cell attributes in ps (metastability_tau_ps, metastability_window_ps, metastability_tcq0_ps and the figures of each data edge), described in the reference manual. A cell whose model misses a check keeps its timing in the Liberty without the model, and emit names each miss. `bumtbf.model.read_model` is the one reader of these attributes.
 
