@@ -6,10 +6,11 @@ from pathlib import Path
 
 from . import kit, store
 
-SAMPLE = ["sg13g2_dfrbp_1"]
+SAMPLE = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
 # the longest units go first so that the pool ends together (doc/budget.rst)
-ORDER = ("delay", "constraint_hold_rise", "constraint_hold_fall", "constraint_setup_rise",
-         "constraint_setup_fall", "metastability", "balance", "capacitance")
+ORDER = ("delay", "clear", "pulse", "constraint_hold_rise", "constraint_hold_fall",
+         "constraint_setup_rise", "constraint_setup_fall", "constraint_removal",
+         "metastability", "constraint_recovery", "balance", "capacitance")
 
 
 def _names(what):

@@ -4,7 +4,8 @@ import re
 from .files import write_whole
 
 REQUIRED_FAMILIES = ("delay", "constraint", "capacitance")
-TIMING_FAMILIES = ("delay", "constraint", "pulse")
+TIMING_FAMILIES = ("delay", "clear", "constraint", "constraint_recovery", "constraint_removal",
+                   "pulse")
 
 DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise",
                "combinational_fall", "clear", "preset", "three_state_enable",

@@ -21,9 +21,11 @@ class Reads(NamedTuple):
 
 # what each family reads besides the shared inputs below, so that a change to one of them
 # redoes that family alone
-CONSTRAINT = Reads(("constraint",), ("capture.sp",), ("measure/constraint.py", "measure/capture.py"))
+CONSTRAINT = Reads(("constraint",), ("capture.sp",),
+                   ("measure/constraint.py", "measure/capture.py", "measure/latch.py"))
 FAMILIES = {
-    "delay": Reads(("delay",), ("delay.sp",), ("measure/delay.py", "table.py")),
+    "delay": Reads(("delay",), ("delay.sp", "transparent.sp"),
+                   ("measure/delay.py", "measure/latch.py", "table.py")),
     **{f"constraint_{kind}_{edge}": CONSTRAINT for kind in ("setup", "hold")
        for edge in ("rise", "fall")},
     "capacitance": Reads(("capacitance",), ("capacitance.sp",), ("measure/capacitance.py",)),
@@ -32,6 +34,14 @@ FAMILIES = {
         ("measure/metastability.py", "measure/capture.py", "measure/delay.py", "fit.py",
          "netlist.py", "table.py")),
     "balance": Reads(("balance",), ("balance.sp",), ("measure/balance.py", "netlist.py")),
+    "clear": Reads(("clear", "delay"), ("clear.sp",),
+                   ("measure/clear.py", "measure/delay.py", "table.py")),
+    **{f"constraint_{kind}": Reads(("constraint",), ("release.sp",),
+                                   ("measure/constraint.py", "measure/capture.py",
+                                    "measure/clear.py"))
+       for kind in ("recovery", "removal")},
+    "pulse": Reads(("pulse",), ("pulse.sp",),
+                   ("measure/pulse.py", "measure/capture.py", "measure/clear.py")),
 }
 
 # shared inputs: settings sections besides the corner's, engine code and kit files
@@ -47,6 +57,17 @@ CONSTRAINT_PARTS = {
     "constraint_hold_fall": ("hold", "fall"),
 }
 GROUPS = {"constraint": tuple(CONSTRAINT_PARTS)}
+
+# recovery and removal of the clear and preset pins, each a timing family of its own
+RELEASES = {"constraint_recovery": "recovery", "constraint_removal": "removal"}
+
+# the timing types that each timing family may hold
+TIMING_TYPES = {
+    "clear": {"clear", "preset"},
+    "constraint_recovery": {"recovery_rising", "recovery_falling"},
+    "constraint_removal": {"removal_rising", "removal_falling"},
+    "pulse": {"min_pulse_width"},
+}
 
 
 # families that only a cell with an asynchronous clear or preset has
@@ -125,7 +146,8 @@ def _kind(value):
     return "an object"
 
 
-def _check_arcs(result, part):
+def _check_arcs(result, family):
+    part = CONSTRAINT_PARTS.get(family)
     arcs = result.get("arcs")
     if not isinstance(arcs, list) or not arcs:
         raise ValueError("the result has no arcs")
@@ -144,6 +166,9 @@ def _check_arcs(result, part):
             raise ValueError(f"{where} has no tables")
 
         timing_type = arc["timing_type"]
+        if family in TIMING_TYPES and timing_type not in TIMING_TYPES[family]:
+            raise ValueError(f"{where}: the {family} family holds "
+                             f"{', '.join(sorted(TIMING_TYPES[family]))} arcs alone")
         if timing_type in DELAY_TYPES:
             if arc.get("timing_sense") not in TIMING_SENSES:
                 raise ValueError(f"{where} has timing_sense {arc.get('timing_sense')!r}")
@@ -231,7 +256,7 @@ def check_result(family, result):
     elif family == "balance":
         _check_balance(result)
     else:
-        _check_arcs(result, CONSTRAINT_PARTS.get(family))
+        _check_arcs(result, family)
 
 
 def read(path, expected_hash=None):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import kit, store
 from .bench import Bench
-from .measure import constraint
+from .measure import constraint, latch
 from .spice import Session
 
 SIGNALS = (signal.SIGINT, signal.SIGTERM)
@@ -36,9 +36,15 @@ def _start(slots, build):
 
 
 def measure(bench, family):
-    """The family's result for the bench's cell and corner."""
+    """The family's result for the bench's cell and corner; a latch is timed at its enable."""
+    is_latch = bench.cell.kind == "latch"
     if family in store.CONSTRAINT_PARTS:
-        return constraint.run_part(bench, *store.CONSTRAINT_PARTS[family])
+        run_part = latch.run_part if is_latch else constraint.run_part
+        return run_part(bench, *store.CONSTRAINT_PARTS[family])
+    if family == "delay" and is_latch:
+        return latch.run_delay(bench)
+    if family in store.RELEASES:
+        return constraint.run_release(bench, store.RELEASES[family])
     return importlib.import_module(f"bumtbf.measure.{family}").run(bench)
 
 

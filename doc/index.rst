@@ -47,6 +47,24 @@ The offset is the time of the clock edge minus the time of the data edge, both a
 
 Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts 64 ps either side of a guess taken from the entries already found (the neighbour in the row, or the neighbour plus the step between the two entries beside it in the previous row) and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
 
+Asynchronous pins and pulse widths
+----------------------------------
+
+The clear family measures RESET_B to Q as clear (positive_unate, cell_fall and fall_transition) and RESET_B to Q_N as preset (negative_unate, cell_rise and rise_transition) of sg13g2_dfrbp_1, on the 7 by 7 index of RESET_B transition by output load and refined like the delay tables. Each point is run with CLK low and with CLK high and the table takes the larger delay, because with CLK low alone the slow ramps came out up to 20 percent short.
+
+Recovery and removal of RESET_B against the rising CLK are their own families (constraint_recovery and constraint_removal), with rise_constraint tables only, because only the release of RESET_B is constrained. Recovery follows the setup rule. Removal follows the hold rule with Q already cleared, because Q cannot start opposite while RESET_B holds it, and removal = -(boundary offset). Near its boundary the kept output either stays within a few mV or flips to the far rail within 0.1 ps, so the removal criterion gives only its side (plus or minus 1) and Brent's method works as a bisection there. The search, bracket and cap are those of the constraint family.
+
+The pulse family measures min_pulse_width of CLK high and low and of RESET_B low (and GATE high on a latch) on the kit's 4-point index of the pulsed pin's transition. A run passes when the output ends within 10 percent of VDD of the state that the pulse must set or keep, and each table takes the widest of the states that it was run in. The width is found by bisection to 0.1 ps within 20 runs. The search starts at the full ramp, because a narrower pulse would not reach the far rail and so would not have the table's transition on both edges, and ends at the full ramp plus the cell's delay. At the slow transitions the width is therefore the full ramp (1.667 times the transition).
+
+Latches
+-------
+
+sg13g2_dlhq_1 is transparent while GATE is high and captures on the falling GATE. Its arcs are GATE to Q as rising_edge (the latch opening, measured with the delay deck as a flip-flop's clock-to-Q), D to Q as combinational and positive_unate (measured with GATE held high, decks/transparent.sp), and setup_falling and hold_falling of D against GATE.
+
+The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
+
+In the capture deck the clock levels of a latch are swapped. GATE starts high, closes to store the first level, opens again and the capturing edge is its fall, so the metastability method runs unchanged at the closing edge with tcq0 the GATE to Q delay. Because the latch's Q stops following its storage pair on the capture side of rising data, the windows of the bisection are drawn from the later of Q's and the pair's last crossing of every run.
+
 Metastability
 -------------
 

@@ -45,6 +45,30 @@ def constraint_part(kind, edge):
             "relaxed_delay": []}
 
 
+def clear_arc(pin, timing_type, sense, edge):
+    tables = {f"cell_{edge}": [[200e-12 + 0.3 * x + 2800 * y for y in LOADS] for x in TRANSITIONS],
+              f"{edge}_transition": [[14e-12 + 0.05 * x + 3500 * y for y in LOADS]
+                                     for x in TRANSITIONS]}
+    return {"pin": pin, "related_pin": "RESET_B", "timing_type": timing_type,
+            "timing_sense": sense, "template": "TIMING_DELAY_7x7ds1",
+            "index_1": list(TRANSITIONS), "index_2": list(LOADS), "tables": tables}
+
+
+def release_family(kind, base):
+    values = [[base + 0.2 * x - 0.05 * y for y in TRANSITIONS] for x in TRANSITIONS]
+    return {"arcs": [{"pin": "RESET_B", "related_pin": "CLK", "timing_type": f"{kind}_rising",
+                      "template": "CONSTRAINT_4x4", "index_1": list(TRANSITIONS),
+                      "index_2": list(TRANSITIONS), "tables": {"rise_constraint": values}}],
+            "relaxed_delay": []}
+
+
+def pulse_arc(pin, tables):
+    return {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width",
+            "template": "mpw_CONSTRAINT_4x4", "index_1": list(TRANSITIONS), "index_2": None,
+            "tables": {name: [base + 1.6 * x for x in TRANSITIONS]
+                       for name, base in tables.items()}}
+
+
 def make_results():
     results = {
         "delay": {"arcs": [delay_arc("Q"), delay_arc("Q_N")]},
@@ -65,6 +89,13 @@ def make_results():
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             results[f"constraint_{kind}_{edge}"] = constraint_part(kind, edge)
+    results["clear"] = {"arcs": [clear_arc("Q", "clear", "positive_unate", "fall"),
+                                 clear_arc("Q_N", "preset", "negative_unate", "rise")]}
+    results["constraint_recovery"] = release_family("recovery", 130e-12)
+    results["constraint_removal"] = release_family("removal", -100e-12)
+    results["pulse"] = {"arcs": [
+        pulse_arc("CLK", {"rise_constraint": 110e-12, "fall_constraint": 130e-12}),
+        pulse_arc("RESET_B", {"fall_constraint": 90e-12})], "widths": []}
     return results
 
 

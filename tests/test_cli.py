@@ -29,7 +29,7 @@ def families_of(units):
 def test_wrong_kit_is_a_clear_error(capsys):
     assert cli.main(["--pdk", "nokit", "char"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
-    assert cli.main(["char", "--pdk", "nokit"]) == 2
+    assert cli.main(["char", "--cells", CELL, "--pdk", "nokit"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
 
 
@@ -39,13 +39,13 @@ def test_unknown_cell_is_a_clear_error(capsys):
 
 
 def test_unknown_family_is_a_clear_error(capsys):
-    assert cli.main(["char", "--only", "power"]) == 2
+    assert cli.main(["char", "--cells", CELL, "--only", "power"]) == 2
     assert "unknown family" in capsys.readouterr().err
 
 
 def test_no_workers_is_refused():
     with pytest.raises(SystemExit):
-        cli.main(["char", "--jobs", "0"])
+        cli.main(["char", "--cells", CELL, "--jobs", "0"])
 
 
 @pytest.mark.parametrize("argv, build, pdk", [
@@ -64,7 +64,7 @@ def test_build_and_pdk_on_either_side(monkeypatch, argv, build, pdk):
 @pytest.mark.parametrize("only", ["", " , "])
 def test_no_family_named_is_refused(capsys, only):
     with pytest.raises(SystemExit) as caught:
-        cli.main(["char", "--only", only])
+        cli.main(["char", "--cells", CELL, "--only", only])
     assert caught.value.code == 2
     assert "no family named" in capsys.readouterr().err
 
@@ -76,13 +76,13 @@ def test_family_named_twice_runs_once(tmp_path, queued):
 
 
 def test_constraint_stands_for_its_parts(tmp_path, queued):
-    assert cli.main(["char", "--build", str(tmp_path), "--only",
+    assert cli.main(["char", "--cells", CELL, "--build", str(tmp_path), "--only",
                      "capacitance,constraint,constraint_hold_fall,delay"]) == 0
     assert [family for _, family in families_of(queued)] == [
         "delay", "constraint_hold_rise", "constraint_hold_fall", "constraint_setup_rise",
         "constraint_setup_fall", "capacitance"]
     queued.clear()
-    assert cli.main(["char", "--build", str(tmp_path), "--only", "constraint_setup_rise"]) == 0
+    assert cli.main(["char", "--cells", CELL, "--build", str(tmp_path), "--only", "constraint_setup_rise"]) == 0
     assert families_of(queued) == [(CELL, "constraint_setup_rise")]
 
 
@@ -99,20 +99,21 @@ def test_changed_module_redoes_only_its_family(characterised, queued, tmp_path, 
     package = tmp_path / "bumtbf"
     shutil.copytree(store.PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
     monkeypatch.setattr(store, "PACKAGE", package)
-    assert cli.main(["char", "--build", str(characterised)]) == 0
+    assert cli.main(["char", "--cells", CELL, "--build", str(characterised)]) == 0
     assert queued == []
 
     with open(package / "measure" / "constraint.py", "a") as handle:
         handle.write("\n")
-    assert cli.main(["char", "--build", str(characterised)]) == 0
-    assert sorted(family for _, family in families_of(queued)) == sorted(store.CONSTRAINT_PARTS)
+    assert cli.main(["char", "--cells", CELL, "--build", str(characterised)]) == 0
+    assert sorted(family for _, family in families_of(queued)) == sorted(
+        [*store.CONSTRAINT_PARTS, *store.RELEASES])
 
 
 def test_interrupted_char_says_so_once(tmp_path, monkeypatch, capsys):
     def run_units(units, build, jobs):
         raise workers.Interrupted(signal.SIGTERM)
     monkeypatch.setattr(workers, "run_units", run_units)
-    assert cli.main(["char", "--build", str(tmp_path), "--only", "capacitance"]) == 143
+    assert cli.main(["char", "--cells", CELL, "--build", str(tmp_path), "--only", "capacitance"]) == 143
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and "interrupted by SIGTERM" in lines[0]
 
@@ -152,7 +153,7 @@ CASES = ["null", "number", "string", "not utf-8", "unreadable", "truncated", "co
 @pytest.mark.parametrize("case", CASES)
 def test_damaged_file_is_simulated_again(characterised, queued, case):
     damage(characterised, case)
-    assert cli.main(["char", "--build", str(characterised)]) == 0
+    assert cli.main(["char", "--cells", CELL, "--build", str(characterised)]) == 0
     assert families_of(queued) == [(CELL, PART)]
 
 
@@ -206,7 +207,8 @@ def test_emit_writes_liberty_from_the_parts(characterised, results, tmp_path, fl
 
     corner = kit.corner("typ")
     families = {"delay": results["delay"], "capacitance": results["capacitance"],
-                "constraint": single_constraint_family(results)}
+                "constraint": single_constraint_family(results),
+                **{name: results[name] for name in store.ASYNCHRONOUS + ("pulse",)}}
     expected = write_library(tmp_path / "expected.lib", kit.read_header(corner), corner,
                              [(kit.read_cell(CELL, corner), families)],
                              generator="bumtbf emit --liberty --corner typ")

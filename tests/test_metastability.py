@@ -478,3 +478,16 @@ def test_window_search_past_its_cap_raises():
                                           LAUNCH, SETTINGS)
     assert found == pytest.approx(math.exp((A - 800e-12) / TAU), rel=2e-3)
     assert 3 < count <= SETTINGS["window_check_max_evaluations"]
+
+
+def test_bisection_windows_follow_the_pair_where_the_output_stops():
+    # a latch's output makes its move at 411 ps on the capture side while its pair hovers,
+    # and returns late on the other side: the pair's times must draw the windows
+    flop = Flop(resolution=lambda d: np.minimum(law(d, a=-1.9e-9), 411e-12), other=law,
+                master=law)
+    bracket = SETTINGS["bracket_ps"] * 1e-12
+    delta0, _, runs = metastability.bisect(flop, 1, SETTINGS, LAUNCH, -bracket, bracket,
+                                           SETTINGS["bisection_steps_deep"], [])
+    assert abs(delta0 - DELTA0) < 1e-24
+    assert max(run["t_res"] for run in runs if run["captured"]) == pytest.approx(411e-12)
+    assert max(run["window"] for run in runs) > law(1e-22)

@@ -54,7 +54,12 @@ def test_changed_setting_redoes_only_its_family(tmp_path):
     settings.write_text(text.replace("start_v = 1e-8", "start_v = 2e-8"))
     assert changed(same, hashes(settings_path=settings)) == ["balance"]
     settings.write_text(text.replace("max_doublings = 6", "max_doublings = 7"))
-    assert changed(same, hashes(settings_path=settings)) == sorted(store.CONSTRAINT_PARTS)
+    assert changed(same, hashes(settings_path=settings)) == sorted(
+        [*store.CONSTRAINT_PARTS, *store.RELEASES])
+    settings.write_text(text.replace("max_evaluations = 20", "max_evaluations = 21"))
+    assert changed(same, hashes(settings_path=settings)) == ["pulse"]
+    settings.write_text(text.replace("refine_rounds = 3", "refine_rounds = 4"))
+    assert changed(same, hashes(settings_path=settings)) == ["clear", "delay"]
     settings.write_text(text.replace("settle_ps = 1000.0", "settle_ps = 1001.0"))
     assert changed(same, hashes(settings_path=settings)) == sorted(store.FAMILIES)
 
@@ -84,10 +89,15 @@ def test_changed_module_redoes_only_its_family(tmp_path, monkeypatch):
 
     assert changed(same, edit("measure/capacitance.py")) == ["capacitance"]
     same = hashes()
-    assert changed(same, edit("measure/constraint.py")) == sorted(store.CONSTRAINT_PARTS)
+    assert changed(same, edit("measure/constraint.py")) == sorted(
+        [*store.CONSTRAINT_PARTS, *store.RELEASES])
     same = hashes()
     assert changed(same, edit("measure/capture.py")) == sorted(
-        [*store.CONSTRAINT_PARTS, "metastability"])
+        [*store.CONSTRAINT_PARTS, *store.RELEASES, "metastability", "pulse"])
+    same = hashes()
+    assert changed(same, edit("measure/clear.py")) == sorted(["clear", *store.RELEASES, "pulse"])
+    same = hashes()
+    assert changed(same, edit("measure/pulse.py")) == ["pulse"]
     same = hashes()
     assert changed(same, edit("fit.py")) == ["metastability"]
     same = hashes()

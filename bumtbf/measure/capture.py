@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import logic
-from .waveform import first_crossing, last_crossing
+from .waveform import MeasureError, first_crossing, last_crossing
 
 GAP = 300e-12
 
@@ -34,6 +34,9 @@ class Capture:
     vdd: float
     # difference of the master-latch pair, where the run recorded it
     master: np.ndarray = None
+    # start and 50 percent time of the data's move from d1 to d2
+    data_start: float = None
+    data_edge: float = None
 
     def delay(self, level):
         """Time from the clock edge to the output's first 50 percent crossing towards level."""
@@ -44,6 +47,17 @@ class Capture:
         except RuntimeError:
             return None
         return found - self.clock_edge
+
+    def data_delay(self, level):
+        """Time from the data's 50 percent point to the output's first 50 percent crossing
+        towards level after the data starts to move, or None."""
+        direction = 1 if level else -1
+        try:
+            found = first_crossing(self.time, self.output, 0.5 * self.vdd, direction,
+                                   self.data_start)
+        except RuntimeError:
+            return None
+        return found - self.data_edge
 
     def resolution(self):
         """Time from the clock edge to the output's last 50 percent crossing, or None."""
@@ -71,8 +85,22 @@ class Capture:
         return None if self.master is None else float(self.master[-1])
 
 
+def capturing_levels(cell):
+    """Clock levels before and after the capturing edge: the ff's rising clock, the latch's
+    closing enable."""
+    if cell.kind == "ff":
+        return 0, 1
+    for level in (0, 1):
+        if logic.evaluate(cell.storage["enable"], {cell.clock_pin: level}) == 1:
+            return level, 1 - level
+    raise MeasureError(f"{cell.name}: enable {cell.storage['enable']!r} does not follow "
+                       f"{cell.clock_pin}")
+
+
 def load_deck(bench):
-    bench.load("capture.sp")
+    # a latch is transparent from the start, closes at e1 to store d0 and opens again at f1
+    before, after = capturing_levels(bench.cell)
+    bench.load("capture.sp", off=f"{before * bench.vdd:.6g}", on=f"{after * bench.vdd:.6g}")
 
 
 def output_pin(bench):
@@ -108,4 +136,5 @@ def run(bench, levels, transition_data, transition_clock, offset, window, load,
     master = None
     if pair is not None:
         master = bench.vector(f"x1.{pair[0]}") - bench.vector(f"x1.{pair[1]}")
-    return Capture(clock_edge, stop, time, bench.vector(output), bench.vdd, master)
+    return Capture(clock_edge, stop, time, bench.vector(output), bench.vdd, master, dc,
+                   dc + 0.5 * ramp_data)

@@ -3,8 +3,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import kit
-from . import capture
+from .. import kit, logic
+from . import capture, clear
 from .waveform import MeasureError
 
 
@@ -124,6 +124,86 @@ class ConstraintBench:
         return -boundary, self.settings["disturbance"] * self.bench.vdd - margin
 
 
+class ReleaseBench:
+    """Recovery and removal searches of one clear or preset pin; runs go through the release
+    deck, in which the pin holds the cell in its cleared or preset state until it is released
+    near the capturing clock edge, with the data at the other state."""
+
+    def __init__(self, bench, key, pin, active):
+        self.bench = bench
+        self.settings = bench.settings["constraint"]
+        self.load = self.settings["load_ff"] * 1e-15
+        self.output = capture.output_pin(bench)
+        cell = bench.cell
+        held = clear.STATES[key]
+        self.kept = logic.output_level(cell, self.output, held)
+        self.captured = logic.output_level(cell, self.output, 1 - held)
+        self.relaxed = {}
+        level = {0: "0", 1: f"{bench.vdd:.6g}"}
+        bench.load("release.sp", key=key, pin=pin, active=level[active],
+                   inactive=level[1 - active],
+                   data_level=level[clear.data_level(cell, 1 - held)],
+                   side_sources=clear.side_sources(bench, (pin,)))
+
+    def window(self):
+        settle = self.bench.settings["simulation"]["settle_ps"] * 1e-12
+        return settle + 8e3 * self.load
+
+    def run(self, transition_release, transition_clock, offset, window):
+        """One run; offset is the clock's 50 percent time minus the release's."""
+        bench = self.bench
+        ramp_clock = bench.ramp(transition_clock)
+        ramp_release = bench.ramp(transition_release)
+        settle = bench.settings["simulation"]["settle_ps"] * 1e-12
+        lead = max(offset + 0.5 * ramp_release, 0.0) + ramp_release + capture.GAP
+        e2 = settle + lead
+        clock_edge = e2 + 0.5 * ramp_clock
+        dc = clock_edge - offset - 0.5 * ramp_release
+        stop = max(e2 + ramp_clock + window, dc + ramp_release + settle)
+
+        params = {"rc": ramp_clock, "rr": ramp_release, "e2": e2, "dc": dc}
+        params.update({f"cl_{name.lower()}": value
+                       for name, value in bench.load_params({self.output: self.load}).items()})
+        time = bench.run(params, stop, bench.step("constraint", self.load))
+        return capture.Capture(clock_edge, stop, time, bench.vector(self.output), bench.vdd)
+
+    def relaxed_delay(self, transition_clock):
+        if transition_clock not in self.relaxed:
+            far = self.settings["relaxed_offset_ps"] * 1e-12
+            delay = self.run(transition_clock, transition_clock, far,
+                             self.window()).delay(self.captured)
+            if delay is None or delay <= 0:
+                raise MeasureError(f"{self.bench.cell.name}: no relaxed capture after the release")
+            self.relaxed[transition_clock] = delay
+        return self.relaxed[transition_clock]
+
+    def recovery(self, transition_release, transition_clock, guess):
+        """Recovery by the setup rule: the offset at which clock-to-Q has grown by the
+        pushout over its value with the release far ahead."""
+        limit = (1 + self.settings["pushout"]) * self.relaxed_delay(transition_clock)
+        window = self.window() + 2 * limit
+
+        def criterion(offset):
+            delay = self.run(transition_release, transition_clock, offset,
+                             window).delay(self.captured)
+            return math.log((window if delay is None else delay) / limit)
+        return search(criterion, guess, self.settings)
+
+    def removal(self, transition_release, transition_clock, guess):
+        """Removal by the hold rule, -(boundary offset). The output cannot start opposite to
+        the held state while the pin holds it, so the boundary is where the kept output
+        moves by the disturbance limit."""
+        limit = self.settings["disturbance"] * self.bench.vdd
+
+        # the kept output either stays within a few mV or flips whole (1.3 mV against 1.2 V,
+        # 0.1 ps apart, on sg13g2_dfrbp_1), so Brent's method gets the side alone: on the
+        # peak itself its secant steps crept along the flat side past the cap
+        def criterion(offset):
+            run = self.run(transition_release, transition_clock, offset, self.window())
+            return 1.0 if run.peak(self.kept) <= limit else -1.0
+        return -search(criterion, -guess, self.settings)
+
+
 def predict(values, i, j, first):
     """Starting guess for entry (i, j) from the entries already found."""
     if j > 0 and i > 0:
@@ -167,3 +247,39 @@ def run_part(bench, kind, edge):
     if kind == "hold":
         result["hold_disturbance"] = disturbance
     return result
+
+
+def run_release(bench, kind):
+    """Recovery or removal of every clear and preset pin against the capturing clock edge,
+    on the kit's index (release transition by clock transition)."""
+    settings = bench.settings["constraint"]
+    cell = bench.cell
+    if cell.kind != "ff":
+        raise MeasureError(f"{cell.name}: {kind} is built for flip-flops only")
+    index_1, index_2 = kit.template_index(bench.header, settings["template"])
+    index_1 = [x * bench.header.time_unit for x in index_1]
+    index_2 = [x * bench.header.time_unit for x in index_2]
+    pins = clear.asynchronous_pins(cell)
+    if not pins:
+        raise MeasureError(f"{cell.name} has no clear or preset pin")
+
+    arcs, relaxed = [], []
+    for key, pin, active in pins:
+        searches = ReleaseBench(bench, key, pin, active)
+        measure = searches.recovery if kind == "recovery" else searches.removal
+        values = np.full((len(index_1), len(index_2)), np.nan)
+        for i, transition_release in enumerate(index_1):
+            for j, transition_clock in enumerate(index_2):
+                guess = predict(values, i, j, 100e-12 if kind == "recovery" else 0.0)
+                try:
+                    values[i, j] = measure(transition_release, transition_clock, guess)
+                except SearchError as error:
+                    raise SearchError(f"{cell.name} {pin} {kind} at {transition_release * 1e12:.1f}"
+                                      f" ps, clock {transition_clock * 1e12:.1f} ps: "
+                                      f"{error}") from None
+        edge = "fall" if active else "rise"
+        arcs.append({"pin": pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
+                     "template": settings["template"], "index_1": index_1, "index_2": index_2,
+                     "tables": {f"{edge}_constraint": values.tolist()}})
+        relaxed += [[pin, transition, value] for transition, value in searches.relaxed.items()]
+    return {"arcs": arcs, "relaxed_delay": relaxed}

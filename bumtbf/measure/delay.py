@@ -54,21 +54,24 @@ def measure_point(bench, transition, load, output):
     return result
 
 
-def measure_arc(bench, output, index_1, index_2, measured):
-    """Tables on the grid; points already in measured are not run again."""
+def measure_arc(bench, output, index_1, index_2, measured, point=None):
+    """Tables on the grid; points already in measured are not run again.
+
+    point(bench, transition, load, output) measures one point, the clock edges by default.
+    """
+    point = point or measure_point
     tables = {key: np.full((len(index_1), len(index_2)), np.nan)
               for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     for i, transition in enumerate(index_1):
         for j, load in enumerate(index_2):
             if (transition, load) not in measured:
-                measured[(transition, load)] = measure_point(bench, transition, load, output)
-            point = measured[(transition, load)]
-            for key, value in point.items():
+                measured[(transition, load)] = point(bench, transition, load, output)
+            for key, value in measured[(transition, load)].items():
                 tables[key][i, j] = value
     return tables
 
 
-def refine(bench, output, index_1, index_2, tables, measured):
+def refine(bench, output, index_1, index_2, tables, measured, point=None):
     """Add index points where a cell centre misses its interpolation.
 
     Each centre is run once. Where it misses, the midpoints of the cell's lower edges
@@ -76,11 +79,12 @@ def refine(bench, output, index_1, index_2, tables, measured):
     Added rows and columns are then run whole.
     """
     settings = bench.settings["delay"]
+    point = point or measure_point
     added = 0
 
-    def point(x, y):
+    def run_point(x, y):
         if (x, y) not in measured:
-            measured[(x, y)] = measure_point(bench, x, y, output)
+            measured[(x, y)] = point(bench, x, y, output)
         return measured[(x, y)]
 
     def bound(value):
@@ -96,7 +100,7 @@ def refine(bench, output, index_1, index_2, tables, measured):
             for j in range(len(index_2) - 1):
                 x = 0.5 * (index_1[i] + index_1[i + 1])
                 y = 0.5 * (index_2[j] + index_2[j + 1])
-                centre = point(x, y)
+                centre = run_point(x, y)
                 errors = {key: value - table.interpolate(index_1, index_2, tables[key].tolist(),
                                                          x, y)
                           for key, value in centre.items()}
@@ -105,7 +109,7 @@ def refine(bench, output, index_1, index_2, tables, measured):
                     continue
 
                 # the axis that misses more gets the point
-                along_1, along_2 = point(x, index_2[j]), point(index_1[i], y)
+                along_1, along_2 = run_point(x, index_2[j]), run_point(index_1[i], y)
                 for key in missed:
                     misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
                                   f"{errors[key] * 1e12:+.2f} ps")
@@ -121,7 +125,7 @@ def refine(bench, output, index_1, index_2, tables, measured):
         # added rows and columns, run whole
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)
-        tables = measure_arc(bench, output, index_1, index_2, measured)
+        tables = measure_arc(bench, output, index_1, index_2, measured, point)
         added += len(new_1) + len(new_2)
     raise MeasureError(f"{bench.cell.name} {output}: tables still miss after "
                        f"{settings['refine_rounds']} refinement rounds: " + "; ".join(misses))

@@ -80,13 +80,18 @@ def bisect(run_offset, level, settings, floor, low, high, steps, runs):
 
     runs holds the runs already made and grows with each step. The window of a run is the
     resolution time expected at the half width of the bracket plus the margin, drawn from
-    the captures already run. A run still unresolved at the end of its window is repeated
-    once with the window doubled before it raises.
+    the runs already made, each at the later of its output's and its master pair's last
+    crossing. A run still unresolved at the end of its window is repeated once with the
+    window doubled before it raises.
     """
     margin = settings["window_margin_ps"] * 1e-12
 
     def captures(offset, distance):
-        points = [(run["distance"], run["t_res"]) for run in runs if run["t_res"] is not None]
+        # the pair must resolve inside the window, and a latch's output stops following it
+        # on the capture side, so the pair's times of both sides draw the window too
+        points = [(run["distance"], max(t for t in (run["t_res"], run.get("t_master"))
+                                         if t is not None))
+                  for run in runs if run["t_res"] is not None or run.get("t_master") is not None]
         window = expected_resolution(points, distance, floor) + margin
         problem = None
         for attempt, length in enumerate((window, 2 * window)):
@@ -98,7 +103,8 @@ def bisect(run_offset, level, settings, floor, low, high, steps, runs):
                 continue
             resolution = result.resolution() if captured else None
             runs.append({"offset": offset, "distance": distance, "window": length,
-                         "captured": captured, "t_res": resolution, "reruns": attempt})
+                         "captured": captured, "t_res": resolution,
+                         "t_master": result.master_resolution(), "reruns": attempt})
             return captured
         raise Unresolved(f"bisection at offset {offset * 1e12:.9f} ps, window "
                          f"{window * 1e12:.1f} ps and again {2 * window * 1e12:.1f} ps: "

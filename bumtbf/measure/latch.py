@@ -1,0 +1,191 @@
+import math
+
+import numpy as np
+
+from .. import kit, logic
+from . import capture, constraint, delay
+from .waveform import MeasureError, edge
+
+
+def check_latch(cell):
+    """The latch must open on a rising enable and close on a falling one, as the decks drive
+    it."""
+    if cell.kind != "latch":
+        raise MeasureError(f"{cell.name} is no latch")
+    if capture.capturing_levels(cell) != (1, 0):
+        raise MeasureError(f"{cell.name}: enable {cell.storage['enable']!r} is not transparent "
+                           f"high; only such latches are measured so far")
+
+
+# delay family
+
+def load_transparent(bench):
+    bench.load("transparent.sp", open=f"{bench.vdd:.6g}")
+
+
+def transparent_point(bench, transition, load, output):
+    """Data-to-output delays and transitions of one output with the enable held open."""
+    settle = bench.settings["simulation"]["settle_ps"] * 1e-12
+    hold = settle + 8e3 * load
+    ramp = bench.ramp(transition)
+    t1 = 100e-12
+    t2 = t1 + ramp + hold
+    stop = t2 + ramp + hold
+    params = {"rd": ramp, "t1": t1, "t2": t2}
+    params.update({f"cl_{name.lower()}": value
+                   for name, value in bench.load_params({output: load}).items()})
+    time = bench.run(params, stop, bench.step("delay", load))
+    values = bench.vector(output)
+
+    result = {}
+    for start, end, state in ((t1, t2, 1), (t2, stop, 0)):
+        level = logic.output_level(bench.cell, output, state)
+        sense = "rise" if level else "fall"
+        at, slope = edge(time, values, bench.vdd, 1 if level else -1, start, bench.thresholds,
+                         end)
+        result[f"cell_{sense}"] = at - (start + 0.5 * ramp)
+        result[f"{sense}_transition"] = slope
+    return result
+
+
+def run_delay(bench):
+    """The opening arcs of the enable, as a flip-flop's clock arcs, and the transparent arcs of
+    the data input."""
+    check_latch(bench.cell)
+    result = delay.run(bench)
+    template = bench.settings["delay"]["template"]
+    index_1, index_2 = kit.template_index(bench.header, template)
+    index_1 = [x * bench.header.time_unit for x in index_1]
+    index_2 = [x * bench.header.capacitance_unit for x in index_2]
+    load_transparent(bench)
+
+    for output in bench.cell.outputs:
+        measured = {}
+        tables = delay.measure_arc(bench, output.name, index_1, index_2, measured,
+                                   transparent_point)
+        axis_1, axis_2, tables, added = delay.refine(bench, output.name, index_1, index_2,
+                                                     tables, measured, transparent_point)
+        follows = logic.output_level(bench.cell, output.name, 1) == 1
+        result["arcs"].append({
+            "pin": output.name, "related_pin": bench.cell.data_pin,
+            "timing_type": "combinational",
+            "timing_sense": "positive_unate" if follows else "negative_unate",
+            "template": template, "index_1": list(axis_1), "index_2": list(axis_2),
+            "points_added": added,
+            "tables": {key: value.tolist() for key, value in tables.items()},
+        })
+    return result
+
+
+# constraint family
+
+def setup_criterion(delay_value, window, limit):
+    """Setup criterion of one run: positive while data to output is pushed out past its limit.
+
+    A run whose output does not follow the data counts as pushed out to the window end.
+    """
+    return math.log((window if delay_value is None else delay_value) / limit)
+
+
+class LatchConstraints(constraint.ConstraintBench):
+    """Setup and hold of a latch at its closing edge."""
+
+    def __init__(self, bench):
+        check_latch(bench.cell)
+        super().__init__(bench)
+        self.transparent = {}
+
+    def transparent_delay(self, edge_name, transition_data, transition_clock):
+        """Data to output with the data's ramp ending the relaxed offset before the closing
+        edge starts, so that the enable is fully open throughout."""
+        key = (edge_name, transition_data)
+        if key not in self.transparent:
+            levels = capture.LEVELS[("setup", edge_name)]
+            ramp_data = self.bench.ramp(transition_data)
+            ramp_clock = self.bench.ramp(transition_clock)
+            offset = self.settings["relaxed_offset_ps"] * 1e-12 + 0.5 * (ramp_data + ramp_clock)
+            run = capture.run(self.bench, levels, transition_data, transition_clock, offset,
+                              self.window(), self.load)
+            found = run.data_delay(levels[2])
+            if found is None or found <= 0:
+                raise MeasureError(f"{self.bench.cell.name}: no transparent delay for data "
+                                   f"{edge_name} at {transition_data * 1e12:.1f} ps, "
+                                   f"found {found!r}")
+            self.transparent[key] = found
+        return self.transparent[key]
+
+    def data_pushout(self, edge_name, transition_data, transition_clock):
+        levels = capture.LEVELS[("setup", edge_name)]
+        limit = (1 + self.settings["pushout"]) * self.transparent_delay(
+            edge_name, transition_data, transition_clock)
+        window = self.window() + 2 * limit
+
+        def criterion(offset):
+            run = capture.run(self.bench, levels, transition_data, transition_clock, offset,
+                              window, self.load)
+            return setup_criterion(run.data_delay(levels[2]), window, limit)
+        return criterion
+
+    def disturbance(self, edge_name, transition_data, transition_clock):
+        """Criterion for hold: the kept output's peak against its limit, in log.
+
+        Within a picosecond of the balance point the peak grows by decades, so the criterion
+        is taken in log as the pushout's is; in volts Brent's method ran past its cap.
+        """
+        levels = capture.LEVELS[("disturb", edge_name)]
+        limit = self.settings["disturbance"] * self.bench.vdd
+
+        def criterion(offset):
+            run = capture.run(self.bench, levels, transition_data, transition_clock, offset,
+                              self.window(), self.load)
+            return -math.log(run.peak(levels[1]) / limit)
+        return criterion
+
+    def setup(self, edge_name, transition_data, transition_clock, guess):
+        return constraint.search(self.data_pushout(edge_name, transition_data, transition_clock),
+                                 guess, self.settings)
+
+    def hold(self, edge_name, transition_data, transition_clock, guess):
+        """Hold time and the disturbance of the kept output at it.
+
+        The output follows the old data while the latch is open, so at the closing edge it
+        always holds the old value; only the disturbance boundary applies.
+        """
+        disturbance = self.disturbance(edge_name, transition_data, transition_clock)
+        boundary = constraint.search(disturbance, -guess, self.settings)
+        limit = self.settings["disturbance"] * self.bench.vdd
+        return -boundary, limit * math.exp(-disturbance(boundary))
+
+
+def run_part(bench, kind, edge_name):
+    """One part of the constraint family at the closing edge, on the kit's index."""
+    settings = bench.settings["constraint"]
+    index_1, index_2 = kit.template_index(bench.header, settings["template"])
+    index_1 = [x * bench.header.time_unit for x in index_1]
+    index_2 = [x * bench.header.time_unit for x in index_2]
+    searches = LatchConstraints(bench)
+    cell = bench.cell
+
+    values = np.full((len(index_1), len(index_2)), np.nan)
+    disturbance = []
+    for i, transition_data in enumerate(index_1):
+        for j, transition_clock in enumerate(index_2):
+            if kind == "setup":
+                values[i, j] = searches.setup(edge_name, transition_data, transition_clock,
+                                              constraint.predict(values, i, j, 100e-12))
+            else:
+                values[i, j], peak = searches.hold(edge_name, transition_data, transition_clock,
+                                                   constraint.predict(values, i, j, 0.0))
+                disturbance.append([i, j, peak])
+
+    arc = {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_falling",
+           "template": settings["template"], "index_1": index_1, "index_2": index_2,
+           "tables": {f"{edge_name}_constraint": values.tolist()}}
+    result = {"arcs": [arc]}
+    if kind == "setup":
+        result["transparent_delay"] = [[*key, value]
+                                       for key, value in searches.transparent.items()]
+    else:
+        result["hold_disturbance"] = disturbance
+    return result
+

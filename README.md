@@ -1,6 +1,6 @@
 # bumtbf
 
-bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice. For each flip-flop it measures clock-to-Q, setup, hold and pin capacitance on the kit's own index grids, sweeps the data-to-clock offset around the balance point to fit the metastability resolution constant tau and window Tw, and writes Liberty that OpenSTA and Yosys read. Every number in a written model comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty gives only the header (units, thresholds, templates, operating conditions) and the cell interfaces, and serves as the reference that the models are compared with.
+bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice. For each flip-flop and latch it measures the launching and clear delays, setup, hold, recovery, removal, minimum pulse widths and pin capacitance on the kit's own index grids, sweeps the data-to-clock offset around the balance point to fit the metastability resolution constant tau and window Tw, and writes Liberty that OpenSTA and Yosys read and Verilog models with specify blocks. Every number in a written model comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty gives only the header (units, thresholds, templates, operating conditions) and the cell interfaces, and serves as the reference that the models are compared with.
 
 The reference manual is in doc/, starting with doc/index.rst.
 
@@ -8,7 +8,7 @@ The reference manual is in doc/, starting with doc/index.rst.
 
 Both commands run from a clone, with `PDK_ROOT` pointing at the folder that holds ihp-sg13g2.
 
-The main job, which characterises the CI sample (sg13g2_dfrbp_1 at typ) and writes its Liberty to build/lib/typ/bumtbf_typ.lib:
+The main job, which characterises the CI sample (sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ) and writes its Liberty to build/lib/typ/bumtbf_typ.lib:
 
     python3 -m pip install -e . && bumtbf char && bumtbf emit --liberty
 
@@ -39,7 +39,7 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 | | build/reports/metastability_CORNER.csv, one row for each cell and data edge |
 | `bumtbf emit --specify` | build/verilog/CELL.v, a Verilog model of each cell with its specify block |
 
-The families are delay, capacitance, metastability and the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall), each a unit of work with its own file. Units start longest first.
+The families are delay, capacitance, metastability, balance (the second method for tau), the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) and pulse (minimum pulse widths), and for a cell with a clear or preset pin also clear (its delay arcs), constraint_recovery and constraint_removal, each a unit of work with its own file. Units start longest first.
 
 `char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `--build` and `--pdk` are taken before or after the command.
 
