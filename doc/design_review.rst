@@ -16,7 +16,7 @@ The plan was checked against the specification by working concrete cases through
      - sg13g2_dlhq_1 with GATE to Q as falling_edge and no D to Q arc cannot be timed through, and a tcq0 taken before the closing edge inflates Tw about 1,400 times
      - high
      - latch arcs are GATE to Q rising_edge, D to Q combinational, setup_falling and hold_falling; tcq0 is the launching delay and must be positive
-     - not built: ``library:liberty:sg13g2_dlhq_1/typ/present``; tcq0 is checked positive in measure/metastability.py for the flip-flop
+     - signoff arcs and liberty on sg13g2_dlhq_1 in CI; tests/test_latch.py (the arcs' types and senses, tcq0 of sg13g2_dlhq_1 positive)
    * - R2
      - hold written as the boundary offset gives +56 ps where the kit has -56 ps on sg13g2_dfrbp_1
      - high
@@ -61,7 +61,7 @@ The plan was checked against the specification by working concrete cases through
      - a 2 ns bracket cannot reach a 4.1 ns pulse width, and a 128 ps bracket misses neighbours 120 to 160 ps apart
      - high
      - Brent's method on a continuous criterion, bracket widened by doubling up to 6 times
-     - tests/test_constraint.py (no bracket after 6 doublings, cap reached); the CI characterisation over the full constraint grid; pulse widths not built: ``open:arc:sg13g2_dfrbp_1/CLK/min_pulse_width``
+     - tests/test_constraint.py and tests/test_release.py (no bracket after 6 doublings, cap reached); tests/test_pulse.py (the bound of the full ramp plus the cell delay at the 2.5 ns transition); the CI characterisation over the full grids
    * - R11
      - the run counts were about three times low
      - medium
@@ -101,7 +101,7 @@ The plan was checked against the specification by working concrete cases through
      - the 10 percent clock-to-Q rule gives a latch a setup equal to the deck's pulse width
      - high
      - a latch's setup is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value
-     - not built: ``open:review:latch_setup``
+     - tests/test_latch.py (the criterion just inside and past 10 percent); the CI characterisation of sg13g2_dlhq_1
    * - S4
      - a synchroniser fed through an inverter is missing from the report
      - high

@@ -52,8 +52,15 @@ def test_worst_point_is_reported_in_either_order(order):
     assert result["error"] == pytest.approx(0.1e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_without_a_late_transition_fails(order):
+    points = [(1e-16, 1e-9, 1.0e-9), (1e-18, None, 1.3e-9)][::order]
+    result = judge(points, SETTINGS)
+    assert not result["passed"] and result["missing"] == 1 and result["distance"] == 1e-18
+
+
 @pytest.mark.parametrize("points", [[], [(1e-17, math.nan, 1e-9)], [(1e-17, 1e-9, -1e-9)],
-                                    [(0.0, 1e-9, 1e-9)]])
+                                    [(0.0, 1e-9, 1e-9)], [(1e-17, "1e-9", 1e-9)]])
 def test_garbled_points_fail(points):
     with pytest.raises(PlaybackError):
         judge(points, SETTINGS)

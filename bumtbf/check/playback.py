@@ -31,13 +31,22 @@ def distances(edge_model, settings):
 
 
 def judge(points, settings):
-    """Worst error of (distance, simulated, predicted) points against the bound."""
+    """Worst error of (distance, simulated, predicted) points against the bound.
+
+    A point with no late transition (simulated None) misses by an infinite error, because
+    the model predicts one there.
+    """
     if not points:
         raise PlaybackError("no point to judge")
+    missing = [distance for distance, simulated, _ in points if simulated is None]
+    if missing:
+        return {"distance": missing[0], "error": math.inf, "bound": 0.0,
+                "error_relative": math.inf, "passed": False,
+                "missing": len(missing)}
     worst = None
     for distance, simulated, expected in points:
-        if not all(math.isfinite(value) and value > 0 for value in (distance, simulated,
-                                                                    expected)):
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                   for value in (distance, simulated, expected)):
             raise PlaybackError(f"garbled point {distance!r}, {simulated!r}, {expected!r}")
         error = abs(simulated - expected)
         bound = max(settings["unseen_error_pct"] / 100 * simulated,
@@ -85,10 +94,6 @@ def play_edge(bench, edge, edge_model, tcq0, settings):
     rows, _ = metastability.sweep(run_offset, levels[2], delta0, chosen[:-1], side, points,
                                   floor, settings)
     simulated = [(row["d"], row["t_res"]) for row in rows] + [(deepest, probes[side])]
-    missing = [d for d, value in simulated if value is None]
-    if missing:
-        raise PlaybackError(f"data {edge}: no late transition at "
-                            f"{', '.join(f'{d:.3g}' for d in missing)} s on the {side} side")
     result = judge([(d, value, predicted(edge_model, tcq0, d)) for d, value in simulated],
                    settings)
     result.update(edge=edge, side=side, delta0=delta0, points=len(simulated))
@@ -120,10 +125,16 @@ def main(argv=None):
                                        settings)
                     result["cell"] = cell
                     results.append(result)
+                    if "missing" in result:
+                        summary = (f"no late transition at {result['missing']} of them, where "
+                                   f"the model predicts one")
+                    else:
+                        summary = (f"worst error {result['error'] * 1e12:.2f} ps "
+                                   f"({result['error_relative'] * 100:.2f}%) at "
+                                   f"{result['distance']:.3g} s, bound "
+                                   f"{result['bound'] * 1e12:.2f} ps")
                     print(f"{cell} data {edge}: {result['points']} points on the "
-                          f"{result['side']} side, worst error {result['error'] * 1e12:.2f} ps "
-                          f"({result['error_relative'] * 100:.2f}%) at {result['distance']:.3g} s, "
-                          f"bound {result['bound'] * 1e12:.2f} ps, "
+                          f"{result['side']} side, {summary}, "
                           f"{'passed' if result['passed'] else 'FAILED'}", flush=True)
     except (PlaybackError, model.ModelError, MeasureError, SpiceError, kit.KitError,
             OSError) as error:
