@@ -35,6 +35,29 @@ workers  cores           time (s)  share of 1 core
 
 Because the constraint family now runs as four units, two workers halve the time. With four, the delay family (288 s) sets the pace, because it is one unit that measures both outputs.
 
+The CI sample
+-------------
+
+The CI sample became sg13g2_dfrbp_1 and sg13g2_dlhq_1 with the reset arcs, pulse widths, the balance-point run and the latch. The table gives the units of ``bumtbf char --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner typ --jobs 8`` at the tree of commit 414145a, run on eight cores in 270 s. Each time is that unit's own, with eight units running at once.
+
+======================  =========================  ======================
+family                  sg13g2_dfrbp_1 runs, s     sg13g2_dlhq_1 runs, s
+======================  =========================  ======================
+delay                   258, 267                   190, 67
+clear                   428, 262                   not a family of a latch
+constraint_setup_rise   160, 92                    148, 44
+constraint_setup_fall   150, 83                    168, 47
+constraint_hold_rise    157, 99                    169, 53
+constraint_hold_fall    174, 107                   215, 63
+constraint_recovery     154, 70                    not a family of a latch
+constraint_removal      212, 90                    not a family of a latch
+pulse                   140, 65                    46, 12
+metastability           186, 91                    210, 53
+balance                 10, 7                      10, 4
+capacitance             3, 3                       2, 1
+all                     2032, 1234                 1158, 343
+======================  =========================  ======================
+
 Single runs
 -----------
 

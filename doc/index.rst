@@ -61,7 +61,7 @@ Latches
 
 sg13g2_dlhq_1 is transparent while GATE is high and captures on the falling GATE. Its arcs are GATE to Q as rising_edge (the latch opening, measured with the delay deck as a flip-flop's clock-to-Q), D to Q as combinational and positive_unate (measured with GATE held high, decks/transparent.sp), and setup_falling and hold_falling of D against GATE.
 
-The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
+The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer (261 ps against 138 ps at a 2.5 ns GATE and 18.6 ps data transition, in the characterisation of the tree of commit 414145a): with GATE closing slowly, D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. The falling-data setup and both holds agree within 10 ps. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
 
 In the capture deck the clock levels of a latch are swapped. GATE starts high, closes to store the first level, opens again and the capturing edge is its fall, so the metastability method runs unchanged at the closing edge with tcq0 the GATE to Q delay. Because the latch's Q stops following its storage pair on the capture side of rising data, the windows of the bisection are drawn from the later of Q's and the pair's last crossing of every run.
 
@@ -149,6 +149,8 @@ Verification
 ------------
 
 ``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures setup and hold again by bisection on pass or fail against the kit's own netlist file, at fixed entries and at the entry where the rise and fall values differ most, within 5 percent or 2 ps. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
+
+``signoff run signoff/bumtbf.toml`` on the CI sample characterised from the tree of commit 0ae7b37 ended SIGNOFF PASS: the kit median error of delays and slews was 1.70 percent (bound 25 percent for plain netlists), the constraint median 3.07 percent (goal 25), 59 of 59 arc items, 12 of 12 Liberty items, 6 of 6 logic items and 4 of 4 faults passed.
 
 The project's own metastability checks run in CI after emit.
 

@@ -217,15 +217,13 @@ def predict(values, i, j, first):
     return first
 
 
-def run_part(bench, kind, edge):
-    """One part of the family: setup or hold of the data pin for one data edge, on the kit's
-    index, each entry's guess predicted from the entries of this part already found."""
+def search_table(bench, kind, edge, searches):
+    """Setup or hold of one data edge on the kit's constraint index, each entry's guess
+    predicted from the entries already found, with the hold disturbance at each entry."""
     settings = bench.settings["constraint"]
     index_1, index_2 = kit.template_index(bench.header, settings["template"])
     index_1 = [x * bench.header.time_unit for x in index_1]
     index_2 = [x * bench.header.time_unit for x in index_2]
-    searches = ConstraintBench(bench)
-    cell = bench.cell
 
     values = np.full((len(index_1), len(index_2)), np.nan)
     disturbance = []
@@ -238,6 +236,15 @@ def run_part(bench, kind, edge):
                 values[i, j], peak = searches.hold(edge, transition_data, transition_clock,
                                                    predict(values, i, j, 0.0))
                 disturbance.append([i, j, peak])
+    return index_1, index_2, values, disturbance
+
+
+def run_part(bench, kind, edge):
+    """One part of the family: setup or hold of the data pin for one data edge."""
+    settings = bench.settings["constraint"]
+    searches = ConstraintBench(bench)
+    cell = bench.cell
+    index_1, index_2, values, disturbance = search_table(bench, kind, edge, searches)
 
     arc = {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
            "template": settings["template"], "index_1": index_1, "index_2": index_2,

@@ -1,7 +1,5 @@
 import math
 
-import numpy as np
-
 from .. import kit, logic
 from . import capture, constraint, delay
 from .waveform import MeasureError, edge
@@ -160,23 +158,10 @@ class LatchConstraints(constraint.ConstraintBench):
 def run_part(bench, kind, edge_name):
     """One part of the constraint family at the closing edge, on the kit's index."""
     settings = bench.settings["constraint"]
-    index_1, index_2 = kit.template_index(bench.header, settings["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.time_unit for x in index_2]
     searches = LatchConstraints(bench)
     cell = bench.cell
-
-    values = np.full((len(index_1), len(index_2)), np.nan)
-    disturbance = []
-    for i, transition_data in enumerate(index_1):
-        for j, transition_clock in enumerate(index_2):
-            if kind == "setup":
-                values[i, j] = searches.setup(edge_name, transition_data, transition_clock,
-                                              constraint.predict(values, i, j, 100e-12))
-            else:
-                values[i, j], peak = searches.hold(edge_name, transition_data, transition_clock,
-                                                   constraint.predict(values, i, j, 0.0))
-                disturbance.append([i, j, peak])
+    index_1, index_2, values, disturbance = constraint.search_table(bench, kind, edge_name,
+                                                                    searches)
 
     arc = {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_falling",
            "template": settings["template"], "index_1": index_1, "index_2": index_2,

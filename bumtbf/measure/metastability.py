@@ -93,22 +93,16 @@ def bisect(run_offset, level, settings, floor, low, high, steps, runs):
                                          if t is not None))
                   for run in runs if run["t_res"] is not None or run.get("t_master") is not None]
         window = expected_resolution(points, distance, floor) + margin
-        problem = None
-        for attempt, length in enumerate((window, 2 * window)):
-            result = _attempt(run_offset, offset, length)
-            try:
-                captured = outcome(result, level, settings)
-            except Unresolved as error:
-                problem = error
-                continue
-            resolution = result.resolution() if captured else None
-            runs.append({"offset": offset, "distance": distance, "window": length,
-                         "captured": captured, "t_res": resolution,
-                         "t_master": result.master_resolution(), "reruns": attempt})
-            return captured
-        raise Unresolved(f"bisection at offset {offset * 1e12:.9f} ps, window "
-                         f"{window * 1e12:.1f} ps and again {2 * window * 1e12:.1f} ps: "
-                         f"{problem}")
+        try:
+            result, captured, length, attempt = settled(run_offset, offset, window, level,
+                                                        settings)
+        except Unresolved as error:
+            raise Unresolved(f"bisection: {error}") from None
+        resolution = result.resolution() if captured else None
+        runs.append({"offset": offset, "distance": distance, "window": length,
+                     "captured": captured, "t_res": resolution,
+                     "t_master": result.master_resolution(), "reruns": attempt})
+        return captured
 
     if not runs:
         if not captures(high, high):
@@ -138,12 +132,12 @@ def balance_point(run_offset, level, settings, floor):
                   settings["bisection_steps"], [])
 
 
-def resolve(run_offset, offset, window, level, capture_side, settings):
-    """One run on a known side of the balance point.
+def settled(run_offset, offset, window, level, settings, wanted=None):
+    """A run that has resolved, with its outcome, its window and its repeat count.
 
-    An output still unresolved, or on the other side's value, at the end of the window may
-    be a master latch that has not settled yet, so the run is repeated once with the window
-    doubled before it raises.
+    An output still unresolved, or on another value than wanted, at the end of the window
+    may be a master latch that has not settled yet, so the run is repeated once with the
+    window doubled before it raises.
     """
     problem = None
     for attempt, length in enumerate((window, 2 * window)):
@@ -153,11 +147,18 @@ def resolve(run_offset, offset, window, level, capture_side, settings):
         except Unresolved as error:
             problem = error
             continue
-        if captured == capture_side:
-            return result, length, attempt
+        if wanted is None or captured == wanted:
+            return result, captured, length, attempt
         problem = MetastabilityError("output ends on the value of the other side")
-    raise type(problem)(f"offset {offset * 1e12:.9f} ps with a {2 * window * 1e12:.1f} ps "
-                        f"window: {problem}")
+    raise type(problem)(f"offset {offset * 1e12:.9f} ps, window {window * 1e12:.1f} ps and "
+                        f"again {2 * window * 1e12:.1f} ps: {problem}")
+
+
+def resolve(run_offset, offset, window, level, capture_side, settings):
+    """One run on a known side of the balance point."""
+    result, _, length, attempt = settled(run_offset, offset, window, level, settings,
+                                         capture_side)
+    return result, length, attempt
 
 
 def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
