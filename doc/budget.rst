@@ -76,16 +76,19 @@ The slow ramp with a light load is the costliest run, because the output still s
 Continuous integration
 ----------------------
 
-The whole ``.ci/run`` on two cores must stay under 45 minutes, and where it does not, the sample is cut before any bound is. It was run on a fresh clone of commit 2df8dbf with an empty HOME and ``taskset -c 2,3``, while another CI run used two other cores.
+The whole ``.ci/run`` on two cores must stay under 45 minutes, and where it does not, the sample is cut before any bound is. With the sample of two cells it was run on a fresh clone of commit 0ae7b37 with an empty HOME, CI=true and ``taskset -c 0,1``, while the other six cores were idle but for a signoff run of the same tree in its first minutes. It ended SIGNOFF PASS in 1,473 s (24.6 minutes).
 
-====================================================  ==========
-step                                                  time (s)
-====================================================  ==========
-pytest (254 passed, 1 listed miss)                    79
-characterisation of the sample, two workers           773
-unseen-point check, re-measurement, pending list      about 150
-signoff run, of which the setup-swap fault took 305   about 310
-whole ``.ci/run``                                     1,314
-====================================================  ==========
+=====================================================================  ========
+step                                                                   time (s)
+=====================================================================  ========
+pytest (536 passed)                                                    163
+characterisation of sg13g2_dfrbp_1 and sg13g2_dlhq_1, two workers      842
+emit, checks, playback, re-measurement, pending list and signoff run   468
+whole ``.ci/run``                                                      1,473
+=====================================================================  ========
 
-An earlier run of the same script counted its workers with ``nproc`` while OMP_NUM_THREADS=1 was set, so it characterised on one worker and took 1,925 s. The script now counts cores without that variable.
+The four faults took 262 s of the signoff run.
+
+With the sample of sg13g2_dfrbp_1 alone, the same script took 1,314 s at commit 2df8dbf (``taskset -c 2,3``, another CI run on two other cores) and 926 s at commit 8335acf (``taskset -c 6,7``, with characterisations of other cells on the remaining cores).
+
+An earlier run of the script counted its workers with ``nproc`` while OMP_NUM_THREADS=1 was set, so it characterised on one worker and took 1,925 s. The script now counts cores without that variable.
