@@ -8,22 +8,23 @@ class LogicError(ValueError):
     pass
 
 
-def _tokens(text):
+def function_tokens(text):
+    """Names, operators and constants of a Liberty boolean function."""
     position = 0
-    tokens = []
-    text = text.strip()
+    found = []
+    text = str(text).strip()
     while position < len(text):
         match = _TOKEN.match(text, position)
         if not match:
             raise LogicError(f"unreadable function {text!r} at {text[position:]!r}")
-        tokens.append(match.group(1))
+        found.append(match.group(1))
         position = match.end()
-    return tokens
+    return found
 
 
 def evaluate(text, values):
     """Value of a Liberty boolean function for a dict of pin values (0 or 1)."""
-    tokens = _tokens(text)
+    tokens = function_tokens(text)
     position = 0
 
     def peek():

@@ -27,7 +27,6 @@ CHECKS = {("setup", "hold"): "$setuphold", ("setup",): "$setup", ("hold",): "$ho
 LEVELS = {"L": "1'b0", "H": "1'b1", "X": "1'bx"}
 
 INDENT = "  "
-_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_\[\]]*|[()!'*&+|^]|[01])")
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -36,14 +35,10 @@ class VerilogError(ValueError):
 
 
 def _tokens(text, where):
-    position, tokens = 0, []
-    text = str(text).strip()
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if not match:
-            raise VerilogError(f"{where}: unreadable function {text!r} at {text[position:]!r}")
-        tokens.append(match.group(1))
-        position = match.end()
+    try:
+        tokens = logic.function_tokens(text)
+    except logic.LogicError as error:
+        raise VerilogError(f"{where}: {error}") from None
     if not tokens:
         raise VerilogError(f"{where}: empty function")
     return tokens

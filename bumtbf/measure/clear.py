@@ -1,5 +1,3 @@
-import re
-
 import numpy as np
 
 from .. import kit, logic
@@ -22,7 +20,7 @@ def asynchronous_pins(cell):
         if key not in cell.storage:
             continue
         function = cell.storage[key]
-        names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*", function))
+        names = set(logic.function_tokens(function))
         for name, pin in cell.pins.items():
             if name not in names or pin.direction != "input":
                 continue
