@@ -58,6 +58,33 @@ capacitance             3, 3                       2, 1
 all                     2032, 1234                 1158, 343
 ======================  =========================  ======================
 
+The library cells at typ
+------------------------
+
+``bumtbf char --cells sg13g2_dfrbp_2,sg13g2_dfrbpq_1 --corner typ --jobs 8`` at the tree of commit 4f5392a ran on all eight cores, with nothing else running, in 508 s (8.5 minutes) of wall-clock time. Each time is that unit's own, with eight units running at once. The constraint families were run again later with the same searches after a change to the constraint code that moved no search, and took the same runs.
+
+======================  =========================  ======================
+family                  sg13g2_dfrbp_2 runs, s     sg13g2_dfrbpq_1 runs, s
+======================  =========================  ======================
+delay                   195, 290                   105, 154
+clear                   390, 414                   170, 137
+constraint_setup_rise   165, 206                   150, 175
+constraint_setup_fall   151, 176                   147, 180
+constraint_hold_rise    154, 168                   162, 177
+constraint_hold_fall    172, 204                   159, 184
+constraint_recovery     161, 136                   148, 127
+constraint_removal      212, 190                   212, 176
+pulse                   142, 116                   140, 106
+metastability           186, 186                   194, 173
+balance                 14, 14                     11, 13
+capacitance             3, 6                       3, 5
+all                     1945, 2106                 1601, 1606
+======================  =========================  ======================
+
+sg13g2_dfrbp_2 takes fewer delay runs than sg13g2_dfrbp_1 (195 against 258), because the refinement added one load column to its tables where sg13g2_dfrbp_1 needed two on each output. sg13g2_dfrbpq_1 has one output, so its delay and clear families run about half the points. The two units ran 3,551 s in 508 s on eight workers, 87 percent of the cores.
+
+The six cells at one corner are projected from these figures. The four cells characterised so far take 6,736 runs and 5,289 unit-seconds (sg13g2_dfrbp_1 and sg13g2_dlhq_1 from the run of commit 414145a above). sg13g2_sdfrbpq_1 is taken as sg13g2_dfrbpq_1 plus eight constraint parts for SCD and SCE and a second metastability run on the scan path, about 2,900 runs and 3,400 s. sg13g2_sdfbbp_1 is taken as sg13g2_dfrbp_2 plus the same eight parts, the SET_B arcs, recovery, removal and pulse width and the non_seq checks, about 4,000 runs and 4,700 s. The six cells are then about 13,600 runs and 13,400 unit-seconds, which at 87 percent of eight cores is about 32 minutes for one corner. This is an estimate until the scan cells are characterised.
+
 Single runs
 -----------
 

@@ -120,6 +120,15 @@ On sg13g2_dfrbp_1 the two data edges follow different laws, and the cause is in 
 
 Q of rising data holds 147.5 to 149.8 ps per decade from 1e-16 s to 1e-21 s, within 2 percent of the master pair. The last decade of rising data, to 1e-22 s, reads 153 ps per decade on both Q and the pair, which was not looked into. Q of falling data peaks at 137 ps per decade over the decade to 1e-15 s, falls to 107 by 1e-19 s and to 4 by 1e-22 s, while its master pair stays at 150. The master pair's slope, about 150 ps per decade (tau near 65 ps), is the same for both data edges, as it must be for one latch. The late transitions that appear on the other side of falling data from 3.16e-21 s are Q dipping and coming back when the master resolves high. Because each slope is taken over a whole decade, the figures differ a little from slopes between neighbouring points.
 
+Falling data without Q_N
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+sg13g2_dfrbpq_1 is sg13g2_dfrbp_1 without the Q_N inverter on the slave node net5, and its falling data has no metastability model at typ. Q's capture-side crossing follows the master's law (128 ps per decade near 1e-14 s) and then falls away from it, to 25 ps per decade at 1e-19 s, and stops at 1077.5 ps, so that side is bounded. The master pair keeps 145 ps per decade down to 1e-22 s. The other side shows late transitions only from 1e-19 s, Q dipping below 50 percent and coming back when the master resolves high, and its 7 points down to 1e-22 s creep from 190 to 150 ps per decade, so no run of 8 points meets the 3 percent rule and the edge is rejected. Rising data fits at 62.55 ps. (Characterisation of the tree of commit 4f5392a, typ, 50 ps transitions, 4 fF.)
+
+The cause is the same pull of Q that bends the falling edge of sg13g2_dfrbp_1, come about two decades sooner. In both cells the master hovers at net6 = 0.6004 V and net4 = net5 = 0.5891 V, and the net1 inverter that drives Q trips at 0.6056 V, so the hover reads as a low at net5 and Q, still high from the old data, is pulled low before the master resolves. After the clock edge net5 trails net4 on its way down, by 24.9 mV at 300 ps and 12.6 mV at 500 ps on sg13g2_dfrbpq_1 against 43.6 and 22.6 mV on sg13g2_dfrbp_1, so net5 crosses the trip point at 412 ps instead of 690 ps and Q's crossing stops growing at 1077 ps instead of 1365 ps. With the master's resolution time growing 145 ps per decade, a limit 288 ps lower is reached 2.0 decades sooner. A copy of the Q_N inverter (XN14 and XP14 with 1 fF) added to net5 of sg13g2_dfrbpq_1 gives the figures of sg13g2_dfrbp_1 (delta0 within 8e-22 s, Q stopping at 1365.2 ps). A plain 2 fF on net5 moves the stop only to 1134.6 ps, so the inverter slows net5 by more than its gate capacitance, and how it does so was not isolated. These figures come from direct capture-deck runs of both kit netlists at delta0 + d for d = 1e-12 to 1e-22 s with a 52-step bisection, and from a DC sweep of net4 with CLK and RESET_B high.
+
+The miss stands on signoff/pending as open:metastability:sg13g2_dfrbpq_1/fall, and the cell is written with its timing and without the model.
+
 ``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --only metastability`` at commit 9c5999a, which uses the sweep to 1e-19 s, gave the figures below. Neither edge needed the deeper sweep.
 
 =====  =========  ===========================  ==========  ================

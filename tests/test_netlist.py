@@ -61,6 +61,8 @@ def flop(*bodies):
 
 @pytest.mark.parametrize("cell, data_pin, pair", [
     ("sg13g2_dfrbp_1", "D", ("net6", "net4")),
+    ("sg13g2_dfrbp_2", "D", ("net6", "net4")),
+    ("sg13g2_dfrbpq_1", "D", ("net6", "net4")),
     ("sg13g2_dlhq_1", "D", ("qint", "qint_b")),
 ])
 def test_kit_master_latch(cell, data_pin, pair):

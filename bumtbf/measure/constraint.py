@@ -177,8 +177,8 @@ class ReleaseBench:
             self.relaxed[transition_clock] = delay
         return self.relaxed[transition_clock]
 
-    def recovery(self, transition_release, transition_clock, guess):
-        """Recovery by the setup rule: the offset at which clock-to-Q has grown by the
+    def recovery_criterion(self, transition_release, transition_clock):
+        """Recovery by the setup rule: positive while clock-to-Q has grown by more than the
         pushout over its value with the release far ahead."""
         limit = (1 + self.settings["pushout"]) * self.relaxed_delay(transition_clock)
         window = self.window() + 2 * limit
@@ -187,12 +187,12 @@ class ReleaseBench:
             delay = self.run(transition_release, transition_clock, offset,
                              window).delay(self.captured)
             return math.log((window if delay is None else delay) / limit)
-        return search(criterion, guess, self.settings)
+        return criterion
 
-    def removal(self, transition_release, transition_clock, guess):
-        """Removal by the hold rule, -(boundary offset). The output cannot start opposite to
-        the held state while the pin holds it, so the boundary is where the kept output
-        moves by the disturbance limit."""
+    def removal_criterion(self, transition_release, transition_clock):
+        """Removal by the hold rule: positive while the kept output stays within the
+        disturbance limit. The output cannot start opposite to the held state while the pin
+        holds it, so only the disturbance applies."""
         limit = self.settings["disturbance"] * self.bench.vdd
 
         # the kept output either stays within a few mV or flips whole (1.3 mV against 1.2 V,
@@ -201,7 +201,16 @@ class ReleaseBench:
         def criterion(offset):
             run = self.run(transition_release, transition_clock, offset, self.window())
             return 1.0 if run.peak(self.kept) <= limit else -1.0
-        return -search(criterion, -guess, self.settings)
+        return criterion
+
+    def recovery(self, transition_release, transition_clock, guess):
+        return search(self.recovery_criterion(transition_release, transition_clock), guess,
+                      self.settings)
+
+    def removal(self, transition_release, transition_clock, guess):
+        """Removal, -(boundary offset)."""
+        return -search(self.removal_criterion(transition_release, transition_clock), -guess,
+                       self.settings)
 
 
 def predict(values, i, j, first):

@@ -52,3 +52,11 @@ A cell's metastability model is written as cell attributes in ps (metastability_
 ## Sign-off
 
 The project needs the `signoff` command that is installed on the machine. CI runs `signoff run signoff/bumtbf.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists every part of the specification that is not built or not met yet. No release is cut while that list holds a row.
+
+The library configuration, signoff/library.toml, judges every cell characterised at typ and is run outside CI on a build of them all:
+
+    bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1
+    bumtbf emit --liberty --specify --corner typ
+    signoff run signoff/library.toml
+
+Its metastability report is committed as reports/metastability_library_typ.csv, and its last verdict and figures are in the reference manual's results section.
