@@ -157,7 +157,7 @@ Verilog models
 Verification
 ------------
 
-``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures setup and hold again by bisection on pass or fail against the kit's own netlist file, at fixed entries and at the entry where the rise and fall values differ most, within 5 percent or 2 ps. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
+``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures every constraint of a cell again by bisection on pass or fail against the kit's own netlist file, within 5 percent or 2 ps. It takes setup and hold of the data pin (setup_rising and hold_rising of a flip-flop, setup_falling and hold_falling of a latch) at the fixed entries [0,0] and [1,2] and at the entry where the rise and fall values differ most, recovery and removal of each clear or preset pin at the fixed entries, and each minimum pulse width at its entries 0 and 1, where the widest of the table's pulses is the measured width. Every constraint arc that the kit's Liberty has for the cell must be in the written Liberty, and a written arc that the check cannot measure stops it with status 2. From 516 ps on, every pulse width of the sample sits at the full ramp, below which no pulse is tried, so entry 1 only confirms that a pulse of the full ramp passes. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
 
 ``signoff run signoff/bumtbf.toml`` on the CI sample characterised from the tree of commit 0ae7b37 ended SIGNOFF PASS: the kit median error of delays and slews was 1.70 percent (bound 25 percent for plain netlists), the constraint median 3.07 percent (goal 25), 59 of 59 arc items, 12 of 12 Liberty items, 6 of 6 logic items and 4 of 4 faults passed.
 
@@ -176,3 +176,62 @@ bumtbf.check.playback                  the written edge attributes predict the r
 =====================================  =====================================================================  ======================
 
 Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP5 of the master latch at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback.
+
+Library results at typ
+----------------------
+
+The library at typ holds sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dlhq_1. They were characterised with ``bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1`` from the tree of commit 171bdf2, emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 are not characterised yet, and the fast and slow corners carry no Liberty. All four stand on signoff/pending.
+
+The run ended SIGNOFF FAIL. The only failed check is goals, because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
+
+==========  =============  ===================================================================================
+check       verdict        items
+==========  =============  ===================================================================================
+lock        PASS           2 of 2
+rebuilt     PASS           1 of 1 (reports/metastability_library_typ.csv)
+liberty     OPEN           20 of 24; the four that fail are the two scan cells and the two corners, all pending
+reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
+logic       PASS           12 of 12
+arcs        PASS           119 of 119
+goals       FAIL           kit_median_error_typ_constraints_pct 3.51 percent (goal 25) passed; fast and slow
+                           have no figure
+==========  =============  ===================================================================================
+
+The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 3.51 percent.
+
+===============  ==========================  ==============================
+cell             delays and slews, entries   constraints, entries
+===============  ==========================  ==============================
+sg13g2_dfrbp_1   1.95 percent, 728           3.81 percent, 108
+sg13g2_dfrbp_2   2.79 percent, 630           3.71 percent, 108
+sg13g2_dfrbpq_1  1.89 percent, 322           4.21 percent, 108
+sg13g2_dlhq_1    1.29 percent, 420           1.90 percent, 68
+===============  ==========================  ==============================
+
+The metastability figures of every cell are in reports/metastability_library_typ.csv, which the library configuration holds to the build. The falling data of sg13g2_dfrbpq_1 has no fit (see Falling data without Q_N), so that cell is written without its model and its miss stands on signoff/pending. The other three cells passed bumtbf.check.metastability, and sg13g2_dfrbp_2 passed playback with a worst error of 0.37 ps (0.03 percent) on rising and 0.31 ps on falling data, both at 7 points on the capture side.
+
+The constraint re-measurement was run on the same Liberty for each cell, with ``python3 -m bumtbf.check.constraints build/lib/typ/bumtbf_typ.lib --cell CELL --corner typ``. Every item passed within 0.08 ps.
+
+===============  =====  ====  ====================================================================
+cell             items  runs  worst error
+===============  =====  ====  ====================================================================
+sg13g2_dfrbp_1   22     260   0.08 ps (removal of RESET_B at [0,0])
+sg13g2_dfrbp_2   22     250   0.08 ps (removal of RESET_B at [0,0])
+sg13g2_dfrbpq_1  22     260   0.05 ps (min_pulse_width of CLK, rise_constraint at entry 0)
+sg13g2_dlhq_1    14     137   0.02 ps (setup_falling of D, rise_constraint at [1,2])
+===============  =====  ====  ====================================================================
+
+Drive strength
+^^^^^^^^^^^^^^
+
+sg13g2_dfrbp_2 shares the master latch of sg13g2_dfrbp_1 but has doubled Q and Q_N drivers, and its Q_N inverter sits on the slave node net5, which the transparent slave ties to the master node net4 while CLK is high. The table gives the gate width that net5 drives (the Q_N inverter, the inverter to net1 and the slave's feedback inverter) beside the metastability figures of the same run.
+
+===============  ==============  ============  ============  ========  ======  ==========  ===========
+cell             net5 gate (um)  tau rise      tau fall      cell tau  Tw      tcq0        balance tau
+===============  ==============  ============  ============  ========  ======  ==========  ===========
+sg13g2_dfrbpq_1  2.70            62.55 ps      no fit        none      none    170.24 ps   63.25 ps
+sg13g2_dfrbp_1   4.56            64.63 ps      59.27 ps      64.63 ps  10.13   203.40 ps   65.59 ps
+sg13g2_dfrbp_2   6.20            65.74 ps      61.82 ps      65.74 ps  7.928   241.83 ps   66.82 ps
+===============  ==============  ============  ============  ========  ======  ==========  ===========
+
+Tw is in ps. The balance-point tau, which sees only the master pair and what hangs on it, grows with the gate width on net5: 63.25, 65.59 and 66.82 ps for 2.70, 4.56 and 6.20 um, so the slave's load on net4 slows the master's regeneration, and the larger Q_N driver of sg13g2_dfrbp_2 costs 1.9 percent of tau against sg13g2_dfrbp_1. The fitted tau of each edge follows the same order. tcq0 at 4 fF is longer on sg13g2_dfrbp_2 (241.83 against 203.40 ps). Its net5 carries more gate and its net1 inverter is smaller (0.64 and 1.0 um against 0.74 and 1.12 um), which slows the stages ahead of the doubled output drivers, while at 4 fF the stronger output gains little. No run separated these two parts. Tw of sg13g2_dfrbp_2 is the smaller, in part because its windows are referred to that later tcq0.

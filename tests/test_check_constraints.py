@@ -1,3 +1,4 @@
+import copy
 import json
 import re
 import subprocess
@@ -8,12 +9,16 @@ import pytest
 
 from bumtbf import kit
 from bumtbf.check import constraints
-from bumtbf.check.constraints import CheckError, bisect, entries, judge, widest_entry
+from bumtbf.check.constraints import CheckError, bisect, entries, judge, pulse_width, widest_entry
 from bumtbf.liberty import write_library
+from bumtbf.measure.pulse import pulses
+from conftest import make_results
 
 CELL = "sg13g2_dfrbp_1"
+LATCH = "sg13g2_dlhq_1"
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = {"error_pct": 5.0, "error_ps": 2.0}
+TOLERANCE = 0.05e-12
 
 # the kit's constraint index in seconds, and made-up setup and hold surfaces
 INDEX = [18.6e-12, 516.36e-12, 1.263e-9, 2.5074e-9]
@@ -23,19 +28,61 @@ HOLD = {"rise_constraint": lambda x, y: -50e-12 - 0.1 * x + 0.04 * y,
         "fall_constraint": lambda x, y: -30e-12 - 0.12 * x + 0.05 * y}
 
 
-def arc(timing_type, functions):
-    return {"pin": "D", "related_pin": "CLK", "timing_type": timing_type,
+def arc(timing_type, functions, pin="D", related_pin="CLK"):
+    return {"pin": pin, "related_pin": related_pin, "timing_type": timing_type,
             "template": "CONSTRAINT_4x4", "index_1": list(INDEX), "index_2": list(INDEX),
             "tables": {name: [[function(x, y) for y in INDEX] for x in INDEX]
                        for name, function in functions.items()}}
 
 
-def families(arcs):
-    return {"delay": {"arcs": []}, "constraint": {"arcs": arcs},
+def families(setup_hold=None, drop=(), recovery=None, pulse=None, extra=()):
+    """Every family of sg13g2_dfrbp_1 as emit hands them to the writer."""
+    results = make_results()
+    found = {"delay": results["delay"], "capacitance": results["capacitance"],
+             "clear": results["clear"],
+             "constraint": {"arcs": setup_hold if setup_hold is not None else
+                            [arc("setup_rising", SETUP), arc("hold_rising", HOLD)]},
+             "constraint_recovery": recovery or results["constraint_recovery"],
+             "constraint_removal": results["constraint_removal"],
+             "pulse": pulse or results["pulse"]}
+    found["constraint"]["arcs"] += list(extra)
+    for name in drop:
+        del found[name]
+    return found
+
+
+def latch_families(setup_type="setup_falling"):
+    return {"delay": {"arcs": []},
             "capacitance": {"pins": {
-                "CLK": {"rise_capacitance": 3.1e-15, "fall_capacitance": 2.5e-15},
-                "D": {"rise_capacitance": 1.4e-15, "fall_capacitance": 1.7e-15},
-                "RESET_B": {"rise_capacitance": 5.2e-15, "fall_capacitance": 5.0e-15}}}}
+                "GATE": {"rise_capacitance": 2.1e-15, "fall_capacitance": 2.0e-15},
+                "D": {"rise_capacitance": 1.4e-15, "fall_capacitance": 1.6e-15}}},
+            "constraint": {"arcs": [arc(setup_type, SETUP, related_pin="GATE"),
+                                    arc("hold_falling", HOLD, related_pin="GATE")]},
+            "pulse": {"arcs": [{"pin": "GATE", "related_pin": "GATE",
+                                "timing_type": "min_pulse_width",
+                                "template": "mpw_CONSTRAINT_4x4", "index_1": list(INDEX),
+                                "index_2": None,
+                                "tables": {"rise_constraint": [90e-12 + 1.7 * x
+                                                               for x in INDEX]}}]}}
+
+
+def without_pulse(pin, table=None):
+    result = copy.deepcopy(make_results()["pulse"])
+    kept = []
+    for entry in result["arcs"]:
+        if entry["pin"] == pin and table is None:
+            continue
+        if entry["pin"] == pin:
+            entry["tables"].pop(table)
+        kept.append(entry)
+    result["arcs"] = kept
+    return result
+
+
+def recovery_without_tables():
+    result = copy.deepcopy(make_results()["constraint_recovery"])
+    result["arcs"][0]["tables"] = {}
+    return result
 
 
 @pytest.fixture(scope="module")
@@ -43,17 +90,27 @@ def written(tmp_path_factory):
     corner = kit.corner("typ")
     header = kit.read_header(corner)
     cell = kit.read_cell(CELL, corner)
+    latch = kit.read_cell(LATCH, corner)
     folder = tmp_path_factory.mktemp("check")
-    both = write_library(folder / "both.lib", header, corner,
-                         [(cell, families([arc("setup_rising", SETUP),
-                                           arc("hold_rising", HOLD)]))])
-    hold_only = write_library(folder / "hold_only.lib", header, corner,
-                              [(cell, families([arc("hold_rising", HOLD)]))])
-    rise_only = write_library(folder / "rise_only.lib", header, corner,
-                              [(cell, families([arc("setup_rising",
-                                                    {"rise_constraint": SETUP["rise_constraint"]}),
-                                                arc("hold_rising", HOLD)]))])
-    return {"both": both, "hold_only": hold_only, "rise_only": rise_only, "folder": folder}
+
+    def write(name, cell_families, which=cell):
+        return write_library(folder / f"{name}.lib", header, corner, [(which, cell_families)])
+
+    rise_setup = arc("setup_rising", {"rise_constraint": SETUP["rise_constraint"]})
+    return {
+        "both": write("both", families()),
+        "hold_only": write("hold_only", families([arc("hold_rising", HOLD)])),
+        "rise_only": write("rise_only", families([rise_setup, arc("hold_rising", HOLD)])),
+        "no_recovery": write("no_recovery", families(drop=("constraint_recovery",))),
+        "recovery_bare": write("recovery_bare", families(recovery=recovery_without_tables())),
+        "no_reset_pulse": write("no_reset_pulse", families(pulse=without_pulse("RESET_B"))),
+        "no_clock_fall_pulse": write("no_clock_fall_pulse",
+                                     families(pulse=without_pulse("CLK", "fall_constraint"))),
+        "extra_arc": write("extra_arc", families(extra=[arc("setup_falling", SETUP)])),
+        "latch": write("latch", latch_families(), latch),
+        "latch_rising": write("latch_rising", latch_families("setup_rising"), latch),
+        "folder": folder,
+    }
 
 
 # choice of the widest entry
@@ -86,6 +143,23 @@ def test_entries_add_widest_once():
     assert entries([[0, 0], [1, 2]], table) == [(0, 0), (1, 2), (0, 1)]
     with pytest.raises(CheckError, match="outside"):
         entries([[2, 0]], table)
+
+
+def test_fixed_entries_alone_for_one_table():
+    assert entries([[0, 0], [1, 2]], {"rise": [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]},
+                   widest=False) == [(0, 0), (1, 2)]
+
+
+@pytest.mark.parametrize("fixed, expected", [([0, 1], [(0,), (1,)]), ([[3]], [(3,)])])
+def test_pulse_entries_bare_or_listed(fixed, expected):
+    assert entries(fixed, {"rise": [1.0, 2.0, 3.0, 4.0]}, widest=False) == expected
+
+
+@pytest.mark.parametrize("fixed, message", [([4], "outside"), ([[0, 1]], "not 1 indices"),
+                                            ([True], "not 1 indices"), (["0"], "not 1 indices")])
+def test_bad_pulse_entries_fail(fixed, message):
+    with pytest.raises(CheckError, match=message):
+        entries(fixed, {"rise": [1.0, 2.0, 3.0, 4.0]}, widest=False)
 
 
 # bound: 5 percent of the measured value or 2 ps, whichever is larger
@@ -129,6 +203,23 @@ def test_bisect_cap_fails():
         bisect(lambda x: x >= 12.34, 0.0, 1, 0.05, 4.0, 9, 8)
 
 
+@pytest.mark.parametrize("start", [31.0, 40.0, 100.0])
+def test_bisect_floor_passes(start):
+    tried = []
+
+    def passes(width):
+        tried.append(width)
+        return width >= 20.0
+    assert bisect(passes, start, 1, 0.05, 4.0, 9, 40, floor=31.0) == 31.0
+    assert min(tried) == 31.0
+
+
+@pytest.mark.parametrize("start", [10.0, 31.0, 80.0])
+def test_bisect_floor_just_failing(start):
+    found = bisect(lambda width: width >= 31.3, start, 1, 0.05, 4.0, 9, 40, floor=31.0)
+    assert abs(found - 31.3) <= 0.025
+
+
 # outcome from the characteriser's criteria
 
 class FakeSearches:
@@ -146,6 +237,32 @@ class FakeSearches:
         return lambda offset: boundary - offset
 
 
+class FakeLatch:
+    """Criteria with the signs of LatchConstraints; it has no clock-to-Q pushout."""
+
+    def __init__(self, setup, disturbance):
+        self.setup, self.hold = setup, disturbance
+
+    def data_pushout(self, edge, transition_data, transition_clock):
+        return lambda offset: self.setup - offset
+
+    def disturbance(self, edge, transition_data, transition_clock):
+        return lambda offset: self.hold - offset
+
+
+class FakeRelease:
+    """Criteria with the signs of ReleaseBench: recovery pushout, removal as a step."""
+
+    def __init__(self, recovery, removal):
+        self.boundaries = {"recovery": recovery, "removal": removal}
+
+    def recovery_criterion(self, transition_release, transition_clock):
+        return lambda offset: self.boundaries["recovery"] - offset
+
+    def removal_criterion(self, transition_release, transition_clock):
+        return lambda offset: 1.0 if offset <= self.boundaries["removal"] else -1.0
+
+
 def test_outcome_signs():
     searches = FakeSearches(100e-12, 30e-12, 40e-12)
     setup = constraints.outcome(searches, "setup", "rise", 0.0, 0.0)
@@ -158,34 +275,127 @@ def test_outcome_signs():
     (30e-12, 20e-12, -20e-12), (20e-12, 30e-12, -20e-12)])
 def test_hold_takes_stricter_boundary(pushout, disturbance, expected):
     searches = FakeSearches(100e-12, pushout, disturbance)
-    measured = constraints.measure(searches, "hold", "fall", 0.0, 0.0, -25e-12, 0.05e-12)
+    measured = constraints.measure(searches, "hold", "fall", 0.0, 0.0, -25e-12, TOLERANCE)
     assert abs(measured - expected) <= 0.025e-12
 
 
 def test_setup_measured_from_published():
     searches = FakeSearches(137e-12, 0.0, 0.0)
-    measured = constraints.measure(searches, "setup", "rise", 0.0, 0.0, 100e-12, 0.05e-12)
+    measured = constraints.measure(searches, "setup", "rise", 0.0, 0.0, 100e-12, TOLERANCE)
     assert abs(measured - 137e-12) <= 0.025e-12
+
+
+@pytest.mark.parametrize("kind, expected", [("setup", 84e-12), ("hold", 12e-12)])
+def test_latch_setup_by_pushout_and_hold_by_disturbance_alone(kind, expected):
+    # the disturbance boundary at offset -12 ps is a hold of +12 ps
+    searches = FakeLatch(84e-12, -12e-12)
+    measured = constraints.measure(searches, kind, "rise", 0.0, 0.0, 50e-12, TOLERANCE,
+                                   latch=True)
+    assert abs(measured - expected) <= 0.025e-12
+
+
+@pytest.mark.parametrize("kind, expected", [("recovery", 131e-12), ("removal", 96e-12)])
+def test_release_signs(kind, expected):
+    # the kept output holds while the release comes at least 96 ps after the clock edge
+    searches = FakeRelease(131e-12, -96e-12)
+    measured = constraints.measure(searches, kind, "rise", 0.0, 0.0, 0.0, TOLERANCE)
+    assert abs(measured - expected) <= 0.025e-12
+
+
+# pulse widths
+
+class FakePulses:
+    """passes of PulseBench, each pulse with a width of its own."""
+
+    def __init__(self, widths):
+        self.widths = widths
+        self.tried = []
+
+    def passes(self, pulse, transition, width):
+        self.tried.append(width)
+        return width >= self.widths[pulse]
+
+
+@pytest.mark.parametrize("first, second", [(140e-12, 118e-12), (118e-12, 140e-12)])
+def test_pulse_width_is_the_widest_of_its_pulses(first, second):
+    chosen = ["store 1", "store 0"]
+    searches = FakePulses(dict(zip(chosen, (first, second))))
+    found = pulse_width(searches, chosen, 18.6e-12, 31e-12, 130e-12, TOLERANCE)
+    assert abs(found - 140e-12) <= 0.025e-12
+
+
+def test_pulse_width_at_the_full_ramp():
+    searches = FakePulses({"store 1": 700e-12, "store 0": 852e-12})
+    ramp = 516.36e-12 / 0.6
+    assert pulse_width(searches, ["store 1", "store 0"], 516.36e-12, ramp, ramp,
+                       TOLERANCE) == ramp
+    assert min(searches.tried) == ramp
+
+
+def test_pulse_width_without_pulses_fails():
+    with pytest.raises(CheckError, match="no pulse"):
+        pulse_width(FakePulses({}), [], 18.6e-12, 31e-12, 130e-12, TOLERANCE)
 
 
 # reading the written Liberty
 
 def test_tables_read_in_seconds(written):
-    tables = constraints.read_tables(written["both"], CELL, "D", "CLK")
-    assert tables["setup"]["index_1"] == pytest.approx(INDEX, rel=1e-5)
-    assert tables["setup"]["rise"][1][2] == pytest.approx(
-        SETUP["rise_constraint"](INDEX[1], INDEX[2]), rel=1e-5)
-    assert tables["hold"]["fall"][3][0] == pytest.approx(
-        HOLD["fall_constraint"](INDEX[3], INDEX[0]), rel=1e-5)
+    arcs = constraints.read_tables(written["both"], CELL)
+    index_1, index_2, rise = arcs[("setup_rising", "D", "CLK")]["rise"]
+    assert index_1 == pytest.approx(INDEX, rel=1e-5)
+    assert rise[1][2] == pytest.approx(SETUP["rise_constraint"](INDEX[1], INDEX[2]), rel=1e-5)
+    hold = arcs[("hold_rising", "D", "CLK")]["fall"][2]
+    assert hold[3][0] == pytest.approx(HOLD["fall_constraint"](INDEX[3], INDEX[0]), rel=1e-5)
+
+    index_1, index_2, values = arcs[("min_pulse_width", "RESET_B", "RESET_B")]["fall"]
+    assert index_2 is None
+    assert values[1] == pytest.approx(90e-12 + 1.6 * index_1[1], rel=1e-5)
+    assert set(arcs[("recovery_rising", "RESET_B", "CLK")]) == {"rise"}
 
 
 def test_time_unit_followed(written):
     text = written["both"].read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
     path = written["folder"] / "picoseconds.lib"
     path.write_text(text)
-    tables = constraints.read_tables(path, CELL, "D", "CLK")
-    assert tables["setup"]["rise"][0][0] == pytest.approx(
+    arcs = constraints.read_tables(path, CELL)
+    assert arcs[("setup_rising", "D", "CLK")]["rise"][2][0][0] == pytest.approx(
         1e-3 * SETUP["rise_constraint"](INDEX[0], INDEX[0]), rel=1e-5)
+
+
+def test_kit_arcs_of_both_cells():
+    corner = kit.corner("typ")
+    settings = kit.load_settings()
+    assert constraints.kit_arcs(CELL, corner, settings) == {
+        ("setup_rising", "D", "CLK"): {"rise", "fall"},
+        ("hold_rising", "D", "CLK"): {"rise", "fall"},
+        ("recovery_rising", "RESET_B", "CLK"): {"rise"},
+        ("removal_rising", "RESET_B", "CLK"): {"rise"},
+        ("min_pulse_width", "CLK", "CLK"): {"rise", "fall"},
+        ("min_pulse_width", "RESET_B", "RESET_B"): {"fall"}}
+    assert constraints.kit_arcs(LATCH, corner, settings) == {
+        ("setup_falling", "D", "GATE"): {"rise", "fall"},
+        ("hold_falling", "D", "GATE"): {"rise", "fall"},
+        ("min_pulse_width", "GATE", "GATE"): {"rise"}}
+
+
+def test_arcs_and_tables_of_the_kit_required(written):
+    corner = kit.corner("typ")
+    cell = kit.read_cell(CELL, corner)
+    arcs = constraints.read_tables(written["both"], CELL)
+    found = constraints.kit_arcs(CELL, corner, kit.load_settings())
+    assert set(constraints.coverage(cell, arcs, found)) == set(found)
+
+    more = found | {("non_seq_setup_rising", "SET_B", "RESET_B"): {"rise"}}
+    with pytest.raises(CheckError, match="no non_seq_setup_rising arc RESET_B->SET_B"):
+        constraints.coverage(cell, arcs, more)
+
+    # the check takes a recovery table of either edge, the kit's Liberty one of its own
+    recovery = ("recovery_rising", "RESET_B", "CLK")
+    moved = arcs | {recovery: {"fall": arcs[recovery]["rise"]}}
+    assert recovery in constraints.coverage(cell, moved, {})
+    with pytest.raises(CheckError, match="recovery_rising arc CLK->RESET_B has no "
+                                         "rise_constraint"):
+        constraints.coverage(cell, moved, found)
 
 
 def garble(written, name, old, new):
@@ -198,26 +408,224 @@ def garble(written, name, old, new):
 
 def failing_inputs(written):
     text = written["both"].read_text()
-    row = re.search(r'values \( \\\n\s*"([^"]+)"', text).group(1)
+    row = re.search(r'setup_rising;\s*rise_constraint[^}]*values \( \\\n\s*"([^"]+)"',
+                    text).group(1)
+    pulse_row = re.search(r'min_pulse_width;\s*rise_constraint[^}]*values \("([^"]+)"',
+                          text).group(1)
     return {
         "missing": (written["folder"] / "absent.lib", "no Liberty file"),
-        "no setup": (written["hold_only"], "no setup_rising arc"),
-        "no setup fall": (written["rise_only"], "no sg13g2_dfrbp_1 setup_rising fall_constraint"),
+        "no setup": (written["hold_only"], "no setup_rising arc CLK->D"),
+        "no setup fall": (written["rise_only"], "setup_rising arc CLK->D has no fall_constraint"),
+        "no recovery": (written["no_recovery"], "no recovery_rising arc CLK->RESET_B"),
+        "recovery bare": (written["recovery_bare"],
+                          "recovery_rising arc CLK->RESET_B has no rise_constraint"),
+        "no reset pulse": (written["no_reset_pulse"], "no min_pulse_width arc RESET_B->RESET_B"),
+        "no clock fall pulse": (written["no_clock_fall_pulse"],
+                                "min_pulse_width arc CLK->CLK has no fall_constraint"),
+        "unmeasured arc": (written["extra_arc"], "setup_falling arc CLK->D is not measured"),
         "short row": (garble(written, "short.lib", row, row.rsplit(",", 1)[0]), "3 values"),
         "not a number": (garble(written, "word.lib", row, row.replace(",", ", x", 1)),
                          "not a number"),
+        "short pulse row": (garble(written, "short_pulse.lib", pulse_row,
+                                   pulse_row.rsplit(",", 1)[0]), "2 values"),
+        "pulse not a number": (garble(written, "word_pulse.lib", pulse_row,
+                                      "nan" + pulse_row[pulse_row.index(","):]), "non-finite"),
         "unparsed": (garble(written, "cut.lib", "cell (", "cell "), "not readable"),
     }
 
 
-@pytest.mark.parametrize("case", ["missing", "no setup", "no setup fall", "short row",
-                                  "not a number", "unparsed"])
-def test_bad_liberty_fails(written, case, capsys):
+def refuse_session(*args):
+    raise AssertionError("a bad input reached the simulator")
+
+
+@pytest.mark.parametrize("case", ["missing", "no setup", "no setup fall", "no recovery",
+                                  "recovery bare", "no reset pulse", "no clock fall pulse",
+                                  "unmeasured arc", "short row", "not a number",
+                                  "short pulse row", "pulse not a number", "unparsed"])
+def test_bad_liberty_fails(written, case, capsys, monkeypatch):
     path, message = failing_inputs(written)[case]
+    monkeypatch.setattr(constraints, "Session", refuse_session)
     with pytest.raises(CheckError, match=message):
         constraints.remeasure(path, CELL, "typ", written["folder"] / "run")
-    assert constraints.main([str(path), "--cell", CELL, "--corner", "typ"]) != 0
+    assert constraints.main([str(path), "--cell", CELL, "--corner", "typ"]) == 2
     assert message in capsys.readouterr().err
+
+
+def test_latch_with_flip_flop_arcs_fails(written):
+    with pytest.raises(CheckError, match="no setup_falling arc GATE->D.*setup_rising arc GATE->D "
+                                         "is not measured"):
+        constraints.remeasure(written["latch_rising"], LATCH, "typ", written["folder"] / "run")
+
+
+def test_settings_without_pulse_entries_fail(written):
+    settings = kit.load_settings()
+    del settings["check"]["pulse_entries"]
+    with pytest.raises(CheckError, match="no pulse_entries"):
+        constraints.remeasure(written["both"], CELL, "typ", written["folder"] / "run", settings)
+
+
+# the whole check with fake benches: each kind's boundary lies a given step from the
+# published value
+
+def published(path, cell):
+    found = {}
+    for (timing_type, pin, _), tables in constraints.read_tables(path, cell).items():
+        kind = constraints.kind_of(timing_type)
+        for edge, (index_1, index_2, rows) in tables.items():
+            for i, x in enumerate(index_1):
+                if index_2 is None:
+                    found[(kind, pin, edge, (x,))] = rows[i]
+                    continue
+                for j, y in enumerate(index_2):
+                    found[(kind, pin, edge, (x, y))] = rows[i][j]
+    return found
+
+
+class Truth:
+    """Fake benches of remeasure: the true value of an item is its published value plus the
+    step of its kind, and the second pulse of a table is 15 ps narrower than the first."""
+
+    def __init__(self, path, cell, steps):
+        self.values = published(path, cell)
+        self.steps = steps
+        self.groups = []
+
+    def value(self, kind, pin, edge, transitions):
+        return self.values[(kind, pin, edge, tuple(transitions))] + self.steps.get(kind, 0.0)
+
+    def __call__(self, bench, group):
+        self.groups.append(group)
+        cell = bench.cell
+        truth = self
+
+        class Data:
+            def pushout(self, kind, edge, transition_data, transition_clock):
+                value = truth.value(kind, cell.data_pin, edge, (transition_data, transition_clock))
+                return (lambda offset: value - offset) if kind == "setup" \
+                    else (lambda offset: -value - offset)
+
+            def data_pushout(self, edge, transition_data, transition_clock):
+                return self.pushout("setup", edge, transition_data, transition_clock)
+
+            def disturbance(self, edge, transition_data, transition_clock):
+                if cell.kind == "latch":
+                    return self.pushout("hold", edge, transition_data, transition_clock)
+                return lambda offset: 1.0
+
+        class Release:
+            def recovery_criterion(self, transition_release, transition_clock):
+                value = truth.value("recovery", group[2], "rise",
+                                    (transition_release, transition_clock))
+                return lambda offset: value - offset
+
+            def removal_criterion(self, transition_release, transition_clock):
+                value = truth.value("removal", group[2], "rise",
+                                    (transition_release, transition_clock))
+                return lambda offset: 1.0 if offset <= -value else -1.0
+
+        class Pulses:
+            def passes(self, pulse, transition, width):
+                edge = "rise" if pulse.level else "fall"
+                chosen = pulses(cell)[(pulse.pin, f"{edge}_constraint")]
+                value = truth.value("min_pulse_width", pulse.pin, edge, (transition,))
+                narrower = 15e-12 if chosen.index(pulse) == 1 else 0.0
+                return width >= value - narrower
+
+        if group == "data":
+            return Data()
+        return Pulses() if group == "pulse" else Release()
+
+
+def run_faked(monkeypatch, path, cell, steps, tmp_path, capsys):
+    truth = Truth(path, cell, steps)
+    monkeypatch.setattr(constraints, "open_searches", truth)
+    monkeypatch.setattr(constraints, "Session", lambda *args: None)
+    report = tmp_path / "report.json"
+    code = constraints.main([str(path), "--cell", cell, "--corner", "typ", "--report",
+                             str(report), "--run-dir", str(tmp_path / "run")])
+    items = {constraints.item_name(item): item
+             for item in json.loads(report.read_text())["items"]}
+    return code, items, truth, capsys.readouterr()
+
+
+STEPS = {"setup": 1e-12, "hold": -1.5e-12, "recovery": 3e-12, "removal": -2e-12,
+         "min_pulse_width": 0.5e-12}
+
+
+def test_every_kind_of_the_flip_flop_measured(written, monkeypatch, tmp_path, capsys):
+    code, items, truth, output = run_faked(monkeypatch, written["both"], CELL, STEPS, tmp_path,
+                                           capsys)
+    assert code == 0, output.out + output.err
+    assert truth.groups == ["data", ("release", "clear", "RESET_B", 0), "pulse"]
+
+    # setup and hold: fixed entries and the widest of each; recovery and removal: fixed entries
+    expected = [f"{kind} D {edge} [{entry}]"
+                for kind, widest in (("setup", "3,0"), ("hold", "0,3"))
+                for entry in ("0,0", "1,2", widest) for edge in ("rise", "fall")]
+    expected += [f"{kind} RESET_B rise [{entry}]" for kind in ("recovery", "removal")
+                 for entry in ("0,0", "1,2")]
+    expected += [f"min_pulse_width {pin} {edge} [{entry}]"
+                 for pin, edge in (("CLK", "rise"), ("CLK", "fall"), ("RESET_B", "fall"))
+                 for entry in (0, 1)]
+    assert sorted(items) == sorted(expected)
+    for name, item in items.items():
+        step = STEPS[item["kind"]] * 1e12
+        assert item["measured_ps"] == pytest.approx(item["published_ps"] + step, abs=0.03), name
+        assert item["passed"], name
+    assert "recovery RESET_B rise [1,2]: published" in output.out
+    assert "constraints: 22 passed, 0 failed" in output.out
+
+
+def test_latch_kinds_measured(written, monkeypatch, tmp_path, capsys):
+    code, items, truth, output = run_faked(monkeypatch, written["latch"], LATCH, STEPS,
+                                           tmp_path, capsys)
+    assert code == 0, output.out + output.err
+    assert truth.groups == ["data", "pulse"]
+    assert {name.split(" [")[0] for name in items} == {
+        "setup D rise", "setup D fall", "hold D rise", "hold D fall",
+        "min_pulse_width GATE rise"}
+    for name, item in items.items():
+        step = STEPS[item["kind"]] * 1e12
+        assert item["measured_ps"] == pytest.approx(item["published_ps"] + step, abs=0.03), name
+
+
+def step_to_bound(published_ps, side, margin):
+    """Step from the published value to a measured one whose error is the bound plus margin."""
+    low, high = 0.0, 1e4
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if middle - constraints.bound(published_ps + side * middle, CHECK) < margin:
+            low = middle
+        else:
+            high = middle
+    return side * low
+
+
+@pytest.mark.parametrize("kind, item", [
+    ("setup", "setup D fall [3,0]"), ("hold", "hold D fall [1,2]"),
+    ("recovery", "recovery RESET_B rise [1,2]"), ("removal", "removal RESET_B rise [0,0]"),
+    ("min_pulse_width", "min_pulse_width RESET_B fall [1]")])
+@pytest.mark.parametrize("side", [1, -1])
+def test_just_past_the_bound_fails(written, monkeypatch, tmp_path, capsys, kind, item, side):
+    published_ps = run_faked(monkeypatch, written["both"], CELL, {}, tmp_path,
+                             capsys)[1][item]["published_ps"]
+    for margin in (-0.25, 0.25):
+        step = step_to_bound(published_ps, side, margin)
+        found = run_faked(monkeypatch, written["both"], CELL, {kind: step * 1e-12}, tmp_path,
+                          capsys)[1][item]
+        assert found["measured_ps"] == pytest.approx(published_ps + step, abs=0.03)
+        assert found["passed"] is (margin < 0), (found, margin)
+
+
+def test_failed_item_exits_one(written, monkeypatch, tmp_path, capsys):
+    code, items, _, output = run_faked(monkeypatch, written["both"], CELL,
+                                       dict(STEPS, removal=-9e-12), tmp_path, capsys)
+    assert code == 1
+    failed = [name for name, item in items.items() if not item["passed"]]
+    assert failed == ["removal RESET_B rise [0,0]", "removal RESET_B rise [1,2]"]
+    assert "removal RESET_B rise [0,0]: published" in output.out
+    assert "FAILED" in output.out
+    assert "constraints: 20 passed, 2 failed" in output.out
 
 
 # one real item, in a process of its own since libngspice loads once per process

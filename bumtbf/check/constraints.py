@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 import tempfile
 import time
@@ -9,16 +10,28 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import kit
 from ..bench import Bench
-from ..measure.constraint import ConstraintBench
+from ..liberty import CONSTRAINT_TYPES
+from ..measure.clear import asynchronous_pins
+from ..measure.constraint import ConstraintBench, ReleaseBench
+from ..measure.latch import LatchConstraints
+from ..measure.pulse import PulseBench, pulses
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
 from ..table import check_table
 
-KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+EDGE_OF = {name: edge for edge, name in TABLES.items()}
 
-# bracket probes step away from the published offset by this much, doubling each time
+# constraint timing types that bumtbf does not write
+OTHER_CONSTRAINTS = re.compile(r"(non_seq_|skew_|nochange_)")
+
+# kinds whose value is the boundary offset itself; the others publish its negation
+AHEAD = ("setup", "recovery")
+
+CHECK_KEYS = ("entries", "pulse_entries", "error_pct", "error_ps", "tolerance_ps")
+
+# bracket probes step away from the published value by this much, doubling each time
 BRACKET_PS = 4.0
 BRACKET_DOUBLINGS = 9
 # evaluations of one search, bracket included
@@ -53,10 +66,55 @@ def _array(group, key, where):
     return rows
 
 
-def read_tables(path, cell_name, data_pin, clock_pin):
-    """Setup and hold tables of one cell in a written Liberty, indices and values in seconds.
+def arc_name(key):
+    timing_type, pin, related_pin = key
+    return f"{timing_type} arc {related_pin}->{pin}"
 
-    Index 1 is the constrained (data) transition and index 2 the related (clock) transition.
+
+def constraint_arcs(cell, where):
+    """Timing groups of a parsed cell that constrain a pin, by (timing_type, pin, related_pin)."""
+    found = {}
+    for pin in cell.get_groups("pin"):
+        pin_name = kit.clean(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            timing_type = kit.clean(timing.get("timing_type"))
+            tables = [name for name in TABLES.values() if timing.get_groups(name)]
+            if not (tables or timing_type in CONSTRAINT_TYPES
+                    or (timing_type and OTHER_CONSTRAINTS.match(timing_type))):
+                continue
+            key = (timing_type, pin_name, kit.clean(timing.get("related_pin")))
+            if key in found:
+                raise CheckError(f"{where}: {arc_name(key)} given twice")
+            found[key] = timing
+    return found
+
+
+def read_table(group, where, scale):
+    """One constraint table in seconds: index_1, index_2 (None for a 1-D table) and values."""
+    index_1 = _array(group, "index_1", where)
+    index_2 = _array(group, "index_2", where) if group.get("index_2") is not None else None
+    values = _array(group, "values", where)
+    if len(index_1) != 1 or (index_2 is not None and len(index_2) != 1):
+        raise CheckError(f"{where}: an index is not one list")
+    if index_2 is None:
+        if len(values) != 1:
+            raise CheckError(f"{where}: a 1-D table has {len(values)} rows of values")
+        values = values[0]
+    try:
+        axis_1, axis_2, rows = check_table(index_1[0], index_2 and index_2[0], values, where)
+    except ValueError as error:
+        raise CheckError(str(error)) from None
+    if axis_2 is None:
+        return [x * scale for x in axis_1], None, [value * scale for value in rows]
+    return ([x * scale for x in axis_1], [y * scale for y in axis_2],
+            [[value * scale for value in row] for row in rows])
+
+
+def read_tables(path, cell_name):
+    """Constraint arcs of one cell in a written Liberty, each a mapping of its table edges
+    (rise, fall) to index_1, index_2 and values in seconds.
+
+    Index 1 is the constrained pin's transition and index 2 the related pin's.
     """
     path = Path(path)
     if not path.is_file():
@@ -76,39 +134,79 @@ def read_tables(path, cell_name, data_pin, clock_pin):
 
     cells = [group for group in library.get_groups("cell") if kit.clean(group.args[0]) == cell_name]
     cell = _one(cells, f"cell {cell_name} in {path}")
-    pins = [group for group in cell.get_groups("pin") if kit.clean(group.args[0]) == data_pin]
-    pin = _one(pins, f"pin {data_pin} in cell {cell_name}")
 
-    tables = {}
-    for kind in KINDS:
-        timing_type = f"{kind}_rising"
-        arcs = [group for group in pin.get_groups("timing")
-                if kit.clean(group.get("timing_type")) == timing_type
-                and kit.clean(group.get("related_pin")) == clock_pin]
-        arc = _one(arcs, f"{timing_type} arc {clock_pin}->{data_pin} in {cell_name}")
+    arcs = {}
+    for key, timing in constraint_arcs(cell, cell_name).items():
+        tables = {}
+        for edge, name in TABLES.items():
+            groups = timing.get_groups(name)
+            if groups:
+                where = f"{cell_name} {key[0]} {key[2]}->{key[1]} {name}"
+                tables[edge] = read_table(_one(groups, where), where, scale)
+        arcs[key] = tables
+    return arcs
 
-        found = {}
-        for edge in EDGES:
-            name = TABLES[edge]
-            where = f"{cell_name} {timing_type} {name}"
-            table = _one(arc.get_groups(name), where)
-            index_1 = _array(table, "index_1", where)
-            index_2 = _array(table, "index_2", where)
-            values = _array(table, "values", where)
-            if len(index_1) != 1 or len(index_2) != 1:
-                raise CheckError(f"{where}: an index is not one list")
-            try:
-                axis_1, axis_2, rows = check_table(index_1[0], index_2[0], values, where)
-            except ValueError as error:
-                raise CheckError(str(error)) from None
-            found[edge] = ([x * scale for x in axis_1], [y * scale for y in axis_2],
-                           [[value * scale for value in row] for row in rows])
 
-        if found["rise"][:2] != found["fall"][:2]:
-            raise CheckError(f"{cell_name} {timing_type}: rise and fall tables have other indices")
-        tables[kind] = {"index_1": found["rise"][0], "index_2": found["rise"][1],
-                        "rise": found["rise"][2], "fall": found["fall"][2]}
-    return tables
+def kit_arcs(cell_name, corner, settings):
+    """Constraint arcs of the cell in the kit's Liberty, with the table edges of each."""
+    path = kit.kit_path("liberty", corner, settings)
+    text = kit._liberty_text(str(path))
+    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell_name)}\"?\s*\)", text, re.MULTILINE)
+    if not match:
+        raise CheckError(f"{cell_name} is not in {path.name}")
+    cell = parse_liberty("library (cell) {\n" + kit._group_text(text, match.start()) + "\n}\n")
+    arcs = constraint_arcs(cell.get_groups("cell")[0], f"{path.name} {cell_name}")
+    return {key: {edge for edge, name in TABLES.items() if timing.get_groups(name)}
+            for key, timing in arcs.items()}
+
+
+def expected_arcs(cell):
+    """Constraint arcs that the check measures on a cell, with the table edges each must hold;
+    an empty set takes whichever table the arc holds."""
+    if cell.kind == "ff":
+        data_edge = "rising"
+    elif cell.kind == "latch":
+        data_edge = "falling"
+    else:
+        raise CheckError(f"{cell.name}: no constraints are measured for a {cell.kind}")
+
+    expected = {}
+    for kind in ("setup", "hold"):
+        expected[(f"{kind}_{data_edge}", cell.data_pin, cell.clock_pin)] = set(EDGES)
+    for _, pin, _ in asynchronous_pins(cell):
+        if cell.kind != "ff":
+            raise CheckError(f"{cell.name}: recovery and removal of {pin} are measured on "
+                             f"flip-flops only")
+        for kind in ("recovery", "removal"):
+            expected[(f"{kind}_rising", pin, cell.clock_pin)] = set()
+    for pin, table in pulses(cell):
+        expected.setdefault(("min_pulse_width", pin, pin), set()).add(EDGE_OF[table])
+    return expected
+
+
+def coverage(cell, written, kit_found):
+    """The arcs to measure, or an error naming every arc and table that the cell lacks
+    against the check and the kit's Liberty, and every written arc that the check cannot
+    measure."""
+    expected = expected_arcs(cell)
+    required = {key: set(edges) for key, edges in expected.items()}
+    for key, edges in kit_found.items():
+        required.setdefault(key, set()).update(edges)
+
+    problems = []
+    for key, edges in required.items():
+        if key not in written:
+            problems.append(f"no {arc_name(key)}")
+            continue
+        missing = [TABLES[edge] for edge in EDGES if edge in edges - set(written[key])]
+        problems += [f"{arc_name(key)} has no {name}" for name in missing]
+        if not missing and not written[key]:
+            problems.append(f"{arc_name(key)} has no table")
+    problems += [f"{arc_name(key)} is not measured by this check"
+                 for key in written if key not in expected]
+    if problems:
+        raise CheckError(f"{cell.name}: " + "; ".join(problems))
+    return expected
 
 
 def widest_entry(rise, fall):
@@ -124,21 +222,32 @@ def widest_entry(rise, fall):
     return entry
 
 
-def entries(fixed, table):
-    """Fixed entries of the settings, then the widest entry of the table if it is not one."""
-    rows, columns = len(table["rise"]), len(table["rise"][0])
+def entries(fixed, table, widest=True):
+    """Fixed entries of the settings, then, with widest, the entry where the table's rise and
+    fall values differ most if it is not one of them.
+
+    table maps edges to values, rows of them or one row for a 1-D table, whose entries are
+    then single indices, bare or in a list.
+    """
+    values = next(iter(table.values()))
+    flat = not isinstance(values[0], list)
+    shape = (len(values),) if flat else (len(values), len(values[0]))
     chosen = []
     for entry in fixed:
-        if len(entry) != 2 or not all(isinstance(x, int) for x in entry):
-            raise CheckError(f"entry {entry!r} is not two indices")
-        i, j = entry
-        if not (0 <= i < rows and 0 <= j < columns):
-            raise CheckError(f"entry [{i},{j}] is outside the {rows}x{columns} table")
-        if (i, j) not in chosen:
-            chosen.append((i, j))
-    widest = widest_entry(table["rise"], table["fall"])
-    if widest not in chosen:
-        chosen.append(widest)
+        if flat and isinstance(entry, int):
+            entry = [entry]
+        if not isinstance(entry, list) or len(entry) != len(shape) \
+                or not all(isinstance(x, int) and not isinstance(x, bool) for x in entry):
+            raise CheckError(f"entry {entry!r} is not {len(shape)} indices")
+        if not all(0 <= x < size for x, size in zip(entry, shape)):
+            raise CheckError(f"entry {entry} is outside the "
+                             f"{'x'.join(str(size) for size in shape)} table")
+        if tuple(entry) not in chosen:
+            chosen.append(tuple(entry))
+    if widest:
+        found = widest_entry(table["rise"], table["fall"])
+        if found not in chosen:
+            chosen.append(found)
     return chosen
 
 
@@ -151,11 +260,12 @@ def judge(published_ps, measured_ps, check):
     return limit, abs(published_ps - measured_ps) <= limit
 
 
-def bisect(passes, start, passing_side, tolerance, width, doublings, cap):
+def bisect(passes, start, passing_side, tolerance, width, doublings, cap, floor=None):
     """Boundary between passing and failing offsets, by bisection on the outcome.
 
     passing_side is +1 where offsets above the boundary pass and -1 where those below do.
-    The bracket walks away from start by width, doubling, until the outcome changes.
+    The bracket walks away from start by width, doubling, until the outcome changes. No
+    offset below floor is tried, and where the floor passes too it is the boundary.
     """
     count = 0
 
@@ -167,13 +277,25 @@ def bisect(passes, start, passing_side, tolerance, width, doublings, cap):
         return bool(passes(offset))
 
     # bracket
+    if floor is not None:
+        start = max(start, floor)
     first = probe(start)
     direction = -passing_side if first else passing_side
+    if floor is not None and start == floor and direction < 0:
+        if first:
+            return floor
+        raise CheckError(f"no change of outcome down to {floor:.4g}")
     previous, step = start, width
     for _ in range(doublings + 1):
         offset = start + direction * step
+        if floor is not None:
+            offset = max(offset, floor)
         if probe(offset) != first:
             break
+        if offset == floor:
+            if first:
+                return floor
+            raise CheckError(f"no change of outcome down to {floor:.4g}")
         previous = offset
         step *= 2
     else:
@@ -190,31 +312,64 @@ def bisect(passes, start, passing_side, tolerance, width, doublings, cap):
     return 0.5 * (passing + failing)
 
 
-def outcome(searches, kind, edge, transition_data, transition_clock):
+def outcome(searches, kind, edge, transition_constrained, transition_related, latch=False):
     """Pass or fail of one offset, from the characteriser's criteria."""
-    pushout = searches.pushout(kind, edge, transition_data, transition_clock)
+    transitions = (transition_constrained, transition_related)
+    if kind == "recovery":
+        criterion = searches.recovery_criterion(*transitions)
+        return lambda offset: criterion(offset) <= 0
+    if kind == "removal":
+        criterion = searches.removal_criterion(*transitions)
+        return lambda offset: criterion(offset) > 0
+
+    # a latch follows the old data while it is open, so its hold is the disturbance alone
+    if latch:
+        if kind == "setup":
+            criterion = searches.data_pushout(edge, *transitions)
+            return lambda offset: criterion(offset) <= 0
+        criterion = searches.disturbance(edge, *transitions)
+        return lambda offset: criterion(offset) > 0
 
     # the pushout criterion is positive on the failing side for setup and on the passing side
     # for hold, where the kept output must also stay below its disturbance limit
+    pushout = searches.pushout(kind, edge, *transitions)
     if kind == "setup":
         return lambda offset: pushout(offset) <= 0
-    disturbance = searches.disturbance(edge, transition_data, transition_clock)
+    disturbance = searches.disturbance(edge, *transitions)
     return lambda offset: pushout(offset) >= 0 and disturbance(offset) > 0
 
 
-def measure(searches, kind, edge, transition_data, transition_clock, published, tolerance):
-    """Setup or hold in seconds; hold is the negated boundary offset."""
-    passes = outcome(searches, kind, edge, transition_data, transition_clock)
-    if kind == "setup":
+def measure(searches, kind, edge, transition_constrained, transition_related, published,
+            tolerance, latch=False):
+    """Setup, hold, recovery or removal in seconds; hold and removal are the negated boundary
+    offset."""
+    passes = outcome(searches, kind, edge, transition_constrained, transition_related, latch)
+    if kind in AHEAD:
         return bisect(passes, published, 1, tolerance, BRACKET_PS * 1e-12, BRACKET_DOUBLINGS,
                       STEPS)
     return -bisect(passes, -published, -1, tolerance, BRACKET_PS * 1e-12, BRACKET_DOUBLINGS,
                    STEPS)
 
 
+def pulse_width(searches, chosen, transition, ramp, published, tolerance):
+    """Minimum pulse width of one table entry, the widest over the pulses of the table.
+
+    No width is tried below the full ramp, since a narrower pulse does not reach the far rail.
+    """
+    if not chosen:
+        raise CheckError("no pulse to measure")
+    widths = []
+    for pulse in chosen:
+        def passes(width, pulse=pulse):
+            return searches.passes(pulse, transition, width)
+        widths.append(bisect(passes, published, 1, tolerance, BRACKET_PS * 1e-12,
+                             BRACKET_DOUBLINGS, STEPS, floor=ramp))
+    return max(widths)
+
+
 def item_name(item):
-    i, j = item["entry"]
-    return f"{item['kind']} {item['edge']} [{i},{j}]"
+    entry = ",".join(str(x) for x in item["entry"])
+    return f"{item['kind']} {item['pin']} {item['table']} [{entry}]"
 
 
 def item_line(item):
@@ -224,35 +379,95 @@ def item_line(item):
             f"bound {item['bound_ps']:.2f} ps, {verdict} ({item['runs']} runs)")
 
 
+def kind_of(timing_type):
+    return "min_pulse_width" if timing_type == "min_pulse_width" else timing_type.split("_")[0]
+
+
+def plan(cell, written, expected, check):
+    """Items to measure, grouped by the bench that runs them: the data pin, each clear or
+    preset pin, then the pulses."""
+    releases = {pin: ("release", key, pin, active) for key, pin, active in asynchronous_pins(cell)}
+    groups = {"data": [], **{group: [] for group in releases.values()}, "pulse": []}
+
+    for timing_type, pin, related_pin in expected:
+        kind = kind_of(timing_type)
+        tables = written[(timing_type, pin, related_pin)]
+        if kind in ("setup", "hold"):
+            if tables["rise"][:2] != tables["fall"][:2]:
+                raise CheckError(f"{cell.name} {timing_type}: rise and fall tables have other "
+                                 f"indices")
+            widest = entries(check["entries"], {edge: table[2] for edge, table in tables.items()})
+
+        for edge, (index_1, index_2, rows) in tables.items():
+            if kind in ("setup", "hold"):
+                group, chosen = "data", widest
+            elif kind == "min_pulse_width":
+                group, chosen = "pulse", entries(check["pulse_entries"], {edge: rows}, False)
+            else:
+                group, chosen = releases[pin], entries(check["entries"], {edge: rows}, False)
+            for entry in chosen:
+                if index_2 is None:
+                    published, transitions = rows[entry[0]], [index_1[entry[0]]]
+                else:
+                    published = rows[entry[0]][entry[1]]
+                    transitions = [index_1[entry[0]], index_2[entry[1]]]
+                groups[group].append({"kind": kind, "pin": pin, "related_pin": related_pin,
+                                      "table": edge, "entry": list(entry),
+                                      "transitions": transitions, "published": published})
+    return [(group, items) for group, items in groups.items() if items]
+
+
+def open_searches(bench, group):
+    """The bench of one group, its deck loaded into the session."""
+    if group == "data":
+        return LatchConstraints(bench) if bench.cell.kind == "latch" else ConstraintBench(bench)
+    if group == "pulse":
+        return PulseBench(bench)
+    _, key, pin, active = group
+    return ReleaseBench(bench, key, pin, active)
+
+
+def measure_item(searches, item, bench, tolerance):
+    cell = bench.cell
+    if item["kind"] == "min_pulse_width":
+        chosen = pulses(cell)[(item["pin"], TABLES[item["table"]])]
+        transition = item["transitions"][0]
+        return pulse_width(searches, chosen, transition, bench.ramp(transition),
+                           item["published"], tolerance)
+    return measure(searches, item["kind"], item["table"], *item["transitions"],
+                   item["published"], tolerance, latch=cell.kind == "latch")
+
+
 def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, on_item=None):
-    """Setup and hold of a written Liberty measured again on the kit's own netlist file."""
+    """Every constraint of a cell in a written Liberty, measured again on the kit's own
+    netlist file."""
     settings = settings or kit.load_settings()
-    check = settings["check"]
+    check = settings.get("check", {})
+    missing = [name for name in CHECK_KEYS if name not in check]
+    if missing:
+        raise CheckError(f"settings [check] has no {', '.join(missing)}")
     liberty_path = Path(liberty_path).resolve()
     run_dir = Path(run_dir).resolve()
     bench = Bench.create(cell, corner, run_dir, settings, kit_netlist=True)
-    tables = read_tables(liberty_path, cell, bench.cell.data_pin, bench.cell.clock_pin)
-    plan = [(kind, entry) for kind in KINDS for entry in entries(check["entries"], tables[kind])]
+    written = read_tables(liberty_path, cell)
+    expected = coverage(bench.cell, written, kit_arcs(cell, bench.corner, settings))
+    planned = plan(bench.cell, written, expected, check)
 
     # the session moves the process into the run folder, so every path is resolved above
     bench.session = session or Session(run_dir, kit.pdk_root(),
                                        kit.kit_path("spiceinit", settings=settings))
-    searches = ConstraintBench(bench)
     tolerance = check["tolerance_ps"] * 1e-12
 
     items = []
-    for kind, (i, j) in plan:
-        table = tables[kind]
-        for edge in EDGES:
-            item = {"kind": kind, "edge": edge, "entry": [i, j]}
-            published = table[edge][i][j]
+    for group, group_items in planned:
+        searches = open_searches(bench, group)
+        for item in group_items:
             start = bench.runs
             try:
-                measured = measure(searches, kind, edge, table["index_1"][i],
-                                   table["index_2"][j], published, tolerance)
+                measured = measure_item(searches, item, bench, tolerance)
             except (CheckError, MeasureError, SpiceError) as error:
                 raise CheckError(f"{item_name(item)}: {error}") from error
-            published_ps, measured_ps = published * 1e12, measured * 1e12
+            published_ps, measured_ps = item["published"] * 1e12, measured * 1e12
             limit, passed = judge(published_ps, measured_ps, check)
             item.update(published_ps=published_ps, measured_ps=measured_ps,
                         error_ps=published_ps - measured_ps, bound_ps=limit, passed=passed,
@@ -266,7 +481,7 @@ def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m bumtbf.check.constraints",
-        description="Measure setup and hold of a written Liberty again and compare.")
+        description="Measure the constraints of a written Liberty again and compare.")
     parser.add_argument("liberty")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", required=True)

@@ -16,7 +16,7 @@ The tests:
 
     python3 -m pip install -e . && python3 -m pytest -q
 
-`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures setup and hold again against the kit's own netlist, prints the open items and runs the sign-off.
+`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures every setup, hold, recovery, removal and minimum pulse width again against the kit's own netlist, prints the open items and runs the sign-off.
 
 ## Requirements
 
