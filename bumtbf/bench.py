@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import kit, logic
@@ -25,9 +25,13 @@ class Bench:
     run_dir: Path
     side: dict = field(default_factory=dict)
     session: Session = None
-    runs: int = 0
+    # runs of this bench and of every bench taken through another pin from it
+    count: list = field(default_factory=lambda: [0])
     # include the kit's own netlist file in place of the prepared copy (checks and playback)
     kit_netlist: bool = False
+    # the input that the decks drive as data, the cell's data pin unless a bench is taken
+    # through another (a scan cell's SCD or SCE)
+    data_pin: str = None
 
     @classmethod
     def create(cls, cell_name, corner_name, run_dir, settings=None, session=None,
@@ -43,7 +47,21 @@ class Bench:
         if session is not None:
             bench.run_dir = session.run_dir
         bench.kit_netlist = kit_netlist
+        bench.data_pin = cell.data_pin
         return bench
+
+    def through(self, pin):
+        """A bench that drives pin as data, the other inputs at the side states of pin. It
+        shares the session and the run count, and a deck must be loaded into it."""
+        return replace(self, data_pin=pin, side=logic.side_states(self.cell, pin))
+
+    @property
+    def runs(self):
+        return self.count[0]
+
+    @runs.setter
+    def runs(self, value):
+        self.count[0] = value
 
     @property
     def vdd(self):
@@ -90,7 +108,7 @@ class Bench:
                       load_params=load_params, side_sources=side_sources,
                       ports=" ".join("0" if port == "VSS" else port for port in subckt_ports),
                       loads=loads, clock=self.cell.clock_pin,
-                      data=self.cell.data_pin, off=0, on=f"{self.vdd:.6g}", low=0,
+                      data=self.data_pin or self.cell.data_pin, off=0, on=f"{self.vdd:.6g}", low=0,
                       high=f"{self.vdd:.6g}")
         values.update(fields)
         return (kit.DECKS / deck).read_text().format(**values)

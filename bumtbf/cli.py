@@ -10,7 +10,8 @@ SAMPLE = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
 # the longest units go first so that the pool ends together (doc/budget.rst)
 ORDER = ("delay", "clear", "pulse", "constraint_hold_rise", "constraint_hold_fall",
          "constraint_setup_rise", "constraint_setup_fall", "constraint_removal",
-         "metastability", "constraint_recovery", "balance", "capacitance")
+         "metastability", "scan_metastability", "constraint_recovery", "balance",
+         "capacitance")
 
 
 def _names(what):
@@ -184,6 +185,18 @@ def emit(arguments):
         path, [(families["metastability"], families["balance"]) for _, families in entries],
         settings, generator)
     print(f"wrote {path}")
+
+    # the scan path's figures beside the model, which stays that of the data pin
+    scans = [(families["scan_metastability"]["metastability"],
+              families["scan_metastability"]["balance"])
+             for _, families in entries if "scan_metastability" in families]
+    if scans:
+        path = Path(arguments.build) / "reports" / f"scan_metastability_{corner.name}.csv"
+        report.write_metastability_report(
+            path, scans, settings, generator,
+            note="data through the scan input with the scan enable high; the written model "
+                 "is that of the data pin")
+        print(f"wrote {path}")
     return 0
 
 

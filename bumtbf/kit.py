@@ -193,6 +193,9 @@ class Cell:
     clock_pin: str
     data_pin: str
     outputs: list
+    # the kit's timing groups as (pin, related_pin, timing_type, when, sdf_cond), for the
+    # conditions of the arcs; no table is read from them
+    arcs: list = field(default_factory=list)
 
 
 def clean(value):
@@ -210,12 +213,17 @@ def read_cell(name, corner_, settings=None):
 
     pins = {}
     data_pins = []
+    arcs = []
     for pin in cell.get_groups("pin"):
         pin_name = str(pin.args[0])
         pins[pin_name] = Pin(pin_name, clean(pin["direction"]), clean(pin.get("function")),
                              clean(pin.get("clock")) == "true", clean(pin.get("three_state")))
         if clean(pin.get("nextstate_type")) == "data":
             data_pins.append(pin_name)
+        for timing in pin.get_groups("timing"):
+            arcs.append((pin_name, clean(timing.get("related_pin")),
+                         clean(timing.get("timing_type")), clean(timing.get("when")),
+                         clean(timing.get("sdf_cond"))))
 
     storage = None
     for kind in ("ff", "latch"):
@@ -236,7 +244,7 @@ def read_cell(name, corner_, settings=None):
 
     outputs = [pin for pin in pins.values() if pin.direction == "output"]
     return Cell(name, pins, kind, tuple(str(a) for a in group.args), attributes,
-                read_area(name, settings), clock_pin, data_pin, outputs)
+                read_area(name, settings), clock_pin, data_pin, outputs, arcs)
 
 
 def read_area(name, settings=None):

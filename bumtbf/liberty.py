@@ -136,6 +136,8 @@ def format_arc(arc, cell, header, family):
     if timing_type in DELAY_TYPES:
         body.append(f"timing_sense : {arc['timing_sense']};")
     body.append(f"timing_type : {timing_type};")
+    if arc.get("when") is not None:
+        body += [f'when : "{arc["when"]}";', f'sdf_cond : "{arc["sdf_cond"]}";']
     for name in names:
         if name in tables:
             try:
@@ -203,9 +205,11 @@ def format_cell(cell, families, header):
             continue
         for arc in families[family]["arcs"]:
             pin, lines = format_arc(arc, cell, header, family)
-            key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
             if key in seen:
-                raise LibertyError(f"{cell.name}: arc {key[1]}->{key[0]} {key[2]} given twice")
+                condition = "" if key[3] is None else f" when {key[3]}"
+                raise LibertyError(f"{cell.name}: arc {key[1]}->{key[0]} {key[2]}{condition} "
+                                   f"given twice")
             seen.add(key)
             timing[pin] += lines
 

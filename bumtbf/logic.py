@@ -85,25 +85,91 @@ def evaluate(text, values):
     return result
 
 
-def side_states(cell):
-    """Levels of the side pins under which the data pin alone sets the next state.
+def _storage_pins(cell):
+    """Inputs read by the clear and preset functions."""
+    names = set()
+    for key in ("clear", "preset"):
+        if key in cell.storage:
+            names.update(function_tokens(cell.storage[key]))
+    return names
 
-    Clear and preset must be inactive and the next state must follow the data pin.
-    The first such assignment in pin order is taken, so a run is fully named by its inputs.
-    """
+
+def _follows(cell, pin, values):
+    """Whether the next state equals pin's level under values, clear and preset inactive."""
     next_key = "next_state" if cell.kind == "ff" else "data_in"
-    side = [name for name, pin in cell.pins.items()
-            if pin.direction == "input" and name not in (cell.clock_pin, cell.data_pin)]
+    if any(evaluate(cell.storage[key], values | {pin: 0, cell.clock_pin: 0})
+           for key in ("clear", "preset") if key in cell.storage):
+        return False
+    return all(evaluate(cell.storage[next_key], values | {pin: level}) == level
+               for level in (0, 1))
+
+
+def _side_pins(cell, pin):
+    return [name for name, entry in cell.pins.items()
+            if entry.direction == "input" and name not in (cell.clock_pin, pin)]
+
+
+def side_states(cell, pin=None):
+    """Levels of the other inputs under which pin (the data pin by default) alone sets the
+    next state, and sets it to its own level.
+
+    Clear and preset must be inactive. The first such assignment in pin order, each pin
+    tried high first, is taken, so a run is fully named by its inputs.
+    """
+    pin = pin or cell.data_pin
+    side = _side_pins(cell, pin)
     for levels in itertools.product((1, 0), repeat=len(side)):
         values = dict(zip(side, levels))
-        if any(evaluate(cell.storage[key], values | {cell.data_pin: 0, cell.clock_pin: 0})
-               for key in ("clear", "preset") if key in cell.storage):
-            continue
-        follows = all(evaluate(cell.storage[next_key], values | {cell.data_pin: level}) == level
-                      for level in (0, 1))
-        if follows:
+        if _follows(cell, pin, values):
             return values
-    raise LogicError(f"{cell.name}: no side-pin state lets {cell.data_pin} set the next state")
+    raise LogicError(f"{cell.name}: no side-pin state lets {pin} set the next state")
+
+
+def condition(cell, pin):
+    """The side pins, with their levels, on which it depends whether pin sets the next state.
+
+    A side pin belongs to the condition where flipping it alone, in the side states of pin,
+    stops pin from setting the next state. Clear and preset pins are left out.
+    """
+    values = side_states(cell, pin)
+    asynchronous = _storage_pins(cell)
+    return {name: level for name, level in values.items()
+            if name not in asynchronous and not _follows(cell, pin, values | {name: 1 - level})}
+
+
+def launch_pins(cell):
+    """Inputs that can set the next state, the data pin first, then in pin order."""
+    found = [cell.data_pin]
+    asynchronous = _storage_pins(cell)
+    for name, entry in cell.pins.items():
+        if entry.direction != "input" or name in found or name == cell.clock_pin \
+                or name in asynchronous:
+            continue
+        try:
+            side_states(cell, name)
+        except LogicError:
+            continue
+        found.append(name)
+    return found
+
+
+def data_inputs(cell):
+    """The inputs through which a clock edge launches data: every launch pin but those on
+    which it depends whether the data pin sets the next state (SCE of a scan cell)."""
+    selecting = condition(cell, cell.data_pin)
+    return [pin for pin in launch_pins(cell) if pin not in selecting]
+
+
+def allows(cell, when, pin):
+    """Whether a when condition holds in the side states of pin and reads only the pins of
+    its condition, so that the arc of that condition is measured through pin."""
+    if when is None:
+        return True
+    needed = condition(cell, pin)
+    names = {token for token in function_tokens(when) if token in cell.pins}
+    if not names <= set(needed):
+        return False
+    return evaluate(when, needed) == 1
 
 
 def output_level(cell, pin_name, state):

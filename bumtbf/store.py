@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
-from . import __version__, kit
+from . import __version__, kit, logic
 from .files import write_whole
 from .liberty import (CONSTRAINT_TABLES, CONSTRAINT_TYPES, DELAY_PAIRS, DELAY_TABLES,
                       DELAY_TYPES, TIMING_SENSES)
@@ -34,6 +34,10 @@ FAMILIES = {
         ("measure/metastability.py", "measure/capture.py", "measure/delay.py", "fit.py",
          "netlist.py", "table.py")),
     "balance": Reads(("balance",), ("balance.sp",), ("measure/balance.py", "netlist.py")),
+    "scan_metastability": Reads(
+        ("metastability", "balance"), ("capture.sp", "delay.sp", "balance.sp"),
+        ("measure/scan_metastability.py", "measure/metastability.py", "measure/balance.py",
+         "measure/capture.py", "measure/delay.py", "fit.py", "netlist.py", "table.py")),
     "clear": Reads(("clear", "delay"), ("clear.sp",),
                    ("measure/clear.py", "measure/delay.py", "table.py")),
     **{f"constraint_{kind}": Reads(("constraint",), ("release.sp",),
@@ -77,7 +81,9 @@ ASYNCHRONOUS = ("clear", "constraint_recovery", "constraint_removal")
 def cell_families(cell):
     """The families that apply to a kit cell, in the order of FAMILIES."""
     asynchronous = any(key in cell.storage for key in ("clear", "preset"))
-    return [family for family in FAMILIES if asynchronous or family not in ASYNCHRONOUS]
+    scan = len(logic.data_inputs(cell)) > 1
+    return [family for family in FAMILIES if (asynchronous or family not in ASYNCHRONOUS)
+            and (scan or family != "scan_metastability")]
 
 
 class StoreError(RuntimeError):
@@ -194,9 +200,18 @@ def _check_arcs(result, family):
                 raise ValueError(f"{where} has {', '.join(sorted(tables))}, but the {kind} {edge} "
                                  f"part holds {edge}_constraint alone")
 
+        when = arc.get("when")
+        if when is not None:
+            if not isinstance(when, str) or not when or not isinstance(arc.get("sdf_cond"), str) \
+                    or not arc["sdf_cond"]:
+                raise ValueError(f"{where} has a when without its sdf_cond, or either empty")
+            where += f" when {when}"
+        elif "sdf_cond" in arc:
+            raise ValueError(f"{where} has an sdf_cond without a when")
+
         for name, values in tables.items():
             check_table(arc["index_1"], arc.get("index_2"), values, f"{where} {name}")
-        key = (arc["pin"], arc["related_pin"], timing_type)
+        key = (arc["pin"], arc["related_pin"], timing_type, when)
         if key in seen:
             raise ValueError(f"{where} given twice")
         seen.add(key)
@@ -255,6 +270,12 @@ def check_result(family, result):
         _check_edges(result)
     elif family == "balance":
         _check_balance(result)
+    elif family == "scan_metastability":
+        for key in ("metastability", "balance"):
+            if not isinstance(result.get(key), dict):
+                raise ValueError(f"the result has no {key}")
+        _check_edges(result["metastability"])
+        _check_balance(result["balance"])
     else:
         _check_arcs(result, family)
 

@@ -219,7 +219,9 @@ def cell_arcs(cell, families):
             unknown = sorted(set(arc["tables"]) - set(names))
             if unknown:
                 raise VerilogError(f"{where}: unknown tables {', '.join(unknown)}")
-            key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+            if arc.get("when") is not None:
+                where += f" when {arc['when']}"
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
             if key in seen:
                 raise VerilogError(f"{where}: given twice")
             seen.add(key)
@@ -323,9 +325,13 @@ def pulse_widths(arc, templates, point, where):
 def specify_block(cell, families, templates, point):
     paths, checks, widths = [], [], []
     pairs = {}
-    inverted = negative = False
+    inverted = negative = conditional = False
     for where, arc in cell_arcs(cell, families):
         timing_type = arc["timing_type"]
+        # the path without a condition carries the slowest of the conditional arcs
+        if arc.get("when") is not None:
+            conditional = True
+            continue
         if timing_type in DELAY_TYPES:
             line, flipped = delay_path(cell, arc, templates, point, where)
             paths.append(line)
@@ -350,6 +356,9 @@ def specify_block(cell, families, templates, point):
              f"{point.load * 1e15:g} fF load"]
     if inverted:
         lines.append("// yosys reads -: as a part select, so inverted outputs carry no polarity")
+    if conditional:
+        lines.append("// arcs with a when condition are left to the Liberty; each path below is "
+                     "the slowest that its conditions allow")
     lines += paths
     if negative:
         lines.append("// negative limits: vcs and xcelium keep them only with +neg_tchk, and "

@@ -41,7 +41,7 @@ setup_rising, hold_rising         data transition by clock transition, 4 x 4  se
 capacitance                       one 100 ps ramp                             charge over swing, rise and fall
 ================================  ==========================================  =====================================
 
-Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most three rounds. The written table then carries its own index.
+Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most five rounds. The written table then carries its own index. Three rounds were too few for the RESET_B to Q fall transition of sg13g2_sdfrbpq_1, whose centre at 1,885 ps and 3.8 fF read 91.73 ps against 88.64 ps from its four corners (1,263 and 2,507 ps, 1 and 6.6 fF), a miss of 3.09 ps where 2.75 ps is allowed, in a direct run of the clear deck with CLK low.
 
 The offset is the time of the clock edge minus the time of the data edge, both at 50 percent, so a positive offset is data ahead of the clock. The setup time of a data edge is the offset at which clock-to-Q, with Q starting at the opposite level, has grown 10 percent over its value with the data 1.5 ns ahead. The hold time is found in two states. With Q starting opposite to the old data, the boundary is the offset at which clock-to-Q of capturing the old value has grown 10 percent. With Q already at the old value, the output must also move by less than 10 percent of VDD at that offset, and where it does not, that boundary is searched as well and the stricter one is kept. Liberty's hold is the time that data must stay after the clock edge, so hold = -(boundary offset). Measured only with Q at the old value, the hold would sit at the balance point, where the kept output first moves.
 
@@ -64,6 +64,25 @@ sg13g2_dlhq_1 is transparent while GATE is high and captures on the falling GATE
 The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer (261 ps against 138 ps at a 2.5 ns GATE and 18.6 ps data transition, in the characterisation of the tree of commit 414145a): with GATE closing slowly, D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. The falling-data setup and both holds agree within 10 ps. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
 
 In the capture deck the clock levels of a latch are swapped. GATE starts high, closes to store the first level, opens again and the capturing edge is its fall, so the metastability method runs unchanged at the closing edge with tcq0 the GATE to Q delay. Because the latch's Q stops following its storage pair on the capture side of rising data, the windows of the bisection are drawn from the later of Q's and the pair's last crossing of every run.
+
+Scan flip-flops
+---------------
+
+sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 take their next state from D while SCE is low and from SCD while SCE is high. The inputs that can set the next state, and the levels of the other inputs for each, are derived from the ff group's next_state. The side state of an input is the first assignment of the other inputs, in pin order with each pin tried high first, under which clear and preset are inactive and the next state equals that input's level. Its condition is the part of the side state on which it depends whether the input sets the next state.
+
+=====  ===========================  =====================  ===============================================
+input  side state                   condition              measured
+=====  ===========================  =====================  ===============================================
+D      SCD=1, SCE=0, RESET_B=1      !SCE                   clock arcs, setup, hold, metastability (model)
+SCD    D=1, SCE=1, RESET_B=1        SCE                    clock arcs, setup, hold, metastability (report)
+SCE    D=0, SCD=1, RESET_B=1        D=0 and SCD=1          setup, hold
+=====  ===========================  =====================  ===============================================
+
+SET_B=1 joins every side state of sg13g2_sdfbbp_1. SCE is measured with D and SCD at opposite levels, because with the two equal a move of SCE leaves the next state alone. Of the two opposite assignments only D=0 with SCD=1 is measured, where a rising SCE stores a 1. The other (D=1, SCD=0, where a rising SCE stores a 0) is not, and stands on signoff/pending.
+
+The delay family runs the clock arcs through D and through SCD on one index, the union of the indices that the refinement gives each. Each clock arc keeps the ``when`` and ``sdf_cond`` of the kit's arc, and takes the tables of the input that its condition allows (SCD for SCE, D for !SCE). The arc without a condition allows both, and takes at each entry the delay of the slower input with that input's transition, separately for the rising and falling output. The Verilog model writes only the path without a condition.
+
+The metastability model written into Liberty is that of D. The scan_metastability family runs the balance point, the sweeps and the fit once more with data through SCD and SCE high, and emit writes its figures to build/reports/scan_metastability_CORNER.csv in the columns of the metastability report.
 
 Metastability
 -------------

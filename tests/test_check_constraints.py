@@ -531,7 +531,7 @@ class Truth:
                 narrower = 15e-12 if chosen.index(pulse) == 1 else 0.0
                 return width >= value - narrower
 
-        if group == "data":
+        if group[0] == "data":
             return Data()
         return Pulses() if group == "pulse" else Release()
 
@@ -556,7 +556,7 @@ def test_every_kind_of_the_flip_flop_measured(written, monkeypatch, tmp_path, ca
     code, items, truth, output = run_faked(monkeypatch, written["both"], CELL, STEPS, tmp_path,
                                            capsys)
     assert code == 0, output.out + output.err
-    assert truth.groups == ["data", ("release", "clear", "RESET_B", 0), "pulse"]
+    assert truth.groups == [("data", "D"), ("release", "clear", "RESET_B", 0), "pulse"]
 
     # setup and hold: fixed entries and the widest of each; recovery and removal: fixed entries
     expected = [f"{kind} D {edge} [{entry}]"
@@ -580,7 +580,7 @@ def test_latch_kinds_measured(written, monkeypatch, tmp_path, capsys):
     code, items, truth, output = run_faked(monkeypatch, written["latch"], LATCH, STEPS,
                                            tmp_path, capsys)
     assert code == 0, output.out + output.err
-    assert truth.groups == ["data", "pulse"]
+    assert truth.groups == [("data", "D"), "pulse"]
     assert {name.split(" [")[0] for name in items} == {
         "setup D rise", "setup D fall", "hold D rise", "hold D fall",
         "min_pulse_width GATE rise"}

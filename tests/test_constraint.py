@@ -102,4 +102,4 @@ print(json.dumps(result))
     assert (arc["pin"], arc["related_pin"], arc["timing_type"]) == ("D", "CLK", "setup_rising")
     (value,), = arc["tables"]["rise_constraint"]
     assert 50e-12 < value < 300e-12
-    assert [row[:2] for row in result["relaxed_delay"]] == [["setup", "rise"]]
+    assert [row[:3] for row in result["relaxed_delay"]] == [["D", "setup", "rise"]]

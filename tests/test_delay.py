@@ -81,3 +81,20 @@ def test_edge_without_a_crossing_fails():
     header = kit.read_header(kit.corner("typ"))
     with pytest.raises(MeasureError, match="no rising crossing"):
         edge(time, np.zeros(11), 1.2, 1, 0.0, header.thresholds)
+
+
+# the slowest side state, entry by entry, with its own transition
+
+@pytest.mark.parametrize("order", [("D", "SCD"), ("SCD", "D")])
+def test_slowest_takes_the_later_delay_in_both_orders(order):
+    tables = {
+        "D": {"cell_rise": [[100e-12, 200e-12]], "rise_transition": [[10e-12, 20e-12]],
+              "cell_fall": [[150e-12, 140e-12]], "fall_transition": [[15e-12, 14e-12]]},
+        "SCD": {"cell_rise": [[110e-12, 190e-12]], "rise_transition": [[11e-12, 19e-12]],
+                "cell_fall": [[149e-12, 141e-12]], "fall_transition": [[16e-12, 13e-12]]},
+    }
+    merged = delay.slowest({name: tables[name] for name in order})
+    assert merged["cell_rise"].tolist() == [[110e-12, 200e-12]]
+    assert merged["rise_transition"].tolist() == [[11e-12, 20e-12]]
+    assert merged["cell_fall"].tolist() == [[150e-12, 141e-12]]
+    assert merged["fall_transition"].tolist() == [[15e-12, 13e-12]]

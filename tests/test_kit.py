@@ -59,6 +59,63 @@ def test_side_states(name, side):
     assert logic.side_states(kit.read_cell(name, kit.corner("typ"))) == side
 
 
+# scan arcs: D with SCE low, SCD with SCE high, SCE with D and SCD apart
+
+@pytest.mark.parametrize("name, pin, side, condition", [
+    ("sg13g2_sdfrbpq_1", "D", {"RESET_B": 1, "SCD": 1, "SCE": 0}, {"SCE": 0}),
+    ("sg13g2_sdfrbpq_1", "SCD", {"D": 1, "RESET_B": 1, "SCE": 1}, {"SCE": 1}),
+    ("sg13g2_sdfrbpq_1", "SCE", {"D": 0, "RESET_B": 1, "SCD": 1}, {"D": 0, "SCD": 1}),
+    ("sg13g2_sdfbbp_1", "SCE", {"D": 0, "RESET_B": 1, "SCD": 1, "SET_B": 1},
+     {"D": 0, "SCD": 1}),
+    ("sg13g2_dfrbp_1", "D", {"RESET_B": 1}, {}),
+])
+def test_scan_side_states(name, pin, side, condition):
+    cell = kit.read_cell(name, kit.corner("typ"))
+    assert logic.side_states(cell, pin) == side
+    assert logic.condition(cell, pin) == condition
+
+
+def test_sce_arc_never_takes_equal_d_and_scd():
+    cell = kit.read_cell("sg13g2_sdfrbpq_1", kit.corner("typ"))
+    side = logic.side_states(cell, "SCE")
+    assert side["D"] != side["SCD"]
+
+    # with D and SCD equal, moving SCE leaves the next state alone, in both orders
+    next_state = cell.storage["next_state"]
+    for level in (0, 1):
+        values = {"D": level, "SCD": level, "RESET_B": 1}
+        assert {logic.evaluate(next_state, values | {"SCE": sce}) for sce in (0, 1)} == {level}
+
+
+def test_launch_and_data_inputs():
+    corner = kit.corner("typ")
+    scan = kit.read_cell("sg13g2_sdfrbpq_1", corner)
+    assert logic.launch_pins(scan) == ["D", "SCD", "SCE"]
+    assert logic.data_inputs(scan) == ["D", "SCD"]
+    plain = kit.read_cell("sg13g2_dfrbpq_1", corner)
+    assert logic.launch_pins(plain) == logic.data_inputs(plain) == ["D"]
+
+
+@pytest.mark.parametrize("when, allowed", [("SCE", ["SCD"]), ("!SCE", ["D"]), (None, ["D", "SCD"]),
+                                           ("SCE*!SCE", []), ("D", [])])
+def test_when_allows_inputs(when, allowed):
+    cell = kit.read_cell("sg13g2_sdfrbpq_1", kit.corner("typ"))
+    assert [pin for pin in logic.data_inputs(cell) if logic.allows(cell, when, pin)] == allowed
+
+
+def test_garbled_when_fails():
+    cell = kit.read_cell("sg13g2_sdfrbpq_1", kit.corner("typ"))
+    with pytest.raises(logic.LogicError):
+        logic.allows(cell, "SCE*(", "SCD")
+
+
+def test_kit_clock_arc_conditions():
+    cell = kit.read_cell("sg13g2_sdfrbpq_1", kit.corner("typ"))
+    conditions = [(when, sdf) for pin, related, timing_type, when, sdf in cell.arcs
+                  if timing_type == "rising_edge"]
+    assert conditions == [("SCE", "SCE == 1'b1"), ("!SCE", "SCE == 1'b0"), (None, None)]
+
+
 @pytest.mark.parametrize("text, values, expected", [
     ("(SCE*SCD)+(!SCE*D)", {"SCE": 0, "SCD": 1, "D": 0}, 0),
     ("(SCE*SCD)+(!SCE*D)", {"SCE": 1, "SCD": 1, "D": 0}, 1),

@@ -152,8 +152,10 @@ def fake_point(base):
 
 def latch_bench(cell, corner):
     settings = kit.load_settings()
-    return SimpleNamespace(cell=cell, corner=corner, settings=settings,
-                           header=kit.read_header(corner, settings), vdd=corner.vdd)
+    bench = SimpleNamespace(cell=cell, corner=corner, settings=settings,
+                            header=kit.read_header(corner, settings), vdd=corner.vdd)
+    bench.through = lambda pin: bench
+    return bench
 
 
 def test_delay_family_of_the_latch(monkeypatch, cell, corner):

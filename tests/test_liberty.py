@@ -514,3 +514,47 @@ def test_every_fault_has_an_entry():
     assert len(FAULTS) == 4
     for fault in FAULTS:
         assert f'patch = "tests/faults/{fault.name}"' in configuration
+
+
+# clock arcs with conditions, on the scan cell
+
+def scan_families():
+    edges = {"cell_rise": cell_rise, "rise_transition": rise_transition,
+             "cell_fall": cell_fall, "fall_transition": fall_transition}
+    slower = {name: (lambda x, y, function=function: function(x, y) + 5e-12)
+              for name, function in edges.items()}
+    arcs = [dict(delay_arc("Q", "CLK", "rising_edge", "non_unate", slower), when="SCE",
+                 sdf_cond="SCE == 1'b1"),
+            dict(delay_arc("Q", "CLK", "rising_edge", "non_unate", edges), when="!SCE",
+                 sdf_cond="SCE == 1'b0"),
+            delay_arc("Q", "CLK", "rising_edge", "non_unate", slower)]
+    families = make_families()
+    families["delay"]["arcs"] = arcs + [families["delay"]["arcs"][1]]
+    families["capacitance"]["pins"].update({
+        "SCD": {"rise_capacitance": 1.5e-15, "fall_capacitance": 1.6e-15},
+        "SCE": {"rise_capacitance": 2.5e-15, "fall_capacitance": 2.6e-15}})
+    return families
+
+
+def test_when_and_sdf_cond_written(tmp_path, header, corner):
+    scan = kit.read_cell("sg13g2_sdfrbpq_1", corner)
+    path = write_library(tmp_path / "scan.lib", header, corner, [(scan, scan_families())],
+                         generator=GENERATOR)
+    group = parse_liberty(path.read_text()).get_group("cell", "sg13g2_sdfrbpq_1")
+    found = [(str(timing.get("when")).strip('"') if timing.get("when") else None,
+              str(timing.get("sdf_cond")).strip('"') if timing.get("sdf_cond") else None)
+             for timing in group.get_group("pin", "Q").get_groups("timing")
+             if str(timing["timing_type"]) == "rising_edge"]
+    assert found == [("SCE", "SCE == 1'b1"), ("!SCE", "SCE == 1'b0"), (None, None)]
+
+    output = run_sta(tmp_path, f"read_liberty {path}\n")
+    assert "Warning" not in output and "Error" not in output, output
+
+
+def test_same_condition_twice_raises(tmp_path, header, corner):
+    scan = kit.read_cell("sg13g2_sdfrbpq_1", corner)
+    families = scan_families()
+    families["delay"]["arcs"][1]["when"] = "SCE"
+    with pytest.raises(LibertyError, match="when SCE given twice"):
+        write_library(tmp_path / "scan.lib", header, corner, [(scan, families)],
+                      generator=GENERATOR)

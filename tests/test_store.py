@@ -50,15 +50,16 @@ def test_changed_setting_redoes_only_its_family(tmp_path):
     assert same == hashes()
 
     settings.write_text(text.replace("bisection_steps = 40", "bisection_steps = 41"))
-    assert changed(same, hashes(settings_path=settings)) == ["metastability"]
+    assert changed(same, hashes(settings_path=settings)) == ["metastability",
+                                                             "scan_metastability"]
     settings.write_text(text.replace("start_v = 1e-8", "start_v = 2e-8"))
-    assert changed(same, hashes(settings_path=settings)) == ["balance"]
+    assert changed(same, hashes(settings_path=settings)) == ["balance", "scan_metastability"]
     settings.write_text(text.replace("max_doublings = 6", "max_doublings = 7"))
     assert changed(same, hashes(settings_path=settings)) == sorted(
         [*store.CONSTRAINT_PARTS, *store.RELEASES])
     settings.write_text(text.replace("max_evaluations = 20", "max_evaluations = 21"))
     assert changed(same, hashes(settings_path=settings)) == ["pulse"]
-    settings.write_text(text.replace("refine_rounds = 3", "refine_rounds = 4"))
+    settings.write_text(text.replace("refine_rounds = 5", "refine_rounds = 6"))
     assert changed(same, hashes(settings_path=settings)) == ["clear", "delay"]
     settings.write_text(text.replace("settle_ps = 1000.0", "settle_ps = 1001.0"))
     assert changed(same, hashes(settings_path=settings)) == sorted(store.FAMILIES)
@@ -93,17 +94,19 @@ def test_changed_module_redoes_only_its_family(tmp_path, monkeypatch):
         [*store.CONSTRAINT_PARTS, *store.RELEASES])
     same = hashes()
     assert changed(same, edit("measure/capture.py")) == sorted(
-        [*store.CONSTRAINT_PARTS, *store.RELEASES, "metastability", "pulse"])
+        [*store.CONSTRAINT_PARTS, *store.RELEASES, "metastability", "pulse",
+         "scan_metastability"])
     same = hashes()
     assert changed(same, edit("measure/clear.py")) == sorted(["clear", *store.RELEASES, "pulse"])
     same = hashes()
     assert changed(same, edit("measure/pulse.py")) == ["pulse"]
     same = hashes()
-    assert changed(same, edit("fit.py")) == ["metastability"]
+    assert changed(same, edit("fit.py")) == ["metastability", "scan_metastability"]
     same = hashes()
-    assert changed(same, edit("measure/balance.py")) == ["balance"]
+    assert changed(same, edit("measure/balance.py")) == ["balance", "scan_metastability"]
     same = hashes()
-    assert changed(same, edit("netlist.py")) == ["balance", "metastability"]
+    assert changed(same, edit("netlist.py")) == ["balance", "metastability",
+                                                 "scan_metastability"]
     same = hashes()
     assert changed(same, edit("spice.py")) == sorted(store.FAMILIES)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from .. import kit
+from .. import kit, logic
 from ..bench import Bench
 from ..liberty import CONSTRAINT_TYPES
 from ..measure.clear import asynchronous_pins
@@ -171,8 +171,9 @@ def expected_arcs(cell):
         raise CheckError(f"{cell.name}: no constraints are measured for a {cell.kind}")
 
     expected = {}
-    for kind in ("setup", "hold"):
-        expected[(f"{kind}_{data_edge}", cell.data_pin, cell.clock_pin)] = set(EDGES)
+    for pin in logic.launch_pins(cell):
+        for kind in ("setup", "hold"):
+            expected[(f"{kind}_{data_edge}", pin, cell.clock_pin)] = set(EDGES)
     for _, pin, _ in asynchronous_pins(cell):
         if cell.kind != "ff":
             raise CheckError(f"{cell.name}: recovery and removal of {pin} are measured on "
@@ -387,7 +388,8 @@ def plan(cell, written, expected, check):
     """Items to measure, grouped by the bench that runs them: the data pin, each clear or
     preset pin, then the pulses."""
     releases = {pin: ("release", key, pin, active) for key, pin, active in asynchronous_pins(cell)}
-    groups = {"data": [], **{group: [] for group in releases.values()}, "pulse": []}
+    groups = {**{("data", pin): [] for pin in logic.launch_pins(cell)},
+              **{group: [] for group in releases.values()}, "pulse": []}
 
     for timing_type, pin, related_pin in expected:
         kind = kind_of(timing_type)
@@ -400,7 +402,7 @@ def plan(cell, written, expected, check):
 
         for edge, (index_1, index_2, rows) in tables.items():
             if kind in ("setup", "hold"):
-                group, chosen = "data", widest
+                group, chosen = ("data", pin), widest
             elif kind == "min_pulse_width":
                 group, chosen = "pulse", entries(check["pulse_entries"], {edge: rows}, False)
             else:
@@ -419,8 +421,10 @@ def plan(cell, written, expected, check):
 
 def open_searches(bench, group):
     """The bench of one group, its deck loaded into the session."""
-    if group == "data":
-        return LatchConstraints(bench) if bench.cell.kind == "latch" else ConstraintBench(bench)
+    if group[0] == "data":
+        through = bench.through(group[1])
+        return LatchConstraints(through) if bench.cell.kind == "latch" \
+            else ConstraintBench(through)
     if group == "pulse":
         return PulseBench(bench)
     _, key, pin, active = group

@@ -127,7 +127,7 @@ def release(bench, params, pair, forced, offset):
 def run(bench):
     settings = bench.settings["balance"]
     cell = bench.cell
-    pair = netlist.latch_pair(bench.netlist, cell.data_pin)
+    pair = netlist.latch_pair(bench.netlist, bench.data_pin)
     level = clock_level(cell)
     bench.load("balance.sp", forced=pair[0], hold=f"{level * bench.vdd:.6g}",
                half=f"{0.5 * bench.vdd:.6g}", reltol=settings["reltol"],

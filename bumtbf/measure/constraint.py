@@ -249,19 +249,24 @@ def search_table(bench, kind, edge, searches):
 
 
 def run_part(bench, kind, edge):
-    """One part of the family: setup or hold of the data pin for one data edge."""
+    """One part of the family: setup or hold for one edge of each input that can set the
+    next state (D, and SCD and SCE of a scan cell), each at its own side states."""
     settings = bench.settings["constraint"]
-    searches = ConstraintBench(bench)
     cell = bench.cell
-    index_1, index_2, values, disturbance = search_table(bench, kind, edge, searches)
-
-    arc = {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
-           "template": settings["template"], "index_1": index_1, "index_2": index_2,
-           "tables": {f"{edge}_constraint": values.tolist()}}
-    result = {"arcs": [arc],
-              "relaxed_delay": [[*key, value] for key, value in searches.relaxed.items()]}
+    result = {"arcs": [], "relaxed_delay": []}
     if kind == "hold":
-        result["hold_disturbance"] = disturbance
+        result["hold_disturbance"] = []
+    for pin in logic.launch_pins(cell):
+        through = bench.through(pin)
+        searches = ConstraintBench(through)
+        index_1, index_2, values, disturbance = search_table(through, kind, edge, searches)
+        result["arcs"].append({
+            "pin": pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
+            "template": settings["template"], "index_1": index_1, "index_2": index_2,
+            "tables": {f"{edge}_constraint": values.tolist()}})
+        result["relaxed_delay"] += [[pin, *key, value] for key, value in searches.relaxed.items()]
+        if kind == "hold":
+            result["hold_disturbance"] += [[pin, *entry] for entry in disturbance]
     return result
 
 

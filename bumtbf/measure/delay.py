@@ -131,25 +131,75 @@ def refine(bench, output, index_1, index_2, tables, measured, point=None):
                        f"{settings['refine_rounds']} refinement rounds: " + "; ".join(misses))
 
 
+def clock_arcs(cell, output):
+    """(when, sdf_cond) of each clock arc that the kit's Liberty has for an output, or one arc
+    without a condition where it has none."""
+    found = [(when, sdf_cond) for pin, related, timing_type, when, sdf_cond in cell.arcs
+             if pin == output and related == cell.clock_pin and timing_type == "rising_edge"]
+    return found or [(None, None)]
+
+
+def slowest(tables):
+    """Per entry, the delay and transition of the side state whose delay is the longest."""
+    first = next(iter(tables.values()))
+    merged = {key: np.array(value, dtype=float) for key, value in first.items()}
+    for other in tables.values():
+        for delay_key, transition_key in (("cell_rise", "rise_transition"),
+                                          ("cell_fall", "fall_transition")):
+            later = np.asarray(other[delay_key]) > merged[delay_key]
+            merged[delay_key] = np.where(later, other[delay_key], merged[delay_key])
+            merged[transition_key] = np.where(later, other[transition_key],
+                                              merged[transition_key])
+    return merged
+
+
 def run(bench):
-    """The family: every launching arc of the cell on the kit's delay index, refined."""
+    """The family: every launching arc of the cell on the kit's delay index, refined.
+
+    A cell whose data can come through more than one input (D and SCD of a scan cell) is run
+    through each, on one index, and each of the kit's clock arcs takes the tables of the
+    input that its condition selects, or the slowest of those it allows.
+    """
     index_1, index_2 = kit.template_index(bench.header, bench.settings["delay"]["template"])
     index_1 = [x * bench.header.time_unit for x in index_1]
     index_2 = [x * bench.header.capacitance_unit for x in index_2]
-    load_deck(bench)
+    cell = bench.cell
+    benches = {pin: bench.through(pin) for pin in logic.data_inputs(cell)}
 
     arcs = []
-    for output in bench.cell.outputs:
-        measured = {}
-        tables = measure_arc(bench, output.name, index_1, index_2, measured)
-        axis_1, axis_2, tables, added = refine(bench, output.name, index_1, index_2, tables,
-                                               measured)
-        arcs.append({
-            "pin": output.name, "related_pin": bench.cell.clock_pin, "timing_type": "rising_edge",
-            "timing_sense": "non_unate", "template": bench.settings["delay"]["template"],
-            "index_1": list(axis_1), "index_2": list(axis_2), "points_added": added,
-            "tables": {key: value.tolist() for key, value in tables.items()},
-        })
+    for output in cell.outputs:
+        measured = {pin: {} for pin in benches}
+        axis_1, axis_2 = set(index_1), set(index_2)
+        for pin, through in benches.items():
+            load_deck(through)
+            tables = measure_arc(through, output.name, index_1, index_2, measured[pin])
+            found_1, found_2, _, _ = refine(through, output.name, index_1, index_2, tables,
+                                            measured[pin])
+            axis_1.update(found_1)
+            axis_2.update(found_2)
+
+        # every input on the joint index, so that the slowest is taken entry by entry
+        axis_1, axis_2 = sorted(axis_1), sorted(axis_2)
+        tables = {}
+        for pin, through in benches.items():
+            load_deck(through)
+            tables[pin] = measure_arc(through, output.name, axis_1, axis_2, measured[pin])
+        added = len(axis_1) + len(axis_2) - len(index_1) - len(index_2)
+
+        for when, sdf_cond in clock_arcs(cell, output.name):
+            allowed = [pin for pin in benches if logic.allows(cell, when, pin)]
+            if not allowed:
+                raise MeasureError(f"{cell.name}: no input is allowed by the condition "
+                                   f"{when!r} of the clock arc to {output.name}")
+            chosen = slowest({pin: tables[pin] for pin in allowed})
+            arc = {"pin": output.name, "related_pin": cell.clock_pin,
+                   "timing_type": "rising_edge", "timing_sense": "non_unate",
+                   "template": bench.settings["delay"]["template"], "index_1": list(axis_1),
+                   "index_2": list(axis_2), "points_added": added,
+                   "tables": {key: value.tolist() for key, value in chosen.items()}}
+            if when is not None:
+                arc.update(when=when, sdf_cond=sdf_cond, inputs=allowed)
+            arcs.append(arc)
     if not arcs:
-        raise MeasureError(f"{bench.cell.name} has no output")
+        raise MeasureError(f"{cell.name} has no output")
     return {"arcs": arcs}

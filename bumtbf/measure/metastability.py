@@ -411,7 +411,7 @@ def run(bench):
     # the cell's tcq0 is the later of the two launching delays, so Tw refers to one value
     launch = launching_delays(bench, transition, load, output)
     tcq0 = max(launch.values())
-    pair = netlist.latch_pair(bench.netlist, cell.data_pin)
+    pair = netlist.latch_pair(bench.netlist, bench.data_pin)
     capture.load_deck(bench)
 
     edges = {}

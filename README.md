@@ -37,9 +37,10 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 | `bumtbf char --corner typ --cells sg13g2_dfrbp_1` | build/char/CORNER/CELL/FAMILY.json, one file for each measurement family |
 | `bumtbf emit --liberty` | build/lib/CORNER/bumtbf_CORNER.lib |
 | | build/reports/metastability_CORNER.csv, one row for each cell and data edge |
+| | build/reports/scan_metastability_CORNER.csv, the same for the scan cells with data through SCD |
 | `bumtbf emit --specify` | build/verilog/CELL.v, a Verilog model of each cell with its specify block |
 
-The families are delay, capacitance, metastability, balance (the second method for tau), the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) and pulse (minimum pulse widths), and for a cell with a clear or preset pin also clear (its delay arcs), constraint_recovery and constraint_removal, each a unit of work with its own file. Units start longest first.
+The families are delay, capacitance, metastability, balance (the second method for tau), the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) and pulse (minimum pulse widths), and for a cell with a clear or preset pin also clear (its delay arcs), constraint_recovery and constraint_removal, and for a scan cell scan_metastability (the metastability and balance-point runs with data through SCD), each a unit of work with its own file. A scan cell's clock arcs are measured through D with SCE low and through SCD with SCE high, and each carries the `when` and `sdf_cond` of the kit's arc, the arc without a condition taking the slower of the two at each entry. Its constraint parts hold D, SCD and SCE, SCE with D and SCD at opposite levels. Units start longest first.
 
 `char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `--build` and `--pdk` are taken before or after the command.
 
@@ -55,8 +56,8 @@ The project needs the `signoff` command that is installed on the machine. CI run
 
 The library configuration, signoff/library.toml, judges every cell characterised at typ and is run outside CI on a build of them all:
 
-    bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1
+    bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_sdfrbpq_1,sg13g2_sdfbbp_1
     bumtbf emit --liberty --specify --corner typ
     signoff run signoff/library.toml
 
-Its metastability report is committed as reports/metastability_library_typ.csv, and its last verdict and figures are in the reference manual's results section.
+Its metastability report is committed as reports/metastability_library_typ.csv, the scan cells' figures with data through SCD as reports/scan_metastability_library_typ.csv, and its last verdict and figures are in the reference manual's results section.
