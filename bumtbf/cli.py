@@ -5,12 +5,13 @@ import sys
 from pathlib import Path
 
 from . import kit, store
+from .liberty import LibertyError, check_both_active
 
 SAMPLE = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
 # the longest units go first so that the pool ends together (doc/budget.rst)
 ORDER = ("delay", "clear", "pulse", "constraint_hold_rise", "constraint_hold_fall",
          "constraint_setup_rise", "constraint_setup_fall", "constraint_removal",
-         "metastability", "constraint_recovery", "balance", "capacitance")
+         "metastability", "constraint_recovery", "non_seq", "balance", "capacitance")
 
 
 def _names(what):
@@ -99,6 +100,11 @@ def load_families(build, corner, cell):
     try:
         loaded["constraint"] = store.merge_constraint(parts)
     except store.StoreError as error:
+        problems.append(str(error))
+
+    try:
+        check_both_active(cell, loaded)
+    except LibertyError as error:
         problems.append(str(error))
     return loaded, problems
 

@@ -1,18 +1,20 @@
 import math
 import re
 
+from . import logic
 from .files import write_whole
 
 REQUIRED_FAMILIES = ("delay", "constraint", "capacitance")
 TIMING_FAMILIES = ("delay", "clear", "constraint", "constraint_recovery", "constraint_removal",
-                   "pulse")
+                   "pulse", "non_seq")
 
 DELAY_TYPES = {"rising_edge", "falling_edge", "combinational", "combinational_rise",
                "combinational_fall", "clear", "preset", "three_state_enable",
                "three_state_disable"}
 CONSTRAINT_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling",
                     "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
-                    "min_pulse_width"}
+                    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising",
+                    "non_seq_hold_falling", "min_pulse_width"}
 TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
 
 # tables in the order they are written, and the pairs that must come together
@@ -190,10 +192,44 @@ def _attributes(cell, families):
     return result
 
 
+def check_both_active(cell, families):
+    """Outputs measured with clear and preset both active, against the levels that the ff
+    group's clear_preset_var1 and clear_preset_var2 give them."""
+    if not all(key in cell.storage for key in ("clear", "preset")):
+        return
+    where = f"{cell.name} with clear and preset both active"
+    states = {}
+    for number, state in enumerate(cell.state, 1):
+        level = cell.storage.get(f"clear_preset_var{number}")
+        if level not in ("L", "H"):
+            raise LibertyError(f"{where}: clear_preset_var{number} is {level!r}, and only L "
+                               f"and H can be held to a measurement")
+        states[state] = 1 if level == "H" else 0
+
+    runs = families.get("non_seq", {}).get("both_active")
+    if not runs:
+        raise LibertyError(f"{where}: no measurement of the outputs")
+    for run in runs:
+        for pin in cell.outputs:
+            expected = logic.evaluate(pin.function, states)
+            found = run["levels"].get(pin.name)
+            if found != expected:
+                measured = run["shares"].get(pin.name)
+                if measured is None:
+                    shown = "is not measured"
+                elif found is None:
+                    shown = f"is between the rails at {measured:.3f} VDD"
+                else:
+                    shown = f"reads {found} at {measured:.3f} VDD"
+                raise LibertyError(f"{where} ({run['first']} first, clock {run['clock']}): "
+                                   f"{pin.name} {shown}, but the ff group gives {expected}")
+
+
 def format_cell(cell, families, header):
     missing = [name for name in REQUIRED_FAMILIES if name not in families]
     if missing:
         raise LibertyError(f"{cell.name}: missing families {', '.join(missing)}")
+    check_both_active(cell, families)
 
     # timing groups by the pin that holds them
     timing = {name: [] for name in cell.pins}

@@ -42,6 +42,9 @@ FAMILIES = {
        for kind in ("recovery", "removal")},
     "pulse": Reads(("pulse",), ("pulse.sp",),
                    ("measure/pulse.py", "measure/capture.py", "measure/clear.py")),
+    "non_seq": Reads(("constraint", "non_seq"), ("non_seq.sp",),
+                     ("measure/non_seq.py", "measure/constraint.py", "measure/capture.py",
+                      "measure/clear.py")),
 }
 
 # shared inputs: settings sections besides the corner's, engine code and kit files
@@ -67,17 +70,23 @@ TIMING_TYPES = {
     "constraint_recovery": {"recovery_rising", "recovery_falling"},
     "constraint_removal": {"removal_rising", "removal_falling"},
     "pulse": {"min_pulse_width"},
+    "non_seq": {f"non_seq_{kind}_{edge}" for kind in ("setup", "hold")
+                for edge in ("rising", "falling")},
 }
 
 
-# families that only a cell with an asynchronous clear or preset has
+# families that only a cell with an asynchronous clear or preset has, and those that only a
+# cell with both has
 ASYNCHRONOUS = ("clear", "constraint_recovery", "constraint_removal")
+BOTH_ASYNCHRONOUS = ("non_seq",)
 
 
 def cell_families(cell):
     """The families that apply to a kit cell, in the order of FAMILIES."""
-    asynchronous = any(key in cell.storage for key in ("clear", "preset"))
-    return [family for family in FAMILIES if asynchronous or family not in ASYNCHRONOUS]
+    found = [key for key in ("clear", "preset") if key in cell.storage]
+    return [family for family in FAMILIES
+            if (found or family not in ASYNCHRONOUS)
+            and (len(found) == 2 or family not in BOTH_ASYNCHRONOUS)]
 
 
 class StoreError(RuntimeError):
@@ -245,6 +254,27 @@ def _check_balance(result):
             raise ValueError(f"direction {name} tau is {value!r}")
 
 
+def _check_both_active(result):
+    runs = result.get("both_active")
+    if not isinstance(runs, list) or not runs:
+        raise ValueError("the result has no runs with both clear and preset active")
+    for number, run in enumerate(runs):
+        if not isinstance(run, dict):
+            raise ValueError(f"both-active run {number} is {_kind(run)}, not an object")
+        shares, levels = run.get("shares"), run.get("levels")
+        if not isinstance(shares, dict) or not isinstance(levels, dict) or not shares \
+                or set(shares) != set(levels):
+            raise ValueError(f"both-active run {number} has no shares and levels of one "
+                             f"set of outputs")
+        for name, value in shares.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ValueError(f"both-active run {number} gives {name} as {value!r}")
+            if levels[name] not in (0, 1, None) or isinstance(levels[name], bool):
+                raise ValueError(f"both-active run {number} gives {name} the level "
+                                 f"{levels[name]!r}")
+
+
 def check_result(family, result):
     """The keys and types of a family's result that the writers need."""
     if not isinstance(result, dict):
@@ -257,6 +287,8 @@ def check_result(family, result):
         _check_balance(result)
     else:
         _check_arcs(result, family)
+    if family == "non_seq":
+        _check_both_active(result)
 
 
 def read(path, expected_hash=None):

@@ -336,13 +336,16 @@ def specify_block(cell, families, templates, point):
         if timing_type == "min_pulse_width":
             widths += pulse_widths(arc, templates, point, where)
             continue
-        kind, _, edge = timing_type.partition("_")
-        key = (arc["pin"], arc["related_pin"], EDGES[edge], PAIRS[kind])
+        name, _, edge = timing_type.rpartition("_")
+        kind = name.removeprefix("non_seq_")
+        key = (arc["pin"], arc["related_pin"], EDGES[edge], PAIRS[kind], kind != name)
         pairs.setdefault(key, {})[kind] = (where, arc)
 
-    for (pin, related, edge, order), group in pairs.items():
+    for (pin, related, edge, order, non_seq), group in pairs.items():
         ordered = {kind: group[kind] for kind in order if kind in group}
         line, note, below = timing_check((pin, related, edge), ordered, templates, point)
+        if non_seq:
+            checks.append(f"// non_seq: {pin} against {edge} {related}, both asynchronous")
         checks += [note, line] if note else [line]
         negative |= below
 

@@ -116,3 +116,44 @@ def characterised(tmp_path):
                     {"cell": cell, "corner": "typ", "family": family, "runs": 1, "seconds": 0.1,
                      "hash": store.inputs_hash(cell, "typ", family), "result": result})
     return build
+
+
+def both_active(first, clock, shares):
+    shares = dict(shares)
+    return {"first": first, "clock": clock, "shares": shares,
+            "levels": {name: 1 if value > 0.9 else 0 if value < 0.1 else None
+                       for name, value in shares.items()}}
+
+
+def non_seq_family(shares=(("Q", 0.9999), ("Q_N", 0.0001))):
+    setup = [[90e-12 + 0.15 * x - 0.02 * y for y in TRANSITIONS] for x in TRANSITIONS]
+    arcs = [{"pin": "SET_B", "related_pin": "RESET_B", "timing_type": f"non_seq_{kind}_rising",
+             "template": "CONSTRAINT_4x4", "index_1": list(TRANSITIONS),
+             "index_2": list(TRANSITIONS),
+             "tables": {"rise_constraint": [[sign * value for value in row] for row in setup]}}
+            for kind, sign in (("setup", 1), ("hold", -1))]
+    runs = [both_active(first, clock, shares) for first in ("RESET_B", "SET_B")
+            for clock in (0, 1)]
+    return {"arcs": arcs, "both_active": runs, "entries": []}
+
+
+def make_preset_results():
+    """make_results for sg13g2_sdfbbp_1: SET_B's arcs beside RESET_B's, and non_seq."""
+    results = make_results()
+    set_b = [clear_arc("Q", "preset", "negative_unate", "rise"),
+             clear_arc("Q_N", "clear", "positive_unate", "fall")]
+    for arc in set_b:
+        arc["related_pin"] = "SET_B"
+    results["clear"]["arcs"] += set_b
+    for family, base in (("constraint_recovery", 40e-12), ("constraint_removal", 30e-12)):
+        arc = dict(results[family]["arcs"][0], pin="SET_B")
+        arc["tables"] = {"rise_constraint": [[base + 0.3 * x - 0.1 * y for y in TRANSITIONS]
+                                             for x in TRANSITIONS]}
+        results[family]["arcs"].append(arc)
+    results["pulse"]["arcs"].append(pulse_arc("SET_B", {"fall_constraint": 80e-12}))
+    results["capacitance"]["pins"].update({
+        "SCD": {"rise_capacitance": 1.6e-15, "fall_capacitance": 1.6e-15},
+        "SCE": {"rise_capacitance": 3.0e-15, "fall_capacitance": 2.9e-15},
+        "SET_B": {"rise_capacitance": 5.2e-15, "fall_capacitance": 5.1e-15}})
+    results["non_seq"] = non_seq_family()
+    return results

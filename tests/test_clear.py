@@ -15,6 +15,19 @@ def test_pins_come_from_the_storage_group():
     corner = kit.corner("typ")
     assert clear.asynchronous_pins(kit.read_cell(CELL, corner)) == [("clear", "RESET_B", 0)]
     assert clear.asynchronous_pins(kit.read_cell("sg13g2_dlhq_1", corner)) == []
+    assert clear.asynchronous_pins(kit.read_cell("sg13g2_sdfbbp_1", corner)) == [
+        ("clear", "RESET_B", 0), ("preset", "SET_B", 0)]
+
+
+def test_deck_holds_the_other_pin_inactive():
+    # side states that hold SET_B low would preset the cell in RESET_B's deck
+    cell = kit.read_cell("sg13g2_sdfbbp_1", kit.corner("typ"))
+    bench = type("Bench", (), {"cell": cell, "vdd": 1.2,
+                               "side": {"RESET_B": 1, "SCD": 1, "SCE": 0, "SET_B": 0}})
+    assert clear.side_sources(bench, ("RESET_B",)).splitlines() == [
+        "v_SCD SCD 0 1.2", "v_SCE SCE 0 0", "v_SET_B SET_B 0 1.2"]
+    assert clear.side_sources(bench, ("SET_B",)).splitlines() == [
+        "v_RESET_B RESET_B 0 1.2", "v_SCD SCD 0 1.2", "v_SCE SCE 0 0"]
 
 
 @pytest.mark.parametrize("active, level, expected", [

@@ -8,9 +8,11 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from bumtbf import kit
+from bumtbf import kit, store
 from bumtbf.liberty import LibertyError, number, write_library
 from bumtbf.table import interpolate
+
+from conftest import make_preset_results
 
 CELL = "sg13g2_dfrbp_1"
 GENERATOR = "bumtbf emit --liberty"
@@ -493,6 +495,119 @@ def test_garbled_input_raises(tmp_path, header, corner, cell, garble, message):
         write_library(path, header, corner, [(cell, families)], generator=GENERATOR)
     assert not path.exists()
     assert not list(tmp_path.iterdir())
+
+
+# the preset pin of sg13g2_sdfbbp_1
+
+PRESET_CELL = "sg13g2_sdfbbp_1"
+
+
+def preset_families():
+    results = make_preset_results()
+    parts = {name: results.pop(name) for name in store.CONSTRAINT_PARTS}
+    results["constraint"] = store.merge_constraint(parts)
+    return results
+
+
+def preset_timing(library, pin, related, timing_type):
+    cell = library.get_group("cell", PRESET_CELL)
+    groups = [group for group in cell.get_group("pin", pin).get_groups("timing")
+              if str(group["related_pin"]).strip('"') == related
+              and str(group["timing_type"]) == timing_type]
+    assert len(groups) == 1, (pin, related, timing_type)
+    return groups[0]
+
+
+def test_preset_arcs_and_non_seq_checks(tmp_path, header, corner):
+    path = write_library(tmp_path / "bumtbf_typ.lib", header, corner,
+                         [(kit.read_cell(PRESET_CELL, corner), preset_families())])
+    library = parse_liberty(path.read_text())
+    cell = library.get_group("cell", PRESET_CELL)
+    assert {a.name: str(a.value).strip('"') for a in cell.get_group("ff").attributes} == {
+        "clear": "!RESET_B", "clear_preset_var1": "H", "clear_preset_var2": "L",
+        "clocked_on": "CLK", "next_state": "(SCE*SCD)+(!SCE*D)", "preset": "!SET_B"}
+
+    for pin, related, timing_type, sense, tables in [
+            ("Q", "SET_B", "preset", "negative_unate", ["cell_rise", "rise_transition"]),
+            ("Q_N", "SET_B", "clear", "positive_unate", ["cell_fall", "fall_transition"]),
+            ("Q", "RESET_B", "clear", "positive_unate", ["cell_fall", "fall_transition"]),
+            ("Q_N", "RESET_B", "preset", "negative_unate", ["cell_rise", "rise_transition"])]:
+        group = preset_timing(library, pin, related, timing_type)
+        assert str(group["timing_sense"]) == sense
+        assert [table.group_name for table in group.groups] == tables
+
+    for timing_type in ("recovery_rising", "removal_rising"):
+        group = preset_timing(library, "SET_B", "CLK", timing_type)
+        assert [table.group_name for table in group.groups] == ["rise_constraint"]
+    group = preset_timing(library, "SET_B", "SET_B", "min_pulse_width")
+    assert [table.group_name for table in group.groups] == ["fall_constraint"]
+
+    # conftest's setup is 90 ps + 0.15 x - 0.02 y, and hold its negation
+    for timing_type, sign in (("non_seq_setup_rising", 1), ("non_seq_hold_rising", -1)):
+        group = preset_timing(library, "SET_B", "RESET_B", timing_type)
+        assert "timing_sense" not in group
+        assert [table.group_name for table in group.groups] == ["rise_constraint"]
+        table = group.get_group("rise_constraint")
+        assert table.get_array("values").tolist()[1][0] == pytest.approx(
+            sign * (0.09 + 0.15 * 0.51636 - 0.02 * 0.0186), abs=1e-6)
+
+    pins = f"[llength [get_lib_pins bumtbf_typ/{PRESET_CELL}/*]]"
+    output = run_sta(tmp_path, f"read_liberty {path}\nputs \"pins {pins}\"\n")
+    assert "Warning" not in output and "Error" not in output, output
+    assert "pins 10" in output, output
+
+
+def garble_non_seq_missing(families):
+    del families["non_seq"]
+
+
+def garble_non_seq_levels_swapped(families):
+    for run in families["non_seq"]["both_active"]:
+        run["levels"] = {"Q": 0, "Q_N": 1}
+
+
+def garble_non_seq_unknown_related_pin(families):
+    families["non_seq"]["arcs"][0]["related_pin"] = "RESET"
+
+
+def garble_non_seq_on_an_output(families):
+    families["non_seq"]["arcs"][1]["pin"] = "Q"
+
+
+def garble_non_seq_nan(families):
+    families["non_seq"]["arcs"][0]["tables"]["rise_constraint"][2][1] = math.nan
+
+
+def garble_non_seq_in_nanoseconds(families):
+    table = families["non_seq"]["arcs"][1]["tables"]["rise_constraint"]
+    table[:] = [[value * 1e9 for value in row] for row in table]
+
+
+def garble_set_b_pulse_missing_capacitance(families):
+    del families["capacitance"]["pins"]["SET_B"]
+
+
+def garble_clear_preset_twice(families):
+    families["clear"]["arcs"].append(copy.deepcopy(families["clear"]["arcs"][2]))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_non_seq_missing, "no measurement of the outputs"),
+    (garble_non_seq_levels_swapped, "Q reads 0 at 1.000 VDD, but the ff group gives 1"),
+    (garble_non_seq_unknown_related_pin, "has no pin RESET"),
+    (garble_non_seq_on_an_output, "must end on an input"),
+    (garble_non_seq_nan, "non-finite"),
+    (garble_non_seq_in_nanoseconds, "rise_constraint values reaches"),
+    (garble_set_b_pulse_missing_capacitance, "no capacitance for input SET_B"),
+    (garble_clear_preset_twice, "SET_B->Q preset given twice"),
+])
+def test_garbled_preset_input_raises(tmp_path, header, corner, garble, message):
+    families = preset_families()
+    garble(families)
+    path = tmp_path / "bumtbf_typ.lib"
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        write_library(path, header, corner, [(kit.read_cell(PRESET_CELL, corner), families)])
+    assert not path.exists()
 
 
 FAULTS = sorted((Path(__file__).resolve().parent / "faults").glob("*.patch"))

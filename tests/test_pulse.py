@@ -94,6 +94,12 @@ def test_pulsed_pins_come_from_the_cell():
     assert {(item.level, item.before, item.after, item.clock[2])
             for item in flip_flop[("RESET_B", "fall_constraint")]} == {(0, 1, 0, 0), (0, 1, 0, 1)}
 
+    both = pulse.pulses(kit.read_cell("sg13g2_sdfbbp_1", corner))
+    assert sorted(both) == [("CLK", "fall_constraint"), ("CLK", "rise_constraint"),
+                            ("RESET_B", "fall_constraint"), ("SET_B", "fall_constraint")]
+    assert {(item.level, item.before, item.after, item.clock[2])
+            for item in both[("SET_B", "fall_constraint")]} == {(0, 0, 1, 0), (0, 0, 1, 1)}
+
     latch = pulse.pulses(kit.read_cell("sg13g2_dlhq_1", corner))
     assert list(latch) == [("GATE", "rise_constraint")]
 

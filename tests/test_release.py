@@ -41,6 +41,24 @@ def searches(boundary, settings=SETTINGS):
     return found
 
 
+@pytest.mark.parametrize("key, pin, kept, data", [
+    ("clear", "RESET_B", 0, "1.2"), ("preset", "SET_B", 1, "0")])
+def test_release_captures_the_other_state(key, pin, kept, data):
+    # the clock edge after the release must store the state that the pin did not hold,
+    # with the other pin inactive
+    loaded = {}
+    bench = type("Bench", (), {
+        "cell": kit.read_cell("sg13g2_sdfbbp_1", kit.corner("typ")), "vdd": 1.2,
+        "settings": kit.load_settings(), "side": {"RESET_B": 1, "SCD": 1, "SCE": 0, "SET_B": 1},
+        "load": lambda deck, **fields: loaded.update(fields, deck=deck)})
+    found = ReleaseBench(bench, key, pin, 0)
+    assert (found.output, found.kept, found.captured) == ("Q", kept, 1 - kept)
+    assert (loaded["deck"], loaded["pin"], loaded["data_level"]) == ("release.sp", pin, data)
+    other = "SET_B" if pin == "RESET_B" else "RESET_B"
+    assert f"v_{other} {other} 0 1.2" in loaded["side_sources"].splitlines()
+    assert f"v_{pin} " not in loaded["side_sources"]
+
+
 def test_recovery_finds_the_pushout_boundary():
     bench = searches(180e-12)
     assert bench.recovery(TRANSITION, TRANSITION, 100e-12) == pytest.approx(180e-12, abs=0.1e-12)

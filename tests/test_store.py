@@ -55,7 +55,10 @@ def test_changed_setting_redoes_only_its_family(tmp_path):
     assert changed(same, hashes(settings_path=settings)) == ["balance"]
     settings.write_text(text.replace("max_doublings = 6", "max_doublings = 7"))
     assert changed(same, hashes(settings_path=settings)) == sorted(
-        [*store.CONSTRAINT_PARTS, *store.RELEASES])
+        [*store.CONSTRAINT_PARTS, *store.RELEASES, "non_seq"])
+    settings.write_text(text.replace('template = "CONSTRAINT_4x4"\nload_ff = 4.0\n',
+                                     'template = "CONSTRAINT_4x4"\nload_ff = 5.0\n'))
+    assert changed(same, hashes(settings_path=settings)) == ["non_seq"]
     settings.write_text(text.replace("max_evaluations = 20", "max_evaluations = 21"))
     assert changed(same, hashes(settings_path=settings)) == ["pulse"]
     settings.write_text(text.replace("refine_rounds = 3", "refine_rounds = 4"))
@@ -90,14 +93,17 @@ def test_changed_module_redoes_only_its_family(tmp_path, monkeypatch):
     assert changed(same, edit("measure/capacitance.py")) == ["capacitance"]
     same = hashes()
     assert changed(same, edit("measure/constraint.py")) == sorted(
-        [*store.CONSTRAINT_PARTS, *store.RELEASES])
+        [*store.CONSTRAINT_PARTS, *store.RELEASES, "non_seq"])
     same = hashes()
     assert changed(same, edit("measure/capture.py")) == sorted(
-        [*store.CONSTRAINT_PARTS, *store.RELEASES, "metastability", "pulse"])
+        [*store.CONSTRAINT_PARTS, *store.RELEASES, "metastability", "non_seq", "pulse"])
     same = hashes()
-    assert changed(same, edit("measure/clear.py")) == sorted(["clear", *store.RELEASES, "pulse"])
+    assert changed(same, edit("measure/clear.py")) == sorted(
+        ["clear", *store.RELEASES, "non_seq", "pulse"])
     same = hashes()
     assert changed(same, edit("measure/pulse.py")) == ["pulse"]
+    same = hashes()
+    assert changed(same, edit("measure/non_seq.py")) == ["non_seq"]
     same = hashes()
     assert changed(same, edit("fit.py")) == ["metastability"]
     same = hashes()

@@ -9,7 +9,7 @@ import pytest
 from bumtbf import cli, kit, store
 from bumtbf.verilog import Point, VerilogError, format_model, table_value, template_variables
 
-from conftest import LOADS, TRANSITIONS, make_results
+from conftest import LOADS, TRANSITIONS, make_preset_results, make_results
 
 CELL = "sg13g2_dfrbp_1"
 GENERATOR = "bumtbf emit --specify --corner typ"
@@ -383,6 +383,62 @@ def test_release_of_one_control_lets_the_other_act(tmp_path, corner, templates):
         ("both", "10"), ("clear_alone", "01"), ("preset_alone", "10"), ("released", "10"),
         ("clocked", "01")]
     yosys_reads(tmp_path / "model.v")
+
+
+def preset_families():
+    results = make_preset_results()
+    parts = {name: results.pop(name) for name in store.CONSTRAINT_PARTS}
+    results["constraint"] = store.merge_constraint(parts)
+    return results
+
+
+def test_preset_paths_and_non_seq_checks(tmp_path, corner, templates):
+    text = model(kit.read_cell("sg13g2_sdfbbp_1", corner), preset_families(), templates)
+
+    # conftest's planes at 100 ps and 10 fF: clear and preset 258 ps, SET_B recovery 60 ps
+    # and removal 50 ps, SET_B width 240 ps, non_seq setup 103 ps and hold -103 ps
+    lines = specify_lines(text)
+    assert "(negedge SET_B => (Q +: 1'b1)) = 0.258;" in lines
+    assert "(negedge SET_B => (Q_N +: 1'b0)) = 0.258;" in lines
+    assert "(negedge RESET_B => (Q +: 1'b0)) = 0.258;" in lines
+    assert "$recrem(posedge SET_B, posedge CLK, 0.060, 0.050);" in lines
+    assert "$width(negedge SET_B, 0.240);" in lines
+    at = lines.index("$setuphold(posedge RESET_B, posedge SET_B, 0.103, -0.103);")
+    assert lines[at - 1] == "// non_seq: SET_B against posedge RESET_B, both asynchronous"
+    assert any("+neg_tchk" in line for line in lines)
+
+    path = compile_model(tmp_path, text)
+    yosys_reads(path)
+
+
+def drop_non_seq_tables(families):
+    families["non_seq"]["arcs"][0]["tables"] = {}
+
+
+def non_seq_unknown_related_pin(families):
+    families["non_seq"]["arcs"][1]["related_pin"] = "RESET"
+
+
+def non_seq_in_ns(families):
+    table = families["non_seq"]["arcs"][1]["tables"]["rise_constraint"]
+    table[:] = [[value * 1e9 for value in row] for row in table]
+
+
+def non_seq_unknown_type(families):
+    families["non_seq"]["arcs"][0]["timing_type"] = "non_seq_setup_either"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (drop_non_seq_tables, "non_seq arc RESET_B->SET_B non_seq_setup_rising: no tables"),
+    (non_seq_unknown_related_pin, "non_seq_hold_rising: sg13g2_sdfbbp_1 has no pin RESET"),
+    (non_seq_in_ns, "non_seq_hold_rising rise_constraint is -0.103 s"),
+    (non_seq_unknown_type, "non_seq_setup_either: unknown timing_type"),
+])
+def test_garbled_preset_arc_is_refused(corner, templates, garble, message):
+    families = preset_families()
+    garble(families)
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        model(kit.read_cell("sg13g2_sdfbbp_1", corner), families, templates)
 
 
 # refusals

@@ -46,9 +46,15 @@ def data_level(cell, state):
 
 
 def side_sources(bench, pins):
-    """The side sources of the bench without the pins that a deck drives itself."""
+    """The side sources of the bench without the pins that a deck drives itself.
+
+    Every clear or preset pin that the deck does not drive is held at its inactive level,
+    whatever the bench's side states give it.
+    """
+    levels = dict(bench.side)
+    levels.update({pin: 1 - active for _, pin, active in asynchronous_pins(bench.cell)})
     return "\n".join(f"v_{name} {name} 0 {level * bench.vdd:.6g}"
-                     for name, level in bench.side.items() if name not in pins)
+                     for name, level in levels.items() if name not in pins)
 
 
 def load_deck(bench, key, pin, active):
@@ -109,6 +115,21 @@ def worst_point(bench, key, transition, load, output):
                   for level in (0, 1)])
 
 
+def refine(bench, output, index_1, index_2, tables, measured, point):
+    """The delay family's refinement, with the clear family's own number of rounds.
+
+    The worst of the two clock levels kinks wherever they swap, and on the SET_B to Q_N arc
+    of sg13g2_sdfbbp_1 such a kink still missed after the delay family's three rounds.
+    """
+    settings = bench.settings
+    rounds = settings["clear"]["refine_rounds"]
+    bench.settings = dict(settings, delay=dict(settings["delay"], refine_rounds=rounds))
+    try:
+        return delay.refine(bench, output, index_1, index_2, tables, measured, point)
+    finally:
+        bench.settings = settings
+
+
 def arc_kind(active, level):
     """timing_type and timing_sense of the arc from a pin's active edge to an output level."""
     timing_type = "preset" if level else "clear"
@@ -136,8 +157,8 @@ def run(bench):
 
             measured = {}
             tables = delay.measure_arc(bench, output.name, index_1, index_2, measured, point)
-            axis_1, axis_2, tables, added = delay.refine(bench, output.name, index_1, index_2,
-                                                         tables, measured, point)
+            axis_1, axis_2, tables, added = refine(bench, output.name, index_1, index_2,
+                                                   tables, measured, point)
             # the delay family's grid holds both edges, the arc one
             tables = {name: values for name, values in tables.items()
                       if not np.isnan(values).all()}
