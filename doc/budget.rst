@@ -85,6 +85,24 @@ sg13g2_dfrbp_2 takes fewer delay runs than sg13g2_dfrbp_1 (195 against 258), bec
 
 The six cells at one corner are projected from these figures. The four cells characterised so far take 6,736 runs and 5,289 unit-seconds (sg13g2_dfrbp_1 and sg13g2_dlhq_1 from the run of commit 414145a above). sg13g2_sdfrbpq_1 is taken as sg13g2_dfrbpq_1 plus eight constraint parts for SCD and SCE and a second metastability run on the scan path, about 2,900 runs and 3,400 s. sg13g2_sdfbbp_1 is taken as sg13g2_dfrbp_2 plus the same eight parts, the SET_B arcs, recovery, removal and pulse width and the non_seq checks, about 4,000 runs and 4,700 s. The six cells are then about 13,600 runs and 13,400 unit-seconds, which at 87 percent of eight cores is about 32 minutes for one corner. This is an estimate until the scan cells are characterised.
 
+The asynchronous families of sg13g2_sdfbbp_1
+---------------------------------------------
+
+``bumtbf char --cells sg13g2_sdfbbp_1 --corner typ --only clear,constraint_recovery,constraint_removal,pulse,non_seq --jobs 3`` at commit 8d80bda ran in 26 minutes of wall-clock time on three cores, while other work loaded the machine. The clear family set the pace: it measures four arcs, and the SET_B to Q_N arc needed five added index points.
+
+======================  =====  ===========
+family                  runs   time (s)
+======================  =====  ===========
+clear                   982    1561
+constraint_recovery     286    319
+constraint_removal      428    464
+pulse                   188    211
+non_seq                 426    573
+all                     2310   3128
+======================  =====  ===========
+
+non_seq runs four both-active runs and 16 entries at two clock levels of about 13 runs each. The hold searches take no runs of their own, because they start from the setup searches' guesses and reuse their runs.
+
 Single runs
 -----------
 

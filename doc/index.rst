@@ -56,6 +56,20 @@ Recovery and removal of RESET_B against the rising CLK are their own families (c
 
 The pulse family measures min_pulse_width of CLK high and low and of RESET_B low (and GATE high on a latch) on the kit's 4-point index of the pulsed pin's transition. A run passes when the output ends within 10 percent of VDD of the state that the pulse must set or keep, and each table takes the widest of the states that it was run in. The width is found by bisection to 0.1 ps within 20 runs. The search starts at the full ramp, because a narrower pulse would not reach the far rail and so would not have the table's transition on both edges, and ends at the full ramp plus the cell's delay. At the slow transitions the width is therefore the full ramp (1.667 times the transition).
 
+The preset pin
+^^^^^^^^^^^^^^
+
+sg13g2_sdfbbp_1 has SET_B beside RESET_B. Its ff group gives clear "!RESET_B", preset "!SET_B", clear_preset_var1 H and clear_preset_var2 L. The clear family measures SET_B to Q as preset (negative_unate, cell_rise and rise_transition) and SET_B to Q_N as clear (positive_unate, cell_fall and fall_transition) beside the two RESET_B arcs. Every deck that drives one of the two pins holds the other at its inactive level, whatever the side states give it. The worst of the two clock levels has a kink where the levels swap, and on SET_B to Q_N (fall_transition at 3.8 fF, between the 1.263 and 2.507 ns rows) the delay family's three rounds of refinement still missed by 2.45 ps, so the clear family has six rounds of its own. Recovery, removal and the minimum pulse width of SET_B follow those of RESET_B. The release of SET_B is timed against a clock edge that stores 0 (D low with SCE low), so Q is kept high for removal and falls for recovery.
+
+With both pins active
+^^^^^^^^^^^^^^^^^^^^^
+
+The non_seq family belongs to cells with both a clear and a preset pin. It first runs the cell with both pins active, asserted in either order at either clock level, and keeps the levels of Q and Q_N in its file. On sg13g2_sdfbbp_1 they are 1 and 0 in all four runs. emit refuses a cell whose measured levels differ from those that clear_preset_var1 and clear_preset_var2 give, and the written ff group carries both attributes as the kit's Liberty has them.
+
+It then measures non_seq_setup_rising and non_seq_hold_rising of SET_B against RESET_B, with rise_constraint tables on the kit's 4 by 4 index of SET_B transition by RESET_B transition. The constrained event is the release of SET_B, the pin that holds the cell while both are low, and the related event is the release of RESET_B. The offset is RESET_B's 50 percent time minus SET_B's, so a positive offset releases SET_B first. The cell ends cleared when SET_B leads by enough and stays preset when it trails by enough. A run counts by Q at its end, within 10 percent of VDD of a rail, and a run that ends between the rails counts against both checks. The setup time is the offset above which Q ends low, so it is positive where SET_B must lead. The hold time is -(the offset below which Q ends high), so it is negative where SET_B may lead. Q ends at one rail or the other 0.1 ps either side of the boundary, so the criterion gives its side alone, as in removal, and at one clock level the two boundaries coincide. The hold search starts from the setup search's guess and reuses its runs. Each entry takes the larger value of CLK low and CLK high, and CLK low gives the later boundary at every entry, so the written setup and hold differ in magnitude by the spread between the clock levels (15.7 to 40.9 ps).
+
+The final-level rule does not bound the output on the way. Just inside the hold boundary Q falls to the low rail and comes back: at the first entry with CLK low, 10 ps before the boundary, Q dipped to -0.01 VDD before it settled high. A rule on the kept output's dip, as removal uses, gives holds nearer the kit's (see The asynchronous pins of sg13g2_sdfbbp_1).
+
 Latches
 -------
 
@@ -141,7 +155,7 @@ fall   96.465 ps  3.16e-13 to 1e-16 s, 8 pts   59.27 ps    65.02 ps
 Results
 -------
 
-Results are kept in build/char/CORNER/CELL/FAMILY.json, one file for each family, written under a temporary name and renamed when complete. The families are delay, capacitance, metastability and the constraint family, which runs as four units of work (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) so that workers can share it. ``--only constraint`` stands for the four parts, and emit merges them into the setup_rising and hold_rising arcs.
+Results are kept in build/char/CORNER/CELL/FAMILY.json, one file for each family, written under a temporary name and renamed when complete. The families are delay, capacitance, metastability and the constraint family, which runs as four units of work (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) so that workers can share it. ``--only constraint`` stands for the four parts, and emit merges them into the setup_rising and hold_rising arcs. A cell with both a clear and a preset pin also has the non_seq family.
 
 Each file records a hash of what its family reads: the settings sections of the kit, the simulation, the corner and the family, its decks and measuring modules, the engine (spice.py, bench.py, kit.py, logic.py and the waveform measurements), the kit's model, .spiceinit, LEF and Liberty files, the prepared netlist of the cell and the package version. A change to one family's code therefore redoes that family alone. A family whose file has the current hash is not simulated again. The record's cell, corner and family must match its place and its result must have the shape that the writer takes, which store checks once when it reads the file. char simulates a damaged or stale family again, and emit refuses the cell in one line for each problem and exits with status 1.
 
@@ -152,7 +166,7 @@ The written Liberty (build/lib/CORNER/bumtbf_CORNER.lib) has the kit's header, v
 Verilog models
 --------------
 
-``bumtbf emit --specify`` writes one model per cell in build/verilog/CELL.v from the same families as the Liberty. Its functional body is built from the ff or latch group and the pins' functions, and its specify block holds the clock-to-Q paths, the clear and preset paths, a latch's D to Q path, ``$setuphold`` for each setup and hold pair, ``$recrem`` for recovery and removal, and ``$width`` for each minimum pulse width, each only where the families hold that arc. Every value is its Liberty table interpolated at a 100 ps input transition and a 10 fF load, by the same interpolation that the tests hold off the grid, and written in ns with three decimals. Where the rise and fall tables of a setup or hold differ, the larger value is written and a comment says which edge it came from. Inverted outputs are written without a polarity, because Yosys reads ``-:`` as a part select. signoff reads the models with the Liberty (its logic and liberty checks).
+``bumtbf emit --specify`` writes one model per cell in build/verilog/CELL.v from the same families as the Liberty. Its functional body is built from the ff or latch group and the pins' functions, and its specify block holds the clock-to-Q paths, the clear and preset paths, a latch's D to Q path, ``$setuphold`` for each setup and hold pair, ``$recrem`` for recovery and removal, and ``$width`` for each minimum pulse width, each only where the families hold that arc. The non_seq pair is written as ``$setuphold(posedge RESET_B, posedge SET_B, setup, hold)`` under a comment that names it, because the check's reference event and data event are then the two releases, as in Liberty. Its hold is negative, so a simulator keeps it only with negative timing checks enabled. With both controls active the functional body sets Q and Q_N to clear_preset_var1 and clear_preset_var2, and a second block lets the remaining control take over when one is released. Every value is its Liberty table interpolated at a 100 ps input transition and a 10 fF load, by the same interpolation that the tests hold off the grid, and written in ns with three decimals. Where the rise and fall tables of a setup or hold differ, the larger value is written and a comment says which edge it came from. Inverted outputs are written without a polarity, because Yosys reads ``-:`` as a part select. signoff reads the models with the Liberty (its logic and liberty checks).
 
 Verification
 ------------
@@ -235,3 +249,34 @@ sg13g2_dfrbp_2   6.20            65.74 ps      61.82 ps      65.74 ps  7.928   2
 ===============  ==============  ============  ============  ========  ======  ==========  ===========
 
 Tw is in ps. The balance-point tau, which sees only the master pair and what hangs on it, grows with the gate width on net5: 63.25, 65.59 and 66.82 ps for 2.70, 4.56 and 6.20 um, so the slave's load on net4 slows the master's regeneration, and the larger Q_N driver of sg13g2_dfrbp_2 costs 1.9 percent of tau against sg13g2_dfrbp_1. The fitted tau of each edge follows the same order. tcq0 at 4 fF is longer on sg13g2_dfrbp_2 (241.83 against 203.40 ps). Its net5 carries more gate and its net1 inverter is smaller (0.64 and 1.0 um against 0.74 and 1.12 um), which slows the stages ahead of the doubled output drivers, while at 4 fF the stronger output gains little. No run separated these two parts. Tw of sg13g2_dfrbp_2 is the smaller, in part because its windows are referred to that later tcq0.
+
+The asynchronous pins of sg13g2_sdfbbp_1
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The clear, constraint_recovery, constraint_removal, pulse and non_seq families of sg13g2_sdfbbp_1 were characterised from the tree of commit 8d80bda with ``bumtbf char --cells sg13g2_sdfbbp_1 --corner typ --only clear,constraint_recovery,constraint_removal,pulse,non_seq --jobs 3``. The cell's D path (delay, constraint, metastability, balance and capacitance) is not characterised yet, so emit refuses the cell, and the figures below were read from a Liberty written by liberty.write_library from these five families alone. In the kit's order, entry [i,j] of a constraint table is the constrained pin's transition i and the related pin's transition j (18.6 ps, 516 ps, 1.263 ns, 2.507 ns), and of a delay table the transition i and load j of the 7 by 7 index. Times are in ps.
+
+=================================  =======  ========  ========
+table                              entry    bumtbf    kit
+=================================  =======  ========  ========
+SET_B to Q, preset, cell_rise      [0,0]    117.8     122.9
+SET_B to Q, preset, cell_rise      [6,6]    1344.6    1328.0
+SET_B to Q_N, clear, cell_fall     [0,0]    78.3      81.6
+SET_B to Q_N, clear, cell_fall     [6,6]    1169.4    1184.7
+recovery_rising of SET_B           [0,0]    31.5      19.6
+recovery_rising of SET_B           [3,3]    339.1     368.9
+recovery_rising of SET_B           [3,0]    1079.1    951.7
+removal_rising of SET_B            [0,0]    27.9      39.1
+removal_rising of SET_B            [3,3]    94.8      124.0
+min_pulse_width of SET_B           [0]      93.6      92.6
+non_seq_setup_rising               [0,0]    104.3     97.8
+non_seq_setup_rising               [3,3]    377.4     318.8
+non_seq_setup_rising               [0,3]    106.1     316.5
+non_seq_hold_rising                [0,0]    -88.6     -78.2
+non_seq_hold_rising                [3,3]    -336.5    -277.4
+non_seq_hold_rising                [0,3]    -70.5     -46.7
+=================================  =======  ========  ========
+
+The SET_B delays and transitions agree with the kit within 4.1 percent at the entries compared, and the RESET_B arcs of this cell within 8.2 percent. Recovery and removal of SET_B agree less well: recovery is 10.6 to 21.9 ps longer on the first three diagonal entries, 29.8 ps shorter at [3,3] and 127 ps longer at [3,0], and removal is 11 to 29 ps shorter at every entry compared, while the same rules give RESET_B's within 5.1 percent. No run has isolated the cause.
+
+The non_seq setup is 6.5 ps above the kit's at [0,0] and 58.7 ps above at [3,3], and with a fast SET_B it does not grow with the RESET_B transition as the kit's does. At [0,3] the kit asks SET_B to lead by 316.5 ps where the cell already ends cleared at 106.1 ps. With the slow RESET_B the hand-over is slow: in direct runs at [0,3] with CLK low, Q fell 309.6 ps after SET_B's 50 percent time at the boundary and 164.8 ps after it with SET_B 1 ns ahead, while at [0,0] it fell 158.5 ps after SET_B at the boundary as well as 1 ns ahead. A pushout rule, as recovery uses, would therefore move setup towards the kit's at slow RESET_B transitions, and the final-level rule does not. On the hold side a rule that keeps Q within 10 percent of VDD, found by bisection on Q's lowest level after the releases in direct runs of the same deck and taken over both clock levels, gives -75.1, -161.5, -229.4 and -315.6 ps on the diagonal (kit -78.2, -155.3, -210.5 and -277.4 ps), -60.5 ps at [0,3] (kit -46.7) and -453.4 ps at [3,0] (kit -441.7), against -88.6 to -490.3 ps by the final level.
+
