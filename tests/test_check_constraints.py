@@ -660,3 +660,12 @@ def test_real_setup_item_matches_search(tmp_path):
     agreement = (settings["check"]["tolerance_ps"] + settings["constraint"]["tolerance_ps"]) * 1e-12
     assert 50e-12 < result["bisected"] < 300e-12
     assert abs(result["bisected"] - result["searched"]) <= agreement
+
+
+def test_scan_cell_expects_setup_and_hold_of_every_launch_input():
+    cell = kit.read_cell("sg13g2_sdfrbpq_1", kit.corner("typ"))
+    expected = constraints.expected_arcs(cell)
+    for pin in ("D", "SCD", "SCE"):
+        for kind in ("setup_rising", "hold_rising"):
+            assert expected[(kind, pin, "CLK")] == {"rise", "fall"}
+    assert ("recovery_rising", "RESET_B", "CLK") in expected
