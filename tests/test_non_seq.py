@@ -60,7 +60,7 @@ class Model(non_seq.NonSeqBench):
     leads RESET_B by more than the clock level's boundary, and between the rails within
     the band above it."""
 
-    def __init__(self, bench, boundaries, band=0.0, both=1.0):
+    def __init__(self, bench, boundaries, band=0.0, both=1.0, glitch=0.0, slow=0.0):
         self.bench = bench
         self.settings = bench.settings["non_seq"]
         self.load = 4e-15
@@ -69,13 +69,23 @@ class Model(non_seq.NonSeqBench):
         self.dominant = None
         self.finals = {}
         self.boundaries, self.band, self.both = boundaries, band, both
+        self.glitch, self.slow = glitch, slow
         self.offsets = []
 
     def run(self, first, clock, dominant, transition_dominant, transition_other, offset):
+        """Q falls 100 ps after SET_B's release where it ends cleared, 30 ps later within
+        slow of the boundary; kept high, it dips by half of VDD within glitch of it."""
         self.offsets.append(offset)
         boundary = self.boundaries[clock]
         final = 0.0 if offset > boundary + self.band else 0.5 if offset > boundary else 1.0
-        return {"Q": self.both, "Q_N": 1 - self.both}, {"Q": final, "Q_N": 1 - final}
+        peak = abs(final - self.both)
+        if final == 1.0 and offset > boundary - self.glitch:
+            peak = 0.5
+        crossing = None
+        if final == 0.0:
+            crossing = 130e-12 if offset <= boundary + self.band + self.slow else 100e-12
+        return ({"Q": self.both, "Q_N": 1 - self.both}, {"Q": final, "Q_N": 1 - final}, peak,
+                crossing)
 
 
 def family(bench, monkeypatch, *arguments, **options):
@@ -128,6 +138,22 @@ def test_runs_between_the_rails_fail_both(bench, monkeypatch):
 def test_hold_reuses_the_runs_of_setup(bench, monkeypatch):
     _, model = family(bench, monkeypatch, {0: 88e-12, 1: 88e-12})
     assert len(model.offsets) == len(model.finals) + 4
+
+
+def test_hold_fails_where_the_kept_output_dips(bench, monkeypatch):
+    # Q ends high within 20 ps of the boundary but dips by half of VDD there
+    result, _ = family(bench, monkeypatch, {0: 70e-12, 1: 70e-12}, glitch=20e-12)
+    found = tables(result)
+    assert found["non_seq_hold_rising"][0][0] == pytest.approx(-50e-12, abs=0.1e-12)
+    assert found["non_seq_setup_rising"][0][0] == pytest.approx(70e-12, abs=0.1e-12)
+
+
+def test_setup_fails_where_the_hand_over_is_pushed_out(bench, monkeypatch):
+    # within 25 ps of the boundary Q falls 30 percent later than with SET_B far ahead
+    result, _ = family(bench, monkeypatch, {0: 70e-12, 1: 70e-12}, slow=25e-12)
+    found = tables(result)
+    assert found["non_seq_setup_rising"][0][0] == pytest.approx(95e-12, abs=0.1e-12)
+    assert found["non_seq_hold_rising"][0][0] == pytest.approx(-70e-12, abs=0.1e-12)
 
 
 # both pins active

@@ -3,7 +3,7 @@ import numpy as np
 from .. import kit, logic
 from . import capture, clear
 from .constraint import SearchError, predict, search
-from .waveform import MeasureError
+from .waveform import MeasureError, first_crossing
 
 # letter of each pin's times and ramp in the deck
 LETTERS = {"clear": "c", "preset": "p"}
@@ -81,7 +81,21 @@ class NonSeqBench:
             values = bench.vector(pin.name) / bench.vdd
             both[pin.name] = float(np.interp(held, time, values))
             final[pin.name] = float(values[-1])
-        return both, final
+
+        # the state output after the first release: its largest excursion from the level
+        # held while both pins were active, and its first crossing of half VDD after the
+        # dominant pin's 50 percent release
+        values = bench.vector(self.output) / bench.vdd
+        released = min(times[f"u{mark}"], times[f"u{late}"])
+        after = values[time >= released]
+        held_level = round(both[self.output])
+        peak = float(np.max(np.abs(after - held_level))) if after.size else 0.0
+        start = times[f"u{mark}"] + 0.5 * ramp_dominant
+        try:
+            crossing = first_crossing(time, values, 0.5, -1 if held_level else 1, start) - start
+        except RuntimeError:
+            crossing = None
+        return both, final, peak, crossing
 
     def level(self, share):
         """1 or 0 where a share of VDD lies within the rail share of that rail, else None."""
@@ -98,7 +112,7 @@ class NonSeqBench:
         found = []
         for first in clear.STATES:
             for clock in (0, 1):
-                shares, _ = self.run(first, clock, first, transition, transition, 0.0)
+                shares = self.run(first, clock, first, transition, transition, 0.0)[0]
                 found.append({"first": self.pins[first][0], "clock": clock, "shares": shares,
                               "levels": {name: self.level(value)
                                          for name, value in shares.items()}})
@@ -120,36 +134,61 @@ class NonSeqBench:
         return self.dominant
 
     def final(self, clock, transition_dominant, transition_other, offset):
-        """The state output at the end of a release run, as a share of VDD. Runs are kept,
-        because the setup and hold searches of an entry walk the same offsets."""
+        """The state output of a release run: its level at the end as a share of VDD, its
+        largest excursion after the first release and its delay from the dominant pin's
+        release. Runs are kept, because the setup and hold searches of an entry walk the
+        same offsets."""
         key = (clock, transition_dominant, transition_other, offset)
         if key not in self.finals:
-            both, final = self.run(other(self.dominant), clock, self.dominant,
-                                   transition_dominant, transition_other, offset)
+            both, final, peak, crossing = self.run(other(self.dominant), clock, self.dominant,
+                                                   transition_dominant, transition_other,
+                                                   offset)
             held = logic.output_level(self.bench.cell, self.output,
                                       clear.STATES[self.dominant])
             if self.level(both[self.output]) != held:
                 raise MeasureError(f"{self.bench.cell.name}: {self.output} is at "
                                    f"{both[self.output]:.2f} VDD with both pins active, "
                                    f"not at {held}")
-            self.finals[key] = final[self.output]
+            self.finals[key] = (final[self.output], peak, crossing)
         return self.finals[key]
 
-    def criterion(self, kind, clock, transition_dominant, transition_other):
-        """Positive below the boundary offset: setup fails until the output ends at the
-        other pin's state, and hold passes while it ends at the dominant pin's state.
+    def relaxed(self, clock, transition_dominant, transition_other):
+        """Delay of the hand-over with the dominant pin released far ahead of the other."""
+        far = self.bench.settings["constraint"]["relaxed_offset_ps"] * 1e-12
+        _, _, crossing = self.final(clock, transition_dominant, transition_other, far)
+        if crossing is None or crossing <= 0:
+            raise MeasureError(f"{self.bench.cell.name}: {self.output} makes no hand-over with "
+                               f"the dominant pin released {far * 1e12:.0f} ps ahead")
+        return crossing
 
-        The output ends at one rail or the other within 0.1 ps of the boundary, so Brent's
-        method is given the side alone, as in removal. A run that ends between the rails
-        fails both.
+    def criterion(self, kind, clock, transition_dominant, transition_other):
+        """Positive below the boundary offset, by the setup and hold rules of the data pin.
+
+        Setup passes where the output ends at the other pin's state and its hand-over from
+        the dominant pin's release has grown by no more than the pushout over its relaxed
+        value. Hold passes where the output ends at the dominant pin's state and never moves
+        by more than the disturbance limit. Near a boundary the outcome flips within a
+        fraction of a picosecond, so Brent's method is given the side alone, as in removal.
         """
+        settings = self.bench.settings["constraint"]
         state = clear.STATES[other(self.dominant) if kind == "setup" else self.dominant]
         target = logic.output_level(self.bench.cell, self.output, state)
-        sign = -1.0 if kind == "setup" else 1.0
+        if kind == "setup":
+            limit = (1 + settings["pushout"]) * self.relaxed(clock, transition_dominant,
+                                                               transition_other)
+
+            def criterion(offset):
+                final, _, crossing = self.final(clock, transition_dominant, transition_other,
+                                                offset)
+                passes = self.level(final) == target and crossing is not None \
+                    and crossing <= limit
+                return -1.0 if passes else 1.0
+            return criterion
 
         def criterion(offset):
-            final = self.final(clock, transition_dominant, transition_other, offset)
-            return sign if self.level(final) == target else -sign
+            final, peak, _ = self.final(clock, transition_dominant, transition_other, offset)
+            passes = self.level(final) == target and peak <= settings["disturbance"]
+            return 1.0 if passes else -1.0
         return criterion
 
     def boundary(self, kind, clock, transition_dominant, transition_other, guess):
