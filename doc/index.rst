@@ -66,9 +66,9 @@ With both pins active
 
 The non_seq family belongs to cells with both a clear and a preset pin. It first runs the cell with both pins active, asserted in either order at either clock level, and keeps the levels of Q and Q_N in its file. On sg13g2_sdfbbp_1 they are 1 and 0 in all four runs. emit refuses a cell whose measured levels differ from those that clear_preset_var1 and clear_preset_var2 give, and the written ff group carries both attributes as the kit's Liberty has them.
 
-It then measures non_seq_setup_rising and non_seq_hold_rising of SET_B against RESET_B, with rise_constraint tables on the kit's 4 by 4 index of SET_B transition by RESET_B transition. The constrained event is the release of SET_B, the pin that holds the cell while both are low, and the related event is the release of RESET_B. The offset is RESET_B's 50 percent time minus SET_B's, so a positive offset releases SET_B first. The cell ends cleared when SET_B leads by enough and stays preset when it trails by enough. A run counts by Q at its end, within 10 percent of VDD of a rail, and a run that ends between the rails counts against both checks. The setup time is the offset above which Q ends low, so it is positive where SET_B must lead. The hold time is -(the offset below which Q ends high), so it is negative where SET_B may lead. Q ends at one rail or the other 0.1 ps either side of the boundary, so the criterion gives its side alone, as in removal, and at one clock level the two boundaries coincide. The hold search starts from the setup search's guess and reuses its runs. Each entry takes the larger value of CLK low and CLK high, and CLK low gives the later boundary at every entry, so the written setup and hold differ in magnitude by the spread between the clock levels (15.7 to 40.9 ps).
+It then measures non_seq_setup_rising and non_seq_hold_rising of SET_B against RESET_B, with rise_constraint tables on the kit's 4 by 4 index of SET_B transition by RESET_B transition. The constrained event is the release of SET_B, the pin that holds the cell while both are low, and the related event is the release of RESET_B. The offset is RESET_B's 50 percent time minus SET_B's, so a positive offset releases SET_B first. The two checks follow the setup and hold rules of the data pin, as recovery and removal do. Setup is the offset above which Q ends low and its fall after SET_B's release has grown by no more than 10 percent over its value with SET_B released 1.5 ns ahead, so it is positive where SET_B must lead. Hold is -(the offset below which Q ends high and never moves by more than 10 percent of VDD), so it is negative where SET_B may lead. A run that ends between the rails counts against both. Near a boundary the outcome flips within a fraction of a picosecond, so the criterion gives its side alone, as in removal. Each entry takes the larger value of CLK low and CLK high.
 
-The final-level rule does not bound the output on the way. Just inside the hold boundary Q falls to the low rail and comes back: at the first entry with CLK low, 10 ps before the boundary, Q dipped to -0.01 VDD before it settled high. A rule on the kept output's dip, as removal uses, gives holds nearer the kit's (see The asynchronous pins of sg13g2_sdfbbp_1).
+A first version judged both checks by Q's level at the end of the run alone. Just inside its hold boundary Q fell to the low rail and came back (at the first entry with CLK low, 10 ps before the boundary, Q dipped to -0.01 VDD before it settled high), and at a slow RESET_B its setup let Q fall 309.6 ps after SET_B's release against 164.8 ps with SET_B 1 ns ahead. Both are outside what the data pin's rules accept, so the rules above replaced it.
 
 Latches
 -------
@@ -161,6 +161,15 @@ sg13g2_dfrbpq_1 is sg13g2_dfrbp_1 without the Q_N inverter on the slave node net
 The cause is the same pull of Q that bends the falling edge of sg13g2_dfrbp_1, come about two decades sooner. In both cells the master hovers at net6 = 0.6004 V and net4 = net5 = 0.5891 V, and the net1 inverter that drives Q trips at 0.6056 V, so the hover reads as a low at net5 and Q, still high from the old data, is pulled low before the master resolves. After the clock edge net5 trails net4 on its way down, by 24.9 mV at 300 ps and 12.6 mV at 500 ps on sg13g2_dfrbpq_1 against 43.6 and 22.6 mV on sg13g2_dfrbp_1, so net5 crosses the trip point at 412 ps instead of 690 ps and Q's crossing stops growing at 1077 ps instead of 1365 ps. With the master's resolution time growing 145 ps per decade, a limit 288 ps lower is reached 2.0 decades sooner. A copy of the Q_N inverter (XN14 and XP14 with 1 fF) added to net5 of sg13g2_dfrbpq_1 gives the figures of sg13g2_dfrbp_1 (delta0 within 8e-22 s, Q stopping at 1365.2 ps). A plain 2 fF on net5 moves the stop only to 1134.6 ps, so the inverter slows net5 by more than its gate capacitance, and how it does so was not isolated. These figures come from direct capture-deck runs of both kit netlists at delta0 + d for d = 1e-12 to 1e-22 s with a 52-step bisection, and from a DC sweep of net4 with CLK and RESET_B high.
 
 The miss stands on signoff/pending as open:metastability:sg13g2_dfrbpq_1/fall, and the cell is written with its timing and without the model.
+
+Falling data of sg13g2_sdfbbp_1
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+On sg13g2_sdfbbp_1 falling data fits at 51.96 ps, 13.1 percent under the balance-point tau of 59.80 ps, so the cell misses the 10 percent tau agreement and is written without its model. Q's capture-side slope rises from 107.6 to 120.7 ps per decade between 1e-11 and 3e-14 s and then falls off (52.8 at 1e-19 s), while the master pair (DbbTG and DbLatchM) holds 137.4 ps per decade throughout. Rising data follows the master at 137.5 ps per decade (tau 59.69 ps).
+
+The master reaches the slave through a clocked inverter (XP14, XP15, XN15 and XN14), which is on while CLK is high, and not through a transmission gate as in sg13g2_dfrbp_1. Its trip point is 0.6076 V, and the master hovers at DbbTG = 0.6046 V and DbLatchM = 0.5832 V, 24 mV below it, so the inverter reads the hover as a low and drives the slave node DbbLatch2 towards 1.064 V, past the 0.595 V trip of the pre_q gate. Q, still high from the old data, is therefore pulled low before the master resolves. The inverter sources only 4 to 8 uA, so DbbLatch2 rises by about 0.1 V per 100 ps from about 200 ps after the edge, and it has come further the longer the master hovers: 0.12 V when the master leaves its hover at 1e-12 s, 0.51 V at 1e-15 s, and past the pre_q trip 220 ps before the master leaves at 1e-18 s. Q's lag behind the master shrinks from 198.5 ps at 1e-11 s to 119.8 ps at 1e-15 s and -2.5 ps at 3.16e-19 s, about 18 ps per decade over the fitted range (1e-12 to 3.16e-16 s), which accounts for the shortfall in tau. With rising data DbbLatch2 starts high, the hover keeps it above the pre_q trip, and Q stays low until the master resolves. These figures come from capture-deck runs of the kit's netlist at delta0 + d for d = 1e-12, 1e-15 and 1e-18 s (delta0 = 119.552 ps), which reproduce the family file within 0.05 ps, and from DC sweeps with CLK high, D low, SCE low and SCD, SET_B and RESET_B high.
+
+The miss stands on signoff/pending as open:metastability:sg13g2_sdfbbp_1/fall.
 
 ``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --only metastability`` at commit 9c5999a, which uses the sweep to 1e-19 s, gave the figures below. Neither edge needed the deeper sweep.
 

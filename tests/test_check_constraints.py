@@ -669,3 +669,36 @@ def test_scan_cell_expects_setup_and_hold_of_every_launch_input():
         for kind in ("setup_rising", "hold_rising"):
             assert expected[(kind, pin, "CLK")] == {"rise", "fall"}
     assert ("recovery_rising", "RESET_B", "CLK") in expected
+
+
+def test_preset_cell_expects_non_seq_of_the_winning_release():
+    cell = kit.read_cell("sg13g2_sdfbbp_1", kit.corner("typ"))
+    expected = constraints.expected_arcs(cell)
+    non_seq = sorted(key for key in expected if key[0].startswith("non_seq"))
+    assert non_seq == [("non_seq_hold_rising", "SET_B", "RESET_B"),
+                       ("non_seq_setup_rising", "SET_B", "RESET_B")]
+    assert constraints.kind_of("non_seq_setup_rising") == "non_seq_setup"
+
+
+def test_unknown_clear_preset_var_stops_the_check():
+    cell = kit.read_cell("sg13g2_sdfbbp_1", kit.corner("typ"))
+    cell.storage = dict(cell.storage, clear_preset_var1="X")
+    with pytest.raises(CheckError, match="not H or L"):
+        constraints.expected_arcs(cell)
+
+
+@pytest.mark.parametrize("kind, boundaries, expected", [
+    ("setup", (80e-12, 95e-12), 95e-12), ("setup", (95e-12, 80e-12), 95e-12),
+    ("hold", (80e-12, 95e-12), -80e-12), ("hold", (95e-12, 80e-12), -80e-12)])
+def test_non_seq_takes_the_larger_clock_level(kind, boundaries, expected):
+    class Searches:
+        def criterion(self, kind_, clock, *transitions):
+            boundary = boundaries[clock]
+            if kind_ == "setup":
+                return lambda offset: 1.0 if offset < boundary else -1.0
+            return lambda offset: 1.0 if offset < boundary else -1.0
+
+    published = expected + 3e-12
+    found = constraints.non_seq_boundary(Searches(), kind, (18.6e-12, 18.6e-12), published,
+                                         0.05e-12)
+    assert found == pytest.approx(expected, abs=0.1e-12)

@@ -14,6 +14,7 @@ from ..liberty import CONSTRAINT_TYPES
 from ..measure.clear import asynchronous_pins
 from ..measure.constraint import ConstraintBench, ReleaseBench
 from ..measure.latch import LatchConstraints
+from ..measure.non_seq import NonSeqBench
 from ..measure.pulse import PulseBench, pulses
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
@@ -23,7 +24,7 @@ EDGES = ("rise", "fall")
 TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 EDGE_OF = {name: edge for edge, name in TABLES.items()}
 
-# constraint timing types that bumtbf does not write
+# constraint timing types that may come without a table
 OTHER_CONSTRAINTS = re.compile(r"(non_seq_|skew_|nochange_)")
 
 # kinds whose value is the boundary offset itself; the others publish its negation
@@ -174,7 +175,19 @@ def expected_arcs(cell):
     for pin in logic.launch_pins(cell):
         for kind in ("setup", "hold"):
             expected[(f"{kind}_{data_edge}", pin, cell.clock_pin)] = set(EDGES)
-    for _, pin, _ in asynchronous_pins(cell):
+    found = asynchronous_pins(cell)
+    if sorted(key for key, _, _ in found) == ["clear", "preset"]:
+        # the release of the pin that wins while both are active is constrained against the
+        # other's, the winner being the one that clear_preset_var1 names for IQ
+        pins = {key: pin for key, pin, _ in found}
+        winner = {"H": "preset", "L": "clear"}.get(cell.storage.get("clear_preset_var1"))
+        if winner is None:
+            raise CheckError(f"{cell.name}: clear_preset_var1 is "
+                             f"{cell.storage.get('clear_preset_var1')!r}, not H or L")
+        loser = "clear" if winner == "preset" else "preset"
+        for kind in ("setup", "hold"):
+            expected[(f"non_seq_{kind}_rising", pins[winner], pins[loser])] = set()
+    for _, pin, _ in found:
         if cell.kind != "ff":
             raise CheckError(f"{cell.name}: recovery and removal of {pin} are measured on "
                              f"flip-flops only")
@@ -381,7 +394,29 @@ def item_line(item):
 
 
 def kind_of(timing_type):
-    return "min_pulse_width" if timing_type == "min_pulse_width" else timing_type.split("_")[0]
+    if timing_type == "min_pulse_width":
+        return timing_type
+    if timing_type.startswith("non_seq_"):
+        return timing_type.rpartition("_")[0]
+    return timing_type.split("_")[0]
+
+
+def non_seq_boundary(searches, kind, transitions, published, tolerance):
+    """non_seq setup or hold, the larger over the two clock levels as the family writes it.
+
+    The family's criterion is positive below the boundary offset: setup fails there, hold
+    passes there, and hold is the negated boundary.
+    """
+    found = []
+    for clock in (0, 1):
+        criterion = searches.criterion(kind, clock, *transitions)
+        if kind == "setup":
+            found.append(bisect(lambda offset: criterion(offset) < 0, published, 1, tolerance,
+                                BRACKET_PS * 1e-12, BRACKET_DOUBLINGS, STEPS))
+        else:
+            found.append(-bisect(lambda offset: criterion(offset) > 0, -published, -1,
+                                 tolerance, BRACKET_PS * 1e-12, BRACKET_DOUBLINGS, STEPS))
+    return max(found)
 
 
 def plan(cell, written, expected, check):
@@ -389,7 +424,7 @@ def plan(cell, written, expected, check):
     preset pin, then the pulses."""
     releases = {pin: ("release", key, pin, active) for key, pin, active in asynchronous_pins(cell)}
     groups = {**{("data", pin): [] for pin in logic.launch_pins(cell)},
-              **{group: [] for group in releases.values()}, "pulse": []}
+              **{group: [] for group in releases.values()}, "pulse": [], "non_seq": []}
 
     for timing_type, pin, related_pin in expected:
         kind = kind_of(timing_type)
@@ -405,6 +440,8 @@ def plan(cell, written, expected, check):
                 group, chosen = ("data", pin), widest
             elif kind == "min_pulse_width":
                 group, chosen = "pulse", entries(check["pulse_entries"], {edge: rows}, False)
+            elif kind.startswith("non_seq_"):
+                group, chosen = "non_seq", entries(check["entries"], {edge: rows}, False)
             else:
                 group, chosen = releases[pin], entries(check["entries"], {edge: rows}, False)
             for entry in chosen:
@@ -427,6 +464,10 @@ def open_searches(bench, group):
             else ConstraintBench(through)
     if group == "pulse":
         return PulseBench(bench)
+    if group == "non_seq":
+        searches = NonSeqBench(bench)
+        searches.choose_dominant(searches.both_active())
+        return searches
     _, key, pin, active = group
     return ReleaseBench(bench, key, pin, active)
 
@@ -438,6 +479,9 @@ def measure_item(searches, item, bench, tolerance):
         transition = item["transitions"][0]
         return pulse_width(searches, chosen, transition, bench.ramp(transition),
                            item["published"], tolerance)
+    if item["kind"].startswith("non_seq_"):
+        return non_seq_boundary(searches, item["kind"][len("non_seq_"):],
+                                item["transitions"], item["published"], tolerance)
     return measure(searches, item["kind"], item["table"], *item["transitions"],
                    item["published"], tolerance, latch=cell.kind == "latch")
 
