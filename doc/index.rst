@@ -199,7 +199,7 @@ Verilog models
 Verification
 ------------
 
-``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures every constraint of a cell again by bisection on pass or fail against the kit's own netlist file, within 5 percent or 2 ps. It takes setup and hold of the data pin (setup_rising and hold_rising of a flip-flop, setup_falling and hold_falling of a latch) at the fixed entries [0,0] and [1,2] and at the entry where the rise and fall values differ most, recovery and removal of each clear or preset pin at the fixed entries, and each minimum pulse width at its entries 0 and 1, where the widest of the table's pulses is the measured width. Every constraint arc that the kit's Liberty has for the cell must be in the written Liberty, and a written arc that the check cannot measure stops it with status 2. From 516 ps on, every pulse width of the sample sits at the full ramp, below which no pulse is tried, so entry 1 only confirms that a pulse of the full ramp passes. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
+``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures every constraint of a cell again by bisection on pass or fail against the kit's own netlist file, within 5 percent or 2 ps. It takes setup and hold of the data pin (setup_rising and hold_rising of a flip-flop, setup_falling and hold_falling of a latch) at the fixed entries [0,0] and [1,2] and at the entry where the rise and fall values differ most, recovery and removal of each clear or preset pin at the fixed entries, and each minimum pulse width at its entries 0 and 1, where the widest of the table's pulses is the measured width. On a scan cell setup and hold are taken for D, SCD and SCE, each at its own side state, and on a cell with both a clear and a preset pin non_seq_setup_rising and non_seq_hold_rising at the fixed entries, the larger over the two clock levels, by the non_seq family's own rules. Every constraint arc that the kit's Liberty has for the cell must be in the written Liberty, and a written arc that the check cannot measure stops it with status 2. From 516 ps on, every pulse width of the sample sits at the full ramp, below which no pulse is tried, so entry 1 only confirms that a pulse of the full ramp passes. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
 
 ``signoff run signoff/bumtbf.toml`` on the CI sample characterised from the tree of commit 0ae7b37 ended SIGNOFF PASS: the kit median error of delays and slews was 1.70 percent (bound 25 percent for plain netlists), the constraint median 3.07 percent (goal 25), 59 of 59 arc items, 12 of 12 Liberty items, 6 of 6 logic items and 4 of 4 faults passed.
 

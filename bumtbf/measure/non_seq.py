@@ -192,8 +192,12 @@ class NonSeqBench:
         return criterion
 
     def boundary(self, kind, clock, transition_dominant, transition_other, guess):
+        # the outcome is a side alone, so Brent's method bisects, and the pushout rule can put
+        # the setup boundary a few hundred ps from its neighbour's; the cap is the family's own
+        settings = dict(self.bench.settings["constraint"],
+                        max_evaluations=self.settings["max_evaluations"])
         return search(self.criterion(kind, clock, transition_dominant, transition_other),
-                      guess, self.bench.settings["constraint"])
+                      guess, settings)
 
 
 def run(bench):
