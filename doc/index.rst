@@ -89,10 +89,10 @@ input  side state                   condition              measured
 =====  ===========================  =====================  ===============================================
 D      SCD=1, SCE=0, RESET_B=1      !SCE                   clock arcs, setup, hold, metastability (model)
 SCD    D=1, SCE=1, RESET_B=1        SCE                    clock arcs, setup, hold, metastability (report)
-SCE    D=0, SCD=1, RESET_B=1        D=0 and SCD=1          setup, hold
+SCE    D=0, SCD=1, RESET_B=1        D and SCD apart        setup, hold (also at D=1, SCD=0)
 =====  ===========================  =====================  ===============================================
 
-SET_B=1 joins every side state of sg13g2_sdfbbp_1. SCE is measured with D and SCD at opposite levels, because with the two equal a move of SCE leaves the next state alone. Of the two opposite assignments only D=0 with SCD=1 is measured, where a rising SCE stores a 1. The other (D=1, SCD=0, where a rising SCE stores a 0) is not, and stands on signoff/pending.
+SET_B=1 joins every side state of sg13g2_sdfbbp_1. SCE is measured with D and SCD at opposite levels, because with the two equal a move of SCE leaves the next state alone. Both opposite assignments are run: D=0 with SCD=1, where a rising SCE stores a 1, and D=1 with SCD=0, where it stores a 0 and each SCE edge is searched as the opposite edge of the stored state. Each entry of SCE's tables takes the stricter of the two. A first build measured the first assignment alone, and signoff's arcs check then found the cell still failing short of the written SCE hold with D=1 and SCD=0: at -178.4 ps against -187.8 ps in the table of sg13g2_sdfrbpq_1 (CLK 1,263 ps, SCE 516 ps) and at -300.2 against -316 ps on sg13g2_sdfbbp_1 (CLK 516 ps, SCE 1,263 ps).
 
 The delay family runs the clock arcs through D and through SCD on one index, the union of the indices that the refinement gives each. Each clock arc keeps the ``when`` and ``sdf_cond`` of the kit's arc, and takes the tables of the input that its condition allows (SCD for SCE, D for !SCE). The arc without a condition allows both, and takes at each entry the delay of the slower input with that input's transition, separately for the rising and falling output. The Verilog model writes only the path without a condition.
 
@@ -281,7 +281,7 @@ Tw is in ps. The balance-point tau, which sees only the master pair and what han
 The asynchronous pins of sg13g2_sdfbbp_1
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The clear, constraint_recovery, constraint_removal, pulse and non_seq families of sg13g2_sdfbbp_1 were characterised from the tree of commit 8d80bda with ``bumtbf char --cells sg13g2_sdfbbp_1 --corner typ --only clear,constraint_recovery,constraint_removal,pulse,non_seq --jobs 3``. The cell's D path (delay, constraint, metastability, balance and capacitance) is not characterised yet, so emit refuses the cell, and the figures below were read from a Liberty written by liberty.write_library from these five families alone. In the kit's order, entry [i,j] of a constraint table is the constrained pin's transition i and the related pin's transition j (18.6 ps, 516 ps, 1.263 ns, 2.507 ns), and of a delay table the transition i and load j of the 7 by 7 index. Times are in ps.
+The figures below are read from the library built at typ for the results above, against the kit's Liberty. In the kit's order, entry [i,j] of a constraint table is the constrained pin's transition i and the related pin's transition j (18.6 ps, 516 ps, 1.263 ns, 2.507 ns), and of a delay table the transition i and load j, [6,6] being 2.507 ns and 300 fF. Times are in ps.
 
 =================================  =======  ========  ========
 table                              entry    bumtbf    kit
@@ -298,13 +298,12 @@ removal_rising of SET_B            [3,3]    94.8      124.0
 min_pulse_width of SET_B           [0]      93.6      92.6
 non_seq_setup_rising               [0,0]    104.3     97.8
 non_seq_setup_rising               [3,3]    377.4     318.8
-non_seq_setup_rising               [0,3]    106.1     316.5
-non_seq_hold_rising                [0,0]    -88.6     -78.2
-non_seq_hold_rising                [3,3]    -336.5    -277.4
-non_seq_hold_rising                [0,3]    -70.5     -46.7
+non_seq_setup_rising               [0,3]    563.8     316.5
+non_seq_hold_rising                [0,0]    -75.3     -78.2
+non_seq_hold_rising                [3,3]    -315.9    -277.4
+non_seq_hold_rising                [0,3]    -60.7     -46.7
+non_seq_hold_rising                [3,0]    -453.8    -441.7
 =================================  =======  ========  ========
 
-The SET_B delays and transitions agree with the kit within 4.1 percent at the entries compared, and the RESET_B arcs of this cell within 8.2 percent. Recovery and removal of SET_B agree less well: recovery is 10.6 to 21.9 ps longer on the first three diagonal entries, 29.8 ps shorter at [3,3] and 127 ps longer at [3,0], and removal is 11 to 29 ps shorter at every entry compared, while the same rules give RESET_B's within 5.1 percent. No run has isolated the cause.
-
-The non_seq setup is 6.5 ps above the kit's at [0,0] and 58.7 ps above at [3,3], and with a fast SET_B it does not grow with the RESET_B transition as the kit's does. At [0,3] the kit asks SET_B to lead by 316.5 ps where the cell already ends cleared at 106.1 ps. With the slow RESET_B the hand-over is slow: in direct runs at [0,3] with CLK low, Q fell 309.6 ps after SET_B's 50 percent time at the boundary and 164.8 ps after it with SET_B 1 ns ahead, while at [0,0] it fell 158.5 ps after SET_B at the boundary as well as 1 ns ahead. A pushout rule, as recovery uses, would therefore move setup towards the kit's at slow RESET_B transitions, and the final-level rule does not. On the hold side a rule that keeps Q within 10 percent of VDD, found by bisection on Q's lowest level after the releases in direct runs of the same deck and taken over both clock levels, gives -75.1, -161.5, -229.4 and -315.6 ps on the diagonal (kit -78.2, -155.3, -210.5 and -277.4 ps), -60.5 ps at [0,3] (kit -46.7) and -453.4 ps at [3,0] (kit -441.7), against -88.6 to -490.3 ps by the final level.
+The SET_B delays agree with the kit within 4.1 percent at the entries compared. Recovery and removal of SET_B agree less well than RESET_B's: recovery is 11.9 ps longer at [0,0], 29.8 ps shorter at [3,3] and 127 ps longer at [3,0], and removal is 11 to 29 ps shorter, which is the optimistic direction. No run has isolated the cause. The non_seq hold follows the kit's within 3 to 39 ps. The non_seq setup agrees at [0,0] but is 58.6 ps longer at [3,3] and 247 ps longer at [0,3], where a fast SET_B meets a slow RESET_B: the hand-over of Q after SET_B's release slows as RESET_B's release comes near (309.6 ps against 164.8 ps with SET_B 1 ns ahead, in a direct run at [0,3] with CLK low), and the 10 percent pushout rule asks for a longer lead than the kit gives.
 

@@ -102,4 +102,28 @@ print(json.dumps(result))
     assert (arc["pin"], arc["related_pin"], arc["timing_type"]) == ("D", "CLK", "setup_rising")
     (value,), = arc["tables"]["rise_constraint"]
     assert 50e-12 < value < 300e-12
-    assert [row[:3] for row in result["relaxed_delay"]] == [["D", "setup", "rise"]]
+    assert [row[:4] for row in result["relaxed_delay"]] == [["D", 0, "setup", "rise"]]
+
+
+# sensitising states of SCE: D and SCD apart, in both orders
+
+def test_sce_is_taken_with_d_and_scd_apart_in_both_orders():
+    from bumtbf.measure.constraint import sensitising_states
+    cell = kit.read_cell("sg13g2_sdfrbpq_1", kit.corner("typ"))
+    states = sensitising_states(cell, "SCE")
+    assert [(side["D"], side["SCD"], inverted) for side, inverted in states] == [
+        (0, 1, False), (1, 0, True)]
+    assert sensitising_states(cell, "D") == [({"RESET_B": 1, "SCD": 1, "SCE": 0}, False)]
+
+
+@pytest.mark.parametrize("inverted, kind, edge, pin, state", [
+    (False, "setup", "rise", (0, 0, 1), (0, 0, 1)),
+    (True, "setup", "rise", (0, 0, 1), (1, 1, 0)),
+    (True, "hold", "fall", (0, 1, 0), (1, 0, 1)),
+    (True, "disturb", "rise", (0, 0, 1), (1, 1, 0)),
+])
+def test_inverted_pin_searches_the_opposite_state_edge(inverted, kind, edge, pin, state):
+    from bumtbf.measure.constraint import ConstraintBench
+    searches = ConstraintBench.__new__(ConstraintBench)
+    searches.inverted = inverted
+    assert searches.levels(kind, edge) == (pin, state)

@@ -4,6 +4,7 @@ import re
 import sys
 import tempfile
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
@@ -11,8 +12,9 @@ from liberty.parser import LibertyParserError, parse_liberty
 from .. import kit, logic
 from ..bench import Bench
 from ..liberty import CONSTRAINT_TYPES
+from ..measure import capture
 from ..measure.clear import asynchronous_pins
-from ..measure.constraint import ConstraintBench, ReleaseBench
+from ..measure.constraint import ConstraintBench, ReleaseBench, sensitising_states
 from ..measure.latch import LatchConstraints
 from ..measure.non_seq import NonSeqBench
 from ..measure.pulse import PulseBench, pulses
@@ -459,9 +461,11 @@ def plan(cell, written, expected, check):
 def open_searches(bench, group):
     """The bench of one group, its deck loaded into the session."""
     if group[0] == "data":
-        through = bench.through(group[1])
-        return LatchConstraints(through) if bench.cell.kind == "latch" \
-            else ConstraintBench(through)
+        if bench.cell.kind == "latch":
+            return LatchConstraints(bench.through(group[1]))
+        # one search bench for each sensitising state of the pin
+        return [ConstraintBench(replace(bench.through(group[1]), side=side), inverted)
+                for side, inverted in sensitising_states(bench.cell, group[1])]
     if group == "pulse":
         return PulseBench(bench)
     if group == "non_seq":
@@ -479,6 +483,15 @@ def measure_item(searches, item, bench, tolerance):
         transition = item["transitions"][0]
         return pulse_width(searches, chosen, transition, bench.ramp(transition),
                            item["published"], tolerance)
+    if isinstance(searches, list):
+        # the table holds the stricter of the pin's sensitising states
+        found = []
+        for option in searches:
+            if len(searches) > 1:
+                capture.load_deck(option.bench)
+            found.append(measure(option, item["kind"], item["table"], *item["transitions"],
+                                 item["published"], tolerance))
+        return max(found)
     if item["kind"].startswith("non_seq_"):
         return non_seq_boundary(searches, item["kind"][len("non_seq_"):],
                                 item["transitions"], item["published"], tolerance)

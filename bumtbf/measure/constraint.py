@@ -1,4 +1,6 @@
+import itertools
 import math
+from dataclasses import replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -46,15 +48,54 @@ def search(criterion, guess, settings):
     return brentq(evaluate, low, high, xtol=settings["tolerance_ps"] * 1e-12, maxiter=cap)
 
 
-class ConstraintBench:
-    """Setup and hold searches of one cell; runs go through the capture deck."""
+def sensitising_states(cell, pin):
+    """The side states under which pin alone sets the next state, each with whether the
+    state is the pin's level inverted.
 
-    def __init__(self, bench):
+    The side state of logic.side_states comes first. The pins of its condition are then
+    tried at every other level, so that SCE of a scan cell is taken with D low and SCD high
+    (a rising SCE stores a 1) and with D high and SCD low (a rising SCE stores a 0).
+    """
+    base = logic.side_states(cell, pin)
+    condition = sorted(logic.condition(cell, pin))
+    next_key = "next_state" if cell.kind == "ff" else "data_in"
+    found = [(base, False)]
+    for levels in itertools.product((1, 0), repeat=len(condition)):
+        values = base | dict(zip(condition, levels))
+        if values == base:
+            continue
+        if any(logic.evaluate(cell.storage[key], values | {pin: 0, cell.clock_pin: 0})
+               for key in ("clear", "preset") if key in cell.storage):
+            continue
+        states = [logic.evaluate(cell.storage[next_key], values | {pin: level})
+                  for level in (0, 1)]
+        if states == [1, 0]:
+            found.append((values, True))
+    return found
+
+
+class ConstraintBench:
+    """Setup and hold searches of one cell; runs go through the capture deck.
+
+    With inverted, the next state is the constrained pin's level inverted, so each pin edge
+    is searched as the opposite edge of the stored state.
+    """
+
+    def __init__(self, bench, inverted=False):
         self.bench = bench
         self.settings = bench.settings["constraint"]
         self.load = self.settings["load_ff"] * 1e-15
         self.relaxed = {}
+        self.inverted = inverted
         capture.load_deck(bench)
+
+    def levels(self, kind, edge):
+        """Levels of the constrained pin and of the stored state for a pin edge."""
+        if not self.inverted:
+            levels = capture.LEVELS[(kind, edge)]
+            return levels, levels
+        state = capture.LEVELS[(kind, "fall" if edge == "rise" else "rise")]
+        return tuple(1 - level for level in state), state
 
     def window(self):
         settle = self.bench.settings["simulation"]["settle_ps"] * 1e-12
@@ -63,10 +104,10 @@ class ConstraintBench:
     def relaxed_delay(self, kind, edge, transition_clock):
         key = (kind, edge, transition_clock)
         if key not in self.relaxed:
-            levels = capture.LEVELS[(kind, edge)]
+            pin_levels, levels = self.levels(kind, edge)
             far = self.settings["relaxed_offset_ps"] * 1e-12
             offset = far if kind == "setup" else -far
-            run = capture.run(self.bench, levels, transition_clock, transition_clock, offset,
+            run = capture.run(self.bench, pin_levels, transition_clock, transition_clock, offset,
                               self.window(), self.load)
             delay = run.delay(levels[2] if kind == "setup" else levels[1])
             if delay is None or delay <= 0:
@@ -77,14 +118,14 @@ class ConstraintBench:
 
     def pushout(self, kind, edge, transition_data, transition_clock):
         """Criterion for setup or hold: clock-to-Q growth past the limit."""
-        levels = capture.LEVELS[(kind, edge)]
+        pin_levels, levels = self.levels(kind, edge)
         captured = levels[2] if kind == "setup" else levels[1]
         limit = (1 + self.settings["pushout"]) * self.relaxed_delay(kind, edge, transition_clock)
         window = self.window() + 2 * limit
         sign = 1 if kind == "setup" else -1
 
         def criterion(offset):
-            run = capture.run(self.bench, levels, transition_data, transition_clock, offset,
+            run = capture.run(self.bench, pin_levels, transition_data, transition_clock, offset,
                               window, self.load)
             delay = run.delay(captured)
             # a run that does not capture in its window counts as pushed out to the window end,
@@ -95,11 +136,11 @@ class ConstraintBench:
 
     def disturbance(self, edge, transition_data, transition_clock):
         """Criterion for hold: the kept output must move less than its limit."""
-        levels = capture.LEVELS[("disturb", edge)]
+        pin_levels, levels = self.levels("disturb", edge)
         limit = self.settings["disturbance"] * self.bench.vdd
 
         def criterion(offset):
-            run = capture.run(self.bench, levels, transition_data, transition_clock, offset,
+            run = capture.run(self.bench, pin_levels, transition_data, transition_clock, offset,
                               self.window(), self.load)
             return -(run.peak(levels[1]) - limit)
         return criterion
@@ -257,16 +298,21 @@ def run_part(bench, kind, edge):
     if kind == "hold":
         result["hold_disturbance"] = []
     for pin in logic.launch_pins(cell):
-        through = bench.through(pin)
-        searches = ConstraintBench(through)
-        index_1, index_2, values, disturbance = search_table(through, kind, edge, searches)
+        # a pin with more than one sensitising state (SCE) takes the stricter entry of each
+        tables = []
+        for number, (side, inverted) in enumerate(sensitising_states(cell, pin)):
+            through = replace(bench.through(pin), side=side)
+            searches = ConstraintBench(through, inverted)
+            index_1, index_2, values, disturbance = search_table(through, kind, edge, searches)
+            tables.append(values)
+            result["relaxed_delay"] += [[pin, number, *key, value]
+                                        for key, value in searches.relaxed.items()]
+            if kind == "hold":
+                result["hold_disturbance"] += [[pin, number, *entry] for entry in disturbance]
         result["arcs"].append({
             "pin": pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
             "template": settings["template"], "index_1": index_1, "index_2": index_2,
-            "tables": {f"{edge}_constraint": values.tolist()}})
-        result["relaxed_delay"] += [[pin, *key, value] for key, value in searches.relaxed.items()]
-        if kind == "hold":
-            result["hold_disturbance"] += [[pin, *entry] for entry in disturbance]
+            "tables": {f"{edge}_constraint": np.maximum.reduce(tables).tolist()}})
     return result
 
 
