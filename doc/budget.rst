@@ -85,23 +85,32 @@ sg13g2_dfrbp_2 takes fewer delay runs than sg13g2_dfrbp_1 (195 against 258), bec
 
 The six cells at one corner are projected from these figures. The four cells characterised so far take 6,736 runs and 5,289 unit-seconds (sg13g2_dfrbp_1 and sg13g2_dlhq_1 from the run of commit 414145a above). sg13g2_sdfrbpq_1 is taken as sg13g2_dfrbpq_1 plus eight constraint parts for SCD and SCE and a second metastability run on the scan path, about 2,900 runs and 3,400 s. sg13g2_sdfbbp_1 is taken as sg13g2_dfrbp_2 plus the same eight parts, the SET_B arcs, recovery, removal and pulse width and the non_seq checks, about 4,000 runs and 4,700 s. The six cells are then about 13,600 runs and 13,400 unit-seconds, which at 87 percent of eight cores is about 32 minutes for one corner. This is an estimate until the scan cells are characterised.
 
-The asynchronous families of sg13g2_sdfbbp_1
----------------------------------------------
+The six cells at typ
+--------------------
 
-``bumtbf char --cells sg13g2_sdfbbp_1 --corner typ --only clear,constraint_recovery,constraint_removal,pulse,non_seq --jobs 3`` at commit 8d80bda ran in 26 minutes of wall-clock time on three cores, while other work loaded the machine. The clear family set the pace: it measures four arcs, and the SET_B to Q_N arc needed five added index points.
+The table gives the runs and time of each unit of the library build at typ, as its family file records them, in the tree of commit cc9e0ac. The units ran in several calls of ``bumtbf char`` on four to eight workers while other characterisations, checks and CI runs loaded the machine, so a time is that unit's own under load and the times add up to more than the wall-clock time of any one call. The last call, which ran the constraint, recovery, removal and non_seq units of all six cells on eight workers, took 52 minutes, the non_seq unit of sg13g2_sdfbbp_1 ending last.
 
-======================  =====  ===========
-family                  runs   time (s)
-======================  =====  ===========
-clear                   982    1561
-constraint_recovery     286    319
-constraint_removal      428    464
-pulse                   188    211
-non_seq                 426    573
-all                     2310   3128
-======================  =====  ===========
+======================  ==============  ==============  ===============  ================  ================  ==============
+family                  sg13g2_dfrbp_1  sg13g2_dfrbp_2  sg13g2_dfrbpq_1  sg13g2_sdfrbpq_1  sg13g2_sdfbbp_1   sg13g2_dlhq_1
+======================  ==============  ==============  ===============  ================  ================  ==============
+delay                   258, 465        195, 299        105, 174         170, 269          478, 1483         190, 140
+clear                   428, 579        390, 472        170, 160         296, 662          982, 1935
+constraint_setup_rise   160, 175        165, 178        150, 153         557, 797          628, 1074         148, 83
+constraint_setup_fall   150, 190        151, 197        147, 179         590, 1020         594, 1158         168, 102
+constraint_hold_rise    157, 203        154, 202        162, 194         723, 1130         783, 1405         169, 110
+constraint_hold_fall    174, 210        172, 200        159, 173         704, 1070         744, 1300         215, 124
+constraint_recovery     154, 212        161, 204        148, 186         150, 233          286, 469
+constraint_removal      212, 248        212, 258        212, 230         212, 287          428, 651
+non_seq                                                                                    848, 1362
+pulse                   140, 133        142, 136        140, 114         138, 168          188, 244          46, 21
+metastability           186, 150        186, 146        194, 158         187, 189          185, 228          210, 106
+scan_metastability                                                       195, 237          195, 289
+balance                 10, 14          14, 16          11, 14           12, 19            10, 23            10, 8
+capacitance             3, 6            3, 6            3, 4             5, 12             6, 11             2, 2
+all                     2032, 2584      1945, 2313      1601, 1738       3939, 6093        6355, 11630       1158, 696
+======================  ==============  ==============  ===============  ================  ================  ==============
 
-non_seq runs four both-active runs and 16 entries at two clock levels of about 13 runs each. The hold searches take no runs of their own, because they start from the setup searches' guesses and reuse their runs.
+Each entry is runs, then seconds. The scan cells cost most, because their constraint parts hold D, SCD and SCE, SCE at two sensitising states, and their clock arcs are measured through both D and SCD. sg13g2_sdfbbp_1 adds the SET_B arcs, whose clear family needed six refinement rounds, and the non_seq family. The six cells take 17,030 runs and 25,056 unit-seconds at one corner. On eight workers that is at least 52 minutes, and the longest units (the clear family of sg13g2_sdfbbp_1 at 1,935 s and its delay family at 1,483 s) set a floor of about 32 minutes, so one corner of the first release takes about 52 minutes on eight cores at the load of these runs, and less on an idle machine. The projection of the previous section (13,600 runs and 13,400 unit-seconds) was low, because it did not count the second data input of the clock arcs and the second state of SCE.
 
 Single runs
 -----------

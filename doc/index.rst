@@ -222,46 +222,62 @@ Three more faults are planted by signoff, each a patch under tests/faults. tau_i
 Library results at typ
 ----------------------
 
-The library at typ holds sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1 and sg13g2_dlhq_1. They were characterised with ``bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1`` from the tree of commit 171bdf2, emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 are not characterised yet, and the fast and slow corners carry no Liberty. All four stand on signoff/pending.
+The library at typ holds all six cells of the first release. They were characterised with ``bumtbf char --corner typ --cells sg13g2_sdfbbp_1,sg13g2_sdfrbpq_1,sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1`` in the tree of commit cc9e0ac (every family file's hash matched that tree when emit read it), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending.
 
-The run ended SIGNOFF FAIL. The only failed check is goals, because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
+The run ended SIGNOFF FAIL, with every other check passed or open. The goals check fails because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
-==========  =============  ===================================================================================
+==========  =============  ====================================================================================
 check       verdict        items
-==========  =============  ===================================================================================
+==========  =============  ====================================================================================
 lock        PASS           2 of 2
-rebuilt     PASS           1 of 1 (reports/metastability_library_typ.csv)
-liberty     OPEN           20 of 24; the four that fail are the two scan cells and the two corners, all pending
+rebuilt     PASS           2 of 2 (reports/metastability_library_typ.csv, reports/scan_metastability_library_typ.csv)
+liberty     OPEN           28 of 30; the two that fail are the fast and slow corners, both pending
 reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
-logic       PASS           12 of 12
-arcs        PASS           119 of 119
-goals       FAIL           kit_median_error_typ_constraints_pct 3.51 percent (goal 25) passed; fast and slow
+logic       PASS           18 of 18
+arcs        PASS           243 of 243; non_seq_setup and non_seq_hold are not simulated by signoff
+goals       FAIL           kit_median_error_typ_constraints_pct 3.88 percent (goal 25) passed; fast and slow
                            have no figure
-==========  =============  ===================================================================================
+==========  =============  ====================================================================================
 
-The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 3.51 percent.
+The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 3.88 percent.
 
-===============  ==========================  ==============================
-cell             delays and slews, entries   constraints, entries
-===============  ==========================  ==============================
-sg13g2_dfrbp_1   1.95 percent, 728           3.81 percent, 108
-sg13g2_dfrbp_2   2.79 percent, 630           3.71 percent, 108
-sg13g2_dfrbpq_1  1.89 percent, 322           4.21 percent, 108
-sg13g2_dlhq_1    1.29 percent, 420           1.90 percent, 68
-===============  ==========================  ==============================
+================  ==========================  ==============================
+cell              delays and slews, entries   constraints, entries
+================  ==========================  ==============================
+sg13g2_dfrbp_1    1.95 percent, 728           3.81 percent, 108
+sg13g2_dfrbp_2    2.79 percent, 630           3.71 percent, 108
+sg13g2_dfrbpq_1   1.89 percent, 322           4.21 percent, 108
+sg13g2_sdfrbpq_1  1.87 percent, 728           3.91 percent, 236
+sg13g2_sdfbbp_1   2.48 percent, 1454          4.72 percent, 304
+sg13g2_dlhq_1     1.29 percent, 420           1.90 percent, 68
+================  ==========================  ==============================
 
-The metastability figures of every cell are in reports/metastability_library_typ.csv, which the library configuration holds to the build. The falling data of sg13g2_dfrbpq_1 has no fit (see Falling data without Q_N), so that cell is written without its model and its miss stands on signoff/pending. The other three cells passed bumtbf.check.metastability, and sg13g2_dfrbp_2 passed playback with a worst error of 0.37 ps (0.03 percent) on rising and 0.31 ps on falling data, both at 7 points on the capture side.
+The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. Two cells are written without their model, because their falling data misses (see Falling data without Q_N and Falling data of sg13g2_sdfbbp_1), and both misses stand on signoff/pending. The other four passed bumtbf.check.metastability and playback.
 
-The constraint re-measurement was run on the same Liberty for each cell, with ``python3 -m bumtbf.check.constraints build/lib/typ/bumtbf_typ.lib --cell CELL --corner typ``. Every item passed within 0.08 ps.
+================  ===========  ===========  ========  =========  =========  ===========  ==========
+cell              tau rise     tau fall     cell tau  Tw         tcq0       balance tau  model
+================  ===========  ===========  ========  =========  =========  ===========  ==========
+sg13g2_dfrbp_1    64.63        59.27        64.63     10.13      203.40     65.59        written
+sg13g2_dfrbp_2    65.74        61.82        65.74     7.928      241.83     66.82        written
+sg13g2_dfrbpq_1   62.55        no fit                            170.24     63.25        left out
+sg13g2_sdfrbpq_1  57.47        57.46        57.47     14.09      194.73     58.86        written
+sg13g2_sdfbbp_1   59.69        51.96                             304.03     59.80        left out
+sg13g2_dlhq_1     59.04        57.35        59.04     1.16       173.19     61.91        written
+================  ===========  ===========  ========  =========  =========  ===========  ==========
 
-===============  =====  ====  ====================================================================
-cell             items  runs  worst error
-===============  =====  ====  ====================================================================
-sg13g2_dfrbp_1   22     260   0.08 ps (removal of RESET_B at [0,0])
-sg13g2_dfrbp_2   22     250   0.08 ps (removal of RESET_B at [0,0])
-sg13g2_dfrbpq_1  22     260   0.05 ps (min_pulse_width of CLK, rise_constraint at entry 0)
-sg13g2_dlhq_1    14     137   0.02 ps (setup_falling of D, rise_constraint at [1,2])
-===============  =====  ====  ====================================================================
+Times are in ps. On the scan path (SCD with SCE high) sg13g2_sdfrbpq_1 gives 57.46 and 57.44 ps for rising and falling data, within 0.04 percent of its D path, because both paths end on the same master pair (net6 and net4), and the balance-point tau is the same 58.86 ps. sg13g2_sdfbbp_1 gives 59.67 and 51.96 ps there, against 59.69 and 51.96 ps on D, and its falling data misses the same way.
+
+The constraint re-measurement was run on the same Liberty for each cell, with ``python3 -m bumtbf.check.constraints build/lib/typ/bumtbf_typ.lib --cell CELL --corner typ`` in the tree of commit cc9e0ac. Every item passed within 0.08 ps. The re-measurement of sg13g2_sdfbbp_1, which also takes SET_B and the non_seq pair, is not in the table, because its run had not ended when the table was written. It stands on signoff/pending.
+
+================  =====  ====  ====================================================================
+cell              items  runs  worst error
+================  =====  ====  ====================================================================
+sg13g2_dfrbp_1    22     260   0.08 ps (removal of RESET_B at [0,0])
+sg13g2_dfrbp_2    22     250   0.08 ps (removal of RESET_B at [0,0])
+sg13g2_dfrbpq_1   22     260   0.05 ps (min_pulse_width of CLK, rise_constraint at entry 0)
+sg13g2_sdfrbpq_1  46     816   0.05 ps (removal of RESET_B at [0,0])
+sg13g2_dlhq_1     14     137   0.02 ps (setup_falling of D, rise_constraint at [1,2])
+================  =====  ====  ====================================================================
 
 Drive strength
 ^^^^^^^^^^^^^^
