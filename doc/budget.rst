@@ -21,7 +21,16 @@ capacitance             3      3
 all                     1069   830
 ======================  =====  ====================
 
-The delay family ran 98 points on the 7 by 7 grids of Q and Q_N, the cell centres and the edge midpoints of the misses, and the rows and columns that the refinement added. Each constraint part ran 16 searches of about 10 runs, and each hold part one disturbance run at each entry. An earlier run of the same families (commit 2b3b8d6) took 1,515 s on one core while other characterisations loaded the machine, with the delay family at 555 s, so these times move by a factor of about 2 with the load on the other cores.
+The delay family ran 98 points on the 7 by 7 grids of Q and Q_N, the cell centres and the edge midpoints of the misses, and the rows and columns that the refinement added. Each constraint part ran 16 searches of about 10 runs, and each hold part one disturbance run at each entry.
+
+These times move by a factor of about 2 with the load on the other cores. A run of the same families at commit 2b3b8d6, on one core while other characterisations loaded the machine, gives the second row.
+
+=======  ==============  ================
+commit   delay (s)       all (s)
+=======  ==============  ================
+1cb23aa  288             830
+2b3b8d6  555             1,515
+=======  ==============  ================
 
 The same command at the same commit was run with 1, 2 and 4 workers at the same time, each on cores of its own.
 
@@ -33,12 +42,12 @@ workers  cores           time (s)  share of 1 core
 4        3 to 6          291       0.35
 =======  ==============  ========  ================
 
-Because the constraint family now runs as four units, two workers halve the time. With four, the delay family (288 s) sets the pace, because it is one unit that measures both outputs.
+The constraint family runs as four units, so two workers halve the time. With four, the delay family (288 s) sets the pace, because it is one unit that measures both outputs.
 
 The CI sample
 -------------
 
-The CI sample became sg13g2_dfrbp_1 and sg13g2_dlhq_1 with the reset arcs, pulse widths, the balance-point run and the latch. The table gives the units of ``bumtbf char --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner typ --jobs 8`` at the tree of commit 414145a, run on eight cores in 270 s. Each time is that unit's own, with eight units running at once.
+The CI sample is sg13g2_dfrbp_1 and sg13g2_dlhq_1, so that it covers the reset arcs, pulse widths, the balance-point run and the latch. The table gives the units of ``bumtbf char --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner typ --jobs 8`` at the tree of commit 414145a, run on eight cores in 270 s. Each time is that unit's own, with eight units running at once.
 
 ======================  =========================  ======================
 family                  sg13g2_dfrbp_1 runs, s     sg13g2_dlhq_1 runs, s
@@ -61,7 +70,7 @@ all                     2032, 1234                 1158, 343
 The library cells at typ
 ------------------------
 
-``bumtbf char --cells sg13g2_dfrbp_2,sg13g2_dfrbpq_1 --corner typ --jobs 8`` at the tree of commit 4f5392a ran on all eight cores, with nothing else running, in 508 s (8.5 minutes) of wall-clock time. Each time is that unit's own, with eight units running at once. The constraint families were run again later with the same searches after a change to the constraint code that moved no search, and took the same runs.
+``bumtbf char --cells sg13g2_dfrbp_2,sg13g2_dfrbpq_1 --corner typ --jobs 8`` at the tree of commit 4f5392a ran on all eight cores, with nothing else running, in 508 s (8.5 minutes) of wall-clock time. Each time is that unit's own, with eight units running at once. A later change to the constraint code moved no search, and the constraint families, run again with it, took the same runs.
 
 ======================  =========================  ======================
 family                  sg13g2_dfrbp_2 runs, s     sg13g2_dfrbpq_1 runs, s
@@ -81,9 +90,22 @@ capacitance             3, 6                       3, 5
 all                     1945, 2106                 1601, 1606
 ======================  =========================  ======================
 
-sg13g2_dfrbp_2 takes fewer delay runs than sg13g2_dfrbp_1 (195 against 258), because the refinement added one load column to its tables where sg13g2_dfrbp_1 needed two on each output. sg13g2_dfrbpq_1 has one output, so its delay and clear families run about half the points. The two units ran 3,551 s in 508 s on eight workers, 87 percent of the cores.
+sg13g2_dfrbp_2 takes 195 delay runs and sg13g2_dfrbp_1 takes 258, because the refinement added one load column to the tables of sg13g2_dfrbp_2 where sg13g2_dfrbp_1 needed two on each output. sg13g2_dfrbpq_1 has one output, so its delay and clear families run about half the points. The two units ran 3,551 s in 508 s on eight workers, 87 percent of the cores.
 
-The six cells at one corner are projected from these figures. The four cells characterised so far take 6,736 runs and 5,289 unit-seconds (sg13g2_dfrbp_1 and sg13g2_dlhq_1 from the run of commit 414145a above). sg13g2_sdfrbpq_1 is taken as sg13g2_dfrbpq_1 plus eight constraint parts for SCD and SCE and a second metastability run on the scan path, about 2,900 runs and 3,400 s. sg13g2_sdfbbp_1 is taken as sg13g2_dfrbp_2 plus the same eight parts, the SET_B arcs, recovery, removal and pulse width and the non_seq checks, about 4,000 runs and 4,700 s. The six cells are then about 13,600 runs and 13,400 unit-seconds, which at 87 percent of eight cores is about 32 minutes for one corner. This is an estimate until the scan cells are characterised.
+Before the scan cells were characterised, the six cells at one corner were projected from these figures. The four cells above were taken as measured, sg13g2_dfrbp_1 and sg13g2_dlhq_1 from the run of commit 414145a. Each scan cell was taken as a measured cell with the parts it adds.
+
+================  ============================================================  ============  =============
+cells             basis                                                         runs          unit-seconds
+================  ============================================================  ============  =============
+four cells above  measured                                                      6,736         5,289
+sg13g2_sdfrbpq_1  sg13g2_dfrbpq_1 plus eight constraint parts for SCD and SCE   about 2,900   about 3,400
+                  and a second metastability run on the scan path
+sg13g2_sdfbbp_1   sg13g2_dfrbp_2 plus the same eight parts, the SET_B arcs,     about 4,000   about 4,700
+                  recovery, removal and pulse width and the non_seq checks
+six cells         sum                                                           about 13,600  about 13,400
+================  ============================================================  ============  =============
+
+At 87 percent of eight cores the projection gave about 32 minutes for one corner.
 
 The six cells at typ
 --------------------
@@ -110,7 +132,18 @@ capacitance             3, 6            3, 6            3, 4             5, 12  
 all                     2032, 2584      1945, 2313      1601, 1738       3939, 6093        6355, 11630       1158, 696
 ======================  ==============  ==============  ===============  ================  ================  ==============
 
-Each entry is runs, then seconds. The scan cells cost most, because their constraint parts hold D, SCD and SCE, SCE at two sensitising states, and their clock arcs are measured through both D and SCD. sg13g2_sdfbbp_1 adds the SET_B arcs, whose clear family needed six refinement rounds, and the non_seq family. The six cells take 17,030 runs and 25,056 unit-seconds at one corner. On eight workers that is at least 52 minutes, and the longest units (the clear family of sg13g2_sdfbbp_1 at 1,935 s and its delay family at 1,483 s) set a floor of about 32 minutes, so one corner of the first release takes about 52 minutes on eight cores at the load of these runs, and less on an idle machine. The projection of the previous section (13,600 runs and 13,400 unit-seconds) was low, because it did not count the second data input of the clock arcs and the second state of SCE.
+Each entry is runs, then seconds. The scan cells cost most, because their constraint parts hold D, SCD and SCE, SCE at two sensitising states, and their clock arcs are measured through both D and SCD. sg13g2_sdfbbp_1 adds the SET_B arcs, whose clear family needed six refinement rounds, and the non_seq family.
+
+The six cells take 17,030 runs and 25,056 unit-seconds at one corner. On eight workers that is at least 52 minutes. The longest units (the clear family of sg13g2_sdfbbp_1 at 1,935 s and its delay family at 1,483 s) set a floor of about 32 minutes. One corner of the first release therefore takes about 52 minutes on eight cores at the load of these runs, and less on an idle machine.
+
+The projection of the previous section was low, because it did not count the second data input of the clock arcs and the second state of SCE.
+
+============  =============  ===========
+figure        projection     measured
+============  =============  ===========
+runs          13,600         17,030
+unit-seconds  13,400         25,056
+============  =============  ===========
 
 Single runs
 -----------
@@ -130,7 +163,7 @@ The slow ramp with a light load is the costliest run, because the output still s
 Continuous integration
 ----------------------
 
-The whole ``.ci/run`` on two cores must stay under 45 minutes, and where it does not, the sample is cut before any bound is. With the sample of two cells it was run on a fresh clone of commit 0ae7b37 with an empty HOME, CI=true and ``taskset -c 0,1``, while the other six cores were idle but for a signoff run of the same tree in its first minutes. It ended SIGNOFF PASS in 1,473 s (24.6 minutes).
+The whole ``.ci/run`` on two cores must stay under 45 minutes, and where it does not, the sample is cut before any bound is. With the sample of two cells it was run on a fresh clone of commit 0ae7b37 with an empty HOME, CI=true and ``taskset -c 0,1``. The other six cores were idle but for a signoff run of the same tree in its first minutes. The run ended SIGNOFF PASS in 1,473 s (24.6 minutes).
 
 =====================================================================  ========
 step                                                                   time (s)
@@ -141,8 +174,13 @@ emit, checks, playback, re-measurement, pending list and signoff run   468
 whole ``.ci/run``                                                      1,473
 =====================================================================  ========
 
-The four faults took 262 s of the signoff run.
+The four faults took 262 s of the signoff run. With the sample of sg13g2_dfrbp_1 alone the same script took the times below.
 
-With the sample of sg13g2_dfrbp_1 alone, the same script took 1,314 s at commit 2df8dbf (``taskset -c 2,3``, another CI run on two other cores) and 926 s at commit 8335acf (``taskset -c 6,7``, with characterisations of other cells on the remaining cores).
+=======  ===================  ==================================================  ========
+commit   cores                load on the other cores                             time (s)
+=======  ===================  ==================================================  ========
+2df8dbf  ``taskset -c 2,3``   another CI run on two other cores                   1,314
+8335acf  ``taskset -c 6,7``   characterisations of other cells                    926
+=======  ===================  ==================================================  ========
 
-An earlier run of the script counted its workers with ``nproc`` while OMP_NUM_THREADS=1 was set, so it characterised on one worker and took 1,925 s. The script now counts cores without that variable.
+The script counts its workers with ``nproc`` run without OMP_NUM_THREADS, because nproc honours that variable and the script sets it to 1. A run of the script that counted with OMP_NUM_THREADS=1 set characterised on one worker and took 1,925 s.

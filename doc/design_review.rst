@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was reviewed again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -13,157 +13,177 @@ The plan was checked against the specification by working concrete cases through
      - fix
      - covered by
    * - R1
-     - sg13g2_dlhq_1 with GATE to Q as falling_edge and no D to Q arc cannot be timed through, and a tcq0 taken before the closing edge inflates Tw about 1,400 times
+     - With GATE to Q as falling_edge and no D to Q arc, sg13g2_dlhq_1 cannot be timed through. A tcq0 taken before the closing edge inflates Tw about 1,400 times.
      - high
-     - latch arcs are GATE to Q rising_edge, D to Q combinational, setup_falling and hold_falling; tcq0 is the launching delay and must be positive
-     - signoff arcs and liberty on sg13g2_dlhq_1 in CI; tests/test_latch.py (the arcs' types and senses, tcq0 of sg13g2_dlhq_1 positive)
+     - The latch arcs are GATE to Q rising_edge, D to Q combinational, setup_falling and hold_falling. tcq0 is the launching delay and must be positive.
+     - * signoff arcs and liberty on sg13g2_dlhq_1 in CI
+       * tests/test_latch.py (the arcs' types and senses, tcq0 of sg13g2_dlhq_1 positive)
    * - R2
-     - hold written as the boundary offset gives +56 ps where the kit has -56 ps on sg13g2_dfrbp_1
+     - Hold written as the boundary offset gives +56 ps where the kit has -56 ps on sg13g2_dfrbp_1.
      - high
      - hold = -(boundary offset)
-     - tests/test_constraint.py (sign against the kit's negative rising-D hold); signoff arcs hold items; the constraint median goal
+     - * tests/test_constraint.py (sign against the kit's negative rising-D hold)
+       * signoff arcs hold items
+       * the constraint median goal
    * - R3
-     - the chain sum took in the last stage's slack into downstream logic, about 61 decades too many at 100 MHz
+     - The chain sum took in the last stage's slack into downstream logic, about 61 decades too many at 100 MHz.
      - high
-     - only slacks between stages count; downstream slack is reported apart; no settling gives no_settling
-     - not built: ``open:sync``, ``open:sync:mtbf_by_hand``
+     - Only slacks between stages count, and downstream slack is reported apart. A chain with no settling gives no_settling.
+     - Not built (``open:sync``, ``open:sync:mtbf_by_hand``).
    * - R4
-     - four significant digits in the CSV hide a factor of 2 in MTBF at 10 MHz
+     - Four significant digits in the CSV hide a factor of 2 in MTBF at 10 MHz.
      - high
-     - log10 figures with three decimals, checked by hand to half a unit in the last digit
-     - not built: ``open:sync:mtbf_by_hand``
+     - log10 figures with three decimals, checked by hand to half a unit in the last digit.
+     - Not built (``open:sync:mtbf_by_hand``).
    * - R5
-     - playback cancels tcq0 and reads per-edge attributes, so an error in the cell Tw or tau that sync reads passes every check
+     - Playback cancels tcq0 and reads per-edge attributes, so an error in the cell Tw or tau that sync reads passes every check.
      - high
-     - a window check measures the unresolved width directly and compares it with the cell attributes as sync reads them
-     - bumtbf/check/metastability.py in CI, with tests/test_check_metastability.py; the faults tau_in_ns and tw_tau_swapped
+     - A window check measures the unresolved width directly and compares it with the cell attributes as sync reads them.
+     - * bumtbf/check/metastability.py in CI, with tests/test_check_metastability.py
+       * the faults tau_in_ns and tw_tau_swapped
    * - R6
-     - sync and SDF linking only the characterised cells turn tie cells and buffers into black boxes
+     - Linking only the characterised cells in sync and SDF turns tie cells and buffers into black boxes.
      - high
-     - link the kit's Liberty of the same corner for other cells and make every OpenSTA warning an error
-     - not built: ``open:sync``, ``open:sdf``
+     - The kit's Liberty of the same corner is linked for the other cells, and every OpenSTA warning is an error.
+     - Not built (``open:sync``, ``open:sdf``).
    * - R7
-     - resume keyed by cell and corner skips a second family and emits a cell without it
+     - Resume keyed by cell and corner skips a second family and emits a cell without it.
      - medium
-     - one file per cell, corner and family, written whole and hashed over its inputs; emit refuses a missing or stale family
+     - There is one file per cell, corner and family, written whole and hashed over its inputs. emit refuses a missing or stale family.
      - tests/test_store.py (two families in turn, a changed setting or module redoing only its family, a truncated file)
    * - R8
-     - a specify value at the middle index is undefined on a 4-point axis and moves when points are added
+     - A specify value at the middle index is undefined on a 4-point axis and moves when points are added.
      - medium
-     - specify values are interpolated at a transition and load named in settings.toml
-     - tests/test_table.py (off the grid in both axes and in the last interval, corners all different); tests/test_verilog.py (one specify value against a hand interpolation within 0.1 ps)
+     - Specify values are interpolated at a transition and load named in settings.toml.
+     - * tests/test_table.py (off the grid in both axes and in the last interval, corners all different)
+       * tests/test_verilog.py (one specify value against a hand interpolation within 0.1 ps)
    * - R9
-     - unseen points and playback above 1e-14 s, where the log law does not hold, fail the 5 percent or 2 ps gate on every cell
+     - Unseen points and playback above 1e-14 s, where the log law does not hold, fail the 5 percent or 2 ps gate on every cell.
      - high
-     - unseen points and the claim are limited to the fitted range
-     - tests/test_fit.py (refusal outside the fitted range); the unseen-point gate bumtbf/check/unseen.py in CI, with tests/test_unseen.py
+     - Unseen points and the claim are limited to the fitted range.
+     - * tests/test_fit.py (refusal outside the fitted range)
+       * the unseen-point gate bumtbf/check/unseen.py in CI, with tests/test_unseen.py
    * - R10
-     - a 2 ns bracket cannot reach a 4.1 ns pulse width, and a 128 ps bracket misses neighbours 120 to 160 ps apart
+     - A 2 ns bracket cannot reach a 4.1 ns pulse width, and a 128 ps bracket misses neighbours 120 to 160 ps apart.
      - high
-     - Brent's method on a continuous criterion, bracket widened by doubling up to 6 times
-     - tests/test_constraint.py and tests/test_release.py (no bracket after 6 doublings, cap reached); tests/test_pulse.py (the bound of the full ramp plus the cell delay at the 2.5 ns transition); the CI characterisation over the full grids
+     - Brent's method runs on a continuous criterion, and the bracket is widened by doubling up to 6 times.
+     - * tests/test_constraint.py and tests/test_release.py (no bracket after 6 doublings, cap reached)
+       * tests/test_pulse.py (the bound of the full ramp plus the cell delay at the 2.5 ns transition)
+       * the CI characterisation over the full grids
    * - R11
-     - the run counts were about three times low
+     - The run counts were about three times low.
      - medium
-     - Brent's method cuts a constraint entry to about 10 runs; counts per cell from its arc list are still to come
-     - measured counts and times in doc/budget.rst (1,063 runs for sg13g2_dfrbp_1 at typ); ``char --dry-run`` is not built: ``open:char:dry_run``
+     - Brent's method cuts a constraint entry to about 10 runs. Counts per cell from its arc list are still to come.
+     - * measured counts and times in the Budget, Runs of sg13g2_dfrbp_1 at typ (1,063 runs for sg13g2_dfrbp_1 at typ)
+       * ``char --dry-run`` is not built (``open:char:dry_run``)
    * - R12
-     - the CI budget left out the fault runs
+     - The CI budget left out the fault runs.
      - high
-     - every fault build is budgeted; the sample is cut before any bound if CI on 2 cores passes 45 minutes
-     - doc/budget.rst
+     - Every fault build is budgeted. If CI on 2 cores passes 45 minutes, the sample is cut before any bound is.
+     - The Budget, Continuous integration.
    * - R13
-     - with the kit's rise and fall setup tables swapped, both of signoff's setup items still pass
+     - With the kit's rise and fall setup tables swapped, both of signoff's setup items still pass.
      - high
-     - the project measures setup and hold again at fixed entries and where the edges differ most, within 5 percent or 2 ps
-     - bumtbf/check/constraints.py in CI; the fault tests/faults/setup_edges_swapped.patch
+     - The project measures setup and hold again at fixed entries and where the edges differ most, within 5 percent or 2 ps.
+     - * bumtbf/check/constraints.py in CI
+       * the fault tests/faults/setup_edges_swapped.patch
    * - R14
-     - taking both sides of delta0 as failing doubles Tw, because Q keeps its old value on one side
+     - Taking both sides of delta0 as failing doubles Tw, because Q keeps its old value on one side.
      - high
-     - both sides are swept, a side with no late crossing adds no window, and Tw is the mean of the edges' windows
-     - tests/test_fit.py (windows by hand, mean against sum); tests/test_metastability.py
+     - Both sides are swept, and a side with no late crossing adds no window. Tw is the mean of the edges' windows.
+     - * tests/test_fit.py (windows by hand, mean against sum)
+       * tests/test_metastability.py
    * - R15
-     - the falling-D log region ends near 1e-16 s while the rising one reaches 1e-19 s
+     - The falling-D log region ends near 1e-16 s while the rising one reaches 1e-19 s.
      - medium
-     - the region is found per side and edge, never assumed
+     - The region is found per side and edge, never assumed.
      - tests/test_fit.py (flattened tail excluded)
    * - S1
-     - hold measured only with Q already at the old value sits on the metastable point, near -136 ps where the kit has -56 ps
+     - Hold measured only with Q already at the old value sits on the metastable point, near -136 ps where the kit has -56 ps.
      - high
-     - hold is the offset at which clock-to-Q of capturing the old value (Q starting opposite) has grown 10 percent; the kept output must also stay within 10 percent of VDD there, and the stricter boundary is published
-     - measure/constraint.py; the re-measurement checks both states; tests/test_constraint.py
+     - Hold is the offset at which clock-to-Q of capturing the old value (Q starting opposite) has grown 10 percent. The kept output must also stay within 10 percent of VDD there, and the stricter boundary is published.
+     - * measure/constraint.py
+       * the re-measurement, which checks both states
+       * tests/test_constraint.py
    * - S2
-     - the next-stage rule accepts a stage with an active reset, and counts loads on Q only, so Q_N fanout is missed
+     - The next-stage rule accepts a stage with an active reset, and counts loads on Q only, so Q_N fanout is missed.
      - high
-     - the reset rule applies to every stage found automatically, and all outputs of a non-final stage must feed only the next stage
-     - not built: ``open:review:sync_stage_rules``
+     - The reset rule applies to every stage found automatically, and all outputs of a non-final stage must feed only the next stage.
+     - Not built (``open:review:sync_stage_rules``).
    * - S3
-     - the 10 percent clock-to-Q rule gives a latch a setup equal to the deck's pulse width
+     - The 10 percent clock-to-Q rule gives a latch a setup equal to the deck's pulse width.
      - high
-     - a latch's setup is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value
-     - tests/test_latch.py (the criterion just inside and past 10 percent); the CI characterisation of sg13g2_dlhq_1
+     - A latch's setup is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value.
+     - * tests/test_latch.py (the criterion just inside and past 10 percent)
+       * the CI characterisation of sg13g2_dlhq_1
    * - S4
-     - a synchroniser fed through an inverter is missing from the report
+     - A synchroniser fed through an inverter is missing from the report.
      - high
-     - the first stage's D is traced back through all combinational cells, and logic ahead of it is noted
-     - not built: ``open:review:sync_first_stage_logic``
+     - The first stage's D is traced back through all combinational cells, and logic ahead of it is noted.
+     - Not built (``open:review:sync_first_stage_logic``).
    * - V1
-     - the longest run of points within 3 percent of its median slope prefers a long shallow plateau to a deeper one (9 points at 139 ps per decade against 8 at 150, tau 60.4 against 65.1 ps, MTBF 4.8 decades optimistic at 100 MHz); on the rising edge of sg13g2_dfrbp_1 the slope creeps from 141.6 to 149.6 ps per decade, so that run's halves differ by 2.01 percent and the edge was rejected
+     - The longest run of points within 3 percent of its median slope prefers a long shallow plateau to a deeper one. With 9 points at 139 ps per decade against 8 at 150, it gives tau 60.4 ps against 65.1 ps, and MTBF 4.8 decades optimistic at 100 MHz. On the rising edge of sg13g2_dfrbp_1 the slope creeps from 141.6 to 149.6 ps per decade, so that run's halves differ by 2.01 percent and the edge was rejected.
      - high
-     - of the runs of at least 8 points that meet both rules at once, the one with the largest tau is taken, ties going to the longer and then the deeper run
-     - tests/test_fit.py (two plateaus in both orders, a creeping slope, a slope that creeps everywhere, the rising capture side of sg13g2_dfrbp_1 from tests/cases); the CI characterisation fits the rising edge (64.63 ps, 3.16e-16 to 1e-19 s)
+     - Of the runs of at least 8 points that meet both rules at once, the one with the largest tau is taken, ties going to the longer and then the deeper run.
+     - * tests/test_fit.py (two plateaus in both orders, a creeping slope, a slope that creeps everywhere, the rising capture side of sg13g2_dfrbp_1 from tests/cases)
+       * the CI characterisation, which fits the rising edge (64.63 ps, 3.16e-16 to 1e-19 s)
    * - V2
-     - the window check compared the cell pair at tcq0 + 10 tau with the average of both edges, which fails a clean cell whenever the falling window exceeds 0.53 of the rising one
+     - The window check compared the cell pair at tcq0 + 10 tau with the average of both edges, which fails a clean cell whenever the falling window exceeds 0.53 of the rising one.
      - high
-     - each edge is measured at two resolution times inside its own fitted range, then the cell pair is checked against the larger measured tau and the mean measured window
-     - tests/test_metastability.py (the window check by hand, both sides summed); bumtbf/check/metastability.py on the clean CI sample
+     - Each edge is measured at two resolution times inside its own fitted range. The cell pair is then checked against the larger measured tau and the mean measured window.
+     - * tests/test_metastability.py (the window check by hand, both sides summed)
+       * bumtbf/check/metastability.py on the clean CI sample
    * - V3
-     - with falling data the slave, transparent while CLK is high, reads the hovering master (net6 0.61 V, net4 0.59 V) as a low and pulls Q through 50 percent before the master resolves, so Q's tau on that edge sits about 8 percent under the master's, and one edge's figures alone make MTBF 5 to 7 decades optimistic
+     - With falling data the slave, transparent while CLK is high, reads the hovering master (net6 0.61 V, net4 0.59 V) as a low and pulls Q through 50 percent before the master resolves. Q's tau on that edge therefore sits about 8 percent under the master's, and one edge's figures alone make MTBF 5 to 7 decades optimistic.
      - medium
-     - the metastability runs record when the master pair's difference passes half of VDD and fit a master-based tau per edge on the output's region; sync uses only the cell pair
-     - tests/test_metastability.py (master tau on the output's region); the slope table of Q and the master pair in the reference manual; tau_master_ps in reports/metastability_typ.csv
+     - The metastability runs record when the master pair's difference passes half of VDD, and a master-based tau is fitted per edge on the output's region. sync uses only the cell pair.
+     - * tests/test_metastability.py (master tau on the output's region)
+       * the slope table of Q and the master pair in the reference manual
+       * tau_master_ps in reports/metastability_typ.csv
    * - V4
-     - a side with a few late events and no qualifying run rejects the whole edge
+     - A side with a few late events and no qualifying run rejects the whole edge.
      - low
-     - such an edge stays rejected and is listed by name, because no model is claimed where its law is unknown
+     - Such an edge stays rejected and is listed by name, because no model is claimed where its law is unknown.
      - tests/test_metastability.py (no region even at 1e-22 s)
    * - V5
-     - on sg13g2_dlhq_1 with rising data the capture side's resolution time stops at 411 ps from 1e-15 s down, while the late transitions sit on the other side and still curve at 1e-19 s, so both sides failed the rules
+     - On sg13g2_dlhq_1 with rising data the capture side's resolution time stops at 411 ps from 1e-15 s down. The late transitions sit on the other side and still curve at 1e-19 s, so both sides failed the rules.
      - high
-     - a side whose slope over its deepest three points is under 10 percent of its largest slope is bounded, reported with its bound and adds no window; a side with events that is neither bounded nor fitted at 1e-19 s is swept to 1e-22 s after the bisection is continued to 52 steps
-     - tests/test_metastability.py (a saturating side beside a fitted one on either side, a side that converges only when swept deeper); the latch is characterised with ``library:liberty:sg13g2_dlhq_1/typ/present``
+     - A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded, reported with its bound and adds no window. A side with events that is neither bounded nor fitted at 1e-19 s is swept to 1e-22 s after the bisection is continued to 52 steps.
+     - * tests/test_metastability.py (a saturating side beside a fitted one on either side, a side that converges only when swept deeper)
+       * the latch, characterised with ``library:liberty:sg13g2_dlhq_1/typ/present``
    * - V6
-     - a bisection run still unresolved at the end of its window stops the family (at the slow corner the 40-step bisection of sg13g2_dfrbp_1 stopped at its fourth step with Q at 0.743 V after an 836 ps window)
+     - A bisection run still unresolved at the end of its window stops the family. At the slow corner the 40-step bisection of sg13g2_dfrbp_1 stopped at its fourth step with Q at 0.743 V after an 836 ps window.
      - high
-     - such a run is repeated once with the window doubled before it raises, as sweep runs already were
+     - Such a run is repeated once with the window doubled before it raises, as sweep runs already were.
      - tests/test_metastability.py (a hover held by the doubled window, and one that is not)
    * - V7
-     - the plan's delta0 of rising data (136.2 ps) disagreed with the characterisation (94.67 ps) by about half the clock ramp
+     - The plan's delta0 of rising data (136.2 ps) disagreed with the characterisation (94.67 ps) by about half the clock ramp.
      - low
-     - the plan's figure was read with the data ramp placed half a clock ramp (41.7 ps) late, and is 94.5 ps in the project's offset
+     - The plan's figure was read with the data ramp placed half a clock ramp (41.7 ps) late, and is 94.5 ps in the project's offset.
      - tests/test_metastability.py (delta0 of rising data within 2 ps of 94.5 ps, on the cell)
    * - V8
-     - (found by a probe of the latch_length fault's netlist) with falling data the slave pulls Q through 50 percent while the master still hovers, so bisection runs counted as captured with Q at 0 V and the master unresolved at the end of their window; the balance point settled about 3e-21 s on the wrong side and the deeper sweep stopped the family
+     - A probe of the latch_length fault's netlist showed that with falling data the slave pulls Q through 50 percent while the master still hovers. Bisection runs counted as captured with Q at 0 V and the master unresolved at the end of their window. The balance point settled about 3e-21 s on the wrong side, and the deeper sweep stopped the family.
      - high
-     - a run whose master pair is still less than half of VDD apart at the end of its window is unresolved and repeated with the window doubled
+     - A run whose master pair is still less than half of VDD apart at the end of its window is unresolved and repeated with the window doubled.
      - tests/test_metastability.py (the output across while the master hovers, the master just resolved either way)
    * - P1
-     - a family file copied from another family, or one with an empty result, was taken as current, because the hash covered only the cell and corner
+     - A family file copied from another family, or one with an empty result, was taken as current, because the hash covered only the cell and corner.
      - high
-     - the hash covers what each family reads, and store checks the record's cell, corner and family against its place and the result's shape on read
-     - tests/test_store.py (copied file, copy between constraint parts, empty results, every family's own hash); tests/test_cli.py (a damaged file is simulated again, emit refuses it)
+     - The hash covers what each family reads. On read, store checks the record's cell, corner and family against its place, and the result's shape.
+     - * tests/test_store.py (copied file, copy between constraint parts, empty results, every family's own hash)
+       * tests/test_cli.py (a damaged file is simulated again, emit refuses it)
    * - P2
-     - a family file holding null, a number or a string gave a TypeError, and an unreadable or non-UTF-8 file a traceback
+     - A family file holding null, a number or a string gave a TypeError, and an unreadable or non-UTF-8 file a traceback.
      - medium
-     - each is a StoreError, which char answers by simulating again and emit by refusing the cell in one line with exit status 1
+     - Each is a StoreError. char answers it by simulating again, and emit by refusing the cell in one line with exit status 1.
      - tests/test_store.py and tests/test_cli.py (null, number, string, non-UTF-8, unreadable, truncated, stale)
    * - P3
-     - after SIGINT to the main process of char the queued units ran on, and after SIGTERM the workers outlived it
+     - After SIGINT to the main process of char the queued units ran on, and after SIGTERM the workers outlived it.
      - high
-     - a handler in the main process cancels the queued units, ends the workers and removes partial files; the workers ignore SIGINT
+     - A handler in the main process cancels the queued units, ends the workers and removes partial files. The workers ignore SIGINT.
      - tests/test_workers.py (SIGINT, SIGTERM and a Ctrl-C to the process group, each with queued units)
    * - P4
-     - the constraint family was one unit of work, so char of the sample took as long on 4 cores as on 2 (789 and 791 s)
+     - The constraint family was one unit of work, so char of the sample took as long on 4 cores as on 2 (789 and 791 s).
      - medium
-     - the constraint family runs as four parts, one for each timing type and data edge
-     - doc/budget.rst (char of the sample on 1, 2 and 4 cores)
+     - The constraint family runs as four parts, one for each timing type and data edge.
+     - The Budget, Runs of sg13g2_dfrbp_1 at typ (char of the sample on 1, 2 and 4 cores).

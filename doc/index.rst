@@ -3,7 +3,7 @@ bumtbf reference manual
 
 bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty for OpenSTA and Yosys. Every figure in a written model comes from the project's own runs on the kit's transistor netlists. The kit's shipped Liberty of the same corner gives the header (units, thresholds, derates, operating conditions, table templates) and the cell interfaces (pins, functions, the ff group), and the kit's LEF gives the area. No table value is read from the kit's Liberty except in the comparisons that judge the models.
 
-The other pages are the design review (design_review.rst), with the failing cases found in the plan and the test or run that covers each, and the budget of runs and times (budget.rst).
+Two more pages belong to this manual. The Design review lists the failing cases found in the plan with the test or run that covers each, and the Budget gives the runs and times of characterisation and CI.
 
 Corners
 -------
@@ -18,7 +18,7 @@ fast    mos_ff       1.32     -40              sg13g2_stdcell_fast_1p32V_m40C
 slow    mos_ss       1.08     125              sg13g2_stdcell_slow_1p08V_125C
 ======  ===========  =======  ===============  =================================
 
-Only typ is characterised so far. The fast and slow corners stand on signoff/pending.
+Only typ is characterised. The fast and slow corners stand on signoff/pending.
 
 Simulation
 ----------
@@ -27,7 +27,7 @@ ngspice is loaded as a shared library through ctypes (bumtbf/spice.py). Each wor
 
 The decks are SPICE templates in bumtbf/decks with ``{name}`` fields. Inputs are straight ramps from 0 to VDD whose 20 to 80 percent time is the table's transition, so the full ramp is the transition divided by 0.6. Delays are taken at 50 percent and transitions between 20 and 80 percent, as the kit's header gives them. The state is set by a precondition clock edge with a 100 ps transition, so that only the measured edges carry the table's transition.
 
-The largest time step is 5 percent of the output's expected transition (20 ps plus 4 ps per fF of load), and never below 2 ps for delays, 10 ps for constraints and 5 ps for metastability runs. With a 10 ps step and the solver's own error control alone, a 15 ps output transition came out 9 percent long. Because the decks' event times are round numbers, a step that divides a gap exactly leaves the time sum 1e-22 s short of the breakpoint, where ngspice stops with 'timestep too small'. The step is therefore scaled by 0.9535, off the round grid.
+The largest time step is 5 percent of the output's expected transition (20 ps plus 4 ps per fF of load), and never below 2 ps for delays, 10 ps for constraints and 5 ps for metastability runs. The solver's own error control is not enough, because with a 10 ps step a 15 ps output transition came out 9 percent long. The step is also scaled by 0.9535 to keep it off the round grid of the decks' event times. A step that divides a gap exactly leaves the time sum 1e-22 s short of the breakpoint, where ngspice stops with 'timestep too small'.
 
 Timing tables
 -------------
@@ -41,7 +41,7 @@ setup_rising, hold_rising         data transition by clock transition, 4 x 4  se
 capacitance                       one 100 ps ramp                             charge over swing, rise and fall
 ================================  ==========================================  =====================================
 
-Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most five rounds. The written table then carries its own index. Three rounds were too few for the RESET_B to Q fall transition of sg13g2_sdfrbpq_1, whose centre at 1,885 ps and 3.8 fF read 91.73 ps against 88.64 ps from its four corners (1,263 and 2,507 ps, 1 and 6.6 fF), a miss of 3.09 ps where 2.75 ps is allowed, in a direct run of the clear deck with CLK low.
+Each output of a flip-flop is measured with the table's load on it and 1 fF on the other output. After the 7 by 7 grid is run, the centre of every grid cell is run too. Where bilinear interpolation misses the centre by more than 3 percent or 1.5 ps, the midpoint of the axis along which the table changes more is added to the index, for at most five rounds. The written table then carries its own index. The limit is five rounds, because three leave a miss in the RESET_B to Q fall transition of sg13g2_sdfrbpq_1. There the grid cell between 1,263 and 2,507 ps and between 1 and 6.6 fF has its centre at 1,885 ps and 3.8 fF. A direct run of the clear deck with CLK low read 91.73 ps at that centre, and the four corners give 88.64 ps, a miss of 3.09 ps where 2.75 ps is allowed.
 
 The offset is the time of the clock edge minus the time of the data edge, both at 50 percent, so a positive offset is data ahead of the clock. The setup time of a data edge is the offset at which clock-to-Q, with Q starting at the opposite level, has grown 10 percent over its value with the data 1.5 ns ahead. The hold time is found in two states. With Q starting opposite to the old data, the boundary is the offset at which clock-to-Q of capturing the old value has grown 10 percent. With Q already at the old value, the output must also move by less than 10 percent of VDD at that offset, and where it does not, that boundary is searched as well and the stricter one is kept. Liberty's hold is the time that data must stay after the clock edge, so hold = -(boundary offset). Measured only with Q at the old value, the hold would sit at the balance point, where the kept output first moves.
 
@@ -59,7 +59,7 @@ The pulse family measures min_pulse_width of CLK high and low and of RESET_B low
 The preset pin
 ^^^^^^^^^^^^^^
 
-sg13g2_sdfbbp_1 has SET_B beside RESET_B. Its ff group gives clear "!RESET_B", preset "!SET_B", clear_preset_var1 H and clear_preset_var2 L. The clear family measures SET_B to Q as preset (negative_unate, cell_rise and rise_transition) and SET_B to Q_N as clear (positive_unate, cell_fall and fall_transition) beside the two RESET_B arcs. Every deck that drives one of the two pins holds the other at its inactive level, whatever the side states give it. The worst of the two clock levels has a kink where the levels swap, and on SET_B to Q_N (fall_transition at 3.8 fF, between the 1.263 and 2.507 ns rows) the delay family's three rounds of refinement still missed by 2.45 ps, so the clear family has six rounds of its own. Recovery, removal and the minimum pulse width of SET_B follow those of RESET_B. The release of SET_B is timed against a clock edge that stores 0 (D low with SCE low), so Q is kept high for removal and falls for recovery.
+sg13g2_sdfbbp_1 has SET_B beside RESET_B. Its ff group gives clear "!RESET_B", preset "!SET_B", clear_preset_var1 H and clear_preset_var2 L. The clear family measures SET_B to Q as preset (negative_unate, cell_rise and rise_transition) and SET_B to Q_N as clear (positive_unate, cell_fall and fall_transition) beside the two RESET_B arcs. Every deck that drives one of the two pins holds the other at its inactive level, whatever the side states give it. The clear family refines its tables for at most six rounds, one more than the delay family, because the worse of the two clock levels has a kink where the levels swap. On SET_B to Q_N (fall_transition at 3.8 fF, between the 1.263 and 2.507 ns rows) three rounds of refinement still missed by 2.45 ps. Recovery, removal and the minimum pulse width of SET_B follow those of RESET_B. The release of SET_B is timed against a clock edge that stores 0 (D low with SCE low), so Q is kept high for removal and falls for recovery.
 
 With both pins active
 ^^^^^^^^^^^^^^^^^^^^^
@@ -68,14 +68,17 @@ The non_seq family belongs to cells with both a clear and a preset pin. It first
 
 It then measures non_seq_setup_rising and non_seq_hold_rising of SET_B against RESET_B, with rise_constraint tables on the kit's 4 by 4 index of SET_B transition by RESET_B transition. The constrained event is the release of SET_B, the pin that holds the cell while both are low, and the related event is the release of RESET_B. The offset is RESET_B's 50 percent time minus SET_B's, so a positive offset releases SET_B first. The two checks follow the setup and hold rules of the data pin, as recovery and removal do. Setup is the offset above which Q ends low and its fall after SET_B's release has grown by no more than 10 percent over its value with SET_B released 1.5 ns ahead, so it is positive where SET_B must lead. Hold is -(the offset below which Q ends high and never moves by more than 10 percent of VDD), so it is negative where SET_B may lead. A run that ends between the rails counts against both. Near a boundary the outcome flips within a fraction of a picosecond, so the criterion gives its side alone, as in removal. Each entry takes the larger value of CLK low and CLK high.
 
-A first version judged both checks by Q's level at the end of the run alone. Just inside its hold boundary Q fell to the low rail and came back (at the first entry with CLK low, 10 ps before the boundary, Q dipped to -0.01 VDD before it settled high), and at a slow RESET_B its setup let Q fall 309.6 ps after SET_B's release against 164.8 ps with SET_B 1 ns ahead. Both are outside what the data pin's rules accept, so the rules above replaced it.
+Q's level at the end of the run is not enough to judge either check, because on sg13g2_sdfbbp_1 it accepts two outcomes that the data pin's rules reject:
+
+* Just inside the hold boundary, Q falls to the low rail and comes back. At the first entry with CLK low, 10 ps before the boundary, Q dipped to -0.01 VDD before it settled high.
+* At a slow RESET_B, the setup by Q's level lets Q fall 309.6 ps after SET_B's release, against 164.8 ps with SET_B 1 ns ahead.
 
 Latches
 -------
 
 sg13g2_dlhq_1 is transparent while GATE is high and captures on the falling GATE. Its arcs are GATE to Q as rising_edge (the latch opening, measured with the delay deck as a flip-flop's clock-to-Q), D to Q as combinational and positive_unate (measured with GATE held high, decks/transparent.sp), and setup_falling and hold_falling of D against GATE.
 
-The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer (261 ps against 138 ps at a 2.5 ns GATE and 18.6 ps data transition, in the characterisation of the tree of commit 414145a): with GATE closing slowly, D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. The falling-data setup and both holds agree within 10 ps. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
+The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the falling-data setup and both holds agree within 10 ps. The rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer, because with GATE closing slowly D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. At a 2.5 ns GATE and 18.6 ps data transition it is 261 ps where the kit gives 138 ps, in the characterisation of the tree of commit 414145a. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
 
 In the capture deck the clock levels of a latch are swapped. GATE starts high, closes to store the first level, opens again and the capturing edge is its fall, so the metastability method runs unchanged at the closing edge with tcq0 the GATE to Q delay. Because the latch's Q stops following its storage pair on the capture side of rising data, the windows of the bisection are drawn from the later of Q's and the pair's last crossing of every run.
 
@@ -92,7 +95,14 @@ SCD    D=1, SCE=1, RESET_B=1        SCE                    clock arcs, setup, ho
 SCE    D=0, SCD=1, RESET_B=1        D and SCD apart        setup, hold (also at D=1, SCD=0)
 =====  ===========================  =====================  ===============================================
 
-SET_B=1 joins every side state of sg13g2_sdfbbp_1. SCE is measured with D and SCD at opposite levels, because with the two equal a move of SCE leaves the next state alone. Both opposite assignments are run: D=0 with SCD=1, where a rising SCE stores a 1, and D=1 with SCD=0, where it stores a 0 and each SCE edge is searched as the opposite edge of the stored state. Each entry of SCE's tables takes the stricter of the two. A first build measured the first assignment alone, and signoff's arcs check then found the cell still failing short of the written SCE hold with D=1 and SCD=0: at -178.4 ps against -187.8 ps in the table of sg13g2_sdfrbpq_1 (CLK 1,263 ps, SCE 516 ps) and at -300.2 against -316 ps on sg13g2_sdfbbp_1 (CLK 516 ps, SCE 1,263 ps).
+SET_B=1 joins every side state of sg13g2_sdfbbp_1. SCE is measured with D and SCD at opposite levels, because with the two equal a move of SCE leaves the next state alone. Both opposite assignments are run. With D=0 and SCD=1 a rising SCE stores a 1, and with D=1 and SCD=0 it stores a 0. In the second assignment each SCE edge is searched as the opposite edge of the stored state. Each entry of SCE's tables takes the stricter of the two, because the first assignment alone gives an SCE hold that is too short with D=1 and SCD=0. On a build that measured the first assignment alone, signoff's arcs check found both scan cells failing with D=1 and SCD=0 at a hold short of the written one.
+
+================  ========================  ========================  =================
+cell              entry                     cell fails at hold (ps)   written hold (ps)
+================  ========================  ========================  =================
+sg13g2_sdfrbpq_1  CLK 1,263 ps, SCE 516 ps  -178.4                    -187.8
+sg13g2_sdfbbp_1   CLK 516 ps, SCE 1,263 ps  -300.2                    -316
+================  ========================  ========================  =================
 
 The delay family runs the clock arcs through D and through SCD on one index, the union of the indices that the refinement gives each. Each clock arc keeps the ``when`` and ``sdf_cond`` of the kit's arc, and takes the tables of the input that its condition allows (SCD for SCE, D for !SCE). The arc without a condition allows both, and takes at each entry the delay of the slower input with that input's transition, separately for the rising and falling output. The Verilog model writes only the path without a condition.
 
@@ -104,8 +114,8 @@ Metastability
 The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop. The resolution time of a run is the time from that edge to the last 50 percent crossing of Q.
 
 1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose master pair is still less than half of VDD apart, is repeated once with the window doubled, and if it is still unresolved, or the transient stopped early, the search stops with an error. The same rule holds for every later run of the edge.
-2. The resolution time is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window. A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded: Q has made its move while the latch still hovers. It is reported with its largest resolution time, adds no window and does not reject the edge. A side that has events, is not bounded and has no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
-3. On each side with events, the log region is chosen among the runs of consecutive points that meet two rules at once: every slope d(t_res)/d(-ln d) lies within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
+2. The resolution time is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window. A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded, because Q has made its move while the latch still hovers. It is reported with its largest resolution time, adds no window and does not reject the edge. A side that has events, is not bounded and has no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
+3. On each side with events, the log region is chosen among the runs of consecutive points that meet two rules at once. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
 4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau and fitted range of an edge are those of its steepest side.
 5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and their worst error against the fit must be at most 5 percent or 2 ps.
 6. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose resolution ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
@@ -114,12 +124,21 @@ Every run also records when the difference of the master-latch pair passes half 
 
 The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades.
 
-The master pair also decides when a run has resolved. A probe of the netlist of the latch_length fault (XP8 of sg13g2_dfrbp_1 at 260 nm, falling data, bisection continued to 52 steps) counted runs as captured with Q at 0 V while the master pair was still unresolved at the end of a 1,913 ps window. Its difference resolved only at 2.11 ns in a 6 ns run of the same offset, the other way. The slave had pulled Q through 50 percent while the master hovered, as on the falling edge of the real cell, only further. The balance point settled about 3e-21 s on the wrong side, and the deeper sweep then found capture-side runs that ended at the old value and stopped the family. With the master's rule the same probe ran to its end, and the figures of the real cell did not change (64.63 and 59.27 ps).
+``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --only metastability`` at commit 9c5999a, whose sweep ends at 1e-19 s, gave the figures below. Neither edge needed the deeper sweep.
+
+=====  =========  ===========================  ==========  ================
+edge   delta0     fitted range                 tau of Q    tau of the pair
+=====  =========  ===========================  ==========  ================
+rise   94.667 ps  3.16e-16 to 1e-19 s, 8 pts   64.63 ps    65.48 ps
+fall   96.465 ps  3.16e-13 to 1e-16 s, 8 pts   59.27 ps    65.02 ps
+=====  =========  ===========================  ==========  ================
+
+The master pair also decides when a run has resolved, because the slave can pull Q through 50 percent while the master still hovers. A probe of the netlist of the latch_length fault (XP8 of sg13g2_dfrbp_1 at 260 nm, falling data, bisection continued to 52 steps) showed the hazard. By Q alone, runs counted as captured with Q at 0 V while the master pair was still unresolved at the end of a 1,913 ps window. In a 6 ns run of the same offset the pair's difference resolved only at 2.11 ns, the other way. The slave had pulled Q through 50 percent while the master hovered, as on the falling edge of the real cell, only further. The balance point settled about 3e-21 s on the wrong side, and the deeper sweep then found capture-side runs that ended at the old value and stopped the family. With the master's rule the same probe ran to its end, and the figures of the real cell did not change (64.63 and 59.27 ps).
 
 Balance-point run
 ^^^^^^^^^^^^^^^^^
 
-The balance family measures tau a second way, on the master pair alone. The clock is held in the state in which the master regenerates (CLK high for a flip-flop, GATE low for sg13g2_dlhq_1) and the data input low. The first node of the pair is forced through an ideal switch of 1 mohm, and a DC sweep of the forcing source from 0.1 to 0.9 of VDD, refined by Brent's method on operating points, finds the voltage at which the forcing current is zero, the unstable equilibrium. The two nodes do not sit at the same voltage there (0.6004 and 0.5891 V on sg13g2_dfrbp_1), so shorting them would not find it. The switch then opens with the node 10 nV above, and again 10 nV below, the equilibrium, and tau of each direction is the inverse slope of ln|v - v_eq| over its first passage from 1e-4 to 1e-2 V. The deck has its own tolerances (reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V), because the release starts 10 nV off the equilibrium. A start of 1 uV leaves the second, decaying mode visible near 1e-4 V (64.7 ps over the first decade against 65.6 ps over the second on sg13g2_dfrbp_1, in a run of the same deck with its start set to 1 uV). tau of the cell is the mean of the two directions.
+The balance family measures tau a second way, on the master pair alone. The clock is held in the state in which the master regenerates (CLK high for a flip-flop, GATE low for sg13g2_dlhq_1) and the data input low. The first node of the pair is forced through an ideal switch of 1 mohm, and a DC sweep of the forcing source from 0.1 to 0.9 of VDD, refined by Brent's method on operating points, finds the voltage at which the forcing current is zero, the unstable equilibrium. The two nodes do not sit at the same voltage there (0.6004 and 0.5891 V on sg13g2_dfrbp_1), so shorting them would not find it. The switch then opens with the node 10 nV above, and again 10 nV below, the equilibrium, and tau of each direction is the inverse slope of ln|v - v_eq| over its first passage from 1e-4 to 1e-2 V. tau of the cell is the mean of the two directions. The release starts 10 nV off the equilibrium, because from 1 uV the second, decaying mode is still visible near 1e-4 V. In a run of the same deck on sg13g2_dfrbp_1 with its start set to 1 uV, tau read 64.7 ps over the first decade and 65.6 ps over the second. The deck has its own tolerances (reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V) to resolve that small start.
 
 The fit and the balance tau must agree within 10 percent for each data edge, measured as abs(tau_fit - tau_balance) / tau_balance.
 
@@ -151,34 +170,48 @@ On sg13g2_dfrbp_1 the two data edges follow different laws, and the cause is in 
 
 .. include:: slope_table_typ.rst
 
-Q of rising data holds 147.5 to 149.8 ps per decade from 1e-16 s to 1e-21 s, within 2 percent of the master pair. The last decade of rising data, to 1e-22 s, reads 153 ps per decade on both Q and the pair, which was not looked into. Q of falling data peaks at 137 ps per decade over the decade to 1e-15 s, falls to 107 by 1e-19 s and to 4 by 1e-22 s, while its master pair stays at 150. The master pair's slope, about 150 ps per decade (tau near 65 ps), is the same for both data edges, as it must be for one latch. The late transitions that appear on the other side of falling data from 3.16e-21 s are Q dipping and coming back when the master resolves high. Because each slope is taken over a whole decade, the figures differ a little from slopes between neighbouring points.
+Q of rising data holds 147.5 to 149.8 ps per decade from 1e-16 s to 1e-21 s, within 2 percent of the master pair. The last decade of rising data, to 1e-22 s, reads 153 ps per decade on both Q and the pair, and its cause was not looked into. Q of falling data peaks at 137 ps per decade over the decade to 1e-15 s. It falls to 107 by 1e-19 s and to 4 by 1e-22 s, while its master pair stays at 150. The master pair's slope, about 150 ps per decade (tau near 65 ps), is the same for both data edges, as it must be for one latch. The late transitions that appear on the other side of falling data from 3.16e-21 s are Q dipping and coming back when the master resolves high. Because each slope is taken over a whole decade, the figures differ a little from slopes between neighbouring points.
 
 Falling data without Q_N
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-sg13g2_dfrbpq_1 is sg13g2_dfrbp_1 without the Q_N inverter on the slave node net5, and its falling data has no metastability model at typ. Q's capture-side crossing follows the master's law (128 ps per decade near 1e-14 s) and then falls away from it, to 25 ps per decade at 1e-19 s, and stops at 1077.5 ps, so that side is bounded. The master pair keeps 145 ps per decade down to 1e-22 s. The other side shows late transitions only from 1e-19 s, Q dipping below 50 percent and coming back when the master resolves high, and its 7 points down to 1e-22 s creep from 190 to 150 ps per decade, so no run of 8 points meets the 3 percent rule and the edge is rejected. Rising data fits at 62.55 ps. (Characterisation of the tree of commit 4f5392a, typ, 50 ps transitions, 4 fF.)
+sg13g2_dfrbpq_1 is sg13g2_dfrbp_1 without the Q_N inverter on the slave node net5, and its falling data has no metastability model at typ. Q's capture-side crossing follows the master's law (128 ps per decade near 1e-14 s) and then falls away from it, to 25 ps per decade at 1e-19 s. It stops at 1077.5 ps, so that side is bounded. The master pair keeps 145 ps per decade down to 1e-22 s. The other side shows late transitions only from 1e-19 s, where Q dips below 50 percent and comes back when the master resolves high. Its 7 points down to 1e-22 s creep from 190 to 150 ps per decade, so no run of 8 points meets the 3 percent rule and the edge is rejected. Rising data fits at 62.55 ps. (Characterisation of the tree of commit 4f5392a, typ, 50 ps transitions, 4 fF.)
 
-The cause is the same pull of Q that bends the falling edge of sg13g2_dfrbp_1, come about two decades sooner. In both cells the master hovers at net6 = 0.6004 V and net4 = net5 = 0.5891 V, and the net1 inverter that drives Q trips at 0.6056 V, so the hover reads as a low at net5 and Q, still high from the old data, is pulled low before the master resolves. After the clock edge net5 trails net4 on its way down, by 24.9 mV at 300 ps and 12.6 mV at 500 ps on sg13g2_dfrbpq_1 against 43.6 and 22.6 mV on sg13g2_dfrbp_1, so net5 crosses the trip point at 412 ps instead of 690 ps and Q's crossing stops growing at 1077 ps instead of 1365 ps. With the master's resolution time growing 145 ps per decade, a limit 288 ps lower is reached 2.0 decades sooner. A copy of the Q_N inverter (XN14 and XP14 with 1 fF) added to net5 of sg13g2_dfrbpq_1 gives the figures of sg13g2_dfrbp_1 (delta0 within 8e-22 s, Q stopping at 1365.2 ps). A plain 2 fF on net5 moves the stop only to 1134.6 ps, so the inverter slows net5 by more than its gate capacitance, and how it does so was not isolated. These figures come from direct capture-deck runs of both kit netlists at delta0 + d for d = 1e-12 to 1e-22 s with a 52-step bisection, and from a DC sweep of net4 with CLK and RESET_B high.
+The cause is the same pull of Q that bends the falling edge of sg13g2_dfrbp_1, come about two decades sooner. In both cells the master hovers at net6 = 0.6004 V and net4 = net5 = 0.5891 V, and the net1 inverter that drives Q trips at 0.6056 V. The hover therefore reads as a low at net5, and Q, still high from the old data, is pulled low before the master resolves. After the clock edge net5 trails net4 on its way down. It trails by less on sg13g2_dfrbpq_1, so it crosses the trip point sooner and Q's crossing stops growing sooner.
+
+=====================================  ===============  ==============
+figure                                 sg13g2_dfrbpq_1  sg13g2_dfrbp_1
+=====================================  ===============  ==============
+net5 behind net4 at 300 ps             24.9 mV          43.6 mV
+net5 behind net4 at 500 ps             12.6 mV          22.6 mV
+net5 crosses the net1 trip point       412 ps           690 ps
+Q's crossing stops growing             1077 ps          1365 ps
+=====================================  ===============  ==============
+
+With the master's resolution time growing 145 ps per decade, a limit 288 ps lower is reached 2.0 decades sooner. A copy of the Q_N inverter (XN14 and XP14 with 1 fF) added to net5 of sg13g2_dfrbpq_1 gives the figures of sg13g2_dfrbp_1 (delta0 within 8e-22 s, Q stopping at 1365.2 ps). A plain 2 fF on net5 moves the stop only to 1134.6 ps, so the inverter slows net5 by more than its gate capacitance. How it does so was not isolated. These figures come from direct capture-deck runs of both kit netlists at delta0 + d for d = 1e-12 to 1e-22 s with a 52-step bisection, and from a DC sweep of net4 with CLK and RESET_B high.
 
 The miss stands on signoff/pending as open:metastability:sg13g2_dfrbpq_1/fall, and the cell is written with its timing and without the model.
 
 Falling data of sg13g2_sdfbbp_1
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-On sg13g2_sdfbbp_1 falling data fits at 51.96 ps, 13.1 percent under the balance-point tau of 59.80 ps, so the cell misses the 10 percent tau agreement and is written without its model. Q's capture-side slope rises from 107.6 to 120.7 ps per decade between 1e-11 and 3e-14 s and then falls off (52.8 at 1e-19 s), while the master pair (DbbTG and DbLatchM) holds 137.4 ps per decade throughout. Rising data follows the master at 137.5 ps per decade (tau 59.69 ps).
+On sg13g2_sdfbbp_1 falling data fits at 51.96 ps, 13.1 percent under the balance-point tau of 59.80 ps, so the cell misses the 10 percent tau agreement and is written without its model. Q's capture-side slope rises from 107.6 to 120.7 ps per decade between 1e-11 and 3e-14 s and then falls off (52.8 at 1e-19 s). The master pair (DbbTG and DbLatchM) holds 137.4 ps per decade throughout. Rising data follows the master at 137.5 ps per decade (tau 59.69 ps).
 
-The master reaches the slave through a clocked inverter (XP14, XP15, XN15 and XN14), which is on while CLK is high, and not through a transmission gate as in sg13g2_dfrbp_1. Its trip point is 0.6076 V, and the master hovers at DbbTG = 0.6046 V and DbLatchM = 0.5832 V, 24 mV below it, so the inverter reads the hover as a low and drives the slave node DbbLatch2 towards 1.064 V, past the 0.595 V trip of the pre_q gate. Q, still high from the old data, is therefore pulled low before the master resolves. The inverter sources only 4 to 8 uA, so DbbLatch2 rises by about 0.1 V per 100 ps from about 200 ps after the edge, and it has come further the longer the master hovers: 0.12 V when the master leaves its hover at 1e-12 s, 0.51 V at 1e-15 s, and past the pre_q trip 220 ps before the master leaves at 1e-18 s. Q's lag behind the master shrinks from 198.5 ps at 1e-11 s to 119.8 ps at 1e-15 s and -2.5 ps at 3.16e-19 s, about 18 ps per decade over the fitted range (1e-12 to 3.16e-16 s), which accounts for the shortfall in tau. With rising data DbbLatch2 starts high, the hover keeps it above the pre_q trip, and Q stays low until the master resolves. These figures come from capture-deck runs of the kit's netlist at delta0 + d for d = 1e-12, 1e-15 and 1e-18 s (delta0 = 119.552 ps), which reproduce the family file within 0.05 ps, and from DC sweeps with CLK high, D low, SCE low and SCD, SET_B and RESET_B high.
+The master reaches the slave through a clocked inverter (XP14, XP15, XN15 and XN14), which is on while CLK is high, and not through a transmission gate as in sg13g2_dfrbp_1. Its trip point is 0.6076 V, and the master hovers at DbbTG = 0.6046 V and DbLatchM = 0.5832 V, 24 mV below it. The inverter therefore reads the hover as a low and drives the slave node DbbLatch2 towards 1.064 V, past the 0.595 V trip of the pre_q gate. Q, still high from the old data, is pulled low before the master resolves. The inverter sources only 4 to 8 uA, so DbbLatch2 rises by about 0.1 V per 100 ps from about 200 ps after the edge. The longer the master hovers, the further DbbLatch2 has come, and the less Q lags behind the master.
+
+==========  ===========================================  ==========================
+offset (s)  DbbLatch2 when the master leaves its hover   Q's lag behind the master
+==========  ===========================================  ==========================
+1e-11                                                    198.5 ps
+1e-12       0.12 V
+1e-15       0.51 V                                       119.8 ps
+1e-18       past the pre_q trip 220 ps before
+3.16e-19                                                 -2.5 ps
+==========  ===========================================  ==========================
+
+The lag shrinks by about 18 ps per decade over the fitted range (1e-12 to 3.16e-16 s), which accounts for the shortfall in tau. With rising data DbbLatch2 starts high, the hover keeps it above the pre_q trip, and Q stays low until the master resolves. These figures come from capture-deck runs of the kit's netlist at delta0 + d for d = 1e-12, 1e-15 and 1e-18 s (delta0 = 119.552 ps), which reproduce the family file within 0.05 ps, and from DC sweeps with CLK high, D low, SCE low and SCD, SET_B and RESET_B high.
 
 The miss stands on signoff/pending as open:metastability:sg13g2_sdfbbp_1/fall.
-
-``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --only metastability`` at commit 9c5999a, which uses the sweep to 1e-19 s, gave the figures below. Neither edge needed the deeper sweep.
-
-=====  =========  ===========================  ==========  ================
-edge   delta0     fitted range                 tau of Q    tau of the pair
-=====  =========  ===========================  ==========  ================
-rise   94.667 ps  3.16e-16 to 1e-19 s, 8 pts   64.63 ps    65.48 ps
-fall   96.465 ps  3.16e-13 to 1e-16 s, 8 pts   59.27 ps    65.02 ps
-=====  =========  ===========================  ==========  ================
 
 Results
 -------
@@ -199,22 +232,48 @@ Verilog models
 Verification
 ------------
 
-``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures every constraint of a cell again by bisection on pass or fail against the kit's own netlist file, within 5 percent or 2 ps. It takes setup and hold of the data pin (setup_rising and hold_rising of a flip-flop, setup_falling and hold_falling of a latch) at the fixed entries [0,0] and [1,2] and at the entry where the rise and fall values differ most, recovery and removal of each clear or preset pin at the fixed entries, and each minimum pulse width at its entries 0 and 1, where the widest of the table's pulses is the measured width. On a scan cell setup and hold are taken for D, SCD and SCE, each at its own side state, and on a cell with both a clear and a preset pin non_seq_setup_rising and non_seq_hold_rising at the fixed entries, the larger over the two clock levels, by the non_seq family's own rules. Every constraint arc that the kit's Liberty has for the cell must be in the written Liberty, and a written arc that the check cannot measure stops it with status 2. From 516 ps on, every pulse width of the sample sits at the full ramp, below which no pulse is tried, so entry 1 only confirms that a pulse of the full ramp passes. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
+``signoff run signoff/bumtbf.toml`` judges the CI sample, sg13g2_dfrbp_1 and sg13g2_dlhq_1 at typ, characterised afresh in every CI run. It reads the Liberty in OpenSTA and Yosys, runs delays and slews again in ngspice on and between grid points, checks that the cell works at each setup and hold and is disturbed 30 percent short of it, and compares the tables with the kit's. Because that constraint check is rough, bumtbf/check/constraints.py measures every constraint of a cell again by bisection on pass or fail against the kit's own netlist file, within 5 percent or 2 ps. It takes the entries below.
 
-``signoff run signoff/bumtbf.toml`` on the CI sample characterised from the tree of commit 0ae7b37 ended SIGNOFF PASS: the kit median error of delays and slews was 1.70 percent (bound 25 percent for plain netlists), the constraint median 3.07 percent (goal 25), 59 of 59 arc items, 12 of 12 Liberty items, 6 of 6 logic items and 4 of 4 faults passed.
+==================================================  ===============================================================
+constraint                                          entries
+==================================================  ===============================================================
+setup and hold of the data pin                      the fixed entries [0,0] and [1,2], and the entry where the rise
+                                                    and fall values differ most
+setup and hold of D, SCD and SCE of a scan cell     as for the data pin, each input at its own side state
+recovery and removal of each clear or preset pin    the fixed entries
+non_seq_setup_rising and non_seq_hold_rising        the fixed entries, the larger over the two clock levels, by the
+                                                    non_seq family's own rules
+minimum pulse width                                 entries 0 and 1, the widest of the table's pulses being the
+                                                    measured width
+==================================================  ===============================================================
+
+The data pin's setup and hold are setup_rising and hold_rising of a flip-flop, and setup_falling and hold_falling of a latch. Every constraint arc that the kit's Liberty has for the cell must be in the written Liberty, and a written arc that the check cannot measure stops it with status 2. From 516 ps on, every pulse width of the sample sits at the full ramp, below which no pulse is tried, so entry 1 only confirms that a pulse of the full ramp passes. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
+
+``signoff run signoff/bumtbf.toml`` on the CI sample characterised from the tree of commit 0ae7b37 ended SIGNOFF PASS.
+
+=========================================  ============  ====================================
+item                                       result        bound
+=========================================  ============  ====================================
+kit median error of delays and slews       1.70 percent  25 percent for plain netlists
+constraint median error                    3.07 percent  25 percent (goal)
+arc items                                  59 of 59
+Liberty items                              12 of 12
+logic items                                6 of 6
+faults                                     4 of 4
+=========================================  ============  ====================================
 
 The project's own metastability checks run in CI after emit.
 
 =====================================  =====================================================================  ======================
 check                                  method                                                                 bound
 =====================================  =====================================================================  ======================
-bumtbf.check.metastability             every miss left out of the Liberty and listed; the written edge        10 percent (tau),
-                                       attributes and the cell pair, as read_model returns them, against      20 percent (window)
-                                       the window check (the cell pair against the larger measured tau
-                                       and the mean measured window)
-bumtbf.check.playback                  the written edge attributes predict the resolution time at the         5 percent or 2 ps
+bumtbf.check.metastability             Every miss must be left out of the Liberty and listed. The written     10 percent (tau),
+                                       edge attributes and the cell pair, as read_model returns them, are     20 percent (window)
+                                       compared with the window check, the cell pair against the larger
+                                       measured tau and the mean measured window.
+bumtbf.check.playback                  The written edge attributes predict the resolution time at the         5 percent or 2 ps
                                        unseen offsets inside the written range, simulated on the kit's
-                                       own netlist file with a 52-step bisection
+                                       own netlist file with a 52-step bisection.
 =====================================  =====================================================================  ======================
 
 Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP5 of the master latch at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback.
@@ -224,19 +283,19 @@ Library results at typ
 
 The library at typ holds all six cells of the first release. They were characterised with ``bumtbf char --corner typ --cells sg13g2_sdfbbp_1,sg13g2_sdfrbpq_1,sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1`` in the tree of commit cc9e0ac (every family file's hash matched that tree when emit read it), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending.
 
-The run ended SIGNOFF FAIL, with every other check passed or open. The goals check fails because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
+The run ended SIGNOFF FAIL on the goals check alone, and every other check passed or is open. The goals check fails because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
 ==========  =============  ====================================================================================
 check       verdict        items
 ==========  =============  ====================================================================================
 lock        PASS           2 of 2
 rebuilt     PASS           2 of 2 (reports/metastability_library_typ.csv, reports/scan_metastability_library_typ.csv)
-liberty     OPEN           28 of 30; the two that fail are the fast and slow corners, both pending
+liberty     OPEN           28 of 30. The two that fail are the fast and slow corners, both pending.
 reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
 logic       PASS           18 of 18
-arcs        PASS           243 of 243; non_seq_setup and non_seq_hold are not simulated by signoff
-goals       FAIL           kit_median_error_typ_constraints_pct 3.88 percent (goal 25) passed; fast and slow
-                           have no figure
+arcs        PASS           243 of 243. signoff does not simulate non_seq_setup and non_seq_hold.
+goals       FAIL           kit_median_error_typ_constraints_pct 3.88 percent (goal 25) passed. Fast and slow
+                           have no figure.
 ==========  =============  ====================================================================================
 
 The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 3.88 percent.
@@ -265,9 +324,20 @@ sg13g2_sdfbbp_1   59.69        51.96                             304.03     59.8
 sg13g2_dlhq_1     59.04        57.35        59.04     1.16       173.19     61.91        written
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
 
-Times are in ps. On the scan path (SCD with SCE high) sg13g2_sdfrbpq_1 gives 57.46 and 57.44 ps for rising and falling data, within 0.04 percent of its D path, because both paths end on the same master pair (net6 and net4), and the balance-point tau is the same 58.86 ps. sg13g2_sdfbbp_1 gives 59.67 and 51.96 ps there, against 59.69 and 51.96 ps on D, and its falling data misses the same way.
+Times are in ps. The scan path (SCD with SCE high) gives the figures below beside those of D.
 
-The constraint re-measurement was run on the same Liberty for each cell, with ``python3 -m bumtbf.check.constraints build/lib/typ/bumtbf_typ.lib --cell CELL --corner typ`` in the tree of commit cc9e0ac. Every item passed within 0.08 ps. The re-measurement of sg13g2_sdfbbp_1, which also takes SET_B and the non_seq pair, is not in the table, because its run had not ended when the table was written. It stands on signoff/pending.
+================  ==========  ========  ========
+cell              data input  tau rise  tau fall
+================  ==========  ========  ========
+sg13g2_sdfrbpq_1  D           57.47     57.46
+sg13g2_sdfrbpq_1  SCD         57.46     57.44
+sg13g2_sdfbbp_1   D           59.69     51.96
+sg13g2_sdfbbp_1   SCD         59.67     51.96
+================  ==========  ========  ========
+
+On sg13g2_sdfrbpq_1 the scan path is within 0.04 percent of the D path, because both paths end on the same master pair (net6 and net4), and the balance-point tau is the same 58.86 ps. On sg13g2_sdfbbp_1 the falling data of the scan path misses the same way as that of D.
+
+The constraint re-measurement was run on the same Liberty for each cell, with ``python3 -m bumtbf.check.constraints build/lib/typ/bumtbf_typ.lib --cell CELL --corner typ`` in the tree of commit cc9e0ac. Every item passed within 0.08 ps. The re-measurement of sg13g2_sdfbbp_1, which also takes SET_B and the non_seq pair, has no row, because its run had not ended when the table was made, and it stands on signoff/pending.
 
 ================  =====  ====  ====================================================================
 cell              items  runs  worst error
@@ -292,7 +362,7 @@ sg13g2_dfrbp_1   4.56            64.63 ps      59.27 ps      64.63 ps  10.13   2
 sg13g2_dfrbp_2   6.20            65.74 ps      61.82 ps      65.74 ps  7.928   241.83 ps   66.82 ps
 ===============  ==============  ============  ============  ========  ======  ==========  ===========
 
-Tw is in ps. The balance-point tau, which sees only the master pair and what hangs on it, grows with the gate width on net5: 63.25, 65.59 and 66.82 ps for 2.70, 4.56 and 6.20 um, so the slave's load on net4 slows the master's regeneration, and the larger Q_N driver of sg13g2_dfrbp_2 costs 1.9 percent of tau against sg13g2_dfrbp_1. The fitted tau of each edge follows the same order. tcq0 at 4 fF is longer on sg13g2_dfrbp_2 (241.83 against 203.40 ps). Its net5 carries more gate and its net1 inverter is smaller (0.64 and 1.0 um against 0.74 and 1.12 um), which slows the stages ahead of the doubled output drivers, while at 4 fF the stronger output gains little. No run separated these two parts. Tw of sg13g2_dfrbp_2 is the smaller, in part because its windows are referred to that later tcq0.
+Tw is in ps. The balance-point tau sees only the master pair and what hangs on it, and it grows with the gate width on net5, so the slave's load on net4 slows the master's regeneration. The larger Q_N driver of sg13g2_dfrbp_2 costs 1.9 percent of tau against sg13g2_dfrbp_1. The fitted tau of each edge follows the same order. tcq0 at 4 fF is longer on sg13g2_dfrbp_2. Its net5 carries more gate and its net1 inverter is smaller (0.64 and 1.0 um, where sg13g2_dfrbp_1 has 0.74 and 1.12 um), which slows the stages ahead of the doubled output drivers, while at 4 fF the stronger output gains little. No run separated these two parts. Tw of sg13g2_dfrbp_2 is the smaller, in part because its windows are referred to that later tcq0.
 
 The asynchronous pins of sg13g2_sdfbbp_1
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -321,5 +391,5 @@ non_seq_hold_rising                [0,3]    -60.7     -46.7
 non_seq_hold_rising                [3,0]    -453.8    -441.7
 =================================  =======  ========  ========
 
-The SET_B delays agree with the kit within 4.1 percent at the entries compared. Recovery and removal of SET_B agree less well than RESET_B's: recovery is 11.9 ps longer at [0,0], 29.8 ps shorter at [3,3] and 127 ps longer at [3,0], and removal is 11 to 29 ps shorter, which is the optimistic direction. No run has isolated the cause. The non_seq hold follows the kit's within 3 to 39 ps. The non_seq setup agrees at [0,0] but is 58.6 ps longer at [3,3] and 247 ps longer at [0,3], where a fast SET_B meets a slow RESET_B: the hand-over of Q after SET_B's release slows as RESET_B's release comes near (309.6 ps against 164.8 ps with SET_B 1 ns ahead, in a direct run at [0,3] with CLK low), and the 10 percent pushout rule asks for a longer lead than the kit gives.
+The SET_B delays agree with the kit within 4.1 percent at the entries compared. Recovery and removal of SET_B agree less well than RESET_B's. Recovery is 11.9 ps longer than the kit's at [0,0] and 127 ps longer at [3,0], and 29.8 ps shorter at [3,3]. Removal is 11 to 29 ps shorter, which is the optimistic direction. No run has isolated the cause. The non_seq hold follows the kit's within 3 to 39 ps. The non_seq setup agrees at [0,0] but is 58.6 ps longer at [3,3] and 247 ps longer at [0,3], where a fast SET_B meets a slow RESET_B. There the hand-over of Q after SET_B's release slows as RESET_B's release comes near, and the 10 percent pushout rule asks for a longer lead than the kit gives. In a direct run at [0,3] with CLK low, Q fell 309.6 ps after SET_B's release, and 164.8 ps after it with SET_B 1 ns ahead.
 
