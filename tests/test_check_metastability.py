@@ -3,13 +3,14 @@ import copy
 import pytest
 
 from bumtbf import kit, store
-from bumtbf.check.metastability import (MetastabilityCheckError, item, judge_cell, listed,
+from bumtbf.check import metastability
+from bumtbf.check.metastability import (ATTRIBUTE_LIMIT, MetastabilityCheckError,
+                                        attribute_items, item, judge_cell, listed,
                                         window_items)
-from bumtbf.liberty import write_library
-from bumtbf.model import cell_model, read_model
+from bumtbf.liberty import number, write_library
+from bumtbf.model import ATTRIBUTES, cell_model, read_model
 from conftest import make_results
-from test_model import BALANCE, CELL, SETTINGS, edge, result
-
+from test_model import BALANCE, CELL, SETTINGS, TAU, edge, result
 
 
 def write(path, attributes):
@@ -64,7 +65,9 @@ def test_cell_pair_is_held_to_the_larger_tau_and_the_mean_window(tmp_path, steep
 def test_clean_cell_passes(clean):
     found, _, path = clean
     lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
-    assert failures == [] and len(lines) == 8
+    assert failures == [] and len(lines) == 8 + len(ATTRIBUTES)
+    for name in ATTRIBUTES:
+        assert any(line.startswith(f"{CELL} {name}: written ") for line in lines), name
 
 
 @pytest.mark.parametrize("change", [
@@ -114,11 +117,28 @@ def test_miss_not_listed_by_name_with_its_figure_fails(tmp_path, clean, rows):
     assert failures and "NOT on signoff/pending" in lines[0]
 
 
-def test_miss_still_written_fails(clean):
+@pytest.mark.parametrize("rows", [
+    [(1, f"open:metastability:{CELL}/fall", "unseen points 3.10 ps")],
+    [],
+])
+def test_miss_still_written_fails_with_its_cause(clean, rows):
     found, _, path = clean
-    rows = [(1, f"open:metastability:{CELL}/fall", "unseen points 3.10 ps")]
     lines, failures = judge_cell(path, CELL, missing(found), BALANCE, rows, SETTINGS)
-    assert any("stands in" in failure for failure in failures)
+    cause = f"{CELL} data fall: unseen points missed the fit by up to 3.10 ps or 6.10 percent"
+    assert lines[0].startswith(f"{cause}: NOT left out, its model stands in {path.name}")
+    assert not any("left out, listed" in line for line in lines)
+    assert failures == [lines[0]]
+
+
+@pytest.mark.parametrize("attributes", [{"metastability_tcq0_ps": 203.4}, None])
+def test_miss_with_a_model_partly_written_or_no_cell_cannot_run(tmp_path, clean, attributes):
+    found, _, _ = clean
+    path = write(tmp_path / "partly.lib", attributes or {})
+    if attributes is None:
+        path.write_text(path.read_text().replace(f"cell ({CELL})", "cell (sg13g2_other_1)"))
+    rows = [(1, f"open:metastability:{CELL}/fall", "unseen points 3.10 ps")]
+    with pytest.raises(MetastabilityCheckError, match="refused"):
+        judge_cell(path, CELL, missing(found), BALANCE, rows, SETTINGS)
 
 
 def test_model_without_a_miss_must_be_written(tmp_path, clean):
@@ -140,3 +160,214 @@ def test_listed_needs_the_exact_key_and_a_figure():
     assert listed(rows, CELL, None) == f"open:metastability:{CELL}"
     assert listed(rows, CELL, "rise") is None
     assert listed(rows, CELL, "fall") is None
+
+
+# pending rows of a cell that no longer misses
+
+@pytest.mark.parametrize("key", [f"open:metastability:{CELL}/fall",
+                                 f"open:metastability:{CELL}/rise",
+                                 f"open:metastability:{CELL}"])
+def test_row_for_a_cell_or_edge_that_passes_fails(clean, key):
+    found, _, path = clean
+    rows = [(7, key, "unseen points 3.10 ps")]
+    lines, failures = judge_cell(path, CELL, found, BALANCE, rows, SETTINGS)
+    assert len(failures) == 1 and failures[0] in lines
+    assert f"line 7 {key}" in failures[0] and "must be removed" in failures[0]
+
+
+def test_row_for_the_edge_that_passes_beside_one_that_misses_fails(tmp_path, clean):
+    found, _, _ = clean
+    path = write(tmp_path / "without.lib", {})
+    rows = [(3, f"open:metastability:{CELL}/fall", "unseen points 3.10 ps, 6.10 percent"),
+            (4, f"open:metastability:{CELL}/rise", "unseen points 3.10 ps, 6.10 percent")]
+    lines, failures = judge_cell(path, CELL, missing(found), BALANCE, rows, SETTINGS)
+    assert len(failures) == 1
+    assert f"line 4 open:metastability:{CELL}/rise" in failures[0]
+    assert "left out, listed as" in lines[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_row_holds_just_past_the_tau_limit_and_is_stale_just_inside(tmp_path, sign):
+    limit = SETTINGS["metastability"]["tau_agreement"]
+    key = f"open:metastability:{CELL}/rise"
+    rows = [(2, key, "tau 10.1 percent off the balance tau")]
+
+    outside = result()
+    outside["edges"]["rise"]["tau"] = outside["edges"]["rise"]["window_check"]["tau"] = \
+        TAU * (1 + sign * (limit + 0.001))
+    path = write(tmp_path / "without.lib", {})
+    assert judge_cell(path, CELL, outside, BALANCE, rows, SETTINGS)[1] == []
+
+    inside = result()
+    inside["edges"]["rise"]["tau"] = inside["edges"]["rise"]["window_check"]["tau"] = \
+        TAU * (1 + sign * (limit - 0.001))
+    attributes, misses = cell_model(inside, BALANCE, SETTINGS)
+    assert misses == []
+    path = write(tmp_path / "with.lib", attributes)
+    failures = judge_cell(path, CELL, inside, BALANCE, rows, SETTINGS)[1]
+    assert len(failures) == 1 and key in failures[0]
+
+
+def test_row_naming_no_edge_of_the_cell_fails(clean):
+    found, _, path = clean
+    rows = [(5, f"open:metastability:{CELL}/sideways", "tau 3 ps")]
+    failures = judge_cell(path, CELL, found, BALANCE, rows, SETTINGS)[1]
+    assert len(failures) == 1 and "names no edge" in failures[0]
+
+
+def test_rows_of_other_cells_are_left_to_their_own_check(clean):
+    found, _, path = clean
+    rows = [(1, f"open:metastability:{CELL}x/fall", "tau 3 ps"),
+            (2, "open:metastability:sg13g2_dlhq_1", "tau 3 ps"),
+            (3, f"open:check:{CELL}", "not built")]
+    assert judge_cell(path, CELL, found, BALANCE, rows, SETTINGS)[1] == []
+
+
+# every written attribute against the family that made it
+
+def written_with(tmp_path, attributes, name, value):
+    changed = dict(attributes)
+    changed[name] = value
+    return write(tmp_path / "changed.lib", changed)
+
+
+@pytest.mark.parametrize("name", ATTRIBUTES)
+@pytest.mark.parametrize("factor", [1e3, 1e-3])
+def test_attribute_a_thousand_times_off_fails(clean, tmp_path, name, factor):
+    found, attributes, _ = clean
+    changed = dict(attributes)
+    changed[name] *= factor
+    path = write(tmp_path / "changed.lib", changed)
+
+    # an offset pair turned over is refused as it is read
+    edge_name = name.rsplit("_", 2)[-2]
+    if name.startswith(("metastability_min_offset_", "metastability_max_offset_")) and not (
+            changed[f"metastability_max_offset_{edge_name}_ps"]
+            > changed[f"metastability_min_offset_{edge_name}_ps"]):
+        with pytest.raises(MetastabilityCheckError, match="not above its min offset"):
+            judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+        return
+
+    lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+    assert any(failure.startswith(f"{CELL} {name}: written ") and "FAILED" in failure
+               for failure in failures), lines
+
+
+@pytest.mark.parametrize("written, passed", [("203.402", True), ("203.403", False),
+                                             ("203.398", True), ("203.397", False)])
+def test_attribute_holds_to_the_last_written_digits(clean, tmp_path, written, passed):
+    found, attributes, _ = clean
+    assert attributes["metastability_tcq0_ps"] == pytest.approx(203.4)
+    path = written_with(tmp_path, attributes, "metastability_tcq0_ps", float(written))
+    failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)[1]
+    assert (failures == []) == passed, failures
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_attribute_limit_just_inside_and_past(sign):
+    assert item("x", 1 + sign * ATTRIBUTE_LIMIT * 0.99, 1.0, ATTRIBUTE_LIMIT)["passed"]
+    assert not item("x", 1 + sign * ATTRIBUTE_LIMIT * 1.01, 1.0, ATTRIBUTE_LIMIT)["passed"]
+
+
+@pytest.mark.parametrize("value", [100.0005, 1.0000049999, 9.999995, 3.1622776601683793e-4,
+                                   203.4, 1e-7])
+def test_attribute_limit_holds_the_writer_rounding(value):
+    written = float(number(value))
+    assert abs(written - value) / value <= 5e-6 < ATTRIBUTE_LIMIT
+
+
+@pytest.mark.parametrize("smaller", ["rise", "fall"])
+def test_offsets_swapped_between_edges_fail(tmp_path, smaller):
+    larger = "fall" if smaller == "rise" else "rise"
+    found = result(**{smaller: edge(d_min=1e-19), larger: edge(d_min=1e-17)})
+    attributes, misses = cell_model(found, BALANCE, SETTINGS)
+    assert misses == []
+    changed = dict(attributes)
+    changed[f"metastability_min_offset_{smaller}_ps"] = \
+        attributes[f"metastability_min_offset_{larger}_ps"]
+    changed[f"metastability_min_offset_{larger}_ps"] = \
+        attributes[f"metastability_min_offset_{smaller}_ps"]
+    path = write(tmp_path / "swapped.lib", changed)
+    failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)[1]
+    assert sorted(failure.split(":")[0] for failure in failures) == [
+        f"{CELL} metastability_min_offset_fall_ps", f"{CELL} metastability_min_offset_rise_ps"]
+
+
+def test_attribute_items_refuse_a_family_that_misses(clean):
+    found, _, path = clean
+    written = read_model(path, CELL)
+    garbled = copy.deepcopy(found)
+    garbled["tcq0"] = "203.4e-12"
+    with pytest.raises(MetastabilityCheckError, match="tcq0"):
+        attribute_items(written, garbled, BALANCE, SETTINGS)
+    with pytest.raises(MetastabilityCheckError):
+        attribute_items(None, found, BALANCE, SETTINGS)
+
+
+# garbled families
+
+@pytest.mark.parametrize("unseen", [
+    {"passed": True},
+    {"passed": True, "error": 0.354e-12},
+    {"passed": True, "error": "0.354e-12", "error_relative": 0.000327},
+    {"passed": True, "error": True, "error_relative": 0.000327},
+    {"passed": True, "error": 0.354e-12, "error_relative": float("nan")},
+    {"passed": True, "error": -0.354e-12, "error_relative": 0.000327},
+])
+def test_unseen_block_without_its_figures_cannot_run(clean, unseen):
+    found, _, path = clean
+    found["edges"]["fall"]["unseen"] = unseen
+    with pytest.raises(MetastabilityCheckError, match="data fall"):
+        judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda found: found.update(edges=[found["edges"]["rise"], found["edges"]["fall"]]),
+    lambda found: found.clear() or found.update(cell=CELL, tcq0=203.4e-12, edges="none"),
+])
+def test_garbled_family_cannot_run(clean, garble):
+    found, _, path = clean
+    garble(found)
+    with pytest.raises(MetastabilityCheckError):
+        judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+
+
+def test_family_that_is_not_a_record_cannot_run(clean):
+    _, _, path = clean
+    with pytest.raises(MetastabilityCheckError):
+        judge_cell(path, CELL, ["not", "a", "record"], BALANCE, [], SETTINGS)
+
+
+def test_main_reports_a_garbled_family_as_cannot_run(clean, tmp_path, monkeypatch, capsys):
+    found, _, path = clean
+    found["edges"]["rise"]["unseen"] = {"passed": True}
+    families = {"metastability": found, "balance": BALANCE}
+    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
+    monkeypatch.setattr(store, "read", lambda family_path, expected: {
+        "result": families[family_path.stem]})
+    pending = tmp_path / "pending"
+    pending.write_text("open:sdf  not written\n")
+    assert metastability.main([str(path), "--cells", CELL, "--build", str(tmp_path / "build"),
+                               "--pending", str(pending)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("metastability: cannot run: ") and error.count("\n") == 1
+    assert "data rise" in error and "Traceback" not in error
+
+
+def test_main_fails_on_a_stale_row(clean, tmp_path, monkeypatch, capsys):
+    found, _, path = clean
+    families = {"metastability": found, "balance": BALANCE}
+    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
+    monkeypatch.setattr(store, "read", lambda family_path, expected: {
+        "result": families[family_path.stem]})
+    pending = tmp_path / "pending"
+    pending.write_text(f"open:sdf  not written\nopen:metastability:{CELL}/fall  tau 3 ps\n")
+    arguments = [str(path), "--cells", CELL, "--build", str(tmp_path / "build"),
+                 "--pending", str(pending)]
+    assert metastability.main(arguments) == 1
+    output = capsys.readouterr().out
+    assert f"pending line 2 open:metastability:{CELL}/fall" in output
+    assert output.endswith("metastability checks: FAILED\n")
+
+    pending.write_text("open:sdf  not written\n")
+    assert metastability.main(arguments) == 0

@@ -62,3 +62,19 @@ def test_list_that_is_not_utf8_is_refused(tmp_path, capsys):
     path.write_bytes(b"open:sdf  not written \xff\n")
     assert pending.main([str(path)]) == 2
     assert capsys.readouterr().err == f"pending: pending list {path} is not UTF-8 text\n"
+
+
+def test_key_given_twice_is_refused(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text("open:sdf  not written\n\nopen:sync  not built\n"
+                    "open:sdf  still not written\n")
+    with pytest.raises(pending.PendingError, match=r"open:sdf given twice, at lines 1 and 4"):
+        pending.read(path)
+    assert pending.main([str(path)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "lines 1 and 4" in error
+
+
+def test_keys_that_differ_only_past_a_prefix_are_distinct(tmp_path):
+    listed = rows("open:sync  not built\nopen:sync:mtbf_by_hand  needs sync\n", tmp_path)
+    assert [key for _, key, _ in listed] == ["open:sync", "open:sync:mtbf_by_hand"]

@@ -6,13 +6,18 @@ from pathlib import Path
 from .. import fit, kit, model, store
 from .pending import MEASURED, PendingError, read as read_pending
 
+# The writer keeps six significant digits, so its rounding moves an attribute by at most 5e-6
+# of itself. A factor of 1000, a unit slip or a swap of unequal figures is far past 1e-5.
+ATTRIBUTE_LIMIT = 1e-5
+ROW = "open:metastability:"
+
 
 class MetastabilityCheckError(RuntimeError):
     pass
 
 
 def item(name, written, measured, limit):
-    """One comparison of a written figure with its measurement, relative to the measurement."""
+    """A written figure against its measurement, relative to the measurement."""
     for value in (written, measured):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise MetastabilityCheckError(f"{name}: {value!r} is not a positive number")
@@ -22,9 +27,8 @@ def item(name, written, measured, limit):
 
 
 def window_items(written, metastability, settings):
-    """The written model against the window check: each edge's attributes, then the cell pair
-    as the synchroniser analysis reads it, against the larger measured tau and the mean
-    measured window."""
+    """The written model against the window check, each edge and then the cell pair (the
+    larger tau and the mean window)."""
     section = settings["metastability"]
     tau_limit, window_limit = section["window_check_tau"], section["window_check_window"]
     checks = {}
@@ -35,70 +39,172 @@ def window_items(written, metastability, settings):
         checks[edge] = check
     items = []
     for edge in model.EDGES:
-        items.append(item(f"tau of data {edge}", written.edges[edge].tau, checks[edge]["tau"],
-                          tau_limit))
+        items.append(item(f"tau of data {edge}", written.edges[edge].tau,
+                          checks[edge].get("tau"), tau_limit))
         items.append(item(f"window of data {edge}", written.edges[edge].window,
-                          checks[edge]["window"], window_limit))
+                          checks[edge].get("window"), window_limit))
     items.append(item("cell tau", written.tau,
-                      fit.cell_tau(checks["rise"]["tau"], checks["fall"]["tau"]), tau_limit))
+                      fit.cell_tau(checks["rise"].get("tau"), checks["fall"].get("tau")),
+                      tau_limit))
     items.append(item("cell window", written.window,
-                      fit.cell_window(checks["rise"]["window"], checks["fall"]["window"]),
+                      fit.cell_window(checks["rise"].get("window"),
+                                      checks["fall"].get("window")),
                       window_limit))
     return items
 
 
+def written_attributes(written):
+    """The read-back model under its attribute names, in ps."""
+    figures = {"tau": written.tau, "window": written.window, "tcq0": written.tcq0}
+    for edge, found in written.edges.items():
+        figures.update({f"tau_{edge}": found.tau, f"window_{edge}": found.window,
+                        f"min_offset_{edge}": found.min_offset,
+                        f"max_offset_{edge}": found.max_offset})
+    return {f"{model.PREFIX}{name}_ps": value / model.PICOSECOND
+            for name, value in figures.items()}
+
+
+def attribute_items(written, metastability, balance, settings):
+    """Every written attribute against what the writer makes of the families."""
+    if not isinstance(written, model.Model):
+        raise MetastabilityCheckError(f"no written model to compare, {written!r}")
+    expected, misses = model.cell_model(metastability, balance, settings)
+    if misses:
+        raise MetastabilityCheckError(f"the families give no model to compare: {misses[0]}")
+    found = written_attributes(written)
+    for names in (expected, found):
+        if sorted(names) != sorted(model.ATTRIBUTES):
+            raise MetastabilityCheckError(f"attributes {', '.join(names)} are not the model's "
+                                          f"{', '.join(model.ATTRIBUTES)}")
+    return [item(name, found[name], expected[name], ATTRIBUTE_LIMIT)
+            for name in model.ATTRIBUTES]
+
+
 def listed(rows, cell, scope):
     """The pending row that names a cell or one of its edges with a measured figure, or None."""
-    key = f"open:metastability:{cell}" + ("" if scope is None else f"/{scope}")
+    key = f"{ROW}{cell}" + ("" if scope is None else f"/{scope}")
     for _, row_key, reason in rows:
         if row_key == key and MEASURED.search(reason):
             return row_key
     return None
 
 
+def stale_rows(rows, cell, misses):
+    """Pending rows of the cell that name no miss."""
+    lines = []
+    for number, key, _ in rows:
+        if key == f"{ROW}{cell}":
+            scope = None
+        elif key.startswith(f"{ROW}{cell}/"):
+            scope = key[len(f"{ROW}{cell}/"):]
+        else:
+            continue
+        if scope is not None and scope not in model.EDGES:
+            lines.append(f"pending line {number} {key}: names no edge of {cell} "
+                         f"({' or '.join(model.EDGES)}), so the row must be removed")
+        elif not misses.get(scope):
+            what = f"{cell} as a whole" if scope is None else f"{cell} data {scope}"
+            lines.append(f"pending line {number} {key}: {what} has no miss, so the row must "
+                         f"be removed")
+    return lines
+
+
+def check_shape(cell, metastability):
+    if not isinstance(metastability, dict):
+        raise MetastabilityCheckError(f"{cell}: metastability result is "
+                                      f"{type(metastability).__name__}, not a record")
+    if metastability.get("cell") != cell:
+        raise MetastabilityCheckError(f"{cell}: metastability result is of "
+                                      f"{metastability.get('cell')!r}")
+    if not isinstance(metastability.get("edges", {}), dict):
+        raise MetastabilityCheckError(f"{cell}: metastability edges are "
+                                      f"{type(metastability['edges']).__name__}, not a record")
+
+
+def unseen_figures(cell, edge, unseen):
+    figures = []
+    for key in ("error", "error_relative"):
+        value = unseen.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise MetastabilityCheckError(f"{cell} data {edge}: unseen {key} is {value!r}, "
+                                          f"not a number of zero or more")
+        figures.append(value)
+    return figures
+
+
+def window_line(cell, entry):
+    return (f"{cell} {entry['name']}: written {entry['written'] * 1e12:.4g} ps, window "
+            f"check {entry['measured'] * 1e12:.4g} ps, {entry['difference'] * 100:+.2f} "
+            f"percent (limit {entry['limit'] * 100:g}), "
+            f"{'passed' if entry['passed'] else 'FAILED'}")
+
+
+def attribute_line(cell, entry):
+    return (f"{cell} {entry['name']}: written {entry['written']:.6g} ps, family "
+            f"{entry['measured']:.6g} ps, {entry['difference']:+.2e} relative "
+            f"(limit {entry['limit']:g}), {'passed' if entry['passed'] else 'FAILED'}")
+
+
 def judge_cell(liberty, cell, metastability, balance, rows, settings):
-    """Lines and failures of one cell: a model that misses must be left out of the written
-    library and listed by name, and a written model must match its window check."""
+    """Lines and failures of one cell. A model that misses must be left out of the written
+    library and listed by name, a written model must match its window check and its families,
+    and every pending row of the cell must name a miss."""
+    check_shape(cell, metastability)
     lines, failures = [], []
     misses = model.judge(metastability, balance, settings)
-    found = [text for texts in misses.values() for text in texts]
     try:
         written = model.read_model(liberty, cell)
     except model.ModelError as error:
-        written = None
-        absence = str(error)
+        written, absence = None, str(error)
 
-    if found:
-        if written is not None:
-            failures.append(f"{cell}: the model misses but stands in {liberty.name}")
+    if any(misses.values()):
+        # Only a cell without any metastability attribute counts as left out. The refusal's
+        # text is matched because read_model gives no other sign of a partly written model.
+        if written is None and absence != (f"{Path(liberty)} cell {cell}: no "
+                                           f"{', '.join(model.ATTRIBUTES)}"):
+            raise MetastabilityCheckError(f"{cell}: the model misses and the written one is "
+                                          f"refused: {absence}")
         for scope, texts in misses.items():
             for text in texts:
                 key = listed(rows, cell, scope)
-                lines.append(f"{text}: " + (f"left out, listed as {key}" if key else
-                                            "NOT on signoff/pending with its figure"))
-                if key is None:
-                    failures.append(text)
-        return lines, failures
+                if written is not None:
+                    line = (f"{text}: NOT left out, its model stands in {Path(liberty).name}"
+                            + (f" although listed as {key}" if key else
+                               " and is NOT on signoff/pending with its figure"))
+                elif key:
+                    line = f"{text}: left out, listed as {key}"
+                else:
+                    line = f"{text}: left out, NOT on signoff/pending with its figure"
+                lines.append(line)
+                if written is not None or key is None:
+                    failures.append(line)
+    else:
+        if written is None:
+            raise MetastabilityCheckError(f"{cell}: no miss, yet the written model is refused: "
+                                          f"{absence}")
 
-    if written is None:
-        raise MetastabilityCheckError(f"{cell}: no miss, yet the written model is refused: "
-                                      f"{absence}")
-    for entry in window_items(written, metastability, settings):
-        line = (f"{cell} {entry['name']}: written {entry['written'] * 1e12:.4g} ps, window "
-                f"check {entry['measured'] * 1e12:.4g} ps, {entry['difference'] * 100:+.2f} "
-                f"percent (limit {entry['limit'] * 100:g}), "
-                f"{'passed' if entry['passed'] else 'FAILED'}")
-        lines.append(line)
-        if not entry["passed"]:
-            failures.append(line)
-    for edge in model.EDGES:
-        unseen = metastability["edges"][edge]["unseen"]
-        tau = metastability["edges"][edge]["tau"]
-        lines.append(f"{cell} data {edge}: unseen points worst {unseen['error'] * 1e12:.2f} ps "
-                     f"({unseen['error_relative'] * 100:.2f} percent), tau {tau * 1e12:.2f} ps "
-                     f"against the balance tau {balance['tau'] * 1e12:.2f} ps "
-                     f"({(tau - balance['tau']) / balance['tau'] * 100:+.2f} percent)")
-    return lines, failures
+        # window check, then the families
+        for entry in window_items(written, metastability, settings):
+            lines.append(window_line(cell, entry))
+            if not entry["passed"]:
+                failures.append(lines[-1])
+        for entry in attribute_items(written, metastability, balance, settings):
+            lines.append(attribute_line(cell, entry))
+            if not entry["passed"]:
+                failures.append(lines[-1])
+
+        # unseen points and balance tau
+        for edge in model.EDGES:
+            error, relative = unseen_figures(cell, edge, metastability["edges"][edge]["unseen"])
+            tau = metastability["edges"][edge]["tau"]
+            lines.append(f"{cell} data {edge}: unseen points worst {error * 1e12:.2f} ps "
+                         f"({relative * 100:.2f} percent), tau {tau * 1e12:.2f} ps "
+                         f"against the balance tau {balance['tau'] * 1e12:.2f} ps "
+                         f"({(tau - balance['tau']) / balance['tau'] * 100:+.2f} percent)")
+
+    stale = stale_rows(rows, cell, misses)
+    return lines + stale, failures + stale
 
 
 def main(argv=None):

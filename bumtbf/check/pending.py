@@ -3,8 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-# accuracy checks that may never be waived as a whole; a row may only name a cell,
-# edge or arc that was left out of the written library, with its measured error
+# accuracy checks that no row may waive as a whole. A row may name only a cell, edge or arc
+# that was left out of the written library, with its measured error.
 ACCURACY = {
     "reference": "kit median",
     "kit_median": "kit median",
@@ -32,14 +32,19 @@ def read(path):
     except UnicodeDecodeError:
         raise PendingError(f"pending list {path} is not UTF-8 text") from None
 
-    rows = []
+    rows, first = [], {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2 or not KEY.match(parts[0]):
             raise PendingError(f"{path}:{number}: unreadable row {line!r}")
-        rows.append((number, parts[0], parts[1].strip()))
+        key = parts[0]
+        if key in first:
+            raise PendingError(f"{path}:{number}: {key} given twice, at lines {first[key]} "
+                               f"and {number}")
+        first[key] = number
+        rows.append((number, key, parts[1].strip()))
     return rows
 
 
@@ -54,7 +59,7 @@ def waived_accuracy(rows):
             if check is None:
                 continue
             item = fields[index + 1] if index + 1 < len(fields) else ""
-            # a named item (a cell, edge or arc) with its measured error is allowed
+            # waived unless it names a cell, edge or arc with its measured error
             if not item or "*" in item or not MEASURED.search(reason):
                 found.append((number, key, check))
             break
