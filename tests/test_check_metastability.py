@@ -1,8 +1,9 @@
 import copy
+import inspect
 
 import pytest
 
-from bumtbf import kit, store
+from bumtbf import cli, kit, model, store
 from bumtbf.check import metastability
 from bumtbf.check.metastability import (ATTRIBUTE_LIMIT, MetastabilityCheckError,
                                         attribute_items, item, judge_cell, listed,
@@ -10,7 +11,7 @@ from bumtbf.check.metastability import (ATTRIBUTE_LIMIT, MetastabilityCheckError
 from bumtbf.liberty import number, write_library
 from bumtbf.model import ATTRIBUTES, cell_model, read_model
 from conftest import make_results
-from test_model import BALANCE, CELL, SETTINGS, TAU, edge, result
+from test_model import BALANCE, CELL, SETTINGS, TAU, edge, result, write_family
 
 
 def write(path, attributes):
@@ -291,6 +292,63 @@ def test_offsets_swapped_between_edges_fail(tmp_path, smaller):
     failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)[1]
     assert sorted(failure.split(":")[0] for failure in failures) == [
         f"{CELL} metastability_min_offset_fall_ps", f"{CELL} metastability_min_offset_rise_ps"]
+
+
+def faulty_writer(original, fault):
+    """A copy of the writer's cell_model with one expression replaced."""
+    source = inspect.getsource(model.cell_model)
+    assert source.count(original) == 1, original
+    namespace = dict(vars(model))
+    exec(compile(source.replace(original, fault), model.__file__, "exec"), namespace)
+    return namespace["cell_model"]
+
+
+STEEPER_RISE = result()
+STEEPER_FALL = result(rise=edge(60e-12, 12e-12, 1e-16), fall=edge())
+
+
+# The cell pair faults stay inside the window check's limits, so only the families show them.
+@pytest.mark.parametrize("original, fault, name, found", [
+    ('metastability["tcq0"],', 'metastability["tcq0"] * 1000,', "metastability_tcq0_ps",
+     STEEPER_RISE),
+    ('rise["d_min"],', 'rise["d_min"] * 1000,', "metastability_min_offset_rise_ps",
+     STEEPER_RISE),
+    ('fall["d_max"]]', 'fall["d_max"] * 1000]', "metastability_max_offset_fall_ps",
+     STEEPER_RISE),
+    ('fit.cell_tau(rise["tau"], fall["tau"])', 'min(rise["tau"], fall["tau"])',
+     "metastability_tau_ps", STEEPER_RISE),
+    ('fit.cell_tau(rise["tau"], fall["tau"])', 'min(rise["tau"], fall["tau"])',
+     "metastability_tau_ps", STEEPER_FALL),
+    ('fit.cell_window(rise["window"], fall["window"])',
+     'fit.cell_window(rise["window"], rise["window"])', "metastability_window_ps", STEEPER_RISE),
+    ('fit.cell_window(rise["window"], fall["window"])',
+     'fit.cell_window(fall["window"], fall["window"])', "metastability_window_ps", STEEPER_FALL),
+], ids=["tcq0", "min_offset_rise", "max_offset_fall", "tau_rise_steeper", "tau_fall_steeper",
+        "window_rise_only", "window_fall_only"])
+def test_fault_in_the_writer_is_caught_against_the_families(characterised, monkeypatch,
+                                                            capsys, original, fault, name,
+                                                            found):
+    found = copy.deepcopy(found)
+    write_family(characterised, "metastability", found)
+    balance = dict(make_results()["balance"], tau=TAU)
+    write_family(characterised, "balance", balance)
+    monkeypatch.setattr(model, "cell_model", faulty_writer(original, fault))
+    assert cli.main(["emit", "--build", str(characterised)]) == 0
+    liberty = characterised / "lib" / "typ" / "bumtbf_typ.lib"
+    capsys.readouterr()
+
+    # the check alone
+    items = attribute_items(read_model(liberty, CELL), found, balance, SETTINGS)
+    assert [entry["name"] for entry in items if not entry["passed"]] == [name]
+
+    # the whole check on the emitted library and the stored families
+    pending = characterised / "pending"
+    pending.write_text("open:sdf  not written\n")
+    assert metastability.main([str(liberty), "--cells", CELL, "--build", str(characterised),
+                               "--pending", str(pending)]) == 1
+    failed = [line for line in capsys.readouterr().out.splitlines() if "FAILED" in line]
+    assert len(failed) == 2 and failed[0].startswith(f"{CELL} {name}: written ")
+    assert failed[1] == "metastability checks: FAILED"
 
 
 def test_attribute_items_refuse_a_family_that_misses(clean):

@@ -53,6 +53,11 @@ def window_items(written, metastability, settings):
     return items
 
 
+def in_ps(figures):
+    return {f"{model.PREFIX}{name}_ps": value / model.PICOSECOND
+            for name, value in figures.items()}
+
+
 def written_attributes(written):
     """The read-back model under its attribute names, in ps."""
     figures = {"tau": written.tau, "window": written.window, "tcq0": written.tcq0}
@@ -60,17 +65,35 @@ def written_attributes(written):
         figures.update({f"tau_{edge}": found.tau, f"window_{edge}": found.window,
                         f"min_offset_{edge}": found.min_offset,
                         f"max_offset_{edge}": found.max_offset})
-    return {f"{model.PREFIX}{name}_ps": value / model.PICOSECOND
-            for name, value in figures.items()}
+    return in_ps(figures)
+
+
+def family_attributes(metastability):
+    """The attributes as the metastability family stores them, in ps. The cell pair is the
+    larger edge tau and the mean edge window."""
+    edges = metastability["edges"]
+    figures = {"tau": fit.cell_tau(edges["rise"]["tau"], edges["fall"]["tau"]),
+               "window": fit.cell_window(edges["rise"]["window"], edges["fall"]["window"]),
+               "tcq0": metastability["tcq0"]}
+    for edge in model.EDGES:
+        found = edges[edge]
+        figures.update({f"tau_{edge}": found["tau"], f"window_{edge}": found["window"],
+                        f"min_offset_{edge}": found["d_min"],
+                        f"max_offset_{edge}": found["d_max"]})
+    return in_ps(figures)
 
 
 def attribute_items(written, metastability, balance, settings):
-    """Every written attribute against what the writer makes of the families."""
+    """Every written attribute against the family field that it comes from."""
     if not isinstance(written, model.Model):
         raise MetastabilityCheckError(f"no written model to compare, {written!r}")
-    expected, misses = model.cell_model(metastability, balance, settings)
+    misses = [text for texts in model.judge(metastability, balance, settings).values()
+              for text in texts]
     if misses:
         raise MetastabilityCheckError(f"the families give no model to compare: {misses[0]}")
+
+    # read from the family, never from the writer, so that a fault in the writer shows
+    expected = family_attributes(metastability)
     found = written_attributes(written)
     for names in (expected, found):
         if sorted(names) != sorted(model.ATTRIBUTES):
