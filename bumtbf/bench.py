@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -86,6 +87,18 @@ class Bench:
         # time sum lands 1e-22 s short of the breakpoint and ngspice stops with 'timestep too
         # small', so the step is scaled off the round grid
         return step * STEP_SCALE
+
+    def settle_time(self, load):
+        """Time for an output to settle after its input ramp ends, at a load in farads."""
+        simulation = self.settings["simulation"]
+        for key in ("settle_ps", "settle_ps_per_ff"):
+            value = simulation.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not 0 < value < math.inf:
+                raise kit.KitError(f"settings [simulation] {key} is {value!r}, not a positive "
+                                   f"number")
+        settle = simulation["settle_ps"] * 1e-12
+        return settle + simulation["settle_ps_per_ff"] * 1e3 * load
 
     def tran(self, stop, step):
         return f"tran {step:.6g} {stop:.12g} 0 {step:.6g}"

@@ -173,6 +173,25 @@ def template_index(header, name):
     return indices
 
 
+
+# unit of each template variable, by the header's field
+_VARIABLE_UNITS = {"input_net_transition": "time_unit", "constrained_pin_transition": "time_unit",
+                   "related_pin_transition": "time_unit",
+                   "total_output_net_capacitance": "capacitance_unit"}
+
+
+def index_values(header, name):
+    """The template's indices in seconds and farads, each by its variable."""
+    group = header.templates.get(name)
+    values = []
+    for number, index in enumerate(template_index(header, name), start=1):
+        variable = clean(group.get(f"variable_{number}"))
+        if variable not in _VARIABLE_UNITS:
+            raise KitError(f"template {name}: variable_{number} {variable!r} has no known unit")
+        unit = getattr(header, _VARIABLE_UNITS[variable])
+        values.append([x * unit for x in index])
+    return values
+
 @dataclass
 class Pin:
     name: str

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bumtbf import kit
+from bumtbf.bench import Bench
 from bumtbf.measure import delay
 from bumtbf.measure.waveform import MeasureError, edge
 
@@ -98,3 +99,44 @@ def test_slowest_takes_the_later_delay_in_both_orders(order):
     assert merged["rise_transition"].tolist() == [[11e-12, 20e-12]]
     assert merged["cell_fall"].tolist() == [[150e-12, 141e-12]]
     assert merged["fall_transition"].tolist() == [[15e-12, 13e-12]]
+
+
+def settle_bench(**simulation):
+    settings = {key: dict(value) for key, value in SETTINGS.items()}
+    settings["simulation"].update(simulation)
+    return SimpleNamespace(settings=settings)
+
+
+def test_settle_time_is_the_written_window_at_every_load():
+    settle = SETTINGS["simulation"]["settle_ps"] * 1e-12
+    header = kit.read_header(kit.corner("typ"))
+    loads = [x * header.capacitance_unit
+             for x in kit.template_index(header, "TIMING_DELAY_7x7ds1")[1]]
+    loads += [SETTINGS[section]["load_ff"] * 1e-15 for section in ("constraint", "pulse",
+                                                                     "non_seq")]
+    for load in loads:
+        assert Bench.settle_time(settle_bench(), load) == settle + 8e3 * load
+
+
+@pytest.mark.parametrize("value", [None, "8", True, 0.0, -8.0, float("nan"), float("inf")])
+def test_settle_time_with_a_garbled_slope_fails(value):
+    bench = settle_bench(settle_ps_per_ff=value)
+    if value is None:
+        del bench.settings["simulation"]["settle_ps_per_ff"]
+    with pytest.raises(kit.KitError, match=r"\[simulation\] settle_ps_per_ff"):
+        Bench.settle_time(bench, 1e-15)
+
+
+def test_settle_time_just_above_zero_slope():
+    bench = settle_bench(settle_ps_per_ff=1e-9)
+    settle = SETTINGS["simulation"]["settle_ps"] * 1e-12
+    assert Bench.settle_time(bench, 1e-15) == settle + 1e-9 * 1e3 * 1e-15
+
+
+@pytest.mark.parametrize("value", [None, "1000"])
+def test_settle_time_with_a_garbled_settle_fails(value):
+    bench = settle_bench(settle_ps=value)
+    if value is None:
+        del bench.settings["simulation"]["settle_ps"]
+    with pytest.raises(kit.KitError, match=r"\[simulation\] settle_ps"):
+        Bench.settle_time(bench, 1e-15)

@@ -131,3 +131,41 @@ def test_function_values(text, values, expected):
 def test_garbled_function_fails(text):
     with pytest.raises(logic.LogicError):
         logic.evaluate(text, {"A": 1, "B": 0})
+
+
+@pytest.mark.parametrize("name", ["TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"])
+def test_index_values_by_the_template_variables(name):
+    header = kit.read_header(kit.corner("typ"))
+    group = header.templates[name]
+    units = {"input_net_transition": header.time_unit,
+             "constrained_pin_transition": header.time_unit,
+             "related_pin_transition": header.time_unit,
+             "total_output_net_capacitance": header.capacitance_unit}
+    expected = [[x * units[group[f"variable_{number}"]] for x in index]
+                for number, index in enumerate(kit.template_index(header, name), start=1)]
+    assert kit.index_values(header, name) == expected
+
+
+def test_index_values_of_the_delay_template():
+    header = kit.read_header(kit.corner("typ"))
+    index_1, index_2 = kit.index_values(header, "TIMING_DELAY_7x7ds1")
+    assert index_1 == [x * 1e-9 for x in (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)]
+    assert index_2 == [x * 1e-12 for x in (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)]
+
+
+def test_index_values_of_an_unknown_template():
+    header = kit.read_header(kit.corner("typ"))
+    with pytest.raises(kit.KitError, match="no template nosuch"):
+        kit.index_values(header, "nosuch")
+
+
+@pytest.mark.parametrize("variable", ["total_output_net_length", None])
+def test_index_values_with_a_garbled_variable(variable):
+    header = kit.read_header(kit.corner("typ"))
+    group = header.templates["CONSTRAINT_4x4"]
+    if variable is None:
+        del group["variable_2"]
+    else:
+        group["variable_2"] = variable
+    with pytest.raises(kit.KitError, match="CONSTRAINT_4x4.*variable_2"):
+        kit.index_values(header, "CONSTRAINT_4x4")

@@ -109,6 +109,8 @@ class FakeBench:
         self.settings = kit.load_settings()
         self.runs = 0
 
+    settle_time = Bench.settle_time
+
     def ramp(self, transition):
         return transition / 0.6
 

@@ -4,6 +4,7 @@ import math
 import pytest
 
 from bumtbf import kit
+from bumtbf.bench import Bench
 from bumtbf.measure.constraint import ReleaseBench, SearchError
 
 SETTINGS = kit.load_settings()["constraint"]
@@ -27,7 +28,9 @@ def searches(boundary, settings=SETTINGS):
     offset, and the kept output flips whole above it."""
     found = object.__new__(ReleaseBench)
     found.settings = dict(settings)
-    found.bench = type("Bench", (), {"vdd": 1.2, "settings": {"simulation": {"settle_ps": 1e3}}})
+    simulation = {"settle_ps": 1e3, "settle_ps_per_ff": 8.0}
+    found.bench = type("Bench", (), {"vdd": 1.2, "settings": {"simulation": simulation},
+                                     "settle_time": Bench.settle_time})()
     found.load = 4e-15
     found.kept, found.captured = 0, 1
     found.relaxed = {TRANSITION: RELAXED}

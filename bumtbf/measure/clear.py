@@ -4,7 +4,7 @@ from .. import kit, logic
 from . import delay
 from .waveform import MeasureError, edge
 
-# the state that each asynchronous function leaves
+# state left by each function
 STATES = {"clear": 0, "preset": 1}
 
 
@@ -69,8 +69,7 @@ def measure_point(bench, key, transition, load, output, clock_level):
     cell = bench.cell
     after = STATES[key]
     settle = bench.settings["simulation"]["settle_ps"] * 1e-12
-    # slow outputs: about 8 ns per pF settles the largest load of the kit's index
-    hold = settle + 8e3 * load
+    hold = bench.settle_time(load)
     ramp = bench.ramp(transition)
     ramp_fast = bench.ramp(bench.settings["simulation"]["precondition_transition_ps"] * 1e-12)
     times = {"e1": 100e-12}
@@ -141,9 +140,7 @@ def run(bench):
     """The family: every arc from an active clear or preset edge to each output, on the
     kit's delay index, refined as the delay family's."""
     settings = bench.settings["clear"]
-    index_1, index_2 = kit.template_index(bench.header, settings["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.capacitance_unit for x in index_2]
+    index_1, index_2 = kit.index_values(bench.header, settings["template"])
     pins = asynchronous_pins(bench.cell)
     if not pins:
         raise MeasureError(f"{bench.cell.name} has no clear or preset pin")
@@ -159,7 +156,7 @@ def run(bench):
             tables = delay.measure_arc(bench, output.name, index_1, index_2, measured, point)
             axis_1, axis_2, tables, added = refine(bench, output.name, index_1, index_2,
                                                    tables, measured, point)
-            # the delay family's grid holds both edges, the arc one
+            # tables of the arc's edge
             tables = {name: values for name, values in tables.items()
                       if not np.isnan(values).all()}
             level = logic.output_level(bench.cell, output.name, STATES[key])

@@ -98,8 +98,7 @@ class ConstraintBench:
         return tuple(1 - level for level in state), state
 
     def window(self):
-        settle = self.bench.settings["simulation"]["settle_ps"] * 1e-12
-        return settle + 8e3 * self.load
+        return self.bench.settle_time(self.load)
 
     def relaxed_delay(self, kind, edge, transition_clock):
         key = (kind, edge, transition_clock)
@@ -187,8 +186,7 @@ class ReleaseBench:
                    side_sources=clear.side_sources(bench, (pin,)))
 
     def window(self):
-        settle = self.bench.settings["simulation"]["settle_ps"] * 1e-12
-        return settle + 8e3 * self.load
+        return self.bench.settle_time(self.load)
 
     def run(self, transition_release, transition_clock, offset, window):
         """One run; offset is the clock's 50 percent time minus the release's."""
@@ -237,8 +235,8 @@ class ReleaseBench:
         limit = self.settings["disturbance"] * self.bench.vdd
 
         # the kept output either stays within a few mV or flips whole (1.3 mV against 1.2 V,
-        # 0.1 ps apart, on sg13g2_dfrbp_1), so Brent's method gets the side alone: on the
-        # peak itself its secant steps crept along the flat side past the cap
+        # 0.1 ps apart, on sg13g2_dfrbp_1), so Brent's method gets the side alone, because
+        # on the peak itself its secant steps crept along the flat side past the cap
         def criterion(offset):
             run = self.run(transition_release, transition_clock, offset, self.window())
             return 1.0 if run.peak(self.kept) <= limit else -1.0
@@ -271,9 +269,7 @@ def search_table(bench, kind, edge, searches):
     """Setup or hold of one data edge on the kit's constraint index, each entry's guess
     predicted from the entries already found, with the hold disturbance at each entry."""
     settings = bench.settings["constraint"]
-    index_1, index_2 = kit.template_index(bench.header, settings["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.time_unit for x in index_2]
+    index_1, index_2 = kit.index_values(bench.header, settings["template"])
 
     values = np.full((len(index_1), len(index_2)), np.nan)
     disturbance = []
@@ -298,7 +294,7 @@ def run_part(bench, kind, edge):
     if kind == "hold":
         result["hold_disturbance"] = []
     for pin in logic.launch_pins(cell):
-        # a pin with more than one sensitising state (SCE) takes the stricter entry of each
+        # stricter entry over sensitising states
         tables = []
         for number, (side, inverted) in enumerate(sensitising_states(cell, pin)):
             through = replace(bench.through(pin), side=side)
@@ -323,9 +319,7 @@ def run_release(bench, kind):
     cell = bench.cell
     if cell.kind != "ff":
         raise MeasureError(f"{cell.name}: {kind} is built for flip-flops only")
-    index_1, index_2 = kit.template_index(bench.header, settings["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.time_unit for x in index_2]
+    index_1, index_2 = kit.index_values(bench.header, settings["template"])
     pins = clear.asynchronous_pins(cell)
     if not pins:
         raise MeasureError(f"{cell.name} has no clear or preset pin")

@@ -8,9 +8,7 @@ DATA_GAP = 500e-12
 
 
 def _times(bench, ramp_clock, load):
-    settle = bench.settings["simulation"]["settle_ps"] * 1e-12
-    # slow outputs: about 8 ns per pF settles the largest load of the kit's index
-    hold = settle + 8e3 * load
+    hold = bench.settle_time(load)
     ramp_data = bench.ramp(DATA_TRANSITION)
     ramp_fast = bench.ramp(bench.settings["simulation"]["precondition_transition_ps"] * 1e-12)
     times = {"e1": 100e-12}
@@ -82,11 +80,13 @@ def refine(bench, output, index_1, index_2, tables, measured, point=None):
     point = point or measure_point
     added = 0
 
+    # points run once
     def run_point(x, y):
         if (x, y) not in measured:
             measured[(x, y)] = point(bench, x, y, output)
         return measured[(x, y)]
 
+    # error bound
     def bound(value):
         return max(settings["refine_error_pct"] / 100 * abs(value),
                    settings["refine_error_ps"] * 1e-12)
@@ -108,7 +108,7 @@ def refine(bench, output, index_1, index_2, tables, measured, point=None):
                 if not missed:
                     continue
 
-                # the axis that misses more gets the point
+                # axis that misses more
                 along_1, along_2 = run_point(x, index_2[j]), run_point(index_1[i], y)
                 for key in missed:
                     misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
@@ -119,10 +119,12 @@ def refine(bench, output, index_1, index_2, tables, measured, point=None):
                         new_1.add(x)
                     else:
                         new_2.add(y)
+
+        # no point added
         if not new_1 and not new_2:
             return index_1, index_2, tables, added
 
-        # added rows and columns, run whole
+        # added rows and columns
         index_1 = sorted(set(index_1) | new_1)
         index_2 = sorted(set(index_2) | new_2)
         tables = measure_arc(bench, output, index_1, index_2, measured, point)
@@ -160,9 +162,7 @@ def run(bench):
     through each, on one index, and each of the kit's clock arcs takes the tables of the
     input that its condition selects, or the slowest of those it allows.
     """
-    index_1, index_2 = kit.template_index(bench.header, bench.settings["delay"]["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.capacitance_unit for x in index_2]
+    index_1, index_2 = kit.index_values(bench.header, bench.settings["delay"]["template"])
     cell = bench.cell
     benches = {pin: bench.through(pin) for pin in logic.data_inputs(cell)}
 
@@ -178,7 +178,7 @@ def run(bench):
             axis_1.update(found_1)
             axis_2.update(found_2)
 
-        # every input on the joint index, so that the slowest is taken entry by entry
+        # every input on the joint index
         axis_1, axis_2 = sorted(axis_1), sorted(axis_2)
         tables = {}
         for pin, through in benches.items():

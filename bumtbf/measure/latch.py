@@ -23,8 +23,7 @@ def load_transparent(bench):
 
 def transparent_point(bench, transition, load, output):
     """Data-to-output delays and transitions of one output with the enable held open."""
-    settle = bench.settings["simulation"]["settle_ps"] * 1e-12
-    hold = settle + 8e3 * load
+    hold = bench.settle_time(load)
     ramp = bench.ramp(transition)
     t1 = 100e-12
     t2 = t1 + ramp + hold
@@ -52,9 +51,7 @@ def run_delay(bench):
     check_latch(bench.cell)
     result = delay.run(bench)
     template = bench.settings["delay"]["template"]
-    index_1, index_2 = kit.template_index(bench.header, template)
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.capacitance_unit for x in index_2]
+    index_1, index_2 = kit.index_values(bench.header, template)
     load_transparent(bench)
 
     for output in bench.cell.outputs:

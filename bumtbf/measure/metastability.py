@@ -10,10 +10,10 @@ from ..spice import SpiceError
 from . import capture, delay
 from .waveform import MeasureError
 
-# a data edge moves the data as a setup search does
+# data levels of each edge
 LEVELS = {edge: capture.LEVELS[("setup", edge)] for edge in ("rise", "fall")}
 SIDES = {"capture": 1, "other": -1}
-# points nearest in log distance that the expected resolution time is drawn through
+# points of the expected resolution line
 NEIGHBOURS = 3
 
 
@@ -307,12 +307,13 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
     launch is the edge's own launching delay, which floors the expected resolution times,
     and tcq0 the cell's, which the windows refer to.
     """
+    # balance point
     bracket = settings["bracket_ps"] * 1e-12
     bisection = []
     delta0, (low, high), _ = bisect(run_offset, level, settings, launch, -bracket, bracket,
                                     settings["bisection_steps"], bisection)
 
-    # captures of the bisection, at their distance from the balance point
+    # bisection captures by distance
     points = [(abs(run["offset"] - delta0), run["t_res"]) for run in bisection
               if run["t_res"] is not None and run["offset"] != delta0]
 
@@ -326,7 +327,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
         reruns += count
     judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
 
-    # deeper, where a side with events is neither bounded nor fitted
+    # deeper sweeps of rejected sides
     deep = [side for side, (entry, _) in judged.items() if "rejected" in entry]
     if deep:
         before = len(bisection)
@@ -344,7 +345,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
             reruns += count
         judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
 
-    # sides, fits and the reasons for a rejection
+    # sides, fits and rejections
     sides = {side: entry for side, (entry, _) in judged.items()}
     fits = {side: side_fit for side, (_, side_fit) in judged.items() if side_fit is not None}
     result = {"level": level, "delta0": delta0, "bracket": [low, high], "bisection": bisection,
@@ -358,7 +359,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
         result["reruns"] = reruns
         return result, fits
 
-    # unseen points inside each fitted range
+    # unseen points in each range
     checks = {}
     for side, side_fit in fits.items():
         checks[side], count = unseen(run_offset, level, delta0, side_fit, side, points, launch,
@@ -370,7 +371,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
         "error_relative": max(check["error_relative"] for check in checks.values()),
         "passed": all(check["passed"] for check in checks.values()),
     }
-    # the edge's tau and range are those of its steepest side
+    # steepest side's tau and range
     steepest = max(fits, key=lambda side: fits[side].tau)
     result["side"] = steepest
     result["tau"] = fits[steepest].tau
@@ -379,7 +380,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
     result["windows"] = {side: fit.side_window(side_fit, tcq0) for side, side_fit in fits.items()}
     result["window"] = fit.edge_window(list(result["windows"].values()))
 
-    # the window measured a second way
+    # window check
     result["window_check"] = window_check(run_offset, level, delta0, fits, steepest, tcq0,
                                           points, launch, settings)
     result["reruns"] = reruns

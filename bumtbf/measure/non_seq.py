@@ -42,8 +42,7 @@ class NonSeqBench:
         bench.load("non_seq.sp", side_sources=clear.side_sources(bench, drives), **fields)
 
     def window(self):
-        settle = self.bench.settings["simulation"]["settle_ps"] * 1e-12
-        return settle + 8e3 * self.load
+        return self.bench.settle_time(self.load)
 
     def run(self, first, clock, dominant, transition_dominant, transition_other, offset):
         """One run: the outputs as shares of VDD while both pins are active and at the end.
@@ -82,9 +81,7 @@ class NonSeqBench:
             both[pin.name] = float(np.interp(held, time, values))
             final[pin.name] = float(values[-1])
 
-        # the state output after the first release: its largest excursion from the level
-        # held while both pins were active, and its first crossing of half VDD after the
-        # dominant pin's 50 percent release
+        # excursion and hand-over of the state output
         values = bench.vector(self.output) / bench.vdd
         released = min(times[f"u{mark}"], times[f"u{late}"])
         after = values[time >= released]
@@ -193,7 +190,8 @@ class NonSeqBench:
 
     def boundary(self, kind, clock, transition_dominant, transition_other, guess):
         # the outcome is a side alone, so Brent's method bisects, and the pushout rule can put
-        # the setup boundary a few hundred ps from its neighbour's; the cap is the family's own
+        # the setup boundary a few hundred ps from its neighbour's, so the family has a cap of
+        # its own
         settings = dict(self.bench.settings["constraint"],
                         max_evaluations=self.settings["max_evaluations"])
         return search(self.criterion(kind, clock, transition_dominant, transition_other),
@@ -215,9 +213,7 @@ def run(bench):
     cell = bench.cell
     if cell.kind != "ff":
         raise MeasureError(f"{cell.name}: non_seq is built for flip-flops only")
-    index_1, index_2 = kit.template_index(bench.header, settings["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
-    index_2 = [x * bench.header.time_unit for x in index_2]
+    index_1, index_2 = kit.index_values(bench.header, settings["template"])
     searches = NonSeqBench(bench)
     both = searches.both_active()
     dominant = searches.choose_dominant(both)

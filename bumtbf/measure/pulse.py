@@ -123,7 +123,7 @@ class PulseBench:
         bench = self.bench
         cell = bench.cell
         settle = bench.settings["simulation"]["settle_ps"] * 1e-12
-        hold = settle + 8e3 * self.load
+        hold = bench.settle_time(self.load)
         ramp = bench.ramp(transition)
         ramp_fast = bench.ramp(bench.settings["simulation"]["precondition_transition_ps"] * 1e-12)
         times = {"e1": 100e-12}
@@ -195,8 +195,7 @@ def run(bench):
     """The family: minimum pulse widths of the clock and of each clear and preset pin, on
     the kit's index (the pulsed pin's transition)."""
     settings = bench.settings["pulse"]
-    index_1, = kit.template_index(bench.header, settings["template"])
-    index_1 = [x * bench.header.time_unit for x in index_1]
+    index_1, = kit.index_values(bench.header, settings["template"])
     searches = PulseBench(bench)
 
     arcs = {}
