@@ -17,7 +17,6 @@ class SideFit:
     d_max: float
     tau_upper: float
     tau_lower: float
-    converged: bool
     residual_max: float
 
 
@@ -129,7 +128,7 @@ def fit_side(distances, times, settings):
     tau_upper, tau_lower = _halves(d, t)
     residual = np.abs(t - (a - tau * np.log(d)))
     return SideFit(a, tau, len(d), float(d.min()), float(d.max()), tau_upper, tau_lower,
-                   True, float(residual.max()))
+                   float(residual.max()))
 
 
 def fit_on(distances, times, region):

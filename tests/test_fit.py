@@ -1,6 +1,7 @@
 import math
 import re
 import tomllib
+from dataclasses import fields
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +37,7 @@ def from_slopes(relative_slopes, start=300e-12):
 
 
 def made_fit(a=A, tau=TAU, d_min=1e-19, d_max=1e-11):
-    return SideFit(a, tau, 17, d_min, d_max, tau, tau, True, 0.0)
+    return SideFit(a, tau, 17, d_min, d_max, tau, tau, 0.0)
 
 
 def test_limits_are_the_ones_these_cases_straddle():
@@ -67,9 +68,15 @@ def test_clean_law_is_taken_whole_in_any_order():
     fit = fit_side(D[order], law(D)[order], SETTINGS)
     assert fit.tau == near(TAU, rel=1e-6)
     assert fit.a == near(A, rel=1e-6)
-    assert fit.points == 17 and fit.converged
+    assert fit.points == 17
     assert fit.d_min == near(1e-19) and fit.d_max == near(1e-11)
+    assert fit.tau_upper == near(TAU, rel=1e-6) and fit.tau_lower == near(TAU, rel=1e-6)
     assert fit.residual_max < 1e-15
+
+
+def test_side_fit_holds_only_figures_that_are_stored():
+    assert [field.name for field in fields(SideFit)] == [
+        "a", "tau", "points", "d_min", "d_max", "tau_upper", "tau_lower", "residual_max"]
 
 
 def bent(law_points):
@@ -213,7 +220,8 @@ def halves(spread):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halves_within_agreement_converge(sign):
     fit = fit_side(D, halves(sign * 0.019), SETTINGS)
-    assert fit.converged and fit.points == 8
+    assert fit.points == 8
+    assert fit.d_max == near(1e-13) and fit.d_min == near(10 ** -16.5)
     assert fit.tau_upper == near(TAU * (1 + sign * 0.0095), rel=1e-9)
     assert fit.tau_lower == near(TAU * (1 - sign * 0.0095), rel=1e-9)
     assert abs(fit.tau_upper - fit.tau_lower) / fit.tau == pytest.approx(0.019, rel=1e-2)

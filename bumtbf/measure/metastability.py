@@ -282,7 +282,6 @@ def judge_side(rows, settings):
         return {"events": True, "rejected": str(error)}, None
 
     figures = asdict(side_fit)
-    del figures["converged"]
     entry = {"events": True, "fit": figures}
 
     # the master pair's divergence over the same region, where the runs recorded it
