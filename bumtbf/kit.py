@@ -5,7 +5,10 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
+
+from .liberty import CONSTRAINT_TYPES
+from .table import check_table
 
 PACKAGE = Path(__file__).resolve().parent
 SETTINGS = PACKAGE / "settings.toml"
@@ -204,12 +207,9 @@ def clean(value):
 
 def read_cell(name, corner_, settings=None):
     path = kit_path("liberty", corner_, settings)
-    text = _liberty_text(str(path))
-    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(name)}\"?\s*\)", text, re.MULTILINE)
-    if not match:
+    cell = _kit_cell(path, name)
+    if cell is None:
         raise KitError(f"unknown cell {name!r}: not in {path.name}")
-    group = parse_liberty("library (cell) {\n" + _group_text(text, match.start()) + "\n}\n")
-    cell = group.get_groups("cell")[0]
 
     pins = {}
     data_pins = []
@@ -245,6 +245,135 @@ def read_cell(name, corner_, settings=None):
     outputs = [pin for pin in pins.values() if pin.direction == "output"]
     return Cell(name, pins, kind, tuple(str(a) for a in group.args), attributes,
                 read_area(name, settings), clock_pin, data_pin, outputs, arcs)
+
+
+def _kit_cell(path, name):
+    text = _liberty_text(str(path))
+    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(name)}\"?\s*\)", text, re.MULTILINE)
+    if not match:
+        return None
+    group = parse_liberty("library (cell) {\n" + _group_text(text, match.start()) + "\n}\n")
+    return group.get_groups("cell")[0]
+
+
+# constraint tables
+CONSTRAINT_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+# constraint timing types that may come without a table
+OTHER_CONSTRAINTS = re.compile(r"(non_seq_|skew_|nochange_)")
+
+
+def arc_name(key):
+    timing_type, pin, related_pin = key
+    return f"{timing_type} arc {related_pin}->{pin}"
+
+
+def _one(groups, what):
+    if not groups:
+        raise KitError(f"no {what}")
+    if len(groups) > 1:
+        raise KitError(f"{what} given {len(groups)} times")
+    return groups[0]
+
+
+def _array(group, key, where):
+    """Rows of numbers of an index or values attribute, ragged rows kept for the table check."""
+    strings = group.get(key)
+    if strings is None:
+        raise KitError(f"{where} has no {key}")
+    rows = []
+    for text in strings if isinstance(strings, list) else [strings]:
+        text = str(getattr(text, "value", text))
+        try:
+            rows.append([float(part) for part in text.split(",")])
+        except ValueError:
+            raise KitError(f"{where} {key} holds a value that is not a number: "
+                           f"{text!r}") from None
+    return rows
+
+
+def constraint_arcs(cell, where):
+    """Timing groups of a parsed cell that constrain a pin, by (timing_type, pin, related_pin)."""
+    found = {}
+    for pin in cell.get_groups("pin"):
+        pin_name = clean(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            timing_type = clean(timing.get("timing_type"))
+            tables = [name for name in CONSTRAINT_TABLES.values() if timing.get_groups(name)]
+            if not (tables or timing_type in CONSTRAINT_TYPES
+                    or (timing_type and OTHER_CONSTRAINTS.match(timing_type))):
+                continue
+            key = (timing_type, pin_name, clean(timing.get("related_pin")))
+            if key in found:
+                raise KitError(f"{where}: {arc_name(key)} given twice")
+            found[key] = timing
+    return found
+
+
+def read_constraint_table(group, where, scale):
+    """One constraint table in seconds: index_1, index_2 (None for a 1-D table) and values."""
+    index_1 = _array(group, "index_1", where)
+    index_2 = _array(group, "index_2", where) if group.get("index_2") is not None else None
+    values = _array(group, "values", where)
+    if len(index_1) != 1 or (index_2 is not None and len(index_2) != 1):
+        raise KitError(f"{where}: an index is not one list")
+    if index_2 is None:
+        if len(values) != 1:
+            raise KitError(f"{where}: a 1-D table has {len(values)} rows of values")
+        values = values[0]
+    try:
+        axis_1, axis_2, rows = check_table(index_1[0], index_2 and index_2[0], values, where)
+    except ValueError as error:
+        raise KitError(str(error)) from None
+    if axis_2 is None:
+        return [x * scale for x in axis_1], None, [value * scale for value in rows]
+    return ([x * scale for x in axis_1], [y * scale for y in axis_2],
+            [[value * scale for value in row] for row in rows])
+
+
+def read_constraint_tables(path, cell_name):
+    """Constraint arcs of one cell in a written Liberty, with each table edge in seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"no Liberty file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except (LibertyParserError, ValueError) as error:
+        raise KitError(f"{path} is not readable Liberty: {error}") from None
+
+    unit = clean(library.get("time_unit"))
+    if unit is None:
+        raise KitError(f"{path} has no time_unit")
+    try:
+        scale = _unit(unit)
+    except KitError as error:
+        raise KitError(f"{path}: {error}") from None
+
+    cells = [group for group in library.get_groups("cell") if clean(group.args[0]) == cell_name]
+    cell = _one(cells, f"cell {cell_name} in {path}")
+
+    # index_1 is the constrained pin's transition, index_2 the related pin's
+    arcs = {}
+    for key, timing in constraint_arcs(cell, cell_name).items():
+        tables = {}
+        for edge, name in CONSTRAINT_TABLES.items():
+            groups = timing.get_groups(name)
+            if groups:
+                where = f"{cell_name} {key[0]} {key[2]}->{key[1]} {name}"
+                tables[edge] = read_constraint_table(_one(groups, where), where, scale)
+        arcs[key] = tables
+    return arcs
+
+
+def kit_constraint_arcs(cell_name, corner_, settings=None):
+    """Constraint arcs of the cell in the kit's Liberty, with the table edges of each."""
+    path = kit_path("liberty", corner_, settings)
+    cell = _kit_cell(path, cell_name)
+    if cell is None:
+        raise KitError(f"{cell_name} is not in {path.name}")
+    arcs = constraint_arcs(cell, f"{path.name} {cell_name}")
+    return {key: {edge for edge, name in CONSTRAINT_TABLES.items() if timing.get_groups(name)}
+            for key, timing in arcs.items()}
 
 
 def read_area(name, settings=None):

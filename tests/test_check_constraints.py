@@ -340,7 +340,7 @@ def test_pulse_width_without_pulses_fails():
 # reading the written Liberty
 
 def test_tables_read_in_seconds(written):
-    arcs = constraints.read_tables(written["both"], CELL)
+    arcs = kit.read_constraint_tables(written["both"], CELL)
     index_1, index_2, rise = arcs[("setup_rising", "D", "CLK")]["rise"]
     assert index_1 == pytest.approx(INDEX, rel=1e-5)
     assert rise[1][2] == pytest.approx(SETUP["rise_constraint"](INDEX[1], INDEX[2]), rel=1e-5)
@@ -357,7 +357,7 @@ def test_time_unit_followed(written):
     text = written["both"].read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
     path = written["folder"] / "picoseconds.lib"
     path.write_text(text)
-    arcs = constraints.read_tables(path, CELL)
+    arcs = kit.read_constraint_tables(path, CELL)
     assert arcs[("setup_rising", "D", "CLK")]["rise"][2][0][0] == pytest.approx(
         1e-3 * SETUP["rise_constraint"](INDEX[0], INDEX[0]), rel=1e-5)
 
@@ -365,14 +365,14 @@ def test_time_unit_followed(written):
 def test_kit_arcs_of_both_cells():
     corner = kit.corner("typ")
     settings = kit.load_settings()
-    assert constraints.kit_arcs(CELL, corner, settings) == {
+    assert kit.kit_constraint_arcs(CELL, corner, settings) == {
         ("setup_rising", "D", "CLK"): {"rise", "fall"},
         ("hold_rising", "D", "CLK"): {"rise", "fall"},
         ("recovery_rising", "RESET_B", "CLK"): {"rise"},
         ("removal_rising", "RESET_B", "CLK"): {"rise"},
         ("min_pulse_width", "CLK", "CLK"): {"rise", "fall"},
         ("min_pulse_width", "RESET_B", "RESET_B"): {"fall"}}
-    assert constraints.kit_arcs(LATCH, corner, settings) == {
+    assert kit.kit_constraint_arcs(LATCH, corner, settings) == {
         ("setup_falling", "D", "GATE"): {"rise", "fall"},
         ("hold_falling", "D", "GATE"): {"rise", "fall"},
         ("min_pulse_width", "GATE", "GATE"): {"rise"}}
@@ -381,8 +381,8 @@ def test_kit_arcs_of_both_cells():
 def test_arcs_and_tables_of_the_kit_required(written):
     corner = kit.corner("typ")
     cell = kit.read_cell(CELL, corner)
-    arcs = constraints.read_tables(written["both"], CELL)
-    found = constraints.kit_arcs(CELL, corner, kit.load_settings())
+    arcs = kit.read_constraint_tables(written["both"], CELL)
+    found = kit.kit_constraint_arcs(CELL, corner, kit.load_settings())
     assert set(constraints.coverage(cell, arcs, found)) == set(found)
 
     more = found | {("non_seq_setup_rising", "SET_B", "RESET_B"): {"rise"}}
@@ -469,7 +469,7 @@ def test_settings_without_pulse_entries_fail(written):
 
 def published(path, cell):
     found = {}
-    for (timing_type, pin, _), tables in constraints.read_tables(path, cell).items():
+    for (timing_type, pin, _), tables in kit.read_constraint_tables(path, cell).items():
         kind = constraints.kind_of(timing_type)
         for edge, (index_1, index_2, rows) in tables.items():
             for i, x in enumerate(index_1):

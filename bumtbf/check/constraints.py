@@ -1,17 +1,13 @@
 import argparse
 import json
-import re
 import sys
 import tempfile
 import time
 from dataclasses import replace
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from .. import kit, logic
 from ..bench import Bench
-from ..liberty import CONSTRAINT_TYPES
 from ..measure import capture
 from ..measure.clear import asynchronous_pins
 from ..measure.constraint import ConstraintBench, ReleaseBench, sensitising_states
@@ -20,14 +16,10 @@ from ..measure.non_seq import NonSeqBench
 from ..measure.pulse import PulseBench, pulses
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
-from ..table import check_table
 
 EDGES = ("rise", "fall")
-TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+TABLES = kit.CONSTRAINT_TABLES
 EDGE_OF = {name: edge for edge, name in TABLES.items()}
-
-# constraint timing types that may come without a table
-OTHER_CONSTRAINTS = re.compile(r"(non_seq_|skew_|nochange_)")
 
 # kinds whose value is the boundary offset itself; the others publish its negation
 AHEAD = ("setup", "recovery")
@@ -43,124 +35,6 @@ STEPS = 40
 
 class CheckError(RuntimeError):
     pass
-
-
-def _one(groups, what):
-    if not groups:
-        raise CheckError(f"no {what}")
-    if len(groups) > 1:
-        raise CheckError(f"{what} given {len(groups)} times")
-    return groups[0]
-
-
-def _array(group, key, where):
-    """Rows of numbers of an index or values attribute, ragged rows kept for the table check."""
-    strings = group.get(key)
-    if strings is None:
-        raise CheckError(f"{where} has no {key}")
-    rows = []
-    for text in strings if isinstance(strings, list) else [strings]:
-        text = str(getattr(text, "value", text))
-        try:
-            rows.append([float(part) for part in text.split(",")])
-        except ValueError:
-            raise CheckError(f"{where} {key} holds a value that is not a number: "
-                             f"{text!r}") from None
-    return rows
-
-
-def arc_name(key):
-    timing_type, pin, related_pin = key
-    return f"{timing_type} arc {related_pin}->{pin}"
-
-
-def constraint_arcs(cell, where):
-    """Timing groups of a parsed cell that constrain a pin, by (timing_type, pin, related_pin)."""
-    found = {}
-    for pin in cell.get_groups("pin"):
-        pin_name = kit.clean(pin.args[0])
-        for timing in pin.get_groups("timing"):
-            timing_type = kit.clean(timing.get("timing_type"))
-            tables = [name for name in TABLES.values() if timing.get_groups(name)]
-            if not (tables or timing_type in CONSTRAINT_TYPES
-                    or (timing_type and OTHER_CONSTRAINTS.match(timing_type))):
-                continue
-            key = (timing_type, pin_name, kit.clean(timing.get("related_pin")))
-            if key in found:
-                raise CheckError(f"{where}: {arc_name(key)} given twice")
-            found[key] = timing
-    return found
-
-
-def read_table(group, where, scale):
-    """One constraint table in seconds: index_1, index_2 (None for a 1-D table) and values."""
-    index_1 = _array(group, "index_1", where)
-    index_2 = _array(group, "index_2", where) if group.get("index_2") is not None else None
-    values = _array(group, "values", where)
-    if len(index_1) != 1 or (index_2 is not None and len(index_2) != 1):
-        raise CheckError(f"{where}: an index is not one list")
-    if index_2 is None:
-        if len(values) != 1:
-            raise CheckError(f"{where}: a 1-D table has {len(values)} rows of values")
-        values = values[0]
-    try:
-        axis_1, axis_2, rows = check_table(index_1[0], index_2 and index_2[0], values, where)
-    except ValueError as error:
-        raise CheckError(str(error)) from None
-    if axis_2 is None:
-        return [x * scale for x in axis_1], None, [value * scale for value in rows]
-    return ([x * scale for x in axis_1], [y * scale for y in axis_2],
-            [[value * scale for value in row] for row in rows])
-
-
-def read_tables(path, cell_name):
-    """Constraint arcs of one cell in a written Liberty, each a mapping of its table edges
-    (rise, fall) to index_1, index_2 and values in seconds.
-
-    Index 1 is the constrained pin's transition and index 2 the related pin's.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no Liberty file {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except (LibertyParserError, ValueError) as error:
-        raise CheckError(f"{path} is not readable Liberty: {error}") from None
-
-    unit = kit.clean(library.get("time_unit"))
-    if unit is None:
-        raise CheckError(f"{path} has no time_unit")
-    try:
-        scale = kit._unit(unit)
-    except kit.KitError as error:
-        raise CheckError(f"{path}: {error}") from None
-
-    cells = [group for group in library.get_groups("cell") if kit.clean(group.args[0]) == cell_name]
-    cell = _one(cells, f"cell {cell_name} in {path}")
-
-    arcs = {}
-    for key, timing in constraint_arcs(cell, cell_name).items():
-        tables = {}
-        for edge, name in TABLES.items():
-            groups = timing.get_groups(name)
-            if groups:
-                where = f"{cell_name} {key[0]} {key[2]}->{key[1]} {name}"
-                tables[edge] = read_table(_one(groups, where), where, scale)
-        arcs[key] = tables
-    return arcs
-
-
-def kit_arcs(cell_name, corner, settings):
-    """Constraint arcs of the cell in the kit's Liberty, with the table edges of each."""
-    path = kit.kit_path("liberty", corner, settings)
-    text = kit._liberty_text(str(path))
-    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell_name)}\"?\s*\)", text, re.MULTILINE)
-    if not match:
-        raise CheckError(f"{cell_name} is not in {path.name}")
-    cell = parse_liberty("library (cell) {\n" + kit._group_text(text, match.start()) + "\n}\n")
-    arcs = constraint_arcs(cell.get_groups("cell")[0], f"{path.name} {cell_name}")
-    return {key: {edge for edge, name in TABLES.items() if timing.get_groups(name)}
-            for key, timing in arcs.items()}
 
 
 def expected_arcs(cell):
@@ -212,13 +86,13 @@ def coverage(cell, written, kit_found):
     problems = []
     for key, edges in required.items():
         if key not in written:
-            problems.append(f"no {arc_name(key)}")
+            problems.append(f"no {kit.arc_name(key)}")
             continue
         missing = [TABLES[edge] for edge in EDGES if edge in edges - set(written[key])]
-        problems += [f"{arc_name(key)} has no {name}" for name in missing]
+        problems += [f"{kit.arc_name(key)} has no {name}" for name in missing]
         if not missing and not written[key]:
-            problems.append(f"{arc_name(key)} has no table")
-    problems += [f"{arc_name(key)} is not measured by this check"
+            problems.append(f"{kit.arc_name(key)} has no table")
+    problems += [f"{kit.arc_name(key)} is not measured by this check"
                  for key in written if key not in expected]
     if problems:
         raise CheckError(f"{cell.name}: " + "; ".join(problems))
@@ -510,8 +384,12 @@ def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, 
     liberty_path = Path(liberty_path).resolve()
     run_dir = Path(run_dir).resolve()
     bench = Bench.create(cell, corner, run_dir, settings, kit_netlist=True)
-    written = read_tables(liberty_path, cell)
-    expected = coverage(bench.cell, written, kit_arcs(cell, bench.corner, settings))
+    try:
+        written = kit.read_constraint_tables(liberty_path, cell)
+        kit_found = kit.kit_constraint_arcs(cell, bench.corner, settings)
+    except kit.KitError as error:
+        raise CheckError(str(error)) from None
+    expected = coverage(bench.cell, written, kit_found)
     planned = plan(bench.cell, written, expected, check)
 
     # the session moves the process into the run folder, so every path is resolved above
