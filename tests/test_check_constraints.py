@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK = {"error_pct": 5.0, "error_ps": 2.0}
 TOLERANCE = 0.05e-12
 
-# the kit's constraint index in seconds, and made-up setup and hold surfaces
+# kit index in seconds, made-up setup and hold surfaces
 INDEX = [18.6e-12, 516.36e-12, 1.263e-9, 2.5074e-9]
 SETUP = {"rise_constraint": lambda x, y: 100e-12 + 0.2 * x - 0.05 * y,
          "fall_constraint": lambda x, y: 120e-12 + 0.25 * x - 0.08 * y}
@@ -113,7 +113,7 @@ def written(tmp_path_factory):
     }
 
 
-# choice of the widest entry
+# widest entry
 
 def test_widest_entry_either_edge_larger():
     rise = [[100.0, 110.0], [120.0, 130.0]]
@@ -162,20 +162,23 @@ def test_bad_pulse_entries_fail(fixed, message):
         entries(fixed, {"rise": [1.0, 2.0, 3.0, 4.0]}, widest=False)
 
 
-# bound: 5 percent of the measured value or 2 ps, whichever is larger
+# bound
 
-@pytest.mark.parametrize("measured, published, passed", [
-    (20.0, 21.99, True), (20.0, 22.01, False), (20.0, 18.01, True), (20.0, 17.99, False),
-    (200.0, 209.99, True), (200.0, 210.01, False), (200.0, 190.01, True),
-    (200.0, 189.99, False), (-200.0, -190.01, True), (-200.0, -189.99, False),
+@pytest.mark.parametrize("measured, published, expected, passed", [
+    (20.0, 22.0, 2.0, True), (200.0, 190.0, 10.0, True),
+    (20.0, 21.99, 2.0, True), (20.0, 22.01, 2.0, False), (20.0, 18.01, 2.0, True),
+    (20.0, 17.99, 2.0, False), (39.0, 41.01, 2.0, False), (-39.0, -41.01, 2.0, False),
+    (41.0, 43.04, 2.05, True), (41.0, 38.94, 2.05, False),
+    (200.0, 209.99, 10.0, True), (200.0, 210.01, 10.0, False), (200.0, 190.01, 10.0, True),
+    (200.0, 189.99, 10.0, False), (-200.0, -190.01, 10.0, True), (-200.0, -189.99, 10.0, False),
 ])
-def test_bound(measured, published, passed):
+def test_bound(measured, published, expected, passed):
     limit, verdict = judge(published, measured, CHECK)
-    assert limit == max(0.05 * abs(measured), 2.0)
+    assert limit == pytest.approx(expected, rel=1e-12)
     assert verdict is passed
 
 
-# bisection on a pass or fail outcome
+# bisection
 
 @pytest.mark.parametrize("start", [-300.0, 12.0, 400.0])
 def test_bisect_setup_side(start):
@@ -220,7 +223,7 @@ def test_bisect_floor_just_failing(start):
     assert abs(found - 31.3) <= 0.025
 
 
-# outcome from the characteriser's criteria
+# outcome
 
 class FakeSearches:
     """Criteria with the signs of ConstraintBench, linear in the offset."""
@@ -337,46 +340,7 @@ def test_pulse_width_without_pulses_fails():
         pulse_width(FakePulses({}), [], 18.6e-12, 31e-12, 130e-12, TOLERANCE)
 
 
-# reading the written Liberty
-
-def test_tables_read_in_seconds(written):
-    arcs = kit.read_constraint_tables(written["both"], CELL)
-    index_1, index_2, rise = arcs[("setup_rising", "D", "CLK")]["rise"]
-    assert index_1 == pytest.approx(INDEX, rel=1e-5)
-    assert rise[1][2] == pytest.approx(SETUP["rise_constraint"](INDEX[1], INDEX[2]), rel=1e-5)
-    hold = arcs[("hold_rising", "D", "CLK")]["fall"][2]
-    assert hold[3][0] == pytest.approx(HOLD["fall_constraint"](INDEX[3], INDEX[0]), rel=1e-5)
-
-    index_1, index_2, values = arcs[("min_pulse_width", "RESET_B", "RESET_B")]["fall"]
-    assert index_2 is None
-    assert values[1] == pytest.approx(90e-12 + 1.6 * index_1[1], rel=1e-5)
-    assert set(arcs[("recovery_rising", "RESET_B", "CLK")]) == {"rise"}
-
-
-def test_time_unit_followed(written):
-    text = written["both"].read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
-    path = written["folder"] / "picoseconds.lib"
-    path.write_text(text)
-    arcs = kit.read_constraint_tables(path, CELL)
-    assert arcs[("setup_rising", "D", "CLK")]["rise"][2][0][0] == pytest.approx(
-        1e-3 * SETUP["rise_constraint"](INDEX[0], INDEX[0]), rel=1e-5)
-
-
-def test_kit_arcs_of_both_cells():
-    corner = kit.corner("typ")
-    settings = kit.load_settings()
-    assert kit.kit_constraint_arcs(CELL, corner, settings) == {
-        ("setup_rising", "D", "CLK"): {"rise", "fall"},
-        ("hold_rising", "D", "CLK"): {"rise", "fall"},
-        ("recovery_rising", "RESET_B", "CLK"): {"rise"},
-        ("removal_rising", "RESET_B", "CLK"): {"rise"},
-        ("min_pulse_width", "CLK", "CLK"): {"rise", "fall"},
-        ("min_pulse_width", "RESET_B", "RESET_B"): {"fall"}}
-    assert kit.kit_constraint_arcs(LATCH, corner, settings) == {
-        ("setup_falling", "D", "GATE"): {"rise", "fall"},
-        ("hold_falling", "D", "GATE"): {"rise", "fall"},
-        ("min_pulse_width", "GATE", "GATE"): {"rise"}}
-
+# arcs and tables against the kit's Liberty
 
 def test_arcs_and_tables_of_the_kit_required(written):
     corner = kit.corner("typ")
@@ -389,7 +353,7 @@ def test_arcs_and_tables_of_the_kit_required(written):
     with pytest.raises(CheckError, match="no non_seq_setup_rising arc RESET_B->SET_B"):
         constraints.coverage(cell, arcs, more)
 
-    # the check takes a recovery table of either edge, the kit's Liberty one of its own
+    # the check takes a recovery table of either edge, the kit's Liberty requires its own
     recovery = ("recovery_rising", "RESET_B", "CLK")
     moved = arcs | {recovery: {"fall": arcs[recovery]["rise"]}}
     assert recovery in constraints.coverage(cell, moved, {})
@@ -464,8 +428,7 @@ def test_settings_without_pulse_entries_fail(written):
         constraints.remeasure(written["both"], CELL, "typ", written["folder"] / "run", settings)
 
 
-# the whole check with fake benches: each kind's boundary lies a given step from the
-# published value
+# whole check with fake benches
 
 def published(path, cell):
     found = {}
@@ -483,7 +446,11 @@ def published(path, cell):
 
 class Truth:
     """Fake benches of remeasure: the true value of an item is its published value plus the
-    step of its kind, and the second pulse of a table is 15 ps narrower than the first."""
+    step of its kind, and the second pulse of a table is 15 ps narrower than the first.
+
+    A flip-flop's hold by the disturbance of the kept output lies at the published value plus
+    the disturbance step, which by default is 10 ps looser than the hold step.
+    """
 
     def __init__(self, path, cell, steps):
         self.values = published(path, cell)
@@ -492,6 +459,10 @@ class Truth:
 
     def value(self, kind, pin, edge, transitions):
         return self.values[(kind, pin, edge, tuple(transitions))] + self.steps.get(kind, 0.0)
+
+    def disturbance(self, pin, edge, transitions):
+        step = self.steps.get("disturbance", self.steps.get("hold", 0.0) - 10e-12)
+        return self.values[("hold", pin, edge, tuple(transitions))] + step
 
     def __call__(self, bench, group):
         self.groups.append(group)
@@ -510,7 +481,8 @@ class Truth:
             def disturbance(self, edge, transition_data, transition_clock):
                 if cell.kind == "latch":
                     return self.pushout("hold", edge, transition_data, transition_clock)
-                return lambda offset: 1.0
+                value = truth.disturbance(cell.data_pin, edge, (transition_data, transition_clock))
+                return lambda offset: -value - offset
 
         class Release:
             def recovery_criterion(self, transition_release, transition_clock):
@@ -558,7 +530,7 @@ def test_every_kind_of_the_flip_flop_measured(written, monkeypatch, tmp_path, ca
     assert code == 0, output.out + output.err
     assert truth.groups == [("data", "D"), ("release", "clear", "RESET_B", 0), "pulse"]
 
-    # setup and hold: fixed entries and the widest of each; recovery and removal: fixed entries
+    # fixed entries, and the widest of setup and hold
     expected = [f"{kind} D {edge} [{entry}]"
                 for kind, widest in (("setup", "3,0"), ("hold", "0,3"))
                 for entry in ("0,0", "1,2", widest) for edge in ("rise", "fall")]
@@ -613,6 +585,33 @@ def test_just_past_the_bound_fails(written, monkeypatch, tmp_path, capsys, kind,
         step = step_to_bound(published_ps, side, margin)
         found = run_faked(monkeypatch, written["both"], CELL, {kind: step * 1e-12}, tmp_path,
                           capsys)[1][item]
+        assert found["measured_ps"] == pytest.approx(published_ps + step, abs=0.03)
+        assert found["passed"] is (margin < 0), (found, margin)
+
+
+@pytest.mark.parametrize("hold, disturbance", [(-1.5e-12, 1.2e-12), (1.2e-12, -1.5e-12)])
+def test_flip_flop_hold_is_the_stricter_of_pushout_and_disturbance(
+        written, monkeypatch, tmp_path, capsys, hold, disturbance):
+    steps = dict(STEPS, hold=hold, disturbance=disturbance)
+    code, items, _, output = run_faked(monkeypatch, written["both"], CELL, steps, tmp_path,
+                                       capsys)
+    assert code == 0, output.out + output.err
+    holds = {name: item for name, item in items.items() if item["kind"] == "hold"}
+    assert len(holds) == 6
+    for name, item in holds.items():
+        assert item["measured_ps"] == pytest.approx(item["published_ps"] + 1.2, abs=0.03), name
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_disturbance_just_past_the_bound_fails(written, monkeypatch, tmp_path, capsys, side):
+    item = "hold D fall [1,2]"
+    published_ps = run_faked(monkeypatch, written["both"], CELL, {}, tmp_path,
+                             capsys)[1][item]["published_ps"]
+    for margin in (-0.25, 0.25):
+        step = step_to_bound(published_ps, side, margin)
+        # the pushout's hold lies 50 ps below, so the disturbance alone sets the hold
+        steps = {"hold": -50e-12, "disturbance": step * 1e-12}
+        found = run_faked(monkeypatch, written["both"], CELL, steps, tmp_path, capsys)[1][item]
         assert found["measured_ps"] == pytest.approx(published_ps + step, abs=0.03)
         assert found["passed"] is (margin < 0), (found, margin)
 
@@ -687,15 +686,16 @@ def test_unknown_clear_preset_var_stops_the_check():
         constraints.expected_arcs(cell)
 
 
-@pytest.mark.parametrize("kind, boundaries, expected", [
+@pytest.mark.parametrize("kind, levels, expected", [
     ("setup", (80e-12, 95e-12), 95e-12), ("setup", (95e-12, 80e-12), 95e-12),
     ("hold", (80e-12, 95e-12), -80e-12), ("hold", (95e-12, 80e-12), -80e-12)])
-def test_non_seq_takes_the_larger_clock_level(kind, boundaries, expected):
+def test_non_seq_takes_the_larger_clock_level(kind, levels, expected):
+    # the other kind's boundaries lie 40 ps off, so a criterion of the wrong kind shows
+    boundaries = {"setup": (40e-12, 55e-12), "hold": (40e-12, 55e-12), kind: levels}
+
     class Searches:
         def criterion(self, kind_, clock, *transitions):
-            boundary = boundaries[clock]
-            if kind_ == "setup":
-                return lambda offset: 1.0 if offset < boundary else -1.0
+            boundary = boundaries[kind_][clock]
             return lambda offset: 1.0 if offset < boundary else -1.0
 
     published = expected + 3e-12

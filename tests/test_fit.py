@@ -237,7 +237,7 @@ def test_halves_past_agreement_raise(sign):
 
 
 def test_odd_region_shares_its_middle_point():
-    # nine points; only the step on each side of the middle point departs from TAU
+    # nine points, of which only the steps beside the middle point depart from TAU
     t = from_slopes([0.3, 0.7] + [1.0] * 3 + [1.01, 0.99] + [1.0] * 3
                     + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
     fit = fit_side(D, t, dict(SETTINGS, region_min_points=9))

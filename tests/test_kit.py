@@ -131,3 +131,170 @@ def test_function_values(text, values, expected):
 def test_garbled_function_fails(text):
     with pytest.raises(logic.LogicError):
         logic.evaluate(text, {"A": 1, "B": 0})
+
+
+# constraint tables of a written Liberty
+
+WRITTEN = """library (small) {
+  time_unit : "1ns";
+  cell (sg13g2_dfrbp_1) {
+    pin (Q) {
+      direction : output;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (DELAY_2) {
+          index_1 ("0.0186, 0.51636");
+          values ("0.3, 0.5");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_2x3) {
+          index_1 ("0.0186, 0.51636");
+          index_2 ("0.0186, 1.263, 2.5074");
+          values ("0.125, 0.0625, -0.25", "0.375, 0.1875, 0.5");
+        }
+        fall_constraint (CONSTRAINT_2x3) {
+          index_1 ("0.0186, 0.51636");
+          index_2 ("0.0186, 1.263, 2.5074");
+          values ("0.25, 0.125, -0.5", "0.75, 0.375, 1.0");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_2x3) {
+          index_1 ("0.0186, 0.51636");
+          index_2 ("0.0186, 1.263, 2.5074");
+          values ("0.125, 0.25, 0.5", "1.0, 2.0, 4.0");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.125, 0.875, 4.0");
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_type : non_seq_setup_rising;
+      }
+    }
+  }
+}
+"""
+
+SETUP = ("setup_rising", "D", "CLK")
+RECOVERY = ("recovery_rising", "RESET_B", "CLK")
+PULSE = ("min_pulse_width", "RESET_B", "RESET_B")
+NON_SEQ = ("non_seq_setup_rising", "RESET_B", "SET_B")
+CELL = "sg13g2_dfrbp_1"
+
+
+def near(expected):
+    return pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def liberty(tmp_path, old=None, new=None, text=WRITTEN):
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "written.lib"
+    path.write_text(text)
+    return path
+
+
+def test_constraint_tables_read_in_seconds(tmp_path):
+    arcs = kit.read_constraint_tables(liberty(tmp_path), CELL)
+    assert list(arcs) == [SETUP, RECOVERY, PULSE, NON_SEQ]
+
+    index_1, index_2, rise = arcs[SETUP]["rise"]
+    assert index_1 == near([18.6e-12, 516.36e-12])
+    assert index_2 == near([18.6e-12, 1.263e-9, 2.5074e-9])
+    assert rise == [near([125e-12, 62.5e-12, -250e-12]), near([375e-12, 187.5e-12, 500e-12])]
+    assert arcs[SETUP]["fall"][2][1] == near([750e-12, 375e-12, 1e-9])
+
+    assert set(arcs[RECOVERY]) == {"rise"}
+    index_1, index_2, values = arcs[PULSE]["fall"]
+    assert index_2 is None
+    assert values == near([125e-12, 875e-12, 4e-9])
+    assert set(arcs[PULSE]) == {"fall"} and arcs[NON_SEQ] == {}
+
+
+def test_constraint_tables_follow_the_time_unit(tmp_path):
+    arcs = kit.read_constraint_tables(liberty(tmp_path, '"1ns"', '"1ps"'), CELL)
+    assert arcs[SETUP]["rise"][0] == near([18.6e-15, 516.36e-15])
+    assert arcs[SETUP]["rise"][2][0] == near([125e-15, 62.5e-15, -250e-15])
+
+
+SETUP_ROWS = '"0.125, 0.0625, -0.25", "0.375, 0.1875, 0.5"'
+PULSE_ROW = '"0.125, 0.875, 4.0"'
+SETUP_TIMING = WRITTEN[WRITTEN.index("      timing () {\n        related_pin : \"CLK\";\n"
+                                     "        timing_type : setup_rising;"):
+                       WRITTEN.index("    }\n    pin (RESET_B)")]
+CELL_GROUP = WRITTEN[WRITTEN.index("  cell ("):WRITTEN.rindex("}")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (", "cell ", "is not readable Liberty"),
+    ('  time_unit : "1ns";\n', "", "has no time_unit"),
+    ('"1ns"', '"1fortnight"', "unreadable unit '1fortnight'"),
+    ("  cell (sg13g2_dfrbp_1)", "  cell (sg13g2_dfrbp_2)", "no cell sg13g2_dfrbp_1 in"),
+    (CELL_GROUP, CELL_GROUP + CELL_GROUP, "cell sg13g2_dfrbp_1 in .* given 2 times"),
+    (SETUP_TIMING, SETUP_TIMING + SETUP_TIMING, "setup_rising arc CLK->D given twice"),
+    ('values ("0.125, 0.25, 0.5", "1.0, 2.0, 4.0");\n',
+     'values ("0.125, 0.25, 0.5", "1.0, 2.0, 4.0");\n'
+     '        }\n        rise_constraint (CONSTRAINT_2x3) {\n'
+     '          values ("0.125, 0.25, 0.5", "1.0, 2.0, 4.0");\n',
+     "recovery_rising CLK->RESET_B rise_constraint given 2 times"),
+    (SETUP_ROWS, '"0.125, 0.0625, -0.25", "0.375, 0.1875"', "row 1 has 2 values for 3"),
+    (SETUP_ROWS, '"0.125, 0.0625, -0.25"', "has 1 rows for 2 index_1 points"),
+    (SETUP_ROWS, '"0.125, x, -0.25", "0.375, 0.1875, 0.5"', "values holds a value that is not"),
+    (SETUP_ROWS, '"0.125, nan, -0.25", "0.375, 0.1875, 0.5"', "non-finite"),
+    (PULSE_ROW, '"0.125, 0.875"', "has 2 values for 3 index points"),
+    (PULSE_ROW, '"nan, 0.875, 4.0"', "non-finite"),
+    (PULSE_ROW, PULSE_ROW + ", " + PULSE_ROW, "a 1-D table has 2 rows of values"),
+    ('index_1 ("0.0186, 0.51636, 2.5074");', 'index_1 ("0.0186, 0.51636", "2.5074");',
+     "an index is not one list"),
+    ('          values ("0.125, 0.875, 4.0");\n', "", "min_pulse_width RESET_B->RESET_B "
+                                                    "fall_constraint has no values"),
+])
+def test_garbled_constraint_tables_fail(tmp_path, old, new, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_constraint_tables(liberty(tmp_path, old, new), CELL)
+
+
+def test_missing_written_liberty_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="no Liberty file"):
+        kit.read_constraint_tables(tmp_path / "absent.lib", CELL)
+
+
+def test_kit_constraint_arcs_of_both_cells():
+    corner = kit.corner("typ")
+    settings = kit.load_settings()
+    assert kit.kit_constraint_arcs(CELL, corner, settings) == {
+        ("setup_rising", "D", "CLK"): {"rise", "fall"},
+        ("hold_rising", "D", "CLK"): {"rise", "fall"},
+        ("recovery_rising", "RESET_B", "CLK"): {"rise"},
+        ("removal_rising", "RESET_B", "CLK"): {"rise"},
+        ("min_pulse_width", "CLK", "CLK"): {"rise", "fall"},
+        ("min_pulse_width", "RESET_B", "RESET_B"): {"fall"}}
+    assert kit.kit_constraint_arcs("sg13g2_dlhq_1", corner, settings) == {
+        ("setup_falling", "D", "GATE"): {"rise", "fall"},
+        ("hold_falling", "D", "GATE"): {"rise", "fall"},
+        ("min_pulse_width", "GATE", "GATE"): {"rise"}}
+
+
+def test_kit_constraint_arcs_of_an_unknown_cell_fail():
+    with pytest.raises(kit.KitError, match="sg13g2_nosuch_1 is not in"):
+        kit.kit_constraint_arcs("sg13g2_nosuch_1", kit.corner("typ"))

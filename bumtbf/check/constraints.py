@@ -21,15 +21,15 @@ EDGES = ("rise", "fall")
 TABLES = kit.CONSTRAINT_TABLES
 EDGE_OF = {name: edge for edge, name in TABLES.items()}
 
-# kinds whose value is the boundary offset itself; the others publish its negation
+# kinds published as the boundary offset, the others as its negation
 AHEAD = ("setup", "recovery")
 
 CHECK_KEYS = ("entries", "pulse_entries", "error_pct", "error_ps", "tolerance_ps")
 
-# bracket probes step away from the published value by this much, doubling each time
+# bracket step from the published value, doubled on each probe
 BRACKET_PS = 4.0
 BRACKET_DOUBLINGS = 9
-# evaluations of one search, bracket included
+# evaluation cap of one search
 STEPS = 40
 
 
@@ -38,8 +38,7 @@ class CheckError(RuntimeError):
 
 
 def expected_arcs(cell):
-    """Constraint arcs that the check measures on a cell, with the table edges each must hold;
-    an empty set takes whichever table the arc holds."""
+    """Arcs that the check measures, each with the table edges it must hold (empty for either)."""
     if cell.kind == "ff":
         data_edge = "rising"
     elif cell.kind == "latch":
@@ -231,8 +230,7 @@ def outcome(searches, kind, edge, transition_constrained, transition_related, la
 
 def measure(searches, kind, edge, transition_constrained, transition_related, published,
             tolerance, latch=False):
-    """Setup, hold, recovery or removal in seconds; hold and removal are the negated boundary
-    offset."""
+    """Setup, hold, recovery or removal in seconds, hold and removal as the negated offset."""
     passes = outcome(searches, kind, edge, transition_constrained, transition_related, latch)
     if kind in AHEAD:
         return bisect(passes, published, 1, tolerance, BRACKET_PS * 1e-12, BRACKET_DOUBLINGS,
@@ -337,7 +335,7 @@ def open_searches(bench, group):
     if group[0] == "data":
         if bench.cell.kind == "latch":
             return LatchConstraints(bench.through(group[1]))
-        # one search bench for each sensitising state of the pin
+        # one search bench per sensitising state
         return [ConstraintBench(replace(bench.through(group[1]), side=side), inverted)
                 for side, inverted in sensitising_states(bench.cell, group[1])]
     if group == "pulse":
