@@ -1,17 +1,24 @@
 import math
 from bisect import bisect_right
+from numbers import Real
+
+
+def _number(value, name):
+    # float() takes True and "1e-9" as well, so booleans and strings are refused first
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{name} holds a value that is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} holds a non-finite value {value}")
+    return value
 
 
 def check_index(index, name="index"):
-    try:
-        values = [float(value) for value in index]
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a list of numbers: {error}") from None
+    if not isinstance(index, (list, tuple)):
+        raise ValueError(f"{name} is not a list of numbers")
+    values = [_number(value, name) for value in index]
     if not values:
         raise ValueError(f"{name} is empty")
-    for value in values:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} holds a non-finite value {value}")
     for lower, upper in zip(values, values[1:]):
         if not upper > lower:
             raise ValueError(f"{name} is not strictly increasing: {lower:g} then {upper:g}")
@@ -19,7 +26,7 @@ def check_index(index, name="index"):
 
 
 def check_table(index_1, index_2, values, name="table"):
-    """Validated float copies of a table and its indices; index_2 None for a 1-D table."""
+    """Validated float copies of a table and its indices, with index_2 None for a 1-D table."""
     axis_1 = check_index(index_1, f"{name} index_1")
     if index_2 is None:
         rows = [_row(values, len(axis_1), name)]
@@ -37,17 +44,12 @@ def _row(row, size, name):
     if not isinstance(row, (list, tuple)) or len(row) != size:
         count = len(row) if isinstance(row, (list, tuple)) else "no"
         raise ValueError(f"{name} has {count} values for {size} index points")
-    try:
-        numbers = [float(value) for value in row]
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} holds a value that is not a number: {error}") from None
-    for value in numbers:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} holds a non-finite value {value}")
-    return numbers
+    return [_number(value, name) for value in row]
 
 
 def _query(value, name):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{name} is not a number: {value!r}")
     value = float(value)
     if not math.isfinite(value):
         raise ValueError(f"{name} is not finite: {value}")

@@ -158,3 +158,32 @@ def test_garbled_query_or_1d_raises():
         interpolate_1d([0.1, 0.02, 0.4, 1.0], [1.0, 2.0, 3.0, 4.0], 0.3)
     with pytest.raises(ValueError, match="empty"):
         interpolate_1d([], [], 0.3)
+
+
+@pytest.mark.parametrize("index_1, index_2, values", [
+    (INDEX_1, INDEX_2, VALUES[:3] + [[10.21, True, 37.0, 117.0]]),
+    (INDEX_1, INDEX_2, VALUES[:3] + [[10.21, False, 37.0, 117.0]]),
+    ([0.02, 0.1, 0.4, True], INDEX_2, VALUES),
+    (INDEX_1, [True, 5.0, 20.0, 60.0], VALUES),
+    (INDEX_1, INDEX_2, VALUES[:3] + [[10.21, "15.25", 37.0, 117.0]]),
+    (["0.02", 0.1, 0.4, 1.0], INDEX_2, VALUES),
+    (INDEX_1, INDEX_2, VALUES[:3] + [[10.21, None, 37.0, 117.0]]),
+])
+def test_boolean_or_string_is_no_number(index_1, index_2, values):
+    with pytest.raises(ValueError, match="not a number"):
+        check_table(index_1, index_2, values)
+
+
+def test_boolean_in_1d_table_or_query_raises():
+    with pytest.raises(ValueError, match="not a number"):
+        check_table([0.1, 0.2], None, [1.0, True])
+    with pytest.raises(ValueError, match="not a number"):
+        lookup(True, 10.0)
+    with pytest.raises(ValueError, match="not a number"):
+        lookup(0.3, "10")
+
+
+def test_integers_are_numbers():
+    axis_1, axis_2, rows = check_table([1, 2], [3, 4], [[5, 6], [7, 8]])
+    assert (axis_1, axis_2, rows) == ([1.0, 2.0], [3.0, 4.0], [[5.0, 6.0], [7.0, 8.0]])
+    assert all(type(value) is float for value in axis_1 + axis_2 + rows[0] + rows[1])
