@@ -7,7 +7,7 @@ from typing import NamedTuple
 from . import __version__, kit, logic
 from .files import write_whole
 from .liberty import (CONSTRAINT_TABLES, CONSTRAINT_TYPES, DELAY_PAIRS, DELAY_TABLES,
-                      DELAY_TYPES, TIMING_SENSES)
+                      DELAY_TYPES, LARGEST_CAPACITANCE, LARGEST_TIME, TIMING_SENSES)
 from .table import check_table
 
 PACKAGE = kit.PACKAGE
@@ -219,11 +219,34 @@ def _check_arcs(result, family):
             raise ValueError(f"{where} has an sdf_cond without a when")
 
         for name, values in tables.items():
-            check_table(arc["index_1"], arc.get("index_2"), values, f"{where} {name}")
+            axis_1, axis_2, rows = check_table(arc["index_1"], arc.get("index_2"), values,
+                                               f"{where} {name}")
+            _check_table_figures(where, name, timing_type, axis_1, axis_2, rows)
         key = (arc["pin"], arc["related_pin"], timing_type, when)
         if key in seen:
             raise ValueError(f"{where} given twice")
         seen.add(key)
+
+
+def _largest(name, values, largest, verb="reaches"):
+    worst = max(abs(value) for value in values)
+    if worst > largest:
+        raise ValueError(f"{name} {verb} {worst:.7g}, above {largest:g}: not in SI units")
+
+
+def _check_table_figures(where, name, timing_type, axis_1, axis_2, rows):
+    values = rows if axis_2 is None else [value for row in rows for value in row]
+    _largest(f"{where} index_1", axis_1, LARGEST_TIME)
+    if axis_2 is not None:
+        loads = timing_type in DELAY_TYPES
+        _largest(f"{where} index_2", axis_2, LARGEST_CAPACITANCE if loads else LARGEST_TIME)
+    _largest(f"{where} {name} values", values, LARGEST_TIME, "reach")
+
+    # delays, transitions and widths are positive, hold and removal limits need not be
+    if timing_type in DELAY_TYPES or timing_type == "min_pulse_width":
+        least = min(values)
+        if not least > 0:
+            raise ValueError(f"{where} {name} holds {least:g}, not a positive time")
 
 
 def _check_pins(result):
@@ -237,9 +260,101 @@ def _check_pins(result):
             if key not in entry:
                 raise ValueError(f"pin {name} has no {key}")
             value = entry[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
+            if not _positive(value):
                 raise ValueError(f"pin {name} {key} is {value!r}")
+            if value > LARGEST_CAPACITANCE:
+                raise ValueError(f"pin {name} {key} is {value!r}, above "
+                                 f"{LARGEST_CAPACITANCE:g}: not in farads")
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float))
+
+
+def _finite(value):
+    return _number(value) and math.isfinite(value)
+
+
+def _positive(value):
+    return _finite(value) and value > 0
+
+
+def _count(value):
+    return not isinstance(value, bool) and isinstance(value, int) and value > 0
+
+
+def _reason(value):
+    return value is None or (isinstance(value, str) and bool(value))
+
+
+def _name(value):
+    return isinstance(value, str) and bool(value)
+
+
+def _boolean(value):
+    return isinstance(value, bool)
+
+
+def _finite_or_null(value):
+    return value is None or _finite(value)
+
+
+# what each test asks of a figure, for the message that refuses it
+KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
+         _count: "a count", _reason: "a reason or null", _name: "a name",
+         _boolean: "a boolean", _finite_or_null: "a finite number or null"}
+
+
+def _figure(entry, key, test, where, group=None):
+    name = key if group is None else f"{group} {key}"
+    if key not in entry:
+        raise ValueError(f"{where} has no {name}")
+    value = entry[key]
+    if not test(value):
+        raise ValueError(f"{where} {name} is {value!r}, not {KINDS[test]}")
+    return value
+
+
+def _group(entry, key, where):
+    if key not in entry:
+        raise ValueError(f"{where} has no {key}")
+    if not isinstance(entry[key], dict):
+        raise ValueError(f"{where} {key} is {_kind(entry[key])}, not an object")
+    return entry[key]
+
+
+def _check_edge(edge, where, tcq0):
+    """The figures of one data edge that the model, the report and the checks read.
+
+    Their values are the model's to judge, so a number of any sign passes here.
+    """
+    _figure(edge, "delta0", _finite, where)
+    if _figure(edge, "rejected", _reason, where) is not None:
+        return
+
+    for key in ("tau", "window", "d_min", "d_max"):
+        _figure(edge, key, _number, where)
+    if _figure(edge, "tcq0", _number, where) != tcq0:
+        raise ValueError(f"{where} tcq0 {edge['tcq0']:.4g} s is not the cell's "
+                         f"{tcq0:.4g} s")
+    _figure(edge, "tau_master", _finite_or_null, where)
+
+    # steepest side and its fit
+    side = _figure(edge, "side", _name, where)
+    sides = edge.get("sides")
+    chosen = sides.get(side) if isinstance(sides, dict) else None
+    if not isinstance(chosen, dict) or not isinstance(chosen.get("fit"), dict):
+        raise ValueError(f"{where} side {side!r} has no fit")
+    _figure(chosen["fit"], "points", _count, where, "fit")
+
+    unseen = _group(edge, "unseen", where)
+    for key in ("error", "error_relative"):
+        _figure(unseen, key, _finite, where, "unseen")
+    _figure(unseen, "passed", _boolean, where, "unseen")
+
+    check = _group(edge, "window_check", where)
+    for key in ("tau", "window"):
+        _figure(check, key, _number, where, "window_check")
 
 
 def _check_edges(result):
@@ -247,11 +362,12 @@ def _check_edges(result):
     if not isinstance(edges, dict) \
             or not all(isinstance(edges.get(edge), dict) for edge in ("rise", "fall")):
         raise ValueError("the result has no rise and fall edges")
-
-
-def _positive(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) \
-        and math.isfinite(value) and value > 0
+    cell = result.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise ValueError("the result names no cell")
+    tcq0 = _figure(result, "tcq0", _number, "the result")
+    for edge in ("rise", "fall"):
+        _check_edge(edges[edge], f"data {edge}", tcq0)
 
 
 def _check_balance(result):
@@ -281,6 +397,11 @@ def _check_both_active(result):
                 or set(shares) != set(levels):
             raise ValueError(f"both-active run {number} has no shares and levels of one "
                              f"set of outputs")
+        if not isinstance(run.get("first"), str) or not run["first"]:
+            raise ValueError(f"both-active run {number} names no first pin")
+        if run.get("clock") not in (0, 1) or isinstance(run.get("clock"), bool):
+            raise ValueError(f"both-active run {number} has the clock level "
+                             f"{run.get('clock')!r}")
         for name, value in shares.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):

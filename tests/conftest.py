@@ -69,6 +69,50 @@ def pulse_arc(pin, tables):
                        for name, base in tables.items()}}
 
 
+def fitted_edge():
+    """A data edge fitted on its capture side, with the figures of sg13g2_dfrbp_1 rising."""
+    fit = {"a": -2.57e-9, "tau": 64.63e-12, "points": 8, "d_min": 1e-19,
+           "d_max": 3.1622776601683794e-16, "tau_upper": 64.7e-12, "tau_lower": 64.6e-12,
+           "residual_max": 0.4e-12}
+    return {"level": 1, "delta0": 94.66671540621973e-12,
+            "bracket": [94.6667e-12, 94.6668e-12], "bisection": [], "deep": [],
+            "sweep": {"capture": [], "other": []},
+            "sides": {"capture": {"events": True, "fit": fit,
+                                  "master": {"a": -2.6e-9, "tau": 65.48e-12}},
+                      "other": {"events": True, "bounded": "resolution times stay flat"}},
+            "rejected": None,
+            "unseen": {"sides": {"capture": {"points": [], "error": 0.354e-12,
+                                             "error_relative": 0.000327, "passed": True}},
+                       "error": 0.354e-12, "error_relative": 0.000327, "passed": True},
+            "side": "capture", "tau": 64.63e-12, "tau_master": 65.48e-12, "d_min": 1e-19,
+            "d_max": 3.1622776601683794e-16, "windows": {"capture": 7.187e-12},
+            "window": 7.187e-12,
+            "window_check": {"t1": 1.2e-9, "t2": 1.4e-9, "widths": [1.1e-17, 4.9e-19],
+                             "tau": 64.65e-12, "window": 7.127e-12, "runs": 24},
+            "reruns": 0, "launch_delay": 203.4e-12, "tcq0": 203.4e-12, "runs": 180,
+            "seconds": 95.0}
+
+
+def rejected_edge():
+    """A data edge whose other side holds too short a log region, as the run writes it."""
+    reason = "log region holds 4 points; at least 8 needed"
+    return {"level": 0, "delta0": 96.465e-12, "bracket": [96.4649e-12, 96.4651e-12],
+            "bisection": [], "deep": ["other"], "sweep": {"capture": [], "other": []},
+            "sides": {"capture": {"events": True, "bounded": "resolution times stay flat"},
+                      "other": {"events": True, "rejected": reason}},
+            "rejected": f"other side: {reason}", "reruns": 0, "launch_delay": 198.2e-12,
+            "tcq0": 203.4e-12, "runs": 120, "seconds": 60.0}
+
+
+def metastability_family(cell="sg13g2_dfrbp_1"):
+    edges = {"rise": fitted_edge(), "fall": rejected_edge()}
+    return {"cell": cell, "corner": "typ", "output": "Q", "pair": ["net6", "net4"],
+            "transition": 50e-12, "load": 4e-15,
+            "launch_delay": {"rise": 203.4e-12, "fall": 198.2e-12}, "tcq0": 203.4e-12,
+            "edges": edges, "rejected": [f"{cell} data fall: {edges['fall']['rejected']}"],
+            "tau": None, "tw": None}
+
+
 def make_results():
     results = {
         "delay": {"arcs": [delay_arc("Q"), delay_arc("Q_N")]},
@@ -76,8 +120,7 @@ def make_results():
             "CLK": {"rise_capacitance": 3.1e-15, "fall_capacitance": 2.5e-15},
             "D": {"rise_capacitance": 1.4e-15, "fall_capacitance": 1.7e-15},
             "RESET_B": {"rise_capacitance": 5.2e-15, "fall_capacitance": 5.0e-15}}},
-        "metastability": {"cell": "sg13g2_dfrbp_1",
-                          "edges": {"rise": {"rejected": None}, "fall": {"rejected": None}}},
+        "metastability": metastability_family(),
         "balance": {"pair": ["net6", "net4"], "clock_level": 1,
                     "equilibrium": {"forced": 0.6004, "other": 0.5891},
                     "directions": {"up": {"tau": 65.6e-12, "tau_low": 65.6e-12,

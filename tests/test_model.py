@@ -292,3 +292,16 @@ def test_emit_keeps_the_timing_of_a_cell_without_a_model(characterised, capsys):
     assert "metastability_" not in text and "cell_rise" in text
     with pytest.raises(ModelError, match="no metastability_tau_ps"):
         read_model(characterised / "lib" / "typ" / "bumtbf_typ.lib", CELL)
+
+
+def test_emit_refuses_an_unseen_check_without_its_figures(characterised, capsys):
+    found = result()
+    found["edges"]["rise"]["unseen"] = {"passed": True}
+    write_family(characterised, "metastability", found)
+    write_family(characterised, "balance", dict(make_results()["balance"], tau=TAU))
+    assert cli.main(["emit", "--build", str(characterised)]) == 1
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].startswith(f"emit: refused {CELL}: family file ")
+    assert error[0].endswith("metastability.json: data rise has no unseen error")
+    assert not (characterised / "lib").exists()
+    assert not (characterised / "reports").exists()

@@ -1,10 +1,14 @@
+import copy
 import json
 import math
+import re
 import shutil
 
 import pytest
 
 from bumtbf import kit, store
+
+from conftest import fitted_edge, make_preset_results, rejected_edge
 
 CELL = "sg13g2_dfrbp_1"
 
@@ -381,3 +385,312 @@ def test_parts_with_other_indices_fail(results):
     results["constraint_hold_fall"]["arcs"][0]["index_2"][0] = 20e-12
     with pytest.raises(store.StoreError, match="other index_2"):
         store.merge_constraint({name: results[name] for name in store.CONSTRAINT_PARTS})
+
+
+# metastability figures that the writers and checks read
+
+def fitted(results):
+    return results["metastability"]["edges"]["rise"]
+
+
+def rejected(results):
+    return results["metastability"]["edges"]["fall"]
+
+
+def remove(path):
+    def garble(results):
+        *parents, key = path
+        entry = results["metastability"]
+        for name in parents:
+            entry = entry[name]
+        del entry[key]
+    return garble
+
+
+def put(path, value):
+    def garble(results):
+        *parents, key = path
+        entry = results["metastability"]
+        for name in parents:
+            entry = entry[name]
+        entry[key] = value
+    return garble
+
+
+RISE = ("edges", "rise")
+FALL = ("edges", "fall")
+
+
+@pytest.mark.parametrize("garble, message", [
+    # the unseen block that emit once wrote as a passing model with blank columns
+    (put((*RISE, "unseen"), {"passed": True}), "data rise has no unseen error"),
+    (remove((*RISE, "unseen", "error_relative")), "data rise has no unseen error_relative"),
+    (remove((*RISE, "unseen", "passed")), "data rise has no unseen passed"),
+    (put((*RISE, "unseen", "passed"), 1), "data rise unseen passed is 1, not a boolean"),
+    (put((*RISE, "unseen", "error"), True), "data rise unseen error is True, not a finite"),
+    (put((*RISE, "unseen", "error"), "3.5e-13"), "data rise unseen error is '3.5e-13'"),
+    (put((*RISE, "unseen", "error_relative"), math.nan), "unseen error_relative is nan"),
+    (remove((*RISE, "unseen")), "data rise has no unseen"),
+    (put((*RISE, "unseen"), [0.354e-12]), "data rise unseen is a list, not an object"),
+    (remove((*RISE, "window_check")), "data rise has no window_check"),
+    (remove((*RISE, "window_check", "tau")), "data rise has no window_check tau"),
+    (put((*RISE, "window_check", "window"), None), "data rise window_check window is None"),
+    (put((*RISE, "window_check", "tau"), False), "window_check tau is False, not a number"),
+    (remove((*RISE, "tau")), "data rise has no tau"),
+    (put((*RISE, "tau"), True), "data rise tau is True, not a number"),
+    (put((*RISE, "window"), "7.187e-12"), "data rise window is '7.187e-12', not a number"),
+    (remove((*RISE, "d_min")), "data rise has no d_min"),
+    (put((*RISE, "d_max"), [3e-16]), "data rise d_max is [3e-16], not a number"),
+    (remove((*RISE, "tcq0")), "data rise has no tcq0"),
+    (put((*RISE, "tcq0"), 203.5e-12), "data rise tcq0 2.035e-10 s is not the cell's"),
+    (remove((*RISE, "tau_master")), "data rise has no tau_master"),
+    (put((*RISE, "tau_master"), math.inf), "data rise tau_master is inf"),
+    (remove((*RISE, "delta0")), "data rise has no delta0"),
+    (put((*RISE, "delta0"), None), "data rise delta0 is None, not a finite number"),
+    (remove((*RISE, "side")), "data rise has no side"),
+    (put((*RISE, "side"), "other"), "data rise side 'other' has no fit"),
+    (put((*RISE, "side"), None), "data rise side is None, not a name"),
+    (put((*RISE, "side"), "both"), "data rise side 'both' has no fit"),
+    (remove((*RISE, "sides", "capture", "fit", "points")), "data rise has no fit points"),
+    (put((*RISE, "sides", "capture", "fit", "points"), 8.0), "fit points is 8.0, not a count"),
+    (put((*RISE, "sides", "capture", "fit", "points"), True), "fit points is True"),
+    (put((*RISE, "sides", "capture", "fit", "points"), 0), "fit points is 0, not a count"),
+    (put((*RISE, "sides"), None), "data rise side 'capture' has no fit"),
+    (remove((*RISE, "rejected")), "data rise has no rejected"),
+    (put((*RISE, "rejected"), False), "data rise rejected is False, not a reason or null"),
+    (put((*FALL, "rejected"), ""), "data fall rejected is '', not a reason or null"),
+    (remove((*FALL, "delta0")), "data fall has no delta0"),
+    (put(("edges", "fall"), None), "no rise and fall edges"),
+    (remove(("tcq0",)), "the result has no tcq0"),
+    (put(("tcq0",), "203.4e-12"), "tcq0 is '203.4e-12', not a number"),
+    (remove(("cell",)), "the result names no cell"),
+    (put(("cell",), ""), "the result names no cell"),
+])
+def test_metastability_without_a_figure_fails(tmp_path, results, garble, message):
+    for family in ("metastability", "scan_metastability"):
+        found = copy.deepcopy(results)
+        garble(found)
+        result = found["metastability"]
+        if family == "scan_metastability":
+            result = {"metastability": result, "balance": found["balance"]}
+        path = store.family_path(tmp_path, "typ", CELL, family)
+        store.write(path, record(family, "x", result))
+        with pytest.raises(store.StoreError, match=re.escape(message)):
+            store.read(path)
+
+
+def edge_without_master(results):
+    del fitted(results)["sides"]["capture"]["master"]
+    fitted(results)["tau_master"] = None
+
+
+def window_check_off(results):
+    # a window check that gives a negative tau is the model's miss, not a damaged file
+    fitted(results)["window_check"].update(tau=-3e-12, window=1e300)
+
+
+def failed_unseen(results):
+    fitted(results)["unseen"].update(error=3.1e-12, error_relative=0.061, passed=False)
+
+
+def both_fitted(results):
+    results["metastability"]["edges"]["fall"] = fitted_edge()
+
+
+def both_rejected(results):
+    results["metastability"]["edges"]["rise"] = rejected_edge()
+
+
+def negative_delta0(results):
+    rejected(results)["delta0"] = -4.2e-12
+
+
+@pytest.mark.parametrize("change", [None, edge_without_master, window_check_off,
+                                    failed_unseen, both_fitted, both_rejected, negative_delta0])
+def test_metastability_as_the_run_writes_it_is_read(tmp_path, results, change):
+    if change:
+        change(results)
+    path = store.family_path(tmp_path, "typ", CELL, "metastability")
+    store.write(path, record("metastability", "x", results["metastability"]))
+    assert store.read(path)["result"] == results["metastability"]
+
+
+# signs and units of the tables
+
+def delay_value(family, arc, table, value, row=1, column=2):
+    def garble(results):
+        results[family]["arcs"][arc]["tables"][table][row][column] = value
+    return garble
+
+
+def pulse_value(value):
+    def garble(results):
+        results["pulse"]["arcs"][0]["tables"]["fall_constraint"][1] = value
+    return garble
+
+
+@pytest.mark.parametrize("garble, family, message", [
+    (delay_value("delay", 0, "cell_rise", -1e-12), "delay", "cell_rise holds -1e-12"),
+    (delay_value("delay", 0, "cell_rise", 0.0), "delay", "cell_rise holds 0"),
+    (delay_value("delay", 1, "cell_fall", -0.0), "delay", "cell_fall holds -0"),
+    (delay_value("delay", 0, "rise_transition", 0), "delay", "rise_transition holds 0"),
+    (delay_value("delay", 1, "fall_transition", -5e-15, 0, 0), "delay",
+     "fall_transition holds -5e-15"),
+    (delay_value("clear", 0, "cell_fall", -2e-10), "clear", "clear cell_fall holds -2e-10"),
+    (delay_value("clear", 1, "rise_transition", 0.0), "clear",
+     "preset rise_transition holds 0"),
+    (pulse_value(0.0), "pulse", "min_pulse_width fall_constraint holds 0"),
+    (pulse_value(-1e-12), "pulse", "min_pulse_width fall_constraint holds -1e-12"),
+    (delay_value("delay", 0, "cell_rise", True), "delay", "not a number: True"),
+    (delay_value("constraint_hold_rise", 0, "rise_constraint", False), "constraint_hold_rise",
+     "not a number: False"),
+    (delay_value("delay", 0, "cell_rise", "1.5e-10"), "delay", "not a number: '1.5e-10'"),
+])
+def test_table_of_wrong_sign_or_type_fails(tmp_path, results, garble, family, message):
+    path = store.family_path(tmp_path, "typ", CELL, family)
+    garble(results)
+    store.write(path, record(family, "x", results[family]))
+    with pytest.raises(store.StoreError, match=re.escape(message)):
+        store.read(path)
+
+
+def test_positive_delays_and_negative_constraints_are_read(tmp_path, results):
+    # the least delay just above zero, and hold and removal below it
+    results["delay"]["arcs"][0]["tables"]["cell_rise"][0][0] = 1e-18
+    results["clear"]["arcs"][0]["tables"]["fall_transition"][0][0] = 1e-18
+    results["pulse"]["arcs"][0]["tables"]["rise_constraint"][0] = 1e-18
+    results["constraint_setup_rise"]["arcs"][0]["tables"]["rise_constraint"][0][0] = -1e-11
+    for family in ("delay", "clear", "pulse", "constraint_hold_rise", "constraint_setup_rise",
+                   "constraint_removal"):
+        path = store.family_path(tmp_path, "typ", CELL, family)
+        store.write(path, record(family, "x", results[family]))
+        assert store.read(path)["result"] == results[family]
+    assert results["constraint_removal"]["arcs"][0]["tables"]["rise_constraint"][0][0] < 0
+    assert results["constraint_hold_rise"]["arcs"][0]["tables"]["rise_constraint"][0][0] < 0
+
+
+def in_nanoseconds(family, table):
+    def garble(results):
+        arc = results[family]["arcs"][0]
+        arc["tables"][table] = [[value * 1e9 for value in row] for row in arc["tables"][table]]
+    return garble
+
+
+def loads_in_femtofarads(results):
+    index = results["delay"]["arcs"][1]["index_2"]
+    index[:] = [value * 1e15 for value in index]
+
+
+def transition_past_a_microsecond(results):
+    results["constraint_setup_rise"]["arcs"][0]["index_2"][-1] = 1.000001e-6
+
+
+def transition_at_a_microsecond(results):
+    results["constraint_setup_rise"]["arcs"][0]["index_2"][-1] = 1e-6
+
+
+def capacitance_in_femtofarads(results):
+    results["capacitance"]["pins"]["CLK"]["rise_capacitance"] = 3.1
+
+
+def capacitance_past_a_nanofarad(results):
+    results["capacitance"]["pins"]["CLK"]["rise_capacitance"] = 1.000001e-9
+
+
+@pytest.mark.parametrize("garble, family, message", [
+    (in_nanoseconds("delay", "cell_fall"), "delay", "cell_fall values reach 1.53148, above 1e-06"),
+    (in_nanoseconds("constraint_hold_rise", "rise_constraint"), "constraint_hold_rise",
+     "rise_constraint values reach 0.45055, above 1e-06"),
+    (loads_in_femtofarads, "delay", "CLK->Q_N rising_edge index_2 reaches 300"),
+    (transition_past_a_microsecond, "constraint_setup_rise", "index_2 reaches 1.000001e-06"),
+    (capacitance_in_femtofarads, "capacitance", "pin CLK rise_capacitance is 3.1"),
+    (capacitance_past_a_nanofarad, "capacitance", "rise_capacitance is 1.000001e-09"),
+])
+def test_figures_outside_si_units_fail(tmp_path, results, garble, family, message):
+    path = store.family_path(tmp_path, "typ", CELL, family)
+    garble(results)
+    store.write(path, record(family, "x", results[family]))
+    with pytest.raises(store.StoreError, match=re.escape(message)):
+        store.read(path)
+
+
+def test_figures_at_the_si_limits_are_read(tmp_path, results):
+    transition_at_a_microsecond(results)
+    results["capacitance"]["pins"]["CLK"]["rise_capacitance"] = 1e-9
+    for family in ("constraint_setup_rise", "capacitance"):
+        path = store.family_path(tmp_path, "typ", CELL, family)
+        store.write(path, record(family, "x", results[family]))
+        store.read(path)
+
+
+# cases that the writers refused before the store did
+
+def no_tables(results):
+    results["constraint_setup_rise"]["arcs"][0]["tables"] = {}
+
+
+def no_cell_tables(results):
+    tables = results["delay"]["arcs"][0]["tables"]
+    del tables["cell_rise"], tables["cell_fall"]
+
+
+def misnamed_table(results):
+    tables = results["constraint_setup_rise"]["arcs"][0]["tables"]
+    tables["rize_constraint"] = tables.pop("rise_constraint")
+
+
+def no_index(results):
+    del results["constraint_hold_rise"]["arcs"][0]["index_1"]
+
+
+def balance_tau_none(results):
+    results["balance"]["tau"] = None
+
+
+def non_seq_without_tables(results):
+    results["non_seq"]["arcs"][0]["tables"] = {}
+
+
+def non_seq_unknown_type(results):
+    results["non_seq"]["arcs"][0]["timing_type"] = "non_seq_setup_either"
+
+
+def non_seq_nan(results):
+    results["non_seq"]["arcs"][0]["tables"]["rise_constraint"][2][1] = math.nan
+
+
+def non_seq_in_nanoseconds(results):
+    table = results["non_seq"]["arcs"][1]["tables"]["rise_constraint"]
+    table[:] = [[value * 1e9 for value in row] for row in table]
+
+
+def both_active_without_first(results):
+    del results["non_seq"]["both_active"][2]["first"]
+
+
+def both_active_clock_true(results):
+    results["non_seq"]["both_active"][1]["clock"] = True
+
+
+@pytest.mark.parametrize("garble, family, message", [
+    (no_tables, "constraint_setup_rise", "CLK->D setup_rising has no tables"),
+    (no_cell_tables, "delay", "CLK->Q rising_edge has only one of cell_rise and rise_transition"),
+    (misnamed_table, "constraint_setup_rise", "unknown tables rize_constraint"),
+    (no_index, "constraint_hold_rise", "CLK->D hold_rising has no index_1"),
+    (balance_tau_none, "balance", "tau is None"),
+    (non_seq_without_tables, "non_seq", "RESET_B->SET_B non_seq_setup_rising has no tables"),
+    (non_seq_unknown_type, "non_seq", "non_seq_setup_either: the non_seq family holds"),
+    (non_seq_nan, "non_seq", "non_seq_setup_rising rise_constraint row 2 holds a non-finite"),
+    (non_seq_in_nanoseconds, "non_seq", "non_seq_hold_rising rise_constraint values reach"),
+    (both_active_without_first, "non_seq", "both-active run 2 names no first pin"),
+    (both_active_clock_true, "non_seq", "both-active run 1 has the clock level True"),
+])
+def test_writer_refusals_are_the_store_s(tmp_path, garble, family, message):
+    results = make_preset_results()
+    path = store.family_path(tmp_path, "typ", "sg13g2_sdfbbp_1", family)
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    store.read(path)
+    garble(results)
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    with pytest.raises(store.StoreError, match=re.escape(message)):
+        store.read(path)

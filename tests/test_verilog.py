@@ -533,3 +533,39 @@ def test_emit_refuses_a_model_and_writes_none(characterised, capsys, monkeypatch
 def test_sdf_is_not_built_yet(characterised, capsys):
     assert cli.main(["emit", "--build", str(characterised), "--sdf"]) == 2
     assert "--sdf is not built yet" in capsys.readouterr().err
+
+
+def write_delay(build, change):
+    results = make_results()
+    change(results["delay"]["arcs"][0]["tables"])
+    store.write(store.family_path(build, "typ", CELL, "delay"),
+                {"cell": CELL, "corner": "typ", "family": "delay", "runs": 1, "seconds": 0.1,
+                 "hash": store.inputs_hash(CELL, "typ", "delay"), "result": results["delay"]})
+
+
+def true_delay(tables):
+    tables["cell_rise"] = [[True] * len(row) for row in tables["cell_rise"]]
+
+
+def negative_delay(tables):
+    tables["cell_fall"][0][0] = -3e-12
+
+
+def zero_transition(tables):
+    tables["rise_transition"][2][1] = 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (true_delay, "CLK->Q rising_edge cell_rise row 0 holds a value that is not a number: True"),
+    (negative_delay, "CLK->Q rising_edge cell_fall holds -3e-12, not a positive time"),
+    (zero_transition, "CLK->Q rising_edge rise_transition holds 0, not a positive time"),
+])
+@pytest.mark.parametrize("flags", [["--specify"], ["--liberty"], ["--specify", "--liberty"]])
+def test_emit_refuses_a_delay_of_wrong_type_or_sign(characterised, capsys, change, message,
+                                                   flags):
+    write_delay(characterised, change)
+    assert cli.main(["emit", "--build", str(characterised), *flags]) == 1
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].endswith(f"delay.json: arc {message}"), error
+    assert not (characterised / "verilog").exists()
+    assert not (characterised / "lib").exists()
