@@ -22,7 +22,7 @@ DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 DELAY_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
-# largest magnitudes taken as SI; a table in ns, ps or fF lies far above them
+# largest magnitudes taken as SI, far below a table in ns, ps or fF
 LARGEST_TIME = 1e-6
 LARGEST_CAPACITANCE = 1e-9
 
@@ -88,51 +88,57 @@ def format_table(name, template, index_1, index_2, values, index_scales, value_s
     return format_group(f"{name} ({template})", body)
 
 
-def _check_magnitude(values, largest, name):
-    flat = [v for row in values for v in row] if values and isinstance(values[0], list) else values
-    worst = max((abs(value) for value in flat), default=0.0)
-    if worst > largest:
-        raise LibertyError(f"{name} reaches {worst:.7g}, above {largest:g}: not in SI units")
+def timing_arcs(cell, families, header):
+    """(family, where, arc) of every timing family, held against the cell's pins and the
+    kit's templates, which the store cannot know."""
+    arcs, seen = [], set()
+    for family in TIMING_FAMILIES:
+        for arc in families.get(family, {"arcs": []})["arcs"]:
+            where = f"{cell.name} {family} arc {arc['related_pin']}->{arc['pin']} " \
+                    f"{arc['timing_type']}"
+            if arc.get("when") is not None:
+                where += f" when {arc['when']}"
+            for key in ("pin", "related_pin"):
+                if arc[key] not in cell.pins:
+                    raise LibertyError(f"{where}: {cell.name} has no pin {arc[key]}")
+            if cell.pins[arc["related_pin"]].direction != "input":
+                raise LibertyError(f"{where}: related pin {arc['related_pin']} is not an input")
+
+            pin = cell.pins[arc["pin"]]
+            kind, wanted = ("delay", "output") if arc["timing_type"] in DELAY_TYPES \
+                else ("constraint", "input")
+            if pin.direction != wanted:
+                raise LibertyError(f"{where}: a {kind} arc must end on an {wanted}, {pin.name} "
+                                   f"is {pin.direction}")
+
+            template = header.templates.get(arc["template"])
+            if template is None:
+                raise LibertyError(f"{where}: template {arc['template']} is not in the kit's "
+                                   f"Liberty header")
+            dimensions = sum(1 for key in ("variable_1", "variable_2", "variable_3")
+                             if key in template)
+            if dimensions != (1 if arc.get("index_2") is None else 2):
+                raise LibertyError(f"{where}: template {arc['template']} has {dimensions} "
+                                   f"variables")
+
+            key = (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
+            if key in seen:
+                raise LibertyError(f"{where} given twice")
+            seen.add(key)
+            arcs.append((family, where, arc))
+    return arcs
 
 
-def _template_size(header, name):
-    group = header.templates.get(name)
-    if group is None:
-        raise LibertyError(f"template {name} is not in the kit's Liberty header")
-    return sum(1 for key in ("variable_1", "variable_2", "variable_3") if key in group)
-
-
-def format_arc(arc, cell, header, family):
-    """One timing group of an arc whose shape the store has checked."""
-    where = f"{cell.name} {family} arc {arc['related_pin']}->{arc['pin']} {arc['timing_type']}"
-    for key in ("pin", "related_pin"):
-        if arc[key] not in cell.pins:
-            raise LibertyError(f"{where}: {cell.name} has no pin {arc[key]}")
-    if cell.pins[arc["related_pin"]].direction != "input":
-        raise LibertyError(f"{where}: related pin {arc['related_pin']} is not an input")
-
-    pin = cell.pins[arc["pin"]]
+def format_arc(arc, header, where):
+    """One timing group of an arc that the store and timing_arcs have checked."""
     timing_type = arc["timing_type"]
     tables = arc["tables"]
     if timing_type in DELAY_TYPES:
-        if pin.direction != "output":
-            raise LibertyError(f"{where}: a delay arc must end on an output, {pin.name} is "
-                               f"{pin.direction}")
         names = DELAY_TABLES
         scales = (header.time_unit, header.capacitance_unit)
-        limits = (LARGEST_TIME, LARGEST_CAPACITANCE)
     else:
-        if pin.direction != "input":
-            raise LibertyError(f"{where}: a constraint arc must end on an input, {pin.name} is "
-                               f"{pin.direction}")
         names = CONSTRAINT_TABLES
         scales = (header.time_unit, header.time_unit)
-        limits = (LARGEST_TIME, LARGEST_TIME)
-
-    dimensions = _template_size(header, arc["template"])
-    index_2 = arc.get("index_2")
-    if dimensions != (1 if index_2 is None else 2):
-        raise LibertyError(f"{where}: template {arc['template']} has {dimensions} variables")
 
     body = [f'related_pin : "{arc["related_pin"]}";']
     if timing_type in DELAY_TYPES:
@@ -143,14 +149,11 @@ def format_arc(arc, cell, header, family):
     for name in names:
         if name in tables:
             try:
-                _check_magnitude(arc["index_1"], limits[0], f"{name} index_1")
-                _check_magnitude(index_2 or [], limits[1], f"{name} index_2")
-                _check_magnitude(tables[name], LARGEST_TIME, f"{name} values")
-                body += format_table(name, arc["template"], arc["index_1"], index_2,
+                body += format_table(name, arc["template"], arc["index_1"], arc.get("index_2"),
                                      tables[name], scales, header.time_unit)
             except ValueError as error:
                 raise LibertyError(f"{where}: {error}") from None
-    return arc["pin"], format_group("timing ()", body)
+    return format_group("timing ()", body)
 
 
 def _capacitances(cell, family):
@@ -168,14 +171,7 @@ def _capacitances(cell, family):
         entry = pins.get(pin.name)
         if entry is None:
             raise LibertyError(f"{cell.name}: no capacitance for input {pin.name}")
-        values = {}
-        for key in ("rise_capacitance", "fall_capacitance"):
-            value = entry[key]
-            if value > LARGEST_CAPACITANCE:
-                raise LibertyError(f"{cell.name} pin {pin.name} {key} is {value:g}, above "
-                                   f"{LARGEST_CAPACITANCE:g}: not in farads")
-            values[key] = value
-        result[pin.name] = values
+        result[pin.name] = {key: entry[key] for key in ("rise_capacitance", "fall_capacitance")}
     return result
 
 
@@ -235,19 +231,8 @@ def format_cell(cell, families, header):
 
     # timing groups by the pin that holds them
     timing = {name: [] for name in cell.pins}
-    seen = set()
-    for family in TIMING_FAMILIES:
-        if family not in families:
-            continue
-        for arc in families[family]["arcs"]:
-            pin, lines = format_arc(arc, cell, header, family)
-            key = (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
-            if key in seen:
-                condition = "" if key[3] is None else f" when {key[3]}"
-                raise LibertyError(f"{cell.name}: arc {key[1]}->{key[0]} {key[2]}{condition} "
-                                   f"given twice")
-            seen.add(key)
-            timing[pin] += lines
+    for _, where, arc in timing_arcs(cell, families, header):
+        timing[arc["pin"]] += format_arc(arc, header, where)
 
     capacitances = _capacitances(cell, families["capacitance"])
     attributes = _attributes(cell, families)

@@ -72,49 +72,34 @@ def _one_line(text):
     return " ".join(str(text).split())
 
 
-def _absent(where, name, value):
-    if value is None:
-        return f"{where}: no {name}"
+def _not_positive(where, name, value):
     return f"{where}: {name} is {value!r}, not a positive number"
 
 
-def balance_tau(balance):
-    if not isinstance(balance, dict):
-        return None
-    return positive(balance.get("tau"))
-
-
 def _edge_misses(where, edge, tau_balance, limits):
-    if not isinstance(edge, dict):
-        return [f"{where}: no result"]
-    if edge.get("rejected") is not None:
+    if edge["rejected"] is not None:
         return [f"{where}: fit rejected: {_one_line(edge['rejected'])}"]
 
     misses = []
     figures = {}
     for key, name in FIGURES.items():
-        figures[key] = positive(edge.get(key))
+        figures[key] = positive(edge[key])
         if figures[key] is None:
-            misses.append(_absent(where, name, edge.get(key)))
+            misses.append(_not_positive(where, name, edge[key]))
     if figures["d_min"] and figures["d_max"] and not figures["d_max"] > figures["d_min"]:
         misses.append(f"{where}: max offset {figures['d_max']:.3e} s is not above min offset "
                       f"{figures['d_min']:.3e} s")
 
     # unseen points
-    unseen = edge.get("unseen")
-    if not isinstance(unseen, dict) or not isinstance(unseen.get("passed"), bool):
-        misses.append(f"{where}: no unseen check")
-    elif not unseen["passed"]:
-        error, relative = unseen.get("error"), unseen.get("error_relative")
-        if isinstance(error, (int, float)) and isinstance(relative, (int, float)):
-            misses.append(f"{where}: unseen points missed the fit by up to "
-                          f"{error / PICOSECOND:.2f} ps or {relative * 100:.2f} percent")
-        else:
-            misses.append(f"{where}: unseen points failed with error {error!r}")
+    unseen = edge["unseen"]
+    if not unseen["passed"]:
+        misses.append(f"{where}: unseen points missed the fit by up to "
+                      f"{unseen['error'] / PICOSECOND:.2f} ps or "
+                      f"{unseen['error_relative'] * 100:.2f} percent")
 
     # tau against the balance tau
     tau = figures["tau"]
-    if tau and tau_balance:
+    if tau:
         difference = (tau - tau_balance) / tau_balance
         if abs(difference) > limits["tau_agreement"]:
             misses.append(f"{where}: tau {tau / PICOSECOND:.2f} ps is {difference * 100:+.2f} "
@@ -122,14 +107,12 @@ def _edge_misses(where, edge, tau_balance, limits):
                           f"(limit {limits['tau_agreement'] * 100:g} percent)")
 
     # window check against the edge's own figures
-    check = edge.get("window_check")
-    if not isinstance(check, dict):
-        return misses + [f"{where}: no window check"]
+    check = edge["window_check"]
     for key, unit_format, limit in (("tau", ".2f", "window_check_tau"),
                                     ("window", ".4g", "window_check_window")):
-        measured, checked = figures[key], positive(check.get(key))
+        measured, checked = figures[key], positive(check[key])
         if checked is None:
-            misses.append(_absent(where, f"window check {key}", check.get(key)))
+            misses.append(_not_positive(where, f"window check {key}", check[key]))
             continue
         if measured is None:
             continue
@@ -143,26 +126,16 @@ def _edge_misses(where, edge, tau_balance, limits):
 
 
 def judge(metastability, balance, settings):
-    """Misses of a cell's model: the cell's own under None, then each data edge's."""
+    """Misses of a cell's model, the cell's own under None and then each data edge's, from
+    families that the store has read."""
     limits = _limits(settings)
-    cell = metastability.get("cell")
-    if not isinstance(cell, str) or not cell:
-        raise ModelError(f"metastability result names no cell: {cell!r}")
-
+    cell = metastability["cell"]
     misses = {None: []}
-    tau_balance = balance_tau(balance)
-    if balance is None:
-        misses[None].append(f"{cell}: no balance family")
-    elif tau_balance is None:
-        misses[None].append(_absent(cell, "balance tau", balance.get("tau")
-                                    if isinstance(balance, dict) else None))
-    if positive(metastability.get("tcq0")) is None:
-        misses[None].append(_absent(cell, "tcq0", metastability.get("tcq0")))
-
-    edges = metastability.get("edges", {})
+    if positive(metastability["tcq0"]) is None:
+        misses[None].append(_not_positive(cell, "tcq0", metastability["tcq0"]))
     for edge in EDGES:
-        misses[edge] = _edge_misses(f"{cell} data {edge}", edges.get(edge), tau_balance,
-                                    limits)
+        misses[edge] = _edge_misses(f"{cell} data {edge}", metastability["edges"][edge],
+                                    balance["tau"], limits)
     return misses
 
 

@@ -2,7 +2,7 @@ import math
 
 from . import fit
 from .files import write_whole
-from .model import EDGES, PICOSECOND, balance_tau, judge, positive
+from .model import EDGES, PICOSECOND, judge, positive
 
 COLUMNS = ("cell", "edge", "delta0_ps", "tau_ps", "tau_master_ps", "window_ps", "tcq0_ps",
            "min_offset_s", "max_offset_s", "points", "unseen_error_ps", "unseen_error_pct",
@@ -26,43 +26,36 @@ def _text(value, spec, scale=1.0):
     return format(value * scale, spec)
 
 
-def _points(edge):
-    side = edge.get("sides", {}).get(edge.get("side"), {})
-    points = side.get("fit", {}).get("points") if isinstance(side, dict) else None
-    return str(points) if isinstance(points, int) and not isinstance(points, bool) else ""
-
-
 def _figures(edge, tau_balance, cell_figures):
     """The columns of a fitted edge after delta0_ps, up to status."""
     ps = 1 / PICOSECOND
-    unseen = edge.get("unseen") if isinstance(edge.get("unseen"), dict) else {}
-    check = edge.get("window_check") if isinstance(edge.get("window_check"), dict) else {}
-    tau = positive(edge.get("tau"))
-    difference = (tau - tau_balance) / tau_balance * 100 if tau and tau_balance else None
+    unseen, check = edge["unseen"], edge["window_check"]
+    tau = positive(edge["tau"])
+    difference = (tau - tau_balance) / tau_balance * 100 if tau else None
     return [
-        _text(edge.get("tau"), ".2f", ps),
-        _text(edge.get("tau_master"), ".2f", ps),
-        _text(edge.get("window"), ".4g", ps),
-        _text(edge.get("tcq0"), ".2f", ps),
-        _text(edge.get("d_min"), ".3e"),
-        _text(edge.get("d_max"), ".3e"),
-        _points(edge),
-        _text(unseen.get("error"), ".2f", ps),
-        _text(unseen.get("error_relative"), ".2f", 100),
+        _text(edge["tau"], ".2f", ps),
+        _text(edge["tau_master"], ".2f", ps),
+        _text(edge["window"], ".4g", ps),
+        _text(edge["tcq0"], ".2f", ps),
+        _text(edge["d_min"], ".3e"),
+        _text(edge["d_max"], ".3e"),
+        str(edge["sides"][edge["side"]]["fit"]["points"]),
+        _text(unseen["error"], ".2f", ps),
+        _text(unseen["error_relative"], ".2f", 100),
         _text(tau_balance, ".2f", ps),
         _text(difference, ".2f"),
-        _text(check.get("tau"), ".2f", ps),
-        _text(check.get("window"), ".4g", ps),
+        _text(check["tau"], ".2f", ps),
+        _text(check["window"], ".4g", ps),
         _text(cell_figures[0], ".2f", ps),
         _text(cell_figures[1], ".4g", ps),
     ]
 
 
 def _cell_figures(edges):
-    if any(edges[edge].get("rejected") is not None for edge in EDGES):
+    if any(edges[edge]["rejected"] is not None for edge in EDGES):
         return None, None
-    taus = [positive(edges[edge].get("tau")) for edge in EDGES]
-    windows = [positive(edges[edge].get("window")) for edge in EDGES]
+    taus = [positive(edges[edge]["tau"]) for edge in EDGES]
+    windows = [positive(edges[edge]["window"]) for edge in EDGES]
     return (fit.cell_tau(*taus) if all(taus) else None,
             fit.cell_window(*windows) if all(windows) else None)
 
@@ -72,15 +65,15 @@ def cell_rows(metastability, balance, settings):
     misses = judge(metastability, balance, settings)
     cell = metastability["cell"]
     edges = metastability["edges"]
-    tau_balance = balance_tau(balance)
+    tau_balance = balance["tau"]
     cell_figures = _cell_figures(edges)
 
     rows = []
     for name in sorted(EDGES):
         edge = edges[name]
         status = "; ".join(misses[None] + misses[name]).replace(",", ";") or "ok"
-        row = [cell, name, _text(edge.get("delta0"), ".3f", 1 / PICOSECOND)]
-        if edge.get("rejected") is None:
+        row = [cell, name, _text(edge["delta0"], ".3f", 1 / PICOSECOND)]
+        if edge["rejected"] is None:
             row += _figures(edge, tau_balance, cell_figures)
         else:
             row += [""] * (len(COLUMNS) - 4)

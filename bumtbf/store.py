@@ -19,8 +19,8 @@ class Reads(NamedTuple):
     modules: tuple
 
 
-# what each family reads besides the shared inputs below, so that a change to one of them
-# redoes that family alone
+# inputs of each family besides the shared ones below, so that a change redoes only the
+# families that read it
 CONSTRAINT = Reads(("constraint",), ("capture.sp",),
                    ("measure/constraint.py", "measure/capture.py", "measure/latch.py"))
 FAMILIES = {
@@ -242,7 +242,8 @@ def _check_table_figures(where, name, timing_type, axis_1, axis_2, rows):
         _largest(f"{where} index_2", axis_2, LARGEST_CAPACITANCE if loads else LARGEST_TIME)
     _largest(f"{where} {name} values", values, LARGEST_TIME, "reach")
 
-    # delays, transitions and widths are positive, hold and removal limits need not be
+    # delays, transitions and pulse widths must be positive, while hold and removal can be
+    # negative
     if timing_type in DELAY_TYPES or timing_type == "min_pulse_width":
         least = min(values)
         if not least > 0:
@@ -299,7 +300,7 @@ def _finite_or_null(value):
     return value is None or _finite(value)
 
 
-# what each test asks of a figure, for the message that refuses it
+# figure tests by the words that name them in a refusal
 KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
          _count: "a count", _reason: "a reason or null", _name: "a name",
          _boolean: "a boolean", _finite_or_null: "a finite number or null"}
@@ -412,7 +413,7 @@ def _check_both_active(result):
 
 
 def check_result(family, result):
-    """The keys and types of a family's result that the writers need."""
+    """The keys, types and units of a family's result that the writers and checks read."""
     if not isinstance(result, dict):
         raise ValueError(f"the result is {_kind(result)}, not an object")
     if family == "capacitance":

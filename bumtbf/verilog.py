@@ -4,8 +4,7 @@ from pathlib import Path
 
 from . import logic
 from .files import write_whole
-from .liberty import (CONSTRAINT_TABLES, CONSTRAINT_TYPES, DELAY_TABLES, DELAY_TYPES,
-                      LARGEST_TIME, TIMING_FAMILIES, TIMING_SENSES)
+from .liberty import DELAY_TYPES, LARGEST_TIME, LibertyError, timing_arcs
 from .table import interpolate, interpolate_1d
 
 # template variables by [specify] setting
@@ -153,92 +152,30 @@ class Point:
 def table_value(arc, name, templates, point, where):
     """The arc's table interpolated at the point, in seconds."""
     where = f"{where} {name}"
-    tables = arc["tables"]
-    if name not in tables:
-        raise VerilogError(f"{where}: no such table")
-    variables = templates.get(arc["template"])
-    if variables is None:
-        raise VerilogError(f"{where}: template {arc['template']} is not in the kit's header")
-    index_2 = arc.get("index_2")
-    if len(variables) != (1 if index_2 is None else 2):
-        raise VerilogError(f"{where}: template {arc['template']} has {len(variables)} "
-                           f"variables for a {1 if index_2 is None else 2}-D table")
-
     at = []
-    for variable in variables:
+    for variable in templates[arc["template"]]:
         if variable in TRANSITIONS:
             at.append(point.transition)
         elif variable in LOADS:
             at.append(point.load)
         else:
             raise VerilogError(f"{where}: template variable {variable} has no specify setting")
-    try:
-        if index_2 is None:
-            value = interpolate_1d(arc["index_1"], tables[name], *at)
-        else:
-            value = interpolate(arc["index_1"], index_2, tables[name], *at)
-    except (TypeError, ValueError) as error:
-        raise VerilogError(f"{where}: {error}") from None
+    if arc.get("index_2") is None:
+        value = interpolate_1d(arc["index_1"], arc["tables"][name], *at)
+    else:
+        value = interpolate(arc["index_1"], arc["index_2"], arc["tables"][name], *at)
     nanoseconds(value, where)
     return value
 
 
-def cell_arcs(cell, families):
-    """The timing arcs of the families that the Liberty is written from, checked for shape."""
-    arcs, seen = [], set()
-    for family in TIMING_FAMILIES:
-        if family not in families:
-            continue
-        result = families[family]
-        if not isinstance(result, dict) or not isinstance(result.get("arcs"), list):
-            raise VerilogError(f"{cell.name} {family}: the family has no list of arcs")
-        for number, arc in enumerate(result["arcs"]):
-            where = f"{cell.name} {family} arc {number}"
-            if not isinstance(arc, dict):
-                raise VerilogError(f"{where}: not an object")
-            for key in ("pin", "related_pin", "timing_type", "template"):
-                if not isinstance(arc.get(key), str) or not arc[key]:
-                    raise VerilogError(f"{where}: no {key}")
-            where = (f"{cell.name} {family} arc {arc['related_pin']}->{arc['pin']} "
-                     f"{arc['timing_type']}")
-            if "index_1" not in arc:
-                raise VerilogError(f"{where}: no index_1")
-            if not isinstance(arc.get("tables"), dict) or not arc["tables"]:
-                raise VerilogError(f"{where}: no tables")
-            for key in ("pin", "related_pin"):
-                if arc[key] not in cell.pins:
-                    raise VerilogError(f"{where}: {cell.name} has no pin {arc[key]}")
-            if arc["timing_type"] in DELAY_TYPES:
-                if arc.get("timing_sense") not in TIMING_SENSES:
-                    raise VerilogError(f"{where}: timing_sense is {arc.get('timing_sense')!r}")
-                names = DELAY_TABLES
-            elif arc["timing_type"] in CONSTRAINT_TYPES:
-                names = CONSTRAINT_TABLES
-            else:
-                raise VerilogError(f"{where}: unknown timing_type")
-            unknown = sorted(set(arc["tables"]) - set(names))
-            if unknown:
-                raise VerilogError(f"{where}: unknown tables {', '.join(unknown)}")
-            if arc.get("when") is not None:
-                where += f" when {arc['when']}"
-            key = (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"))
-            if key in seen:
-                raise VerilogError(f"{where}: given twice")
-            seen.add(key)
-            arcs.append((where, arc))
-    return arcs
-
-
 def delay_path(cell, arc, templates, point, where):
     timing_type, related, pin = arc["timing_type"], arc["related_pin"], arc["pin"]
-    if cell.pins[pin].direction != "output":
-        raise VerilogError(f"{where}: a delay arc must end on an output")
     if timing_type.startswith("three_state"):
         raise VerilogError(f"{where}: three-state paths are not modelled")
     rise, fall = (table_value(arc, name, templates, point, where)
                   if name in arc["tables"] else None for name in ("cell_rise", "cell_fall"))
-    if rise is None and fall is None:
-        raise VerilogError(f"{where}: no cell_rise or cell_fall table")
+
+    # the tables are positive, but the specify point may lie off their grid
     for name, value in (("cell_rise", rise), ("cell_fall", fall)):
         if value is not None and value <= 0:
             raise VerilogError(f"{where} {name} is {value:g} s at the specify point")
@@ -279,10 +216,7 @@ def timing_check(pair, group, templates, point):
     """One timing check of a setup and hold or recovery and removal pair, or of a lone limit."""
     (pin, related, edge), found = pair, {}
     for kind, (where, arc) in group.items():
-        limits = _limits(arc, templates, point, where)
-        if not limits:
-            raise VerilogError(f"{where}: no rise_constraint or fall_constraint table")
-        found[kind] = limits
+        found[kind] = _limits(arc, templates, point, where)
 
     # data edge and larger limits
     edges = {edge for limits in found.values() for edge in limits}
@@ -317,17 +251,22 @@ def pulse_widths(arc, templates, point, where):
             if value <= 0:
                 raise VerilogError(f"{where} {name} is {value:g} s at the specify point")
             lines.append(f"$width({edge} {arc['pin']}, {nanoseconds(value, where)});")
-    if not lines:
-        raise VerilogError(f"{where}: no rise_constraint or fall_constraint table")
     return lines
 
 
-def specify_block(cell, families, templates, point):
+def specify_block(cell, families, header, point):
+    templates = template_variables(header)
+    try:
+        arcs = timing_arcs(cell, families, header)
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
+
     paths, checks, widths = [], [], []
     pairs = {}
     inverted = negative = conditional = False
-    for where, arc in cell_arcs(cell, families):
+    for _, where, arc in arcs:
         timing_type = arc["timing_type"]
+
         # the path without a condition carries the slowest of the conditional arcs
         if arc.get("when") is not None:
             conditional = True
@@ -337,8 +276,6 @@ def specify_block(cell, families, templates, point):
             paths.append(line)
             inverted |= flipped
             continue
-        if cell.pins[arc["pin"]].direction != "input":
-            raise VerilogError(f"{where}: a constraint arc must end on an input")
         if timing_type == "min_pulse_width":
             widths += pulse_widths(arc, templates, point, where)
             continue
@@ -451,14 +388,14 @@ def storage_body(cell):
     lines += [INDENT + line for line in _branches(branches)]
     if len(controls) == 2:
         # the release of one control while the other holds is no edge of the list above, so
-        # a second block lets the other take over; yosys proc refuses it, simulators do not
+        # a second block lets the other take over. yosys proc refuses it and simulators do not
         lines += ["", "// the other control takes over when one is released",
                   f"always @({' or '.join(releases)})"]
         lines += [INDENT + line for line in _branches(branches[1:3])]
     return lines
 
 
-def format_model(cell, families, templates, specify, corner_name, generator):
+def format_model(cell, families, header, specify, corner_name, generator):
     inputs = [pin for pin in cell.pins.values() if pin.direction == "input"]
     outputs = [pin for pin in cell.pins.values() if pin.direction == "output"]
     others = [pin.name for pin in cell.pins.values() if pin.direction not in ("input", "output")]
@@ -475,7 +412,7 @@ def format_model(cell, families, templates, specify, corner_name, generator):
             raise VerilogError(f"{cell.name}: output {pin.name} has no function")
         body.append(f"assign {pin.name} = "
                     f"{expression(pin.function, names, f'{cell.name} pin {pin.name}')};")
-    body += [""] + specify_block(cell, families, templates, point)
+    body += [""] + specify_block(cell, families, header, point)
 
     lines = [f"// generated by {generator} from the ngspice runs of bumtbf, corner {corner_name}",
              "`timescale 1ns/1ps", "", f"module {cell.name} ("]
@@ -487,7 +424,6 @@ def format_model(cell, families, templates, specify, corner_name, generator):
 
 def write_models(folder, entries, header, specify, corner_name, generator):
     """One model for each (cell, families) entry, all checked before any is written."""
-    templates = template_variables(header)
-    texts = [(cell.name, format_model(cell, families, templates, specify, corner_name, generator))
+    texts = [(cell.name, format_model(cell, families, header, specify, corner_name, generator))
              for cell, families in entries]
     return [write_whole(Path(folder) / f"{name}.v", text) for name, text in texts]

@@ -443,24 +443,6 @@ def garble_index_below_written_precision(families):
             values.insert(4, values[3])
 
 
-def garble_table_in_nanoseconds(families):
-    table = arc(families, "delay", "Q", "rising_edge")["tables"]["cell_fall"]
-    table[:] = [[value * 1e9 for value in row] for row in table]
-
-
-def garble_load_index_in_femtofarads(families):
-    index = arc(families, "delay", "Q_N", "rising_edge")["index_2"]
-    index[:] = [value * 1e15 for value in index]
-
-
-def garble_transition_just_past_a_microsecond(families):
-    arc(families, "constraint", "D", "setup_rising")["index_2"][-1] = 1.000001e-6
-
-
-def garble_capacitance_in_femtofarads(families):
-    families["capacitance"]["pins"]["CLK"]["rise_capacitance"] = 3.1
-
-
 def garble_one_dimensional_on_two_variable_template(families):
     del arc(families, "constraint", "D", "setup_rising")["index_2"]
 
@@ -481,10 +463,6 @@ def garble_one_dimensional_on_two_variable_template(families):
     (garble_delay_on_input, "must end on an output"),
     (garble_duplicate_arc, "given twice"),
     (garble_index_below_written_precision, "not distinct when written"),
-    (garble_table_in_nanoseconds, "cell_fall values reaches"),
-    (garble_load_index_in_femtofarads, "cell_rise index_2 reaches 300"),
-    (garble_transition_just_past_a_microsecond, "index_2 reaches 1.000001e-06"),
-    (garble_capacitance_in_femtofarads, "not in farads"),
     (garble_one_dimensional_on_two_variable_template, "has 2 variables"),
 ])
 def test_garbled_input_raises(tmp_path, header, corner, cell, garble, message):
@@ -578,11 +556,6 @@ def garble_non_seq_nan(families):
     families["non_seq"]["arcs"][0]["tables"]["rise_constraint"][2][1] = math.nan
 
 
-def garble_non_seq_in_nanoseconds(families):
-    table = families["non_seq"]["arcs"][1]["tables"]["rise_constraint"]
-    table[:] = [[value * 1e9 for value in row] for row in table]
-
-
 def garble_set_b_pulse_missing_capacitance(families):
     del families["capacitance"]["pins"]["SET_B"]
 
@@ -597,7 +570,6 @@ def garble_clear_preset_twice(families):
     (garble_non_seq_unknown_related_pin, "has no pin RESET"),
     (garble_non_seq_on_an_output, "must end on an input"),
     (garble_non_seq_nan, "non-finite"),
-    (garble_non_seq_in_nanoseconds, "rise_constraint values reaches"),
     (garble_set_b_pulse_missing_capacitance, "no capacitance for input SET_B"),
     (garble_clear_preset_twice, "SET_B->Q preset given twice"),
 ])

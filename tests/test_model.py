@@ -106,18 +106,32 @@ def test_rejected_edge_misses_with_its_reason():
         {}, [f"{CELL} data rise: fit rejected: capture side: log region holds 6 points"])
 
 
-@pytest.mark.parametrize("key, balance, message", [
-    ("window_check", BALANCE, f"{CELL} data rise: no window check"),
-    ("tau", BALANCE, f"{CELL} data rise: no tau"),
-    ("unseen", BALANCE, f"{CELL} data rise: no unseen check"),
-    (None, None, f"{CELL}: no balance family"),
-    (None, {"tau": None}, f"{CELL}: no balance tau"),
+# a figure that the store holds but whose value no model can take
+
+def set_figure(*path, value):
+    def change(found):
+        entry = found
+        for key in path[:-1]:
+            entry = entry[key]
+        entry[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_figure("edges", "rise", "tau", value=0.0), f"{CELL} data rise: tau is 0.0, not a "
+                                                    f"positive number"),
+    (set_figure("edges", "fall", "window", value=float("inf")), f"{CELL} data fall: window is "
+                                                                f"inf, not a positive number"),
+    (set_figure("edges", "rise", "d_min", value=-1e-19), f"{CELL} data rise: min offset is "
+                                                         f"-1e-19, not a positive number"),
+    (set_figure("edges", "rise", "window_check", "tau", value=-3e-12),
+     f"{CELL} data rise: window check tau is -3e-12, not a positive number"),
+    (set_figure("tcq0", value=0), f"{CELL}: tcq0 is 0, not a positive number"),
 ])
-def test_missing_figure_is_a_miss(key, balance, message):
+def test_figure_that_is_not_positive_is_a_miss(change, message):
     found = result()
-    if key:
-        del found["edges"]["rise"][key]
-    assert cell_model(found, balance, SETTINGS) == ({}, [message])
+    change(found)
+    assert cell_model(found, BALANCE, SETTINGS) == ({}, [message])
 
 
 def test_missing_limit_is_an_error():

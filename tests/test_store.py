@@ -422,7 +422,7 @@ FALL = ("edges", "fall")
 
 
 @pytest.mark.parametrize("garble, message", [
-    # the unseen block that emit once wrote as a passing model with blank columns
+    # an unseen block without its figures
     (put((*RISE, "unseen"), {"passed": True}), "data rise has no unseen error"),
     (remove((*RISE, "unseen", "error_relative")), "data rise has no unseen error_relative"),
     (remove((*RISE, "unseen", "passed")), "data rise has no unseen passed"),
