@@ -176,7 +176,6 @@ def template_index(header, name):
     return indices
 
 
-
 # unit of each template variable, by the header's field
 _VARIABLE_UNITS = {"input_net_transition": "time_unit", "constrained_pin_transition": "time_unit",
                    "related_pin_transition": "time_unit",
@@ -194,6 +193,7 @@ def index_values(header, name):
         unit = getattr(header, _VARIABLE_UNITS[variable])
         values.append([x * unit for x in index])
     return values
+
 
 @dataclass
 class Pin:

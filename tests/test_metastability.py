@@ -462,14 +462,14 @@ def test_window_check_sums_the_sides(taus):
 
 def test_window_search_without_a_bracket_raises():
     flop = Flop(resolution=lambda d: np.minimum(law(d), 411e-12))
-    side_fit = metastability.fit.SideFit(A, TAU, 8, 1e-19, 1e-16, TAU, TAU, True, 0.0)
+    side_fit = metastability.fit.SideFit(A, TAU, 8, 1e-19, 1e-16, TAU, TAU, 0.0)
     with pytest.raises(MetastabilityError, match="no bracket"):
         metastability.width_at(flop, 1, DELTA0, "capture", side_fit, 600e-12, [], LAUNCH,
                                SETTINGS)
 
 
 def test_window_search_past_its_cap_raises():
-    side_fit = metastability.fit.SideFit(A, TAU, 8, 1e-19, 1e-16, TAU, TAU, True, 0.0)
+    side_fit = metastability.fit.SideFit(A, TAU, 8, 1e-19, 1e-16, TAU, TAU, 0.0)
     capped = dict(SETTINGS, window_check_max_evaluations=3)
     with pytest.raises(MetastabilityError, match="cap of 3"):
         metastability.width_at(Flop(), 1, DELTA0, "capture", side_fit, 800e-12, [], LAUNCH,

@@ -118,7 +118,7 @@ def refine(bench, output, index_1, index_2, tables, measured, point):
     """The delay family's refinement, with the clear family's own number of rounds.
 
     The worst of the two clock levels kinks wherever they swap, and on the SET_B to Q_N arc
-    of sg13g2_sdfbbp_1 such a kink still missed after the delay family's three rounds.
+    of sg13g2_sdfbbp_1 such a kink still missed by 2.45 ps after three rounds.
     """
     settings = bench.settings
     rounds = settings["clear"]["refine_rounds"]
