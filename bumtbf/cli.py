@@ -1,14 +1,16 @@
 import argparse
 import os
+import shutil
 import signal
 import sys
+import tempfile
 from pathlib import Path
 
-from . import kit, store
+from . import files, kit, store
 from .liberty import LibertyError, check_both_active
 
 SAMPLE = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
-# the longest units go first so that the pool ends together (doc/budget.rst)
+# longest units first, so that the workers end together
 ORDER = ("delay", "clear", "pulse", "constraint_hold_rise", "constraint_hold_fall",
          "constraint_setup_rise", "constraint_setup_fall", "constraint_removal",
          "metastability", "scan_metastability", "constraint_recovery", "non_seq", "balance",
@@ -36,6 +38,13 @@ def _setup(arguments):
     kit.pdk_root()
 
 
+def _build(text):
+    # an empty --build would write into the working folder
+    if not text:
+        raise files.FolderError("--build names no folder")
+    return Path(text)
+
+
 def families_named(names):
     """Families in the order they run, a group standing for its parts."""
     chosen = set()
@@ -49,29 +58,45 @@ def families_named(names):
 
 def char(arguments):
     _setup(arguments)
+    build = _build(arguments.build)
     settings = kit.load_settings()
     corner = kit.corner(arguments.corner, settings)
     families = families_named(arguments.only or ORDER)
+    named = set(families_named(arguments.only or ()))
     applies = {cell: store.cell_families(kit.read_cell(cell, corner, settings))
                for cell in arguments.cells}
 
-    units = []
+    units, applied = [], False
     for family in families:
         for cell in arguments.cells:
             if family not in applies[cell]:
+                if family in named:
+                    print(f"{cell} {corner.name} {family}: does not apply to this cell",
+                          file=sys.stderr)
                 continue
+            applied = True
             expected = store.inputs_hash(cell, corner.name, family)
-            path = store.family_path(arguments.build, corner.name, cell, family)
+            path = store.family_path(build, corner.name, cell, family)
             if not arguments.force and store.is_current(path, expected):
                 print(f"{cell} {corner.name} {family}: current, not simulated again")
                 continue
             units.append((cell, corner.name, family, expected))
+    if not applied:
+        return 2
     if not units:
         return 0
 
+    # build folder
+    for part in ("char", "runs"):
+        files.writable_folder(build / part)
+
+    jobs = min(arguments.jobs, len(units))
+    if jobs < arguments.jobs:
+        print(f"--jobs {arguments.jobs} capped at {jobs}, one worker for each unit")
+
     from .workers import Interrupted, run_units
     try:
-        _, failures = run_units(units, arguments.build, arguments.jobs)
+        _, failures = run_units(units, build, jobs)
     except Interrupted as error:
         name = signal.Signals(error.signal_number).name
         print(f"bumtbf char: interrupted by {name}, queued units cancelled, "
@@ -110,20 +135,36 @@ def load_families(build, corner, cell):
     return loaded, problems
 
 
-def emit_verilog(build, corner, settings, entries):
-    from . import verilog
+def stage_outputs(staging, corner, settings, entries, specify, library):
+    """Write the Verilog models, the Liberty and its reports under staging, as asked."""
+    from . import liberty, report, verilog
 
-    generator = f"bumtbf emit --specify --corner {corner.name}"
-    try:
-        paths = verilog.write_models(Path(build) / "verilog", entries,
-                                     kit.read_header(corner, settings), settings["specify"],
-                                     corner.name, generator)
-    except verilog.VerilogError as error:
-        print(f"emit: {error}", file=sys.stderr)
-        return 1
-    for path in paths:
-        print(f"wrote {path}")
-    return 0
+    header = kit.read_header(corner, settings)
+    written = []
+    if specify:
+        generator = f"bumtbf emit --specify --corner {corner.name}"
+        written += verilog.write_models(staging / "verilog", entries, header,
+                                        settings["specify"], corner.name, generator)
+    if library:
+        generator = f"bumtbf emit --liberty --corner {corner.name}"
+        written.append(liberty.write_library(
+            staging / "lib" / corner.name / f"bumtbf_{corner.name}.lib", header, corner,
+            entries, generator=generator))
+        written.append(report.write_metastability_report(
+            staging / "reports" / f"metastability_{corner.name}.csv",
+            [(families["metastability"], families["balance"]) for _, families in entries],
+            settings, generator))
+
+        # the scan path's figures beside the model, which stays that of the data pin
+        scans = [(families["scan_metastability"]["metastability"],
+                  families["scan_metastability"]["balance"])
+                 for _, families in entries if "scan_metastability" in families]
+        if scans:
+            written.append(report.write_metastability_report(
+                staging / "reports" / f"scan_metastability_{corner.name}.csv", scans, settings,
+                generator, note="data through the scan input with the scan enable high; the "
+                                "written model is that of the data pin"))
+    return written
 
 
 def emit(arguments):
@@ -131,11 +172,14 @@ def emit(arguments):
     if arguments.sdf:
         print("emit: --sdf is not built yet (see signoff/pending)", file=sys.stderr)
         return 2
-    from . import liberty, model, report
+    from . import liberty, model, verilog
 
+    build = _build(arguments.build)
+    if os.path.lexists(build):
+        files.writable_folder(build)
     settings = kit.load_settings()
     corner = kit.corner(arguments.corner, settings)
-    root = Path(arguments.build) / "char" / corner.name
+    root = build / "char" / corner.name
     cells = arguments.cells
     if cells is None and root.is_dir():
         cells = sorted(path.name for path in root.iterdir() if path.is_dir())
@@ -143,6 +187,7 @@ def emit(arguments):
         print(f"emit: nothing characterised under {root}", file=sys.stderr)
         return 1
 
+    # inputs
     entries, problems = [], []
     for name in cells:
         try:
@@ -150,7 +195,7 @@ def emit(arguments):
         except kit.KitError as error:
             problems.append(f"refused {name}: {error}")
             continue
-        families, found = load_families(arguments.build, corner.name, cell)
+        families, found = load_families(build, corner.name, cell)
         problems += [f"refused {name}: {problem}" for problem in found]
         if not found:
             entries.append((cell, families))
@@ -159,49 +204,40 @@ def emit(arguments):
             print(f"emit: {problem}", file=sys.stderr)
         return 1
 
-    if arguments.specify:
-        status = emit_verilog(arguments.build, corner, settings, entries)
-        if status or not arguments.liberty:
-            return status
+    # A missed model is named once the outputs are in place, and the cell keeps its timing
+    # without it. The metastability check, not emit, fails on the miss.
+    library = arguments.liberty or not arguments.specify
+    notes = []
+    if library:
+        try:
+            for cell, families in entries:
+                attributes, misses = model.cell_model(families["metastability"],
+                                                      families["balance"], settings)
+                notes += [f"emit: {cell.name}: no metastability model: {miss}"
+                          for miss in misses]
+                families["attributes"] = attributes
+        except model.ModelError as error:
+            print(f"emit: {error}", file=sys.stderr)
+            return 1
 
-    # a cell without a model keeps its timing; check gates on the misses, emit does not
+    # staged outputs
+    staging = Path(tempfile.mkdtemp(prefix=".emit-", dir=build))
     try:
-        for cell, families in entries:
-            attributes, misses = model.cell_model(families["metastability"],
-                                                  families["balance"], settings)
-            for miss in misses:
-                print(f"emit: {cell.name}: no metastability model: {miss}", file=sys.stderr)
-            families["attributes"] = attributes
-    except model.ModelError as error:
+        written = stage_outputs(staging, corner, settings, entries, arguments.specify, library)
+        paths = files.replace_all([(path, build / path.relative_to(staging))
+                                   for path in written])
+    except (files.FolderError, liberty.LibertyError, verilog.VerilogError) as error:
         print(f"emit: {error}", file=sys.stderr)
         return 1
-
-    header = kit.read_header(corner, settings)
-    generator = f"bumtbf emit --liberty --corner {corner.name}"
-    path = Path(arguments.build) / "lib" / corner.name / f"bumtbf_{corner.name}.lib"
-    try:
-        liberty.write_library(path, header, corner, entries, generator=generator)
-    except liberty.LibertyError as error:
-        print(f"emit: {error}", file=sys.stderr)
+    except OSError as error:
+        print(f"emit: {error.filename or 'an output'} cannot be written "
+              f"({error.strerror or error})", file=sys.stderr)
         return 1
-    print(f"wrote {path}")
-
-    path = Path(arguments.build) / "reports" / f"metastability_{corner.name}.csv"
-    report.write_metastability_report(
-        path, [(families["metastability"], families["balance"]) for _, families in entries],
-        settings, generator)
-    print(f"wrote {path}")
-
-    # the scan path's figures beside the model, which stays that of the data pin
-    scans = [(families["scan_metastability"]["metastability"],
-              families["scan_metastability"]["balance"])
-             for _, families in entries if "scan_metastability" in families]
-    if scans:
-        path = Path(arguments.build) / "reports" / f"scan_metastability_{corner.name}.csv"
-        report.write_metastability_report(
-            path, scans, settings, generator,
-            note="data through the scan input with the scan enable high; the written model "
-                 "is that of the data pin")
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    for note in notes:
+        print(note, file=sys.stderr)
+    for path in paths:
         print(f"wrote {path}")
     return 0
 
@@ -244,6 +280,6 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit.KitError, store.StoreError) as error:
+    except (kit.KitError, store.StoreError, files.FolderError) as error:
         print(f"bumtbf: {error}", file=sys.stderr)
         return 2

@@ -1,7 +1,9 @@
+import ctypes
 import importlib
 import multiprocessing
 import os
 import signal
+import threading
 import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -12,7 +14,8 @@ from .bench import Bench
 from .measure import constraint, latch
 from .spice import Session
 
-SIGNALS = (signal.SIGINT, signal.SIGTERM)
+SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+PR_SET_PDEATHSIG = 1
 
 _worker = {}
 
@@ -23,20 +26,51 @@ class Interrupted(RuntimeError):
         self.signal_number = signal_number
 
 
-def _start(slots, build):
-    # ignore ctrl-c, which a terminal sends to the whole process group: the main process
-    # alone acts on it and ends the workers
+def _poll(parent):
+    while os.getppid() == parent:
+        time.sleep(1)
+    os._exit(1)
+
+
+def _watch(parent):
+    """End this worker when the main process ends, however it ends."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl.argtypes = [ctypes.c_int] + [ctypes.c_ulong] * 4
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+    # the main process may have ended before the signal was asked for
+    if os.getppid() != parent:
+        os._exit(1)
+
+    # The kernel sends the signal when the thread that started the worker ends. That is the
+    # main thread here (submit starts the workers with the spawn method), and the poll covers
+    # a worker started by any other thread.
+    threading.Thread(target=_poll, args=(parent,), daemon=True).start()
+
+
+def _start(slots, build, parent):
+    _watch(parent)
+
+    # a terminal sends ctrl-c and hang-up to the whole process group, and the main process
+    # alone acts on them and ends the workers
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGHUP, signal.SIG_IGN)
 
     # one folder, one libngspice instance and one thread for each worker
-    index = slots.get()
-    run_dir = Path(build) / "runs" / f"worker{index}"
-    _worker["session"] = Session(run_dir, kit.pdk_root(), kit.kit_path("spiceinit"))
-    _worker["run_dir"] = run_dir
+    _worker["run_dir"] = Path(build) / "runs" / f"worker{slots.get()}"
+    _worker["parent"] = parent
+
+
+def _session():
+    if "session" not in _worker:
+        _worker["session"] = Session(_worker["run_dir"], kit.pdk_root(),
+                                     kit.kit_path("spiceinit"))
+    return _worker["session"]
 
 
 def measure(bench, family):
-    """The family's result for the bench's cell and corner; a latch is timed at its enable."""
+    """The family's result for the bench's cell and corner. A latch is timed at its enable."""
     is_latch = bench.cell.kind == "latch"
     if family in store.CONSTRAINT_PARTS:
         run_part = latch.run_part if is_latch else constraint.run_part
@@ -48,13 +82,21 @@ def measure(bench, family):
     return importlib.import_module(f"bumtbf.measure.{family}").run(bench)
 
 
+def _save(path, record):
+    # a worker that outlived its main process must leave no file for the next char to take
+    parent = _worker["parent"]
+    if os.getppid() != parent:
+        raise RuntimeError(f"main process {parent} is gone, {path} not written")
+    return store.write(path, record)
+
+
 def _unit(cell, corner, family, build, expected_hash):
     started = time.time()
-    bench = Bench.create(cell, corner, _worker["run_dir"], session=_worker["session"])
+    bench = Bench.create(cell, corner, _worker["run_dir"], session=_session())
     result = measure(bench, family)
     record = {"cell": cell, "corner": corner, "family": family, "hash": expected_hash,
               "runs": bench.runs, "seconds": round(time.time() - started, 1), "result": result}
-    store.write(store.family_path(build, corner, cell, family), record)
+    _save(store.family_path(build, corner, cell, family), record)
     return record
 
 
@@ -66,7 +108,7 @@ def _interrupt(signal_number, frame):
 
 
 def _stop(pool, units, build):
-    # take the processes first: shutdown forgets them
+    # shutdown forgets the processes, so they are taken first
     processes = list((pool._processes or {}).values())
     pool.shutdown(wait=False, cancel_futures=True)
     for process in processes:
@@ -81,10 +123,14 @@ def _stop(pool, units, build):
 
 
 def run_units(units, build, jobs):
-    """Run (cell, corner, family, hash) units; a failed unit is reported, never replaced.
+    """Run (cell, corner, family, hash) units on at most one worker for each unit.
 
-    SIGINT or SIGTERM cancels the queued units, ends the workers and raises Interrupted.
+    A failed unit is reported, never replaced. SIGINT, SIGTERM or SIGHUP cancels the queued
+    units, ends the workers and raises Interrupted.
     """
+    if not units:
+        return [], []
+    jobs = min(jobs, len(units))
     os.environ["OMP_NUM_THREADS"] = "1"
     os.environ["OPENBLAS_NUM_THREADS"] = "1"
     build = str(Path(build).resolve())
@@ -98,7 +144,7 @@ def run_units(units, build, jobs):
     previous = {number: signal.signal(number, _interrupt) for number in SIGNALS}
     try:
         with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start,
-                                 initargs=(slots, build)) as pool:
+                                 initargs=(slots, build, os.getpid())) as pool:
             try:
                 futures = {pool.submit(_unit, *unit[:3], build, unit[3]): unit for unit in units}
                 for future in as_completed(futures):

@@ -1,6 +1,8 @@
 import json
+import os
 import shutil
 import signal
+from pathlib import Path
 
 import pytest
 
@@ -221,3 +223,238 @@ def test_liberty_is_a_plain_flag():
     assert cli.parser().parse_args(["emit", "--liberty"]).liberty is True
     with pytest.raises(SystemExit):
         cli.parser().parse_args(["emit", "--liberty", "no"])
+
+
+# bad input
+
+def test_jobs_are_capped_at_the_units(tmp_path, monkeypatch, capsys):
+    given = []
+
+    def run_units(units, build, jobs):
+        given.append((len(units), jobs))
+        return [], []
+    monkeypatch.setattr(workers, "run_units", run_units)
+    argv = ["char", "--cells", CELL, "--build", str(tmp_path), "--only", "capacitance,delay"]
+    assert cli.main([*argv, "--jobs", "2"]) == 0
+    assert capsys.readouterr().out == ""
+    assert cli.main([*argv, "--jobs", "3"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["--jobs 3 capped at 2, one worker for each unit"]
+    assert cli.main([*argv, "--jobs", "5000"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "--jobs 5000 capped at 2, one worker for each unit"]
+    assert given == [(2, 2), (2, 2), (2, 2)]
+
+
+@pytest.mark.parametrize("command", [["char", "--cells", CELL, "--only", "capacitance"], ["emit"]])
+def test_empty_build_is_refused(tmp_path, monkeypatch, queued, capsys, command):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["--build", "", *command]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["bumtbf: --build names no folder"]
+    assert queued == [] and list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("blocked", ["", "char", "runs"])
+def test_char_refuses_a_file_in_the_build(tmp_path, queued, capsys, blocked):
+    build = tmp_path / "build"
+    path = build / blocked
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("x")
+    assert cli.main(["char", "--cells", CELL, "--build", str(build), "--only", "capacitance"]) == 2
+    assert capsys.readouterr().err.splitlines() == [f"bumtbf: {path} is not a folder"]
+    assert queued == []
+
+
+def refuse_probes_in(monkeypatch, folder):
+    """Make every probe file in folder fail as a read-only folder does for a user.
+
+    Root writes into a folder whatever its mode, so the folder's refusal is planted at the
+    probe, which is what bumtbf uses to tell whether a folder can be written.
+    """
+    touch = Path.touch
+
+    def refused(path, *args, **kwargs):
+        if path.parent == folder:
+            raise PermissionError(13, "Permission denied", str(path))
+        return touch(path, *args, **kwargs)
+    monkeypatch.setattr(Path, "touch", refused)
+
+
+def test_char_refuses_a_read_only_build(tmp_path, queued, monkeypatch, capsys):
+    build = tmp_path / "build"
+    (build / "runs").mkdir(parents=True)
+    refuse_probes_in(monkeypatch, build / "runs")
+    assert cli.main(["char", "--cells", CELL, "--build", str(build), "--only", "capacitance"]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {build / 'runs'} cannot be written (Permission denied)"]
+    assert queued == []
+
+
+def test_emit_refuses_a_build_that_is_a_file(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.write_text("x")
+    assert cli.main(["emit", "--build", str(build)]) == 2
+    assert capsys.readouterr().err.splitlines() == [f"bumtbf: {build} is not a folder"]
+
+
+def errors(captured):
+    """The lines of a failed emit, which writes nothing to stdout."""
+    assert captured.out == ""
+    return captured.err.splitlines()
+
+
+def outputs(build):
+    """Every file under the build outside char, with its text."""
+    return {path.relative_to(build): path.read_bytes() for path in sorted(build.rglob("*"))
+            if path.is_file() and "char" not in path.relative_to(build).parts}
+
+
+def old_outputs(build):
+    for name in ("lib/typ/bumtbf_typ.lib", "reports/metastability_typ.csv",
+                 f"verilog/{CELL}.v"):
+        (build / name).parent.mkdir(parents=True, exist_ok=True)
+        (build / name).write_text(f"old {name}\n")
+    return outputs(build)
+
+
+@pytest.mark.parametrize("blocked", ["verilog", "reports", "lib/typ/bumtbf_typ.lib"])
+def test_emit_with_a_blocked_output_writes_nothing(characterised, capsys, blocked):
+    # a file where a folder is expected, or a folder where the file is expected
+    old_outputs(characterised)
+    path = characterised / blocked
+    if path.suffix:
+        path.unlink()
+        path.mkdir()
+    else:
+        shutil.rmtree(path)
+        path.write_text("x")
+    before = outputs(characterised)
+
+    assert cli.main(["emit", "--build", str(characterised), "--liberty", "--specify"]) == 1
+    kind = "is a folder" if path.suffix else "is not a folder"
+    assert errors(capsys.readouterr()) == [f"emit: {path} {kind}"]
+    assert outputs(characterised) == before
+    assert sorted(path.name for path in characterised.iterdir()) == sorted(
+        ["char", "lib", "reports", "verilog"])
+
+
+def test_emit_with_a_read_only_output_folder_writes_nothing(characterised, capsys, monkeypatch):
+    before = old_outputs(characterised)
+    refuse_probes_in(monkeypatch, characterised / "lib" / "typ")
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 1
+    assert errors(capsys.readouterr()) == [
+        f"emit: {characterised / 'lib' / 'typ'} cannot be written (Permission denied)"]
+    assert outputs(characterised) == before
+
+
+def test_emit_puts_the_old_outputs_back_when_a_rename_fails(characterised, capsys, monkeypatch):
+    before = old_outputs(characterised)
+    report = characterised / "reports" / "metastability_typ.csv"
+    replace = os.replace
+    failed = []
+
+    # the first rename onto the report fails, as on a full disk
+    def failing(source, destination):
+        if Path(destination) == report and not failed:
+            failed.append(source)
+            raise OSError(28, "No space left on device", str(source), None, str(destination))
+        return replace(source, destination)
+    monkeypatch.setattr(os, "replace", failing)
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 1
+    assert errors(capsys.readouterr()) == [
+        f"emit: {report} cannot be written (No space left on device)"]
+    assert outputs(characterised) == before
+    assert sorted(path.name for path in characterised.iterdir()) == sorted(
+        ["char", "lib", "reports", "verilog"])
+
+
+def test_emit_names_an_old_output_it_cannot_put_back(characterised, capsys, monkeypatch):
+    old_outputs(characterised)
+    report = characterised / "reports" / "metastability_typ.csv"
+    library = characterised / "lib" / "typ" / "bumtbf_typ.lib"
+    kept = library.with_name(f".bumtbf_typ.lib.{os.getpid()}.old")
+    replace = os.replace
+
+    # the rename onto the report fails, and so does putting the old Liberty back
+    def failing(source, destination):
+        if Path(destination) == report and Path(source).parent != report.parent or \
+                Path(source) == kept:
+            raise OSError(28, "No space left on device", str(source), None, str(destination))
+        return replace(source, destination)
+    monkeypatch.setattr(os, "replace", failing)
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 1
+    assert errors(capsys.readouterr()) == [
+        f"emit: {report} cannot be written (No space left on device), and {kept} could not "
+        "be put back"]
+    assert kept.read_text() == "old lib/typ/bumtbf_typ.lib\n"
+    assert report.read_text() == "old reports/metastability_typ.csv\n"
+
+
+def test_emit_over_old_outputs_keeps_no_copy(characterised, capsys):
+    old_outputs(characterised)
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 0
+    assert sorted(outputs(characterised)) == [Path(name) for name in (
+        "lib/typ/bumtbf_typ.lib", "reports/metastability_typ.csv", f"verilog/{CELL}.v")]
+    assert all(not text.startswith(b"old ") for text in outputs(characterised).values())
+
+
+def test_emit_into_a_fresh_build_leaves_no_folder_on_failure(characterised, capsys, monkeypatch):
+    replace = os.replace
+
+    def failing(source, destination):
+        if Path(destination).parent == characterised / "reports":
+            raise OSError(28, "No space left on device", str(source), None, str(destination))
+        return replace(source, destination)
+    monkeypatch.setattr(os, "replace", failing)
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 1
+    report = characterised / "reports" / "metastability_typ.csv"
+    assert errors(capsys.readouterr()) == [
+        f"emit: {report} cannot be written (No space left on device)"]
+    assert [path.name for path in characterised.iterdir()] == ["char"]
+
+
+def test_emit_checks_the_models_before_writing(characterised, capsys, monkeypatch):
+    from bumtbf import model
+
+    def refused(metastability, balance, settings):
+        raise model.ModelError(f"{CELL}: garbled model")
+    monkeypatch.setattr(model, "cell_model", refused)
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 1
+    assert errors(capsys.readouterr()) == [f"emit: {CELL}: garbled model"]
+    assert [path.name for path in characterised.iterdir()] == ["char"]
+
+
+def test_emit_leaves_no_staging(characterised, capsys):
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 0
+    assert sorted(path.name for path in characterised.iterdir()) == sorted(
+        ["char", "lib", "reports", "verilog"])
+    written = [line.removeprefix("wrote ") for line in capsys.readouterr().out.splitlines()]
+    assert written == [str(characterised / name) for name in (
+        f"verilog/{CELL}.v", "lib/typ/bumtbf_typ.lib", "reports/metastability_typ.csv")]
+
+
+LATCH = "sg13g2_dlhq_1"
+
+
+def test_family_that_applies_to_no_named_cell_is_refused(tmp_path, queued, capsys):
+    assert cli.main(["char", "--cells", LATCH, "--build", str(tmp_path), "--only", "clear"]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"{LATCH} typ clear: does not apply to this cell"]
+    assert queued == []
+
+
+def test_family_that_applies_to_some_cells_runs_on_those(tmp_path, queued, capsys):
+    assert cli.main(["char", "--cells", f"{LATCH},{CELL}", "--build", str(tmp_path),
+                     "--only", "clear,capacitance,non_seq"]) == 0
+    assert capsys.readouterr().err.splitlines() == [
+        f"{LATCH} typ clear: does not apply to this cell",
+        f"{LATCH} typ non_seq: does not apply to this cell",
+        f"{CELL} typ non_seq: does not apply to this cell"]
+    assert families_of(queued) == [(CELL, "clear"), (LATCH, "capacitance"),
+                                   (CELL, "capacitance")]
+
+
+def test_families_left_out_by_default_are_not_named(tmp_path, queued, capsys):
+    assert cli.main(["char", "--cells", LATCH, "--build", str(tmp_path)]) == 0
+    assert capsys.readouterr().err == ""
+    assert "clear" not in [family for _, family in families_of(queued)]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bumtbf import store
+from bumtbf import store, workers
 from bumtbf.workers import Interrupted, run_units
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,3 +147,153 @@ def test_failed_unit_leaves_the_others(tmp_path, monkeypatch):
     assert [record["family"] for record in done] == ["capacitance"]
     assert [failure[2] for failure in failures] == ["nosuch"]
     assert store.family_path(tmp_path, "typ", "sg13g2_dlhq_1", "capacitance").exists()
+
+
+# fake units, run by spawned workers that import this module
+
+SLEEP = 4.0
+# a worker ends at once by the kernel's signal, or within a second by its poll
+GONE_POLLS = 40
+TESTS = Path(__file__).resolve().parent
+
+
+def fake_unit(cell, corner, family, build, expected_hash, seconds=0.0):
+    """A unit without ngspice that marks its start, waits, and writes its family file."""
+    marks = Path(build) / "started"
+    marks.mkdir(parents=True, exist_ok=True)
+    (marks / cell).touch()
+    time.sleep(seconds)
+    record = {"cell": cell, "corner": corner, "family": family, "hash": expected_hash,
+              "runs": 0, "seconds": seconds, "result": {}}
+    workers._save(store.family_path(build, corner, cell, family), record)
+    return record
+
+
+def sleeping_unit(*unit):
+    return fake_unit(*unit, seconds=SLEEP)
+
+
+def run_char(tmp_path, unit, argv, stdout=None, stderr=None,
+             call="sys.exit(cli.main({argv!r}))"):
+    """bumtbf char in a process of its own, with a fake unit in place of the measurement."""
+    code = (f"import sys; sys.path.insert(0, {str(TESTS)!r})\n"
+            "import test_workers\n"
+            "from bumtbf import cli, workers\n"
+            f"workers._unit = test_workers.{unit}\n"
+            f"{call.format(argv=argv)}\n")
+    return subprocess.Popen([sys.executable, "-c", code], cwd=tmp_path, env=environment(),
+                            stdout=stdout or subprocess.PIPE, stderr=stderr or subprocess.PIPE,
+                            text=True, start_new_session=True)
+
+
+def finished(process):
+    """The output of a run that must end well within a minute, its session ended anyway."""
+    try:
+        stdout, stderr = process.communicate(timeout=60)
+    finally:
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+    assert process.returncode == 0, stderr
+    return stdout
+
+
+def char_argv(build, cells, jobs):
+    return ["--build", str(build), "char", "--cells", ",".join(cells), "--only", "capacitance",
+            "--jobs", str(jobs)]
+
+
+def test_many_jobs_start_as_many_workers_as_units(tmp_path):
+    build = tmp_path / "build"
+    process = run_char(tmp_path, "fake_unit", char_argv(build, CELLS[:2], 5000))
+    stdout = finished(process)
+    assert stdout.splitlines()[0] == "--jobs 5000 capped at 2, one worker for each unit"
+    for cell in CELLS[:2]:
+        assert store.family_path(build, "typ", cell, "capacitance").is_file()
+
+
+def test_run_units_caps_its_workers(tmp_path):
+    build = tmp_path / "build"
+    call = (f"done, failures = workers.run_units(test_workers.units({CELLS[:2]!r}), "
+            f"{str(build)!r}, 5000)\n"
+            "print(len(done), len(failures))")
+    process = run_char(tmp_path, "fake_unit", [], call=call)
+    stdout = finished(process)
+    assert stdout.splitlines()[-1] == "2 0"
+
+
+def wait_for_start(process, build, cells):
+    assert poll(lambda: process.poll() is not None
+                or all((build / "started" / cell).exists() for cell in cells), START_POLLS)
+    assert process.poll() is None, process.stderr.read()
+
+
+@contextlib.contextmanager
+def char_session(tmp_path, cells):
+    build = tmp_path / "build"
+    stderr = (tmp_path / "stderr").open("w")
+    process = run_char(tmp_path, "sleeping_unit", char_argv(build, cells, len(cells)),
+                       stdout=subprocess.DEVNULL, stderr=stderr)
+    try:
+        yield process, build
+    finally:
+        # the session holds every process of the run, orphaned or not
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+        stderr.close()
+
+
+def test_workers_end_with_a_killed_main_process(tmp_path):
+    cells = CELLS[:2]
+    with char_session(tmp_path, cells) as (process, build):
+        wait_for_start(process, build, cells)
+        spawned = children(process.pid)
+        assert len(spawned) >= 2
+        started = time.monotonic()
+
+        process.kill()
+        process.wait()
+        assert poll(lambda: not any(alive(*child) for child in spawned), GONE_POLLS)
+
+        # past the units' end: no family file appears
+        time.sleep(max(0.0, SLEEP + 1 - (time.monotonic() - started)))
+        assert not list((build / "char").rglob("*.json"))
+
+
+def test_char_ends_on_hang_up(tmp_path):
+    cells = CELLS[:2]
+    with char_session(tmp_path, cells) as (process, build):
+        wait_for_start(process, build, cells)
+        spawned = children(process.pid)
+        process.send_signal(signal.SIGHUP)
+        assert poll(lambda: process.poll() is not None, END_POLLS)
+        assert poll(lambda: not any(alive(*child) for child in spawned), END_POLLS)
+
+        assert process.returncode == 128 + signal.SIGHUP
+        lines = (tmp_path / "stderr").read_text().splitlines()
+        assert lines == ["bumtbf char: interrupted by SIGHUP, queued units cancelled, "
+                         "no partial family file left"]
+        assert not list((build / "char").rglob("*.json"))
+        assert not list((build / "char").rglob("*.partial"))
+
+
+def test_worker_whose_parent_is_gone_writes_no_file(tmp_path, monkeypatch):
+    monkeypatch.setitem(workers._worker, "parent", os.getpid())
+    path = store.family_path(tmp_path, "typ", CELLS[0], "capacitance")
+    with pytest.raises(RuntimeError, match="main process .* is gone"):
+        workers._save(path, {"result": {}})
+    assert not path.parent.exists()
+
+    monkeypatch.setitem(workers._worker, "parent", os.getppid())
+    assert workers._save(path, {"result": {}}) == path
+
+
+@pytest.mark.parametrize("guard", ["_watch", "_poll"])
+def test_worker_started_after_its_parent_ended_stops(guard):
+    # a process is never its own parent, so its own pid stands for a parent that is gone
+    code = (f"import os\nfrom bumtbf import workers\nworkers.{guard}(os.getpid())\n"
+            "print('went on')\n")
+    result = subprocess.run([sys.executable, "-c", code], env=environment(),
+                            capture_output=True, text=True, timeout=30)
+    assert (result.returncode, result.stdout, result.stderr) == (1, "", "")

@@ -42,9 +42,13 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 
 The families are delay, capacitance, metastability, balance (the second method for tau), the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) and pulse (minimum pulse widths), and for a cell with a clear or preset pin also clear (its delay arcs), constraint_recovery and constraint_removal, and for a scan cell scan_metastability (the metastability and balance-point runs with data through SCD), each a unit of work with its own file. A scan cell's clock arcs are measured through D with SCE low and through SCD with SCE high, and each carries the `when` and `sdf_cond` of the kit's arc, the arc without a condition taking the slower of the two at each entry. Its constraint parts hold D, SCD and SCE, SCE with D and SCD at opposite levels. Units start longest first.
 
-`char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts, and `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs. `--build` and `--pdk` are taken before or after the command.
+`char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts. A named family that does not apply to a cell is reported for that cell, and char fails when none applies to any cell named. `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs, and is capped at the number of units to run. `--build` and `--pdk` are taken before or after the command. The build folder must be a writable folder and is checked before any worker starts.
+
+SIGINT, SIGTERM or SIGHUP ends char with exit status 128 plus the signal number, after cancelling the queued units and ending the workers, and leaves no partial family file. A worker also ends when its main process ends in any other way, and it writes no family file once that process is gone.
 
 `emit` writes Liberty and the metastability report beside it when `--liberty` is given or no other output is named. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
+
+Every output of one emit is written first to a staging folder inside the build folder and renamed into place only when all of them have been written and every destination can take its file. An error at any step is reported in one line, and the outputs of the previous emit are left as they were.
 
 `emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written. `--sdf` is not built yet.
 
