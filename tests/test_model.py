@@ -319,3 +319,26 @@ def test_emit_refuses_an_unseen_check_without_its_figures(characterised, capsys)
     assert error[0].endswith("metastability.json: data rise has no unseen error")
     assert not (characterised / "lib").exists()
     assert not (characterised / "reports").exists()
+
+
+def test_check_refuses_an_unseen_check_without_its_figures(characterised, capsys):
+    from pathlib import Path
+
+    from bumtbf.check import metastability
+
+    write_family(characterised, "balance", dict(make_results()["balance"], tau=TAU))
+    write_family(characterised, "metastability", result())
+    assert cli.main(["emit", "--build", str(characterised)]) == 0
+    liberty = characterised / "lib" / "typ" / "bumtbf_typ.lib"
+    read_model(liberty, CELL)
+
+    found = result()
+    found["edges"]["rise"]["unseen"] = {"passed": True}
+    write_family(characterised, "metastability", found)
+    capsys.readouterr()
+    pending = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+    assert metastability.main([str(liberty), "--cells", CELL, "--build", str(characterised),
+                               "--pending", str(pending)]) == 2
+    error = capsys.readouterr().err.splitlines()
+    assert len(error) == 1 and error[0].startswith("metastability: cannot run: family file ")
+    assert error[0].endswith("metastability.json: data rise has no unseen error")
