@@ -148,11 +148,21 @@ def test_model_without_a_miss_must_be_written(tmp_path, clean):
         judge_cell(write(tmp_path / "without.lib", {}), CELL, found, BALANCE, [], SETTINGS)
 
 
-def test_missing_window_check_fails(clean):
+def test_missing_window_check_cannot_run(clean, tmp_path, monkeypatch, capsys):
     found, _, path = clean
     del found["edges"]["rise"]["window_check"]
-    lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
-    assert failures and "no window check" in lines[0]
+    build = tmp_path / "build"
+    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
+    for family, result in (("metastability", found), ("balance", BALANCE)):
+        store.write(store.family_path(build, "typ", CELL, family),
+                    {"cell": CELL, "corner": "typ", "family": family, "hash": "hash",
+                     "result": result})
+    pending = tmp_path / "pending"
+    pending.write_text("open:sdf  not written\n")
+    assert metastability.main([str(path), "--cells", CELL, "--build", str(build),
+                               "--pending", str(pending)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("metastability: cannot run: ") and "window_check" in error
 
 
 def test_listed_needs_the_exact_key_and_a_figure():
