@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,73 @@ The plan was checked against the specification by working concrete cases through
      - medium
      - The constraint family runs as four parts, one for each timing type and data edge.
      - The Budget, Runs of sg13g2_dfrbp_1 at typ (char of the sample on 1, 2 and 4 cores).
+   * - F1
+     - The row open:check:remeasure:sg13g2_sdfbbp_1 stood on signoff/pending after its run had passed 56 of 56. bumtbf.check.metastability passed silently on a metastability row whose cell and edge now pass.
+     - medium
+     - The check fails on a metastability row of a checked cell or edge that has no miss, and names the row to remove. The re-measurement of sg13g2_sdfbbp_1 was run again on the library build, and its row left the list.
+     - * tests/test_check_metastability.py (test_row_for_a_cell_or_edge_that_passes_fails, test_main_fails_on_a_stale_row)
+       * the re-measurement table in the reference manual
+   * - F2
+     - signoff/pending took a key given twice.
+     - low
+     - bumtbf.check.pending refuses it and names both lines.
+     - tests/test_pending.py (test_key_given_twice_is_refused)
+   * - F3
+     - char --jobs 5000 hung before any work, because 5000 worker numbers were queued into a pipe that nothing read.
+     - medium
+     - The workers are capped at the number of units, and char says so in one line.
+     - * tests/test_cli.py (test_jobs_are_capped_at_the_units)
+       * tests/test_workers.py (test_run_units_caps_its_workers, test_many_jobs_start_as_many_workers_as_units)
+   * - F4
+     - A --build that is a file, empty or not writable gave tracebacks from the worker initialiser, or was found only after a family had simulated. An empty --build wrote into the repository.
+     - medium
+     - char proves the build folder writable before the pool starts, and emit before it computes anything. An empty name is refused.
+     - tests/test_cli.py (test_empty_build_is_refused, test_char_refuses_a_file_in_the_build, test_char_refuses_a_read_only_build, test_emit_refuses_a_build_that_is_a_file)
+   * - F5
+     - SIGHUP ended char without a message. After SIGKILL or SIGHUP to the main process the workers ran on with parent 1 and later wrote a family file that the next char took as current.
+     - high
+     - SIGHUP is handled as SIGTERM. Each worker asks the kernel for SIGKILL when its parent dies, polls its parent once a second, and writes no family file once the parent is gone.
+     - tests/test_workers.py (test_char_ends_on_hang_up, test_workers_end_with_a_killed_main_process, test_worker_whose_parent_is_gone_writes_no_file, test_worker_started_after_its_parent_ended_stops)
+   * - F6
+     - emit with a blocked output path ended in a traceback and could leave a new Liberty beside an old report. emit --liberty --specify wrote the Verilog models before a later failure.
+     - high
+     - emit checks every family and model first, writes every output into a staging folder in the build, checks every destination and then renames the files into place, putting the old files back on any error.
+     - tests/test_cli.py (test_emit_with_a_blocked_output_writes_nothing, test_emit_puts_the_old_outputs_back_when_a_rename_fails, test_emit_checks_the_models_before_writing)
+   * - F7
+     - A metastability family whose unseen block was {"passed": true} was written as a model with status ok and blank unseen columns, and stopped bumtbf.check.metastability with a KeyError.
+     - high
+     - store refuses a family that lacks any figure that a writer or check reads, and the writers trust what store returns.
+     - * tests/test_store.py (test_metastability_without_a_figure_fails)
+       * tests/test_model.py (test_emit_refuses_an_unseen_check_without_its_figures, test_check_refuses_an_unseen_check_without_its_figures)
+   * - F8
+     - bumtbf.check.metastability passed a Liberty whose metastability_tcq0_ps or fitted offsets were 1000 times the family's.
+     - high
+     - Every written attribute is compared with the family field that it comes from, to 1e-5 of its value. The cell pair is recomputed from the two edges, not taken from the writer.
+     - tests/test_check_metastability.py (test_attribute_a_thousand_times_off_fails, test_fault_in_the_writer_is_caught_against_the_families)
+   * - F9
+     - A model that still stood in the Liberty for an edge that now misses failed with the false line "left out, listed as" and never printed the cause.
+     - medium
+     - The line gives the miss with its figures and says that the model is not left out.
+     - tests/test_check_metastability.py (test_miss_still_written_fails_with_its_cause)
+   * - F10
+     - A negative delay or transition in a family was written into Liberty and Verilog, and a JSON true was read as 1 s by emit --specify.
+     - high
+     - store refuses delays, transitions and pulse widths that are not positive, and the table check refuses booleans and strings. Constraint tables may still be negative.
+     - * tests/test_store.py (test_table_of_wrong_sign_or_type_fails)
+       * tests/test_table.py (test_boolean_or_string_is_no_number)
+       * tests/test_verilog.py (test_emit_refuses_a_delay_of_wrong_type_or_sign)
+   * - F11
+     - char --only clear on a cell without a clear pin did nothing and said nothing.
+     - low
+     - char names each family that does not apply to a cell, and exits 2 when nothing applies to any named cell.
+     - tests/test_cli.py (test_family_that_applies_to_no_named_cell_is_refused, test_family_that_applies_to_some_cells_runs_on_those)
+   * - F12
+     - The fit's converged flag was True on every path, so the tests that asserted it asserted nothing.
+     - low
+     - The flag is removed. The tests assert the halves' taus and the fitted range instead.
+     - tests/test_fit.py (test_side_fit_holds_only_figures_that_are_stored)
+   * - F13
+     - Three parts of the constraint check's tests could not fail. A helper's two branches returned the same function, one test restated the bound's formula, and the flip-flop fake's disturbance always passed, so no end-to-end case reached the disturbance rule.
+     - medium
+     - Each fake gives each kind its own boundary, the bound is tested with fixed figures at and past it, and the disturbance is a real boundary on both sides of the pushout. Each mended test was shown to fail once with the product code broken.
+     - tests/test_check_constraints.py (test_non_seq_takes_the_larger_clock_level, test_bound, test_flip_flop_hold_is_the_stricter_of_pushout_and_disturbance, test_disturbance_just_past_the_bound_fails)
