@@ -281,7 +281,7 @@ Three more faults are planted by signoff, each a patch under tests/faults. tau_i
 Library results at typ
 ----------------------
 
-The library at typ holds all six cells of the first release. They were characterised with ``bumtbf char --corner typ --cells sg13g2_sdfbbp_1,sg13g2_sdfrbpq_1,sg13g2_dfrbp_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_dlhq_1`` in the tree of commit cc9e0ac (every family file's hash matched that tree when emit read it), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending.
+The library at typ holds all six cells of the first release. They were characterised from scratch with ``bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_sdfrbpq_1,sg13g2_sdfbbp_1 --jobs 8`` in the tree of commit 009fac6 (its measuring code, decks and settings are unchanged since), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending. The metastability reports of this build are byte-identical to those of the earlier build in the tree of commit cc9e0ac, and every family result of the CI sample, but for its run times, equals that of a build of commit 7a88d17 made at the same time. Folding the settling window and the index conversion into one function each therefore moved no figure.
 
 The run ended SIGNOFF FAIL on the goals check alone, and every other check passed or is open. The goals check fails because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
@@ -337,7 +337,7 @@ sg13g2_sdfbbp_1   SCD         59.67     51.96
 
 On sg13g2_sdfrbpq_1 the scan path is within 0.04 percent of the D path, because both paths end on the same master pair (net6 and net4), and the balance-point tau is the same 58.86 ps. On sg13g2_sdfbbp_1 the falling data of the scan path misses the same way as that of D.
 
-The constraint re-measurement was run on the same Liberty for each cell, with ``python3 -m bumtbf.check.constraints build/lib/typ/bumtbf_typ.lib --cell CELL --corner typ`` in the tree of commit cc9e0ac. Every item passed within 0.08 ps. The re-measurement of sg13g2_sdfbbp_1, which also takes SET_B and the non_seq pair, has no row, because its run had not ended when the table was made, and it stands on signoff/pending.
+The constraint re-measurement was run for each cell with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` on the build of commit 009fac6, against its six-cell Liberty for sg13g2_sdfbbp_1 and against a Liberty of the other five cells emitted from the same family files, whose cell groups are identical to the six-cell Liberty's. Every item passed within 0.08 ps.
 
 ================  =====  ====  ====================================================================
 cell              items  runs  worst error
