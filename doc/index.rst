@@ -346,6 +346,7 @@ sg13g2_dfrbp_1    22     260   0.08 ps (removal of RESET_B at [0,0])
 sg13g2_dfrbp_2    22     250   0.08 ps (removal of RESET_B at [0,0])
 sg13g2_dfrbpq_1   22     260   0.05 ps (min_pulse_width of CLK, rise_constraint at entry 0)
 sg13g2_sdfrbpq_1  46     816   0.05 ps (removal of RESET_B at [0,0])
+sg13g2_sdfbbp_1   56     958   0.08 ps (non_seq_setup and non_seq_hold of SET_B, rise_constraint at [1,2])
 sg13g2_dlhq_1     14     137   0.02 ps (setup_falling of D, rise_constraint at [1,2])
 ================  =====  ====  ====================================================================
 
