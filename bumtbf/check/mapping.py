@@ -1,0 +1,196 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from collections import Counter
+from pathlib import Path
+
+from .. import files, kit
+
+SCRIPT = Path(__file__).resolve().parents[1] / "yosys" / "map.ys"
+TIMEOUT = 300
+
+CELL = re.compile(r'^[ \t]*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', re.MULTILINE)
+SEQUENTIAL = re.compile(r"^[ \t]*(ff|latch|ff_bank|latch_bank|statetable)\s*\(", re.MULTILINE)
+HEADER_NUMBER = r"^[ \t]*{name}\s*:\s*([-+0-9.eE]+)\s*;"
+
+# log lines that fail the mapping
+PROBLEMS = [
+    re.compile(r"^ERROR:"),
+    re.compile(r"^Warning:"),
+    re.compile(r"^Warnings: \d+ unique"),
+    re.compile(r"^\S+:\d+:\d+: (error|warning):"),
+    re.compile(r"^Build (succeeded|failed): (?!0 errors, 0 warnings)"),
+    re.compile(r"^ABC: .*\b(Warning|Error|ERROR)\b"),
+]
+# ABC's scorr step prints this for every network without latches, which is every network
+# that Yosys hands it here, so exactly this line is accepted.
+ABC_NOTE = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+
+
+class MappingError(RuntimeError):
+    pass
+
+
+def liberty_cells(path):
+    """Cell names of a Liberty file, each mapped to whether it holds a register group."""
+    path = Path(path)
+    if not path.is_file():
+        raise MappingError(f"missing Liberty {path}")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MappingError(f"unreadable Liberty {path}: {error}") from None
+    headers = list(CELL.finditer(text))
+    if not headers:
+        raise MappingError(f"Liberty {path} holds no cell")
+    cells = {}
+    for index, header in enumerate(headers):
+        end = headers[index + 1].start() if index + 1 < len(headers) else len(text)
+        cells[header.group(1)] = bool(SEQUENTIAL.search(text, header.end(), end))
+    return text[:headers[0].start()], cells
+
+
+def check_corner(header, corner, path):
+    """The written Liberty's nominal supply and temperature must be the corner's."""
+    for name, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temperature)):
+        match = re.search(HEADER_NUMBER.format(name=name), header, re.MULTILINE)
+        if not match:
+            raise MappingError(f"Liberty {path} has no {name}")
+        value = float(match.group(1))
+        if not math.isclose(value, expected, rel_tol=1e-9, abs_tol=1e-9):
+            raise MappingError(f"Liberty {path} has {name} {value:g}, corner {corner.name} "
+                               f"has {expected:g}")
+
+
+def first_problem(log):
+    for line in log.splitlines():
+        line = line.rstrip()
+        if line == ABC_NOTE:
+            continue
+        if any(pattern.search(line) for pattern in PROBLEMS):
+            return line.strip()
+    return None
+
+
+def run_yosys(script, folder, timeout=TIMEOUT):
+    # abc hangs on a long TMPDIR
+    environment = dict(os.environ, TMPDIR="/tmp")
+    try:
+        result = subprocess.run(["yosys", "-s", str(script)], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise MappingError("yosys is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MappingError(f"yosys did not end within {timeout} s") from None
+    log = result.stdout + "\n" + result.stderr
+    if result.returncode < 0:
+        raise MappingError(f"yosys was killed by signal {-result.returncode}")
+    problem = first_problem(log)
+    if problem:
+        raise MappingError(f"yosys: {problem}")
+    if result.returncode != 0:
+        raise MappingError(f"yosys ended with status {result.returncode}")
+    return log
+
+
+def top_cells(path):
+    """Instances of the top module of a Yosys JSON netlist, name to cell."""
+    try:
+        design = json.loads(Path(path).read_text())
+        tops = [(name, module) for name, module in design["modules"].items()
+                if "top" in module.get("attributes", {})]
+    except (OSError, ValueError, KeyError, AttributeError) as error:
+        raise MappingError(f"unreadable Yosys netlist {path}: {error}") from None
+    if len(tops) != 1:
+        raise MappingError(f"Yosys netlist {path} has {len(tops)} top modules")
+    name, module = tops[0]
+    return name, {instance: cell["type"] for instance, cell in module.get("cells", {}).items()}
+
+
+def classify(cells, written, kit_cells, liberty):
+    """Registers by cell and kit cells by cell. Every register must be a written cell."""
+    registers, others, problems = Counter(), Counter(), []
+    for instance, cell in sorted(cells.items()):
+        if cell in written:
+            registers[cell] += 1
+        elif cell.startswith("$"):
+            problems.append(f"{instance} is left unmapped as {cell}")
+        elif cell not in kit_cells:
+            problems.append(f"{instance} is {cell}, a cell of neither Liberty")
+        elif kit_cells[cell]:
+            problems.append(f"{instance} is {cell}, a register that {liberty} does not hold")
+        else:
+            others[cell] += 1
+    if problems:
+        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
+        raise MappingError(problems[0] + more)
+    if not registers:
+        raise MappingError("the design holds no register")
+    return registers, others
+
+
+def map_design(rtl, liberty, corner_name, netlist, timeout=TIMEOUT):
+    """Map rtl with Yosys, check every register and write the netlist, or leave none."""
+    netlist = Path(netlist)
+    try:
+        netlist.unlink(missing_ok=True)
+    except OSError as error:
+        raise MappingError(f"cannot remove the old netlist {netlist}: {error.strerror}") from None
+    rtl, liberty = Path(rtl).resolve(), Path(liberty).resolve()
+    if not rtl.is_file():
+        raise MappingError(f"missing design {rtl}")
+    # read_slang takes its arguments unquoted
+    if re.search(r'[\s"]', str(rtl)):
+        raise MappingError(f"design path {rtl} holds white space or a quote")
+    try:
+        corner = kit.corner(corner_name)
+        kit_liberty = kit.kit_path("liberty", corner)
+    except kit.KitError as error:
+        raise MappingError(str(error)) from None
+
+    header, written = liberty_cells(liberty)
+    check_corner(header, corner, liberty)
+    _, kit_cells = liberty_cells(kit_liberty)
+
+    with tempfile.TemporaryDirectory(prefix="bumtbf_map_") as folder:
+        folder = Path(folder)
+        fields = {"written": liberty, "kit": kit_liberty, "rtl": rtl,
+                  "netlist": folder / "mapped.v", "json": folder / "mapped.json"}
+        script = folder / "map.ys"
+        script.write_text(SCRIPT.read_text().format(**fields))
+        run_yosys(script, folder, timeout)
+        top, cells = top_cells(fields["json"])
+        registers, others = classify(cells, written, kit_cells, liberty.name)
+        files.write_whole(netlist, fields["netlist"].read_text())
+    return top, registers, others
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bumtbf.check.mapping")
+    parser.add_argument("rtl")
+    parser.add_argument("--liberty", required=True, help="written Liberty of the corner")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--netlist", help="mapped netlist (default: build/map/RTL_CORNER.v)")
+    arguments = parser.parse_args(argv)
+    netlist = Path(arguments.netlist or
+                   f"build/map/{Path(arguments.rtl).stem}_{arguments.corner}.v")
+    try:
+        top, registers, others = map_design(arguments.rtl, arguments.liberty,
+                                            arguments.corner, netlist)
+    except (MappingError, OSError) as error:
+        print(f"mapping: {error}", file=sys.stderr)
+        return 1
+    held = ", ".join(f"{cell} {count}" for cell, count in sorted(registers.items()))
+    print(f"mapping: {top} at {arguments.corner} in {netlist}: "
+          f"{sum(registers.values())} registers of the written Liberty ({held}), "
+          f"{sum(others.values())} kit cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+`define SAMPLE_CELLS
+`include "sync_top.v"
