@@ -393,3 +393,82 @@ non_seq_hold_rising                [3,0]    -453.8    -441.7
 
 The SET_B delays agree with the kit within 4.1 percent at the entries compared. Recovery and removal of SET_B agree less well than RESET_B's. Recovery is 11.9 ps longer than the kit's at [0,0] and 127 ps longer at [3,0], and 29.8 ps shorter at [3,3]. Removal is 11 to 29 ps shorter, which is the optimistic direction. No run has isolated the cause. The non_seq hold follows the kit's within 3 to 39 ps. The non_seq setup agrees at [0,0] but is 58.6 ps longer at [3,3] and 247 ps longer at [0,3], where a fast SET_B meets a slow RESET_B. There the hand-over of Q after SET_B's release slows as RESET_B's release comes near, and the 10 percent pushout rule asks for a longer lead than the kit gives. In a direct run at [0,3] with CLK low, Q fell 309.6 ps after SET_B's release, and 164.8 ps after it with SET_B 1 ns ahead.
 
+
+The test design
+---------------
+
+tests/cases/sync_top.v holds one case of every synchroniser structure in the rules of ``bumtbf sync``, and tests/cases/sync_top.sdc constrains it. Each case is named in the RTL for what it is, from its input port (async_two) through its stages (u_two_s0, u_two_s1) to its output port (two_out). A register that a case needs as a particular cell is instantiated by cell name. The two bits of a counter on clk_b and the two stages of the chain on async_infer are inferred, so dfflibmap picks their cells. Every reset is tied inactive by a constant, which the mapping turns into a kit tie cell, except the reset of u_reset_s1. The last stage of every chain that has loads drives three kit gates (an inverter, a NAND2 and an XOR2) into an output port with an output delay, so that each chain's downstream path is timed.
+
+========  ========================================  =========  =======================================
+clock     source                                    period     use
+========  ========================================  =========  =======================================
+clk_a     port clk_a                                10 ns      every chain except u_div2_s0's
+clk_b     port clk_b                                100 ns     the counter ahead of u_cross_gate
+vclk      none (virtual)                            40 ns      the input delay of in_vclk
+clk_div2  u_div/Q, clk_a divided by 2 (generated)   20 ns      u_gen_dst, u_div2_s0 and u_div2_s1
+========  ========================================  =========  =======================================
+
+u_div is a sg13g2_dfrbp_1 whose Q_N drives its own D. clk_b and vclk are declared asynchronous to clk_a and clk_div2 by set_clock_groups. The ports in_clk_a and rst_n have an input delay of 2 ns on clk_a and in_vclk one of 2 ns on vclk, and the other inputs have none. Output delays are 2 ns, on clk_div2 for gen_out and div2_out and on clk_a for the other outputs. Clock and input transitions are 50 ps, and every output carries 5 fF.
+
+The table gives the status that the rules of the synchroniser analysis give each case with the committed library Liberty, worked out from the rules before sync was built. A chain is named by its first stage's Q net (two_s0_q for u_two_s0).
+
+=============  ========================================  ==============  ===============================================
+first stage    case                                      status          reason
+=============  ========================================  ==============  ===============================================
+u_two_s0       two stages of sg13g2_dfrbp_1 from         ok              two stages on clk_a
+               the port async_two
+u_mixed_s0     three stages, sg13g2_dfrbp_2 in the       ok              three stages on clk_a with both drive
+               middle                                                    strengths, every cell with a model
+u_cross_s0     the clk_b counter through u_cross_gate    ok              D reaches registers on clk_b through
+               (XOR2) into clk_a                                         u_cross_gate, which the reason names
+u_vclk_s0      in_vclk, input delay on vclk              ok              an input delay on a virtual clock leaves the
+                                                                         port asynchronous
+u_in_clk_a     in_clk_a, input delay on clk_a            no row          the input delay is set against the register's
+                                                                         own clock, so it starts no chain
+u_reset_s0     u_reset_s1 has RESET_B on the port rst_n  unsynchronised  the next stage has an active reset
+u_fanout_s0    Q also drives u_fanout_tap                unsynchronised  an output of the first stage has another load
+u_open_s0      u_open_s1 drives nothing                  ignored         the last stage drives no load
+u_lone         one register from the port async_lone     unsynchronised  it stands alone, and ``--force u_lone`` makes
+                                                                         it a one-stage chain with status ok
+u_latch_s0     sg13g2_dlhq_1 open while clk_a is high,   ok              the latch captures at the falling edge of
+               then sg13g2_dfrbp_1                                       clk_a and the next stage at the rising edge,
+                                                                         so it settles for T/2 - tcq - setup
+u_nomodel_s0   two stages of sg13g2_dfrbpq_1             no_model        sg13g2_dfrbpq_1 has no metastability model at
+                                                                         typ (its falling-data fit failed)
+u_gen_dst      clk_div2 register fed by u_gen_src on     no row          clk_div2's master is clk_a, so the path is
+               clk_a                                                     inside one domain
+u_div2_s0      two stages on clk_div2                    ok              two stages at 50 MHz
+infer_s0       two inferred stages                       no_model        dfflibmap maps them to sg13g2_dfrbpq_1, the
+                                                                         written flip-flop with the fewest pins
+=============  ========================================  ==============  ===============================================
+
+The inferred chain has no instance name of its own, so it is listed by its Q net. No other register starts a chain. u_div, u_gen_src and the clk_b counter take D from their own clock, and the later stages take it from the stage before. No case is expected to give no_settling.
+
+tests/cases/sync_sample.v defines SAMPLE_CELLS and includes the design, so that every register is one of the CI sample cells. u_mixed_s1, u_nomodel_s0 and u_nomodel_s1 are then sg13g2_dfrbp_1, and dfflibmap has only sg13g2_dfrbp_1 for the inferred registers, so u_nomodel_s0 and infer_s0 become ok chains of two stages. CI characterises only the sample, so it maps this variant with the Liberty that it has just written and the whole design with the committed library Liberty.
+
+Mapping
+^^^^^^^
+
+``python3 -m bumtbf.check.mapping RTL --liberty WRITTEN --corner C --netlist OUT`` maps a design with Yosys by the script bumtbf/yosys/map.ys. Yosys reads the cell interfaces of the written Liberty first and then those of the kit's Liberty of the same corner, so an instantiated cell that both hold keeps the written interface. The RTL is read with read_slang and flattened. dfflibmap maps inferred registers to written cells, abc maps logic to the kit's Liberty, and hilomap and insbuf place the kit's sg13g2_tiehi, sg13g2_tielo and sg13g2_buf_1. Yosys's abc hangs on a long TMPDIR, so it is run with TMPDIR=/tmp. The netlist is written only when the check passes, and a netlist left from an earlier run is removed first.
+
+The check fails with a one-line message and status 1 in each of these cases.
+
+============================================  ===================================================
+failure                                       message
+============================================  ===================================================
+Yosys not on PATH                             yosys is not on PATH
+Yosys killed                                  the signal
+Yosys running past 300 s                      the time limit
+Yosys ending with a non-zero status           its first error line, or else the status
+a Yosys or slang warning                      the first warning line
+a register the written Liberty does not hold  the instance and its cell
+a cell left unmapped                          the instance and its cell
+a cell of neither Liberty                     the instance and its cell
+a design without registers                    that the design holds no register
+a missing Liberty, or one without cells       the file
+a Liberty of another corner                   its nom_voltage or nom_temperature and the corner's
+============================================  ===================================================
+
+ABC's scorr step prints "The network is combinational" for every network without latches, which is every network that Yosys passes it here, and exactly that line is accepted. A register instance without loads is removed by Yosys, so u_open_s0 and u_open_s1 carry the keep attribute.
+
+``python3 -m bumtbf.check.mapping tests/cases/sync_sample.v --liberty liberty/bumtbf_sample_typ.lib --corner typ`` at commit 88169e5, with Yosys 0.69, gave 30 registers of the written Liberty (29 sg13g2_dfrbp_1 and one sg13g2_dlhq_1) and 71 kit cells (28 sg13g2_tiehi, 15 sg13g2_xor2_1, 14 sg13g2_inv_1, 13 sg13g2_nand2_1 and one sg13g2_buf_1 on the feed-through in_clk_a_thru). Linked in OpenSTA 3.1.0 with the sample Liberty and a copy of the kit's typ Liberty without the two sample cells, the netlist read sync_top.sdc without an error or warning.
