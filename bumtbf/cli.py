@@ -169,9 +169,40 @@ def stage_outputs(staging, corner, settings, entries, specify, library):
 
 def emit(arguments):
     _setup(arguments)
-    if arguments.sdf:
-        print("emit: --sdf is not built yet (see signoff/pending)", file=sys.stderr)
+    if arguments.sdf and not arguments.sdc:
+        print("emit: --sdf needs --sdc", file=sys.stderr)
         return 2
+    if arguments.sdc and not arguments.sdf:
+        print("emit: --sdc is read only with --sdf", file=sys.stderr)
+        return 2
+    if arguments.liberty or arguments.specify or not arguments.sdf:
+        status = emit_models(arguments)
+        if status or not arguments.sdf:
+            return status
+    return emit_sdf(arguments)
+
+
+def emit_sdf(arguments):
+    from . import sdf
+
+    build = _build(arguments.build)
+    settings = kit.load_settings()
+    corner = kit.corner(arguments.corner, settings)
+    try:
+        paths = sdf.write(arguments.sdf, arguments.sdc, corner, settings, build)
+    except (sdf.SdfError, files.FolderError) as error:
+        print(f"emit: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"emit: {error.filename or 'an output'} cannot be written "
+              f"({error.strerror or error})", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+def emit_models(arguments):
     from . import liberty, model, verilog
 
     build = _build(arguments.build)
@@ -271,7 +302,9 @@ def parser():
                          help="write Liberty (also written when no other output is named)")
     command.add_argument("--specify", action="store_true",
                          help="write a Verilog model of each cell to BUILD/verilog")
-    command.add_argument("--sdf", action="store_true")
+    command.add_argument("--sdf", metavar="NETLIST",
+                         help="write BUILD/sdf/TOP_CORNER.sdf for a mapped netlist")
+    command.add_argument("--sdc", metavar="SDC", help="constraints of the --sdf netlist")
     command.set_defaults(handler=emit)
     return top
 

@@ -1,0 +1,371 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+from . import files, kit
+
+SCRIPT = Path(__file__).resolve().parent / "tcl" / "sdf.tcl"
+RESOLUTION = 0.1e-12
+TIMEOUT = 600
+STEPS = {"write": "write", "check": "read back"}
+
+# OpenSTA's name of each Liberty timing type in its annotation reports; a type that
+# write_sdf does not write keeps its own name, so that it shows as not annotated
+ROLES = {"combinational": "delay", "combinational_rise": "delay", "combinational_fall": "delay",
+         "rising_edge": "delay", "falling_edge": "delay", "clear": "delay", "preset": "delay",
+         "three_state_enable": "delay", "three_state_disable": "delay",
+         "three_state_enable_rise": "delay", "three_state_enable_fall": "delay",
+         "three_state_disable_rise": "delay", "three_state_disable_fall": "delay",
+         "setup_rising": "setup", "setup_falling": "setup",
+         "hold_rising": "hold", "hold_falling": "hold",
+         "recovery_rising": "recovery", "recovery_falling": "recovery",
+         "removal_rising": "removal", "removal_falling": "removal",
+         "min_pulse_width": "width", "minimum_period": "period"}
+
+_CELL_HEADER = r"^[ \t]*cell\s*\(\s*\"?{name}\"?\s*\)"
+_TIMESCALES = {"us": 1e-6, "ns": 1e-9, "ps": 1e-12}
+
+
+class SdfError(RuntimeError):
+    pass
+
+
+@dataclass
+class Library:
+    name: str
+    path: Path
+    time_unit: float          # seconds
+    arcs: dict                # cell: {(role, from pin, to pin)}
+
+
+@dataclass
+class Design:
+    written: Library
+    kit_liberty: Path
+    kit_library: str
+    netlist: Path
+    top: str
+    sdc: Path
+
+
+@dataclass
+class Facts:
+    kit_cells: list
+    instances: list           # (instance, cell, library)
+    sections: dict            # report name: lines
+
+
+def read_written(path):
+    """The written library's name, time unit and the timing arcs of each cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise SdfError(f"no written Liberty {path} (emit --liberty writes it)")
+    try:
+        library = parse_liberty(path.read_text())
+    except (LibertyParserError, ValueError) as error:
+        raise SdfError(f"{path} is not readable Liberty: {error}") from None
+
+    unit = kit.clean(library.get("time_unit"))
+    if unit is None:
+        raise SdfError(f"{path} has no time_unit")
+    try:
+        time_unit = kit._unit(unit)
+    except kit.KitError as error:
+        raise SdfError(f"{path}: {error}") from None
+
+    arcs = {}
+    for cell in library.get_groups("cell"):
+        found = set()
+        for pin in cell.get_groups("pin"):
+            for name in (kit.clean(arg) for arg in pin.args):
+                for timing in pin.get_groups("timing"):
+                    timing_type = kit.clean(timing.get("timing_type")) or "combinational"
+                    role = ROLES.get(timing_type, timing_type)
+                    if role in ("width", "period"):
+                        found.add((role, name, name))
+                        continue
+                    related = (kit.clean(timing.get("related_pin")) or "").split()
+                    if not related:
+                        raise SdfError(f"{path}: {kit.clean(cell.args[0])} pin {name} has a "
+                                       f"{timing_type} arc without related_pin")
+                    found.update((role, source, name) for source in related)
+        arcs[kit.clean(cell.args[0])] = found
+    if not arcs:
+        raise SdfError(f"{path} holds no cell")
+    return Library(kit.clean(library.args[0]), path, time_unit, arcs)
+
+
+def kit_cells(text):
+    return re.findall(_CELL_HEADER.format(name=r"([^\s\"()]+)"), text, re.MULTILINE)
+
+
+def kit_copy(text, cells, generator):
+    """The kit's Liberty text without the groups of the named cells, its generator first."""
+    spans = []
+    for name in cells:
+        headers = list(re.finditer(_CELL_HEADER.format(name=re.escape(name)), text,
+                                   re.MULTILINE))
+        if not headers:
+            raise SdfError(f"cell {name} is not in the kit's Liberty")
+        if len(headers) > 1:
+            raise SdfError(f"cell {name} is given twice in the kit's Liberty")
+        start = headers[0].start()
+        try:
+            end = start + len(kit._group_text(text, start))
+        except kit.KitError as error:
+            raise SdfError(f"cell {name} in the kit's Liberty: {error}") from None
+
+        # the rest of the closing line goes with the group
+        line_end = text.find("\n", end)
+        if line_end >= 0 and not text[end:line_end].strip():
+            end = line_end + 1
+        spans.append((start, end))
+
+    kept, position = [], 0
+    for start, end in sorted(spans):
+        kept.append(text[position:start])
+        position = end
+    kept.append(text[position:])
+    return f"/* {generator} */\n" + "".join(kept)
+
+
+def top_module(text, where):
+    """The one module of a netlist that no other module of it instantiates."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", " ", text)
+    name = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+    modules = list(dict.fromkeys(re.findall(rf"\bmodule\s+({name})", text)))
+    if not modules:
+        raise SdfError(f"{where} holds no module")
+    instantiated = set(re.findall(rf"\b({name})\s+(?:#\s*\([^;]*?\)\s*)?{name}\s*"
+                                  r"(?:\[[^\]]*\]\s*)?\(", text))
+    tops = [module for module in modules if module not in instantiated]
+    if len(tops) != 1:
+        raise SdfError(f"{where} has {len(tops)} top modules ({', '.join(tops or modules)})")
+    return tops[0]
+
+
+def digits_for(unit):
+    """Decimals of an SDF time in the unit that resolve RESOLUTION."""
+    return max(0, math.ceil(math.log10(unit / RESOLUTION) - 1e-9))
+
+
+def check_times(text, unit, digits):
+    """The SDF's TIMESCALE is the unit, and every value is written with the digits."""
+    header_end = text.find("(CELL")
+    if header_end < 0:
+        header_end = len(text)
+    timescale = re.search(r"\(TIMESCALE\s+(\d+)\s*(us|ns|ps)\s*\)", text[:header_end])
+    if not timescale:
+        raise SdfError("no TIMESCALE in the SDF")
+    scale = int(timescale.group(1)) * _TIMESCALES[timescale.group(2)]
+    if not math.isclose(scale, unit, rel_tol=1e-9):
+        raise SdfError(f"TIMESCALE {timescale.group(1)}{timescale.group(2)} is not the "
+                       f"written Liberty's time unit {unit:g} s")
+    for pair in re.findall(r"\((-?[\d.]+)::(-?[\d.]+)\)", text[header_end:]):
+        for value in pair:
+            if len(value.partition(".")[2]) != digits:
+                raise SdfError(f"SDF value {value} does not have {digits} decimals")
+
+
+def name_kit_cells(text, generator, kit_name, cells):
+    """OpenSTA's PROGRAM field, naming also the cells linked from the kit's Liberty."""
+    field = ' (PROGRAM "STA")\n'
+    header = text[:text.find("(CELL")]
+    if header.count(field) != 1:
+        raise SdfError("write_sdf wrote no PROGRAM field")
+    program = (f"OpenSTA write_sdf for {generator}, kit Liberty {kit_name} for "
+               f"{' '.join(cells) or 'no cell'}")
+    return text.replace(field, f' (PROGRAM "{program}")\n', 1)
+
+
+def run_sta(design, step, sdf, digits=0):
+    """Run the Tcl script for one step, failing on any warning or error it prints."""
+    binary = shutil.which("sta")
+    if binary is None:
+        raise SdfError("OpenSTA (sta) is not on PATH")
+    environment = dict(os.environ, BUMTBF_STEP=step,
+                       BUMTBF_WRITTEN_LIBERTY=str(design.written.path),
+                       BUMTBF_KIT_LIBERTY=str(design.kit_liberty),
+                       BUMTBF_KIT_LIBRARY=design.kit_library, BUMTBF_NETLIST=str(design.netlist),
+                       BUMTBF_TOP=design.top, BUMTBF_SDC=str(design.sdc), BUMTBF_SDF=str(sdf),
+                       BUMTBF_DIGITS=str(digits))
+    try:
+        done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
+                              env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SdfError(f"OpenSTA ({STEPS[step]}) did not end within {TIMEOUT} s") from None
+
+    lines = (done.stdout + done.stderr).splitlines()
+    messages = [line.strip() for line in lines if "Warning" in line or "Error" in line]
+    if messages:
+        more = len(messages) - 1
+        tail = f" (and {more} more message{'s' if more > 1 else ''})" if more else ""
+        raise SdfError(f"OpenSTA ({STEPS[step]}): {messages[0]}{tail}")
+    if done.returncode != 0:
+        last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
+        raise SdfError(f"OpenSTA ({STEPS[step]}) ended with exit status {done.returncode}: "
+                       f"{last}")
+    return parse_output(lines)
+
+
+def parse_output(lines):
+    """Kit cells and instances as the script prints them, and the reports that follow."""
+    facts = Facts([], [], {})
+    section = None
+    for line in lines:
+        marker = re.fullmatch(r"bumtbf section (\w+)", line)
+        cell = re.fullmatch(r"bumtbf kit_cell (\S+)", line)
+        instance = re.fullmatch(r"bumtbf instance (\S+) (\S+) (\S+)", line)
+        if marker:
+            section = facts.sections.setdefault(marker.group(1), [])
+        elif section is not None:
+            section.append(line)
+        elif cell:
+            facts.kit_cells.append(cell.group(1))
+        elif instance:
+            facts.instances.append(instance.groups())
+        elif line.strip():
+            raise SdfError(f"OpenSTA printed a line that was not expected: {line.strip()}")
+    return facts
+
+
+def check_linking(facts, design, expected_kit_cells):
+    """The kit copy holds the expected cells, and every instance links to one library."""
+    if sorted(facts.kit_cells) != sorted(expected_kit_cells):
+        lost = sorted(set(expected_kit_cells) - set(facts.kit_cells))
+        kept = sorted(set(facts.kit_cells) - set(expected_kit_cells))
+        raise SdfError(f"the kit copy {design.kit_liberty.name} lost {', '.join(lost) or 'none'} "
+                       f"and kept {', '.join(kept) or 'none'}")
+
+    registers = []
+    for instance, cell, library in facts.instances:
+        if library == design.written.name and cell in design.written.arcs:
+            registers.append((instance, cell))
+        elif library != design.kit_library or cell in design.written.arcs:
+            raise SdfError(f"{instance} ({cell}) is linked to library {library}")
+    if not registers:
+        raise SdfError(f"{design.netlist}: {design.top} holds no cell of {design.written.name}")
+    return registers
+
+
+# report_annotated_delay and report_annotated_check
+_REPORT_LINES = re.compile(r"\s*Not\s*|(Delay|Check) type\s+Total\s+Annotated\s+Annotated"
+                           r"|-+|\s*")
+_COUNT = re.compile(r"(cell [a-z ]*arcs|constant arcs|internal net arcs"
+                    r"|net arcs (from|to) primary (inputs|outputs))?\s*\d+(\s+\d+){1,2}\s*")
+_ARC = re.compile(r" (delay|setup|hold|recovery|removal|nochange|width|skew) +(\S+) -> (\S+)"
+                  r"(?: (.*))?")
+_PERIOD = re.compile(r" period +(\S+)")
+
+
+def annotation(lines, name):
+    """Arcs listed as annotated and as not annotated in one report, as (role, from, to)."""
+    lists = {}
+    current = None
+    for line in lines:
+        line = line.rstrip()
+        if line in ("Annotated Arcs", "Unannotated Arcs"):
+            current = lists.setdefault(line, set())
+            continue
+        if current is None:
+            if _REPORT_LINES.fullmatch(line) or _COUNT.fullmatch(line):
+                continue
+            raise SdfError(f"{name} report: unparsed line {line.strip()!r}")
+        arc = _ARC.fullmatch(line)
+        period = _PERIOD.fullmatch(line)
+        if arc:
+            current.add(arc.group(1, 2, 3))
+        elif period:
+            current.add(("period", period.group(1), period.group(1)))
+        elif line:
+            raise SdfError(f"{name} report: unparsed line {line.strip()!r}")
+    for title in ("Annotated Arcs", "Unannotated Arcs"):
+        if title not in lists:
+            raise SdfError(f"{name} report has no list of {title.lower()}")
+    return lists["Annotated Arcs"], lists["Unannotated Arcs"]
+
+
+def read_back(design, sdf, registers=None):
+    """Read the SDF onto the netlist and require every arc of a characterised register."""
+    facts = run_sta(design, "check", sdf)
+    if registers is None:
+        registers = check_linking(facts, design, facts.kit_cells)
+
+    annotated, unannotated = set(), set()
+    for section in ("delay", "check"):
+        if section not in facts.sections:
+            raise SdfError(f"OpenSTA (read back) printed no {section} annotation report")
+        found, missing = annotation(facts.sections[section], section)
+        annotated |= found
+        unannotated |= missing
+
+    names = {instance for instance, _ in registers}
+    expected = {(role, f"{instance}/{source}", f"{instance}/{target}")
+                for instance, cell in registers
+                for role, source, target in design.written.arcs[cell]}
+    problems = (expected - annotated) | {arc for arc in unannotated
+                                         if arc[1].rpartition("/")[0] in names}
+    if problems:
+        listed = [f"{role} {source} -> {target}" for role, source, target in sorted(problems)]
+        shown = ", ".join(listed[:5]) + (", ..." if len(listed) > 5 else "")
+        what = ("1 arc of a characterised register is" if len(listed) == 1 else
+                f"{len(listed)} arcs of characterised registers are")
+        raise SdfError(f"{what} not annotated by {Path(sdf).name}: {shown}")
+
+
+def write(netlist, sdc, corner, settings, build):
+    """Write build/sdf/TOP_CORNER.sdf and the kit copy beside the written Liberty, or neither."""
+    netlist, sdc, build = Path(netlist), Path(sdc), Path(build)
+    for path, what in ((netlist, "netlist"), (sdc, "SDC")):
+        if not path.is_file():
+            raise SdfError(f"no {what} file {path}")
+    top = top_module(netlist.read_text(errors="replace"), netlist)
+    written = read_written(build / "lib" / corner.name / f"bumtbf_{corner.name}.lib")
+
+    # kit copy
+    kit_liberty = kit.kit_path("liberty", corner, settings)
+    kit_text = kit_liberty.read_text()
+    library = re.search(r"^\s*library\s*\(\s*\"?([^\s\"()]+)\"?\s*\)", kit_text, re.MULTILINE)
+    if not library:
+        raise SdfError(f"{kit_liberty} names no library")
+    generator = f"bumtbf emit --sdf --corner {corner.name}"
+    cells = sorted(written.arcs)
+    copy_text = kit_copy(kit_text, cells,
+                         f"generated by {generator} from {kit_liberty.name} of {kit.KIT}, "
+                         f"without the cells of {written.name} ({', '.join(cells)}), which "
+                         f"OpenSTA reads first")
+    expected_kit_cells = [cell for cell in kit_cells(kit_text) if cell not in written.arcs]
+
+    destination = build / "sdf" / f"{top}_{corner.name}.sdf"
+    copy_destination = written.path.parent / f"kit_{corner.name}.lib"
+    staging = Path(tempfile.mkdtemp(prefix=".sdf-", dir=build))
+    try:
+        design = Design(written, staging / copy_destination.name, library.group(1),
+                        netlist.resolve(), top, sdc.resolve())
+        files.write_whole(design.kit_liberty, copy_text)
+
+        # written by OpenSTA
+        staged = staging / destination.name
+        digits = digits_for(written.time_unit)
+        facts = run_sta(design, "write", staged, digits)
+        registers = check_linking(facts, design, expected_kit_cells)
+        if not staged.is_file():
+            raise SdfError("OpenSTA wrote no SDF")
+        text = staged.read_text()
+        check_times(text, written.time_unit, digits)
+        used = sorted({cell for _, cell, name in facts.instances if name == design.kit_library})
+        files.write_whole(staged, name_kit_cells(text, generator, library.group(1), used))
+
+        # read back onto the same netlist
+        read_back(design, staged, registers)
+        return files.replace_all([(design.kit_liberty, copy_destination), (staged, destination)])
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)

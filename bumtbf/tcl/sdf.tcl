@@ -1,0 +1,49 @@
+# bumtbf emit --sdf sets the BUMTBF_* variables and runs this once to write the SDF and
+# once to read it back. It suppresses no message, because emit stops on every warning.
+
+set step $env(BUMTBF_STEP)
+set written_liberty $env(BUMTBF_WRITTEN_LIBERTY)
+set kit_liberty $env(BUMTBF_KIT_LIBERTY)
+set kit_library $env(BUMTBF_KIT_LIBRARY)
+set netlist $env(BUMTBF_NETLIST)
+set top $env(BUMTBF_TOP)
+set sdc $env(BUMTBF_SDC)
+set sdf $env(BUMTBF_SDF)
+set digits $env(BUMTBF_DIGITS)
+
+set sta_continue_on_error 0
+
+# Clear and preset arcs are left out of delay calculation by default, and write_sdf would
+# then write them as zero.
+set sta_preset_clear_arcs_enabled 1
+
+# the written library first, so that the characterised cells link to it
+read_liberty $written_liberty
+read_liberty $kit_liberty
+read_verilog $netlist
+if {![link_design -no_black_boxes $top]} {
+  error "$top cannot be linked"
+}
+read_sdc $sdc
+
+# libraries and instances
+foreach cell [get_lib_cells $kit_library/*] {
+  puts "bumtbf kit_cell [get_name $cell]"
+}
+foreach instance [sta::network_leaf_instances] {
+  set cell [get_property $instance liberty_cell]
+  puts "bumtbf instance [get_full_name $instance] [get_name $cell]\
+        [get_name [get_property $cell library]]"
+}
+
+if {$step == "write"} {
+  write_sdf -digits $digits -no_timestamp $sdf
+} elseif {$step == "check"} {
+  read_sdf $sdf
+  puts "bumtbf section delay"
+  report_annotated_delay -cell -report_annotated -report_unannotated -constant_arcs
+  puts "bumtbf section check"
+  report_annotated_check -report_annotated -report_unannotated -constant_arcs
+} else {
+  error "unknown step $step"
+}

@@ -39,6 +39,8 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 | | build/reports/metastability_CORNER.csv, one row for each cell and data edge |
 | | build/reports/scan_metastability_CORNER.csv, the same for the scan cells with data through SCD |
 | `bumtbf emit --specify` | build/verilog/CELL.v, a Verilog model of each cell with its specify block |
+| `bumtbf emit --sdf NETLIST --sdc SDC` | build/sdf/TOP_CORNER.sdf, SDF of a mapped netlist |
+| | build/lib/CORNER/kit_CORNER.lib, the kit's Liberty without the characterised cells |
 
 The families are delay, capacitance, metastability, balance (the second method for tau), the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) and pulse (minimum pulse widths), and for a cell with a clear or preset pin also clear (its delay arcs), constraint_recovery and constraint_removal, and for a scan cell scan_metastability (the metastability and balance-point runs with data through SCD), each a unit of work with its own file. A scan cell's clock arcs are measured through D with SCE low and through SCD with SCE high, and each carries the `when` and `sdf_cond` of the kit's arc, the arc without a condition taking the slower of the two at each entry. Its constraint parts hold D, SCD and SCE, SCE with D and SCD at opposite levels. Units start longest first.
 
@@ -50,7 +52,11 @@ SIGINT, SIGTERM or SIGHUP ends char with exit status 128 plus the signal number,
 
 Every output of one emit is written first to a staging folder inside the build folder and renamed into place only when all of them have been written and every destination can take its file. An error at any step is reported in one line, and the outputs of the previous emit are left as they were.
 
-`emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written. `--sdf` is not built yet.
+`emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written.
+
+`emit --sdf NETLIST --sdc SDC` writes the SDF of a mapped netlist with OpenSTA's write_sdf, run from bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links the other cells from a copy of the kit's Liberty of the same corner without the characterised cells, because the kit's cells have no pg_pins and OpenSTA warns (1110) when one cell name comes from two libraries whose ports differ. The copy names its generator in its first line. The SDF's PROGRAM field names the cells that were linked from the kit. Times are in the Liberty's time unit with the decimals that resolve 0.1 ps (four in ns). Clear and preset arcs are enabled in delay calculation, which OpenSTA otherwise leaves out, so that write_sdf does not write them as zero. OpenSTA then reads the SDF back onto the same netlist, and every timing arc of each characterised register must be annotated. The top is the one module of the netlist that no other module instantiates.
+
+Any warning or error that OpenSTA prints, a netlist without a cell of the written library, or an arc left unannotated stops `emit --sdf` with one line, and neither the SDF nor the kit copy is written. Both are staged in the build folder and renamed into place together. Given alone, `--sdf` needs no characterised families. With `--liberty` it reads the Liberty that the same emit has just written.
 
 A cell's metastability model is written as cell attributes in ps (metastability_tau_ps, metastability_window_ps, metastability_tcq0_ps and the figures of each data edge), described in the reference manual. A cell whose model misses a check keeps its timing in the Liberty without the model, and emit names each miss. `bumtbf.model.read_model` is the one reader of these attributes.
 
