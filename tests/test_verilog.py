@@ -542,11 +542,6 @@ def test_emit_refuses_a_model_and_writes_none(characterised, capsys, monkeypatch
     assert not (characterised / "lib").exists()
 
 
-def test_sdf_is_not_built_yet(characterised, capsys):
-    assert cli.main(["emit", "--build", str(characterised), "--sdf"]) == 2
-    assert "--sdf is not built yet" in capsys.readouterr().err
-
-
 def write_delay(build, change):
     results = make_results()
     change(results["delay"]["arcs"][0]["tables"])
