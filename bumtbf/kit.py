@@ -77,20 +77,64 @@ def check_section(corner_, settings=None):
         raise KitError(f"cornerMOSlv has no section {corner_.section}")
 
 
-def _group_text(text, start):
+CELL_HEADER = r"^[ \t]*cell\s*\(\s*\"?{name}\"?\s*\)"
+_BRACES = re.compile(r"[{}]")
+
+
+def group_text(text, start):
     """Text of the group whose header starts at index start, through its closing brace."""
+    opening = text.find("{", start)
+    if opening < 0:
+        raise KitError("unbalanced braces in Liberty")
     depth = 0
-    index = text.index("{", start)
-    while index < len(text):
-        char = text[index]
-        if char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:index + 1]
-        index += 1
+    for brace in _BRACES.finditer(text, opening):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return text[start:brace.end()]
     raise KitError("unbalanced braces in Liberty")
+
+
+def cell_groups(text):
+    """Group text of every cell of a Liberty text by name, in file order."""
+    groups = {}
+    for header in re.finditer(CELL_HEADER.format(name=r"([^\s\"()]+)"), text, re.MULTILINE):
+        name = header.group(1)
+        if name in groups:
+            raise KitError(f"cell {name} is given twice")
+        try:
+            groups[name] = group_text(text, header.start())
+        except KitError as error:
+            raise KitError(f"cell {name}: {error}") from None
+    return groups
+
+
+def without_cells(text, cells, generator):
+    """The kit's Liberty text without the groups of the named cells, its generator first."""
+    spans = []
+    for name in cells:
+        headers = list(re.finditer(CELL_HEADER.format(name=re.escape(name)), text, re.MULTILINE))
+        if not headers:
+            raise KitError(f"cell {name} is not in the kit's Liberty")
+        if len(headers) > 1:
+            raise KitError(f"cell {name} is given twice in the kit's Liberty")
+        start = headers[0].start()
+        try:
+            end = start + len(group_text(text, start))
+        except KitError as error:
+            raise KitError(f"cell {name} in the kit's Liberty: {error}") from None
+
+        # the rest of the closing line goes with the group
+        line_end = text.find("\n", end)
+        if line_end >= 0 and not text[end:line_end].strip():
+            end = line_end + 1
+        spans.append((start, end))
+
+    kept, position = [], 0
+    for start, end in sorted(spans):
+        kept.append(text[position:start])
+        position = end
+    kept.append(text[position:])
+    return f"/* {generator} */\n" + "".join(kept)
 
 
 @lru_cache(maxsize=8)
@@ -149,14 +193,14 @@ def read_header(corner_, settings=None):
             raise KitError(f"kit Liberty header has no {key}")
         thresholds[key] = float(values[key])
 
-    time_unit = _unit(str(values["time_unit"]).strip('"'))
+    time_unit = parse_unit(str(values["time_unit"]).strip('"'))
     load = values["capacitive_load_unit"]
     capacitance_unit = float(load[0]) * _UNITS[str(load[1]).lower()]
     return Header(str(library.args[0]), attributes, groups, thresholds, time_unit,
                   capacitance_unit, templates)
 
 
-def _unit(text):
+def parse_unit(text):
     match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*([a-zA-Z]+)", text)
     if not match or match.group(2).lower() not in _UNITS:
         raise KitError(f"unreadable unit {text!r}")
@@ -268,10 +312,10 @@ def read_cell(name, corner_, settings=None):
 
 def _kit_cell(path, name):
     text = _liberty_text(str(path))
-    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(name)}\"?\s*\)", text, re.MULTILINE)
+    match = re.search(CELL_HEADER.format(name=re.escape(name)), text, re.MULTILINE)
     if not match:
         return None
-    group = parse_liberty("library (cell) {\n" + _group_text(text, match.start()) + "\n}\n")
+    group = parse_liberty("library (cell) {\n" + group_text(text, match.start()) + "\n}\n")
     return group.get_groups("cell")[0]
 
 
@@ -364,7 +408,7 @@ def read_constraint_tables(path, cell_name):
     if unit is None:
         raise KitError(f"{path} has no time_unit")
     try:
-        scale = _unit(unit)
+        scale = parse_unit(unit)
     except KitError as error:
         raise KitError(f"{path}: {error}") from None
 

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from bumtbf import kit, logic
@@ -336,3 +338,107 @@ def test_kit_constraint_arcs_of_both_cells():
 def test_kit_constraint_arcs_of_an_unknown_cell_fail():
     with pytest.raises(kit.KitError, match="sg13g2_nosuch_1 is not in"):
         kit.kit_constraint_arcs("sg13g2_nosuch_1", kit.corner("typ"))
+
+
+# cell groups of a Liberty text, found by brace matching
+
+GROUPS = """library (kit) {
+  time_unit : "1ns";
+  cell (a) {
+    pin (A) { direction : input; }
+  }
+  cell (b) {
+    pin (Y) {
+      direction : output;
+      timing () { related_pin : "A"; }
+    }
+  }
+  cell ("c") {
+    area : 1;
+  }
+}
+"""
+OPEN = GROUPS[:GROUPS.index('  }\n  cell ("c")')]
+
+
+def test_cell_groups_in_file_order():
+    groups = kit.cell_groups(GROUPS)
+    assert list(groups) == ["a", "b", "c"]
+    assert groups["a"] == "  cell (a) {\n    pin (A) { direction : input; }\n  }"
+    assert groups["b"].startswith("  cell (b) {\n") and groups["b"].endswith("    }\n  }")
+    assert groups["c"] == '  cell ("c") {\n    area : 1;\n  }'
+    assert list(kit.cell_groups(GROUPS.replace("cell (a)", "cell (d)"))) == ["d", "b", "c"]
+
+
+def test_cell_groups_of_a_text_without_cells():
+    assert kit.cell_groups(GROUPS[:GROUPS.index("  cell (a)")] + "}\n") == {}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GROUPS.replace('cell ("c")', "cell (a)"), r"^cell a is given twice$"),
+    (OPEN, r"^cell b: unbalanced braces in Liberty$"),
+    (GROUPS[:GROUPS.index("  cell (b)")] + "  cell (b)\n", r"^cell b: unbalanced braces"),
+])
+def test_cell_groups_refuse(text, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.cell_groups(text)
+
+
+def test_cell_groups_of_the_kit_liberty():
+    text = kit.kit_path("liberty", kit.corner("typ")).read_text()
+    groups = kit.cell_groups(text)
+    assert len(groups) == 84
+    assert {"sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_inv_1"} <= set(groups)
+    for name, group in groups.items():
+        assert group.count("{") == group.count("}"), name
+    assert "ff (" in groups["sg13g2_dfrbp_1"] and "latch (" in groups["sg13g2_dlhq_1"]
+    assert "ff (" not in groups["sg13g2_inv_1"] and "latch (" not in groups["sg13g2_inv_1"]
+
+
+@pytest.mark.parametrize("cells, kept", [
+    (["b"], ["a", '"c"']),
+    (["a", "c"], ["b"]),
+    (["c", "a"], ["b"]),
+    (["a", "b", "c"], []),
+])
+def test_without_cells_cuts_whole_groups(cells, kept):
+    copy = kit.without_cells(GROUPS, cells, "made by a test")
+    assert copy.startswith("/* made by a test */\nlibrary (kit) {\n")
+    assert re.findall(r"^  cell \((\S+)\) \{$", copy, re.MULTILINE) == kept
+    assert copy.count("{") == copy.count("}")
+    assert copy.endswith("  }\n}\n") if kept else copy.endswith('"1ns";\n}\n')
+
+
+def test_without_cells_refuses_a_missing_or_open_cell():
+    with pytest.raises(kit.KitError, match=r"^cell d is not in the kit's Liberty$"):
+        kit.without_cells(GROUPS, ["d"], "made by a test")
+    with pytest.raises(kit.KitError, match=r"^cell b is given twice in the kit's Liberty$"):
+        kit.without_cells(GROUPS.replace("cell (a)", "cell (b)"), ["b"], "made by a test")
+    with pytest.raises(kit.KitError, match=r"^cell b in the kit's Liberty: unbalanced braces"):
+        kit.without_cells(OPEN, ["b"], "made by a test")
+    with pytest.raises(kit.KitError, match=r"^cell b in the kit's Liberty: unbalanced braces"):
+        kit.without_cells(GROUPS[:GROUPS.index("  cell (b)")] + "  cell (b)\n", ["b"],
+                          "made by a test")
+
+
+def test_group_text_through_its_closing_brace():
+    start = GROUPS.index("    pin (Y)")
+    end = GROUPS.index("\n  }\n  cell (", start)
+    assert kit.group_text(GROUPS, start) == GROUPS[start:end]
+    with pytest.raises(kit.KitError, match="^unbalanced braces in Liberty$"):
+        kit.group_text(OPEN, OPEN.index("  cell (b)"))
+    with pytest.raises(kit.KitError, match="^unbalanced braces in Liberty$"):
+        kit.group_text("  cell (b)\n", 0)
+
+
+@pytest.mark.parametrize("text, seconds", [
+    ("1ns", 1e-9), ("1ps", 1e-12), ("10ps", 1e-11), ("1.5 NS", 1.5 * 1e-9), ("1us", 1e-6),
+])
+def test_parse_unit(text, seconds):
+    assert kit.parse_unit(text) == seconds
+
+
+@pytest.mark.parametrize("text", ["ns", "1 s", "1nsec", "-1ns", ""])
+def test_garbled_unit_fails(text):
+    with pytest.raises(kit.KitError, match="unreadable unit"):
+        kit.parse_unit(text)

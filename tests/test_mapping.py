@@ -73,15 +73,8 @@ def kit_without(cells, folder):
     """The kit's typ Liberty without the given cells, so that OpenSTA links them from the
     written Liberty alone."""
     text = kit.kit_path("liberty", kit.corner("typ")).read_text()
-    pieces, last = [], 0
-    for match in re.finditer(r'\n[ \t]*cell\s*\(\s*"?(\w+)"?\s*\)', text):
-        if match.group(1) in cells:
-            group = kit._group_text(text, match.start() + 1)
-            pieces.append(text[last:match.start()])
-            last = match.start() + 1 + len(group)
-    pieces.append(text[last:])
     path = folder / "kit_rest.lib"
-    path.write_text("".join(pieces))
+    path.write_text(kit.without_cells(text, sorted(cells), "kit Liberty for a mapping test"))
     return path
 
 
@@ -261,6 +254,29 @@ def test_liberty_without_cells_fails(tmp_path, capsys):
     status, _, err = run_check([SAMPLE, "--liberty", empty, "--netlist", tmp_path / "out.v"],
                                capsys)
     assert status == 1 and "holds no cell" in err, err
+
+
+def twice(text):
+    start = text.index("  cell (sg13g2_dlhq_1)")
+    end = text.rindex("}")
+    return text[:end] + text[start:end] + text[end:]
+
+
+def truncated(text):
+    return text[:text.rindex("  }\n")]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (twice, "cell sg13g2_dlhq_1 is given twice"),
+    (truncated, "cell sg13g2_dlhq_1: unbalanced braces in Liberty"),
+])
+def test_garbled_cell_groups_fail(tmp_path, capsys, garble, message):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(garble(SAMPLE_LIBERTY.read_text()))
+    netlist = tmp_path / "out.v"
+    status, _, err = run_check([SAMPLE, "--liberty", garbled, "--netlist", netlist], capsys)
+    assert status == 1 and err == f"mapping: Liberty {garbled}: {message}\n", err
+    assert not netlist.exists()
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -380,46 +380,34 @@ def test_sdf_needs_sdc(tmp_path, capsys):
     assert capsys.readouterr().err.splitlines() == ["emit: --sdc is read only with --sdf"]
 
 
-# the cell groups cut from a Liberty text by brace matching
-LIBERTY = """library (kit) {
-  time_unit : "1ns";
-  cell (a) {
-    pin (A) { direction : input; }
-  }
-  cell (b) {
-    pin (Y) {
-      direction : output;
-      timing () { related_pin : "A"; }
-    }
-  }
-  cell ("c") {
-    area : 1;
-  }
-}
-"""
+def kit_twice(text, cell):
+    start = text.index(f"  cell ({cell})")
+    end = start + len(kit.group_text(text, start)) + 1
+    return text[:end] + text[start:end] + text[end:]
 
 
-@pytest.mark.parametrize("cells, kept", [
-    (["b"], ["a", '"c"']),
-    (["a", "c"], ["b"]),
-    (["c", "a"], ["b"]),
-    (["a", "b", "c"], []),
+# the kit's Liberty refused by its own reader, before OpenSTA runs
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: kit_twice(text, "sg13g2_dlhq_1"),
+     "cell sg13g2_dlhq_1 is given twice in the kit's Liberty"),
+    (lambda text: kit_twice(text, "sg13g2_inv_1"), "{kit}: cell sg13g2_inv_1 is given twice"),
+    (lambda text: text[:text.rindex("  }\n")],
+     "{kit}: cell sg13g2_xor2_1: unbalanced braces in Liberty"),
 ])
-def test_kit_copy_cuts_whole_groups(cells, kept):
-    copy = sdf.kit_copy(LIBERTY, cells, "made by a test")
-    assert copy.startswith("/* made by a test */\nlibrary (kit) {\n")
-    assert re.findall(r"^  cell \((\S+)\) \{$", copy, re.MULTILINE) == kept
-    assert copy.count("{") == copy.count("}")
-    assert copy.endswith("  }\n}\n") if kept else copy.endswith('"1ns";\n}\n')
+def test_garbled_kit_liberty_fails(tmp_path, capsys, monkeypatch, kit_text, garble, message):
+    build = make_build(tmp_path / "build")
+    garbled = tmp_path / "kit" / kit.kit_path("liberty", kit.corner("typ")).name
+    garbled.parent.mkdir()
+    garbled.write_text(garble(kit_text))
+    kit_path = kit.kit_path
+    monkeypatch.setattr(kit, "kit_path", lambda key, *arguments:
+                        garbled if key == "liberty" else kit_path(key, *arguments))
 
-
-def test_kit_copy_refuses_a_missing_or_open_cell():
-    with pytest.raises(sdf.SdfError, match=r"^cell d is not in the kit's Liberty$"):
-        sdf.kit_copy(LIBERTY, ["d"], "made by a test")
-    with pytest.raises(sdf.SdfError, match=r"^cell b is given twice in the kit's Liberty$"):
-        sdf.kit_copy(LIBERTY.replace("cell (a)", "cell (b)"), ["b"], "made by a test")
-    with pytest.raises(sdf.SdfError, match=r"^cell b in the kit's Liberty: unbalanced braces"):
-        sdf.kit_copy(LIBERTY[:LIBERTY.index('  }\n  cell ("c")')], ["b"], "made by a test")
+    assert emit_sdf(build) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"emit: {message.format(kit=garbled)}\n"
+    assert leftovers(build) == []
 
 
 @pytest.mark.parametrize("text, top", [

@@ -14,7 +14,6 @@ from .. import files, kit
 SCRIPT = Path(__file__).resolve().parents[1] / "yosys" / "map.ys"
 TIMEOUT = 300
 
-CELL = re.compile(r'^[ \t]*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', re.MULTILINE)
 SEQUENTIAL = re.compile(r"^[ \t]*(ff|latch|ff_bank|latch_bank|statetable)\s*\(", re.MULTILINE)
 HEADER_NUMBER = r"^[ \t]*{name}\s*:\s*([-+0-9.eE]+)\s*;"
 
@@ -37,7 +36,8 @@ class MappingError(RuntimeError):
 
 
 def liberty_cells(path):
-    """Cell names of a Liberty file, each mapped to whether it holds a register group."""
+    """Text ahead of the first cell of a Liberty file, and its cell names, each mapped to
+    whether the cell holds a register group."""
     path = Path(path)
     if not path.is_file():
         raise MappingError(f"missing Liberty {path}")
@@ -45,14 +45,15 @@ def liberty_cells(path):
         text = path.read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise MappingError(f"unreadable Liberty {path}: {error}") from None
-    headers = list(CELL.finditer(text))
-    if not headers:
+    try:
+        groups = kit.cell_groups(text)
+    except kit.KitError as error:
+        raise MappingError(f"Liberty {path}: {error}") from None
+    if not groups:
         raise MappingError(f"Liberty {path} holds no cell")
-    cells = {}
-    for index, header in enumerate(headers):
-        end = headers[index + 1].start() if index + 1 < len(headers) else len(text)
-        cells[header.group(1)] = bool(SEQUENTIAL.search(text, header.end(), end))
-    return text[:headers[0].start()], cells
+    cells = {name: bool(SEQUENTIAL.search(group)) for name, group in groups.items()}
+    first = next(iter(groups.values()))
+    return text[:text.index(first)], cells
 
 
 def check_corner(header, corner, path):
