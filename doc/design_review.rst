@@ -45,7 +45,9 @@ The plan was checked against the specification by working concrete cases through
      - Linking only the characterised cells in sync and SDF turns tie cells and buffers into black boxes.
      - high
      - The kit's Liberty of the same corner is linked for the other cells, and every OpenSTA warning is an error.
-     - Not built (``open:sync``, ``open:sdf``).
+     - * tests/test_sdf.py (test_kit_copy_holds_every_other_cell, test_whole_kit_liberty_is_refused, test_failure_is_one_line_and_leaves_nothing)
+       * ``emit --sdf`` on the mapped sample design in CI
+       * sync not built (``open:sync``)
    * - R7
      - Resume keyed by cell and corner skips a second family and emits a cell without it.
      - medium
