@@ -472,3 +472,25 @@ a Liberty of another corner                   its nom_voltage or nom_temperature
 ABC's scorr step prints "The network is combinational" for every network without latches, which is every network that Yosys passes it here, and exactly that line is accepted. A register instance without loads is removed by Yosys, so u_open_s0 and u_open_s1 carry the keep attribute.
 
 ``python3 -m bumtbf.check.mapping tests/cases/sync_sample.v --liberty liberty/bumtbf_sample_typ.lib --corner typ`` at commit 88169e5, with Yosys 0.69, gave 30 registers of the written Liberty (29 sg13g2_dfrbp_1 and one sg13g2_dlhq_1) and 71 kit cells (28 sg13g2_tiehi, 15 sg13g2_xor2_1, 14 sg13g2_inv_1, 13 sg13g2_nand2_1 and one sg13g2_buf_1 on the feed-through in_clk_a_thru). Linked in OpenSTA 3.1.0 with the sample Liberty and a copy of the kit's typ Liberty without the two sample cells, the netlist read sync_top.sdc without an error or warning.
+
+With the library Liberty of the six cells (liberty/bumtbf_library_typ.lib, emitted from the build of commit 009fac6), the whole design mapped to 30 registers of the written Liberty (22 sg13g2_dfrbp_1, one sg13g2_dfrbp_2, six sg13g2_dfrbpq_1 and one sg13g2_dlhq_1) and 72 kit cells.
+
+SDF
+---
+
+``bumtbf emit --sdf NETLIST --sdc SDC --corner C`` writes build/sdf/TOP_C.sdf with OpenSTA's write_sdf, run from the template bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links every other cell from build/lib/C/kit_C.lib, a copy of the kit's Liberty of the same corner without the characterised cells. The kit's cells have no pg_pins, so the kit's whole Liberty makes OpenSTA warn (1110) for every characterised cell, and the copy avoids that without suppressing any message. Every warning or error that OpenSTA prints stops emit with one line, and neither the SDF nor the copy is written.
+
+Clear and preset arcs are enabled in delay calculation (sta_preset_clear_arcs_enabled), because write_sdf otherwise writes them as zero. write_sdf has no comment, so the PROGRAM field of the header names the kit's Liberty and the cells that were linked from it. The SDF takes the time unit of the written Liberty (1 ns), and its values carry four decimals, which resolve 0.1 ps. OpenSTA 3.1.0 writes the setup and hold of a register as separate SETUP and HOLD entries rather than SETUPHOLD, and does not write the non_seq checks of sg13g2_sdfbbp_1. After writing, OpenSTA reads the SDF back onto the same netlist, and every timing arc of each characterised register must appear in report_annotated_delay or report_annotated_check.
+
+The values are held to the written tables by tests/test_sdf.py on tests/cases/sdf_small.v with the committed sample Liberty. Each value is the table of liberty/bumtbf_sample_typ.lib interpolated by the project's own interpolation at the slew and load that report_dcalc gives for the instance, and must agree within half a unit of the SDF's last digit (0.05 ps). The table gives the figures of u_ff1 (sg13g2_dfrbp_1) from that test's setup at commit 9740d6f.
+
+==================  =========================================  ===========  ============
+entry               table and its variables                    SDF (ns)     by hand (ns)
+==================  =========================================  ===========  ============
+IOPATH CLK Q, rise  cell_rise at 100 ps and 3.197 fF           0.2207       0.220727
+IOPATH CLK Q, fall  cell_fall at 100 ps and 3.317 fF           0.2004       0.200357
+SETUP D, falling    fall_constraint at 19.28 ps (D), 100 ps    0.0984       0.098373
+HOLD D, falling     fall_constraint at 19.28 ps (D), 100 ps    -0.0058      -0.005800
+==================  =========================================  ===========  ============
+
+CI maps tests/cases/sync_sample.v with the freshly written sample Liberty, writes its SDF with tests/cases/sync_top.sdc and reads it back.
