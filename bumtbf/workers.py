@@ -108,13 +108,19 @@ def _interrupt(signal_number, frame):
 
 
 def _stop(pool, units, build):
-    # shutdown forgets the processes, so they are taken first
+    # shutdown forgets the processes and the manager thread, so they are taken first
     processes = list((pool._processes or {}).values())
+    manager = pool._executor_manager_thread
     pool.shutdown(wait=False, cancel_futures=True)
     for process in processes:
         process.terminate()
     for process in processes:
         process.join()
+
+    # Python 3.11 wakes a manager thread at exit, and one still closing its pipe then raises
+    # "handle is closed", so it is joined here once its workers are gone
+    if manager is not None:
+        manager.join()
 
     # a worker ended between writing and renaming leaves its partial file
     for cell, corner, family, _ in units:

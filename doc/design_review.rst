@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,8 @@ The plan was checked against the specification by working concrete cases through
      - medium
      - Each fake gives each kind its own boundary, the bound is tested with fixed figures at and past it, and the disturbance is a real boundary on both sides of the pushout. Each mended test was shown to fail once with the product code broken.
      - tests/test_check_constraints.py (test_non_seq_takes_the_larger_clock_level, test_bound, test_flip_flop_hold_is_the_stricter_of_pushout_and_disturbance, test_disturbance_just_past_the_bound_fails)
+   * - F14
+     - With eight characterisation workers loading the machine, char interrupted by SIGINT or SIGTERM printed a traceback from Python's exit hook after its one-line message. The hook of Python 3.11 wakes each executor manager thread, and one still closing its pipe raised "handle is closed".
+     - low
+     - The interrupt path joins the manager thread once the workers are gone.
+     - tests/test_workers.py (test_interrupted_run_leaves_no_manager_thread, which failed once in three runs before the fix, and test_char_ends_on_signal, which failed in the loaded run)

@@ -297,3 +297,21 @@ def test_worker_started_after_its_parent_ended_stops(guard):
     result = subprocess.run([sys.executable, "-c", code], env=environment(),
                             capture_output=True, text=True, timeout=30)
     assert (result.returncode, result.stdout, result.stderr) == (1, "", "")
+
+
+def test_interrupted_run_leaves_no_manager_thread(tmp_path):
+    # Python 3.11's exit hook wakes every live executor manager thread, and one that is still
+    # closing its pipe then raises "handle is closed" at exit, which printed a traceback under
+    # an interrupted char on a loaded machine
+    build = tmp_path / "build"
+    call = (f"import os, signal, threading, time\n"
+            f"from concurrent.futures import process as pool_module\n"
+            f"threading.Timer(2.0, os.kill, (os.getpid(), signal.SIGTERM)).start()\n"
+            f"try:\n"
+            f"    workers.run_units(test_workers.units({CELLS[:2]!r}), {str(build)!r}, 2)\n"
+            f"except workers.Interrupted:\n"
+            f"    pass\n"
+            f"print(sum(isinstance(thread, pool_module._ExecutorManagerThread) and "
+            f"thread.is_alive() for thread in threading.enumerate()))")
+    process = run_char(tmp_path, "sleeping_unit", [], call=call)
+    assert finished(process).splitlines()[-1] == "0"
