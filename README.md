@@ -16,7 +16,7 @@ The tests:
 
     python3 -m pip install -e . && python3 -m pytest -q
 
-`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures every setup, hold, recovery, removal and minimum pulse width again against the kit's own netlist, prints the open items and runs the sign-off.
+`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures every setup, hold, recovery, removal and minimum pulse width again against the kit's own netlist, maps the test design with Yosys, writes and reads back its SDF, prints the open items and runs the sign-off.
 
 ## Requirements
 
@@ -70,4 +70,4 @@ The library configuration, signoff/library.toml, judges every cell characterised
     bumtbf emit --liberty --specify --corner typ
     signoff run signoff/library.toml
 
-Its metastability report is committed as reports/metastability_library_typ.csv, the scan cells' figures with data through SCD as reports/scan_metastability_library_typ.csv, and its last verdict and figures are in the reference manual's results section.
+Its Liberty is committed as liberty/bumtbf_library_typ.lib, which CI maps the whole test design with because it characterises only the sample. Its metastability report is committed as reports/metastability_library_typ.csv, the scan cells' figures with data through SCD as reports/scan_metastability_library_typ.csv, and its last verdict and figures are in the reference manual's results section. The configuration holds all three files to the build.
