@@ -145,6 +145,17 @@ runs          13,600         17,030
 unit-seconds  13,400         25,056
 ============  =============  ===========
 
+The six cells were later characterised from scratch in one call each, with the same runs per unit. Both calls shared the machine with other work, so their times are upper bounds for an idle machine.
+
+===============  =======  =================================================  ==========
+tree             workers  other load                                         wall clock
+===============  =======  =================================================  ==========
+commit 009fac6   8        test suites of other branches for the first half   67 min
+commit f05bcc9   7        a constraint re-measurement, then a whole CI run    70 min
+===============  =======  =================================================  ==========
+
+In both calls the non_seq unit of sg13g2_sdfbbp_1 (848 runs) ended last.
+
 Single runs
 -----------
 

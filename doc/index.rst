@@ -281,7 +281,7 @@ Three more faults are planted by signoff, each a patch under tests/faults. tau_i
 Library results at typ
 ----------------------
 
-The library at typ holds all six cells of the first release. They were characterised from scratch with ``bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_sdfrbpq_1,sg13g2_sdfbbp_1 --jobs 8`` in the tree of commit 009fac6 (its measuring code, decks and settings are unchanged since), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending. The metastability reports of this build are byte-identical to those of the earlier build in the tree of commit cc9e0ac, and every family result of the CI sample, but for its run times, equals that of a build of commit 7a88d17 made at the same time. Folding the settling window and the index conversion into one function each therefore moved no figure.
+The library at typ holds all six cells of the first release. They were characterised from scratch with ``bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_sdfrbpq_1,sg13g2_sdfbbp_1 --jobs 8`` in the tree of commit 009fac6 (its measuring code, decks and settings are unchanged since), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending. The metastability reports of this build are byte-identical to those of the earlier build in the tree of commit cc9e0ac, and every family result of the CI sample, but for its run times, equals that of a build of commit 7a88d17 made at the same time. Folding the settling window and the index conversion into one function each therefore moved no figure. After the Liberty text helpers of kit.py became public (commit 9740d6f), which changes every family's inputs hash, the six cells were characterised again from scratch in the tree of commit f05bcc9 (``--jobs 7``). Every family result of the 72 units, but for its run times, equals that of the build of 009fac6, and the Liberty and both metastability reports emitted from it are byte-identical. The verdict below is that of ``signoff run signoff/library.toml`` on this second build, in the tree of commit 35f57d6.
 
 The run ended SIGNOFF FAIL on the goals check alone, and every other check passed or is open. The goals check fails because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
@@ -289,7 +289,7 @@ The run ended SIGNOFF FAIL on the goals check alone, and every other check passe
 check       verdict        items
 ==========  =============  ====================================================================================
 lock        PASS           2 of 2
-rebuilt     PASS           2 of 2 (reports/metastability_library_typ.csv, reports/scan_metastability_library_typ.csv)
+rebuilt     PASS           3 of 3 (liberty/bumtbf_library_typ.lib and the two metastability reports)
 liberty     OPEN           28 of 30. The two that fail are the fast and slow corners, both pending.
 reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
 logic       PASS           18 of 18
