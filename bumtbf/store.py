@@ -280,6 +280,10 @@ def _positive(value):
     return _finite(value) and value > 0
 
 
+def _not_negative(value):
+    return _finite(value) and value >= 0
+
+
 def _count(value):
     return not isinstance(value, bool) and isinstance(value, int) and value > 0
 
@@ -302,6 +306,7 @@ def _finite_or_null(value):
 
 # figure tests by the words that name them in a refusal
 KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
+         _not_negative: "a finite number of zero or more",
          _count: "a count", _reason: "a reason or null", _name: "a name",
          _boolean: "a boolean", _finite_or_null: "a finite number or null"}
 
@@ -350,7 +355,7 @@ def _check_edge(edge, where, tcq0):
 
     unseen = _group(edge, "unseen", where)
     for key in ("error", "error_relative"):
-        _figure(unseen, key, _finite, where, "unseen")
+        _figure(unseen, key, _not_negative, where, "unseen")
     _figure(unseen, "passed", _boolean, where, "unseen")
 
     check = _group(edge, "window_check", where)
@@ -468,6 +473,14 @@ def read(path, expected_hash=None):
         check_result(family, record["result"])
     except ValueError as error:
         raise StoreError(f"family file {path}: {error}") from None
+
+    # the figures of a metastability run name their cell too
+    result = record["result"]
+    if family == "scan_metastability":
+        result = result["metastability"]
+    if family in ("metastability", "scan_metastability") and result["cell"] != cell:
+        raise StoreError(f"family file {path} holds the metastability figures of "
+                         f"{result['cell']}, not of {cell}")
     return record
 
 

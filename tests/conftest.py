@@ -199,6 +199,7 @@ def make_preset_results():
         "SCE": {"rise_capacitance": 3.0e-15, "fall_capacitance": 2.9e-15},
         "SET_B": {"rise_capacitance": 5.2e-15, "fall_capacitance": 5.1e-15}})
     results["non_seq"] = non_seq_family()
+    results["metastability"] = metastability_family("sg13g2_sdfbbp_1")
     results["scan_metastability"] = {"metastability": results["metastability"],
                                      "balance": results["balance"]}
     return results

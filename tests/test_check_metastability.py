@@ -148,23 +148,6 @@ def test_model_without_a_miss_must_be_written(tmp_path, clean):
         judge_cell(write(tmp_path / "without.lib", {}), CELL, found, BALANCE, [], SETTINGS)
 
 
-def test_missing_window_check_cannot_run(clean, tmp_path, monkeypatch, capsys):
-    found, _, path = clean
-    del found["edges"]["rise"]["window_check"]
-    build = tmp_path / "build"
-    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
-    for family, result in (("metastability", found), ("balance", BALANCE)):
-        store.write(store.family_path(build, "typ", CELL, family),
-                    {"cell": CELL, "corner": "typ", "family": family, "hash": "hash",
-                     "result": result})
-    pending = tmp_path / "pending"
-    pending.write_text("open:sdf  not written\n")
-    assert metastability.main([str(path), "--cells", CELL, "--build", str(build),
-                               "--pending", str(pending)]) == 2
-    error = capsys.readouterr().err
-    assert error.startswith("metastability: cannot run: ") and "window_check" in error
-
-
 def test_listed_needs_the_exact_key_and_a_figure():
     rows = [(1, f"open:metastability:{CELL}", "balance tau 0 ps"),
             (2, f"open:metastability:{CELL}/rise", "no figure here")]
@@ -372,7 +355,24 @@ def test_attribute_items_refuse_a_family_that_misses(clean):
         attribute_items(None, found, BALANCE, SETTINGS)
 
 
-# garbled families
+# garbled families, refused by the store on the check's read
+
+def run_on_stored(found, tmp_path, monkeypatch, capsys, path):
+    build = tmp_path / "build"
+    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
+    for family, result in (("metastability", found), ("balance", BALANCE)):
+        store.write(store.family_path(build, "typ", CELL, family),
+                    {"cell": CELL, "corner": "typ", "family": family, "hash": "hash",
+                     "result": result})
+    pending = tmp_path / "pending"
+    pending.write_text("open:sdf  not written\n")
+    status = metastability.main([str(path), "--cells", CELL, "--build", str(build),
+                                 "--pending", str(pending)])
+    error = capsys.readouterr().err
+    assert status == 2 and error.startswith("metastability: cannot run: "), error
+    assert error.count("\n") == 1 and "Traceback" not in error
+    return error
+
 
 @pytest.mark.parametrize("unseen", [
     {"passed": True},
@@ -382,44 +382,37 @@ def test_attribute_items_refuse_a_family_that_misses(clean):
     {"passed": True, "error": 0.354e-12, "error_relative": float("nan")},
     {"passed": True, "error": -0.354e-12, "error_relative": 0.000327},
 ])
-def test_unseen_block_without_its_figures_cannot_run(clean, unseen):
+def test_unseen_block_without_its_figures_cannot_run(clean, tmp_path, monkeypatch, capsys,
+                                                     unseen):
     found, _, path = clean
     found["edges"]["fall"]["unseen"] = unseen
-    with pytest.raises(MetastabilityCheckError, match="data fall"):
-        judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+    assert "data fall" in run_on_stored(found, tmp_path, monkeypatch, capsys, path)
 
 
-@pytest.mark.parametrize("garble", [
-    lambda found: found.update(edges=[found["edges"]["rise"], found["edges"]["fall"]]),
-    lambda found: found.clear() or found.update(cell=CELL, tcq0=203.4e-12, edges="none"),
+def test_missing_window_check_cannot_run(clean, tmp_path, monkeypatch, capsys):
+    found, _, path = clean
+    del found["edges"]["rise"]["window_check"]
+    error = run_on_stored(found, tmp_path, monkeypatch, capsys, path)
+    assert "data rise has no window_check" in error
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda found: found.update(edges=[found["edges"]["rise"], found["edges"]["fall"]]),
+     "no rise and fall edges"),
+    (lambda found: found.clear() or found.update(cell=CELL, tcq0=203.4e-12, edges="none"),
+     "no rise and fall edges"),
+    (lambda found: found.update(cell="sg13g2_dfrbp_2"), "figures of sg13g2_dfrbp_2"),
 ])
-def test_garbled_family_cannot_run(clean, garble):
+def test_garbled_family_cannot_run(clean, tmp_path, monkeypatch, capsys, garble, message):
     found, _, path = clean
     garble(found)
-    with pytest.raises(MetastabilityCheckError):
-        judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+    assert message in run_on_stored(found, tmp_path, monkeypatch, capsys, path)
 
 
-def test_family_that_is_not_a_record_cannot_run(clean):
+def test_family_that_is_not_a_record_cannot_run(clean, tmp_path, monkeypatch, capsys):
     _, _, path = clean
-    with pytest.raises(MetastabilityCheckError):
-        judge_cell(path, CELL, ["not", "a", "record"], BALANCE, [], SETTINGS)
-
-
-def test_main_reports_a_garbled_family_as_cannot_run(clean, tmp_path, monkeypatch, capsys):
-    found, _, path = clean
-    found["edges"]["rise"]["unseen"] = {"passed": True}
-    families = {"metastability": found, "balance": BALANCE}
-    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
-    monkeypatch.setattr(store, "read", lambda family_path, expected: {
-        "result": families[family_path.stem]})
-    pending = tmp_path / "pending"
-    pending.write_text("open:sdf  not written\n")
-    assert metastability.main([str(path), "--cells", CELL, "--build", str(tmp_path / "build"),
-                               "--pending", str(pending)]) == 2
-    error = capsys.readouterr().err
-    assert error.startswith("metastability: cannot run: ") and error.count("\n") == 1
-    assert "data rise" in error and "Traceback" not in error
+    error = run_on_stored(["not", "a", "record"], tmp_path, monkeypatch, capsys, path)
+    assert "not an object" in error
 
 
 def test_main_fails_on_a_stale_row(clean, tmp_path, monkeypatch, capsys):

@@ -493,6 +493,11 @@ def failed_unseen(results):
     fitted(results)["unseen"].update(error=3.1e-12, error_relative=0.061, passed=False)
 
 
+def exact_unseen(results):
+    # an unseen error of exactly zero is the edge of the rule, and is read
+    fitted(results)["unseen"].update(error=0.0, error_relative=0.0)
+
+
 def both_fitted(results):
     results["metastability"]["edges"]["fall"] = fitted_edge()
 
@@ -506,7 +511,8 @@ def negative_delta0(results):
 
 
 @pytest.mark.parametrize("change", [None, edge_without_master, window_check_off,
-                                    failed_unseen, both_fitted, both_rejected, negative_delta0])
+                                    failed_unseen, exact_unseen, both_fitted, both_rejected,
+                                    negative_delta0])
 def test_metastability_as_the_run_writes_it_is_read(tmp_path, results, change):
     if change:
         change(results)

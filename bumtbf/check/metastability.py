@@ -31,24 +31,17 @@ def window_items(written, metastability, settings):
     larger tau and the mean window)."""
     section = settings["metastability"]
     tau_limit, window_limit = section["window_check_tau"], section["window_check_window"]
-    checks = {}
-    for edge in model.EDGES:
-        check = metastability["edges"][edge].get("window_check")
-        if not isinstance(check, dict):
-            raise MetastabilityCheckError(f"data {edge} has no window check")
-        checks[edge] = check
+    checks = {edge: metastability["edges"][edge]["window_check"] for edge in model.EDGES}
     items = []
     for edge in model.EDGES:
         items.append(item(f"tau of data {edge}", written.edges[edge].tau,
-                          checks[edge].get("tau"), tau_limit))
+                          checks[edge]["tau"], tau_limit))
         items.append(item(f"window of data {edge}", written.edges[edge].window,
-                          checks[edge].get("window"), window_limit))
+                          checks[edge]["window"], window_limit))
     items.append(item("cell tau", written.tau,
-                      fit.cell_tau(checks["rise"].get("tau"), checks["fall"].get("tau")),
-                      tau_limit))
+                      fit.cell_tau(checks["rise"]["tau"], checks["fall"]["tau"]), tau_limit))
     items.append(item("cell window", written.window,
-                      fit.cell_window(checks["rise"].get("window"),
-                                      checks["fall"].get("window")),
+                      fit.cell_window(checks["rise"]["window"], checks["fall"]["window"]),
                       window_limit))
     return items
 
@@ -132,30 +125,6 @@ def stale_rows(rows, cell, misses):
     return lines
 
 
-def check_shape(cell, metastability):
-    if not isinstance(metastability, dict):
-        raise MetastabilityCheckError(f"{cell}: metastability result is "
-                                      f"{type(metastability).__name__}, not a record")
-    if metastability.get("cell") != cell:
-        raise MetastabilityCheckError(f"{cell}: metastability result is of "
-                                      f"{metastability.get('cell')!r}")
-    if not isinstance(metastability.get("edges", {}), dict):
-        raise MetastabilityCheckError(f"{cell}: metastability edges are "
-                                      f"{type(metastability['edges']).__name__}, not a record")
-
-
-def unseen_figures(cell, edge, unseen):
-    figures = []
-    for key in ("error", "error_relative"):
-        value = unseen.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value < 0:
-            raise MetastabilityCheckError(f"{cell} data {edge}: unseen {key} is {value!r}, "
-                                          f"not a number of zero or more")
-        figures.append(value)
-    return figures
-
-
 def window_line(cell, entry):
     return (f"{cell} {entry['name']}: written {entry['written'] * 1e12:.4g} ps, window "
             f"check {entry['measured'] * 1e12:.4g} ps, {entry['difference'] * 100:+.2f} "
@@ -173,7 +142,6 @@ def judge_cell(liberty, cell, metastability, balance, rows, settings):
     """Lines and failures of one cell. A model that misses must be left out of the written
     library and listed by name, a written model must match its window check and its families,
     and every pending row of the cell must name a miss."""
-    check_shape(cell, metastability)
     lines, failures = [], []
     misses = model.judge(metastability, balance, settings)
     try:
@@ -219,7 +187,8 @@ def judge_cell(liberty, cell, metastability, balance, rows, settings):
 
         # unseen points and balance tau
         for edge in model.EDGES:
-            error, relative = unseen_figures(cell, edge, metastability["edges"][edge]["unseen"])
+            unseen = metastability["edges"][edge]["unseen"]
+            error, relative = unseen["error"], unseen["error_relative"]
             tau = metastability["edges"][edge]["tau"]
             lines.append(f"{cell} data {edge}: unseen points worst {error * 1e12:.2f} ps "
                          f"({relative * 100:.2f} percent), tau {tau * 1e12:.2f} ps "
