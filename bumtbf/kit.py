@@ -77,6 +77,21 @@ def check_section(corner_, settings=None):
         raise KitError(f"cornerMOSlv has no section {corner_.section}")
 
 
+_HEADER_NUMBER = r"^[ \t]*{name}\s*:\s*([-+0-9.eE]+)\s*;"
+
+
+def check_liberty_corner(text, corner_, path):
+    """A Liberty's nominal supply and temperature must be the corner's."""
+    for name, expected in (("nom_voltage", corner_.vdd), ("nom_temperature", corner_.temperature)):
+        match = re.search(_HEADER_NUMBER.format(name=name), text, re.MULTILINE)
+        if not match:
+            raise KitError(f"Liberty {path} has no {name}")
+        value = float(match.group(1))
+        if abs(value - expected) > 1e-9 * max(1.0, abs(expected)):
+            raise KitError(f"Liberty {path} has {name} {value:g}, corner {corner_.name} "
+                           f"has {expected:g}")
+
+
 CELL_HEADER = r"^[ \t]*cell\s*\(\s*\"?{name}\"?\s*\)"
 _BRACES = re.compile(r"[{}]")
 

@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import re
 import subprocess
@@ -15,7 +14,6 @@ SCRIPT = Path(__file__).resolve().parents[1] / "yosys" / "map.ys"
 TIMEOUT = 300
 
 SEQUENTIAL = re.compile(r"^[ \t]*(ff|latch|ff_bank|latch_bank|statetable)\s*\(", re.MULTILINE)
-HEADER_NUMBER = r"^[ \t]*{name}\s*:\s*([-+0-9.eE]+)\s*;"
 
 # log lines that fail the mapping
 PROBLEMS = [
@@ -54,18 +52,6 @@ def liberty_cells(path):
     cells = {name: bool(SEQUENTIAL.search(group)) for name, group in groups.items()}
     first = next(iter(groups.values()))
     return text[:text.index(first)], cells
-
-
-def check_corner(header, corner, path):
-    """The written Liberty's nominal supply and temperature must be the corner's."""
-    for name, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temperature)):
-        match = re.search(HEADER_NUMBER.format(name=name), header, re.MULTILINE)
-        if not match:
-            raise MappingError(f"Liberty {path} has no {name}")
-        value = float(match.group(1))
-        if not math.isclose(value, expected, rel_tol=1e-9, abs_tol=1e-9):
-            raise MappingError(f"Liberty {path} has {name} {value:g}, corner {corner.name} "
-                               f"has {expected:g}")
 
 
 def first_problem(log):
@@ -155,7 +141,10 @@ def map_design(rtl, liberty, corner_name, netlist, timeout=TIMEOUT):
         raise MappingError(str(error)) from None
 
     header, written = liberty_cells(liberty)
-    check_corner(header, corner, liberty)
+    try:
+        kit.check_liberty_corner(header, corner, liberty)
+    except kit.KitError as error:
+        raise MappingError(str(error)) from None
     _, kit_cells = liberty_cells(kit_liberty)
 
     with tempfile.TemporaryDirectory(prefix="bumtbf_map_") as folder:
