@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -306,11 +307,111 @@ def test_unknown_corner_fails(tmp_path, capsys):
     assert status == 1 and "unknown corner 'nokit'" in err, err
 
 
-def test_failed_mapping_removes_an_old_netlist(tmp_path, capsys):
+# an old netlist and the inputs stay as they were
+
+OLD_NETLIST = b"module old_top; endmodule\n"
+
+
+def copied_inputs(folder):
+    rtl, liberty = folder / "sync_sample.v", folder / "sample_typ.lib"
+    shutil.copyfile(SAMPLE, rtl)
+    shutil.copyfile(TOP, folder / TOP.name)
+    shutil.copyfile(SAMPLE_LIBERTY, liberty)
+    return rtl, liberty
+
+
+def broken_yosys(folder, monkeypatch):
+    bin_folder = folder / "bin"
+    bin_folder.mkdir()
+    monkeypatch.setenv("PATH", f"{fake_yosys(bin_folder, 'exit 3')}:/usr/bin:/bin")
+
+
+@pytest.mark.parametrize("failure, message", [
+    ("missing rtl", "missing design"),
+    ("missing liberty", "missing Liberty"),
+    ("unknown corner", "unknown corner 'nokit'"),
+    ("other corner", "corner fast has 1.32"),
+    ("broken yosys", "yosys ended with status 3"),
+    ("unmapped register", "a register that sample_typ.lib does not hold"),
+])
+def test_failed_mapping_keeps_an_old_netlist(tmp_path, capsys, monkeypatch, failure, message):
+    rtl, liberty = copied_inputs(tmp_path)
+    corner = "typ"
+    if failure == "missing rtl":
+        rtl = tmp_path / "none.v"
+    elif failure == "missing liberty":
+        liberty = tmp_path / "none.lib"
+    elif failure == "unknown corner":
+        corner = "nokit"
+    elif failure == "other corner":
+        corner = "fast"
+    elif failure == "broken yosys":
+        broken_yosys(tmp_path, monkeypatch)
+    else:
+        shutil.copyfile(TOP, rtl)
     netlist = tmp_path / "out.v"
-    netlist.write_text("module old; endmodule\n")
-    status, _, _ = run_check([TOP, "--liberty", SAMPLE_LIBERTY, "--netlist", netlist], capsys)
-    assert status == 1 and not netlist.exists()
+    netlist.write_bytes(OLD_NETLIST)
+    status, out, err = run_check([rtl, "--liberty", liberty, "--corner", corner,
+                                  "--netlist", netlist], capsys)
+    assert status == 1 and out == "" and err.count("\n") == 1 and message in err, err
+    assert netlist.read_bytes() == OLD_NETLIST
+    assert sorted(path.name for path in tmp_path.iterdir() if path.name != "bin") == \
+        sorted(["out.v", "sample_typ.lib", "sync_sample.v", "sync_top.v"])
+
+
+def test_passed_mapping_replaces_an_old_netlist(tmp_path, capsys):
+    rtl, liberty = copied_inputs(tmp_path)
+    netlist = tmp_path / "out.v"
+    netlist.write_bytes(OLD_NETLIST)
+    status, _, err = run_check([rtl, "--liberty", liberty, "--netlist", netlist], capsys)
+    assert status == 0, err
+    assert "sg13g2_dfrbp_1 u_two_s0" in netlist.read_text()
+    assert not (tmp_path / "out.v.partial").exists()
+
+
+@pytest.mark.parametrize("which", ["rtl", "liberty", "rtl by a link", "liberty by a hard link",
+                                   "liberty by another spelling"])
+def test_netlist_that_is_an_input_is_refused(tmp_path, capsys, which):
+    rtl, liberty = copied_inputs(tmp_path)
+    if which == "rtl":
+        netlist, refused = rtl, rtl
+    elif which == "liberty":
+        netlist, refused = liberty, liberty
+    elif which == "rtl by a link":
+        netlist, refused = tmp_path / "link.v", rtl
+        netlist.symlink_to(rtl)
+    elif which == "liberty by a hard link":
+        netlist, refused = tmp_path / "hard.v", liberty
+        os.link(liberty, netlist)
+    else:
+        (tmp_path / "sub").mkdir()
+        netlist, refused = tmp_path / "sub" / ".." / liberty.name, liberty
+    before = {path: path.read_bytes() for path in (rtl, liberty)}
+    status, out, err = run_check([rtl, "--liberty", liberty, "--netlist", netlist], capsys)
+    assert status == 1 and out == "" and err.count("\n") == 1, err
+    assert err.startswith(f"mapping: the netlist {netlist} is the ") and str(refused) in err, err
+    assert {path: path.read_bytes() for path in (rtl, liberty)} == before
+
+
+def test_netlist_that_is_the_kit_liberty_is_refused(tmp_path, capsys, monkeypatch):
+    # a copy stands in for the kit's Liberty so that the kit is never at risk
+    kit_copy = tmp_path / "kit_typ.lib"
+    shutil.copyfile(kit.kit_path("liberty", kit.corner("typ")), kit_copy)
+    monkeypatch.setattr(mapping.kit, "kit_path", lambda key, corner=None: kit_copy)
+    rtl, liberty = copied_inputs(tmp_path)
+    before = kit_copy.read_bytes()
+    status, _, err = run_check([rtl, "--liberty", liberty, "--netlist", kit_copy], capsys)
+    assert status == 1 and err == f"mapping: the netlist {kit_copy} is the kit Liberty " \
+        f"{kit_copy}\n", err
+    assert kit_copy.read_bytes() == before
+
+
+def test_netlist_that_is_a_folder_is_refused(tmp_path, capsys):
+    rtl, liberty = copied_inputs(tmp_path)
+    folder = tmp_path / "out.v"
+    folder.mkdir()
+    status, _, err = run_check([rtl, "--liberty", liberty, "--netlist", folder], capsys)
+    assert status == 1 and err == f"mapping: {folder} is a folder\n", err
 
 
 # Yosys itself
@@ -386,3 +487,4 @@ def test_yosys_that_hangs_fails(tmp_path, monkeypatch):
 def test_log_lines(line, fails):
     log = f"1. Executing SYNTH pass.\n{line}\nEnd of script.\n"
     assert (first_problem(log) == line) is fails
+

@@ -121,14 +121,30 @@ def classify(cells, written, kit_cells, liberty):
     return registers, others
 
 
-def map_design(rtl, liberty, corner_name, netlist, timeout=TIMEOUT):
-    """Map rtl with Yosys, check every register and write the netlist, or leave none."""
-    netlist = Path(netlist)
+def same_file(first, second):
     try:
-        netlist.unlink(missing_ok=True)
-    except OSError as error:
-        raise MappingError(f"cannot remove the old netlist {netlist}: {error.strerror}") from None
+        return first.resolve() == second.resolve() or os.path.samefile(first, second)
+    except (OSError, RuntimeError):
+        return False
+
+
+def check_netlist(netlist, inputs):
+    """Refuse a netlist path that is a folder or one of the run's inputs."""
+    for name, path in inputs.items():
+        if same_file(netlist, path):
+            raise MappingError(f"the netlist {netlist} is the {name} {path}")
+    try:
+        files.check_destination(netlist)
+    except files.FolderError as error:
+        raise MappingError(str(error)) from None
+
+
+def map_design(rtl, liberty, corner_name, netlist, timeout=TIMEOUT):
+    """Map rtl with Yosys, check every register and write the netlist. A failed run leaves
+    an earlier netlist as it was."""
+    netlist = Path(netlist)
     rtl, liberty = Path(rtl).resolve(), Path(liberty).resolve()
+    check_netlist(netlist, {"design": rtl, "written Liberty": liberty, "Yosys script": SCRIPT})
     if not rtl.is_file():
         raise MappingError(f"missing design {rtl}")
     # read_slang takes its arguments unquoted
@@ -139,6 +155,7 @@ def map_design(rtl, liberty, corner_name, netlist, timeout=TIMEOUT):
         kit_liberty = kit.kit_path("liberty", corner)
     except kit.KitError as error:
         raise MappingError(str(error)) from None
+    check_netlist(netlist, {"kit Liberty": kit_liberty})
 
     header, written = liberty_cells(liberty)
     try:
