@@ -429,6 +429,19 @@ def test_cell_warning_fails(tmp_path, capsys):
     assert not netlist.exists()
 
 
+@pytest.mark.parametrize("text", ["", "// no module here\n"])
+def test_empty_design_reports_the_slang_warning(tmp_path, capsys, text):
+    design = tmp_path / "empty.v"
+    design.write_text(text)
+    netlist = tmp_path / "out.v"
+    status, _, err = run_check([design, "--liberty", SAMPLE_LIBERTY, "--netlist", netlist],
+                               capsys)
+    assert status == 1
+    assert err == "mapping: yosys: warning: no top-level modules found in design " \
+        "[-Wmissing-top]\n", err
+    assert not netlist.exists()
+
+
 def fake_yosys(folder, body):
     path = folder / "yosys"
     path.write_text("#!/bin/sh\n" + body + "\n")
@@ -478,6 +491,9 @@ def test_yosys_that_hangs_fails(tmp_path, monkeypatch):
     ("Warnings: 1 unique messages, 1 total", True),
     ("top.v:3:5: warning: implicit net declared for 'x' [-Wimplicit-net-port]", True),
     ("top.v:3:5: error: unknown module 'x'", True),
+    ("warning: no top-level modules found in design [-Wmissing-top]", True),
+    ("error: no such file or directory: 'x.v'", True),
+    ("fatal error: too many errors emitted, stopping now", True),
     ("Build succeeded: 0 errors, 0 warnings", False),
     ("Build succeeded: 0 errors, 1 warning", True),
     ("Build failed: 1 error, 0 warnings", True),
@@ -488,3 +504,11 @@ def test_log_lines(line, fails):
     log = f"1. Executing SYNTH pass.\n{line}\nEnd of script.\n"
     assert (first_problem(log) == line) is fails
 
+
+def test_slang_message_comes_ahead_of_its_summary():
+    log = ("3. Executing SLANG frontend.\n"
+           "warning: no top-level modules found in design [-Wmissing-top]\n\n"
+           "Build succeeded: 0 errors, 1 warning\n")
+    assert first_problem(log) == "warning: no top-level modules found in design [-Wmissing-top]"
+    assert first_problem(log.replace("warning: no top", "note: no top")) == \
+        "Build succeeded: 0 errors, 1 warning"

@@ -20,7 +20,7 @@ PROBLEMS = [
     re.compile(r"^ERROR:"),
     re.compile(r"^Warning:"),
     re.compile(r"^Warnings: \d+ unique"),
-    re.compile(r"^\S+:\d+:\d+: (error|warning):"),
+    re.compile(r"^(\S+:\d+:\d+: )?(fatal error|error|warning):"),
     re.compile(r"^Build (succeeded|failed): (?!0 errors, 0 warnings)"),
     re.compile(r"^ABC: .*\b(Warning|Error|ERROR)\b"),
 ]
