@@ -78,3 +78,55 @@ def test_key_given_twice_is_refused(tmp_path, capsys):
 def test_keys_that_differ_only_past_a_prefix_are_distinct(tmp_path):
     listed = rows("open:sync  not built\nopen:sync:mtbf_by_hand  needs sync\n", tmp_path)
     assert [key for _, key, _ in listed] == ["open:sync", "open:sync:mtbf_by_hand"]
+
+
+# the key's grammar
+
+@pytest.mark.parametrize("key", [
+    "library:liberty:fast/present",
+    "open:metastability:sg13g2_dfrbpq_1/fall",
+    "open:review:sync_stage_rules",
+    "open:power:all",
+    "uart-dense:goals:core_area_um2",
+    "early/uart:sdc:driver/*",
+    "*:lint",
+])
+def test_key_of_the_grammar_is_read(key, tmp_path):
+    assert [found for _, found, _ in rows(f"{key}  not met yet\n", tmp_path)] == [key]
+
+
+@pytest.mark.parametrize("row, message", [
+    ("open sync  not built", "the key 'open' has no CHECK"),
+    ("open  not built", "the key 'open' has no CHECK"),
+    ("open:sync:mtbf:by_hand  needs sync", "the key 'open:sync:mtbf:by_hand' has 4 parts"),
+    ("OPEN:SYNC  not built", "the key 'OPEN:SYNC' is not lower case"),
+    ("open:Sync  not built", "the key 'open:Sync' is not lower case"),
+    ("open:sync/  not built", "the part 'sync/' of the key 'open:sync/' ends with '/'"),
+    ("open:/sync  not built", "the part '/sync' of the key 'open:/sync' starts with '/'"),
+    ("open:a//b  not built", "the part 'a//b' of the key 'open:a//b' holds '//'"),
+    ("open:sync:  not built", "the key 'open:sync:' has an empty part"),
+    ("open::sync  not built", "the key 'open::sync' has an empty part"),
+    (":sync  not built", "the key ':sync' has an empty part"),
+    ("open:*:all  not built", "the key 'open:*:all' has '*' in its CHECK"),
+    ("open:sync#1  not built", "the key 'open:sync#1' holds '#'"),
+    ("open:sdf", "no reason after the key 'open:sdf'"),
+])
+def test_row_outside_the_grammar_is_refused(row, message, tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text(f"open:sdf  not written\n\n{row}\n")
+    with pytest.raises(pending.PendingError) as caught:
+        pending.read(path)
+    assert str(caught.value) == f"{path}:3: unreadable row {row!r}: {message}, expected " \
+        "NAME:CHECK or NAME:CHECK:ITEM in lower case and then the reason"
+    assert pending.main([str(path)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and f"{path}:3: " in error
+
+
+def test_key_differing_only_in_case_is_refused_as_a_duplicate(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text("open:sync  not built\nopen:sheet  not built\nOPEN:SYNC  not built\n")
+    with pytest.raises(pending.PendingError) as caught:
+        pending.read(path)
+    assert str(caught.value) == f"{path}:3: OPEN:SYNC is open:sync of line 1 given twice, " \
+        "since keys are compared case-folded"

@@ -13,7 +13,8 @@ ACCURACY = {
     "tau_agreement": "tau agreement",
     "tau_methods": "tau agreement",
 }
-KEY = re.compile(r"^[A-Za-z0-9_.*-]+(:[A-Za-z0-9_.*/+-]+)*$")
+KEY_CHARACTERS = re.compile(r"[A-Za-z0-9_.*/+:-]")
+EXPECTED = "expected NAME:CHECK or NAME:CHECK:ITEM in lower case and then the reason"
 MEASURED = re.compile(r"\d+(\.\d+)?\s*(%|percent|ps)")
 
 
@@ -37,15 +38,51 @@ def read(path):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
-        if len(parts) < 2 or not KEY.match(parts[0]):
-            raise PendingError(f"{path}:{number}: unreadable row {line!r}")
         key = parts[0]
-        if key in first:
-            raise PendingError(f"{path}:{number}: {key} given twice, at lines {first[key]} "
-                               f"and {number}")
-        first[key] = number
+        problem = key_problem(key) if len(parts) == 2 else f"no reason after the key {key!r}"
+        if problem:
+            raise PendingError(f"{path}:{number}: unreadable row {line.strip()!r}: {problem}, "
+                               f"{EXPECTED}")
+
+        # a key in upper case is refused below, but a twin in another case is named as such
+        folded = key.casefold()
+        if folded in first:
+            earlier, line_number = first[folded]
+            if earlier == key:
+                raise PendingError(f"{path}:{number}: {key} given twice, at lines "
+                                   f"{line_number} and {number}")
+            raise PendingError(f"{path}:{number}: {key} is {earlier} of line {line_number} "
+                               f"given twice, since keys are compared case-folded")
+        first[folded] = key, number
+        if key != key.lower():
+            raise PendingError(f"{path}:{number}: unreadable row {line.strip()!r}: the key "
+                               f"{key!r} is not lower case, {EXPECTED}")
         rows.append((number, key, parts[1].strip()))
     return rows
+
+
+def key_problem(key):
+    """What keeps a key out of NAME:CHECK[:ITEM], case aside, or None."""
+    parts = key.split(":")
+    if len(parts) == 1:
+        return f"the key {key!r} has no CHECK"
+    if len(parts) > 3:
+        return f"the key {key!r} has {len(parts)} parts"
+    if "" in parts:
+        return f"the key {key!r} has an empty part"
+    stray = next((character for character in key if not KEY_CHARACTERS.match(character)), None)
+    if stray:
+        return f"the key {key!r} holds {stray!r}"
+    if "*" in parts[1]:
+        return f"the key {key!r} has '*' in its CHECK"
+    for part in parts:
+        if part.endswith("/"):
+            return f"the part {part!r} of the key {key!r} ends with '/'"
+        if part.startswith("/"):
+            return f"the part {part!r} of the key {key!r} starts with '/'"
+        if "//" in part:
+            return f"the part {part!r} of the key {key!r} holds '//'"
+    return None
 
 
 def waived_accuracy(rows):
