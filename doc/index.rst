@@ -450,7 +450,7 @@ tests/cases/sync_sample.v defines SAMPLE_CELLS and includes the design, so that 
 Mapping
 ^^^^^^^
 
-``python3 -m bumtbf.check.mapping RTL --liberty WRITTEN --corner C --netlist OUT`` maps a design with Yosys by the script bumtbf/yosys/map.ys. Yosys reads the cell interfaces of the written Liberty first and then those of the kit's Liberty of the same corner, so an instantiated cell that both hold keeps the written interface. The RTL is read with read_slang and flattened. dfflibmap maps inferred registers to written cells, abc maps logic to the kit's Liberty, and hilomap and insbuf place the kit's sg13g2_tiehi, sg13g2_tielo and sg13g2_buf_1. Yosys's abc hangs on a long TMPDIR, so it is run with TMPDIR=/tmp. The netlist is written only when the check passes, and a netlist left from an earlier run is removed first.
+``python3 -m bumtbf.check.mapping RTL --liberty WRITTEN --corner C --netlist OUT`` maps a design with Yosys by the script bumtbf/yosys/map.ys. Yosys reads the cell interfaces of the written Liberty first and then those of the kit's Liberty of the same corner, so an instantiated cell that both hold keeps the written interface. The RTL is read with read_slang and flattened. dfflibmap maps inferred registers to written cells, abc maps logic to the kit's Liberty, and hilomap and insbuf place the kit's sg13g2_tiehi, sg13g2_tielo and sg13g2_buf_1. Yosys's abc hangs on a long TMPDIR, so it is run with TMPDIR=/tmp. The netlist is written only when the check passes, by a temporary file renamed into place, so a failed run leaves the netlist of an earlier run as it was. A netlist path that is the design, the written Liberty, the kit's Liberty or a folder is refused before Yosys runs.
 
 The check fails with a one-line message and status 1 in each of these cases.
 
