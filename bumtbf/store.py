@@ -236,10 +236,17 @@ def _largest(name, values, largest, verb="reaches"):
 
 def _check_table_figures(where, name, timing_type, axis_1, axis_2, rows):
     values = rows if axis_2 is None else [value for row in rows for value in row]
-    _largest(f"{where} index_1", axis_1, LARGEST_TIME)
+    indices = [("index_1", axis_1, LARGEST_TIME, "transition")]
     if axis_2 is not None:
-        loads = timing_type in DELAY_TYPES
-        _largest(f"{where} index_2", axis_2, LARGEST_CAPACITANCE if loads else LARGEST_TIME)
+        indices.append(("index_2", axis_2, LARGEST_CAPACITANCE, "load")
+                       if timing_type in DELAY_TYPES
+                       else ("index_2", axis_2, LARGEST_TIME, "transition"))
+
+    # transitions and loads are positive, and an index rises, so its first point is checked
+    for index, axis, largest, kind in indices:
+        _largest(f"{where} {index}", axis, largest)
+        if not axis[0] > 0:
+            raise ValueError(f"{where} {index} holds {axis[0]:g}, not a positive {kind}")
     _largest(f"{where} {name} values", values, LARGEST_TIME, "reach")
 
     # delays, transitions and pulse widths must be positive, while hold and removal can be

@@ -645,3 +645,31 @@ def test_same_condition_twice_raises(tmp_path, header, corner):
     with pytest.raises(LibertyError, match="when SCE given twice"):
         write_library(tmp_path / "scan.lib", header, corner, [(scan, families)],
                       generator=GENERATOR)
+
+
+# a transition or load index at or below zero never reaches the Liberty
+
+@pytest.mark.parametrize("family, index, kind", [("delay", "index_1", "transition"),
+                                                 ("delay", "index_2", "load"),
+                                                 ("constraint_setup_rise", "index_1",
+                                                  "transition"),
+                                                 ("constraint_hold_fall", "index_2",
+                                                  "transition")])
+@pytest.mark.parametrize("first, text", [(-18.6e-12, "-1.86e-11"), (0.0, "0")])
+def test_emit_refuses_an_index_that_is_not_positive(characterised, capsys, family, index,
+                                                    kind, first, text):
+    from bumtbf import cli
+
+    found = make_preset_results()[family]
+    found["arcs"][0][index][0] = first
+    path = store.family_path(characterised, "typ", CELL, family)
+    store.write(path, {"cell": CELL, "corner": "typ", "family": family, "runs": 1,
+                       "seconds": 0.1, "hash": store.inputs_hash(CELL, "typ", family),
+                       "result": found})
+    assert cli.main(["emit", "--build", str(characterised)]) == 1
+    error = capsys.readouterr().err.splitlines()
+    arc = found["arcs"][0]
+    assert error == [f"emit: refused {CELL}: family file {path}: arc {arc['related_pin']}->"
+                     f"{arc['pin']} {arc['timing_type']} {index} holds {text}, not a positive "
+                     f"{kind}"]
+    assert not (characterised / "lib").exists()

@@ -700,3 +700,50 @@ def test_writer_refusals_are_the_store_s(tmp_path, garble, family, message):
     store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
     with pytest.raises(store.StoreError, match=re.escape(message)):
         store.read(path)
+
+
+# transition and load indices, which must be positive
+
+INDICES = [
+    ("delay", 1, "index_1", "CLK->Q_N rising_edge index_1", "transition"),
+    ("delay", 0, "index_2", "CLK->Q rising_edge index_2", "load"),
+    ("constraint_setup_rise", 0, "index_1", "CLK->D setup_rising index_1", "transition"),
+    ("constraint_hold_fall", 0, "index_2", "CLK->D hold_rising index_2", "transition"),
+    ("clear", 1, "index_1", "RESET_B->Q_N preset index_1", "transition"),
+    ("clear", 0, "index_2", "RESET_B->Q clear index_2", "load"),
+    ("constraint_recovery", 0, "index_1", "CLK->RESET_B recovery_rising index_1", "transition"),
+    ("constraint_removal", 1, "index_2", "CLK->SET_B removal_rising index_2", "transition"),
+    ("pulse", 2, "index_1", "SET_B->SET_B min_pulse_width index_1", "transition"),
+    ("non_seq", 1, "index_1", "RESET_B->SET_B non_seq_hold_rising index_1", "transition"),
+    ("non_seq", 0, "index_2", "RESET_B->SET_B non_seq_setup_rising index_2", "transition"),
+]
+
+
+@pytest.mark.parametrize("family, number, index, where, kind", INDICES)
+@pytest.mark.parametrize("first, text", [(-18.6e-12, "-1.86e-11"), (-1e-15, "-1e-15"),
+                                         (0.0, "0"), (-0.0, "-0")])
+def test_index_that_is_not_positive_fails(tmp_path, family, number, index, where, kind, first,
+                                          text):
+    results = make_preset_results()
+    path = store.family_path(tmp_path, "typ", "sg13g2_sdfbbp_1", family)
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    store.read(path)
+
+    arc = results[family]["arcs"][number]
+    arc[index] = [first, *arc[index][1:]]
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    with pytest.raises(store.StoreError) as refusal:
+        store.read(path)
+    assert str(refusal.value) == (f"family file {path}: arc {where} holds {text}, not a "
+                                  f"positive {kind}")
+
+
+@pytest.mark.parametrize("family, number, index, where, kind", INDICES)
+def test_index_just_above_zero_is_read(tmp_path, family, number, index, where, kind):
+    results = make_preset_results()
+    arc = results[family]["arcs"][number]
+    arc[index] = [1e-18, *arc[index][1:]]
+    path = store.family_path(tmp_path, "typ", "sg13g2_sdfbbp_1", family)
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    assert store.read(path)["result"] == results[family]
+
