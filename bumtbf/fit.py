@@ -192,8 +192,23 @@ def unseen_error(fit, distances, times, settings):
                        f"the fitted range {fit.d_min:.3g} to {fit.d_max:.3g} s")
 
     error = np.abs(t - predict(fit, d))
-    bound = np.maximum(settings["unseen_error_pct"] / 100 * t, settings["unseen_error_ps"] * 1e-12)
-    return float(error.max()), float((error / t).max()), bool(np.all(error <= bound))
+    relative = error / t
+    passed = bool(np.all(unseen_within(error, relative, settings)))
+    return float(error.max()), float(relative.max()), passed
+
+
+def unseen_within(error, relative, settings):
+    """Whether unseen errors (s) lie within the larger of unseen_error_pct of their resolution
+    times and unseen_error_ps, given each error and its share of its resolution time.
+
+    The worst error and the worst share of a set can come from two points, and are then held
+    to the rule more strictly than either point, never less.
+    """
+    error, relative = np.asarray(error), np.asarray(relative)
+    within = (error >= 0) & (relative >= 0) \
+        & ((error <= settings["unseen_error_ps"] * 1e-12)
+           | (relative <= settings["unseen_error_pct"] / 100))
+    return bool(within) if within.ndim == 0 else within
 
 
 def sweep_distances(k_first, k_last):

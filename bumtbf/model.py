@@ -20,7 +20,8 @@ TIME_UNIT = re.compile(r"_(fs|ps|ns|us|ms|s)$")
 
 # edge figures that the model needs, by the words that name them in a miss
 FIGURES = {"tau": "tau", "window": "window", "d_min": "min offset", "d_max": "max offset"}
-LIMITS = ("tau_agreement", "window_check_tau", "window_check_window")
+LIMITS = ("tau_agreement", "window_check_tau", "window_check_window", "unseen_error_pct",
+          "unseen_error_ps")
 
 
 class ModelError(ValueError):
@@ -90,9 +91,9 @@ def _edge_misses(where, edge, tau_balance, limits):
         misses.append(f"{where}: max offset {figures['d_max']:.3e} s is not above min offset "
                       f"{figures['d_min']:.3e} s")
 
-    # unseen points
+    # unseen points, by their figures and never by the flag stored beside them
     unseen = edge["unseen"]
-    if not unseen["passed"]:
+    if not fit.unseen_within(unseen["error"], unseen["error_relative"], limits):
         misses.append(f"{where}: unseen points missed the fit by up to "
                       f"{unseen['error'] / PICOSECOND:.2f} ps or "
                       f"{unseen['error_relative'] * 100:.2f} percent")

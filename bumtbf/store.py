@@ -303,10 +303,6 @@ def _name(value):
     return isinstance(value, str) and bool(value)
 
 
-def _boolean(value):
-    return isinstance(value, bool)
-
-
 def _finite_or_null(value):
     return value is None or _finite(value)
 
@@ -315,7 +311,7 @@ def _finite_or_null(value):
 KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
          _not_negative: "a finite number of zero or more",
          _count: "a count", _reason: "a reason or null", _name: "a name",
-         _boolean: "a boolean", _finite_or_null: "a finite number or null"}
+         _finite_or_null: "a finite number or null"}
 
 
 def _figure(entry, key, test, where, group=None):
@@ -360,10 +356,10 @@ def _check_edge(edge, where, tcq0):
         raise ValueError(f"{where} side {side!r} has no fit")
     _figure(chosen["fit"], "points", _count, where, "fit")
 
+    # the model judges these figures, so a passed flag beside them is not read
     unseen = _group(edge, "unseen", where)
     for key in ("error", "error_relative"):
         _figure(unseen, key, _not_negative, where, "unseen")
-    _figure(unseen, "passed", _boolean, where, "unseen")
 
     check = _group(edge, "window_check", where)
     for key in ("tau", "window"):

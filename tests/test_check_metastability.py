@@ -432,3 +432,57 @@ def test_main_fails_on_a_stale_row(clean, tmp_path, monkeypatch, capsys):
 
     pending.write_text("open:sdf  not written\n")
     assert metastability.main(arguments) == 0
+
+
+# unseen points judged by their figures, never by the stored flag
+
+def at_300_percent(found):
+    judged = copy.deepcopy(found)
+    judged["edges"]["rise"]["unseen"] = {"error": 5e-9, "error_relative": 3.0, "passed": True}
+    return judged
+
+
+@pytest.mark.parametrize("written", [True, False])
+def test_model_at_300_percent_fails_although_flagged_passed(clean, tmp_path, monkeypatch,
+                                                            capsys, written):
+    found, _, path = clean
+    if not written:
+        path = write(tmp_path / "without.lib", {})
+    families = {"metastability": at_300_percent(found), "balance": BALANCE}
+    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
+    monkeypatch.setattr(store, "read", lambda family_path, expected: {
+        "result": families[family_path.stem]})
+    pending = tmp_path / "pending"
+    pending.write_text("open:sdf  not written\n")
+    assert metastability.main([str(path), "--cells", CELL, "--build", str(tmp_path / "build"),
+                               "--pending", str(pending)]) == 1
+    output = capsys.readouterr().out.splitlines()
+    cause = f"{CELL} data rise: unseen points missed the fit by up to 5000.00 ps or 300.00 percent"
+    assert output[0].startswith(f"{cause}: {'NOT ' if written else ''}left out")
+    assert output[-1] == "metastability checks: FAILED"
+    assert not any("unseen points worst" in line for line in output)
+
+
+@pytest.mark.parametrize("error, relative, passes", [
+    (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True),
+    (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True),
+])
+def test_check_holds_unseen_points_to_both_parts_of_the_bound(clean, error, relative, passes):
+    found, _, path = clean
+    for flag in (True, False):
+        judged = copy.deepcopy(found)
+        judged["edges"]["fall"]["unseen"] = {"error": error, "error_relative": relative,
+                                             "passed": flag}
+        lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
+        assert (failures == []) == passes, failures
+        if passes:
+            line = [text for text in lines if text.startswith(f"{CELL} data fall: unseen")]
+            assert len(line) == 1 and "2 ps), passed, tau " in line[0], line
+
+
+def test_unseen_line_gives_the_bound_and_its_verdict(clean):
+    found, _, path = clean
+    lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+    assert failures == []
+    assert f"{CELL} data rise: unseen points worst 0.35 ps (0.03 percent, limit 5 percent or " \
+           f"2 ps), passed, tau 65.00 ps against the balance tau 65.00 ps (+0.00 percent)" in lines

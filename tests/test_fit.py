@@ -9,7 +9,7 @@ import pytest
 
 from bumtbf.fit import (FitError, SideFit, cell_tau, cell_window, edge_window, fit_side,
                         log_region, predict, side_window, sweep_distances, unseen_distances,
-                        unseen_error)
+                        unseen_error, unseen_within)
 
 with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
     SETTINGS = tomllib.load(handle)["metastability"]
@@ -382,3 +382,36 @@ def test_garbled_unseen_raises():
         unseen_error(fit, [1e-15, 1e-16], [300e-12], SETTINGS)
     with pytest.raises(FitError):
         unseen_error(fit, [], [], SETTINGS)
+
+
+# the one rule of the unseen bound, for each point and for a family's worst figures
+
+@pytest.mark.parametrize("error, relative, within", [
+    (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True), (2e-12, 0.1, True),
+    (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True), (60e-12, 0.05, True),
+    (5e-9, 3.0, False), (0.0, 0.0, True),
+])
+def test_unseen_bound_is_the_larger_of_its_two_parts(error, relative, within):
+    assert unseen_within(error, relative, SETTINGS) is within
+    assert unseen_within(np.array([0.0, error]), np.array([0.0, relative]),
+                         SETTINGS).tolist() == [True, within]
+
+
+@pytest.mark.parametrize("error, relative", [(math.nan, 0.0), (0.0, math.nan),
+                                             (math.nan, math.nan), (-1e-12, 0.0),
+                                             (0.0, -0.01), (math.inf, math.inf)])
+def test_unseen_bound_refuses_figures_that_are_no_error(error, relative):
+    assert unseen_within(error, relative, SETTINGS) is False
+
+
+@pytest.mark.parametrize("error, relative", [("5e-9", 3.0), (5e-9, "3.0"), (None, 0.0)])
+def test_unseen_bound_refuses_figures_that_are_not_numbers(error, relative):
+    with pytest.raises(TypeError):
+        unseen_within(error, relative, SETTINGS)
+
+
+def test_unseen_bound_needs_both_limits():
+    for name in ("unseen_error_pct", "unseen_error_ps"):
+        settings = {key: value for key, value in SETTINGS.items() if key != name}
+        with pytest.raises(KeyError):
+            unseen_within(0.0, 0.0, settings)

@@ -295,12 +295,12 @@ def test_emit_writes_the_model_and_the_report(characterised, capsys):
 
 def test_emit_keeps_the_timing_of_a_cell_without_a_model(characterised, capsys):
     failed = result()
-    failed["edges"]["fall"]["unseen"]["passed"] = False
+    failed["edges"]["fall"]["unseen"].update(error=3.1e-12, error_relative=0.061)
     write_family(characterised, "metastability", failed)
     assert cli.main(["emit", "--build", str(characterised)]) == 0
     assert capsys.readouterr().err.splitlines() == [
         f"emit: {CELL}: no metastability model: {CELL} data fall: unseen points missed the "
-        f"fit by up to 0.35 ps or 0.03 percent"]
+        f"fit by up to 3.10 ps or 6.10 percent"]
 
     text = (characterised / "lib" / "typ" / "bumtbf_typ.lib").read_text()
     assert "metastability_" not in text and "cell_rise" in text
@@ -342,3 +342,68 @@ def test_check_refuses_an_unseen_check_without_its_figures(characterised, capsys
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith("metastability: cannot run: family file ")
     assert error[0].endswith("metastability.json: data rise has no unseen error")
+
+
+# unseen points judged by their figures, never by the stored flag
+
+def unseen(error, relative, passed):
+    found = result()
+    found["edges"]["rise"]["unseen"] = {"error": error, "error_relative": relative,
+                                        "passed": passed}
+    return found
+
+
+def test_unseen_points_at_300_percent_miss_although_flagged_passed():
+    attributes, misses = cell_model(unseen(5e-9, 3.0, True), BALANCE, SETTINGS)
+    assert attributes == {}
+    assert misses == [f"{CELL} data rise: unseen points missed the fit by up to 5000.00 ps or "
+                      f"300.00 percent"]
+
+
+# 2 ps on a resolution time of 20 ps, where 5 percent is 1 ps, and 5 percent of 1 ns
+@pytest.mark.parametrize("error, relative, passes", [
+    (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True),
+    (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True),
+])
+def test_unseen_bound_holds_in_both_parts_whatever_the_flag(error, relative, passes):
+    for flag in (True, False):
+        attributes, misses = cell_model(unseen(error, relative, flag), BALANCE, SETTINGS)
+        assert (misses == []) == passes, misses
+        assert bool(attributes) == passes
+
+
+def test_unseen_block_is_judged_without_its_flag():
+    found = unseen(0.354e-12, 0.000327, True)
+    del found["edges"]["rise"]["unseen"]["passed"]
+    assert cell_model(found, BALANCE, SETTINGS)[1] == []
+    del found["edges"]["fall"]["unseen"]["passed"]
+    found["edges"]["fall"]["unseen"].update(error=3.1e-12, error_relative=0.061)
+    assert cell_model(found, BALANCE, SETTINGS)[1] == [
+        f"{CELL} data fall: unseen points missed the fit by up to 3.10 ps or 6.10 percent"]
+
+
+@pytest.mark.parametrize("name", ["unseen_error_pct", "unseen_error_ps"])
+@pytest.mark.parametrize("value", [None, 0.0, "5", float("nan")])
+def test_missing_or_garbled_unseen_bound_is_an_error(name, value):
+    settings = copy.deepcopy(SETTINGS)
+    if value is None:
+        del settings["metastability"][name]
+    else:
+        settings["metastability"][name] = value
+    with pytest.raises(ModelError, match=name):
+        cell_model(result(), BALANCE, settings)
+
+
+def test_emit_withholds_a_model_at_300_percent_although_flagged_passed(characterised, capsys):
+    write_family(characterised, "metastability", unseen(5e-9, 3.0, True))
+    write_family(characterised, "balance", dict(make_results()["balance"], tau=TAU))
+    assert cli.main(["emit", "--build", str(characterised)]) == 0
+    assert capsys.readouterr().err.splitlines() == [
+        f"emit: {CELL}: no metastability model: {CELL} data rise: unseen points missed the "
+        f"fit by up to 5000.00 ps or 300.00 percent"]
+    with pytest.raises(ModelError, match="no metastability_tau_ps"):
+        read_model(characterised / "lib" / "typ" / "bumtbf_typ.lib", CELL)
+    report = (characterised / "reports" / "metastability_typ.csv").read_text().splitlines()
+    rise = [line for line in report if line.startswith(f"{CELL},rise,")]
+    assert len(rise) == 1 and rise[0].endswith("unseen points missed the fit by up to "
+                                               "5000.00 ps or 300.00 percent")

@@ -425,8 +425,6 @@ FALL = ("edges", "fall")
     # an unseen block without its figures
     (put((*RISE, "unseen"), {"passed": True}), "data rise has no unseen error"),
     (remove((*RISE, "unseen", "error_relative")), "data rise has no unseen error_relative"),
-    (remove((*RISE, "unseen", "passed")), "data rise has no unseen passed"),
-    (put((*RISE, "unseen", "passed"), 1), "data rise unseen passed is 1, not a boolean"),
     (put((*RISE, "unseen", "error"), True), "data rise unseen error is True, not a finite"),
     (put((*RISE, "unseen", "error"), "3.5e-13"), "data rise unseen error is '3.5e-13'"),
     (put((*RISE, "unseen", "error_relative"), math.nan), "unseen error_relative is nan"),
@@ -747,3 +745,31 @@ def test_index_just_above_zero_is_read(tmp_path, family, number, index, where, k
     store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
     assert store.read(path)["result"] == results[family]
 
+
+# the unseen block is read for its figures alone
+
+def test_unseen_block_without_a_flag_is_read(tmp_path, results):
+    for entry in (fitted(results)["unseen"], *fitted(results)["unseen"]["sides"].values()):
+        del entry["passed"]
+    path = store.family_path(tmp_path, "typ", CELL, "metastability")
+    store.write(path, record("metastability", "x", results["metastability"]))
+    assert store.read(path)["result"] == results["metastability"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (remove((*RISE, "unseen", "error")), "data rise has no unseen error"),
+    (put((*RISE, "unseen", "error"), "5e-9"), "data rise unseen error is '5e-9', not a finite"),
+    (put((*RISE, "unseen", "error"), math.nan), "data rise unseen error is nan, not a finite"),
+    (put((*RISE, "unseen", "error_relative"), "3.0"), "unseen error_relative is '3.0'"),
+    (put((*RISE, "unseen", "error_relative"), math.inf), "unseen error_relative is inf"),
+    (put((*RISE, "unseen", "error"), None), "data rise unseen error is None"),
+])
+def test_garbled_unseen_figure_fails_whatever_its_flag(tmp_path, results, garble, message):
+    for flag in (True, False):
+        found = copy.deepcopy(results)
+        fitted(found)["unseen"]["passed"] = flag
+        garble(found)
+        path = store.family_path(tmp_path, "typ", CELL, "metastability")
+        store.write(path, record("metastability", "x", found["metastability"]))
+        with pytest.raises(store.StoreError, match=re.escape(message)):
+            store.read(path)

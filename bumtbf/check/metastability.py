@@ -185,15 +185,22 @@ def judge_cell(liberty, cell, metastability, balance, rows, settings):
             if not entry["passed"]:
                 failures.append(lines[-1])
 
-        # unseen points and balance tau
+        # unseen points, judged by their figures, and balance tau
+        section = settings["metastability"]
         for edge in model.EDGES:
             unseen = metastability["edges"][edge]["unseen"]
             error, relative = unseen["error"], unseen["error_relative"]
+            within = fit.unseen_within(error, relative, section)
             tau = metastability["edges"][edge]["tau"]
             lines.append(f"{cell} data {edge}: unseen points worst {error * 1e12:.2f} ps "
-                         f"({relative * 100:.2f} percent), tau {tau * 1e12:.2f} ps "
+                         f"({relative * 100:.2f} percent, limit "
+                         f"{section['unseen_error_pct']:g} percent or "
+                         f"{section['unseen_error_ps']:g} ps), "
+                         f"{'passed' if within else 'FAILED'}, tau {tau * 1e12:.2f} ps "
                          f"against the balance tau {balance['tau'] * 1e12:.2f} ps "
                          f"({(tau - balance['tau']) / balance['tau'] * 100:+.2f} percent)")
+            if not within:
+                failures.append(lines[-1])
 
     stale = stale_rows(rows, cell, misses)
     return lines + stale, failures + stale
