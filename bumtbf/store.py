@@ -236,10 +236,17 @@ def _largest(name, values, largest, verb="reaches"):
 
 def _check_table_figures(where, name, timing_type, axis_1, axis_2, rows):
     values = rows if axis_2 is None else [value for row in rows for value in row]
-    _largest(f"{where} index_1", axis_1, LARGEST_TIME)
+    indices = [("index_1", axis_1, LARGEST_TIME, "transition")]
     if axis_2 is not None:
-        loads = timing_type in DELAY_TYPES
-        _largest(f"{where} index_2", axis_2, LARGEST_CAPACITANCE if loads else LARGEST_TIME)
+        indices.append(("index_2", axis_2, LARGEST_CAPACITANCE, "load")
+                       if timing_type in DELAY_TYPES
+                       else ("index_2", axis_2, LARGEST_TIME, "transition"))
+
+    # transitions and loads are positive, and an index rises, so its first point is checked
+    for index, axis, largest, kind in indices:
+        _largest(f"{where} {index}", axis, largest)
+        if not axis[0] > 0:
+            raise ValueError(f"{where} {index} holds {axis[0]:g}, not a positive {kind}")
     _largest(f"{where} {name} values", values, LARGEST_TIME, "reach")
 
     # delays, transitions and pulse widths must be positive, while hold and removal can be
@@ -296,10 +303,6 @@ def _name(value):
     return isinstance(value, str) and bool(value)
 
 
-def _boolean(value):
-    return isinstance(value, bool)
-
-
 def _finite_or_null(value):
     return value is None or _finite(value)
 
@@ -308,7 +311,7 @@ def _finite_or_null(value):
 KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
          _not_negative: "a finite number of zero or more",
          _count: "a count", _reason: "a reason or null", _name: "a name",
-         _boolean: "a boolean", _finite_or_null: "a finite number or null"}
+         _finite_or_null: "a finite number or null"}
 
 
 def _figure(entry, key, test, where, group=None):
@@ -353,10 +356,10 @@ def _check_edge(edge, where, tcq0):
         raise ValueError(f"{where} side {side!r} has no fit")
     _figure(chosen["fit"], "points", _count, where, "fit")
 
+    # the model judges these figures, so a passed flag beside them is not read
     unseen = _group(edge, "unseen", where)
     for key in ("error", "error_relative"):
         _figure(unseen, key, _not_negative, where, "unseen")
-    _figure(unseen, "passed", _boolean, where, "unseen")
 
     check = _group(edge, "window_check", where)
     for key in ("tau", "window"):

@@ -425,8 +425,6 @@ FALL = ("edges", "fall")
     # an unseen block without its figures
     (put((*RISE, "unseen"), {"passed": True}), "data rise has no unseen error"),
     (remove((*RISE, "unseen", "error_relative")), "data rise has no unseen error_relative"),
-    (remove((*RISE, "unseen", "passed")), "data rise has no unseen passed"),
-    (put((*RISE, "unseen", "passed"), 1), "data rise unseen passed is 1, not a boolean"),
     (put((*RISE, "unseen", "error"), True), "data rise unseen error is True, not a finite"),
     (put((*RISE, "unseen", "error"), "3.5e-13"), "data rise unseen error is '3.5e-13'"),
     (put((*RISE, "unseen", "error_relative"), math.nan), "unseen error_relative is nan"),
@@ -700,3 +698,78 @@ def test_writer_refusals_are_the_store_s(tmp_path, garble, family, message):
     store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
     with pytest.raises(store.StoreError, match=re.escape(message)):
         store.read(path)
+
+
+# transition and load indices, which must be positive
+
+INDICES = [
+    ("delay", 1, "index_1", "CLK->Q_N rising_edge index_1", "transition"),
+    ("delay", 0, "index_2", "CLK->Q rising_edge index_2", "load"),
+    ("constraint_setup_rise", 0, "index_1", "CLK->D setup_rising index_1", "transition"),
+    ("constraint_hold_fall", 0, "index_2", "CLK->D hold_rising index_2", "transition"),
+    ("clear", 1, "index_1", "RESET_B->Q_N preset index_1", "transition"),
+    ("clear", 0, "index_2", "RESET_B->Q clear index_2", "load"),
+    ("constraint_recovery", 0, "index_1", "CLK->RESET_B recovery_rising index_1", "transition"),
+    ("constraint_removal", 1, "index_2", "CLK->SET_B removal_rising index_2", "transition"),
+    ("pulse", 2, "index_1", "SET_B->SET_B min_pulse_width index_1", "transition"),
+    ("non_seq", 1, "index_1", "RESET_B->SET_B non_seq_hold_rising index_1", "transition"),
+    ("non_seq", 0, "index_2", "RESET_B->SET_B non_seq_setup_rising index_2", "transition"),
+]
+
+
+@pytest.mark.parametrize("family, number, index, where, kind", INDICES)
+@pytest.mark.parametrize("first, text", [(-18.6e-12, "-1.86e-11"), (-1e-15, "-1e-15"),
+                                         (0.0, "0"), (-0.0, "-0")])
+def test_index_that_is_not_positive_fails(tmp_path, family, number, index, where, kind, first,
+                                          text):
+    results = make_preset_results()
+    path = store.family_path(tmp_path, "typ", "sg13g2_sdfbbp_1", family)
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    store.read(path)
+
+    arc = results[family]["arcs"][number]
+    arc[index] = [first, *arc[index][1:]]
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    with pytest.raises(store.StoreError) as refusal:
+        store.read(path)
+    assert str(refusal.value) == (f"family file {path}: arc {where} holds {text}, not a "
+                                  f"positive {kind}")
+
+
+@pytest.mark.parametrize("family, number, index, where, kind", INDICES)
+def test_index_just_above_zero_is_read(tmp_path, family, number, index, where, kind):
+    results = make_preset_results()
+    arc = results[family]["arcs"][number]
+    arc[index] = [1e-18, *arc[index][1:]]
+    path = store.family_path(tmp_path, "typ", "sg13g2_sdfbbp_1", family)
+    store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
+    assert store.read(path)["result"] == results[family]
+
+
+# the unseen block is read for its figures alone
+
+def test_unseen_block_without_a_flag_is_read(tmp_path, results):
+    for entry in (fitted(results)["unseen"], *fitted(results)["unseen"]["sides"].values()):
+        del entry["passed"]
+    path = store.family_path(tmp_path, "typ", CELL, "metastability")
+    store.write(path, record("metastability", "x", results["metastability"]))
+    assert store.read(path)["result"] == results["metastability"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (remove((*RISE, "unseen", "error")), "data rise has no unseen error"),
+    (put((*RISE, "unseen", "error"), "5e-9"), "data rise unseen error is '5e-9', not a finite"),
+    (put((*RISE, "unseen", "error"), math.nan), "data rise unseen error is nan, not a finite"),
+    (put((*RISE, "unseen", "error_relative"), "3.0"), "unseen error_relative is '3.0'"),
+    (put((*RISE, "unseen", "error_relative"), math.inf), "unseen error_relative is inf"),
+    (put((*RISE, "unseen", "error"), None), "data rise unseen error is None"),
+])
+def test_garbled_unseen_figure_fails_whatever_its_flag(tmp_path, results, garble, message):
+    for flag in (True, False):
+        found = copy.deepcopy(results)
+        fitted(found)["unseen"]["passed"] = flag
+        garble(found)
+        path = store.family_path(tmp_path, "typ", CELL, "metastability")
+        store.write(path, record("metastability", "x", found["metastability"]))
+        with pytest.raises(store.StoreError, match=re.escape(message)):
+            store.read(path)
