@@ -42,6 +42,7 @@ def _build(text):
     # an empty --build would write into the working folder
     if not text:
         raise files.FolderError("--build names no folder")
+    files.check_untracked(text)
     return Path(text)
 
 

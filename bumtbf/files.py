@@ -1,5 +1,7 @@
 import contextlib
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 
@@ -47,6 +49,44 @@ def writable_folder(folder):
     except OSError as error:
         raise FolderError(f"{folder} cannot be made ({error.strerror})") from None
     _probe(folder)
+    return folder
+
+
+def check_untracked(folder):
+    """Refuse a build folder that is the top of a git work tree or holds files that git tracks.
+
+    The top is known by its .git entry. Below it git must list the tracked files, and a
+    folder in a work tree is refused when git is missing or cannot list them.
+    """
+    folder = Path(folder).resolve()
+    if os.path.lexists(folder / ".git"):
+        raise FolderError(f"{folder} is the top of a git work tree")
+    top = next((parent for parent in folder.parents if os.path.lexists(parent / ".git")), None)
+    if top is None:
+        return folder
+
+    git = shutil.which("git")
+    if git is None:
+        raise FolderError(f"{folder} is in the git work tree {top}, and git is not on PATH to "
+                          "list the files it tracks there")
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("GIT_DIR", "GIT_WORK_TREE", "GIT_INDEX_FILE")}
+    try:
+        done = subprocess.run([git, "-C", str(top), "ls-files", "-z", "--",
+                               f":(literal){folder.relative_to(top)}"],
+                              env=environment, capture_output=True, text=True, timeout=60)
+    except subprocess.TimeoutExpired:
+        raise FolderError(f"git did not list the files it tracks under {folder} within "
+                          "60 s") from None
+    if done.returncode != 0:
+        reason = next((line.strip() for line in done.stderr.splitlines() if line.strip()),
+                      f"exit status {done.returncode}")
+        raise FolderError(f"git cannot list the files it tracks under {folder} ({reason})")
+
+    tracked = [name for name in done.stdout.split("\0") if name]
+    if tracked:
+        more = f" and {len(tracked) - 1} more" if len(tracked) > 1 else ""
+        raise FolderError(f"{folder} holds files that git tracks ({tracked[0]}{more})")
     return folder
 
 

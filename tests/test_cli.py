@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import signal
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -295,6 +296,127 @@ def test_emit_refuses_a_build_that_is_a_file(tmp_path, capsys):
     build.write_text("x")
     assert cli.main(["emit", "--build", str(build)]) == 2
     assert capsys.readouterr().err.splitlines() == [f"bumtbf: {build} is not a folder"]
+
+
+# a build folder in a git work tree
+
+def work_tree(root, tracked):
+    """A git work tree whose index holds the files named, build/ being ignored."""
+    subprocess.run(["git", "init", "-q", str(root)], check=True)
+    (root / ".gitignore").write_text("build/\n")
+    for name in tracked:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"tracked {name}\n")
+    subprocess.run(["git", "-C", str(root), "add", "."], check=True)
+    return root
+
+
+def every_file(root):
+    return {path: path.read_bytes() for path in sorted(root.rglob("*"))
+            if path.is_file() and ".git" not in path.relative_to(root).parts}
+
+
+def characterise_into(build, characterised):
+    shutil.copytree(characterised / "char", build / "char")
+
+
+COMMANDS = {"char": ["char", "--cells", CELL, "--only", "capacitance"], "emit": ["emit"]}
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+def test_build_that_is_the_work_tree_is_refused(tmp_path, monkeypatch, characterised, queued,
+                                                capsys, command):
+    # emit --build . from the top once rewrote a committed report
+    root = work_tree(tmp_path / "repository", ["reports/metastability_typ.csv"])
+    characterise_into(root, characterised)
+    before = every_file(root)
+    monkeypatch.chdir(root)
+    assert cli.main([*COMMANDS[command], "--build", "."]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {root} is the top of a git work tree"]
+    assert every_file(root) == before and queued == []
+
+    # the same folder through a link
+    (tmp_path / "link").symlink_to(root)
+    assert cli.main([*COMMANDS[command], "--build", str(tmp_path / "link")]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {root} is the top of a git work tree"]
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("build, tracked", [
+    ("reports", "reports/metastability_typ.csv"),
+    ("design", "design/reports/metastability_typ.csv"),
+    ("design/deeper", "design/deeper/notes/a/b.txt"),
+])
+def test_build_holding_tracked_files_is_refused(tmp_path, characterised, queued, capsys,
+                                                command, build, tracked):
+    root = work_tree(tmp_path / "repository", [tracked, "README.md"])
+    characterise_into(root / build, characterised)
+    before = every_file(root)
+    assert cli.main([*COMMANDS[command], "--build", str(root / build)]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {root / build} holds files that git tracks ({tracked})"]
+    assert every_file(root) == before and queued == []
+
+
+def test_refusal_names_the_count_of_tracked_files(tmp_path, queued, capsys):
+    root = work_tree(tmp_path / "repository", ["reports/a.csv", "reports/b.csv", "reports/c.csv"])
+    assert cli.main([*COMMANDS["char"], "--build", str(root / "reports")]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {root / 'reports'} holds files that git tracks (reports/a.csv and 2 more)"]
+
+
+@pytest.mark.parametrize("build", ["build", "build/typ", "other", "reports2"])
+def test_build_without_tracked_files_in_a_work_tree_is_taken(tmp_path, monkeypatch, queued,
+                                                            build):
+    # build2 and reports2 share a prefix with tracked paths, and hold none of them
+    work_tree(tmp_path / "repository", ["reports/metastability_typ.csv", "build2/notes.txt",
+                                        "reports2.txt"])
+    monkeypatch.chdir(tmp_path / "repository")
+    assert cli.main([*COMMANDS["char"], "--build", build]) == 0
+    assert families_of(queued) == [(CELL, "capacitance")]
+
+
+def test_emit_into_the_ignored_build_of_a_work_tree(tmp_path, monkeypatch, characterised,
+                                                    capsys):
+    root = work_tree(tmp_path / "repository", ["reports/metastability_typ.csv"])
+    characterise_into(root / "build", characterised)
+    monkeypatch.chdir(root)
+    assert cli.main(["emit"]) == 0
+    assert (root / "build" / "reports" / "metastability_typ.csv").is_file()
+    assert (root / "reports" / "metastability_typ.csv").read_text() == (
+        "tracked reports/metastability_typ.csv\n")
+
+
+def test_build_in_a_work_tree_without_git(tmp_path, monkeypatch, queued, capsys):
+    # the top is known by its .git entry, and the tracked files need git to be listed
+    root = work_tree(tmp_path / "repository", ["reports/metastability_typ.csv"])
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    monkeypatch.chdir(root)
+    assert cli.main([*COMMANDS["char"], "--build", "."]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {root} is the top of a git work tree"]
+    assert cli.main([*COMMANDS["char"], "--build", "build"]) == 2
+    assert capsys.readouterr().err.splitlines() == [
+        f"bumtbf: {root / 'build'} is in the git work tree {root}, and git is not on PATH to "
+        "list the files it tracks there"]
+
+    # outside a work tree git is not needed
+    assert cli.main([*COMMANDS["char"], "--build", str(tmp_path / "build")]) == 0
+    assert families_of(queued) == [(CELL, "capacitance")]
+
+
+def test_build_under_a_garbled_git_entry_is_refused(tmp_path, queued, capsys):
+    root = tmp_path / "repository"
+    root.mkdir()
+    (root / ".git").write_text("not a git folder\n")
+    assert cli.main([*COMMANDS["char"], "--build", str(root / "build")]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"bumtbf: git cannot list the files it tracks under "
+                               f"{root / 'build'} (fatal: ")
+    assert queued == []
 
 
 def errors(captured):
