@@ -176,50 +176,19 @@ def emit(arguments):
     if arguments.sdc and not arguments.sdf:
         print("emit: --sdc is read only with --sdf", file=sys.stderr)
         return 2
-    if arguments.liberty or arguments.specify or not arguments.sdf:
-        status = emit_models(arguments)
-        if status or not arguments.sdf:
-            return status
-    return emit_sdf(arguments)
+    return emit_outputs(arguments, _build(arguments.build))
 
 
-def emit_sdf(arguments):
-    from . import sdf
-
-    build = _build(arguments.build)
-    settings = kit.load_settings()
-    corner = kit.corner(arguments.corner, settings)
-    try:
-        paths = sdf.write(arguments.sdf, arguments.sdc, corner, settings, build)
-    except (sdf.SdfError, files.FolderError) as error:
-        print(f"emit: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"emit: {error.filename or 'an output'} cannot be written "
-              f"({error.strerror or error})", file=sys.stderr)
-        return 1
-    for path in paths:
-        print(f"wrote {path}")
-    return 0
-
-
-def emit_models(arguments):
-    from . import liberty, model, verilog
-
-    build = _build(arguments.build)
-    if os.path.lexists(build):
-        files.writable_folder(build)
-    settings = kit.load_settings()
-    corner = kit.corner(arguments.corner, settings)
+def emit_entries(arguments, build, corner, settings):
+    """The characterised cells with their families, or None once the problems are printed."""
     root = build / "char" / corner.name
     cells = arguments.cells
     if cells is None and root.is_dir():
         cells = sorted(path.name for path in root.iterdir() if path.is_dir())
     if not cells:
         print(f"emit: nothing characterised under {root}", file=sys.stderr)
-        return 1
+        return None
 
-    # inputs
     entries, problems = [], []
     for name in cells:
         try:
@@ -231,14 +200,31 @@ def emit_models(arguments):
         problems += [f"refused {name}: {problem}" for problem in found]
         if not found:
             entries.append((cell, families))
-    if problems:
-        for problem in problems:
-            print(f"emit: {problem}", file=sys.stderr)
-        return 1
+    for problem in problems:
+        print(f"emit: {problem}", file=sys.stderr)
+    return None if problems else entries
+
+
+def emit_outputs(arguments, build):
+    """Stage every output named, the SDF from the staged Liberty, and place them together."""
+    from . import liberty, model, sdf, verilog
+
+    if os.path.lexists(build):
+        files.writable_folder(build)
+    settings = kit.load_settings()
+    corner = kit.corner(arguments.corner, settings)
+    models = arguments.liberty or arguments.specify or not arguments.sdf
+    library = arguments.liberty or not (arguments.specify or arguments.sdf)
+
+    # inputs
+    entries = []
+    if models:
+        entries = emit_entries(arguments, build, corner, settings)
+        if entries is None:
+            return 1
 
     # A missed model is named once the outputs are in place, and the cell keeps its timing
     # without it. The metastability check, not emit, fails on the miss.
-    library = arguments.liberty or not arguments.specify
     notes = []
     if library:
         try:
@@ -252,13 +238,26 @@ def emit_models(arguments):
             print(f"emit: {error}", file=sys.stderr)
             return 1
 
-    # staged outputs
+    # Every output is staged first, so that a failure at any step, the SDF's included,
+    # leaves the previous outputs as they were.
+    if not os.path.isdir(build):
+        print(f"emit: no build folder {build}", file=sys.stderr)
+        return 1
     staging = Path(tempfile.mkdtemp(prefix=".emit-", dir=build))
     try:
-        written = stage_outputs(staging, corner, settings, entries, arguments.specify, library)
-        paths = files.replace_all([(path, build / path.relative_to(staging))
-                                   for path in written])
-    except (files.FolderError, liberty.LibertyError, verilog.VerilogError) as error:
+        written = []
+        if models:
+            written += stage_outputs(staging, corner, settings, entries, arguments.specify,
+                                     library)
+        if arguments.sdf:
+            source = staging if library else build
+            written += sdf.stage(arguments.sdf, arguments.sdc, corner, settings,
+                                 source / "lib" / corner.name / f"bumtbf_{corner.name}.lib",
+                                 staging)
+        placed = files.replace_all([(path, build / path.relative_to(staging))
+                                    for path in written])
+    except (files.FolderError, liberty.LibertyError, verilog.VerilogError,
+            sdf.SdfError) as error:
         print(f"emit: {error}", file=sys.stderr)
         return 1
     except OSError as error:
@@ -269,7 +268,7 @@ def emit_models(arguments):
         shutil.rmtree(staging, ignore_errors=True)
     for note in notes:
         print(note, file=sys.stderr)
-    for path in paths:
+    for path in placed:
         print(f"wrote {path}")
     return 0
 

@@ -3,7 +3,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -286,14 +285,17 @@ def read_back(design, sdf, registers=None):
         raise SdfError(f"{what} not annotated by {Path(sdf).name}: {shown}")
 
 
-def write(netlist, sdc, corner, settings, build):
-    """Write build/sdf/TOP_CORNER.sdf and the kit copy beside the written Liberty, or neither."""
-    netlist, sdc, build = Path(netlist), Path(sdc), Path(build)
+def stage(netlist, sdc, corner, settings, liberty, staging):
+    """Write the SDF of the netlist and the kit copy under staging as they go under the build.
+
+    OpenSTA reads the given written Liberty, which may itself be staged by the same emit.
+    """
+    netlist, sdc, staging = Path(netlist), Path(sdc), Path(staging)
     for path, what in ((netlist, "netlist"), (sdc, "SDC")):
         if not path.is_file():
             raise SdfError(f"no {what} file {path}")
     top = top_module(netlist.read_text(errors="replace"), netlist)
-    written = read_written(build / "lib" / corner.name / f"bumtbf_{corner.name}.lib")
+    written = read_written(liberty)
 
     # kit copy
     kit_liberty = kit.kit_path("liberty", corner, settings)
@@ -315,28 +317,23 @@ def write(netlist, sdc, corner, settings, build):
         raise SdfError(f"{kit_liberty}: {error}") from None
     expected_kit_cells = [cell for cell in kit_groups if cell not in written.arcs]
 
-    destination = build / "sdf" / f"{top}_{corner.name}.sdf"
-    copy_destination = written.path.parent / f"kit_{corner.name}.lib"
-    staging = Path(tempfile.mkdtemp(prefix=".sdf-", dir=build))
-    try:
-        design = Design(written, staging / copy_destination.name, library.group(1),
-                        netlist.resolve(), top, sdc.resolve())
-        files.write_whole(design.kit_liberty, copy_text)
+    design = Design(written, staging / "lib" / corner.name / f"kit_{corner.name}.lib",
+                    library.group(1), netlist.resolve(), top, sdc.resolve())
+    files.write_whole(design.kit_liberty, copy_text)
 
-        # written by OpenSTA
-        staged = staging / destination.name
-        digits = digits_for(written.time_unit)
-        facts = run_sta(design, "write", staged, digits)
-        registers = check_linking(facts, design, expected_kit_cells)
-        if not staged.is_file():
-            raise SdfError("OpenSTA wrote no SDF")
-        text = staged.read_text()
-        check_times(text, written.time_unit, digits)
-        used = sorted({cell for _, cell, name in facts.instances if name == design.kit_library})
-        files.write_whole(staged, name_kit_cells(text, generator, library.group(1), used))
+    # written by OpenSTA
+    staged = staging / "sdf" / f"{top}_{corner.name}.sdf"
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    digits = digits_for(written.time_unit)
+    facts = run_sta(design, "write", staged, digits)
+    registers = check_linking(facts, design, expected_kit_cells)
+    if not staged.is_file():
+        raise SdfError("OpenSTA wrote no SDF")
+    text = staged.read_text()
+    check_times(text, written.time_unit, digits)
+    used = sorted({cell for _, cell, name in facts.instances if name == design.kit_library})
+    files.write_whole(staged, name_kit_cells(text, generator, library.group(1), used))
 
-        # read back onto the same netlist
-        read_back(design, staged, registers)
-        return files.replace_all([(design.kit_liberty, copy_destination), (staged, destination)])
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
+    # read back onto the same netlist
+    read_back(design, staged, registers)
+    return [design.kit_liberty, staged]

@@ -34,7 +34,7 @@ def leftovers(build):
     """Files that a failed emit --sdf must not leave: SDF, kit copy, staging folders."""
     return sorted(str(path.relative_to(build)) for path in build.rglob("*")
                   if path.is_file() and path.name != "bumtbf_typ.lib"
-                  or path.name.startswith(".sdf-"))
+                  or path.name.startswith(".emit-"))
 
 
 @pytest.fixture(scope="module")
@@ -361,7 +361,7 @@ def test_failure_keeps_the_previous_sdf(tmp_path, capsys):
     assert emit_sdf(build, NETLIST, bad) == 1
     assert len(capsys.readouterr().err.splitlines()) == 1
     assert {path: path.read_bytes() for path in build.rglob("*") if path.is_file()} == before
-    assert not list(build.glob(".sdf-*"))
+    assert not list(build.glob(".emit-*"))
 
 
 def test_missing_written_liberty(tmp_path, capsys):
@@ -502,3 +502,53 @@ def test_exit_status_and_missing_tool(emitted, tmp_path, monkeypatch):
     monkeypatch.setattr(sdf.shutil, "which", lambda name: None)
     with pytest.raises(sdf.SdfError, match=r"^OpenSTA \(sta\) is not on PATH$"):
         sdf.run_sta(design, "write", tmp_path / "out.sdf", 4)
+
+
+# one emit places its Liberty, report, models and SDF together or not at all
+
+def placed_files(build):
+    """Every file outside char with its inode, which a rename into place changes."""
+    return {path.relative_to(build): (path.stat().st_ino, path.read_bytes())
+            for path in sorted(build.rglob("*"))
+            if path.is_file() and "char" not in path.relative_to(build).parts}
+
+
+@pytest.mark.parametrize("flags", [["--liberty"], ["--specify"], ["--liberty", "--specify"]])
+def test_failed_sdf_keeps_every_output_of_the_previous_emit(characterised, tmp_path, capsys,
+                                                            flags):
+    assert cli.main(["emit", "--build", str(characterised), "--liberty", "--specify", "--sdf",
+                     str(NETLIST), "--sdc", str(SDC)]) == 0
+    before = placed_files(characterised)
+    assert len(before) == 5
+    bad = tmp_path / "design.sdc"
+    bad.write_text(SDC.read_text() + "set_input_delay 1 -clock clk [get_ports nothere]\n")
+    capsys.readouterr()
+
+    assert cli.main(["emit", "--build", str(characterised), *flags, "--sdf", str(NETLIST),
+                     "--sdc", str(bad)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert re.fullmatch(r"emit: OpenSTA \(write\): Warning \d+: \S*design.sdc line 7, port "
+                        r"'nothere' not found\.\n", captured.err), captured.err
+    assert placed_files(characterised) == before
+    assert not list(characterised.glob(".emit-*"))
+
+
+def test_failed_sdf_into_a_fresh_build_writes_nothing(characterised, tmp_path, capsys):
+    bad = tmp_path / "design.sdc"
+    bad.write_text(SDC.read_text() + "set_input_delay 1 -clock clk [get_ports nothere]\n")
+    assert cli.main(["emit", "--build", str(characterised), "--liberty", "--specify", "--sdf",
+                     str(NETLIST), "--sdc", str(bad)]) == 1
+    assert len(capsys.readouterr().err.splitlines()) == 1
+    assert [path.name for path in characterised.iterdir()] == ["char"]
+
+
+def test_sdf_reads_the_liberty_of_the_same_emit(characterised, capsys):
+    # an unreadable Liberty from before, which the same emit replaces
+    old = characterised / "lib" / "typ" / "bumtbf_typ.lib"
+    old.parent.mkdir(parents=True)
+    old.write_text("old\n")
+    assert cli.main(["emit", "--build", str(characterised), "--liberty", "--sdf", str(NETLIST),
+                     "--sdc", str(SDC)]) == 0
+    assert old.read_text().startswith("/*")
+    assert (characterised / "sdf" / "sdf_small_typ.sdf").is_file()
