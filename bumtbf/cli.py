@@ -46,6 +46,12 @@ def _build(text):
     return Path(text)
 
 
+def _interrupted(command, error, outcome):
+    name = signal.Signals(error.signal_number).name
+    print(f"bumtbf {command}: interrupted by {name}, {outcome}", file=sys.stderr)
+    return 128 + error.signal_number
+
+
 def families_named(names):
     """Families in the order they run, a group standing for its parts."""
     chosen = set()
@@ -99,10 +105,7 @@ def char(arguments):
     try:
         _, failures = run_units(units, build, jobs)
     except Interrupted as error:
-        name = signal.Signals(error.signal_number).name
-        print(f"bumtbf char: interrupted by {name}, queued units cancelled, "
-              "no partial family file left", file=sys.stderr)
-        return 128 + error.signal_number
+        return _interrupted("char", error, "queued units cancelled, no partial family file left")
     if failures:
         for cell, corner_name, family, error in failures:
             print(f"failed: {cell} {corner_name} {family}: {error}", file=sys.stderr)
@@ -176,7 +179,17 @@ def emit(arguments):
     if arguments.sdc and not arguments.sdf:
         print("emit: --sdc is read only with --sdf", file=sys.stderr)
         return 2
-    return emit_outputs(arguments, _build(arguments.build))
+    build = _build(arguments.build)
+
+    from .workers import Interrupted, interruptible
+    placed = []
+    try:
+        with interruptible():
+            return emit_outputs(arguments, build, placed)
+    except Interrupted as error:
+        outcome = ("every output already in place" if placed else
+                   "no output replaced and no staging folder left")
+        return _interrupted("emit", error, outcome)
 
 
 def emit_entries(arguments, build, corner, settings):
@@ -205,9 +218,10 @@ def emit_entries(arguments, build, corner, settings):
     return None if problems else entries
 
 
-def emit_outputs(arguments, build):
+def emit_outputs(arguments, build, placed):
     """Stage every output named, the SDF from the staged Liberty, and place them together."""
     from . import liberty, model, sdf, verilog
+    from .workers import held
 
     if os.path.lexists(build):
         files.writable_folder(build)
@@ -239,12 +253,15 @@ def emit_outputs(arguments, build):
             return 1
 
     # Every output is staged first, so that a failure at any step, the SDF's included,
-    # leaves the previous outputs as they were.
+    # leaves the previous outputs as they were. A signal is held back while the files are
+    # renamed into place and while the staging folder is removed.
     if not os.path.isdir(build):
         print(f"emit: no build folder {build}", file=sys.stderr)
         return 1
-    staging = Path(tempfile.mkdtemp(prefix=".emit-", dir=build))
+    staging = None
     try:
+        with held():
+            staging = Path(tempfile.mkdtemp(prefix=".emit-", dir=build))
         written = []
         if models:
             written += stage_outputs(staging, corner, settings, entries, arguments.specify,
@@ -254,8 +271,9 @@ def emit_outputs(arguments, build):
             written += sdf.stage(arguments.sdf, arguments.sdc, corner, settings,
                                  source / "lib" / corner.name / f"bumtbf_{corner.name}.lib",
                                  staging)
-        placed = files.replace_all([(path, build / path.relative_to(staging))
-                                    for path in written])
+        with held():
+            placed.extend(files.replace_all([(path, build / path.relative_to(staging))
+                                             for path in written]))
     except (files.FolderError, liberty.LibertyError, verilog.VerilogError,
             sdf.SdfError) as error:
         print(f"emit: {error}", file=sys.stderr)
@@ -265,7 +283,9 @@ def emit_outputs(arguments, build):
               f"({error.strerror or error})", file=sys.stderr)
         return 1
     finally:
-        shutil.rmtree(staging, ignore_errors=True)
+        with held():
+            if staging is not None:
+                shutil.rmtree(staging, ignore_errors=True)
     for note in notes:
         print(note, file=sys.stderr)
     for path in placed:

@@ -1,14 +1,18 @@
+import contextlib
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
 from . import files, kit
+from .workers import end_with_parent
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "sdf.tcl"
 RESOLUTION = 0.1e-12
@@ -161,21 +165,31 @@ def run_sta(design, step, sdf, digits=0):
                        BUMTBF_KIT_LIBRARY=design.kit_library, BUMTBF_NETLIST=str(design.netlist),
                        BUMTBF_TOP=design.top, BUMTBF_SDC=str(design.sdc), BUMTBF_SDF=str(sdf),
                        BUMTBF_DIGITS=str(digits))
+    # OpenSTA runs in a session of its own, which is ended whole on a time-out or a signal,
+    # and the kernel ends it too if emit is killed
     try:
-        done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                              env=environment, capture_output=True, text=True, timeout=TIMEOUT)
+        with subprocess.Popen([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
+                              env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                              text=True, start_new_session=True,
+                              preexec_fn=partial(end_with_parent, os.getpid())) as process:
+            try:
+                stdout, stderr = process.communicate(timeout=TIMEOUT)
+            except BaseException:
+                with contextlib.suppress(ProcessLookupError):
+                    os.killpg(process.pid, signal.SIGKILL)
+                raise
     except subprocess.TimeoutExpired:
         raise SdfError(f"OpenSTA ({STEPS[step]}) did not end within {TIMEOUT} s") from None
 
-    lines = (done.stdout + done.stderr).splitlines()
+    lines = (stdout + stderr).splitlines()
     messages = [line.strip() for line in lines if "Warning" in line or "Error" in line]
     if messages:
         more = len(messages) - 1
         tail = f" (and {more} more message{'s' if more > 1 else ''})" if more else ""
         raise SdfError(f"OpenSTA ({STEPS[step]}): {messages[0]}{tail}")
-    if done.returncode != 0:
+    if process.returncode != 0:
         last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
-        raise SdfError(f"OpenSTA ({STEPS[step]}) ended with exit status {done.returncode}: "
+        raise SdfError(f"OpenSTA ({STEPS[step]}) ended with exit status {process.returncode}: "
                        f"{last}")
     return parse_output(lines)
 

@@ -1,3 +1,4 @@
+import contextlib
 import ctypes
 import importlib
 import multiprocessing
@@ -32,16 +33,21 @@ def _poll(parent):
     os._exit(1)
 
 
-def _watch(parent):
-    """End this worker when the main process ends, however it ends."""
+def end_with_parent(parent):
+    """Ask the kernel to kill this process when the thread of the parent that started it ends."""
     libc = ctypes.CDLL(None, use_errno=True)
     libc.prctl.argtypes = [ctypes.c_int] + [ctypes.c_ulong] * 4
     if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
         raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
 
-    # the main process may have ended before the signal was asked for
+    # the parent may have ended before the signal was asked for
     if os.getppid() != parent:
         os._exit(1)
+
+
+def _watch(parent):
+    """End this worker when the main process ends, however it ends."""
+    end_with_parent(parent)
 
     # The kernel sends the signal when the thread that started the worker ends. That is the
     # main thread here (submit starts the workers with the spawn method), and the poll covers
@@ -107,6 +113,27 @@ def _interrupt(signal_number, frame):
     raise Interrupted(signal_number)
 
 
+@contextlib.contextmanager
+def interruptible():
+    """SIGINT, SIGTERM and SIGHUP raise Interrupted within, and their handlers are put back."""
+    previous = {number: signal.signal(number, _interrupt) for number in SIGNALS}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+@contextlib.contextmanager
+def held():
+    """Hold SIGINT, SIGTERM and SIGHUP back until the block has run."""
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, SIGNALS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
 def _stop(pool, units, build):
     # shutdown forgets the processes and the manager thread, so they are taken first
     processes = list((pool._processes or {}).values())
@@ -147,27 +174,23 @@ def run_units(units, build, jobs):
     failures = []
     done = []
 
-    previous = {number: signal.signal(number, _interrupt) for number in SIGNALS}
-    try:
-        with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start,
-                                 initargs=(slots, build, os.getpid())) as pool:
-            try:
-                futures = {pool.submit(_unit, *unit[:3], build, unit[3]): unit for unit in units}
-                for future in as_completed(futures):
-                    cell, corner, family, _ = futures[future]
-                    try:
-                        record = future.result()
-                        done.append(record)
-                        print(f"{cell} {corner} {family}: {record['runs']} runs, "
-                              f"{record['seconds']} s", flush=True)
-                    except Exception as error:
-                        failures.append((cell, corner, family, error))
-                        print(f"{cell} {corner} {family}: FAILED: {error}", flush=True)
-                        traceback.print_exception(error)
-            except BaseException:
-                _stop(pool, units, build)
-                raise
-    finally:
-        for number, handler in previous.items():
-            signal.signal(number, handler)
+    with interruptible(), ProcessPoolExecutor(max_workers=jobs, mp_context=context,
+                                              initializer=_start,
+                                              initargs=(slots, build, os.getpid())) as pool:
+        try:
+            futures = {pool.submit(_unit, *unit[:3], build, unit[3]): unit for unit in units}
+            for future in as_completed(futures):
+                cell, corner, family, _ = futures[future]
+                try:
+                    record = future.result()
+                    done.append(record)
+                    print(f"{cell} {corner} {family}: {record['runs']} runs, "
+                          f"{record['seconds']} s", flush=True)
+                except Exception as error:
+                    failures.append((cell, corner, family, error))
+                    print(f"{cell} {corner} {family}: FAILED: {error}", flush=True)
+                    traceback.print_exception(error)
+        except BaseException:
+            _stop(pool, units, build)
+            raise
     return done, failures

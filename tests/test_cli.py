@@ -3,6 +3,7 @@ import os
 import shutil
 import signal
 import subprocess
+import threading
 from pathlib import Path
 
 import pytest
@@ -554,6 +555,26 @@ def test_emit_leaves_no_staging(characterised, capsys):
     assert written == [str(characterised / name) for name in (
         f"verilog/{CELL}.v", "lib/typ/bumtbf_typ.lib", "reports/metastability_typ.csv")]
 
+
+
+def test_signal_during_the_renames_waits_for_them(characterised, capsys, monkeypatch):
+    # SIGTERM arrives while the replaced outputs are being removed
+    old_outputs(characterised)
+    unlink = Path.unlink
+
+    def signalled(path, *args, **kwargs):
+        if path.name.endswith(".old"):
+            signal.pthread_kill(threading.main_thread().ident, signal.SIGTERM)
+        return unlink(path, *args, **kwargs)
+    monkeypatch.setattr(Path, "unlink", signalled)
+    assert cli.main(["emit", "--build", str(characterised), "--specify", "--liberty"]) == 143
+    assert errors(capsys.readouterr()) == [
+        "bumtbf emit: interrupted by SIGTERM, every output already in place"]
+    assert sorted(outputs(characterised)) == [Path(name) for name in (
+        "lib/typ/bumtbf_typ.lib", "reports/metastability_typ.csv", f"verilog/{CELL}.v")]
+    assert all(not text.startswith(b"old ") for text in outputs(characterised).values())
+    assert sorted(path.name for path in characterised.iterdir()) == sorted(
+        ["char", "lib", "reports", "verilog"])
 
 LATCH = "sg13g2_dlhq_1"
 

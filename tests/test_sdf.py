@@ -1,6 +1,11 @@
+import contextlib
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -552,3 +557,118 @@ def test_sdf_reads_the_liberty_of_the_same_emit(characterised, capsys):
                      "--sdc", str(SDC)]) == 0
     assert old.read_text().startswith("/*")
     assert (characterised / "sdf" / "sdf_small_typ.sdf").is_file()
+
+
+# signals: a fake OpenSTA that starts a process of its own and sleeps
+
+FAKE_STA = """\
+#!{python}
+import subprocess, sys, time
+from pathlib import Path
+
+folder = Path(sys.argv[0]).parent
+subprocess.Popen([sys.executable, "-c", "import time; time.sleep(300)",
+                  str(folder / "grandchild")])
+(folder / "started").touch()
+time.sleep(300)
+"""
+
+
+def marked(marker):
+    """Processes, zombies left out, whose command line holds the marker."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes()
+            state = (entry / "stat").read_text().rsplit(")", 1)[1].split()[0]
+        except OSError:
+            continue
+        if marker.encode() in command and state != "Z":
+            found.append(int(entry.name))
+    return found
+
+
+def waited(condition, seconds):
+    deadline = time.monotonic() + seconds
+    while not condition() and time.monotonic() < deadline:
+        time.sleep(0.05)
+    return condition()
+
+
+@contextlib.contextmanager
+def emit_on_fake_sta(tmp_path):
+    """emit --sdf in a session of its own, held while the fake OpenSTA sleeps."""
+    build = make_build(tmp_path / "build")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "sta"
+    fake.write_text(FAKE_STA.format(python=sys.executable))
+    fake.chmod(0o755)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(ROOT),
+                       PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
+    process = subprocess.Popen([sys.executable, "-m", "bumtbf", "emit", "--build", str(build),
+                                "--sdf", str(NETLIST), "--sdc", str(SDC)],
+                               cwd=tmp_path, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        assert waited(lambda: (folder / "started").exists() or process.poll() is not None, 60)
+        assert process.poll() is None, process.communicate()
+        assert list(build.glob(".*"))
+        yield process, build, folder
+    finally:
+        for pid in marked(str(folder)):
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(pid, signal.SIGKILL)
+        with contextlib.suppress(ProcessLookupError):
+            os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+
+
+@pytest.mark.parametrize("number, group", [(signal.SIGINT, False), (signal.SIGTERM, False),
+                                           (signal.SIGHUP, False), (signal.SIGINT, True)],
+                         ids=["sigint", "sigterm", "sighup", "ctrl-c"])
+def test_emit_sdf_ends_on_signal(tmp_path, number, group):
+    with emit_on_fake_sta(tmp_path) as (process, build, folder):
+        # a terminal's ctrl-c goes to the whole process group
+        if group:
+            os.killpg(process.pid, number)
+        else:
+            process.send_signal(number)
+        stdout, stderr = process.communicate(timeout=60)
+        assert process.returncode == 128 + number, stderr
+        assert stdout == ""
+        assert stderr.splitlines() == [
+            f"bumtbf emit: interrupted by {signal.Signals(number).name}, no output replaced "
+            "and no staging folder left"]
+        assert waited(lambda: not marked(str(folder)), 5), marked(str(folder))
+        assert leftovers(build) == []
+
+
+def test_opensta_ends_with_a_killed_emit(tmp_path):
+    with emit_on_fake_sta(tmp_path) as (process, build, folder):
+        process.kill()
+        process.wait(timeout=60)
+        assert waited(lambda: not marked(str(folder / "sta")), 5)
+
+
+def test_opensta_time_out_ends_its_session(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "sta"
+    fake.write_text(FAKE_STA.format(python=sys.executable))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(sdf, "TIMEOUT", 2)
+    design = sdf.Design(sdf.Library("bumtbf_typ", SAMPLE, 1e-9, {}), tmp_path / "kit_typ.lib",
+                        "kit_library", NETLIST, "sdf_small", SDC)
+    try:
+        with pytest.raises(sdf.SdfError, match=r"^OpenSTA \(write\) did not end within 2 s$"):
+            sdf.run_sta(design, "write", tmp_path / "out.sdf", 4)
+        assert (folder / "started").exists()
+        assert waited(lambda: not marked(str(folder)), 5), marked(str(folder))
+    finally:
+        for pid in marked(str(folder)):
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(pid, signal.SIGKILL)
