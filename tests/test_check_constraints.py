@@ -702,3 +702,84 @@ def test_non_seq_takes_the_larger_clock_level(kind, levels, expected):
     found = constraints.non_seq_boundary(Searches(), kind, (18.6e-12, 18.6e-12), published,
                                          0.05e-12)
     assert found == pytest.approx(expected, abs=0.1e-12)
+
+
+# bad arguments, refused before any run
+
+def refused(main, arguments, capsys):
+    """The stderr line of a check that must refuse its arguments with status 2."""
+    status = main(arguments)
+    error = capsys.readouterr().err
+    assert status == 2, error
+    assert error.count("\n") == 1 and "Traceback" not in error, error
+    return error
+
+
+def making_session(run_dir, *args):
+    # the real session makes its run folder first
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    raise AssertionError("a bad input reached the simulator")
+
+
+@pytest.mark.parametrize("report, message", [
+    ("afile/r.json", "afile is not a folder"),
+    ("folder", "--report folder is a folder, a file path is expected"),
+    ("", "--report '' names no file, a file path is expected"),
+    ("copy.lib", "--report copy.lib is the Liberty"),
+])
+def test_report_path_refused_before_any_run(written, tmp_path, monkeypatch, capsys, report,
+                                            message):
+    (tmp_path / "afile").write_text("kept\n")
+    (tmp_path / "folder").mkdir()
+    liberty = tmp_path / "copy.lib"
+    liberty.write_text(written["both"].read_text())
+    monkeypatch.setattr(constraints, "Session", refuse_session)
+    monkeypatch.setattr(constraints, "open_searches", refuse_session)
+    monkeypatch.chdir(tmp_path)
+    error = refused(constraints.main, [str(liberty), "--cell", CELL, "--corner", "typ",
+                                       "--report", report], capsys)
+    assert error.startswith("constraints: cannot run: ") and message in error, error
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["afile", "copy.lib", "folder"]
+    assert (tmp_path / "afile").read_text() == "kept\n"
+    assert liberty.read_text() == written["both"].read_text()
+    assert not any((tmp_path / "folder").iterdir())
+
+
+def test_report_written_whole_beside_the_summary(written, monkeypatch, tmp_path, capsys):
+    code, items, _, output = run_faked(monkeypatch, written["both"], CELL, STEPS, tmp_path,
+                                       capsys)
+    assert code == 0 and len(items) == 22
+    assert output.out.endswith("constraints: 22 passed, 0 failed\n")
+    assert not list(tmp_path.glob("*.partial"))
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("", "--cell '' is empty, a cell name is expected"),
+    (" ", "--cell ' ' is empty, a cell name is expected"),
+    (f"{CELL},{LATCH}", f"--cell '{CELL},{LATCH}' names 2 cells, a cell name is expected"),
+    (f"{CELL},", f"--cell '{CELL},' holds an empty name, a cell name is expected"),
+    ("sg13g2_nocell_1", "unknown cell 'sg13g2_nocell_1', not in the kit's netlist "),
+])
+def test_cell_refused_by_name(written, monkeypatch, capsys, cell, message):
+    monkeypatch.setattr(constraints, "Session", refuse_session)
+    error = refused(constraints.main, [str(written["both"]), "--cell", cell, "--corner", "typ"],
+                    capsys)
+    assert message in error, error
+    if message.startswith("unknown"):
+        assert error.rstrip().endswith("sg13g2_stdcell.spice"), error
+
+
+@pytest.mark.parametrize("run_dir, message", [
+    ("afile", "--run-dir afile is a file, a folder is expected"),
+    ("afile/run", "--run-dir afile/run cannot be made: "),
+    ("", "--run-dir '' names no folder, a folder is expected"),
+])
+def test_run_dir_that_cannot_be_a_folder_refused(written, tmp_path, monkeypatch, capsys, run_dir,
+                                                 message):
+    (tmp_path / "afile").write_text("kept\n")
+    monkeypatch.setattr(constraints, "Session", making_session)
+    monkeypatch.chdir(tmp_path)
+    error = refused(constraints.main, [str(written["both"]), "--cell", CELL, "--corner", "typ",
+                                       "--run-dir", run_dir], capsys)
+    assert message in error, error
+    assert (tmp_path / "afile").read_text() == "kept\n"

@@ -11,6 +11,7 @@ from bumtbf.check.metastability import (ATTRIBUTE_LIMIT, MetastabilityCheckError
 from bumtbf.liberty import number, write_library
 from bumtbf.model import ATTRIBUTES, cell_model, read_model
 from conftest import make_results
+from test_check_constraints import refused
 from test_model import BALANCE, CELL, SETTINGS, TAU, edge, result, write_family
 
 
@@ -432,3 +433,36 @@ def test_main_fails_on_a_stale_row(clean, tmp_path, monkeypatch, capsys):
 
     pending.write_text("open:sdf  not written\n")
     assert metastability.main(arguments) == 0
+
+
+# bad arguments, refused before the families are read
+
+def stored(monkeypatch, clean):
+    """Families of every corner, as the store would give them."""
+    found, _, _ = clean
+    families = {"metastability": found, "balance": BALANCE}
+    monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
+    monkeypatch.setattr(store, "read", lambda family_path, expected: {
+        "result": families[family_path.stem]})
+
+
+def pending_file(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("open:sdf  not written\n")
+    return pending
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("", "--cells '' is empty, a comma-separated list of cell names is expected"),
+    (f"{CELL},,{CELL}", f"--cells '{CELL},,{CELL}' holds an empty name, "
+                        f"a comma-separated list of cell names is expected"),
+    (f",{CELL}", f"--cells ',{CELL}' holds an empty name"),
+    ("sg13g2_nocell_1", "unknown cell 'sg13g2_nocell_1', not in the kit's netlist "),
+])
+def test_cells_refused_by_name(clean, tmp_path, monkeypatch, capsys, cells, message):
+    _, _, path = clean
+    stored(monkeypatch, clean)
+    error = refused(metastability.main, [str(path), "--cells", cells, "--build",
+                                         str(tmp_path / "build"), "--pending",
+                                         str(pending_file(tmp_path))], capsys)
+    assert message in error, error

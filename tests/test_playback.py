@@ -5,7 +5,9 @@ from types import SimpleNamespace
 
 import pytest
 
+from bumtbf.check import playback
 from bumtbf.check.playback import PlaybackError, distances, judge, predicted
+from test_check_constraints import ROOT, making_session, refused
 
 with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
     SETTINGS = tomllib.load(handle)["metastability"]
@@ -64,3 +66,35 @@ def test_point_without_a_late_transition_fails(order):
 def test_garbled_points_fail(points):
     with pytest.raises(PlaybackError):
         judge(points, SETTINGS)
+
+
+# bad arguments, refused before any run
+
+SAMPLE = ROOT / "liberty" / "bumtbf_sample_typ.lib"
+CELL = "sg13g2_dfrbp_1"
+
+
+def refuse_session(*args):
+    raise AssertionError("a bad input reached the simulator")
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("", "--cells '' is empty, a comma-separated list of cell names is expected"),
+    (f"{CELL},,sg13g2_dlhq_1", f"--cells '{CELL},,sg13g2_dlhq_1' holds an empty name, "
+                               f"a comma-separated list of cell names is expected"),
+    (f"{CELL},", f"--cells '{CELL},' holds an empty name"),
+    ("sg13g2_nocell_1", "unknown cell 'sg13g2_nocell_1', not in the kit's netlist "),
+])
+def test_cells_refused_by_name(monkeypatch, capsys, cells, message):
+    monkeypatch.setattr(playback, "Session", refuse_session)
+    error = refused(playback.main, [str(SAMPLE), "--cells", cells], capsys)
+    assert error.startswith("playback: cannot run: ") and message in error, error
+
+
+def test_run_dir_that_is_a_file_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "afile").write_text("kept\n")
+    monkeypatch.setattr(playback, "Session", making_session)
+    monkeypatch.chdir(tmp_path)
+    error = refused(playback.main, [str(SAMPLE), "--cells", CELL, "--run-dir", "afile"], capsys)
+    assert "--run-dir afile is a file, a folder is expected" in error, error
+    assert (tmp_path / "afile").read_text() == "kept\n"

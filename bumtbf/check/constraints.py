@@ -6,7 +6,7 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from .. import kit, logic
+from .. import files, kit, logic
 from ..bench import Bench
 from ..measure import capture
 from ..measure.clear import asynchronous_pins
@@ -16,6 +16,7 @@ from ..measure.non_seq import NonSeqBench
 from ..measure.pulse import PulseBench, pulses
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
+from .common import InputError, cell_names, output_file, run_folder
 
 EDGES = ("rise", "fall")
 TABLES = kit.CONSTRAINT_TABLES
@@ -426,33 +427,41 @@ def main(argv=None):
     parser.add_argument("--run-dir", help="folder kept for the decks (default: a temporary one)")
     args = parser.parse_args(argv)
     liberty = Path(args.liberty).resolve()
-    report = Path(args.report).resolve() if args.report else None
 
     def show(item):
         print(item_line(item), flush=True)
 
-    started = time.monotonic()
+    # every argument and output path before the first run
     try:
+        cell = cell_names(args.cell, "--cell", single=True)[0]
+        report = None if args.report is None else output_file(args.report, "--report",
+                                                               [args.liberty])
+        run_dir = run_folder(args.run_dir)
+        started = time.monotonic()
         with tempfile.TemporaryDirectory(prefix="bumtbf_check_") as scratch:
-            items = remeasure(liberty, args.cell, args.corner, args.run_dir or scratch,
-                              on_item=show)
-    except (CheckError, MeasureError, SpiceError, kit.KitError, OSError) as error:
+            items = remeasure(liberty, cell, args.corner, run_dir or scratch, on_item=show)
+    except (CheckError, InputError, MeasureError, SpiceError, kit.KitError, OSError) as error:
         print(f"constraints: cannot run: {error}", file=sys.stderr)
         return 2
     seconds = time.monotonic() - started
 
+    status = 0
     failed = [item for item in items if not item["passed"]]
     if report:
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(json.dumps(
-            {"liberty": str(liberty), "cell": args.cell,
-             "corner": args.corner, "runs": sum(item["runs"] for item in items),
-             "seconds": round(seconds, 1), "items": items}, indent=1) + "\n")
+        text = json.dumps({"liberty": str(liberty), "cell": cell, "corner": args.corner,
+                           "runs": sum(item["runs"] for item in items),
+                           "seconds": round(seconds, 1), "items": items}, indent=1) + "\n"
+        try:
+            files.write_whole(report, text)
+        except OSError as error:
+            print(f"constraints: --report {args.report} cannot be written "
+                  f"({error.strerror or error})", file=sys.stderr)
+            status = 2
     for item in failed:
         print(f"constraints: {item_name(item)} is off by {item['error_ps']:+.2f} ps, "
               f"beyond {item['bound_ps']:.2f} ps", file=sys.stderr)
     print(f"constraints: {len(items) - len(failed)} passed, {len(failed)} failed")
-    return 1 if failed else 0
+    return status or (1 if failed else 0)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from .. import fit, kit, model, store
+from .common import InputError, cell_names
 from .pending import MEASURED, PendingError, read as read_pending
 
 # The writer keeps six significant digits, so its rounding moves an attribute by at most 5e-6
@@ -211,11 +212,12 @@ def main(argv=None):
 
     failures = []
     try:
+        cells = cell_names(arguments.cells)
         if not liberty.is_file():
             raise MetastabilityCheckError(f"no Liberty file {liberty}")
         settings = kit.load_settings()
         rows = read_pending(arguments.pending)
-        for cell in arguments.cells.split(","):
+        for cell in cells:
             families = {}
             for family in ("metastability", "balance"):
                 path = store.family_path(arguments.build, arguments.corner, cell, family)
@@ -225,8 +227,8 @@ def main(argv=None):
                                        families["balance"], rows, settings)
             print("\n".join(lines))
             failures += failed
-    except (MetastabilityCheckError, model.ModelError, PendingError, store.StoreError,
-            kit.KitError) as error:
+    except (MetastabilityCheckError, InputError, model.ModelError, PendingError,
+            store.StoreError, kit.KitError) as error:
         print(f"metastability: cannot run: {error}", file=sys.stderr)
         return 2
     print(f"metastability checks: {'FAILED' if failures else 'passed'}")

@@ -9,6 +9,7 @@ from ..bench import Bench
 from ..measure import capture, metastability
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
+from .common import InputError, cell_names, run_folder
 
 
 class PlaybackError(RuntimeError):
@@ -112,9 +113,13 @@ def main(argv=None):
 
     results = []
     try:
-        models = {cell: model.read_model(liberty, cell) for cell in arguments.cells.split(",")}
+        # every argument before the first run
+        cells = cell_names(arguments.cells)
+        given = run_folder(arguments.run_dir)
+        models = {cell: model.read_model(liberty, cell) for cell in cells}
+
         with tempfile.TemporaryDirectory(prefix="bumtbf_playback_") as scratch:
-            run_dir = Path(arguments.run_dir or scratch)
+            run_dir = given or Path(scratch)
             session = Session(run_dir, kit.pdk_root(), kit.kit_path("spiceinit"))
             for cell, cell_model in models.items():
                 bench = Bench.create(cell, arguments.corner, run_dir, session=session,
@@ -136,8 +141,8 @@ def main(argv=None):
                     print(f"{cell} data {edge}: {result['points']} points on the "
                           f"{result['side']} side, {summary}, "
                           f"{'passed' if result['passed'] else 'FAILED'}", flush=True)
-    except (PlaybackError, model.ModelError, MeasureError, SpiceError, kit.KitError,
-            OSError) as error:
+    except (PlaybackError, InputError, model.ModelError, MeasureError, SpiceError,
+            kit.KitError, OSError) as error:
         print(f"playback: cannot run: {error}", file=sys.stderr)
         return 2
     failed = [result for result in results if not result["passed"]]
