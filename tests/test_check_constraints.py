@@ -1,8 +1,11 @@
 import copy
 import json
+import os
 import re
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -706,6 +709,9 @@ def test_non_seq_takes_the_larger_clock_level(kind, levels, expected):
 
 # bad arguments, refused before any run
 
+SAMPLE = ROOT / "liberty" / "bumtbf_sample_typ.lib"
+
+
 def refused(main, arguments, capsys):
     """The stderr line of a check that must refuse its arguments with status 2."""
     status = main(arguments)
@@ -753,6 +759,26 @@ def test_report_written_whole_beside_the_summary(written, monkeypatch, tmp_path,
     assert not list(tmp_path.glob("*.partial"))
 
 
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("slow", None, None, "has nom_voltage 1.2, corner slow has 1.08"),
+    ("fast", None, None, "has nom_voltage 1.2, corner fast has 1.32"),
+    ("typ", "nom_voltage : 1.2;", "nom_voltage : 1.08;", "has nom_voltage 1.08, corner typ has 1.2"),
+    ("typ", "nom_temperature : 25;", "nom_temperature : 125;",
+     "has nom_temperature 125, corner typ has 25"),
+    ("typ", "nom_voltage : 1.2;", "", "has no nom_voltage"),
+])
+def test_liberty_of_another_corner_refused(written, tmp_path, monkeypatch, capsys, corner, old,
+                                           new, message):
+    path = written["both"]
+    if old is not None:
+        path = garble(written, f"corner_{corner}_{len(new)}.lib", old, new)
+    monkeypatch.setattr(constraints, "Session", refuse_session)
+    with pytest.raises(CheckError, match=message):
+        constraints.remeasure(path, CELL, corner, tmp_path / "run")
+    error = refused(constraints.main, [str(path), "--cell", CELL, "--corner", corner], capsys)
+    assert message in error
+
+
 @pytest.mark.parametrize("cell, message", [
     ("", "--cell '' is empty, a cell name is expected"),
     (" ", "--cell ' ' is empty, a cell name is expected"),
@@ -783,3 +809,55 @@ def test_run_dir_that_cannot_be_a_folder_refused(written, tmp_path, monkeypatch,
                                        "--run-dir", run_dir], capsys)
     assert message in error, error
     assert (tmp_path / "afile").read_text() == "kept\n"
+
+
+# signals
+
+def signalled(tmp_path, arguments, marker, number, code=None):
+    """Status, stderr lines and the leftovers in TMPDIR of a check that is sent a signal once
+    a file matching marker appears under TMPDIR."""
+    scratch = tmp_path / "tmp"
+    scratch.mkdir()
+    environment = dict(os.environ, TMPDIR=str(scratch), PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
+                       PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-c", code] if code else [sys.executable, "-m", *arguments]
+    with (tmp_path / "stdout").open("w") as stdout, (tmp_path / "stderr").open("w") as stderr:
+        process = subprocess.Popen(command, cwd=tmp_path, env=environment, stdout=stdout,
+                                   stderr=stderr)
+        try:
+            deadline = time.monotonic() + 120
+            while not list(scratch.glob(marker)) and process.poll() is None \
+                    and time.monotonic() < deadline:
+                time.sleep(0.02)
+            assert process.poll() is None, (tmp_path / "stderr").read_text()
+            assert list(scratch.glob(marker)), "the check did not start"
+            process.send_signal(number)
+            process.wait(timeout=60)
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    lines = (tmp_path / "stderr").read_text().splitlines()
+    return process.returncode, lines, sorted(path.name for path in scratch.iterdir())
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP],
+                         ids=["sigint", "sigterm", "sighup"])
+def test_signal_ends_the_check_and_removes_its_run_folder(tmp_path, number):
+    status, lines, left = signalled(
+        tmp_path, ["bumtbf.check.constraints", str(SAMPLE), "--cell", LATCH, "--corner", "typ"],
+        "bumtbf_check_*/capture.sp", number)
+    assert status == 128 + number, lines
+    assert lines == [f"constraints: interrupted by {signal.Signals(number).name}, "
+                     f"its temporary run folder removed"]
+    assert left == []
+
+
+def test_signal_keeps_a_given_run_folder(tmp_path):
+    run_dir = tmp_path / "tmp" / "run"
+    status, lines, left = signalled(
+        tmp_path, ["bumtbf.check.constraints", str(SAMPLE), "--cell", LATCH, "--corner", "typ",
+                   "--run-dir", str(run_dir)], "run/capture.sp", signal.SIGTERM)
+    assert status == 128 + signal.SIGTERM, lines
+    assert lines == [f"constraints: interrupted by SIGTERM, decks kept in {run_dir}"]
+    assert left == ["run"] and (run_dir / "capture.sp").is_file()

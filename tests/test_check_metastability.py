@@ -1,5 +1,6 @@
 import copy
 import inspect
+import signal
 
 import pytest
 
@@ -11,7 +12,7 @@ from bumtbf.check.metastability import (ATTRIBUTE_LIMIT, MetastabilityCheckError
 from bumtbf.liberty import number, write_library
 from bumtbf.model import ATTRIBUTES, cell_model, read_model
 from conftest import make_results
-from test_check_constraints import refused
+from test_check_constraints import refused, signalled
 from test_model import BALANCE, CELL, SETTINGS, TAU, edge, result, write_family
 
 
@@ -452,6 +453,37 @@ def pending_file(tmp_path):
     return pending
 
 
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("slow", None, None, "has nom_voltage 1.2, corner slow has 1.08"),
+    ("fast", None, None, "has nom_voltage 1.2, corner fast has 1.32"),
+    ("typ", "nom_voltage : 1.2;", "nom_voltage : 1.08;", "has nom_voltage 1.08, corner typ has 1.2"),
+    ("typ", "nom_temperature : 25;", "nom_temperature : 125;",
+     "has nom_temperature 125, corner typ has 25"),
+])
+def test_liberty_of_another_corner_refused(clean, tmp_path, monkeypatch, capsys, corner, old, new,
+                                           message):
+    _, _, path = clean
+    if old is not None:
+        text = path.read_text()
+        assert old in text
+        path = tmp_path / "other.lib"
+        path.write_text(text.replace(old, new, 1))
+    stored(monkeypatch, clean)
+    arguments = [str(path), "--cells", CELL, "--corner", corner, "--build",
+                 str(tmp_path / "build"), "--pending", str(pending_file(tmp_path))]
+    error = refused(metastability.main, arguments, capsys)
+    assert error.startswith("metastability: cannot run: ") and message in error, error
+
+
+def test_liberty_of_its_corner_passes(clean, tmp_path, monkeypatch, capsys):
+    _, _, path = clean
+    stored(monkeypatch, clean)
+    assert metastability.main([str(path), "--cells", CELL, "--corner", "typ", "--build",
+                               str(tmp_path / "build"), "--pending",
+                               str(pending_file(tmp_path))]) == 0
+    assert capsys.readouterr().out.endswith("metastability checks: passed\n")
+
+
 @pytest.mark.parametrize("cells, message", [
     ("", "--cells '' is empty, a comma-separated list of cell names is expected"),
     (f"{CELL},,{CELL}", f"--cells '{CELL},,{CELL}' holds an empty name, "
@@ -466,3 +498,32 @@ def test_cells_refused_by_name(clean, tmp_path, monkeypatch, capsys, cells, mess
                                          str(tmp_path / "build"), "--pending",
                                          str(pending_file(tmp_path))], capsys)
     assert message in error, error
+
+
+BLOCKED = """
+import sys, time
+from pathlib import Path
+from bumtbf import store
+from bumtbf.check import metastability
+
+def blocked(path, expected):
+    Path(sys.argv[1]).touch()
+    while True:
+        time.sleep(0.01)
+
+store.read = blocked
+store.inputs_hash = lambda cell, corner, family: "hash"
+sys.exit(metastability.main(sys.argv[2:]))
+"""
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM, signal.SIGHUP],
+                         ids=["sigint", "sigterm", "sighup"])
+def test_signal_ends_the_check_in_one_line(clean, tmp_path, number):
+    _, _, path = clean
+    code = BLOCKED.replace("sys.argv[1]", repr(str(tmp_path / "tmp" / "reading"))).replace(
+        "sys.argv[2:]", repr([str(path), "--cells", CELL, "--build", str(tmp_path / "build"),
+                              "--pending", str(pending_file(tmp_path))]))
+    status, lines, _ = signalled(tmp_path, None, "reading", number, code=code)
+    assert status == 128 + number, lines
+    assert lines == [f"metastability: interrupted by {signal.Signals(number).name}"]

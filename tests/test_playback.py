@@ -1,4 +1,5 @@
 import math
+import signal
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -7,7 +8,7 @@ import pytest
 
 from bumtbf.check import playback
 from bumtbf.check.playback import PlaybackError, distances, judge, predicted
-from test_check_constraints import ROOT, making_session, refused
+from test_check_constraints import SAMPLE, making_session, refused, signalled
 
 with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
     SETTINGS = tomllib.load(handle)["metastability"]
@@ -70,7 +71,6 @@ def test_garbled_points_fail(points):
 
 # bad arguments, refused before any run
 
-SAMPLE = ROOT / "liberty" / "bumtbf_sample_typ.lib"
 CELL = "sg13g2_dfrbp_1"
 
 
@@ -91,6 +91,30 @@ def test_cells_refused_by_name(monkeypatch, capsys, cells, message):
     assert error.startswith("playback: cannot run: ") and message in error, error
 
 
+@pytest.mark.parametrize("corner, message", [
+    ("slow", "has nom_voltage 1.2, corner slow has 1.08"),
+    ("fast", "has nom_voltage 1.2, corner fast has 1.32")])
+def test_liberty_of_another_corner_refused(monkeypatch, capsys, corner, message):
+    monkeypatch.setattr(playback, "Session", refuse_session)
+    error = refused(playback.main, [str(SAMPLE), "--cells", CELL, "--corner", corner], capsys)
+    assert message in error, error
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nom_temperature : 25;", "nom_temperature : -40;", "has nom_temperature -40, corner typ "
+                                                         "has 25"),
+    ("nom_voltage : 1.2;", "nom_voltage : 1.32;", "has nom_voltage 1.32, corner typ has 1.2")])
+def test_liberty_of_another_corner_refused_at_typ(tmp_path, monkeypatch, capsys, old, new,
+                                                  message):
+    text = SAMPLE.read_text()
+    assert old in text
+    path = tmp_path / "other.lib"
+    path.write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(playback, "Session", refuse_session)
+    error = refused(playback.main, [str(path), "--cells", CELL], capsys)
+    assert message in error, error
+
+
 def test_run_dir_that_is_a_file_refused(tmp_path, monkeypatch, capsys):
     (tmp_path / "afile").write_text("kept\n")
     monkeypatch.setattr(playback, "Session", making_session)
@@ -98,3 +122,12 @@ def test_run_dir_that_is_a_file_refused(tmp_path, monkeypatch, capsys):
     error = refused(playback.main, [str(SAMPLE), "--cells", CELL, "--run-dir", "afile"], capsys)
     assert "--run-dir afile is a file, a folder is expected" in error, error
     assert (tmp_path / "afile").read_text() == "kept\n"
+
+
+def test_signal_ends_playback_and_removes_its_run_folder(tmp_path):
+    status, lines, left = signalled(tmp_path, ["bumtbf.check.playback", str(SAMPLE), "--cells",
+                                               CELL], "bumtbf_playback_*/capture.sp",
+                                    signal.SIGTERM)
+    assert status == 128 + signal.SIGTERM, lines
+    assert lines == ["playback: interrupted by SIGTERM, its temporary run folder removed"]
+    assert left == []

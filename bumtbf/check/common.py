@@ -1,7 +1,16 @@
+import contextlib
 import os
+import re
+import shutil
+import signal
+import sys
+import tempfile
 from pathlib import Path
 
 from .. import files, kit
+from ..workers import SIGNALS, Interrupted
+
+FIRST_CELL = re.compile(r"^[ \t]*cell\s*\(", re.MULTILINE)
 
 
 class InputError(RuntimeError):
@@ -71,3 +80,78 @@ def output_file(text, option, inputs=()):
         if path == Path(given).resolve():
             raise InputError(f"{option} {text} is the Liberty {given}, which it would replace")
     return path
+
+
+def check_corner(liberty, corner_name, settings=None):
+    """The corner, whose nominal supply and temperature the Liberty's header must give."""
+    corner = kit.corner(corner_name, settings)
+    path = Path(liberty)
+    if not path.is_file():
+        raise InputError(f"no Liberty file {path}")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"unreadable Liberty file {path}: {error}") from None
+    first = FIRST_CELL.search(text)
+    kit.check_liberty_corner(text[:first.start()] if first else text, corner, path)
+    return corner
+
+
+# signals
+
+@contextlib.contextmanager
+def held():
+    """Signals wait until the block is done."""
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, SIGNALS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
+class Stop:
+    """SIGINT, SIGTERM or SIGHUP ends the check with one line and status 128 plus the signal,
+    its temporary run folder removed.
+
+    The handler ends the process itself. An exception raised from it, as char raises
+    Interrupted, is lost when the signal lands in one of libngspice's callbacks, and the
+    check then runs on.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.scratch = None
+        self.kept = None
+
+    def __enter__(self):
+        self.previous = {number: signal.signal(number, self._stop) for number in SIGNALS}
+        return self
+
+    def __exit__(self, *exception):
+        if self.scratch is not None:
+            shutil.rmtree(self.scratch, ignore_errors=True)
+        for number, handler in self.previous.items():
+            signal.signal(number, handler)
+
+    def run_folder(self, given, prefix):
+        """The given run folder, kept, or else a temporary one."""
+        if given is not None:
+            self.kept = given
+            return given
+        with held():
+            self.scratch = Path(tempfile.mkdtemp(prefix=prefix))
+        return self.scratch
+
+    def _stop(self, number, frame):
+        for each in SIGNALS:
+            signal.signal(each, signal.SIG_IGN)
+        with contextlib.suppress(Exception):
+            sys.stdout.flush()
+        note = ""
+        if self.scratch is not None:
+            shutil.rmtree(self.scratch, ignore_errors=True)
+            note = ", its temporary run folder removed"
+        elif self.kept is not None:
+            note = f", decks kept in {self.kept}"
+        os.write(2, f"{self.name}: {Interrupted(number)}{note}\n".encode())
+        os._exit(128 + number)

@@ -1,7 +1,6 @@
 import argparse
 import json
 import sys
-import tempfile
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -16,7 +15,7 @@ from ..measure.non_seq import NonSeqBench
 from ..measure.pulse import PulseBench, pulses
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
-from .common import InputError, cell_names, output_file, run_folder
+from .common import InputError, Stop, cell_names, check_corner, held, output_file, run_folder
 
 EDGES = ("rise", "fall")
 TABLES = kit.CONSTRAINT_TABLES
@@ -382,6 +381,10 @@ def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, 
         raise CheckError(f"settings [check] has no {', '.join(missing)}")
     liberty_path = Path(liberty_path).resolve()
     run_dir = Path(run_dir).resolve()
+    try:
+        check_corner(liberty_path, corner, settings)
+    except (InputError, kit.KitError) as error:
+        raise CheckError(str(error)) from None
     bench = Bench.create(cell, corner, run_dir, settings, kit_netlist=True)
     try:
         written = kit.read_constraint_tables(liberty_path, cell)
@@ -431,36 +434,38 @@ def main(argv=None):
     def show(item):
         print(item_line(item), flush=True)
 
-    # every argument and output path before the first run
-    try:
-        cell = cell_names(args.cell, "--cell", single=True)[0]
-        report = None if args.report is None else output_file(args.report, "--report",
-                                                               [args.liberty])
-        run_dir = run_folder(args.run_dir)
-        started = time.monotonic()
-        with tempfile.TemporaryDirectory(prefix="bumtbf_check_") as scratch:
-            items = remeasure(liberty, cell, args.corner, run_dir or scratch, on_item=show)
-    except (CheckError, InputError, MeasureError, SpiceError, kit.KitError, OSError) as error:
-        print(f"constraints: cannot run: {error}", file=sys.stderr)
-        return 2
-    seconds = time.monotonic() - started
-
-    status = 0
-    failed = [item for item in items if not item["passed"]]
-    if report:
-        text = json.dumps({"liberty": str(liberty), "cell": cell, "corner": args.corner,
-                           "runs": sum(item["runs"] for item in items),
-                           "seconds": round(seconds, 1), "items": items}, indent=1) + "\n"
+    with Stop("constraints") as stop:
+        # every argument and output path before the first run
         try:
-            files.write_whole(report, text)
-        except OSError as error:
-            print(f"constraints: --report {args.report} cannot be written "
-                  f"({error.strerror or error})", file=sys.stderr)
-            status = 2
-    for item in failed:
-        print(f"constraints: {item_name(item)} is off by {item['error_ps']:+.2f} ps, "
-              f"beyond {item['bound_ps']:.2f} ps", file=sys.stderr)
-    print(f"constraints: {len(items) - len(failed)} passed, {len(failed)} failed")
+            cell = cell_names(args.cell, "--cell", single=True)[0]
+            report = None if args.report is None else output_file(args.report, "--report",
+                                                                   [args.liberty])
+            run_dir = stop.run_folder(run_folder(args.run_dir), "bumtbf_check_")
+            started = time.monotonic()
+            items = remeasure(liberty, cell, args.corner, run_dir, on_item=show)
+        except (CheckError, InputError, MeasureError, SpiceError, kit.KitError,
+                OSError) as error:
+            print(f"constraints: cannot run: {error}", file=sys.stderr)
+            return 2
+        seconds = time.monotonic() - started
+
+        status = 0
+        failed = [item for item in items if not item["passed"]]
+        if report:
+            text = json.dumps({"liberty": str(liberty), "cell": cell, "corner": args.corner,
+                               "runs": sum(item["runs"] for item in items),
+                               "seconds": round(seconds, 1), "items": items}, indent=1) + "\n"
+            try:
+                with held():
+                    files.write_whole(report, text)
+            except OSError as error:
+                print(f"constraints: --report {args.report} cannot be written "
+                      f"({error.strerror or error})", file=sys.stderr)
+                status = 2
+        for item in failed:
+            print(f"constraints: {item_name(item)} is off by {item['error_ps']:+.2f} ps, "
+                  f"beyond {item['bound_ps']:.2f} ps", file=sys.stderr)
+        print(f"constraints: {len(items) - len(failed)} passed, {len(failed)} failed")
     return status or (1 if failed else 0)
 
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .. import fit, kit, model, store
-from .common import InputError, cell_names
+from .common import InputError, Stop, cell_names, check_corner
 from .pending import MEASURED, PendingError, read as read_pending
 
 # The writer keeps six significant digits, so its rounding moves an attribute by at most 5e-6
@@ -211,26 +211,28 @@ def main(argv=None):
     liberty = Path(arguments.liberty)
 
     failures = []
-    try:
-        cells = cell_names(arguments.cells)
-        if not liberty.is_file():
-            raise MetastabilityCheckError(f"no Liberty file {liberty}")
-        settings = kit.load_settings()
-        rows = read_pending(arguments.pending)
-        for cell in cells:
-            families = {}
-            for family in ("metastability", "balance"):
-                path = store.family_path(arguments.build, arguments.corner, cell, family)
-                expected = store.inputs_hash(cell, arguments.corner, family)
-                families[family] = store.read(path, expected)["result"]
-            lines, failed = judge_cell(liberty, cell, families["metastability"],
-                                       families["balance"], rows, settings)
-            print("\n".join(lines))
-            failures += failed
-    except (MetastabilityCheckError, InputError, model.ModelError, PendingError,
-            store.StoreError, kit.KitError) as error:
-        print(f"metastability: cannot run: {error}", file=sys.stderr)
-        return 2
+    with Stop("metastability"):
+        try:
+            cells = cell_names(arguments.cells)
+            if not liberty.is_file():
+                raise MetastabilityCheckError(f"no Liberty file {liberty}")
+            settings = kit.load_settings()
+            check_corner(liberty, arguments.corner, settings)
+            rows = read_pending(arguments.pending)
+            for cell in cells:
+                families = {}
+                for family in ("metastability", "balance"):
+                    path = store.family_path(arguments.build, arguments.corner, cell, family)
+                    expected = store.inputs_hash(cell, arguments.corner, family)
+                    families[family] = store.read(path, expected)["result"]
+                lines, failed = judge_cell(liberty, cell, families["metastability"],
+                                           families["balance"], rows, settings)
+                print("\n".join(lines))
+                failures += failed
+        except (MetastabilityCheckError, InputError, model.ModelError, PendingError,
+                store.StoreError, kit.KitError) as error:
+            print(f"metastability: cannot run: {error}", file=sys.stderr)
+            return 2
     print(f"metastability checks: {'FAILED' if failures else 'passed'}")
     return 1 if failures else 0
 

@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tempfile
 from pathlib import Path
 
 from .. import fit, kit, model, netlist
@@ -9,7 +8,7 @@ from ..bench import Bench
 from ..measure import capture, metastability
 from ..measure.waveform import MeasureError
 from ..spice import Session, SpiceError
-from .common import InputError, cell_names, run_folder
+from .common import InputError, Stop, cell_names, check_corner, run_folder
 
 
 class PlaybackError(RuntimeError):
@@ -112,14 +111,15 @@ def main(argv=None):
     liberty = Path(arguments.liberty).resolve()
 
     results = []
-    try:
-        # every argument before the first run
-        cells = cell_names(arguments.cells)
-        given = run_folder(arguments.run_dir)
-        models = {cell: model.read_model(liberty, cell) for cell in cells}
+    with Stop("playback") as stop:
+        try:
+            # every argument before the first run
+            cells = cell_names(arguments.cells)
+            given = run_folder(arguments.run_dir)
+            check_corner(liberty, arguments.corner)
+            models = {cell: model.read_model(liberty, cell) for cell in cells}
 
-        with tempfile.TemporaryDirectory(prefix="bumtbf_playback_") as scratch:
-            run_dir = given or Path(scratch)
+            run_dir = stop.run_folder(given, "bumtbf_playback_")
             session = Session(run_dir, kit.pdk_root(), kit.kit_path("spiceinit"))
             for cell, cell_model in models.items():
                 bench = Bench.create(cell, arguments.corner, run_dir, session=session,
@@ -141,10 +141,10 @@ def main(argv=None):
                     print(f"{cell} data {edge}: {result['points']} points on the "
                           f"{result['side']} side, {summary}, "
                           f"{'passed' if result['passed'] else 'FAILED'}", flush=True)
-    except (PlaybackError, InputError, model.ModelError, MeasureError, SpiceError,
-            kit.KitError, OSError) as error:
-        print(f"playback: cannot run: {error}", file=sys.stderr)
-        return 2
+        except (PlaybackError, InputError, model.ModelError, MeasureError, SpiceError,
+                kit.KitError, OSError) as error:
+            print(f"playback: cannot run: {error}", file=sys.stderr)
+            return 2
     failed = [result for result in results if not result["passed"]]
     print(f"playback: {'FAILED' if failed else 'passed'}")
     return 1 if failed else 0
