@@ -117,7 +117,7 @@ The measurement runs at one condition, a clock and data transition of 50 ps and 
 2. The resolution time is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window. A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded, because Q has made its move while the latch still hovers. It is reported with its largest resolution time, adds no window and does not reject the edge. A side that has events, is not bounded and has no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
 3. On each side with events, the log region is chosen among the runs of consecutive points that meet two rules at once. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
 4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau and fitted range of an edge are those of its steepest side.
-5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and their worst error against the fit must be at most 5 percent or 2 ps.
+5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and the error of each against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml).
 6. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose resolution ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
 
 Every run also records when the difference of the master-latch pair passes half of VDD. The pair is found in the cell's transistor netlist as the first cross-coupled pair reached from the data input (net6 and net4 on sg13g2_dfrbp_1, qint and qint_b on sg13g2_dlhq_1). A master-based tau is fitted per edge over the region chosen for Q, and both are kept in the family file.
@@ -158,7 +158,9 @@ metastability_window_rise_ps, _fall_ps           window of each data edge
 metastability_min_offset_rise_ps, _max_..._ps    fitted offset range of rising data, and the same for fall
 ===============================================  =========================================================
 
-A cell gets the attributes only when both data edges were fitted, passed their unseen points, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
+A cell gets the attributes only when both data edges were fitted, have their unseen points within the bound, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
+
+The unseen points of an edge are judged from the two figures that its family file stores, the worst error and the worst error as a share of the resolution time. The edge passes when the worst error is within unseen_error_ps or the worst share within unseen_error_pct. The two worst figures can come from different points, so the edge is held at least as strictly as each point. A passed flag stored beside the figures is neither required nor read, because it can disagree with them. emit and bumtbf.check.metastability apply the same rule (fit.unseen_within), and the check prints the bound and its verdict on each edge's unseen line.
 
 emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, tau of Q and of the master pair, the window, tcq0, the fitted range, the point count, the unseen-point error, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
 
@@ -218,9 +220,9 @@ Results
 
 Results are kept in build/char/CORNER/CELL/FAMILY.json, one file for each family, written under a temporary name and renamed when complete. The families are delay, capacitance, metastability and the constraint family, which runs as four units of work (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) so that workers can share it. ``--only constraint`` stands for the four parts, and emit merges them into the setup_rising and hold_rising arcs. A cell with both a clear and a preset pin also has the non_seq family.
 
-Each file records a hash of what its family reads: the settings sections of the kit, the simulation, the corner and the family, its decks and measuring modules, the engine (spice.py, bench.py, kit.py, logic.py and the waveform measurements), the kit's model, .spiceinit, LEF and Liberty files, the prepared netlist of the cell and the package version. A change to one family's code therefore redoes that family alone. A family whose file has the current hash is not simulated again. The record's cell, corner and family must match its place and its result must have the shape that the writer takes, which store checks once when it reads the file. char simulates a damaged or stale family again, and emit refuses the cell in one line for each problem and exits with status 1.
+Each file records a hash of what its family reads: the settings sections of the kit, the simulation, the corner and the family, its decks and measuring modules, the engine (spice.py, bench.py, kit.py, logic.py and the waveform measurements), the kit's model, .spiceinit, LEF and Liberty files, the prepared netlist of the cell and the package version. A change to one family's code therefore redoes that family alone. A family whose file has the current hash is not simulated again. The record's cell, corner and family must match its place and its result must have the shape that the writer takes, which store checks once when it reads the file. The first point of every transition and load index must be above zero, and delays, transitions and pulse widths must be positive, while constraint values may be negative. A refusal names the family file, the arc and the index or table. char simulates a damaged or stale family again, and emit refuses the cell in one line for each problem and exits with status 1.
 
-SIGINT or SIGTERM to char cancels the queued units, ends the workers, removes the partial file of any unit in flight, prints one line and exits with 128 plus the signal number. The workers ignore SIGINT, so a Ctrl-C at a terminal reaches only the main process.
+SIGINT, SIGTERM or SIGHUP to char cancels the queued units, ends the workers, removes the partial file of any unit in flight, prints one line and exits with 128 plus the signal number. The workers ignore SIGINT, so a Ctrl-C at a terminal reaches only the main process. The same signals end emit with one line and the same status. emit stages every output, the SDF included, and renames them into place together. A signal before the renames leaves the previous outputs as they were and removes the staging folder, and the renames and that removal hold a signal back until they are done.
 
 The written Liberty (build/lib/CORNER/bumtbf_CORNER.lib) has the kit's header, voltage maps for VDD and VSS, and for each cell its area, pg_pins, the ff group, the pins with their capacitances and the timing groups with related_pin, timing_type and, for delays, timing_sense.
 
@@ -277,6 +279,34 @@ bumtbf.check.playback                  The written edge attributes predict the r
 =====================================  =====================================================================  ======================
 
 Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP5 of the master latch at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback.
+
+Inputs and signals of the checks
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+bumtbf.check.constraints, bumtbf.check.playback and bumtbf.check.metastability check every argument and output path before the first run or family read. A refusal ends the check with one line and status 2.
+
+======================  =========================================================================
+input                   refused when
+======================  =========================================================================
+--cell, --cells         empty, holding an empty name or naming a cell that the kit's netlist
+                        lacks, and --cell also when it names more than one cell
+--run-dir               empty, a file, a folder that cannot be written, or a path where no
+                        folder can be made
+--report                empty, a folder, a path under a file, or the Liberty under check
+the Liberty             missing, unreadable, or without the corner's nom_voltage and
+                        nom_temperature
+======================  =========================================================================
+
+The Liberty is held to the corner by the same rule as in the mapping check (kit.check_liberty_corner), because each check simulates or reads the families of the corner given, and a Liberty of another corner would be judged against them. The constraint check writes its report whole through a partial file. If the report cannot be written, the summary line is still printed and the status is 2.
+
+SIGINT, SIGTERM or SIGHUP ends each check with one line naming the signal and status 128 plus the signal number. A temporary run folder is removed, and a folder given by --run-dir is kept with its decks and named in the line. The handler ends the process itself instead of raising an exception as char does, because a signal that lands while libngspice is in one of its Python callbacks raises the exception inside that callback, where ctypes drops it and the check runs on.
+
+The pending list
+^^^^^^^^^^^^^^^^
+
+signoff/pending holds one row for each part of the specification that is not built or not met yet, a key followed by its reason. Blank lines and lines that start with # are skipped. ``python3 -m bumtbf.check.pending`` prints the rows, and CI runs it before the sign-off.
+
+A key is NAME:CHECK or NAME:CHECK:ITEM in lower case (open:metastability:sg13g2_dfrbpq_1/fall). A part holds letters, digits and the characters ``_ . * / + -``. No part may be empty, start or end with ``/`` or hold ``//``, and CHECK may not hold ``*``. Keys are compared case-folded, so a key that differs from an earlier one only in case is refused as given twice. A row outside this grammar, a row without a reason and a key given twice stop the check with status 2, naming the line and what was expected. An accuracy check (kit median, unseen points, timed paths, tau agreement) may stand on the list only for a named cell, edge or arc without ``*``, with its measured error in the reason. A row that waives one as a whole fails the check with status 1.
 
 Library results at typ
 ----------------------
@@ -461,7 +491,8 @@ Yosys not on PATH                             yosys is not on PATH
 Yosys killed                                  the signal
 Yosys running past 300 s                      the time limit
 Yosys ending with a non-zero status           its first error line, or else the status
-a Yosys or slang warning                      the first warning line
+a Yosys warning                               the first warning line
+a slang warning or error                      slang's own line, not its build summary
 a register the written Liberty does not hold  the instance and its cell
 a cell left unmapped                          the instance and its cell
 a cell of neither Liberty                     the instance and its cell
@@ -479,7 +510,7 @@ With the library Liberty of the six cells (liberty/bumtbf_library_typ.lib, emitt
 SDF
 ---
 
-``bumtbf emit --sdf NETLIST --sdc SDC --corner C`` writes build/sdf/TOP_C.sdf with OpenSTA's write_sdf, run from the template bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links every other cell from build/lib/C/kit_C.lib, a copy of the kit's Liberty of the same corner without the characterised cells. The kit's cells have no pg_pins, so the kit's whole Liberty makes OpenSTA warn (1110) for every characterised cell, and the copy avoids that without suppressing any message. Every warning or error that OpenSTA prints stops emit with one line, and neither the SDF nor the copy is written.
+``bumtbf emit --sdf NETLIST --sdc SDC --corner C`` writes build/sdf/TOP_C.sdf with OpenSTA's write_sdf, run from the template bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links every other cell from build/lib/C/kit_C.lib, a copy of the kit's Liberty of the same corner without the characterised cells. The kit's cells have no pg_pins, so the kit's whole Liberty makes OpenSTA warn (1110) for every characterised cell, and the copy avoids that without suppressing any message. Every warning or error that OpenSTA prints stops emit with one line, and no output of that emit is placed. The SDF and the copy are staged with the Liberty, report and models of the same emit and renamed into place with them, and OpenSTA reads the staged Liberty when the same emit writes one. OpenSTA runs in a session of its own, which a signal to emit or the time limit of 600 s ends whole, and the kernel kills OpenSTA if emit itself is killed.
 
 Clear and preset arcs are enabled in delay calculation (sta_preset_clear_arcs_enabled), because write_sdf otherwise writes them as zero. write_sdf has no comment, so the PROGRAM field of the header names the kit's Liberty and the cells that were linked from it. The SDF takes the time unit of the written Liberty (1 ns), and its values carry four decimals, which resolve 0.1 ps. OpenSTA 3.1.0 writes the setup and hold of a register as separate SETUP and HOLD entries rather than SETUPHOLD, and does not write the non_seq checks of sg13g2_sdfbbp_1. After writing, OpenSTA reads the SDF back onto the same netlist, and every timing arc of each characterised register must appear in report_annotated_delay or report_annotated_check.
 

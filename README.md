@@ -26,6 +26,7 @@ The tests:
 | ngspice 45 with libngspice | every simulation, driven in process |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | models (cornerMOSlv), cell netlists, Liberty header, LEF |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| `git` | lists the tracked files under a build folder inside a work tree |
 | `signoff` | the project's sign-off (see below) |
 
 libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) in place of InSpice, whose version served for Python 3.11 (1.6.3.3) uses an f-string form that needs Python 3.12. InSpice is not installed or used here, and its import was not tried on this project's machines.
@@ -46,17 +47,21 @@ The families are delay, capacitance, metastability, balance (the second method f
 
 `char` resumes. A family whose file holds the current inputs hash is not simulated again, and `--force` redoes it. The hash of a family covers what that family reads: its settings sections with the kit, corner and simulation sections, its decks and measuring code, the shared simulation code, the kit files, the cell's netlist and the package version. A change to one family's code or settings therefore redoes that family alone. A damaged, misplaced or stale file is simulated again. `--only delay,constraint` limits a call to some families, `constraint` standing for its four parts. A named family that does not apply to a cell is reported for that cell, and char fails when none applies to any cell named. `--jobs N` sets the number of workers, each with its own libngspice, one thread and its own run folder under build/runs, and is capped at the number of units to run. `--build` and `--pdk` are taken before or after the command. The build folder must be a writable folder and is checked before any worker starts.
 
+char and emit refuse a build folder that is the top of a git work tree or holds files that git tracks, before anything is written, because outputs written there would replace committed files, such as the reports that `emit --build .` writes at the top of a clone. The top is known by its .git entry. Below it git must list the tracked files, so a folder inside a work tree is refused when git is not on PATH or cannot list them. A folder outside any work tree needs no git, and the ignored build/ of a clone is taken.
+
 SIGINT, SIGTERM or SIGHUP ends char with exit status 128 plus the signal number, after cancelling the queued units and ending the workers, and leaves no partial family file. A worker also ends when its main process ends in any other way, and it writes no family file once that process is gone.
+
+The same signals end emit, `emit --sdf` included, with one line and exit status 128 plus the signal number. A signal that arrives before the outputs are renamed into place leaves the previous outputs as they were and removes the staging folder. The renames and the removal of the staging folder hold the signal back until they are done, so that no output set is left half placed. OpenSTA runs in a session of its own, which is ended whole on a signal or a time-out, and the kernel kills OpenSTA if emit itself is killed.
 
 `emit` writes Liberty and the metastability report beside it when `--liberty` is given or no other output is named. It joins the constraint parts into the setup and hold arcs, and refuses a cell with a missing, damaged or stale family file, or a folder under build/char/CORNER that is no cell of the kit, with one line for each problem.
 
-Every output of one emit is written first to a staging folder inside the build folder and renamed into place only when all of them have been written and every destination can take its file. An error at any step is reported in one line, and the outputs of the previous emit are left as they were.
+Every output of one emit, the SDF and the kit copy included, is written first to a staging folder inside the build folder and renamed into place only when all of them have been written and every destination can take its file. An error at any step is reported in one line, and the outputs of the previous emit are left as they were.
 
 `emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written.
 
 `emit --sdf NETLIST --sdc SDC` writes the SDF of a mapped netlist with OpenSTA's write_sdf, run from bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links the other cells from a copy of the kit's Liberty of the same corner without the characterised cells, because the kit's cells have no pg_pins and OpenSTA warns (1110) when one cell name comes from two libraries whose ports differ. The copy names its generator in its first line. The SDF's PROGRAM field names the cells that were linked from the kit. Times are in the Liberty's time unit with the decimals that resolve 0.1 ps (four in ns). Clear and preset arcs are enabled in delay calculation, which OpenSTA otherwise leaves out, so that write_sdf does not write them as zero. OpenSTA then reads the SDF back onto the same netlist, and every timing arc of each characterised register must be annotated. The top is the one module of the netlist that no other module instantiates.
 
-Any warning or error that OpenSTA prints, a netlist without a cell of the written library, or an arc left unannotated stops `emit --sdf` with one line, and neither the SDF nor the kit copy is written. Both are staged in the build folder and renamed into place together. Given alone, `--sdf` needs no characterised families. With `--liberty` it reads the Liberty that the same emit has just written.
+Any warning or error that OpenSTA prints, a netlist without a cell of the written library, or an arc left unannotated stops `emit --sdf` with one line, and no output of that emit is placed. A failed `emit --liberty --sdf` therefore leaves the previous Liberty and report as they were. Given alone, `--sdf` needs no characterised families. Without `--liberty` OpenSTA reads the Liberty already in the build folder, and with it the Liberty staged by the same emit.
 
 A cell's metastability model is written as cell attributes in ps (metastability_tau_ps, metastability_window_ps, metastability_tcq0_ps and the figures of each data edge), described in the reference manual. A cell whose model misses a check keeps its timing in the Liberty without the model, and emit names each miss. `bumtbf.model.read_model` is the one reader of these attributes.
 
