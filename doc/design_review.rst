@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +264,67 @@ The plan was checked against the specification by working concrete cases through
      - low
      - The interrupt path joins the manager thread once the workers are gone.
      - tests/test_workers.py (test_interrupted_run_leaves_no_manager_thread, which failed once in three runs before the fix, and test_char_ends_on_signal, which failed in the loaded run)
+   * - B1
+     - bumtbf.check.mapping removed the file named by --netlist before it checked any input, so a failed run lost the netlist of an earlier run, and a --netlist that named the design or the written Liberty deleted that input.
+     - high
+     - The netlist is written through a partial file renamed into place only when the check passes, and an earlier netlist is never removed. A netlist path that is the design, the written Liberty, the kit's Liberty, the Yosys script or a folder is refused before Yosys runs, by resolved path or by file identity, so a link or another spelling is refused too.
+     - tests/test_mapping.py (test_failed_mapping_keeps_an_old_netlist, test_passed_mapping_replaces_an_old_netlist, test_netlist_that_is_an_input_is_refused, test_netlist_that_is_the_kit_liberty_is_refused, test_netlist_that_is_a_folder_is_refused)
+   * - B2
+     - A metastability family whose unseen block read an error of 5e-9 s, an error_relative of 3.0 and passed true was written as a model with status ok, and bumtbf.check.metastability passed it.
+     - high
+     - The unseen figures are judged against the larger of 5 percent of the resolution time and 2 ps by one rule (fit.unseen_within), which the model, emit and the check apply. store neither requires nor reads the passed flag, and the check prints the bound and its verdict on each edge's unseen line.
+     - * tests/test_fit.py (test_unseen_bound_is_the_larger_of_its_two_parts, test_unseen_bound_refuses_figures_that_are_no_error)
+       * tests/test_model.py (test_unseen_points_at_300_percent_miss_although_flagged_passed, test_unseen_bound_holds_in_both_parts_whatever_the_flag, test_unseen_block_is_judged_without_its_flag, test_emit_withholds_a_model_at_300_percent_although_flagged_passed)
+       * tests/test_check_metastability.py (test_model_at_300_percent_fails_although_flagged_passed, test_check_holds_unseen_points_to_both_parts_of_the_bound, test_unseen_line_gives_the_bound_and_its_verdict)
+       * tests/test_store.py (test_unseen_block_without_a_flag_is_read, test_garbled_unseen_figure_fails_whatever_its_flag)
+   * - B3
+     - emit --liberty --sdf with an SDC that OpenSTA refused replaced the Liberty and the report before the SDF failed.
+     - medium
+     - The SDF and the kit copy are staged with the other outputs of the same emit and renamed into place with them, or none is. OpenSTA reads the staged Liberty when the same emit writes one.
+     - tests/test_sdf.py (test_failed_sdf_keeps_every_output_of_the_previous_emit, test_failed_sdf_into_a_fresh_build_writes_nothing, test_sdf_reads_the_liberty_of_the_same_emit)
+   * - B4
+     - emit --build . at the top of a clone rewrote tracked files (the committed reports).
+     - medium
+     - char and emit refuse a build folder that is the top of a git work tree or holds files that git tracks. Inside a work tree the folder is refused when git is missing or cannot list the tracked files. CI checks that git is installed.
+     - tests/test_cli.py (test_build_that_is_the_work_tree_is_refused, test_build_holding_tracked_files_is_refused, test_refusal_names_the_count_of_tracked_files, test_build_without_tracked_files_in_a_work_tree_is_taken, test_emit_into_the_ignored_build_of_a_work_tree, test_build_in_a_work_tree_without_git, test_build_under_a_garbled_git_entry_is_refused)
+   * - B5
+     - SIGINT during emit gave a traceback. SIGTERM or SIGHUP ended emit --sdf without a message, left its staging folder and left OpenSTA running.
+     - medium
+     - emit ends on SIGINT, SIGTERM or SIGHUP with one line and exit status 128 plus the signal number, and removes its staging folder. OpenSTA runs in a session of its own that is ended whole on a signal or a time-out, and the kernel kills it if emit is killed. The renames into place and the removal of the staging folder hold a signal back until they are done.
+     - * tests/test_sdf.py (test_emit_sdf_ends_on_signal, test_opensta_ends_with_a_killed_emit, test_opensta_time_out_ends_its_session)
+       * tests/test_cli.py (test_signal_during_the_renames_waits_for_them)
+   * - B6
+     - bumtbf.check.constraints checked its --report path only after every run. A report path under a file or naming a folder ended the re-measurement with a traceback, an empty one wrote no report, and a report path naming the Liberty under check replaced it.
+     - medium
+     - Every output path is checked before the first run. A report path that is empty, a folder, under a file or the Liberty itself is refused with status 2. The report is written whole, and the summary line is printed when the write fails.
+     - tests/test_check_constraints.py (test_report_path_refused_before_any_run, test_report_written_whole_beside_the_summary)
+   * - B7
+     - The constraint check, playback and the metastability check took a Liberty whose nom_voltage or nom_temperature was not the corner's. On SIGINT, SIGTERM or SIGHUP they gave no one-line message, and SIGTERM and SIGHUP left the temporary run folder.
+     - medium
+     - Each check refuses such a Liberty before any run or family read (kit.check_liberty_corner, as in the mapping check). A signal ends each check with one line and status 128 plus the signal number, and removes its temporary run folder while a given --run-dir is kept. The handler exits the process itself, because an exception raised in one of libngspice's callbacks is dropped by ctypes.
+     - * tests/test_check_constraints.py (test_liberty_of_another_corner_refused, test_signal_ends_the_check_and_removes_its_run_folder, test_signal_keeps_a_given_run_folder)
+       * tests/test_check_metastability.py (test_liberty_of_another_corner_refused, test_liberty_of_its_corner_passes, test_signal_ends_the_check_in_one_line)
+       * tests/test_playback.py (test_liberty_of_another_corner_refused, test_liberty_of_another_corner_refused_at_typ, test_signal_ends_playback_and_removes_its_run_folder)
+   * - B8
+     - The mapping check of an empty design reported slang's summary line (Build succeeded: 0 errors, 1 warning) instead of the warning itself.
+     - low
+     - A slang warning, error or fatal error line, with or without its file position, is a problem line, so the check reports slang's own line (no top-level modules found in design [-Wmissing-top]).
+     - tests/test_mapping.py (test_empty_design_reports_the_slang_warning, test_slang_message_comes_ahead_of_its_summary, test_log_lines)
+   * - B9
+     - A delay family whose index_1 started at -18.6 ps was written into the Liberty as -0.0186.
+     - medium
+     - store refuses a transition or load index whose first point is not above zero, and names the family file, the arc, the index and whether it is a transition or a load.
+     - * tests/test_store.py (test_index_that_is_not_positive_fails, test_index_just_above_zero_is_read)
+       * tests/test_liberty.py (test_emit_refuses_an_index_that_is_not_positive)
+   * - B10
+     - signoff/pending took a key without a CHECK part (a row "open sync  not built" was read as the key open), keys of four parts or in upper case, and a key that differed from another only in case.
+     - low
+     - A key is NAME:CHECK or NAME:CHECK:ITEM in lower case, colon-separated parts without spaces and none empty. Keys are compared case-folded, so a twin in another case is refused as given twice. A refusal names the line and the form expected.
+     - tests/test_pending.py (test_key_of_the_grammar_is_read, test_row_outside_the_grammar_is_refused, test_key_differing_only_in_case_is_refused_as_a_duplicate)
+   * - B11
+     - An empty member of --cells and a --run-dir that is a file were refused by the checks without naming what was expected.
+     - low
+     - The checks parse --cell, --cells and --run-dir in one place, before any run, and each refusal names the input and what was expected (a comma-separated list of cell names, a folder).
+     - * tests/test_check_constraints.py (test_cell_refused_by_name, test_run_dir_that_cannot_be_a_folder_refused)
+       * tests/test_check_metastability.py (test_cells_refused_by_name)
+       * tests/test_playback.py (test_cells_refused_by_name, test_run_dir_that_is_a_file_refused)
