@@ -142,25 +142,6 @@ def fit_on(distances, times, region):
     return a, tau
 
 
-def bounded(distances, times, settings):
-    """Largest resolution time of a side whose resolution time has stopped growing, or None.
-
-    A side is bounded when its slope over the deepest points is under a share of its
-    largest slope between neighbours.
-    """
-    d, t = _side(distances, times, 2)
-    order = np.argsort(-d)
-    d, t = d[order], t[order]
-    count = settings["bounded_points"]
-    if len(d) < count:
-        return None
-    slopes = np.diff(t) / np.diff(-np.log(d))
-    deep = (t[-1] - t[-count]) / (np.log(d[-count]) - np.log(d[-1]))
-    if slopes.max() <= 0 or deep < settings["bounded_share"] * slopes.max():
-        return float(t.max())
-    return None
-
-
 def side_window(fit, tcq0):
     tcq0 = _positive("tcq0", tcq0)
     return math.exp((fit.a - tcq0) / fit.tau)
@@ -184,22 +165,25 @@ def predict(fit, d):
     return fit.a - fit.tau * np.log(d)
 
 
-def unseen_error(fit, distances, times, settings):
+def law_error(fit, distances, times):
+    """Worst error of times against the fitted law, in seconds and relative to the time."""
+    d, t = _side(distances, times, 1)
+    error = np.abs(t - predict(fit, d))
+    return float(error.max()), float((error / t).max())
+
+
+def unseen_error(fit, distances, times):
     d, t = _side(distances, times, 1)
     outside = d[(d < fit.d_min) | (d > fit.d_max)]
     if len(outside):
         raise FitError(f"offsets {', '.join(f'{x:.3g}' for x in outside)} s lie outside "
                        f"the fitted range {fit.d_min:.3g} to {fit.d_max:.3g} s")
-
-    error = np.abs(t - predict(fit, d))
-    relative = error / t
-    passed = bool(np.all(unseen_within(error, relative, settings)))
-    return float(error.max()), float(relative.max()), passed
+    return law_error(fit, d, t)
 
 
 def unseen_within(error, relative, settings):
-    """Whether unseen errors (s) lie within the larger of unseen_error_pct of their resolution
-    times and unseen_error_ps, given each error and its share of its resolution time.
+    """Whether errors (s) lie within the larger of unseen_error_pct of their resolution times
+    and unseen_error_ps, given each error and its share of its resolution time.
 
     The worst error and the worst share of a set can come from two points, and are then held
     to the rule more strictly than either point, never less.

@@ -14,7 +14,10 @@ PREFIX = "metastability_"
 # Liberty user attributes carry no unit, so each name carries its own
 ATTRIBUTES = tuple(f"{PREFIX}{name}_ps" for name in (
     "tau", "window", "tcq0", "tau_rise", "tau_fall", "window_rise", "window_fall",
-    "min_offset_rise", "max_offset_rise", "min_offset_fall", "max_offset_fall"))
+    "min_offset_rise", "max_offset_rise", "min_offset_fall", "max_offset_fall",
+    "lag_rise", "lag_fall"))
+# the output can cross before the master pair, so a lag of either sign is read
+SIGNED = tuple(f"{PREFIX}lag_{edge}_ps" for edge in ("rise", "fall"))
 PICOSECOND = 1e-12
 TIME_UNIT = re.compile(r"_(fs|ps|ns|us|ms|s)$")
 
@@ -34,6 +37,7 @@ class EdgeModel:
     window: float
     min_offset: float
     max_offset: float
+    lag: float
 
 
 @dataclass(frozen=True)
@@ -55,6 +59,14 @@ def positive(value):
         return None
     value = float(value)
     return value if math.isfinite(value) and value > 0 else None
+
+
+def finite(value):
+    """value as a float where it is a finite number, else None."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    value = float(value)
+    return value if math.isfinite(value) else None
 
 
 def _limits(settings):
@@ -97,6 +109,13 @@ def _edge_misses(where, edge, tau_balance, limits):
         misses.append(f"{where}: unseen points missed the fit by up to "
                       f"{unseen['error'] / PICOSECOND:.2f} ps or "
                       f"{unseen['error_relative'] * 100:.2f} percent")
+
+    # the output's own crossing at the deepest runs
+    check = edge["q_check"]
+    if not fit.unseen_within(check["error"], check["error_relative"], limits):
+        misses.append(f"{where}: the output's last crossing missed t_master plus the lag by up "
+                      f"to {check['error'] / PICOSECOND:.2f} ps or "
+                      f"{check['error_relative'] * 100:.2f} percent at the deepest runs")
 
     # tau against the balance tau
     tau = figures["tau"]
@@ -152,7 +171,8 @@ def cell_model(metastability, balance, settings):
               fit.cell_window(rise["window"], fall["window"]),
               metastability["tcq0"],
               rise["tau"], fall["tau"], rise["window"], fall["window"],
-              rise["d_min"], rise["d_max"], fall["d_min"], fall["d_max"]]
+              rise["d_min"], rise["d_max"], fall["d_min"], fall["d_max"],
+              rise["lag"], fall["lag"]]
     return {name: value / PICOSECOND for name, value in zip(ATTRIBUTES, values)}, []
 
 
@@ -197,10 +217,15 @@ def read_model(liberty_path, cell_name):
             raise ModelError(f"{where}: attribute {name} given twice")
 
         # a number with a unit suffix or in quotes comes back as text and is refused
-        value = positive(attribute.value)
-        if value is None:
-            raise ModelError(f"{where}: {name} is {attribute.value}, not a finite positive "
-                             f"number")
+        if name in SIGNED:
+            value = finite(attribute.value)
+            if value is None:
+                raise ModelError(f"{where}: {name} is {attribute.value}, not a finite number")
+        else:
+            value = positive(attribute.value)
+            if value is None:
+                raise ModelError(f"{where}: {name} is {attribute.value}, not a finite "
+                                 f"positive number")
 
         # convert in decimal, so that 11 ps reads as 1.1e-11 s and not one step off it
         values[name] = float(Decimal(repr(value)).scaleb(-12))
@@ -212,7 +237,8 @@ def read_model(liberty_path, cell_name):
     edges = {}
     for edge in EDGES:
         edges[edge] = EdgeModel(*(values[f"{PREFIX}{name}_{edge}_ps"]
-                                  for name in ("tau", "window", "min_offset", "max_offset")))
+                                  for name in ("tau", "window", "min_offset", "max_offset",
+                                               "lag")))
         if not edges[edge].max_offset > edges[edge].min_offset:
             raise ModelError(f"{where}: max offset {edges[edge].max_offset:.6g} s of data "
                              f"{edge} is not above its min offset "

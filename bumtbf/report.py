@@ -4,15 +4,19 @@ from . import fit
 from .files import write_whole
 from .model import EDGES, PICOSECOND, judge, positive
 
-COLUMNS = ("cell", "edge", "delta0_ps", "tau_ps", "tau_master_ps", "window_ps", "tcq0_ps",
-           "min_offset_s", "max_offset_s", "points", "unseen_error_ps", "unseen_error_pct",
-           "balance_tau_ps", "tau_difference_pct", "window_check_tau_ps",
-           "window_check_window_ps", "cell_tau_ps", "cell_window_ps", "status")
+COLUMNS = ("cell", "edge", "delta0_ps", "failing_side", "lag_ps", "bound_ps", "tau_ps",
+           "window_ps", "tcq0_ps", "min_offset_s", "max_offset_s", "points", "unseen_error_ps",
+           "unseen_error_pct", "q_check_error_ps", "q_check_error_pct", "balance_tau_ps",
+           "tau_difference_pct", "window_check_tau_ps", "window_check_window_ps",
+           "cell_tau_ps", "cell_window_ps", "status")
 
 NOTES = (
     "times in ps and offsets from delta0 in s as the names say",
+    "failing_side: the side of delta0 whose final value the hold-and-release run shows failing",
+    "lag_ps: the output's crossing less the master pair's on the failing side, added to t_master",
+    "bound_ps: latest output crossing of a side that does not fail",
     "points: fitted points of the edge's steepest side",
-    "unseen_error_pct: of the resolution time at the unseen point",
+    "unseen_error_pct and q_check_error_pct: of the resolution time at the point",
     "tau_difference_pct: (tau - balance tau) / balance tau",
     "window checks are judged against tau_ps and window_ps of their own edge",
     "status: ok or why the cell has no metastability model (commas written as semicolons)",
@@ -26,15 +30,26 @@ def _text(value, spec, scale=1.0):
     return format(value * scale, spec)
 
 
-def _figures(edge, tau_balance, cell_figures):
-    """The columns of a fitted edge after delta0_ps, up to status."""
+def _sides(edge):
+    """The columns of the failing side, its lag and the bound of a side that does not fail."""
     ps = 1 / PICOSECOND
-    unseen, check = edge["unseen"], edge["window_check"]
+    sides = edge["sides"]
+    failing = [name for name in ("capture", "other") if sides[name]["fails"]]
+    lag = edge["lag"] if edge["rejected"] is None else sides[failing[0]]["lag"]
+    bounds = [sides[name]["bound"] for name in ("capture", "other")
+              if not sides[name]["fails"] and "bound" in sides[name]]
+    return ["+".join(failing), _text(lag, ".2f", ps),
+            _text(bounds[0], ".1f", ps) if bounds else ""]
+
+
+def _figures(edge, tau_balance, cell_figures):
+    """The columns of a fitted edge after bound_ps, up to status."""
+    ps = 1 / PICOSECOND
+    unseen, check, deepest = edge["unseen"], edge["window_check"], edge["q_check"]
     tau = positive(edge["tau"])
     difference = (tau - tau_balance) / tau_balance * 100 if tau else None
     return [
         _text(edge["tau"], ".2f", ps),
-        _text(edge["tau_master"], ".2f", ps),
         _text(edge["window"], ".4g", ps),
         _text(edge["tcq0"], ".2f", ps),
         _text(edge["d_min"], ".3e"),
@@ -42,6 +57,8 @@ def _figures(edge, tau_balance, cell_figures):
         str(edge["sides"][edge["side"]]["fit"]["points"]),
         _text(unseen["error"], ".2f", ps),
         _text(unseen["error_relative"], ".2f", 100),
+        _text(deepest["error"], ".2f", ps),
+        _text(deepest["error_relative"], ".2f", 100),
         _text(tau_balance, ".2f", ps),
         _text(difference, ".2f"),
         _text(check["tau"], ".2f", ps),
@@ -72,11 +89,11 @@ def cell_rows(metastability, balance, settings):
     for name in sorted(EDGES):
         edge = edges[name]
         status = "; ".join(misses[None] + misses[name]).replace(",", ";") or "ok"
-        row = [cell, name, _text(edge["delta0"], ".3f", 1 / PICOSECOND)]
+        row = [cell, name, _text(edge["delta0"], ".3f", 1 / PICOSECOND)] + _sides(edge)
         if edge["rejected"] is None:
             row += _figures(edge, tau_balance, cell_figures)
         else:
-            row += [""] * (len(COLUMNS) - 4)
+            row += [""] * (len(COLUMNS) - len(row) - 1)
         rows.append(row + [status])
     return rows
 

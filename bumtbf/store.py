@@ -30,9 +30,9 @@ FAMILIES = {
        for edge in ("rise", "fall")},
     "capacitance": Reads(("capacitance",), ("capacitance.sp",), ("measure/capacitance.py",)),
     "metastability": Reads(
-        ("metastability",), ("capture.sp", "delay.sp"),
-        ("measure/metastability.py", "measure/capture.py", "measure/delay.py", "fit.py",
-         "netlist.py", "table.py")),
+        ("metastability", "balance"), ("capture.sp", "delay.sp", "balance.sp"),
+        ("measure/metastability.py", "measure/balance.py", "measure/capture.py",
+         "measure/delay.py", "fit.py", "netlist.py", "table.py")),
     "balance": Reads(("balance",), ("balance.sp",), ("measure/balance.py", "netlist.py")),
     "scan_metastability": Reads(
         ("metastability", "balance"), ("capture.sp", "delay.sp", "balance.sp"),
@@ -303,15 +303,15 @@ def _name(value):
     return isinstance(value, str) and bool(value)
 
 
-def _finite_or_null(value):
-    return value is None or _finite(value)
+def _boolean(value):
+    return isinstance(value, bool)
 
 
 # figure tests by the words that name them in a refusal
 KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
          _not_negative: "a finite number of zero or more",
          _count: "a count", _reason: "a reason or null", _name: "a name",
-         _finite_or_null: "a finite number or null"}
+         _boolean: "a boolean"}
 
 
 def _figure(entry, key, test, where, group=None):
@@ -338,6 +338,21 @@ def _check_edge(edge, where, tcq0):
     Their values are the model's to judge, so a number of any sign passes here.
     """
     _figure(edge, "delta0", _finite, where)
+
+    # each side fails with its lag, or is bounded by its output's latest crossing
+    sides = _group(edge, "sides", where)
+    if sorted(sides) != ["capture", "other"]:
+        raise ValueError(f"{where} sides are {sorted(sides)}, not capture and other")
+    for name, entry in sides.items():
+        if not isinstance(entry, dict):
+            raise ValueError(f"{where} {name} side is {_kind(entry)}, not an object")
+        if _figure(entry, "fails", _boolean, where, f"{name} side"):
+            _figure(entry, "lag", _finite, where, f"{name} side")
+        elif "bound" in entry:
+            _figure(entry, "bound", _positive, where, f"{name} side")
+    if not any(entry["fails"] for entry in sides.values()):
+        raise ValueError(f"{where} has no failing side")
+
     if _figure(edge, "rejected", _reason, where) is not None:
         return
 
@@ -346,20 +361,24 @@ def _check_edge(edge, where, tcq0):
     if _figure(edge, "tcq0", _number, where) != tcq0:
         raise ValueError(f"{where} tcq0 {edge['tcq0']:.4g} s is not the cell's "
                          f"{tcq0:.4g} s")
-    _figure(edge, "tau_master", _finite_or_null, where)
 
-    # steepest side and its fit
+    # steepest side, its fit and its lag
     side = _figure(edge, "side", _name, where)
-    sides = edge.get("sides")
-    chosen = sides.get(side) if isinstance(sides, dict) else None
+    chosen = sides.get(side)
     if not isinstance(chosen, dict) or not isinstance(chosen.get("fit"), dict):
         raise ValueError(f"{where} side {side!r} has no fit")
+    if not chosen["fails"]:
+        raise ValueError(f"{where} side {side!r} is no failing side with a fit")
     _figure(chosen["fit"], "points", _count, where, "fit")
+    if _figure(edge, "lag", _finite, where) != chosen["lag"]:
+        raise ValueError(f"{where} lag {edge['lag']!r} s is not the {side} side's "
+                         f"{chosen['lag']!r} s")
 
-    # the model judges these figures, so a passed flag beside them is not read
-    unseen = _group(edge, "unseen", where)
-    for key in ("error", "error_relative"):
-        _figure(unseen, key, _not_negative, where, "unseen")
+    # the model judges these figures, so no passed flag is kept beside them
+    for group in ("unseen", "q_check"):
+        found = _group(edge, group, where)
+        for key in ("error", "error_relative"):
+            _figure(found, key, _not_negative, where, group)
 
     check = _group(edge, "window_check", where)
     for key in ("tau", "window"):

@@ -69,48 +69,123 @@ def pulse_arc(pin, tables):
                        for name, base in tables.items()}}
 
 
-def fitted_edge():
-    """A data edge fitted on its capture side, with the figures of sg13g2_dfrbp_1 rising."""
-    fit = {"a": -2.57e-9, "tau": 64.63e-12, "points": 8, "d_min": 1e-19,
-           "d_max": 3.1622776601683794e-16, "tau_upper": 64.7e-12, "tau_lower": 64.6e-12,
-           "residual_max": 0.4e-12}
-    return {"level": 1, "delta0": 94.66671540621973e-12,
-            "bracket": [94.6667e-12, 94.6668e-12], "bisection": [], "deep": [],
-            "sweep": {"capture": [], "other": []},
-            "sides": {"capture": {"events": True, "fit": fit,
-                                  "master": {"a": -2.6e-9, "tau": 65.48e-12}},
-                      "other": {"events": True, "bounded": "resolution times stay flat"}},
+# sg13g2_dfrbp_1 at typ: the master pair crosses 0.5 VDD 47.14 ps ahead of the output on
+# the failing side of either edge, which is the capture side of rising data and the other
+# side of falling data
+LAG = 47.14e-12
+TCQ0 = 203.4e-12
+BALANCE_TAU = 65.59e-12
+
+
+def release_block():
+    """Hold-and-release runs: the output fails where it ends at 1, and stays put at 0."""
+    hold = 40 * BALANCE_TAU
+    runs = [{"value": 1, "hover": 0.0213, "t_master": 3.79712e-09, "t_q": 3.84426e-09,
+             "fails": True, "lag": LAG, "start": 1e-08},
+            {"value": 0, "hover": 0.0213, "t_master": 3.79698e-09, "t_q": None,
+             "fails": False, "lag": None, "start": -1e-08}]
+    return {"forced": 0.6004, "tau": BALANCE_TAU, "hold": hold, "runs": runs, "seconds": 4.1}
+
+
+def side_fit(a, tau, points, d_min, d_max):
+    return {"a": a, "tau": tau, "points": points, "d_min": d_min, "d_max": d_max,
+            "tau_upper": tau * 1.0006, "tau_lower": tau * 0.9995, "residual_max": 0.38e-12}
+
+
+# figures of each edge: level, delta0, failing side and its fit, the bound of the other side,
+# the q_check points and the window check
+EDGES = {
+    "rise": {"level": 1, "delta0": 94.66671540621973e-12, "launch_delay": 203.4e-12,
+             "side": "capture", "other": "other", "deep": [], "bound": None,
+             "fit": side_fit(-1.49702e-09, 65.48e-12, 8, 1e-19, 3.1622776601683794e-16),
+             "window": 5.272e-12,
+             "q_check": [(1e-19, 1.36166e-09, 1.32074e-09, 1.36767e-09),
+                         (3.1622776601683794e-19, 1.28634e-09, 1.24535e-09, 1.29228e-09)],
+             "q_error": (6.01e-12, 0.00462), "unseen": (0.10e-12, 0.000103),
+             "window_check": {"t1": 9.71888e-10, "t2": 1.23574e-09,
+                              "widths": [4.27917e-17, 7.62183e-19], "tau": 65.51e-12,
+                              "window": 5.325e-12, "runs": 22}},
+    "fall": {"level": 0, "delta0": 96.46512240011214e-12, "launch_delay": 198.2e-12,
+             "side": "other", "other": "capture", "deep": ["other"], "bound": 1265.9e-12,
+             "fit": side_fit(-1.46918e-09, 65.37e-12, 17, 3.1622776601683794e-22,
+                             3.1622776601683794e-14),
+             "window": 7.727e-12,
+             "q_check": [(3.1622776601683794e-22, 1.73364e-09, 1.72007e-09, 1.767e-09),
+                         (1e-21, 1.65984e-09, 1.64481e-09, 1.69174e-09)],
+             "q_error": (33.36e-12, 0.01924), "unseen": (0.21e-12, 0.000168),
+             "window_check": {"t1": 8.63883e-10, "t2": 1.46596e-09,
+                              "widths": [3.20683e-16, 3.21866e-20], "tau": 65.40e-12,
+                              "window": 7.804e-12, "runs": 26}},
+}
+
+
+def bounded_side(bound):
+    """A side that does not fail, with the latest crossing of its output where it has one."""
+    if bound is None:
+        return {"fails": False, "events": False}
+    return {"fails": False, "events": True, "bound": bound}
+
+
+def fitted_edge(name="rise"):
+    """A data edge of sg13g2_dfrbp_1 fitted on its one failing side."""
+    figures = EDGES[name]
+    side, fit = figures["side"], figures["fit"]
+    first = {"d": 1e-11, "offset": figures["delta0"] + (1e-11 if side == "capture" else -1e-11),
+             "window": 0.7e-9, "t_q": 0.2085e-9, "t_master": 0.1614e-9,
+             "t_res": 0.1614e-9 + LAG}
+    checks = [{"d": d, "t_q": t_q, "t_master": t_master, "predicted": predicted}
+              for d, t_q, t_master, predicted in figures["q_check"]]
+    error, relative = figures["unseen"]
+    q_error, q_relative = figures["q_error"]
+    return {"level": figures["level"], "delta0": figures["delta0"],
+            "bracket": [figures["delta0"] - 1e-22, figures["delta0"] + 1e-22],
+            "bisection": [{"offset": 500e-12, "distance": 500e-12, "window": 0.7e-9,
+                           "captured": True, "t_q": 0.2034e-9, "t_master": 0.1561e-9,
+                           "reruns": 0}],
+            "deep": list(figures["deep"]),
+            "sweep": {side: [first], figures["other"]: []},
+            "sides": {side: {"fails": True, "lag": LAG, "fit": dict(fit)},
+                      figures["other"]: bounded_side(figures["bound"])},
             "rejected": None,
-            "unseen": {"sides": {"capture": {"points": [], "error": 0.354e-12,
-                                             "error_relative": 0.000327, "passed": True}},
-                       "error": 0.354e-12, "error_relative": 0.000327, "passed": True},
-            "side": "capture", "tau": 64.63e-12, "tau_master": 65.48e-12, "d_min": 1e-19,
-            "d_max": 3.1622776601683794e-16, "windows": {"capture": 7.187e-12},
-            "window": 7.187e-12,
-            "window_check": {"t1": 1.2e-9, "t2": 1.4e-9, "widths": [1.1e-17, 4.9e-19],
-                             "tau": 64.65e-12, "window": 7.127e-12, "runs": 24},
-            "reruns": 0, "launch_delay": 203.4e-12, "tcq0": 203.4e-12, "runs": 180,
-            "seconds": 95.0}
+            "q_check": {"sides": {side: {"points": checks, "error": q_error,
+                                         "error_relative": q_relative}},
+                        "error": q_error, "error_relative": q_relative},
+            "unseen": {"sides": {side: {"points": [], "error": error,
+                                        "error_relative": relative}},
+                       "error": error, "error_relative": relative},
+            "side": side, "tau": fit["tau"], "lag": LAG, "d_min": fit["d_min"],
+            "d_max": fit["d_max"], "windows": {side: figures["window"]},
+            "window": figures["window"], "window_check": dict(figures["window_check"]),
+            "reruns": 1, "launch_delay": figures["launch_delay"], "tcq0": TCQ0, "runs": 214,
+            "seconds": 120.0}
 
 
 def rejected_edge():
-    """A data edge whose other side holds too short a log region, as the run writes it."""
-    reason = "log region holds 4 points; at least 8 needed"
-    return {"level": 0, "delta0": 96.465e-12, "bracket": [96.4649e-12, 96.4651e-12],
+    """Falling data whose failing side holds too short a log region."""
+    reason = "log region holds 4 points, at least 8 needed"
+    figures = EDGES["fall"]
+    return {"level": 0, "delta0": figures["delta0"],
+            "bracket": [figures["delta0"] - 1e-22, figures["delta0"] + 1e-22],
             "bisection": [], "deep": ["other"], "sweep": {"capture": [], "other": []},
-            "sides": {"capture": {"events": True, "bounded": "resolution times stay flat"},
-                      "other": {"events": True, "rejected": reason}},
-            "rejected": f"other side: {reason}", "reruns": 0, "launch_delay": 198.2e-12,
-            "tcq0": 203.4e-12, "runs": 120, "seconds": 60.0}
+            "sides": {"capture": bounded_side(figures["bound"]),
+                      "other": {"fails": True, "lag": LAG, "rejected": reason}},
+            "rejected": f"other side: {reason}", "reruns": 0,
+            "launch_delay": figures["launch_delay"], "tcq0": TCQ0, "runs": 120,
+            "seconds": 60.0}
 
 
-def metastability_family(cell="sg13g2_dfrbp_1"):
-    edges = {"rise": fitted_edge(), "fall": rejected_edge()}
+def metastability_family(cell="sg13g2_dfrbp_1", fall=None):
+    """The family with both edges fitted, or with the falling edge given."""
+    edges = {"rise": fitted_edge("rise"), "fall": fall or fitted_edge("fall")}
+    rejected = [f"{cell} data {name}: {edge['rejected']}" for name, edge in edges.items()
+                if edge["rejected"]]
+    fitted = not rejected
     return {"cell": cell, "corner": "typ", "output": "Q", "pair": ["net6", "net4"],
             "transition": 50e-12, "load": 4e-15,
-            "launch_delay": {"rise": 203.4e-12, "fall": 198.2e-12}, "tcq0": 203.4e-12,
-            "edges": edges, "rejected": [f"{cell} data fall: {edges['fall']['rejected']}"],
-            "tau": None, "tw": None}
+            "launch_delay": {"rise": 203.4e-12, "fall": 198.2e-12}, "tcq0": TCQ0,
+            "release": release_block(), "edges": edges, "rejected": rejected,
+            "tau": max(edges["rise"]["tau"], edges["fall"]["tau"]) if fitted else None,
+            "tw": (edges["rise"]["window"] + edges["fall"]["window"]) / 2 if fitted else None}
 
 
 def make_results():
@@ -123,11 +198,11 @@ def make_results():
         "metastability": metastability_family(),
         "balance": {"pair": ["net6", "net4"], "clock_level": 1,
                     "equilibrium": {"forced": 0.6004, "other": 0.5891},
-                    "directions": {"up": {"tau": 65.6e-12, "tau_low": 65.6e-12,
-                                          "tau_high": 65.7e-12, "points": 605},
-                                   "down": {"tau": 65.5e-12, "tau_low": 65.6e-12,
-                                            "tau_high": 65.5e-12, "points": 603}},
-                    "tau": 65.55e-12, "spread": 0.0015},
+                    "directions": {"up": {"tau": 65.62e-12, "tau_low": 65.61e-12,
+                                          "tau_high": 65.64e-12, "points": 605},
+                                   "down": {"tau": 65.56e-12, "tau_low": 65.58e-12,
+                                            "tau_high": 65.55e-12, "points": 603}},
+                    "tau": BALANCE_TAU, "spread": 0.0009},
     }
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):

@@ -13,7 +13,7 @@ from bumtbf.liberty import number, write_library
 from bumtbf.model import ATTRIBUTES, cell_model, read_model
 from conftest import make_results
 from test_check_constraints import refused, signalled
-from test_model import BALANCE, CELL, SETTINGS, TAU, edge, result, write_family
+from test_model import BALANCE, CELL, LAG, SETTINGS, TAU, edge, result, write_family
 
 
 def write(path, attributes):
@@ -51,6 +51,32 @@ def test_garbled_item_fails(written, measured):
         item("x", written, measured, 0.1)
 
 
+# a signed figure is compared relative to its size, so a flipped sign is far off
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("measured", [-12.6, 47.14])
+def test_signed_item_just_inside_and_past_its_limit(sign, measured):
+    inside = measured * (1 + sign * ATTRIBUTE_LIMIT * 0.99)
+    past = measured * (1 + sign * ATTRIBUTE_LIMIT * 1.01)
+    assert item("lag", inside, measured, ATTRIBUTE_LIMIT, signed=True)["passed"]
+    assert not item("lag", past, measured, ATTRIBUTE_LIMIT, signed=True)["passed"]
+    flipped = item("lag", -measured, measured, ATTRIBUTE_LIMIT, signed=True)
+    assert not flipped["passed"] and abs(flipped["difference"]) == 2.0
+
+
+@pytest.mark.parametrize("written, measured", [(None, -12.6), (-12.6, float("nan")),
+                                               ("-12.6", -12.6), (-12.6, True),
+                                               (float("inf"), -12.6)])
+def test_garbled_signed_item_fails(written, measured):
+    with pytest.raises(MetastabilityCheckError, match="not a finite number"):
+        item("lag", written, measured, ATTRIBUTE_LIMIT, signed=True)
+
+
+@pytest.mark.parametrize("written, passed", [(0.0, True), (1e-9, False), (-1e-9, False)])
+def test_signed_item_of_a_measured_zero_passes_only_a_written_zero(written, passed):
+    assert item("lag", written, 0.0, ATTRIBUTE_LIMIT, signed=True)["passed"] is passed
+    assert not item("lag", 0.0, -12.6, ATTRIBUTE_LIMIT, signed=True)["passed"]
+
+
 # the written model against the window check
 
 @pytest.mark.parametrize("steeper", ["rise", "fall"])
@@ -68,7 +94,7 @@ def test_cell_pair_is_held_to_the_larger_tau_and_the_mean_window(tmp_path, steep
 def test_clean_cell_passes(clean):
     found, _, path = clean
     lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
-    assert failures == [] and len(lines) == 8 + len(ATTRIBUTES)
+    assert failures == [] and len(lines) == 10 + len(ATTRIBUTES)
     for name in ATTRIBUTES:
         assert any(line.startswith(f"{CELL} {name}: written ") for line in lines), name
 
@@ -95,8 +121,7 @@ def test_written_model_off_its_measurement_fails(clean, tmp_path, change):
 
 def missing(found):
     missed = copy.deepcopy(found)
-    missed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061,
-                                         "passed": False}
+    missed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061}
     return missed
 
 
@@ -272,6 +297,23 @@ def test_attribute_limit_holds_the_writer_rounding(value):
     assert abs(written - value) / value <= 5e-6 < ATTRIBUTE_LIMIT
 
 
+@pytest.mark.parametrize("written, passed", [
+    (-12.6, True), (-12.6 * (1 + 0.99e-5), True), (-12.6 * (1 - 0.99e-5), True),
+    (-12.6 * (1 + 1e-4), False), (-12.6 * (1 - 1e-4), False), (12.6, False),
+])
+def test_negative_lag_is_compared_with_its_sign(tmp_path, written, passed):
+    found = copy.deepcopy(NEGATIVE)
+    attributes, misses = cell_model(found, BALANCE, SETTINGS)
+    assert misses == [] and attributes["metastability_lag_rise_ps"] == pytest.approx(-12.6)
+    path = written_with(tmp_path, attributes, "metastability_lag_rise_ps", written)
+    assert read_model(path, CELL).rise.lag == pytest.approx(written * 1e-12, rel=5e-6)
+    lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
+    line = [text for text in lines
+            if text.startswith(f"{CELL} metastability_lag_rise_ps: written ")]
+    assert len(line) == 1 and line[0].endswith("passed" if passed else "FAILED"), line
+    assert failures == ([] if passed else line)
+
+
 @pytest.mark.parametrize("smaller", ["rise", "fall"])
 def test_offsets_swapped_between_edges_fail(tmp_path, smaller):
     larger = "fall" if smaller == "rise" else "rise"
@@ -300,6 +342,8 @@ def faulty_writer(original, fault):
 
 STEEPER_RISE = result()
 STEEPER_FALL = result(rise=edge(60e-12, 12e-12, 1e-16), fall=edge())
+# the output of sg13g2_dlhq_1 crosses ahead of its master pair
+NEGATIVE = result(rise=edge(lag=-12.6e-12), fall=edge(60e-12, 12e-12, 1e-16, lag=-3.2e-12))
 
 
 # The cell pair faults stay inside the window check's limits, so only the families show them.
@@ -308,8 +352,14 @@ STEEPER_FALL = result(rise=edge(60e-12, 12e-12, 1e-16), fall=edge())
      STEEPER_RISE),
     ('rise["d_min"],', 'rise["d_min"] * 1000,', "metastability_min_offset_rise_ps",
      STEEPER_RISE),
-    ('fall["d_max"]]', 'fall["d_max"] * 1000]', "metastability_max_offset_fall_ps",
+    ('fall["d_max"],', 'fall["d_max"] * 1000,', "metastability_max_offset_fall_ps",
      STEEPER_RISE),
+    ('rise["lag"], fall["lag"]]', 'rise["lag"], fall["lag"] * 1000]',
+     "metastability_lag_fall_ps", STEEPER_RISE),
+    ('rise["lag"], fall["lag"]]', '-rise["lag"], fall["lag"]]', "metastability_lag_rise_ps",
+     NEGATIVE),
+    ('rise["lag"], fall["lag"]]', 'abs(rise["lag"]), fall["lag"]]',
+     "metastability_lag_rise_ps", NEGATIVE),
     ('fit.cell_tau(rise["tau"], fall["tau"])', 'min(rise["tau"], fall["tau"])',
      "metastability_tau_ps", STEEPER_RISE),
     ('fit.cell_tau(rise["tau"], fall["tau"])', 'min(rise["tau"], fall["tau"])',
@@ -318,8 +368,9 @@ STEEPER_FALL = result(rise=edge(60e-12, 12e-12, 1e-16), fall=edge())
      'fit.cell_window(rise["window"], rise["window"])', "metastability_window_ps", STEEPER_RISE),
     ('fit.cell_window(rise["window"], fall["window"])',
      'fit.cell_window(fall["window"], fall["window"])', "metastability_window_ps", STEEPER_FALL),
-], ids=["tcq0", "min_offset_rise", "max_offset_fall", "tau_rise_steeper", "tau_fall_steeper",
-        "window_rise_only", "window_fall_only"])
+], ids=["tcq0", "min_offset_rise", "max_offset_fall", "lag_fall", "lag_rise_sign",
+        "lag_rise_abs", "tau_rise_steeper", "tau_fall_steeper", "window_rise_only",
+        "window_fall_only"])
 def test_fault_in_the_writer_is_caught_against_the_families(characterised, monkeypatch,
                                                             capsys, original, fault, name,
                                                             found):
@@ -376,19 +427,37 @@ def run_on_stored(found, tmp_path, monkeypatch, capsys, path):
     return error
 
 
-@pytest.mark.parametrize("unseen", [
-    {"passed": True},
-    {"passed": True, "error": 0.354e-12},
-    {"passed": True, "error": "0.354e-12", "error_relative": 0.000327},
-    {"passed": True, "error": True, "error_relative": 0.000327},
-    {"passed": True, "error": 0.354e-12, "error_relative": float("nan")},
-    {"passed": True, "error": -0.354e-12, "error_relative": 0.000327},
+@pytest.mark.parametrize("block", [
+    {},
+    {"error": 0.354e-12},
+    {"error": "0.354e-12", "error_relative": 0.000327},
+    {"error": True, "error_relative": 0.000327},
+    {"error": 0.354e-12, "error_relative": float("nan")},
+    {"error": -0.354e-12, "error_relative": 0.000327},
+    {"error": 0.354e-12, "error_relative": -1e-9},
 ])
-def test_unseen_block_without_its_figures_cannot_run(clean, tmp_path, monkeypatch, capsys,
-                                                     unseen):
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+def test_check_block_without_its_figures_cannot_run(clean, tmp_path, monkeypatch, capsys,
+                                                    group, block):
     found, _, path = clean
-    found["edges"]["fall"]["unseen"] = unseen
-    assert "data fall" in run_on_stored(found, tmp_path, monkeypatch, capsys, path)
+    found["edges"]["fall"][group] = block
+    error = run_on_stored(found, tmp_path, monkeypatch, capsys, path)
+    assert f"data fall has no {group} " in error or f"data fall {group} " in error, error
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda edge: edge.pop("lag"), "data rise has no lag"),
+    (lambda edge: edge.update(lag=-LAG), "data rise lag -4.714e-11 s is not the capture side's"),
+    (lambda edge: edge["sides"]["capture"].update(fails=False), "data rise has no failing side"),
+    (lambda edge: edge["sides"]["capture"].update(lag=float("nan")),
+     "data rise capture side lag is nan"),
+    (lambda edge: edge["sides"]["other"].update(bound=-1e-12),
+     "data rise other side bound is -1e-12, not a positive number"),
+])
+def test_garbled_sides_cannot_run(clean, tmp_path, monkeypatch, capsys, garble, message):
+    found, _, path = clean
+    garble(found["edges"]["rise"])
+    assert message in run_on_stored(found, tmp_path, monkeypatch, capsys, path)
 
 
 def test_missing_window_check_cannot_run(clean, tmp_path, monkeypatch, capsys):
@@ -436,21 +505,26 @@ def test_main_fails_on_a_stale_row(clean, tmp_path, monkeypatch, capsys):
     assert metastability.main(arguments) == 0
 
 
-# unseen points judged by their figures, never by the stored flag
+# unseen points and the output's own crossing, judged by their figures
 
-def at_300_percent(found):
+def at_300_percent(found, group):
     judged = copy.deepcopy(found)
-    judged["edges"]["rise"]["unseen"] = {"error": 5e-9, "error_relative": 3.0, "passed": True}
+    judged["edges"]["rise"][group] = {"error": 5e-9, "error_relative": 3.0}
     return judged
 
 
+CAUSES = {"unseen": "unseen points missed the fit by up to 5000.00 ps or 300.00 percent",
+          "q_check": "the output's last crossing missed t_master plus the lag by up to "
+                     "5000.00 ps or 300.00 percent at the deepest runs"}
+
+
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
 @pytest.mark.parametrize("written", [True, False])
-def test_model_at_300_percent_fails_although_flagged_passed(clean, tmp_path, monkeypatch,
-                                                            capsys, written):
+def test_model_at_300_percent_fails(clean, tmp_path, monkeypatch, capsys, written, group):
     found, _, path = clean
     if not written:
         path = write(tmp_path / "without.lib", {})
-    families = {"metastability": at_300_percent(found), "balance": BALANCE}
+    families = {"metastability": at_300_percent(found, group), "balance": BALANCE}
     monkeypatch.setattr(store, "inputs_hash", lambda cell, corner, family: "hash")
     monkeypatch.setattr(store, "read", lambda family_path, expected: {
         "result": families[family_path.stem]})
@@ -459,35 +533,52 @@ def test_model_at_300_percent_fails_although_flagged_passed(clean, tmp_path, mon
     assert metastability.main([str(path), "--cells", CELL, "--build", str(tmp_path / "build"),
                                "--pending", str(pending)]) == 1
     output = capsys.readouterr().out.splitlines()
-    cause = f"{CELL} data rise: unseen points missed the fit by up to 5000.00 ps or 300.00 percent"
+    cause = f"{CELL} data rise: {CAUSES[group]}"
     assert output[0].startswith(f"{cause}: {'NOT ' if written else ''}left out")
     assert output[-1] == "metastability checks: FAILED"
-    assert not any("unseen points worst" in line for line in output)
+    assert not any("unseen points worst" in line or "deepest runs worst" in line
+                   for line in output)
+
+
+LINES = {"unseen": "unseen points worst", "q_check": "output crossing at the deepest runs worst"}
 
 
 @pytest.mark.parametrize("error, relative, passes", [
     (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True),
     (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True),
 ])
-def test_check_holds_unseen_points_to_both_parts_of_the_bound(clean, error, relative, passes):
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+def test_check_holds_each_check_to_both_parts_of_the_bound(clean, group, error, relative,
+                                                           passes):
     found, _, path = clean
-    for flag in (True, False):
-        judged = copy.deepcopy(found)
-        judged["edges"]["fall"]["unseen"] = {"error": error, "error_relative": relative,
-                                             "passed": flag}
-        lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
-        assert (failures == []) == passes, failures
-        if passes:
-            line = [text for text in lines if text.startswith(f"{CELL} data fall: unseen")]
-            assert len(line) == 1 and "2 ps), passed, tau " in line[0], line
+    judged = copy.deepcopy(found)
+    judged["edges"]["fall"][group] = {"error": error, "error_relative": relative}
+    lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
+    assert (failures == []) == passes, failures
+    if passes:
+        line = [text for text in lines if text.startswith(f"{CELL} data fall: {LINES[group]}")]
+        assert len(line) == 1 and ", passed" in line[0], line
 
 
-def test_unseen_line_gives_the_bound_and_its_verdict(clean):
+def test_check_lines_give_the_bound_and_the_verdict(clean):
     found, _, path = clean
     lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
     assert failures == []
     assert f"{CELL} data rise: unseen points worst 0.35 ps (0.03 percent, limit 5 percent or " \
            f"2 ps), passed, tau 65.00 ps against the balance tau 65.00 ps (+0.00 percent)" in lines
+    assert f"{CELL} data rise: output crossing at the deepest runs worst 6.01 ps (0.46 " \
+           f"percent) off t_master plus the lag 47.14 ps, passed" in lines
+
+
+def test_q_check_line_of_a_miss_written_in_the_model_fails(clean):
+    # the model judges the same figures, so a written model whose q_check misses fails twice
+    found, _, path = clean
+    judged = copy.deepcopy(found)
+    judged["edges"]["rise"]["q_check"] = {"error": 120e-12, "error_relative": 0.07}
+    lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
+    assert failures == lines[:1] and lines[0].startswith(
+        f"{CELL} data rise: the output's last crossing missed t_master plus the lag by up to "
+        f"120.00 ps or 7.00 percent at the deepest runs: NOT left out")
 
 
 # bad arguments, refused before the families are read

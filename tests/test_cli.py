@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bumtbf import cli, kit, store, workers
+from bumtbf import cli, kit, model, store, workers
 from bumtbf.liberty import write_library
 
 CELL = "sg13g2_dfrbp_1"
@@ -209,15 +209,21 @@ def test_emit_writes_liberty_from_the_parts(characterised, results, tmp_path, fl
     assert cli.main(["emit", "--build", str(characterised), *flags]) == 0
     written = characterised / "lib" / "typ" / "bumtbf_typ.lib"
 
+    # the families give the cell a metastability model, written beside its timing
+    attributes, misses = model.cell_model(results["metastability"], results["balance"],
+                                          kit.load_settings())
+    assert misses == [] and attributes["metastability_lag_fall_ps"] == pytest.approx(47.14)
     corner = kit.corner("typ")
     families = {"delay": results["delay"], "capacitance": results["capacitance"],
                 "constraint": single_constraint_family(results),
-                **{name: results[name] for name in store.ASYNCHRONOUS + ("pulse",)}}
+                **{name: results[name] for name in store.ASYNCHRONOUS + ("pulse",)},
+                "attributes": attributes}
     expected = write_library(tmp_path / "expected.lib", kit.read_header(corner), corner,
                              [(kit.read_cell(CELL, corner), families)],
                              generator="bumtbf emit --liberty --corner typ")
     assert written.read_text() == expected.read_text()
     assert "fall_constraint" in written.read_text()
+    assert "metastability_lag_rise_ps : 47.14;" in written.read_text()
 
 
 def test_liberty_is_a_plain_flag():

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from bumtbf.fit import (FitError, SideFit, cell_tau, cell_window, edge_window, fit_side,
-                        log_region, predict, side_window, sweep_distances, unseen_distances,
-                        unseen_error, unseen_within)
+                        law_error, log_region, predict, side_window, sweep_distances,
+                        unseen_distances, unseen_error, unseen_within)
 
 with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
     SETTINGS = tomllib.load(handle)["metastability"]
@@ -304,8 +304,9 @@ def test_cell_figures_refuse_garbled_values():
 def test_unseen_points_on_the_law_pass():
     fit = fit_side(D, law(D), SETTINGS)
     unseen = unseen_distances(22, 38)
-    worst, relative, passed = unseen_error(fit, unseen, law(unseen), SETTINGS)
-    assert passed and worst < 1e-15 and relative < 1e-6
+    worst, relative = unseen_error(fit, unseen, law(unseen))
+    assert worst < 1e-15 and relative < 1e-6
+    assert unseen_within(worst, relative, SETTINGS)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -316,31 +317,33 @@ def test_unseen_percent_bound(sign):
 
     # error = 4.9 or 5.1 percent of the measured time
     inside = expected / (1 - sign * 0.049)
-    worst, relative, passed = unseen_error(fit, d, [inside], SETTINGS)
-    assert passed and relative == near(0.049, rel=1e-9)
+    worst, relative = unseen_error(fit, d, [inside])
+    assert unseen_within(worst, relative, SETTINGS) and relative == near(0.049, rel=1e-9)
 
     past = expected / (1 - sign * 0.051)
-    worst, relative, passed = unseen_error(fit, d, [past], SETTINGS)
-    assert not passed and relative == near(0.051, rel=1e-9)
+    worst, relative = unseen_error(fit, d, [past])
+    assert not unseen_within(worst, relative, SETTINGS) and relative == near(0.051, rel=1e-9)
 
 
 def test_unseen_floor_of_two_ps():
     # a short resolution time, where 5 percent is under 2 ps
     fit = made_fit(a=30e-12 + TAU * math.log(1e-15))
     assert predict(fit, 1e-15) == near(30e-12)
-    worst, relative, passed = unseen_error(fit, [1e-15], [31.9e-12], SETTINGS)
-    assert passed and worst == near(1.9e-12)
-    worst, relative, passed = unseen_error(fit, [1e-15], [32.1e-12], SETTINGS)
-    assert not passed and worst == near(2.1e-12)
+    worst, relative = unseen_error(fit, [1e-15], [31.9e-12])
+    assert unseen_within(worst, relative, SETTINGS) and worst == near(1.9e-12)
+    worst, relative = unseen_error(fit, [1e-15], [32.1e-12])
+    assert not unseen_within(worst, relative, SETTINGS) and worst == near(2.1e-12)
 
 
 @pytest.mark.parametrize("errors", [(1e-12, 60e-12), (60e-12, 1e-12)])
 def test_unseen_reports_the_worst_point_either_way(errors):
     fit = fit_side(D, law(D), SETTINGS)
     d = np.array([10 ** -15.25, 10 ** -17.25])
-    worst, relative, passed = unseen_error(fit, d, law(d) + np.array(errors), SETTINGS)
+    times = law(d) + np.array(errors)
+    worst, relative = unseen_error(fit, d, times)
     assert worst == near(60e-12)
-    assert not passed
+    assert relative == near(max(np.array(errors) / times))
+    assert not unseen_within(worst, relative, SETTINGS)
 
 
 def test_unseen_refuses_offsets_outside_the_fitted_range():
@@ -348,10 +351,51 @@ def test_unseen_refuses_offsets_outside_the_fitted_range():
     fit = fit_side(D, t, SETTINGS)
     for d in [fit.d_max * 1.01, fit.d_min * 0.99, 10 ** -11.25, 10 ** -17.25]:
         with pytest.raises(FitError, match="outside the fitted range"):
-            unseen_error(fit, [d], predict(fit, [d]), SETTINGS)
-    worst, relative, passed = unseen_error(fit, [fit.d_min, fit.d_max],
-                                           predict(fit, [fit.d_min, fit.d_max]), SETTINGS)
-    assert passed
+            unseen_error(fit, [d], predict(fit, [d]))
+    worst, relative = unseen_error(fit, [fit.d_min, fit.d_max],
+                                   predict(fit, [fit.d_min, fit.d_max]))
+    assert worst < 1e-15 and unseen_within(worst, relative, SETTINGS)
+
+
+# any times against the fitted law, inside its range or past it
+
+def test_law_error_by_hand():
+    # A - TAU ln(1e-15) = -1500 ps + 65 ps * 34.538776 = 745.020466 ps, so 750 ps misses it
+    # by 4.979534 ps, 0.663938 percent of 750 ps
+    fit = made_fit()
+    error, relative = law_error(fit, [1e-15], [750e-12])
+    assert error == near(4.979534e-12) and relative == near(0.00663938)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_law_error_takes_the_worst_of_each_figure_either_way(order):
+    # the larger error in ps and the larger share come from two points
+    fit = made_fit()
+    d = np.array([1e-13, 1e-21])[::order]
+    times = law(d) + np.array([-20e-12, 30e-12])[::order]
+    error, relative = law_error(fit, d, times)
+    assert error == near(30e-12)
+    assert relative == near(20e-12 / float(law(1e-13) - 20e-12))
+
+
+def test_law_error_reaches_past_the_fitted_range():
+    # the output's own crossing is held to the law at the deepest runs, which may lie
+    # deeper than the fitted range, and the error sign does not matter
+    fit = made_fit(d_min=1e-19, d_max=1e-16)
+    d = [1e-22, 1e-12]
+    error, relative = law_error(fit, d, law(d) - 1e-12)
+    assert error == near(1e-12) and relative > 0
+    with pytest.raises(FitError, match="outside the fitted range"):
+        unseen_error(fit, d, law(d))
+
+
+@pytest.mark.parametrize("distances, times", [
+    ([1e-15], [math.nan]), ([1e-15], [-750e-12]), ([1e-15], [0.0]), ([0.0], [750e-12]),
+    ([math.inf], [750e-12]), ([1e-15, 1e-16], [750e-12]), ([], []), ([[1e-15]], [[750e-12]]),
+])
+def test_garbled_law_error_raises(distances, times):
+    with pytest.raises(FitError):
+        law_error(made_fit(), distances, times)
 
 
 # garbled input
@@ -377,11 +421,11 @@ def test_garbled_side_raises(distances, times):
 def test_garbled_unseen_raises():
     fit = made_fit()
     with pytest.raises(FitError):
-        unseen_error(fit, [1e-15], [math.nan], SETTINGS)
+        unseen_error(fit, [1e-15], [math.nan])
     with pytest.raises(FitError):
-        unseen_error(fit, [1e-15, 1e-16], [300e-12], SETTINGS)
+        unseen_error(fit, [1e-15, 1e-16], [300e-12])
     with pytest.raises(FitError):
-        unseen_error(fit, [], [], SETTINGS)
+        unseen_error(fit, [], [])
 
 
 # the one rule of the unseen bound, for each point and for a family's worst figures

@@ -596,11 +596,19 @@ def test_planted_fault_still_applies(fault):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+# a patch that a test case applies itself, to a copy of the package, and the file of that case
+APPLIED_BY_TESTS = {"lag_plus_50ps.patch": "test_metastability.py"}
+
+
 def test_every_fault_has_an_entry():
-    configuration = (Path(__file__).resolve().parents[1] / "signoff" / "bumtbf.toml").read_text()
-    assert len(FAULTS) == 4
-    for fault in FAULTS:
+    here = Path(__file__).resolve().parent
+    configuration = (here.parent / "signoff" / "bumtbf.toml").read_text()
+    planted = [fault for fault in FAULTS if fault.name not in APPLIED_BY_TESTS]
+    assert len(planted) == 4
+    for fault in planted:
         assert f'patch = "tests/faults/{fault.name}"' in configuration
+    for name, case in APPLIED_BY_TESTS.items():
+        assert name not in configuration and name in (here / case).read_text()
 
 
 # clock arcs with conditions, on the scan cell

@@ -16,17 +16,28 @@ LATCH = "sg13g2_dlhq_1"
 GENERATOR = "bumtbf emit --liberty --corner typ"
 SETTINGS = kit.load_settings()
 TAU = 65e-12
+LAG = 47.14e-12
 BALANCE = {"tau": TAU}
 
 
-def edge(tau=TAU, window=10e-12, d_min=1e-19, d_max=3.1622776601683793e-16):
-    return {"rejected": None, "delta0": 94.6667154e-12, "tau": tau, "tau_master": 65.477e-12,
+def edge(tau=TAU, window=10e-12, d_min=1e-19, d_max=3.1622776601683793e-16, lag=LAG):
+    return {"rejected": None, "delta0": 94.6667154e-12, "tau": tau, "lag": lag,
             "window": window, "tcq0": 203.4e-12, "d_min": d_min, "d_max": d_max,
-            "side": "capture", "sides": {"capture": {"events": True, "fit": {"points": 8}},
-                                         "other": {"events": False}},
-            "unseen": {"error": 0.354e-12, "error_relative": 0.000327, "passed": True},
+            "side": "capture", "sides": {"capture": {"fails": True, "lag": lag,
+                                                     "fit": {"points": 8}},
+                                         "other": {"fails": False, "events": True,
+                                                   "bound": 1265.9e-12}},
+            "unseen": {"error": 0.354e-12, "error_relative": 0.000327},
+            "q_check": {"error": 6.01e-12, "error_relative": 0.0046},
             "window_check": {"t1": 1.2e-9, "t2": 1.4e-9, "widths": [1e-17, 4.6e-19],
                              "tau": tau, "window": window}}
+
+
+def rejected(reason, delta0, lag=LAG):
+    """An edge whose failing capture side holds no fit, the other side bounded."""
+    return {"rejected": f"capture side: {reason}", "delta0": delta0,
+            "sides": {"capture": {"fails": True, "lag": lag, "rejected": reason},
+                      "other": {"fails": False, "events": False}}}
 
 
 def result(rise=None, fall=None, cell=CELL):
@@ -51,6 +62,17 @@ def test_passing_cell_gets_every_attribute_in_order():
     assert attributes["metastability_window_rise_ps"] == pytest.approx(10)
     assert attributes["metastability_min_offset_fall_ps"] == pytest.approx(1e-4)
     assert attributes["metastability_max_offset_rise_ps"] == pytest.approx(3.1622776e-4)
+    assert attributes["metastability_lag_rise_ps"] == pytest.approx(47.14)
+
+
+@pytest.mark.parametrize("rise, fall", [(-12.6e-12, 47.14e-12), (47.14e-12, -12.6e-12),
+                                        (0.0, 47.14e-12)])
+def test_lag_of_either_sign_is_written_for_its_own_edge(rise, fall):
+    found = result(rise=edge(lag=rise), fall=edge(60e-12, 12e-12, 1e-16, lag=fall))
+    attributes, misses = cell_model(found, BALANCE, SETTINGS)
+    assert misses == []
+    assert attributes["metastability_lag_rise_ps"] == pytest.approx(rise * 1e12, abs=1e-9)
+    assert attributes["metastability_lag_fall_ps"] == pytest.approx(fall * 1e12, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
@@ -92,17 +114,15 @@ def test_each_gate_holds_to_its_limit(change, limit, sign):
 
 def test_failed_unseen_points_miss_with_their_error():
     failed = result()
-    failed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061,
-                                         "passed": False}
+    failed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061}
     assert cell_model(failed, BALANCE, SETTINGS) == (
         {}, [f"{CELL} data fall: unseen points missed the fit by up to 3.10 ps or 6.10 percent"])
 
 
 def test_rejected_edge_misses_with_its_reason():
-    rejected = result()
-    rejected["edges"]["rise"] = {"rejected": "capture side: log region holds 6 points",
-                                 "delta0": 94.6e-12}
-    assert cell_model(rejected, BALANCE, SETTINGS) == (
+    found = result()
+    found["edges"]["rise"] = rejected("log region holds 6 points", 94.6e-12)
+    assert cell_model(found, BALANCE, SETTINGS) == (
         {}, [f"{CELL} data rise: fit rejected: capture side: log region holds 6 points"])
 
 
@@ -164,13 +184,15 @@ def test_read_model_gives_what_was_written(written):
     found = read_model(path, CELL)
     read = {"tau": found.tau, "window": found.window, "tcq0": found.tcq0}
     for edge in ("rise", "fall"):
-        for name in ("tau", "window", "min_offset", "max_offset"):
+        for name in ("tau", "window", "min_offset", "max_offset", "lag"):
             read[f"{name}_{edge}"] = getattr(getattr(found, edge), name)
+    assert sorted(f"metastability_{name}_ps" for name in read) == sorted(ATTRIBUTES)
     for name, value in read.items():
         written_value = attributes[f"metastability_{name}_ps"]
         assert value == float(Decimal(number(written_value)).scaleb(-12)), name
         assert value == pytest.approx(written_value * 1e-12, rel=5e-6), name
     assert found.rise.min_offset == 1e-19 and found.tau == 65e-12
+    assert found.fall.lag == 4.714e-11
     assert found.edges == {"rise": found.rise, "fall": found.fall}
 
 
@@ -202,6 +224,37 @@ def rewrite(path, tmp_path, name, line):
 def test_read_model_refuses(written, tmp_path, line, message):
     with pytest.raises(ModelError, match=re.escape(message)):
         read_model(rewrite(written[0], tmp_path, "metastability_tcq0_ps", line), CELL)
+
+
+# the output can cross ahead of the master pair, so a lag of either sign is read
+@pytest.mark.parametrize("line, lag", [
+    ("metastability_lag_rise_ps : -12.6;", -1.26e-11),
+    ("metastability_lag_rise_ps : 0;", 0.0),
+    ("metastability_lag_rise_ps : -0.0001;", -1e-16),
+    ("metastability_lag_rise_ps : 47.14;", 4.714e-11),
+])
+def test_read_model_reads_a_lag_of_either_sign(written, tmp_path, line, lag):
+    found = read_model(rewrite(written[0], tmp_path, "metastability_lag_rise_ps", line), CELL)
+    assert found.rise.lag == lag and found.fall.lag == 4.714e-11
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "no metastability_lag_rise_ps"),
+    ("metastability_lag_rise_ps : nan;", "metastability_lag_rise_ps is nan, not a finite "
+                                         "number"),
+    ("metastability_lag_rise_ps : -1e400;", "metastability_lag_rise_ps is -inf, not a finite "
+                                            "number"),
+    ("metastability_lag_rise_ps : abc;", "metastability_lag_rise_ps is abc, not a finite "
+                                         "number"),
+    ('metastability_lag_rise_ps : "-12.6";', "not a finite number"),
+    ("metastability_lag_rise_ps : -12.6ps;", "not a finite number"),
+    ("metastability_lag_rise_ps : true;", "not a finite number"),
+    ("metastability_lag_rise_ps : 47.14; metastability_lag_rise_ps : 47.14;", "given twice"),
+    ("metastability_lag_rise_ns : 0.04714;", "unknown attribute metastability_lag_rise_ns"),
+])
+def test_read_model_refuses_a_garbled_lag(written, tmp_path, line, message):
+    with pytest.raises(ModelError, match=re.escape(message)):
+        read_model(rewrite(written[0], tmp_path, "metastability_lag_rise_ps", line), CELL)
 
 
 def test_read_model_refuses_an_empty_offset_range(written, tmp_path):
@@ -238,10 +291,11 @@ def report_lines(cells):
 
 
 def test_report_rows_sorted_in_fixed_formats():
-    rejected = result(cell=LATCH)
-    rejected["edges"]["rise"] = {"rejected": "capture side: no run, of 8 points",
-                                 "delta0": 81.23456e-12, "tcq0": 190e-12}
-    lines = report_lines([(rejected, {"tau": 61e-12}), (result(), BALANCE)])
+    latch = result(cell=LATCH)
+    latch["edges"]["rise"] = rejected("no run, of 8 points", 81.23456e-12, lag=-12.6e-12)
+    latch["edges"]["rise"]["sides"]["other"] = {"fails": False, "events": True,
+                                                "bound": 912.44e-12}
+    lines = report_lines([(latch, {"tau": 61e-12}), (result(), BALANCE)])
     assert lines[0] == ("# generated by bumtbf emit --liberty --corner typ from the ngspice "
                         "runs of bumtbf")
     comments = [line for line in lines if line.startswith("#")]
@@ -252,24 +306,64 @@ def test_report_rows_sorted_in_fixed_formats():
     assert all(len(row) == len(COLUMNS) for row in rows)
     assert [row[:2] for row in rows] == [[CELL, "fall"], [CELL, "rise"], [LATCH, "fall"],
                                          [LATCH, "rise"]]
-    assert rows[1] == [CELL, "rise", "94.667", "65.00", "65.48", "10", "203.40", "1.000e-19",
-                       "3.162e-16", "8", "0.35", "0.03", "65.00", "0.00", "65.00", "10",
-                       "65.00", "11", "ok"]
-    assert rows[0][13] == "-7.69" and rows[0][5] == "12"
+    assert rows[1] == [CELL, "rise", "94.667", "capture", "47.14", "1265.9", "65.00", "10",
+                       "203.40", "1.000e-19", "3.162e-16", "8", "0.35", "0.03", "6.01", "0.46",
+                       "65.00", "0.00", "65.00", "10", "65.00", "11", "ok"]
+    columns = dict(zip(COLUMNS, rows[0]))
+    assert columns["tau_difference_pct"] == "-7.69" and columns["window_ps"] == "12"
 
     # the other edge of a cell with a rejected edge keeps its figures but not the cell's
-    assert rows[2][3:16] == ["60.00", "65.48", "12", "203.40", "1.000e-16", "3.162e-16", "8",
-                             "0.35", "0.03", "61.00", "-1.64", "60.00", "12"]
-    assert rows[2][16:] == ["", "", "ok"]
-    assert rows[3] == [LATCH, "rise", "81.235"] + [""] * 15 + [
+    assert rows[2][3:20] == ["capture", "47.14", "1265.9", "60.00", "12", "203.40",
+                             "1.000e-16", "3.162e-16", "8", "0.35", "0.03", "6.01", "0.46",
+                             "61.00", "-1.64", "60.00", "12"]
+    assert rows[2][20:] == ["", "", "ok"]
+
+    # a rejected edge gives its failing side, lag and bound, and nothing of a fit
+    assert rows[3] == [LATCH, "rise", "81.235", "capture", "-12.60", "912.4"] + [""] * 16 + [
         f"{LATCH} data rise: fit rejected: capture side: no run; of 8 points"]
 
 
-def test_report_leaves_tau_master_empty_where_none():
+def report_row(found, name):
+    rows = [line.split(",") for line in report_lines([(found, BALANCE)])
+            if line.startswith(f"{CELL},{name},")]
+    assert len(rows) == 1
+    return dict(zip(COLUMNS, rows[0]))
+
+
+def test_report_row_of_a_fitted_edge_with_its_bound_on_the_other_side():
     found = result()
-    found["edges"]["fall"]["tau_master"] = None
-    row = report_lines([(found, BALANCE)])[-2].split(",")
-    assert row[:2] == [CELL, "fall"] and row[4] == ""
+    found["edges"]["fall"]["side"] = "other"
+    found["edges"]["fall"]["sides"] = {"capture": {"fails": False, "events": True,
+                                                   "bound": 1265.94e-12},
+                                       "other": {"fails": True, "lag": LAG,
+                                                 "fit": {"points": 17}}}
+    row = report_row(found, "fall")
+    assert (row["failing_side"], row["lag_ps"], row["bound_ps"], row["points"]) == (
+        "other", "47.14", "1265.9", "17")
+    assert (row["q_check_error_ps"], row["q_check_error_pct"], row["status"]) == (
+        "6.01", "0.46", "ok")
+
+
+def test_report_leaves_the_bound_empty_where_the_side_never_crosses():
+    found = result()
+    found["edges"]["rise"]["sides"]["other"] = {"fails": False, "events": False}
+    row = report_row(found, "rise")
+    assert (row["failing_side"], row["lag_ps"], row["bound_ps"]) == ("capture", "47.14", "")
+
+
+def test_report_names_both_failing_sides():
+    found = result()
+    found["edges"]["rise"]["sides"]["other"] = {"fails": True, "lag": 51.3e-12,
+                                                "fit": {"points": 8}}
+    found["edges"]["fall"] = rejected("log region holds 5 points", 96.5e-12)
+    found["edges"]["fall"]["sides"]["other"] = {"fails": True, "lag": 51.3e-12,
+                                                "rejected": "log region holds 3 points"}
+    rise, fall = report_row(found, "rise"), report_row(found, "fall")
+    assert (rise["failing_side"], rise["lag_ps"], rise["bound_ps"]) == (
+        "capture+other", "47.14", "")
+    assert (fall["failing_side"], fall["lag_ps"], fall["bound_ps"]) == (
+        "capture+other", "47.14", "")
+    assert fall["tau_ps"] == "" and fall["status"].startswith(f"{CELL} data fall: fit rejected")
 
 
 # emit
@@ -308,20 +402,22 @@ def test_emit_keeps_the_timing_of_a_cell_without_a_model(characterised, capsys):
         read_model(characterised / "lib" / "typ" / "bumtbf_typ.lib", CELL)
 
 
-def test_emit_refuses_an_unseen_check_without_its_figures(characterised, capsys):
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+def test_emit_refuses_a_check_without_its_figures(characterised, capsys, group):
     found = result()
-    found["edges"]["rise"]["unseen"] = {"passed": True}
+    found["edges"]["rise"][group] = {"error_relative": 0.000327}
     write_family(characterised, "metastability", found)
     write_family(characterised, "balance", dict(make_results()["balance"], tau=TAU))
     assert cli.main(["emit", "--build", str(characterised)]) == 1
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith(f"emit: refused {CELL}: family file ")
-    assert error[0].endswith("metastability.json: data rise has no unseen error")
+    assert error[0].endswith(f"metastability.json: data rise has no {group} error")
     assert not (characterised / "lib").exists()
     assert not (characterised / "reports").exists()
 
 
-def test_check_refuses_an_unseen_check_without_its_figures(characterised, capsys):
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+def test_check_refuses_a_check_without_its_figures(characterised, capsys, group):
     from pathlib import Path
 
     from bumtbf.check import metastability
@@ -333,7 +429,7 @@ def test_check_refuses_an_unseen_check_without_its_figures(characterised, capsys
     read_model(liberty, CELL)
 
     found = result()
-    found["edges"]["rise"]["unseen"] = {"passed": True}
+    found["edges"]["rise"][group] = {"error_relative": 0.000327}
     write_family(characterised, "metastability", found)
     capsys.readouterr()
     pending = Path(__file__).resolve().parents[1] / "signoff" / "pending"
@@ -341,23 +437,28 @@ def test_check_refuses_an_unseen_check_without_its_figures(characterised, capsys
                                "--pending", str(pending)]) == 2
     error = capsys.readouterr().err.splitlines()
     assert len(error) == 1 and error[0].startswith("metastability: cannot run: family file ")
-    assert error[0].endswith("metastability.json: data rise has no unseen error")
+    assert error[0].endswith(f"metastability.json: data rise has no {group} error")
 
 
-# unseen points judged by their figures, never by the stored flag
+# unseen points and the output's own crossing, judged by their figures
 
-def unseen(error, relative, passed):
+def judged(group, error, relative, name="rise"):
     found = result()
-    found["edges"]["rise"]["unseen"] = {"error": error, "error_relative": relative,
-                                        "passed": passed}
+    found["edges"][name][group] = {"error": error, "error_relative": relative}
     return found
 
 
-def test_unseen_points_at_300_percent_miss_although_flagged_passed():
-    attributes, misses = cell_model(unseen(5e-9, 3.0, True), BALANCE, SETTINGS)
+MISSES = {"unseen": "unseen points missed the fit by up to {error} ps or {relative} percent",
+          "q_check": "the output's last crossing missed t_master plus the lag by up to {error} "
+                     "ps or {relative} percent at the deepest runs"}
+
+
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+def test_check_at_300_percent_misses(group):
+    attributes, misses = cell_model(judged(group, 5e-9, 3.0), BALANCE, SETTINGS)
     assert attributes == {}
-    assert misses == [f"{CELL} data rise: unseen points missed the fit by up to 5000.00 ps or "
-                      f"300.00 percent"]
+    assert misses == [f"{CELL} data rise: "
+                      + MISSES[group].format(error="5000.00", relative="300.00")]
 
 
 # 2 ps on a resolution time of 20 ps, where 5 percent is 1 ps, and 5 percent of 1 ns
@@ -365,21 +466,30 @@ def test_unseen_points_at_300_percent_miss_although_flagged_passed():
     (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True),
     (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True),
 ])
-def test_unseen_bound_holds_in_both_parts_whatever_the_flag(error, relative, passes):
-    for flag in (True, False):
-        attributes, misses = cell_model(unseen(error, relative, flag), BALANCE, SETTINGS)
-        assert (misses == []) == passes, misses
-        assert bool(attributes) == passes
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+@pytest.mark.parametrize("name", ["rise", "fall"])
+def test_check_bound_holds_in_both_parts(group, name, error, relative, passes):
+    attributes, misses = cell_model(judged(group, error, relative, name), BALANCE, SETTINGS)
+    assert (misses == []) == passes, misses
+    assert bool(attributes) == passes
+    if not passes:
+        assert misses == [f"{CELL} data {name}: " + MISSES[group].format(
+            error=f"{error * 1e12:.2f}", relative=f"{relative * 100:.2f}")]
 
 
-def test_unseen_block_is_judged_without_its_flag():
-    found = unseen(0.354e-12, 0.000327, True)
-    del found["edges"]["rise"]["unseen"]["passed"]
-    assert cell_model(found, BALANCE, SETTINGS)[1] == []
-    del found["edges"]["fall"]["unseen"]["passed"]
-    found["edges"]["fall"]["unseen"].update(error=3.1e-12, error_relative=0.061)
-    assert cell_model(found, BALANCE, SETTINGS)[1] == [
-        f"{CELL} data fall: unseen points missed the fit by up to 3.10 ps or 6.10 percent"]
+@pytest.mark.parametrize("error, relative", [(-1e-15, 0.0), (0.0, -1e-9),
+                                             (float("nan"), 0.0), (0.0, float("nan"))])
+def test_q_check_figures_that_are_no_error_miss(error, relative):
+    assert cell_model(judged("q_check", error, relative), BALANCE, SETTINGS)[0] == {}
+
+
+def test_unseen_and_q_check_miss_each_on_its_own():
+    found = judged("q_check", 33.36e-12, 0.0192)
+    found["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061}
+    found["edges"]["fall"]["q_check"] = {"error": 120e-12, "error_relative": 0.07}
+    assert cell_model(found, BALANCE, SETTINGS) == ({}, [
+        f"{CELL} data fall: " + MISSES["unseen"].format(error="3.10", relative="6.10"),
+        f"{CELL} data fall: " + MISSES["q_check"].format(error="120.00", relative="7.00")])
 
 
 @pytest.mark.parametrize("name", ["unseen_error_pct", "unseen_error_ps"])
@@ -394,16 +504,16 @@ def test_missing_or_garbled_unseen_bound_is_an_error(name, value):
         cell_model(result(), BALANCE, settings)
 
 
-def test_emit_withholds_a_model_at_300_percent_although_flagged_passed(characterised, capsys):
-    write_family(characterised, "metastability", unseen(5e-9, 3.0, True))
+@pytest.mark.parametrize("group", ["unseen", "q_check"])
+def test_emit_withholds_a_model_at_300_percent(characterised, capsys, group):
+    write_family(characterised, "metastability", judged(group, 5e-9, 3.0))
     write_family(characterised, "balance", dict(make_results()["balance"], tau=TAU))
     assert cli.main(["emit", "--build", str(characterised)]) == 0
+    miss = MISSES[group].format(error="5000.00", relative="300.00")
     assert capsys.readouterr().err.splitlines() == [
-        f"emit: {CELL}: no metastability model: {CELL} data rise: unseen points missed the "
-        f"fit by up to 5000.00 ps or 300.00 percent"]
+        f"emit: {CELL}: no metastability model: {CELL} data rise: {miss}"]
     with pytest.raises(ModelError, match="no metastability_tau_ps"):
         read_model(characterised / "lib" / "typ" / "bumtbf_typ.lib", CELL)
     report = (characterised / "reports" / "metastability_typ.csv").read_text().splitlines()
     rise = [line for line in report if line.startswith(f"{CELL},rise,")]
-    assert len(rise) == 1 and rise[0].endswith("unseen points missed the fit by up to "
-                                               "5000.00 ps or 300.00 percent")
+    assert len(rise) == 1 and rise[0].endswith(miss.replace(",", ";"))

@@ -7,7 +7,10 @@ from types import SimpleNamespace
 import pytest
 
 from bumtbf.check import playback
-from bumtbf.check.playback import PlaybackError, distances, judge, predicted
+from bumtbf.check.playback import (PlaybackError, distances, failing_side, judge, play_edge,
+                                   predicted)
+from bumtbf.measure import metastability
+from bumtbf.measure.metastability import MetastabilityError
 from test_check_constraints import SAMPLE, making_session, refused, signalled
 
 with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
@@ -67,6 +70,116 @@ def test_point_without_a_late_transition_fails(order):
 def test_garbled_points_fail(points):
     with pytest.raises(PlaybackError):
         judge(points, SETTINGS)
+
+
+# the failing side of each edge, from the hold-and-release runs on the kit's netlist
+
+def release(failing):
+    """Release runs whose final values in failing cross 50 percent after the release."""
+    return {"runs": [{"value": value, "fails": value in failing,
+                      "lag": lag if value in failing else None}
+                     for value, lag in ((1, 47.14e-12), (0, -12.6e-12))]}
+
+
+@pytest.mark.parametrize("failing, rise, fall", [
+    # capture ends at the new data level, the other side at the old one
+    ((1,), "capture", "other"),
+    ((0,), "other", "capture"),
+])
+def test_failing_side_of_each_edge(failing, rise, fall):
+    found = release(failing)
+    assert failing_side("rise", found) == rise
+    assert failing_side("fall", found) == fall
+    found["runs"].reverse()
+    assert (failing_side("rise", found), failing_side("fall", found)) == (rise, fall)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_both_sides_failing_is_an_error(edge):
+    with pytest.raises(PlaybackError, match=f"data {edge}: both sides fail"):
+        failing_side(edge, release((0, 1)))
+
+
+@pytest.mark.parametrize("runs", [
+    release(())["runs"],
+    [dict(run, value=1) for run in release((1,))["runs"]],
+    release((1,))["runs"][:1],
+])
+def test_release_without_one_failing_side_of_two_values_is_an_error(runs):
+    with pytest.raises(MetastabilityError):
+        failing_side("rise", {"runs": runs})
+
+
+# playback of one edge: t_master of the kit's netlist plus the written lag
+
+class Played:
+    """Stands in for the bisection and the sweep, which need a simulator."""
+
+    def __init__(self, masters):
+        self.masters = masters
+        self.sides = []
+
+    def bisect(self, run_offset, level, settings, floor, low, high, steps, runs):
+        runs.append({"offset": 1e-12, "distance": 1e-12, "t_q": 400e-12, "t_master": 350e-12,
+                     "captured": True, "window": 1e-9, "reruns": 0})
+        return 94.6e-12, (94.6e-12, 94.6e-12), runs
+
+    def sweep(self, run_offset, level, delta0, distances, side, points, floor, settings):
+        self.sides.append(side)
+        return [{"d": d, "t_q": None, "t_master": master}
+                for d, master in zip(distances, self.masters(distances))], 0
+
+
+LAGGED = SimpleNamespace(tau=EDGE.tau, window=EDGE.window, min_offset=EDGE.min_offset,
+                         max_offset=EDGE.max_offset, lag=-12.6e-12)
+
+
+def play(monkeypatch, masters, side="other"):
+    played = Played(masters)
+    monkeypatch.setattr(metastability, "bisect", played.bisect)
+    monkeypatch.setattr(metastability, "sweep", played.sweep)
+    result = play_edge(None, "fall", LAGGED, TCQ0, side, ("net6", "net4"), SETTINGS)
+    assert played.sides == [side]
+    return result
+
+
+def on_the_model(found, share=0.0):
+    """t_master that gives the written model's time once the lag is added, the deepest point
+    off it by share of its simulated time."""
+    times = [predicted(LAGGED, TCQ0, d) for d in found]
+    deepest = found.index(min(found))
+    times[deepest] /= 1 - share
+    return [time - LAGGED.lag for time in times]
+
+
+def test_playback_adds_the_written_lag_to_t_master(monkeypatch):
+    result = play(monkeypatch, on_the_model)
+    assert result["passed"] and result["error"] < 1e-18
+    assert (result["edge"], result["side"], result["points"]) == ("fall", "other", 7)
+
+    # t_master alone, the model's time, comes out one lag off
+    result = play(monkeypatch, lambda found: [predicted(LAGGED, TCQ0, d) for d in found])
+    assert result["error"] == pytest.approx(12.6e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
+                                           (-0.049, True), (-0.051, False)])
+def test_playback_holds_the_lagged_time_to_the_bound(monkeypatch, share, passed):
+    result = play(monkeypatch, lambda found: on_the_model(found, share), "capture")
+    assert result["passed"] is passed
+    assert result["error_relative"] == pytest.approx(abs(share), rel=1e-6)
+    assert result["distance"] == min(distances(LAGGED, SETTINGS))
+
+
+@pytest.mark.parametrize("missing", [0, -1])
+def test_playback_without_a_master_crossing_fails(monkeypatch, missing):
+    def masters(found):
+        times = on_the_model(found)
+        times[missing] = None
+        return times
+    result = play(monkeypatch, masters)
+    assert not result["passed"] and result["missing"] == 1
+    assert result["distance"] == distances(LAGGED, SETTINGS)[missing]
 
 
 # bad arguments, refused before any run

@@ -8,7 +8,7 @@ import pytest
 
 from bumtbf import kit, store
 
-from conftest import fitted_edge, make_preset_results, rejected_edge
+from conftest import LAG, make_preset_results, metastability_family, rejected_edge
 
 CELL = "sg13g2_dfrbp_1"
 
@@ -56,8 +56,20 @@ def test_changed_setting_redoes_only_its_family(tmp_path):
     settings.write_text(text.replace("bisection_steps = 40", "bisection_steps = 41"))
     assert changed(same, hashes(settings_path=settings)) == ["metastability",
                                                              "scan_metastability"]
+
+    # the hold-and-release runs of the metastability family run on the balance deck, so every
+    # [balance] setting moves it too, while the hold, a [metastability] setting, leaves the
+    # balance family alone
     settings.write_text(text.replace("start_v = 1e-8", "start_v = 2e-8"))
-    assert changed(same, hashes(settings_path=settings)) == ["balance", "scan_metastability"]
+    assert changed(same, hashes(settings_path=settings)) == ["balance", "metastability",
+                                                             "scan_metastability"]
+    settings.write_text(text.replace("equilibrium_tolerance_v = 1e-13",
+                                     "equilibrium_tolerance_v = 2e-13"))
+    assert changed(same, hashes(settings_path=settings)) == ["balance", "metastability",
+                                                             "scan_metastability"]
+    settings.write_text(text.replace("release_hold_taus = 40.0", "release_hold_taus = 41.0"))
+    assert changed(same, hashes(settings_path=settings)) == ["metastability",
+                                                             "scan_metastability"]
     settings.write_text(text.replace("max_doublings = 6", "max_doublings = 7"))
     assert changed(same, hashes(settings_path=settings)) == sorted(
         [*store.CONSTRAINT_PARTS, *store.RELEASES, "non_seq"])
@@ -113,12 +125,28 @@ def test_changed_module_redoes_only_its_family(tmp_path, monkeypatch):
     same = hashes()
     assert changed(same, edit("fit.py")) == ["metastability", "scan_metastability"]
     same = hashes()
-    assert changed(same, edit("measure/balance.py")) == ["balance", "scan_metastability"]
+    assert changed(same, edit("measure/balance.py")) == ["balance", "metastability",
+                                                         "scan_metastability"]
     same = hashes()
     assert changed(same, edit("netlist.py")) == ["balance", "metastability",
                                                  "scan_metastability"]
     same = hashes()
     assert changed(same, edit("spice.py")) == sorted(store.FAMILIES)
+
+
+@pytest.mark.parametrize("deck, families", [
+    ("balance.sp", ["balance", "metastability", "scan_metastability"]),
+    ("capture.sp", sorted([*store.CONSTRAINT_PARTS, "metastability", "scan_metastability"])),
+    ("delay.sp", ["delay", "metastability", "scan_metastability"]),
+])
+def test_changed_deck_redoes_only_its_families(tmp_path, monkeypatch, deck, families):
+    decks = tmp_path / "decks"
+    shutil.copytree(kit.DECKS, decks)
+    monkeypatch.setattr(kit, "DECKS", decks)
+    same = hashes()
+    with open(decks / deck, "a") as handle:
+        handle.write("\n")
+    assert changed(same, hashes()) == families
 
 
 def test_declared_files_exist():
@@ -393,7 +421,7 @@ def fitted(results):
     return results["metastability"]["edges"]["rise"]
 
 
-def rejected(results):
+def falling(results):
     return results["metastability"]["edges"]["fall"]
 
 
@@ -417,13 +445,21 @@ def put(path, value):
     return garble
 
 
+def on_rejected(garble):
+    """garble applied to a family whose falling edge is rejected."""
+    def change(results):
+        results["metastability"]["edges"]["fall"] = rejected_edge()
+        garble(results)
+    return change
+
+
 RISE = ("edges", "rise")
 FALL = ("edges", "fall")
 
 
 @pytest.mark.parametrize("garble, message", [
     # an unseen block without its figures
-    (put((*RISE, "unseen"), {"passed": True}), "data rise has no unseen error"),
+    (put((*RISE, "unseen"), {"error_relative": 0.000103}), "data rise has no unseen error"),
     (remove((*RISE, "unseen", "error_relative")), "data rise has no unseen error_relative"),
     (put((*RISE, "unseen", "error"), True), "data rise unseen error is True, not a finite"),
     (put((*RISE, "unseen", "error"), "3.5e-13"), "data rise unseen error is '3.5e-13'"),
@@ -436,24 +472,22 @@ FALL = ("edges", "fall")
     (put((*RISE, "window_check", "tau"), False), "window_check tau is False, not a number"),
     (remove((*RISE, "tau")), "data rise has no tau"),
     (put((*RISE, "tau"), True), "data rise tau is True, not a number"),
-    (put((*RISE, "window"), "7.187e-12"), "data rise window is '7.187e-12', not a number"),
+    (put((*RISE, "window"), "5.272e-12"), "data rise window is '5.272e-12', not a number"),
     (remove((*RISE, "d_min")), "data rise has no d_min"),
     (put((*RISE, "d_max"), [3e-16]), "data rise d_max is [3e-16], not a number"),
     (remove((*RISE, "tcq0")), "data rise has no tcq0"),
     (put((*RISE, "tcq0"), 203.5e-12), "data rise tcq0 2.035e-10 s is not the cell's"),
-    (remove((*RISE, "tau_master")), "data rise has no tau_master"),
-    (put((*RISE, "tau_master"), math.inf), "data rise tau_master is inf"),
     (remove((*RISE, "delta0")), "data rise has no delta0"),
     (put((*RISE, "delta0"), None), "data rise delta0 is None, not a finite number"),
     (remove((*RISE, "side")), "data rise has no side"),
     (put((*RISE, "side"), "other"), "data rise side 'other' has no fit"),
+    (put((*FALL, "side"), "capture"), "data fall side 'capture' has no fit"),
     (put((*RISE, "side"), None), "data rise side is None, not a name"),
     (put((*RISE, "side"), "both"), "data rise side 'both' has no fit"),
     (remove((*RISE, "sides", "capture", "fit", "points")), "data rise has no fit points"),
     (put((*RISE, "sides", "capture", "fit", "points"), 8.0), "fit points is 8.0, not a count"),
     (put((*RISE, "sides", "capture", "fit", "points"), True), "fit points is True"),
     (put((*RISE, "sides", "capture", "fit", "points"), 0), "fit points is 0, not a count"),
-    (put((*RISE, "sides"), None), "data rise side 'capture' has no fit"),
     (remove((*RISE, "rejected")), "data rise has no rejected"),
     (put((*RISE, "rejected"), False), "data rise rejected is False, not a reason or null"),
     (put((*FALL, "rejected"), ""), "data fall rejected is '', not a reason or null"),
@@ -463,6 +497,95 @@ FALL = ("edges", "fall")
     (put(("tcq0",), "203.4e-12"), "tcq0 is '203.4e-12', not a number"),
     (remove(("cell",)), "the result names no cell"),
     (put(("cell",), ""), "the result names no cell"),
+
+    # the output's own crossing at the deepest runs
+    (remove((*RISE, "q_check")), "data rise has no q_check"),
+    (put((*RISE, "q_check"), [6.01e-12]), "data rise q_check is a list, not an object"),
+    (put((*RISE, "q_check"), None), "data rise q_check is null, not an object"),
+    (remove((*RISE, "q_check", "error")), "data rise has no q_check error"),
+    (remove((*FALL, "q_check", "error_relative")), "data fall has no q_check error_relative"),
+    (put((*RISE, "q_check", "error"), -1e-18),
+     "data rise q_check error is -1e-18, not a finite number of zero or more"),
+    (put((*RISE, "q_check", "error_relative"), -1e-9),
+     "data rise q_check error_relative is -1e-09, not a finite number of zero or more"),
+    (put((*RISE, "q_check", "error"), math.nan), "data rise q_check error is nan, not a finite"),
+    (put((*FALL, "q_check", "error_relative"), math.nan), "data fall q_check error_relative "
+                                                          "is nan"),
+    (put((*FALL, "q_check", "error_relative"), math.inf), "q_check error_relative is inf"),
+    (put((*RISE, "q_check", "error"), "6.01e-12"), "data rise q_check error is '6.01e-12'"),
+    (put((*RISE, "q_check", "error"), None), "data rise q_check error is None"),
+    (put((*RISE, "q_check", "error"), True), "data rise q_check error is True"),
+
+    # the edge's lag, which is its steepest side's
+    (remove((*RISE, "lag")), "data rise has no lag"),
+    (put((*RISE, "lag"), "4.714e-11"), "data rise lag is '4.714e-11', not a finite number"),
+    (put((*RISE, "lag"), math.nan), "data rise lag is nan, not a finite number"),
+    (put((*FALL, "lag"), -math.inf), "data fall lag is -inf, not a finite number"),
+    (put((*RISE, "lag"), None), "data rise lag is None, not a finite number"),
+    (put((*RISE, "lag"), False), "data rise lag is False, not a finite number"),
+    (put((*RISE, "lag"), math.nextafter(LAG, 1)),
+     "data rise lag 4.7140000000000005e-11 s is not the capture side's 4.714e-11 s"),
+    (put((*RISE, "lag"), math.nextafter(LAG, 0)),
+     "data rise lag 4.713999999999999e-11 s is not the capture side's 4.714e-11 s"),
+    (put((*FALL, "lag"), -LAG), "data fall lag -4.714e-11 s is not the other side's 4.714e-11 s"),
+    (put((*FALL, "sides", "other", "lag"), 2 * LAG),
+     "data fall lag 4.714e-11 s is not the other side's 9.428e-11 s"),
+
+    # the sides: each fails with a finite lag or does not fail, and one fails
+    (remove((*RISE, "sides")), "data rise has no sides"),
+    (put((*RISE, "sides"), None), "data rise sides is null, not an object"),
+    (put((*RISE, "sides"), ["capture", "other"]), "data rise sides is a list, not an object"),
+    (remove((*RISE, "sides", "other")), "data rise sides are ['capture'], not capture and other"),
+    (put((*RISE, "sides", "either"), {"fails": False}),
+     "data rise sides are ['capture', 'either', 'other'], not capture and other"),
+    (put((*RISE, "sides", "other"), None), "data rise other side is null, not an object"),
+    (put((*FALL, "sides", "capture"), [False]), "data fall capture side is a list, not an object"),
+    (remove((*RISE, "sides", "capture", "fails")), "data rise has no capture side fails"),
+    (remove((*FALL, "sides", "capture", "fails")), "data fall has no capture side fails"),
+    (put((*RISE, "sides", "capture", "fails"), 1), "data rise capture side fails is 1, not a "
+                                                   "boolean"),
+    (put((*RISE, "sides", "other", "fails"), 0), "data rise other side fails is 0, not a boolean"),
+    (put((*RISE, "sides", "capture", "fails"), "true"), "capture side fails is 'true', not a "
+                                                        "boolean"),
+    (put((*FALL, "sides", "other", "fails"), None), "data fall other side fails is None, not a "
+                                                    "boolean"),
+    (remove((*RISE, "sides", "capture", "lag")), "data rise has no capture side lag"),
+    (put((*RISE, "sides", "capture", "lag"), math.nan), "data rise capture side lag is nan, not "
+                                                        "a finite number"),
+    (put((*FALL, "sides", "other", "lag"), math.inf), "data fall other side lag is inf"),
+    (put((*FALL, "sides", "other", "lag"), -math.inf), "data fall other side lag is -inf"),
+    (put((*RISE, "sides", "capture", "lag"), None), "capture side lag is None, not a finite"),
+    (put((*RISE, "sides", "capture", "lag"), "47.14ps"), "capture side lag is '47.14ps'"),
+    (put((*RISE, "sides", "capture", "fails"), False), "data rise has no failing side"),
+    (put((*FALL, "sides", "other", "fails"), False), "data fall has no failing side"),
+
+    # the bound of a side that does not fail, the latest crossing of its output
+    (put((*FALL, "sides", "capture", "bound"), 0.0), "data fall capture side bound is 0.0, not "
+                                                     "a positive number"),
+    (put((*FALL, "sides", "capture", "bound"), -0.0), "capture side bound is -0.0, not a "
+                                                      "positive number"),
+    (put((*FALL, "sides", "capture", "bound"), -1265.9e-12), "capture side bound is "
+                                                             "-1.2659e-09, not a positive"),
+    (put((*FALL, "sides", "capture", "bound"), math.nan), "capture side bound is nan"),
+    (put((*FALL, "sides", "capture", "bound"), math.inf), "capture side bound is inf"),
+    (put((*FALL, "sides", "capture", "bound"), "1.2659e-09"), "capture side bound is "
+                                                              "'1.2659e-09'"),
+    (put((*RISE, "sides", "other", "bound"), None), "data rise other side bound is None"),
+    (put((*RISE, "sides", "other", "bound"), True), "data rise other side bound is True"),
+
+    # a rejected edge keeps its sides
+    (on_rejected(remove((*FALL, "sides"))), "data fall has no sides"),
+    (on_rejected(remove((*FALL, "sides", "other", "lag"))), "data fall has no other side lag"),
+    (on_rejected(put((*FALL, "sides", "other", "lag"), math.nan)),
+     "data fall other side lag is nan"),
+    (on_rejected(put((*FALL, "sides", "other", "fails"), "yes")),
+     "data fall other side fails is 'yes', not a boolean"),
+    (on_rejected(put((*FALL, "sides", "other", "fails"), False)),
+     "data fall has no failing side"),
+    (on_rejected(put((*FALL, "sides", "capture", "bound"), -1e-12)),
+     "data fall capture side bound is -1e-12, not a positive number"),
+    (on_rejected(put((*FALL, "rejected"), "")), "data fall rejected is '', not a reason or null"),
+    (on_rejected(remove((*FALL, "delta0"))), "data fall has no delta0"),
 ])
 def test_metastability_without_a_figure_fails(tmp_path, results, garble, message):
     for family in ("metastability", "scan_metastability"):
@@ -477,9 +600,46 @@ def test_metastability_without_a_figure_fails(tmp_path, results, garble, message
             store.read(path)
 
 
-def edge_without_master(results):
-    del fitted(results)["sides"]["capture"]["master"]
-    fitted(results)["tau_master"] = None
+def test_fakes_have_the_shape_of_the_run():
+    # no passed flag and no master tau anywhere, and a release block beside the edges
+    def keys(value):
+        if isinstance(value, dict):
+            return set(value) | {key for item in value.values() for key in keys(item)}
+        if isinstance(value, list):
+            return {key for item in value for key in keys(item)}
+        return set()
+
+    for found in (metastability_family(), metastability_family(fall=rejected_edge())):
+        assert not keys(found) & {"passed", "tau_master", "bounded", "master"}
+        assert sorted(found["release"]) == ["forced", "hold", "runs", "seconds", "tau"]
+        for run in found["release"]["runs"]:
+            assert sorted(run) == ["fails", "hover", "lag", "start", "t_master", "t_q", "value"]
+        for edge in found["edges"].values():
+            for row in [*edge["bisection"], *(row for rows in edge["sweep"].values()
+                                              for row in rows)]:
+                assert {"t_q", "t_master"} <= set(row)
+
+
+def steepest_side_that_does_not_fail(results):
+    # the other side fails, while the fitted capture side is marked as not failing
+    fitted(results)["sides"]["capture"]["fails"] = False
+    fitted(results)["sides"]["other"] = {"fails": True, "lag": LAG, "rejected": "too short"}
+
+
+def steepest_side_without_a_lag(results):
+    steepest_side_that_does_not_fail(results)
+    del fitted(results)["sides"]["capture"]["lag"]
+
+
+@pytest.mark.parametrize("garble", [steepest_side_that_does_not_fail,
+                                    steepest_side_without_a_lag])
+def test_steepest_side_must_fail(tmp_path, results, garble):
+    garble(results)
+    path = store.family_path(tmp_path, "typ", CELL, "metastability")
+    store.write(path, record("metastability", "x", results["metastability"]))
+    with pytest.raises(store.StoreError, match=re.escape("data rise side 'capture' is no "
+                                                         "failing side with a fit")):
+        store.read(path)
 
 
 def window_check_off(results):
@@ -488,29 +648,59 @@ def window_check_off(results):
 
 
 def failed_unseen(results):
-    fitted(results)["unseen"].update(error=3.1e-12, error_relative=0.061, passed=False)
+    fitted(results)["unseen"].update(error=3.1e-12, error_relative=0.061)
 
 
-def exact_unseen(results):
-    # an unseen error of exactly zero is the edge of the rule, and is read
+def failed_q_check(results):
+    falling(results)["q_check"].update(error=210e-12, error_relative=0.12)
+
+
+def exact_figures(results):
+    # an error of exactly zero is the edge of the rule, and is read
     fitted(results)["unseen"].update(error=0.0, error_relative=0.0)
+    falling(results)["q_check"].update(error=0.0, error_relative=0.0)
 
 
-def both_fitted(results):
-    results["metastability"]["edges"]["fall"] = fitted_edge()
+def rejected_fall(results):
+    results["metastability"] = metastability_family(fall=rejected_edge())
 
 
 def both_rejected(results):
+    rejected_fall(results)
     results["metastability"]["edges"]["rise"] = rejected_edge()
 
 
 def negative_delta0(results):
-    rejected(results)["delta0"] = -4.2e-12
+    rejected_fall(results)
+    falling(results)["delta0"] = -4.2e-12
 
 
-@pytest.mark.parametrize("change", [None, edge_without_master, window_check_off,
-                                    failed_unseen, exact_unseen, both_fitted, both_rejected,
-                                    negative_delta0])
+def negative_lag(results):
+    # the output of sg13g2_dlhq_1 crosses ahead of its master pair
+    fitted(results)["lag"] = fitted(results)["sides"]["capture"]["lag"] = -12.6e-12
+
+
+def zero_lag(results):
+    falling(results)["lag"] = falling(results)["sides"]["other"]["lag"] = 0.0
+
+
+def both_sides_fail(results):
+    fitted(results)["sides"]["other"] = {"fails": True, "lag": 51.3e-12,
+                                         "rejected": "log region holds 5 points"}
+
+
+def bound_just_above_zero(results):
+    falling(results)["sides"]["capture"]["bound"] = 1e-18
+
+
+def side_without_events(results):
+    falling(results)["sides"]["capture"] = {"fails": False, "events": False}
+
+
+@pytest.mark.parametrize("change", [None, window_check_off, failed_unseen, failed_q_check,
+                                    exact_figures, rejected_fall, both_rejected,
+                                    negative_delta0, negative_lag, zero_lag, both_sides_fail,
+                                    bound_just_above_zero, side_without_events])
 def test_metastability_as_the_run_writes_it_is_read(tmp_path, results, change):
     if change:
         change(results)
@@ -744,32 +934,3 @@ def test_index_just_above_zero_is_read(tmp_path, family, number, index, where, k
     path = store.family_path(tmp_path, "typ", "sg13g2_sdfbbp_1", family)
     store.write(path, dict(record(family, "x", results[family]), cell="sg13g2_sdfbbp_1"))
     assert store.read(path)["result"] == results[family]
-
-
-# the unseen block is read for its figures alone
-
-def test_unseen_block_without_a_flag_is_read(tmp_path, results):
-    for entry in (fitted(results)["unseen"], *fitted(results)["unseen"]["sides"].values()):
-        del entry["passed"]
-    path = store.family_path(tmp_path, "typ", CELL, "metastability")
-    store.write(path, record("metastability", "x", results["metastability"]))
-    assert store.read(path)["result"] == results["metastability"]
-
-
-@pytest.mark.parametrize("garble, message", [
-    (remove((*RISE, "unseen", "error")), "data rise has no unseen error"),
-    (put((*RISE, "unseen", "error"), "5e-9"), "data rise unseen error is '5e-9', not a finite"),
-    (put((*RISE, "unseen", "error"), math.nan), "data rise unseen error is nan, not a finite"),
-    (put((*RISE, "unseen", "error_relative"), "3.0"), "unseen error_relative is '3.0'"),
-    (put((*RISE, "unseen", "error_relative"), math.inf), "unseen error_relative is inf"),
-    (put((*RISE, "unseen", "error"), None), "data rise unseen error is None"),
-])
-def test_garbled_unseen_figure_fails_whatever_its_flag(tmp_path, results, garble, message):
-    for flag in (True, False):
-        found = copy.deepcopy(results)
-        fitted(found)["unseen"]["passed"] = flag
-        garble(found)
-        path = store.family_path(tmp_path, "typ", CELL, "metastability")
-        store.write(path, record("metastability", "x", found["metastability"]))
-        with pytest.raises(store.StoreError, match=re.escape(message)):
-            store.read(path)

@@ -17,12 +17,19 @@ class MetastabilityCheckError(RuntimeError):
     pass
 
 
-def item(name, written, measured, limit):
-    """A written figure against its measurement, relative to the measurement."""
+def item(name, written, measured, limit, signed=False):
+    """A written figure against its measurement, relative to the measurement. A signed figure
+    may be negative or zero, and its difference is taken relative to its size, so a measured
+    zero passes only a written zero."""
     for value in (written, measured):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise MetastabilityCheckError(f"{name}: {value!r} is not a positive number")
-    difference = (written - measured) / measured
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or not (value > 0 or signed):
+            kind = "finite number" if signed else "positive number"
+            raise MetastabilityCheckError(f"{name}: {value!r} is not a {kind}")
+    if measured == 0:
+        difference = 0.0 if written == 0 else math.copysign(math.inf, written)
+    else:
+        difference = (written - measured) / abs(measured)
     return {"name": name, "written": written, "measured": measured, "difference": difference,
             "limit": limit, "passed": abs(difference) <= limit}
 
@@ -58,7 +65,7 @@ def written_attributes(written):
     for edge, found in written.edges.items():
         figures.update({f"tau_{edge}": found.tau, f"window_{edge}": found.window,
                         f"min_offset_{edge}": found.min_offset,
-                        f"max_offset_{edge}": found.max_offset})
+                        f"max_offset_{edge}": found.max_offset, f"lag_{edge}": found.lag})
     return in_ps(figures)
 
 
@@ -73,7 +80,7 @@ def family_attributes(metastability):
         found = edges[edge]
         figures.update({f"tau_{edge}": found["tau"], f"window_{edge}": found["window"],
                         f"min_offset_{edge}": found["d_min"],
-                        f"max_offset_{edge}": found["d_max"]})
+                        f"max_offset_{edge}": found["d_max"], f"lag_{edge}": found["lag"]})
     return in_ps(figures)
 
 
@@ -93,7 +100,7 @@ def attribute_items(written, metastability, balance, settings):
         if sorted(names) != sorted(model.ATTRIBUTES):
             raise MetastabilityCheckError(f"attributes {', '.join(names)} are not the model's "
                                           f"{', '.join(model.ATTRIBUTES)}")
-    return [item(name, found[name], expected[name], ATTRIBUTE_LIMIT)
+    return [item(name, found[name], expected[name], ATTRIBUTE_LIMIT, name in model.SIGNED)
             for name in model.ATTRIBUTES]
 
 
@@ -200,6 +207,17 @@ def judge_cell(liberty, cell, metastability, balance, rows, settings):
                          f"{'passed' if within else 'FAILED'}, tau {tau * 1e12:.2f} ps "
                          f"against the balance tau {balance['tau'] * 1e12:.2f} ps "
                          f"({(tau - balance['tau']) / balance['tau'] * 100:+.2f} percent)")
+            if not within:
+                failures.append(lines[-1])
+
+            # the output's own crossing at the deepest runs
+            deepest = metastability["edges"][edge]["q_check"]
+            error, relative = deepest["error"], deepest["error_relative"]
+            within = fit.unseen_within(error, relative, section)
+            lines.append(f"{cell} data {edge}: output crossing at the deepest runs worst "
+                         f"{error * 1e12:.2f} ps ({relative * 100:.2f} percent) off t_master "
+                         f"plus the lag {metastability['edges'][edge]['lag'] * 1e12:.2f} ps, "
+                         f"{'passed' if within else 'FAILED'}")
             if not within:
                 failures.append(lines[-1])
 

@@ -33,8 +33,8 @@ def distances(edge_model, settings):
 def judge(points, settings):
     """Worst error of (distance, simulated, predicted) points against the bound.
 
-    A point with no late transition (simulated None) misses by an infinite error, because
-    the model predicts one there.
+    A point whose master pair made no crossing after the clock edge (simulated None) misses by
+    an infinite error, because the model predicts a resolution there.
     """
     if not points:
         raise PlaybackError("no point to judge")
@@ -55,16 +55,26 @@ def judge(points, settings):
             worst = (distance, error, bound, simulated)
     distance, error, bound, simulated = worst
     return {"distance": distance, "error": error, "bound": bound,
-            "error_relative": error / simulated, "passed": error <= bound}
+            "error_relative": error / simulated,
+            "passed": fit.unseen_within(error, error / simulated, settings)}
 
 
-def play_edge(bench, edge, edge_model, tcq0, settings):
-    """Resolution times on the kit's own netlist at the unseen offsets of one edge."""
+def failing_side(edge, release):
+    """The one failing side of an edge by the hold-and-release runs on the kit's netlist."""
+    lags = metastability.failing_sides(metastability.LEVELS[edge][2], release)
+    if len(lags) != 1:
+        raise PlaybackError(f"data {edge}: both sides fail, and the written model holds one "
+                            f"lag for the edge")
+    return next(iter(lags))
+
+
+def play_edge(bench, edge, edge_model, tcq0, side, pair, settings):
+    """Resolution times t_master plus the written lag on the kit's own netlist at the unseen
+    offsets of one edge, on its failing side."""
     transition = settings["transition_ps"] * 1e-12
     load = settings["load_ff"] * 1e-15
     levels = metastability.LEVELS[edge]
     floor = tcq0
-    pair = netlist.latch_pair(bench.netlist, bench.cell.data_pin)
 
     def run_offset(offset, window):
         return capture.run(bench, levels, transition, transition, offset, window, load,
@@ -75,25 +85,13 @@ def play_edge(bench, edge, edge_model, tcq0, settings):
     bisection = []
     delta0, _, _ = metastability.bisect(run_offset, levels[2], settings, floor, -bracket, bracket,
                                         settings["bisection_steps_deep"], bisection)
-    points = [(abs(run["offset"] - delta0), run["t_res"]) for run in bisection
-              if run["t_res"] is not None and run["offset"] != delta0]
+    points = [(abs(run["offset"] - delta0), metastability.latest(run)) for run in bisection
+              if metastability.latest(run) is not None and run["offset"] != delta0]
     chosen = distances(edge_model, settings)
-
-    # the side that carries the late transitions, from the deepest offset on both sides
-    deepest = chosen[-1]
-    probes = {}
-    for side in metastability.SIDES:
-        rows, _ = metastability.sweep(run_offset, levels[2], delta0, [deepest], side,
-                                      list(points), floor, settings)
-        probes[side] = rows[0]["t_res"]
-    late = [side for side, value in probes.items() if value is not None]
-    if not late:
-        raise PlaybackError(f"data {edge}: no late transition at {deepest:.3g} s on either side")
-    side = max(late, key=lambda name: probes[name])
-
-    rows, _ = metastability.sweep(run_offset, levels[2], delta0, chosen[:-1], side, points,
-                                  floor, settings)
-    simulated = [(row["d"], row["t_res"]) for row in rows] + [(deepest, probes[side])]
+    rows, _ = metastability.sweep(run_offset, levels[2], delta0, chosen, side, points, floor,
+                                  settings)
+    simulated = [(row["d"], None if row["t_master"] is None else row["t_master"] + edge_model.lag)
+                 for row in rows]
     result = judge([(d, value, predicted(edge_model, tcq0, d)) for d, value in simulated],
                    settings)
     result.update(edge=edge, side=side, delta0=delta0, points=len(simulated))
@@ -124,15 +122,19 @@ def main(argv=None):
             for cell, cell_model in models.items():
                 bench = Bench.create(cell, arguments.corner, run_dir, session=session,
                                      kit_netlist=True)
+                pair = netlist.latch_pair(bench.netlist, bench.cell.data_pin)
+                release = metastability.release_runs(bench, pair, capture.output_pin(bench),
+                                                     settings["load_ff"] * 1e-15, settings)
                 capture.load_deck(bench)
                 for edge in ("rise", "fall"):
+                    side = failing_side(edge, release)
                     result = play_edge(bench, edge, cell_model.edges[edge], cell_model.tcq0,
-                                       settings)
+                                       side, pair, settings)
                     result["cell"] = cell
                     results.append(result)
                     if "missing" in result:
-                        summary = (f"no late transition at {result['missing']} of them, where "
-                                   f"the model predicts one")
+                        summary = (f"no master crossing at {result['missing']} of them, where "
+                                   f"the model predicts a resolution")
                     else:
                         summary = (f"worst error {result['error'] * 1e12:.2f} ps "
                                    f"({result['error_relative'] * 100:.2f}%) at "
@@ -142,7 +144,7 @@ def main(argv=None):
                           f"{result['side']} side, {summary}, "
                           f"{'passed' if result['passed'] else 'FAILED'}", flush=True)
         except (PlaybackError, InputError, model.ModelError, MeasureError, SpiceError,
-                kit.KitError, OSError) as error:
+                kit.KitError, netlist.NetlistError, OSError) as error:
             print(f"playback: cannot run: {error}", file=sys.stderr)
             return 2
     failed = [result for result in results if not result["passed"]]

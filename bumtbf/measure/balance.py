@@ -124,15 +124,19 @@ def release(bench, params, pair, forced, offset):
         raise MeasureError(f"{where}: {error}") from None
 
 
-def run(bench):
+def load_deck(bench, pair):
+    """Load the balance deck with pair[0] forced and the clock where the master holds."""
     settings = bench.settings["balance"]
-    cell = bench.cell
-    pair = netlist.latch_pair(bench.netlist, bench.data_pin)
-    level = clock_level(cell)
+    level = clock_level(bench.cell)
     bench.load("balance.sp", forced=pair[0], hold=f"{level * bench.vdd:.6g}",
                half=f"{0.5 * bench.vdd:.6g}", reltol=settings["reltol"],
                abstol=settings["abstol"], vntol=settings["vntol"])
-    params = {f"cl_{name.lower()}": value for name, value in bench.load_params({}).items()}
+    return level
+
+
+def find_equilibrium(bench, params, pair):
+    """Forced and other node voltages of the pair at zero forcing current."""
+    settings = bench.settings["balance"]
 
     # coarse sweep
     low, high = (share * bench.vdd for share in settings["sweep"])
@@ -152,8 +156,16 @@ def run(bench):
         forced = equilibrium(sweep, current, current_at, low, high,
                              settings["equilibrium_tolerance_v"])
     except MeasureError as error:
-        raise MeasureError(f"{cell.name} {pair[0]}: {error}") from None
-    other = operating_point(bench, params | {"vf": forced}, pair[1])[1]
+        raise MeasureError(f"{bench.cell.name} {pair[0]}: {error}") from None
+    return forced, operating_point(bench, params | {"vf": forced}, pair[1])[1]
+
+
+def run(bench):
+    settings = bench.settings["balance"]
+    pair = netlist.latch_pair(bench.netlist, bench.data_pin)
+    level = load_deck(bench, pair)
+    params = {f"cl_{name.lower()}": value for name, value in bench.load_params({}).items()}
+    forced, other = find_equilibrium(bench, params, pair)
 
     start = settings["start_v"]
     directions = {name: release(bench, params, pair, forced, sign * start)

@@ -7,8 +7,8 @@ from scipy.optimize import brentq
 
 from .. import fit, logic, netlist
 from ..spice import SpiceError
-from . import capture, delay
-from .waveform import MeasureError
+from . import balance, capture, delay
+from .waveform import MeasureError, last_crossing, value_at
 
 # data levels of each edge
 LEVELS = {edge: capture.LEVELS[("setup", edge)] for edge in ("rise", "fall")}
@@ -89,18 +89,17 @@ def bisect(run_offset, level, settings, floor, low, high, steps, runs):
     def captures(offset, distance):
         # the pair must resolve inside the window, and a latch's output stops following it
         # on the capture side, so the pair's times of both sides draw the window too
-        points = [(run["distance"], max(t for t in (run["t_res"], run.get("t_master"))
+        points = [(run["distance"], max(t for t in (run["t_q"], run["t_master"])
                                          if t is not None))
-                  for run in runs if run["t_res"] is not None or run.get("t_master") is not None]
+                  for run in runs if run["t_q"] is not None or run["t_master"] is not None]
         window = expected_resolution(points, distance, floor) + margin
         try:
             result, captured, length, attempt = settled(run_offset, offset, window, level,
                                                         settings)
         except Unresolved as error:
             raise Unresolved(f"bisection: {error}") from None
-        resolution = result.resolution() if captured else None
         runs.append({"offset": offset, "distance": distance, "window": length,
-                     "captured": captured, "t_res": resolution,
+                     "captured": captured, "t_q": result.resolution() if captured else None,
                      "t_master": result.master_resolution(), "reruns": attempt})
         return captured
 
@@ -161,10 +160,16 @@ def resolve(run_offset, offset, window, level, capture_side, settings):
     return result, length, attempt
 
 
-def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
-    """Resolution times at delta0 + sign * d for each distance d, deepest last.
+def latest(row):
+    """The later of a run's output and master crossings, which the next window must hold."""
+    found = [value for value in (row["t_q"], row["t_master"]) if value is not None]
+    return max(found) if found else None
 
-    points holds (distance, resolution time) pairs already run, and grows with each event.
+
+def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
+    """Output and master crossings at delta0 + sign * d for each distance d, deepest last.
+
+    points holds (distance, time) pairs already run, and grows with each run.
     """
     margin = settings["window_margin_ps"] * 1e-12
     sign = SIDES[side]
@@ -175,16 +180,30 @@ def sweep(run_offset, level, delta0, distances, side, points, floor, settings):
         window = expected_resolution(points, distance, floor) + margin
         result, window, attempt = resolve(run_offset, offset, window, level, side == "capture",
                                           settings)
-        resolution = result.resolution()
         rows.append({"d": float(distance), "offset": float(offset), "window": float(window),
-                     "t_res": resolution, "t_master": result.master_resolution()})
+                     "t_q": result.resolution(), "t_master": result.master_resolution()})
         reruns += attempt
-        if resolution is not None:
-            points.append((distance, resolution))
+        if latest(rows[-1]) is not None:
+            points.append((distance, latest(rows[-1])))
     return rows, reruns
 
 
-def unseen(run_offset, level, delta0, side_fit, side, points, floor, settings):
+def resolution_times(rows, lag, side):
+    """t_res = t_master + lag of each row. A run whose master pair made no crossing after the
+    clock edge has no resolution time, and stops the edge."""
+    missing = [row["d"] for row in rows if row["t_master"] is None]
+    if missing:
+        raise MetastabilityError(f"the master pair makes no crossing after the clock edge at "
+                                 f"{', '.join(f'{d:.3g}' for d in missing)} s of the {side} side")
+    times = [row["t_master"] + lag for row in rows]
+    short = [(row["d"], value) for row, value in zip(rows, times) if not value > 0]
+    if short:
+        raise MetastabilityError(f"resolution time {short[0][1] * 1e12:.2f} ps at "
+                                 f"{short[0][0]:.3g} s of the {side} side is not positive")
+    return times
+
+
+def unseen(run_offset, level, delta0, side_fit, side, lag, points, floor, settings):
     """Resolution times at the unseen offsets inside a side's fitted range."""
     distances = [d for d in fit.unseen_distances(settings["k_first"], settings["k_deep"])
                  if side_fit.d_min < d < side_fit.d_max]
@@ -192,18 +211,37 @@ def unseen(run_offset, level, delta0, side_fit, side, points, floor, settings):
         raise MetastabilityError(f"no unseen offset inside the fitted range "
                                  f"{side_fit.d_min:.3g} to {side_fit.d_max:.3g} s")
     rows, reruns = sweep(run_offset, level, delta0, distances, side, points, floor, settings)
-    missing = [row["d"] for row in rows if row["t_res"] is None]
-    if missing:
-        raise MetastabilityError(f"no late transition at unseen offsets "
-                                 f"{', '.join(f'{d:.3g}' for d in missing)} s of the {side} side")
-    error, relative, passed = fit.unseen_error(side_fit, [row["d"] for row in rows],
-                                               [row["t_res"] for row in rows], settings)
-    for row in rows:
+    times = resolution_times(rows, lag, side)
+    error, relative = fit.unseen_error(side_fit, [row["d"] for row in rows], times)
+    for row, value in zip(rows, times):
+        row["t_res"] = value
         row["predicted"] = float(fit.predict(side_fit, row["d"]))
-    return {"points": rows, "error": error, "error_relative": relative, "passed": passed}, reruns
+    return {"points": rows, "error": error, "error_relative": relative}, reruns
 
 
-def width_at(run_offset, level, delta0, side, side_fit, target, points, floor, settings):
+def crossing_rows(rows):
+    """Runs of a failing side whose output makes a last crossing after the clock edge, deepest
+    first. On a failing side that crossing is the move that follows the master's resolution,
+    which comes before the pair's own crossing where the lag is negative (sg13g2_dlhq_1)."""
+    found = [row for row in rows if row["t_q"] is not None and row["t_master"] is not None]
+    return sorted(found, key=lambda row: row["d"])
+
+
+def q_check(side_fit, rows, count):
+    """The output's own last crossing at the deepest runs that make one, against the fitted
+    law of t_res, or None where fewer than count runs do."""
+    chosen = crossing_rows(rows)[:count]
+    if len(chosen) < count:
+        return None
+    distances = [row["d"] for row in chosen]
+    times = [row["t_q"] for row in chosen]
+    error, relative = fit.law_error(side_fit, distances, times)
+    points = [{"d": row["d"], "t_q": row["t_q"], "t_master": row["t_master"],
+               "predicted": float(fit.predict(side_fit, row["d"]))} for row in chosen]
+    return {"points": points, "error": error, "error_relative": relative}
+
+
+def width_at(run_offset, level, delta0, side, side_fit, lag, target, points, floor, settings):
     """Distance from delta0 on one side at which the resolution ends at target, by Brent's method
     on the log of the distance, bracketed around the fit's prediction."""
     sign = SIDES[side]
@@ -220,11 +258,12 @@ def width_at(run_offset, level, delta0, side, side_fit, target, points, floor, s
             window = max(target, expected_resolution(points, distance, floor)) + margin
             result, _, _ = resolve(run_offset, delta0 + sign * distance, window, level,
                                    side == "capture", settings)
-            resolution = result.resolution()
-            if resolution is None:
-                raise MetastabilityError(f"no late transition at {distance:.3g} s on the "
-                                         f"{side} side during the window search")
-            cache[u] = resolution - target
+            master = result.master_resolution()
+            if master is None:
+                raise MetastabilityError(f"the master pair makes no crossing after the clock "
+                                         f"edge at {distance:.3g} s on the {side} side during "
+                                         f"the window search")
+            cache[u] = master + lag - target
         return cache[u]
 
     # resolution falls as the distance grows, so the bracket is [u - w, u + w] with the
@@ -243,7 +282,8 @@ def width_at(run_offset, level, delta0, side, side_fit, target, points, floor, s
     return math.exp(u), len(cache)
 
 
-def window_check(run_offset, level, delta0, fits, steepest, tcq0, points, floor, settings):
+def window_check(run_offset, level, delta0, fits, lags, steepest, tcq0, points, floor,
+                 settings):
     """Unresolved width of the edge measured at two resolution times inside its fitted range,
     and the tau and window that they give."""
     region = fits[steepest]
@@ -255,8 +295,8 @@ def window_check(run_offset, level, delta0, fits, steepest, tcq0, points, floor,
     for target in times:
         total = 0.0
         for side, side_fit in fits.items():
-            width, count = width_at(run_offset, level, delta0, side, side_fit, target, points,
-                                    floor, settings)
+            width, count = width_at(run_offset, level, delta0, side, side_fit, lags[side],
+                                    target, points, floor, settings)
             total += width
             runs += count
         widths.append(total)
@@ -266,33 +306,105 @@ def window_check(run_offset, level, delta0, fits, steepest, tcq0, points, floor,
             "runs": runs}
 
 
-def judge_side(rows, settings):
-    """The entry of one side and its fit, or None where the side has no fit."""
-    events = [row for row in rows if row["t_res"] is not None]
-    if not events:
-        return {"events": False}, None
-    d = [row["d"] for row in events]
-    t = [row["t_res"] for row in events]
+def release_outcome(time, output, master, release, vdd, settings):
+    """Final value of the output after a hold-and-release run, whether it crosses 50 percent
+    after the release, and its lag behind the master pair's crossing where it does."""
+    time, output, master = (np.asarray(values, dtype=float) for values in (time, output, master))
+    if not (time.shape == output.shape == master.shape) or time.ndim != 1 or len(time) < 2:
+        raise MetastabilityError(f"release run of {time.shape}, {output.shape} and "
+                                 f"{master.shape} points")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(master))):
+        raise MetastabilityError("non-finite value in the release run")
+    if not time[0] < release < time[-1]:
+        raise MetastabilityError(f"release at {release:.4e} s lies outside the run, "
+                                 f"{time[0]:.4e} to {time[-1]:.4e} s")
+    final = float(output[-1])
+    low, high = settings["unresolved_low"] * vdd, settings["unresolved_high"] * vdd
+    if low < final < high:
+        raise MetastabilityError(f"output at {final:.3f} V, between {low:.3f} and {high:.3f} V, "
+                                 f"at the end of the release run")
+    if abs(master[-1]) < settings["master_resolved"] * vdd:
+        raise MetastabilityError(f"master pair {abs(master[-1]):.3f} V apart at the end of the "
+                                 f"release run")
+    t_master = last_crossing(time, np.abs(master), 0.5 * vdd, release)
+    if t_master is None:
+        raise MetastabilityError("the master pair makes no crossing after the release")
+    t_q = last_crossing(time, output, 0.5 * vdd, release)
+    return {"value": int(final > 0.5 * vdd), "hover": value_at(time, output, release),
+            "t_master": t_master, "t_q": t_q, "fails": t_q is not None,
+            "lag": None if t_q is None else t_q - t_master}
+
+
+def release_runs(bench, pair, output, load, settings):
+    """Hold-and-release runs of the master pair: held at its equilibrium with the clock where
+    it regenerates, long enough for the output to reach the level that the hover gives it,
+    then released 10 nV towards each value."""
+    balance.load_deck(bench, pair)
+    params = {f"cl_{name.lower()}": value
+              for name, value in bench.load_params({output: load}).items()}
+    forced, _ = balance.find_equilibrium(bench, params, pair)
+    start = bench.settings["balance"]["start_v"]
+    step = bench.settings["balance"]["step_ps"] * 1e-12
+
+    # the hold scales with the corner's own balance tau
+    first = balance.release(bench, params, pair, forced, start)
+    hold = settings["release_hold_taus"] * first["tau"]
+    stop = hold + settings["release_stop_taus"] * first["tau"]
+    runs = []
+    for sign in (1, -1):
+        where = f"{bench.cell.name} release {sign * start:+.1e} V after {hold * 1e12:.0f} ps"
+        try:
+            samples = bench.run(params | {"vf": forced + sign * start, "t0": hold}, stop, step)
+        except SpiceError as error:
+            raise MetastabilityError(f"{where}: {error}") from error
+        master = bench.vector(f"x1.{pair[0]}") - bench.vector(f"x1.{pair[1]}")
+        try:
+            found = release_outcome(samples, bench.vector(output), master, hold, bench.vdd,
+                                    settings)
+        except MetastabilityError as error:
+            raise MetastabilityError(f"{where}: {error}") from None
+        runs.append(dict(found, start=sign * start))
+    if runs[0]["value"] == runs[1]["value"]:
+        raise MetastabilityError(f"{bench.cell.name}: both releases end with {output} at "
+                                 f"{runs[0]['value']}")
+    return {"forced": forced, "tau": first["tau"], "hold": hold, "runs": runs}
+
+
+def failing_sides(level, release):
+    """The lag of each failing side of an edge whose data moves to level. The capture side ends
+    at level and the other side at the old value, and a side fails where its final value
+    crosses 50 percent after the release."""
+    values = {run["value"]: run for run in release["runs"]}
+    if sorted(values) != [0, 1]:
+        raise MetastabilityError(f"release runs end at {sorted(values)}, where 0 and 1 are "
+                                 f"expected")
+    ends = {"capture": level, "other": 1 - level}
+    lags = {side: values[value]["lag"] for side, value in ends.items() if values[value]["fails"]}
+    if not lags:
+        raise MetastabilityError("neither final value crosses 50 percent after the release, so "
+                                 "no side of the balance point fails")
+    return lags
+
+
+def judge_side(rows, lag, settings):
+    """The entry of one side and its fit, or None where the side has no fit. A side without a
+    lag does not fail and is reported with its bound, the latest crossing of its output."""
+    crossings = [row["t_q"] for row in rows if row["t_q"] is not None]
+    if lag is None:
+        entry = {"fails": False, "events": bool(crossings)}
+        if crossings:
+            entry["bound"] = max(crossings)
+        return entry, None
+
+    d = [row["d"] for row in rows]
+    t = resolution_times(rows, lag, "failing")
+    for row, value in zip(rows, t):
+        row["t_res"] = value
     try:
-        bound = fit.bounded(d, t, settings)
-        if bound is not None:
-            return {"events": True, "bounded": bound}, None
         side_fit = fit.fit_side(d, t, settings)
     except fit.FitError as error:
-        return {"events": True, "rejected": str(error)}, None
-
-    figures = asdict(side_fit)
-    entry = {"events": True, "fit": figures}
-
-    # the master pair's divergence over the same region, where the runs recorded it
-    masters = [row.get("t_master") for row in events]
-    if all(value is not None for value in masters):
-        try:
-            a, tau = fit.fit_on(d, masters, side_fit)
-            entry["master"] = {"a": a, "tau": tau}
-        except fit.FitError as error:
-            entry["master"] = {"rejected": str(error)}
-    return entry, side_fit
+        return {"fails": True, "lag": lag, "rejected": str(error)}, None
+    return {"fails": True, "lag": lag, "fit": asdict(side_fit)}, side_fit
 
 
 def _distances(rows, delta0):
@@ -300,11 +412,11 @@ def _distances(rows, delta0):
         row["d"] = abs(row["offset"] - delta0)
 
 
-def measure_edge(run_offset, level, settings, launch, tcq0):
-    """Balance point, sweeps, fits and windows of one data edge.
+def measure_edge(run_offset, level, settings, launch, tcq0, lags):
+    """Balance point, sweeps, fits, windows and checks of one data edge.
 
     launch is the edge's own launching delay, which floors the expected resolution times,
-    and tcq0 the cell's, which the windows refer to.
+    tcq0 the cell's, which the windows refer to, and lags the lag of each failing side.
     """
     # balance point
     bracket = settings["bracket_ps"] * 1e-12
@@ -312,9 +424,9 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
     delta0, (low, high), _ = bisect(run_offset, level, settings, launch, -bracket, bracket,
                                     settings["bisection_steps"], bisection)
 
-    # bisection captures by distance
-    points = [(abs(run["offset"] - delta0), run["t_res"]) for run in bisection
-              if run["t_res"] is not None and run["offset"] != delta0]
+    # bisection runs by distance
+    points = [(abs(run["offset"] - delta0), latest(run)) for run in bisection
+              if latest(run) is not None and run["offset"] != delta0]
 
     # both sides to the usual depth
     distances = fit.sweep_distances(settings["k_first"], settings["k_last"])
@@ -324,63 +436,92 @@ def measure_edge(run_offset, level, settings, launch, tcq0):
         sweeps[side], count = sweep(run_offset, level, delta0, distances, side, points, launch,
                                     settings)
         reruns += count
-    judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
 
-    # deeper sweeps of rejected sides
-    deep = [side for side, (entry, _) in judged.items() if "rejected" in entry]
-    if deep:
-        before = len(bisection)
-        delta0, (low, high), _ = bisect(run_offset, level, settings, launch, low, high,
-                                        settings["bisection_steps_deep"]
-                                        - settings["bisection_steps"], bisection)
-        reruns += sum(run["reruns"] for run in bisection[before:])
-        for rows in sweeps.values():
-            _distances(rows, delta0)
+    def judged():
+        return {side: judge_side(rows, lags.get(side), settings)
+                for side, rows in sweeps.items()}
+
+    def deepen(sides):
+        nonlocal delta0, low, high, reruns
+        if not sides:
+            return
+        if not deep:
+            before = len(bisection)
+            delta0, (low, high), _ = bisect(run_offset, level, settings, launch, low, high,
+                                            settings["bisection_steps_deep"]
+                                            - settings["bisection_steps"], bisection)
+            reruns += sum(run["reruns"] for run in bisection[before:])
+            for rows in sweeps.values():
+                _distances(rows, delta0)
         deeper = fit.sweep_distances(settings["k_last"], settings["k_deep"])[1:]
-        for side in deep:
+        for side in sides:
             rows, count = sweep(run_offset, level, delta0, deeper, side, points, launch,
                                 settings)
             sweeps[side] += rows
             reruns += count
-        judged = {side: judge_side(rows, settings) for side, rows in sweeps.items()}
+            deep.append(side)
+
+    # deeper sweeps of failing sides without a region
+    deep = []
+    judgement = judged()
+    deepen([side for side, (entry, _) in judgement.items() if "rejected" in entry])
+    if deep:
+        judgement = judged()
+
+    # the output itself at the deepest runs that cross, swept deeper where the usual depth
+    # has too few
+    count = settings["q_check_points"]
+    fits = {side: side_fit for side, (_, side_fit) in judgement.items() if side_fit is not None}
+    short = [side for side, side_fit in fits.items()
+             if q_check(side_fit, sweeps[side], count) is None and side not in deep]
+    if short:
+        deepen(short)
+        judgement = judged()
+        fits = {side: side_fit for side, (_, side_fit) in judgement.items()
+                if side_fit is not None}
 
     # sides, fits and rejections
-    sides = {side: entry for side, (entry, _) in judged.items()}
-    fits = {side: side_fit for side, (_, side_fit) in judged.items() if side_fit is not None}
+    sides = {side: entry for side, (entry, _) in judgement.items()}
     result = {"level": level, "delta0": delta0, "bracket": [low, high], "bisection": bisection,
               "deep": deep, "sweep": sweeps, "sides": sides}
     rejected = [f"{side} side: {entry['rejected']}" for side, entry in sides.items()
                 if "rejected" in entry]
-    if not fits and not rejected:
-        rejected.append("no side has a late transition that is not bounded")
+    checks = {side: q_check(side_fit, sweeps[side], count) for side, side_fit in fits.items()}
+    rejected += [f"{side} side: fewer than {count} runs cross 50 percent at the output, even "
+                 f"at {settings['k_deep']} half decades"
+                 for side, check in checks.items() if check is None]
     result["rejected"] = "; ".join(rejected) or None
     if result["rejected"]:
         result["reruns"] = reruns
         return result, fits
+    result["q_check"] = {"sides": checks,
+                         "error": max(check["error"] for check in checks.values()),
+                         "error_relative": max(check["error_relative"]
+                                               for check in checks.values())}
 
     # unseen points in each range
-    checks = {}
+    unseen_checks = {}
     for side, side_fit in fits.items():
-        checks[side], count = unseen(run_offset, level, delta0, side_fit, side, points, launch,
-                                     settings)
-        reruns += count
+        unseen_checks[side], repeated = unseen(run_offset, level, delta0, side_fit, side,
+                                               lags[side], points, launch, settings)
+        reruns += repeated
     result["unseen"] = {
-        "sides": checks,
-        "error": max(check["error"] for check in checks.values()),
-        "error_relative": max(check["error_relative"] for check in checks.values()),
-        "passed": all(check["passed"] for check in checks.values()),
+        "sides": unseen_checks,
+        "error": max(check["error"] for check in unseen_checks.values()),
+        "error_relative": max(check["error_relative"] for check in unseen_checks.values()),
     }
-    # steepest side's tau and range
+
+    # steepest side's tau, lag and range
     steepest = max(fits, key=lambda side: fits[side].tau)
     result["side"] = steepest
     result["tau"] = fits[steepest].tau
-    result["tau_master"] = sides[steepest].get("master", {}).get("tau")
+    result["lag"] = lags[steepest]
     result["d_min"], result["d_max"] = fits[steepest].d_min, fits[steepest].d_max
     result["windows"] = {side: fit.side_window(side_fit, tcq0) for side, side_fit in fits.items()}
     result["window"] = fit.edge_window(list(result["windows"].values()))
 
     # window check
-    result["window_check"] = window_check(run_offset, level, delta0, fits, steepest, tcq0,
+    result["window_check"] = window_check(run_offset, level, delta0, fits, lags, steepest, tcq0,
                                           points, launch, settings)
     result["reruns"] = reruns
     return result, fits
@@ -401,7 +542,8 @@ def launching_delays(bench, transition, load, output):
 
 
 def run(bench):
-    """The family: balance point, resolution sweeps, fits and windows of both data edges."""
+    """The family: hold-and-release runs, then the balance point, resolution sweeps, fits and
+    windows of both data edges."""
     settings = bench.settings["metastability"]
     cell = bench.cell
     transition = settings["transition_ps"] * 1e-12
@@ -411,7 +553,16 @@ def run(bench):
     # the cell's tcq0 is the later of the two launching delays, so Tw refers to one value
     launch = launching_delays(bench, transition, load, output)
     tcq0 = max(launch.values())
-    pair = netlist.latch_pair(bench.netlist, bench.data_pin)
+    try:
+        pair = netlist.latch_pair(bench.netlist, bench.data_pin)
+    except netlist.NetlistError as error:
+        raise MetastabilityError(f"{cell.name}: no master pair for the resolution time: "
+                                 f"{error}") from None
+
+    # failing values and their lags
+    started = time.time()
+    release = release_runs(bench, pair, output, load, settings)
+    release["seconds"] = time.time() - started
     capture.load_deck(bench)
 
     edges = {}
@@ -422,7 +573,8 @@ def run(bench):
             return capture.run(bench, levels, transition, transition, offset, window, load,
                                family="metastability", pair=pair)
 
-        edges[edge], _ = measure_edge(run_offset, levels[2], settings, launch[edge], tcq0)
+        lags = failing_sides(levels[2], release)
+        edges[edge], _ = measure_edge(run_offset, levels[2], settings, launch[edge], tcq0, lags)
         edges[edge]["launch_delay"] = launch[edge]
         edges[edge]["tcq0"] = tcq0
         edges[edge]["runs"] = bench.runs - runs
@@ -430,7 +582,7 @@ def run(bench):
 
     result = {"cell": cell.name, "corner": bench.corner.name, "output": output,
               "pair": list(pair), "transition": transition, "load": load,
-              "launch_delay": launch, "tcq0": tcq0,
+              "launch_delay": launch, "tcq0": tcq0, "release": release,
               "edges": edges, "rejected": [f"{cell.name} data {edge}: {entry['rejected']}"
                                            for edge, entry in edges.items() if entry["rejected"]]}
     fitted = not result["rejected"]
