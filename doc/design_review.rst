@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, and the first runs of the changed family added M6. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +328,37 @@ The plan was checked against the specification by working concrete cases through
      - * tests/test_check_constraints.py (test_cell_refused_by_name, test_run_dir_that_cannot_be_a_folder_refused)
        * tests/test_check_metastability.py (test_cells_refused_by_name)
        * tests/test_playback.py (test_cells_refused_by_name, test_run_dir_that_is_a_file_refused)
+   * - M1
+     - The lag read on the capture side at 10 ps is not the lag where failures happen. On falling data of sg13g2_dfrbp_1 the failing side is the other side, whose Q returns from a dip, and 50 ps of lag at a tau of 65 ps moves the window by 2.2 times, with no fixed sign.
+     - high
+     - The lag of each failing value comes from a hold-and-release run on the balance deck, held 40 balance taus so that Q reaches its hover level, then released towards that value.
+     - * tests/test_metastability.py (test_release_whose_output_crosses_fails_with_its_lag, test_release_whose_output_does_not_cross_holds, test_lag_of_sg13g2_dfrbp_1_matches_a_hand_reading)
+   * - M2
+     - Every check timed t_master and added the same lag, so a wrong lag passed all of them, and the Liberty carried no lag, so playback could not rebuild t_res.
+     - high
+     - Q's last crossing at the two deepest runs of the failing side is held to the model within 5 percent or 2 ps. The lag is written per edge beside tcq0, and playback adds it to the t_master that it measures. The check sees a lag error only past 5 percent of the deepest resolution times, 65 to 90 ps on the cells at typ, which stands on signoff/pending.
+     - * tests/test_metastability.py (test_output_off_the_lag_at_the_deepest_runs_misses_the_check, test_lag_50_ps_off_fails_the_check_of_the_output, and the listed miss test_lag_50_ps_off_fails_the_check_at_the_resolution_times_of_the_cells)
+       * the check of the output in CI on the sample
+       * signoff/pending open:check:q_check_lag_resolution
+   * - M3
+     - Judging the failing side by the sign of Q's crossing less t_master picks both sides or none, because the lag drifts with depth and with the threshold. A bounded side with a 213 ps lag counted as failing and doubled the window, and a rising edge with a 20 ps lag was rejected.
+     - medium
+     - The hold-and-release run decides the side, and the bounded side is judged and reported on Q's crossing, never on t_res.
+     - tests/test_metastability.py (test_failing_sides_follow_the_failing_final_value for one value, the other and both, test_release_in_which_neither_value_fails_raises, test_edge_whose_both_sides_fail_takes_the_larger_tau_and_sums_windows in both orders)
+   * - M4
+     - Judged by crossings in the sweep, falling edges were decided from 4 or 5 crossings just above the 1e-22 s floor. At the fast corner a pull-through longer than tau scaling gives would put them under the floor and reject every flip-flop.
+     - medium
+     - The hold-and-release run decides the side at every corner, with the hold scaled by the balance tau that the same deck measures.
+     - * tests/test_metastability.py (test_release_of_sg13g2_dfrbp_1_fails_high, which holds the hold to 40 taus)
+       * the fast corner's characterisation, which stands on signoff/pending
+   * - M5
+     - A bounded side judged on t_res never stops growing, so its bound (411 ps on sg13g2_dlhq_1, 1077 ps on sg13g2_dfrbpq_1) was lost, though a following stage that samples before it fails.
+     - low
+     - The bound is read from Q's latest crossing and reported in the metastability report (bound_ps).
+     - tests/test_metastability.py (test_bounded_side_is_judged_on_its_output, test_edge_whose_other_side_fails_with_late_returns_only_when_deep)
+   * - M6
+     - (found by the first runs of the changed family) The check of the output took only runs whose Q crosses after t_master. The lag of sg13g2_dlhq_1 is -40.39 ps, and Q crossed before t_master in every run deeper than 3e-12 s, so both edges of the latch were rejected.
+     - high
+     - The check takes the deepest runs in which Q makes a last crossing at all, which on a failing side is its move after the master resolves.
+     - * tests/test_metastability.py (test_edge_whose_both_sides_fail_takes_the_larger_tau_and_sums_windows, whose other side lags by -40 ps)
+       * the library build at typ, in which both edges of sg13g2_dlhq_1 pass the check

@@ -111,29 +111,83 @@ The metastability model written into Liberty is that of D. The scan_metastabilit
 Metastability
 -------------
 
-The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop. The resolution time of a run is the time from that edge to the last 50 percent crossing of Q.
+The measurement runs at one condition, a clock and data transition of 50 ps and a load of 4 fF on Q, for each data edge. The capturing edge is the rising clock of a flip-flop. The resolution time of a run is t_res = t_master + L. t_master is the time from that edge to the last crossing of half VDD by the difference of the master-latch pair, and L is the lag of the output behind the pair on the failing side, taken from a hold-and-release run. Q's own last 50 percent crossing is recorded beside t_master in every run.
+
+The pair is found in the cell's transistor netlist as the first cross-coupled pair reached from the data input (net6 and net4 on sg13g2_dfrbp_1, qint and qint_b on sg13g2_dlhq_1, DbbTG and DbLatchM on sg13g2_sdfbbp_1), as the balance family finds it. A cell whose pair cannot be found stops the family with an error that names the cell.
 
 1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose master pair is still less than half of VDD apart, is repeated once with the window doubled, and if it is still unresolved, or the transient stopped early, the search stops with an error. The same rule holds for every later run of the edge.
-2. The resolution time is recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the points already run. A side on which Q keeps its old value has no late crossing and adds no window. A side whose slope over its deepest three points is under 10 percent of its largest slope is bounded, because Q has made its move while the latch still hovers. It is reported with its largest resolution time, adds no window and does not reject the edge. A side that has events, is not bounded and has no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
-3. On each side with events, the log region is chosen among the runs of consecutive points that meet two rules at once. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
-4. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau and fitted range of an edge are those of its steepest side.
-5. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and the error of each against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml).
-6. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose resolution ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
+2. The failing side and its lag come from two hold-and-release runs on the balance deck, with the metastability load on Q. The master is held at its equilibrium, with the clock where it regenerates, for 40 balance taus (about 2.6 ns at typ), and released by 10 nV towards each value. The balance tau of this hold is measured by the same deck, so the hold scales with the corner. A final value fails when Q makes a 50 percent crossing after the release, and its lag L is that crossing less t_master of the same run. The capture side ends at the new data level and the other side at the old one, and a side that ends at a failing value fails. Where neither value fails, or a release run ends early or unresolved, the family stops with an error. Where both fail, both sides count, each with its own lag.
+3. t_master and Q's last crossing are recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the later of Q's and the pair's crossing of the runs already made. A run of a failing side without a master crossing after the clock edge stops the family with an error. A side that does not fail is bounded. It is reported with its bound, Q's latest crossing, because a following stage that samples before the bound still sees the move, and it adds no window. A failing side with no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
+4. On each failing side the log region is chosen among the runs of consecutive points that meet two rules at once. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
+5. Q is held to the model at the two deepest runs of each failing side in which Q makes a last crossing at all. On a failing side that crossing is Q's move after the master resolves. Q's crossing must agree with a - tau ln(d) within 5 percent or 2 ps. Where the sweep has fewer than two such runs, the side is swept on to k = 44 as in step 3, and where it still has fewer, the edge is rejected. This is the one check that can see a wrong lag, because every other check times t_master + L.
+6. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its failing sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau, lag and fitted range of an edge are those of its steepest side.
+7. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and the error of each t_res against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml).
+8. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose t_res ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
 
-Every run also records when the difference of the master-latch pair passes half of VDD. The pair is found in the cell's transistor netlist as the first cross-coupled pair reached from the data input (net6 and net4 on sg13g2_dfrbp_1, qint and qint_b on sg13g2_dlhq_1). A master-based tau is fitted per edge over the region chosen for Q, and both are kept in the family file.
+Step 5 looks for a crossing at all rather than a crossing after t_master, because the lag of sg13g2_dlhq_1 is negative (-40.39 ps). Q is driven from qint_b by one inverter, which switches before the pair is half of VDD apart. On both failing sides Q crossed before t_master in every run deeper than 3e-12 s, 46.4 ps before it at 1e-19 s on rising data and 39.8 ps on falling data, so no deep run would have qualified.
 
 The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades.
 
-``bumtbf char --cells sg13g2_dfrbp_1 --corner typ --only metastability`` at commit 9c5999a, whose sweep ends at 1e-19 s, gave the figures below. Neither edge needed the deeper sweep.
+The hold-and-release runs give each cell one failing value, and so one failing side per edge. The table is from the library build at typ named in Library results at typ (50 ps transitions, 4 fF on Q). The hover level is Q at the end of the hold, and the bound is the latest crossing of Q on the side that does not fail.
 
-=====  =========  ===========================  ==========  ================
-edge   delta0     fitted range                 tau of Q    tau of the pair
-=====  =========  ===========================  ==========  ================
-rise   94.667 ps  3.16e-16 to 1e-19 s, 8 pts   64.63 ps    65.48 ps
-fall   96.465 ps  3.16e-13 to 1e-16 s, 8 pts   59.27 ps    65.02 ps
-=====  =========  ===========================  ==========  ================
+================  ===============  ============  ===========  ============  ============  ============
+cell              hover level (V)  failing Q     L (ps)       rising data   falling data  bound (ps)
+================  ===============  ============  ===========  ============  ============  ============
+sg13g2_dfrbp_1    0.0003           high          47.14        capture       other         1265.9 (fall)
+sg13g2_dfrbp_2    0.0001           high          78.00        capture       other         1367.3 (fall)
+sg13g2_dfrbpq_1   0.0003           high          28.86        capture       other         1069.6 (fall)
+sg13g2_dlhq_1     0.9613           low           -40.39       other         capture       376.0 (rise)
+sg13g2_sdfrbpq_1  0.5052           high          -79.78       capture       other         1285.7 (fall)
+sg13g2_sdfbbp_1   0.0000           high          207.53       capture       other         1217.1 (fall)
+================  ===============  ============  ===========  ============  ============  ============
 
-The master pair also decides when a run has resolved, because the slave can pull Q through 50 percent while the master still hovers. A probe of the netlist of the latch_length fault (XP8 of sg13g2_dfrbp_1 at 260 nm, falling data, bisection continued to 52 steps) showed the hazard. By Q alone, runs counted as captured with Q at 0 V while the master pair was still unresolved at the end of a 1,913 ps window. In a 6 ns run of the same offset the pair's difference resolved only at 2.11 ns, the other way. The slave had pulled Q through 50 percent while the master hovered, as on the falling edge of the real cell, only further. The balance point settled about 3e-21 s on the wrong side, and the deeper sweep then found capture-side runs that ended at the old value and stopped the family. With the master's rule the same probe ran to its end, and the figures of the real cell did not change (64.63 and 59.27 ps).
+Where the failing side is the capture side, the other side's Q keeps its old value through the hover and has no crossing, so that edge has no bound.
+
+The lag of sg13g2_dfrbp_1 was read by hand from the samples of its release towards a high, 0.5 ps apart. Q passes 0.6 V between 3644.4885 ps (0.591837 V) and 3644.9885 ps (0.602370 V), which interpolates to 3644.876 ps, and the pair difference passes 0.6 V between 3597.4885 ps (0.598221 V) and 3597.9885 ps (0.601845 V), which interpolates to 3597.734 ps. The hand reading is 47.142 ps, and the family gives 47.14 ps. tests/test_metastability.py holds the release run to these readings within 1 ps.
+
+The fits of the same build are below. Every edge agrees with its balance tau within the specification's 10 percent.
+
+================  =====  ======  ==========  ===========================  =============  ==========  ===========
+cell              edge   tau     window      fitted range (s)             Q at deepest   unseen      balance tau
+                         (ps)    (ps)                                     runs (ps, %)   (ps)        (ps, diff.)
+================  =====  ======  ==========  ===========================  =============  ==========  ===========
+sg13g2_dfrbp_1    rise   65.48   5.272       3.16e-16 to 1e-19            5.98, 0.46     0.05        65.59, -0.17
+sg13g2_dfrbp_1    fall   65.37   7.727       3.16e-14 to 3.16e-22         33.36, 1.92    0.77        65.59, -0.32
+sg13g2_dfrbp_2    rise   66.65   4.716       3.16e-16 to 1e-19            7.49, 0.55     0.08        66.82, -0.26
+sg13g2_dfrbp_2    fall   none    none        none                         no crossing    none        66.82
+sg13g2_dfrbpq_1   rise   63.20   6.602       3.16e-16 to 1e-19            3.61, 0.29     0.06        63.25, -0.08
+sg13g2_dfrbpq_1   fall   63.14   10.93       3.16e-13 to 1e-16            17.97, 1.07    0.20        63.25, -0.17
+sg13g2_dlhq_1     rise   58.46   1.043       1e-12 to 3.16e-16            10.55, 1.01    0.23        61.91, -5.57
+sg13g2_dlhq_1     fall   57.71   1.415       3.16e-16 to 1e-19            0.78, 0.07     0.07        61.91, -6.78
+sg13g2_sdfrbpq_1  rise   59.04   0.6741      3.16e-16 to 1e-19            135.83, 11.41  0.03        58.86, +0.32
+sg13g2_sdfrbpq_1  fall   none    none        none                         no crossing    none        58.86
+sg13g2_sdfbbp_1   rise   59.78   20.06       3.16e-16 to 1e-19            1.77, 0.12     0.08        59.80, -0.03
+sg13g2_sdfbbp_1   fall   60.00   25.71       1e-18 to 3.16e-22            22.69, 1.27    0.43        59.80, +0.35
+================  =====  ======  ==========  ===========================  =============  ==========  ===========
+
+Three edges miss, and their cells are written without the model. Two are rejected, because Q makes no crossing on the failing side down to 1e-22 s and the lag cannot be checked, and one misses its check of Q. Each stands on signoff/pending with its figure.
+
+sg13g2_sdfrbpq_1 hovers with Q at 0.5052 V, 95 mV under the 50 percent point, so its slave stage sits near its own trip and moves Q slowly. On the capture side of rising data Q's lag behind the pair falls from 117.6 ps at 1e-11 s to 54.5 ps at 1e-19 s, about 3 ps per decade at the deep end, far from the -79.78 ps that the hold gives. Q at the deepest runs therefore misses t_master + L by 135.83 ps (11.41 percent), and the window written from that lag would be 0.6741 ps against 10.66 ps from Q's own crossing. On the other side of falling data Q stays at 1.187 V or above down to 1e-22 s, so it never crosses.
+
+On sg13g2_dfrbp_2 the hover reads as a low at Q, as on sg13g2_dfrbp_1, but Q is pulled down more slowly. On the other side of falling data Q's lowest point at 1e-19, 1e-20, 1e-21 and 1e-22 s was 1.151, 1.068, 0.890 and 0.674 V, where sg13g2_dfrbp_1 reached 0.948, 0.672, 0.370 and 0.108 V. Q therefore does not dip through 50 percent and come back within the sweep, and the lag of that side cannot be checked. These figures come from capture-deck runs at delta0 - d with a 3.5 ns window, delta0 taken from the family.
+
+sg13g2_dlhq_1 sits 5.57 and 6.78 percent under its balance tau, inside the specification's 10 percent. The cause is the load on Q. The latch's output inverter hangs on its storage pair, and the balance family runs with the 1 fF side load while the metastability family has 4 fF on Q. The release run of the metastability family, made with the 4 fF, gives 57.90 ps for the latch against 61.97 ps for the same release at 1 fF. On every flip-flop the two releases agree within 0.1 ps, because the slave stands between the master and Q.
+
+The windows of rising data moved against those fitted on Q's crossing (reports of the build of commit f05bcc9), although Q follows the master there. Q's lag behind the pair falls with depth over the fitted range, from about 119 ps at 1e-11 s to 52 ps at 1e-19 s on sg13g2_dfrbp_1, towards the 47.14 ps of the hold. Q's crossing therefore grew more slowly than t_master, and its tau sat 1.0 to 1.4 percent under the pair's. Extrapolated over about 16 taus from the fitted range back to tcq0, that difference moves the window by more than the tau.
+
+================  =================  =================  ===================
+cell              tau of Q (ps)      tau of t_res (ps)  window, Q to t_res
+                                                        (ps)
+================  =================  =================  ===================
+sg13g2_dfrbp_1    64.63              65.48 (+1.32%)     7.187 to 5.272
+sg13g2_dfrbp_2    65.74              66.65 (+1.38%)     6.618 to 4.716
+sg13g2_dfrbpq_1   62.55              63.20 (+1.04%)     8.345 to 6.602
+sg13g2_dlhq_1     59.04              58.46 (-0.98%)     0.7436 to 1.043
+sg13g2_sdfrbpq_1  57.47              59.04 (+2.73%)     10.66 to 0.6741
+sg13g2_sdfbbp_1   59.69              59.78 (+0.15%)     21.2 to 20.06
+================  =================  =================  ===================
+
+Every rising tau stays within 3 percent of the old figure. Only the window of sg13g2_sdfbbp_1 stays within 20 percent. sg13g2_dlhq_1's rising data fails on the other side, where Q's old crossing was not the measure, and sg13g2_sdfrbpq_1 misses its check of Q, so neither is a second measurement of the same law.
 
 Balance-point run
 ^^^^^^^^^^^^^^^^^
@@ -156,19 +210,20 @@ metastability_tcq0_ps                            tcq0, to which the windows refe
 metastability_tau_rise_ps, _fall_ps              tau of each data edge
 metastability_window_rise_ps, _fall_ps           window of each data edge
 metastability_min_offset_rise_ps, _max_..._ps    fitted offset range of rising data, and the same for fall
+metastability_lag_rise_ps, _fall_ps              lag L of each data edge's steepest failing side
 ===============================================  =========================================================
 
-A cell gets the attributes only when both data edges were fitted, have their unseen points within the bound, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
+A cell gets the attributes only when both data edges were fitted, passed their unseen points and the check of Q at the deepest runs, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Each of these is judged by its figures, never by a flag stored beside them. A lag may be negative, and every other attribute must be positive. Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
 
-The unseen points of an edge are judged from the two figures that its family file stores, the worst error and the worst error as a share of the resolution time. The edge passes when the worst error is within unseen_error_ps or the worst share within unseen_error_pct. The two worst figures can come from different points, so the edge is held at least as strictly as each point. A passed flag stored beside the figures is neither required nor read, because it can disagree with them. emit and bumtbf.check.metastability apply the same rule (fit.unseen_within), and the check prints the bound and its verdict on each edge's unseen line.
+The unseen points of an edge, and Q at its deepest runs, are each judged from the two figures that its family file stores, the worst error and the worst error as a share of the resolution time. The edge passes when the worst error is within unseen_error_ps or the worst share within unseen_error_pct. The two worst figures can come from different points, so the edge is held at least as strictly as each point. A passed flag stored beside the figures is neither required nor read, because it can disagree with them. emit and bumtbf.check.metastability apply the same rule (fit.unseen_within), and the check prints the bound and its verdict on each edge's lines.
 
-emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, tau of Q and of the master pair, the window, tcq0, the fitted range, the point count, the unseen-point error, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
+emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, the failing side, its lag and the bound of the other side, tau, the window, tcq0, the fitted range, the point count, the unseen-point error, the error of Q at the deepest runs, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
 
 
 Slopes of Q and of the master pair
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-On sg13g2_dfrbp_1 the two data edges follow different laws, and the cause is in the cell. The master pair (net6, net4) hovers near 0.61 and 0.59 V. The slave is transparent while CLK is high and passes net4 to Q through net5 and two inverters, which read 0.59 V as a low. With rising data Q stays low until the master resolves, so Q follows the master. With falling data Q starts high and is pulled through 50 percent while the master still hovers, so Q's crossing stops following the master. Within the fitted region that drift already advances Q a little more the longer the master hovers, which is why the falling edge's tau sits under the rising edge's while the master's tau is nearly the same on both. The table below was made by a sweep of both edges to 1e-22 s with a 52-step bisection.
+Q's own crossing does not follow the master on falling data, and the cause is in the cell. This is why the resolution time is taken on the master pair. The master pair (net6, net4) hovers near 0.61 and 0.59 V. The slave is transparent while CLK is high and passes net4 to Q through net5 and two inverters, which read 0.59 V as a low. With rising data Q stays low until the master resolves, so Q follows the master. With falling data Q starts high and is pulled through 50 percent while the master still hovers, so Q's crossing stops following the master. Within the fitted region that drift already advances Q a little more the longer the master hovers, which is why the falling edge's tau sits under the rising edge's while the master's tau is nearly the same on both. The table below was made by a sweep of both edges to 1e-22 s with a 52-step bisection.
 
 .. include:: slope_table_typ.rst
 
@@ -177,7 +232,7 @@ Q of rising data holds 147.5 to 149.8 ps per decade from 1e-16 s to 1e-21 s, wit
 Falling data without Q_N
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-sg13g2_dfrbpq_1 is sg13g2_dfrbp_1 without the Q_N inverter on the slave node net5, and its falling data has no metastability model at typ. Q's capture-side crossing follows the master's law (128 ps per decade near 1e-14 s) and then falls away from it, to 25 ps per decade at 1e-19 s. It stops at 1077.5 ps, so that side is bounded. The master pair keeps 145 ps per decade down to 1e-22 s. The other side shows late transitions only from 1e-19 s, where Q dips below 50 percent and comes back when the master resolves high. Its 7 points down to 1e-22 s creep from 190 to 150 ps per decade, so no run of 8 points meets the 3 percent rule and the edge is rejected. Rising data fits at 62.55 ps. (Characterisation of the tree of commit 4f5392a, typ, 50 ps transitions, 4 fF.)
+sg13g2_dfrbpq_1 is sg13g2_dfrbp_1 without the Q_N inverter on the slave node net5, and timed on Q's crossing its falling data had no fit at typ. Q's capture-side crossing follows the master's law (128 ps per decade near 1e-14 s) and then falls away from it, to 25 ps per decade at 1e-19 s. It stops at 1077.5 ps, so that side is bounded. The master pair keeps 145 ps per decade down to 1e-22 s. The other side shows late transitions only from 1e-19 s, where Q dips below 50 percent and comes back when the master resolves high. Its 7 points down to 1e-22 s creep from 190 to 150 ps per decade, so no run of 8 points met the 3 percent rule. Rising data fitted at 62.55 ps. (Characterisation of the tree of commit 4f5392a, typ, 50 ps transitions, 4 fF.) With t_res on the master pair the falling edge fits at 63.14 ps on the other side, and the cell has its model.
 
 The cause is the same pull of Q that bends the falling edge of sg13g2_dfrbp_1, come about two decades sooner. In both cells the master hovers at net6 = 0.6004 V and net4 = net5 = 0.5891 V, and the net1 inverter that drives Q trips at 0.6056 V. The hover therefore reads as a low at net5, and Q, still high from the old data, is pulled low before the master resolves. After the clock edge net5 trails net4 on its way down. It trails by less on sg13g2_dfrbpq_1, so it crosses the trip point sooner and Q's crossing stops growing sooner.
 
@@ -192,12 +247,10 @@ Q's crossing stops growing             1077 ps          1365 ps
 
 With the master's resolution time growing 145 ps per decade, a limit 288 ps lower is reached 2.0 decades sooner. A copy of the Q_N inverter (XN14 and XP14 with 1 fF) added to net5 of sg13g2_dfrbpq_1 gives the figures of sg13g2_dfrbp_1 (delta0 within 8e-22 s, Q stopping at 1365.2 ps). A plain 2 fF on net5 moves the stop only to 1134.6 ps, so the inverter slows net5 by more than its gate capacitance. How it does so was not isolated. These figures come from direct capture-deck runs of both kit netlists at delta0 + d for d = 1e-12 to 1e-22 s with a 52-step bisection, and from a DC sweep of net4 with CLK and RESET_B high.
 
-The miss stands on signoff/pending as open:metastability:sg13g2_dfrbpq_1/fall, and the cell is written with its timing and without the model.
-
 Falling data of sg13g2_sdfbbp_1
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-On sg13g2_sdfbbp_1 falling data fits at 51.96 ps, 13.1 percent under the balance-point tau of 59.80 ps, so the cell misses the 10 percent tau agreement and is written without its model. Q's capture-side slope rises from 107.6 to 120.7 ps per decade between 1e-11 and 3e-14 s and then falls off (52.8 at 1e-19 s). The master pair (DbbTG and DbLatchM) holds 137.4 ps per decade throughout. Rising data follows the master at 137.5 ps per decade (tau 59.69 ps).
+Timed on Q's crossing, falling data of sg13g2_sdfbbp_1 fitted at 51.96 ps, 13.1 percent under the balance-point tau of 59.80 ps, and missed the 10 percent tau agreement. With t_res on the master pair it fits at 60.00 ps, and the cell has its model. Q's capture-side slope rises from 107.6 to 120.7 ps per decade between 1e-11 and 3e-14 s and then falls off (52.8 at 1e-19 s). The master pair (DbbTG and DbLatchM) holds 137.4 ps per decade throughout. Rising data follows the master at 137.5 ps per decade (tau 59.69 ps).
 
 The master reaches the slave through a clocked inverter (XP14, XP15, XN15 and XN14), which is on while CLK is high, and not through a transmission gate as in sg13g2_dfrbp_1. Its trip point is 0.6076 V, and the master hovers at DbbTG = 0.6046 V and DbLatchM = 0.5832 V, 24 mV below it. The inverter therefore reads the hover as a low and drives the slave node DbbLatch2 towards 1.064 V, past the 0.595 V trip of the pre_q gate. Q, still high from the old data, is pulled low before the master resolves. The inverter sources only 4 to 8 uA, so DbbLatch2 rises by about 0.1 V per 100 ps from about 200 ps after the edge. The longer the master hovers, the further DbbLatch2 has come, and the less Q lags behind the master.
 
@@ -212,8 +265,6 @@ offset (s)  DbbLatch2 when the master leaves its hover   Q's lag behind the mast
 ==========  ===========================================  ==========================
 
 The lag shrinks by about 18 ps per decade over the fitted range (1e-12 to 3.16e-16 s), which accounts for the shortfall in tau. With rising data DbbLatch2 starts high, the hover keeps it above the pre_q trip, and Q stays low until the master resolves. These figures come from capture-deck runs of the kit's netlist at delta0 + d for d = 1e-12, 1e-15 and 1e-18 s (delta0 = 119.552 ps), which reproduce the family file within 0.05 ps, and from DC sweeps with CLK high, D low, SCE low and SCD, SET_B and RESET_B high.
-
-The miss stands on signoff/pending as open:metastability:sg13g2_sdfbbp_1/fall.
 
 Results
 -------
@@ -275,7 +326,9 @@ bumtbf.check.metastability             Every miss must be left out of the Libert
                                        measured tau and the mean measured window.
 bumtbf.check.playback                  The written edge attributes predict the resolution time at the         5 percent or 2 ps
                                        unseen offsets inside the written range, simulated on the kit's
-                                       own netlist file with a 52-step bisection.
+                                       own netlist file with a 52-step bisection. The failing side comes
+                                       from hold-and-release runs of the kit's netlist, and t_res is the
+                                       measured t_master plus the written lag.
 =====================================  =====================================================================  ======================
 
 Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP5 of the master latch at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback.
