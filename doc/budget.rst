@@ -156,6 +156,24 @@ commit f05bcc9   7        a constraint re-measurement, then a whole CI run    70
 
 In both calls the non_seq unit of sg13g2_sdfbbp_1 (848 runs) ended last.
 
+The metastability family on the master pair
+-------------------------------------------
+
+Taking the resolution time on the master pair adds the hold-and-release runs (a DC sweep, about 40 operating points and three transients of about 5 ns at a 0.5 ps step) and, where Q crosses only deep on the failing side, the sweep to 1e-22 s. The table gives the metastability and scan_metastability units of the library build at typ named in the reference manual, run with ``--only metastability,scan_metastability,balance --jobs 4`` while another characterisation loaded four cores. The 14 units took 11.3 minutes of wall-clock time.
+
+================  =======================  ============================
+cell              metastability (runs, s)  scan_metastability (runs, s)
+================  =======================  ============================
+sg13g2_dfrbp_1    224, 280
+sg13g2_dfrbp_2    201, 245
+sg13g2_dfrbpq_1   215, 253
+sg13g2_sdfrbpq_1  199, 310                 207, 350
+sg13g2_sdfbbp_1   216, 386                 223, 393
+sg13g2_dlhq_1     196, 121
+================  =======================  ============================
+
+The earlier family, timed on Q's crossing, took 186 to 210 runs a cell (the library table above), so the change costs at most 38 runs a cell, mostly in the deep sweep of a falling edge.
+
 Single runs
 -----------
 

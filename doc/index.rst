@@ -364,9 +364,9 @@ A key is NAME:CHECK or NAME:CHECK:ITEM in lower case (open:metastability:sg13g2_
 Library results at typ
 ----------------------
 
-The library at typ holds all six cells of the first release. They were characterised from scratch with ``bumtbf char --corner typ --cells sg13g2_dfrbp_1,sg13g2_dlhq_1,sg13g2_dfrbp_2,sg13g2_dfrbpq_1,sg13g2_sdfrbpq_1,sg13g2_sdfbbp_1 --jobs 8`` in the tree of commit 009fac6 (its measuring code, decks and settings are unchanged since), emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml``. The fast and slow corners carry no Liberty and stand on signoff/pending. The metastability reports of this build are byte-identical to those of the earlier build in the tree of commit cc9e0ac, and every family result of the CI sample, but for its run times, equals that of a build of commit 7a88d17 made at the same time. Folding the settling window and the index conversion into one function each therefore moved no figure. After the Liberty text helpers of kit.py became public (commit 9740d6f), which changes every family's inputs hash, the six cells were characterised again from scratch in the tree of commit f05bcc9 (``--jobs 7``). Every family result of the 72 units, but for its run times, equals that of the build of 009fac6, and the Liberty and both metastability reports emitted from it are byte-identical. The verdict below is that of ``signoff run signoff/library.toml`` on this second build, in the tree of commit 35f57d6.
+The library at typ holds all six cells of the first release. The build named here gives every figure of this manual that is not given another run. With the resolution time on the master pair (commit 6e84d17) the six cells were characterised afresh, the metastability, scan_metastability and balance units with ``--only metastability,scan_metastability,balance --jobs 4`` and the other 58 units with ``--jobs 4``, then ``--jobs 7``, in trees whose files that the inputs hashes cover are those of 6e84d17. All 72 family files carry the inputs hashes of 6e84d17. The build was emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml`` in the tree of the commit that adds its Liberty and reports. The fast and slow corners carry no Liberty and stand on signoff/pending. The timing figures of the signoff run are those of the earlier builds of commits 009fac6 and f05bcc9, whose measuring code for timing is unchanged.
 
-The run ended SIGNOFF FAIL on the goals check alone, and every other check passed or is open. The goals check fails because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
+The run ended SIGNOFF FAIL on the goals check alone, and every other check passed, is open or had nothing to judge (spec and faults). The goals check fails, reported as ERROR, because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
 ==========  =============  ====================================================================================
 check       verdict        items
@@ -377,7 +377,7 @@ liberty     OPEN           28 of 30. The two that fail are the fast and slow cor
 reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
 logic       PASS           18 of 18
 arcs        PASS           243 of 243. signoff does not simulate non_seq_setup and non_seq_hold.
-goals       FAIL           kit_median_error_typ_constraints_pct 3.88 percent (goal 25) passed. Fast and slow
+goals       ERROR          kit_median_error_typ_constraints_pct 3.88 percent (goal 25) passed. Fast and slow
                            have no figure.
 ==========  =============  ====================================================================================
 
@@ -394,31 +394,42 @@ sg13g2_sdfbbp_1   2.48 percent, 1454          4.72 percent, 304
 sg13g2_dlhq_1     1.29 percent, 420           1.90 percent, 68
 ================  ==========================  ==============================
 
-The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. Two cells are written without their model, because their falling data misses (see Falling data without Q_N and Falling data of sg13g2_sdfbbp_1), and both misses stand on signoff/pending. The other four passed bumtbf.check.metastability and playback.
+The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. Four cells carry their model. sg13g2_dfrbp_2 and sg13g2_sdfrbpq_1 are written without it, because an edge of each misses (see Metastability), and the three misses stand on signoff/pending. The four models passed bumtbf.check.metastability and playback (``python3 -m bumtbf.check.playback LIB --cells CELL --corner typ``, one call a cell).
 
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
 cell              tau rise     tau fall     cell tau  Tw         tcq0       balance tau  model
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
-sg13g2_dfrbp_1    64.63        59.27        64.63     10.13      203.40     65.59        written
-sg13g2_dfrbp_2    65.74        61.82        65.74     7.928      241.83     66.82        written
-sg13g2_dfrbpq_1   62.55        no fit                            170.24     63.25        left out
-sg13g2_sdfrbpq_1  57.47        57.46        57.47     14.09      194.73     58.86        written
-sg13g2_sdfbbp_1   59.69        51.96                             304.03     59.80        left out
-sg13g2_dlhq_1     59.04        57.35        59.04     1.16       173.19     61.91        written
+sg13g2_dfrbp_1    65.48        65.37        65.48     6.5        203.40     65.59        written
+sg13g2_dfrbp_2    66.65        no fit                            241.83     66.82        left out
+sg13g2_dfrbpq_1   63.20        63.14        63.20     8.765      170.24     63.25        written
+sg13g2_sdfrbpq_1  59.04        no fit                            194.73     58.86        left out
+sg13g2_sdfbbp_1   59.78        60.00        60.00     22.88      304.03     59.80        written
+sg13g2_dlhq_1     58.46        57.71        58.46     1.229      173.19     61.91        written
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
+
+The rising tau of sg13g2_sdfrbpq_1 is fitted, but the edge misses its check of Q. Playback on the kit's netlist gave the worst errors below, each at 7 unseen offsets of the edge but the falling data of sg13g2_dfrbp_1, whose written range holds 16.
+
+================  ======================  ======================
+cell              rise (ps, percent)      fall (ps, percent)
+================  ======================  ======================
+sg13g2_dfrbp_1    0.10, 0.01              0.77, 0.05
+sg13g2_dfrbpq_1   0.07, 0.01              0.19, 0.04
+sg13g2_sdfbbp_1   0.08, 0.01              0.43, 0.03
+sg13g2_dlhq_1     0.23, 0.11              0.07, 0.01
+================  ======================  ======================
 
 Times are in ps. The scan path (SCD with SCE high) gives the figures below beside those of D.
 
 ================  ==========  ========  ========
 cell              data input  tau rise  tau fall
 ================  ==========  ========  ========
-sg13g2_sdfrbpq_1  D           57.47     57.46
-sg13g2_sdfrbpq_1  SCD         57.46     57.44
-sg13g2_sdfbbp_1   D           59.69     51.96
-sg13g2_sdfbbp_1   SCD         59.67     51.96
+sg13g2_sdfrbpq_1  D           59.04     no fit
+sg13g2_sdfrbpq_1  SCD         59.05     no fit
+sg13g2_sdfbbp_1   D           59.78     60.00
+sg13g2_sdfbbp_1   SCD         59.76     59.96
 ================  ==========  ========  ========
 
-On sg13g2_sdfrbpq_1 the scan path is within 0.04 percent of the D path, because both paths end on the same master pair (net6 and net4), and the balance-point tau is the same 58.86 ps. On sg13g2_sdfbbp_1 the falling data of the scan path misses the same way as that of D.
+Both paths end on the same master pair and the same hold-and-release runs, so the scan path gives the figures of D within 0.1 percent and misses where D misses. On sg13g2_sdfrbpq_1 its check of Q misses by 135.37 ps (11.37 percent) on rising data.
 
 The constraint re-measurement was run for each cell with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` on the build of commit 009fac6, against its six-cell Liberty for sg13g2_sdfbbp_1 and against a Liberty of the other five cells emitted from the same family files, whose cell groups are identical to the six-cell Liberty's. Every item passed within 0.08 ps.
 
