@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import os
 import shutil
 import signal
@@ -176,8 +177,14 @@ def emit(arguments):
     if arguments.sdf and not arguments.sdc:
         print("emit: --sdf needs --sdc", file=sys.stderr)
         return 2
-    if arguments.sdc and not arguments.sdf:
-        print("emit: --sdc is read only with --sdf", file=sys.stderr)
+    for option, value in (("--sdc", arguments.sdc), ("--top", arguments.top),
+                          ("--library", arguments.library)):
+        if value is not None and not arguments.sdf:
+            print(f"emit: {option} is read only with --sdf", file=sys.stderr)
+            return 2
+    if arguments.library is not None and arguments.liberty:
+        print("emit: --sdf reads the Liberty that --liberty writes, so --library is not taken "
+              "with --liberty", file=sys.stderr)
         return 2
     build = _build(arguments.build)
 
@@ -252,12 +259,26 @@ def emit_outputs(arguments, build, placed):
             print(f"emit: {error}", file=sys.stderr)
             return 1
 
-    # Every output is staged first, so that a failure at any step, the SDF's included,
-    # leaves the previous outputs as they were. A signal is held back while the files are
-    # renamed into place and while the staging folder is removed.
+    # The SDF against a named library needs nothing from the build folder, which is made if
+    # need be and removed again when nothing is placed in it.
+    made = []
+    if arguments.library is not None and not os.path.lexists(build):
+        made = [build, *(folder for folder in build.parents if not os.path.lexists(folder))]
+        try:
+            build.mkdir(parents=True)
+        except OSError as error:
+            for folder in made:
+                with contextlib.suppress(OSError):
+                    folder.rmdir()
+            print(f"emit: {build} cannot be made ({error.strerror or error})", file=sys.stderr)
+            return 1
     if not os.path.isdir(build):
         print(f"emit: no build folder {build}", file=sys.stderr)
         return 1
+
+    # Every output is staged first, so that a failure at any step, the SDF's included,
+    # leaves the previous outputs as they were. A signal is held back while the files are
+    # renamed into place and while the staging folder is removed.
     staging = None
     try:
         with held():
@@ -268,9 +289,10 @@ def emit_outputs(arguments, build, placed):
                                      library)
         if arguments.sdf:
             source = staging if library else build
+            written_liberty = source / "lib" / corner.name / f"bumtbf_{corner.name}.lib"
             written += sdf.stage(arguments.sdf, arguments.sdc, corner, settings,
-                                 source / "lib" / corner.name / f"bumtbf_{corner.name}.lib",
-                                 staging)
+                                 arguments.library or written_liberty, staging, arguments.top,
+                                 named=arguments.library is not None)
         with held():
             placed.extend(files.replace_all([(path, build / path.relative_to(staging))
                                              for path in written]))
@@ -286,6 +308,9 @@ def emit_outputs(arguments, build, placed):
         with held():
             if staging is not None:
                 shutil.rmtree(staging, ignore_errors=True)
+            for folder in [] if placed else made:
+                with contextlib.suppress(OSError):
+                    folder.rmdir()
     for note in notes:
         print(note, file=sys.stderr)
     for path in placed:
@@ -325,6 +350,12 @@ def parser():
     command.add_argument("--sdf", metavar="NETLIST",
                          help="write BUILD/sdf/TOP_CORNER.sdf for a mapped netlist")
     command.add_argument("--sdc", metavar="SDC", help="constraints of the --sdf netlist")
+    command.add_argument("--top", metavar="MODULE",
+                         help="top module of the --sdf netlist (default: the SDC's "
+                              "current_design, else the one module that no other instantiates)")
+    command.add_argument("--library", metavar="LIB",
+                         help="written Liberty that the --sdf netlist is linked to (default: "
+                              "BUILD/lib/CORNER/bumtbf_CORNER.lib)")
     command.set_defaults(handler=emit)
     return top
 

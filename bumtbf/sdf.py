@@ -11,6 +11,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
+from . import design as netlists
 from . import files, kit
 from .workers import end_with_parent
 
@@ -60,19 +61,36 @@ class Design:
 @dataclass
 class Facts:
     kit_cells: list
-    instances: list           # (instance, cell, library)
+    instances: list           # (instance levels, cell, library)
     sections: dict            # report name: lines
 
 
-def read_written(path):
-    """The written library's name, time unit and the timing arcs of each cell."""
+def show(levels):
+    return "/".join(levels)
+
+
+def read_written(path, corner=None, named=False):
+    """The written library's name, time unit and the timing arcs of each cell.
+
+    A corner given must be the Liberty's own. named is for a Liberty that --library names.
+    """
     path = Path(path)
     if not path.is_file():
-        raise SdfError(f"no written Liberty {path} (emit --liberty writes it)")
+        raise SdfError(f"no Liberty file {path} (--library)" if named else
+                       f"no written Liberty {path} (emit --liberty writes it)")
+    text = path.read_text(errors="replace")
     try:
-        library = parse_liberty(path.read_text())
+        library = parse_liberty(text)
     except (LibertyParserError, ValueError) as error:
-        raise SdfError(f"{path} is not readable Liberty: {error}") from None
+        lines = str(error).strip().splitlines()
+        raise SdfError(f"{path} is not readable Liberty: "
+                       f"{lines[0] if lines else type(error).__name__}") from None
+    if corner is not None:
+        first = re.search(r"^[ \t]*cell\s*\(", text, re.MULTILINE)
+        try:
+            kit.check_liberty_corner(text[:first.start()] if first else text, corner, path)
+        except kit.KitError as error:
+            raise SdfError(str(error)) from None
 
     unit = kit.clean(library.get("time_unit"))
     if unit is None:
@@ -104,22 +122,6 @@ def read_written(path):
     return Library(kit.clean(library.args[0]), path, time_unit, arcs)
 
 
-def top_module(text, where):
-    """The one module of a netlist that no other module of it instantiates."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    name = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-    modules = list(dict.fromkeys(re.findall(rf"\bmodule\s+({name})", text)))
-    if not modules:
-        raise SdfError(f"{where} holds no module")
-    instantiated = set(re.findall(rf"\b({name})\s+(?:#\s*\([^;]*?\)\s*)?{name}\s*"
-                                  r"(?:\[[^\]]*\]\s*)?\(", text))
-    tops = [module for module in modules if module not in instantiated]
-    if len(tops) != 1:
-        raise SdfError(f"{where} has {len(tops)} top modules ({', '.join(tops or modules)})")
-    return tops[0]
-
-
 def digits_for(unit):
     """Decimals of an SDF time in the unit that resolve RESOLUTION."""
     return max(0, math.ceil(math.log10(unit / RESOLUTION) - 1e-9))
@@ -141,6 +143,57 @@ def check_times(text, unit, digits):
         for value in pair:
             if len(value.partition(".")[2]) != digits:
                 raise SdfError(f"SDF value {value} does not have {digits} decimals")
+
+
+def sdf_name(level, backslash=True):
+    """One level of an instance path as SDF writes it, every character but a letter, a
+    digit or an underscore escaped."""
+    return "".join(character if character.isascii() and (character.isalnum()
+                                                         or character == "_")
+                   else "\\" + character
+                   for character in level if backslash or character != "\\")
+
+
+_SDF_PATH = r"(?:\\.|[^\s()\\])+"
+
+
+def restore_backslashes(text, instances):
+    """Put back the backslashes that write_sdf drops from instance names.
+
+    OpenSTA 3.1.0's write_sdf drops a backslash inside an escaped name instead of escaping
+    it (Yosys names the ALU of a hierarchical subtractor out\\ALU_...), and read_sdf then
+    finds no such instance. Every path so mangled is written again as it should be, and a
+    mangled path that names another instance stops emit.
+    """
+    mangled, paths = {}, {}
+    for levels, _, _ in instances:
+        for end in range(1, len(levels) + 1):
+            prefix = levels[:end]
+            paths["/".join(sdf_name(level) for level in prefix)] = prefix
+    for right, prefix in paths.items():
+        if "\\" in "".join(prefix):
+            wrong = "/".join(sdf_name(level, False) for level in prefix)
+            other = paths.get(wrong) or paths.get(mangled.get(wrong))
+            if other is not None:
+                raise SdfError(f"write_sdf drops the backslashes of {show(prefix)}, which then "
+                               f"reads as {show(other)}")
+            mangled[wrong] = right
+    if not mangled:
+        return text
+
+    def instance(match):
+        return f"(INSTANCE {mangled.get(match.group(1), match.group(1))})"
+
+    def pin_path(path):
+        levels = re.findall(r"(?:\\.|[^/\\])+", path)
+        owner = "/".join(levels[:-1])
+        return f"{mangled[owner]}/{levels[-1]}" if owner in mangled else path
+
+    def interconnect(match):
+        return f"(INTERCONNECT {pin_path(match.group(1))} {pin_path(match.group(2))}"
+
+    text = re.sub(rf"\(INSTANCE ({_SDF_PATH})\)", instance, text)
+    return re.sub(rf"\(INTERCONNECT ({_SDF_PATH}) ({_SDF_PATH})", interconnect, text)
 
 
 def name_kit_cells(text, generator, kit_name, cells):
@@ -201,7 +254,7 @@ def parse_output(lines):
     for line in lines:
         marker = re.fullmatch(r"bumtbf section (\w+)", line)
         cell = re.fullmatch(r"bumtbf kit_cell (\S+)", line)
-        instance = re.fullmatch(r"bumtbf instance (\S+) (\S+) (\S+)", line)
+        instance = re.fullmatch(r"bumtbf instance (\S+) (\S+) (\S+(?: \S+)*)", line)
         if marker:
             section = facts.sections.setdefault(marker.group(1), [])
         elif section is not None:
@@ -209,7 +262,9 @@ def parse_output(lines):
         elif cell:
             facts.kit_cells.append(cell.group(1))
         elif instance:
-            facts.instances.append(instance.groups())
+            cell, library, levels = instance.groups()
+            facts.instances.append((tuple(netlists.unescape(level) for level in levels.split()),
+                                    cell, library))
         elif line.strip():
             raise SdfError(f"OpenSTA printed a line that was not expected: {line.strip()}")
     return facts
@@ -228,7 +283,7 @@ def check_linking(facts, design, expected_kit_cells):
         if library == design.written.name and cell in design.written.arcs:
             registers.append((instance, cell))
         elif library != design.kit_library or cell in design.written.arcs:
-            raise SdfError(f"{instance} ({cell}) is linked to library {library}")
+            raise SdfError(f"{show(instance)} ({cell}) is linked to library {library}")
     if not registers:
         raise SdfError(f"{design.netlist}: {design.top} holds no cell of {design.written.name}")
     return registers
@@ -244,14 +299,25 @@ _ARC = re.compile(r" (delay|setup|hold|recovery|removal|nochange|width|skew) +(\
 _PERIOD = re.compile(r" period +(\S+)")
 
 
+def pin(text, name):
+    try:
+        return netlists.path_name(text)
+    except netlists.DesignError as error:
+        raise SdfError(f"{name} report: {error}") from None
+
+
 def annotation(lines, name):
-    """Arcs listed as annotated and as not annotated in one report, as (role, from, to)."""
+    """Arcs listed as annotated and as not annotated in one report, as (role, from, to).
+
+    Each pin is the tuple of its levels, the pin's own name last. An arc is listed once for
+    each of its edges, so the lists keep repeats.
+    """
     lists = {}
     current = None
     for line in lines:
         line = line.rstrip()
         if line in ("Annotated Arcs", "Unannotated Arcs"):
-            current = lists.setdefault(line, set())
+            current = lists.setdefault(line, [])
             continue
         if current is None:
             if _REPORT_LINES.fullmatch(line) or _COUNT.fullmatch(line):
@@ -260,9 +326,10 @@ def annotation(lines, name):
         arc = _ARC.fullmatch(line)
         period = _PERIOD.fullmatch(line)
         if arc:
-            current.add(arc.group(1, 2, 3))
+            current.append((arc.group(1), pin(arc.group(2), name), pin(arc.group(3), name)))
         elif period:
-            current.add(("period", period.group(1), period.group(1)))
+            levels = pin(period.group(1), name)
+            current.append(("period", levels, levels))
         elif line:
             raise SdfError(f"{name} report: unparsed line {line.strip()!r}")
     for title in ("Annotated Arcs", "Unannotated Arcs"):
@@ -272,44 +339,56 @@ def annotation(lines, name):
 
 
 def read_back(design, sdf, registers=None):
-    """Read the SDF onto the netlist and require every arc of a characterised register."""
+    """Read the SDF onto the netlist and require every arc of a characterised register.
+
+    Gives the number of arcs annotated and of those not annotated in each report.
+    """
     facts = run_sta(design, "check", sdf)
     if registers is None:
         registers = check_linking(facts, design, facts.kit_cells)
 
-    annotated, unannotated = set(), set()
+    annotated, unannotated, counts = set(), set(), {}
     for section in ("delay", "check"):
         if section not in facts.sections:
             raise SdfError(f"OpenSTA (read back) printed no {section} annotation report")
         found, missing = annotation(facts.sections[section], section)
-        annotated |= found
-        unannotated |= missing
+        annotated.update(found)
+        unannotated.update(missing)
+        counts[section] = (len(found), len(missing))
 
     names = {instance for instance, _ in registers}
-    expected = {(role, f"{instance}/{source}", f"{instance}/{target}")
+    expected = {(role, (*instance, source), (*instance, target))
                 for instance, cell in registers
                 for role, source, target in design.written.arcs[cell]}
-    problems = (expected - annotated) | {arc for arc in unannotated
-                                         if arc[1].rpartition("/")[0] in names}
+    problems = (expected - annotated) | {arc for arc in unannotated if arc[1][:-1] in names}
     if problems:
-        listed = [f"{role} {source} -> {target}" for role, source, target in sorted(problems)]
+        listed = [f"{role} {show(source)} -> {show(target)}"
+                  for role, source, target in sorted(problems)]
         shown = ", ".join(listed[:5]) + (", ..." if len(listed) > 5 else "")
         what = ("1 arc of a characterised register is" if len(listed) == 1 else
                 f"{len(listed)} arcs of characterised registers are")
         raise SdfError(f"{what} not annotated by {Path(sdf).name}: {shown}")
+    return counts
 
 
-def stage(netlist, sdc, corner, settings, liberty, staging):
+def stage(netlist, sdc, corner, settings, liberty, staging, top=None, named=False):
     """Write the SDF of the netlist and the kit copy under staging as they go under the build.
 
-    OpenSTA reads the given written Liberty, which may itself be staged by the same emit.
+    OpenSTA reads the given written Liberty, which may itself be staged by the same emit or
+    named by --library.
     """
     netlist, sdc, staging = Path(netlist), Path(sdc), Path(staging)
     for path, what in ((netlist, "netlist"), (sdc, "SDC")):
         if not path.is_file():
             raise SdfError(f"no {what} file {path}")
-    top = top_module(netlist.read_text(errors="replace"), netlist)
-    written = read_written(liberty)
+    try:
+        modules = netlists.read_netlist(netlist)
+        top = netlists.choose_top(modules, netlist, sdc, top)
+    except netlists.DesignError as error:
+        raise SdfError(str(error)) from None
+    if "/" in top or top in (".", ".."):
+        raise SdfError(f"the top {top} cannot name the SDF file")
+    written = read_written(liberty, corner, named)
 
     # kit copy
     kit_liberty = kit.kit_path("liberty", corner, settings)
@@ -331,6 +410,14 @@ def stage(netlist, sdc, corner, settings, liberty, staging):
         raise SdfError(f"{kit_liberty}: {error}") from None
     expected_kit_cells = [cell for cell in kit_groups if cell not in written.arcs]
 
+    # OpenSTA's own message of an undefined module comes with a second one from the link
+    missing = netlists.undefined(modules, top, set(written.arcs) | set(kit_groups))
+    if missing:
+        parent, instance = missing
+        raise SdfError(f"{netlist} line {instance.line}: instance {instance.name} of {parent} is "
+                       f"of module {instance.module}, which neither the netlist nor a Liberty "
+                       f"defines")
+
     design = Design(written, staging / "lib" / corner.name / f"kit_{corner.name}.lib",
                     library.group(1), netlist.resolve(), top, sdc.resolve())
     files.write_whole(design.kit_liberty, copy_text)
@@ -343,7 +430,7 @@ def stage(netlist, sdc, corner, settings, liberty, staging):
     registers = check_linking(facts, design, expected_kit_cells)
     if not staged.is_file():
         raise SdfError("OpenSTA wrote no SDF")
-    text = staged.read_text()
+    text = restore_backslashes(staged.read_text(), facts.instances)
     check_times(text, written.time_unit, digits)
     used = sorted({cell for _, cell, name in facts.instances if name == design.kit_library})
     files.write_whole(staged, name_kit_cells(text, generator, library.group(1), used))

@@ -271,19 +271,19 @@ def test_linking_check(emitted):
     design = sdf.Design(sdf.read_written(emitted / "lib" / "typ" / "bumtbf_typ.lib"),
                         emitted / "lib" / "typ" / "kit_typ.lib", "kit_library", NETLIST,
                         "sdf_small", SDC)
-    instances = [("u_ff1", "sg13g2_dfrbp_1", "bumtbf_typ"),
-                 ("u_inv", "sg13g2_inv_1", "kit_library")]
+    instances = [(("u_ff1",), "sg13g2_dfrbp_1", "bumtbf_typ"),
+                 (("u_inv",), "sg13g2_inv_1", "kit_library")]
     assert sdf.check_linking(sdf.Facts(["a", "b"], instances, {}), design, ["b", "a"]) == [
-        ("u_ff1", "sg13g2_dfrbp_1")]
+        (("u_ff1",), "sg13g2_dfrbp_1")]
 
     with pytest.raises(sdf.SdfError, match=r"^the kit copy kit_typ.lib lost b and kept c$"):
         sdf.check_linking(sdf.Facts(["a", "c"], instances, {}), design, ["a", "b"])
     with pytest.raises(sdf.SdfError, match=r"^u_ff1 \(sg13g2_dfrbp_1\) is linked to library "
                                            r"kit_library$"):
-        sdf.check_linking(sdf.Facts([], [("u_ff1", "sg13g2_dfrbp_1", "kit_library")], {}),
+        sdf.check_linking(sdf.Facts([], [(("u_ff1",), "sg13g2_dfrbp_1", "kit_library")], {}),
                           design, [])
-    with pytest.raises(sdf.SdfError, match=r"^u_x \(sg13g2_inv_1\) is linked to library other$"):
-        sdf.check_linking(sdf.Facts([], instances + [("u_x", "sg13g2_inv_1", "other")], {}),
+    with pytest.raises(sdf.SdfError, match=r"^u/x \(sg13g2_inv_1\) is linked to library other$"):
+        sdf.check_linking(sdf.Facts([], instances + [(("u", "x"), "sg13g2_inv_1", "other")], {}),
                           design, [])
     with pytest.raises(sdf.SdfError, match=r"holds no cell of bumtbf_typ$"):
         sdf.check_linking(sdf.Facts([], instances[1:], {}), design, [])
@@ -308,8 +308,8 @@ Unannotated Arcs
 
 def test_annotation_report():
     annotated, unannotated = sdf.annotation(REPORT.splitlines(), "check")
-    assert annotated == {("setup", "u_ff1/CLK", "u_ff1/D")}
-    assert unannotated == {("period", "u_ff1/CLK", "u_ff1/CLK")}
+    assert annotated == [("setup", ("u_ff1", "CLK"), ("u_ff1", "D"))]
+    assert unannotated == [("period", ("u_ff1", "CLK"), ("u_ff1", "CLK"))]
 
     with pytest.raises(sdf.SdfError, match=r"^check report: unparsed line 'setup +u_ff1/CLK'$"):
         sdf.annotation(REPORT.replace(" -> u_ff1/D", "").splitlines(), "check")
@@ -332,8 +332,8 @@ NO_CELL = "module sdf_small (a, y);\n  input a;\n  output y;\n  assign y = a;\ne
            "set_input_delay 1 -clock clk [get_ports nothere]\n",
      r"OpenSTA \(write\): Warning \d+: \S*design.sdc line 2, port 'nothere' not found\.$"),
     (lambda text: text.replace("sg13g2_nand2_1", "sg13g2_nand7_1"), None,
-     r"OpenSTA \(write\): Warning \d+: \S+netlist.v line \d+, module sg13g2_nand7_1 not "
-     r"found for instance u_nand\. \(and 1 more message\)$"),
+     r"\S+netlist.v line 10: instance u_nand of sdf_small is of module sg13g2_nand7_1, which "
+     r"neither the netlist nor a Liberty defines$"),
     ("", None, r"\S+netlist.v holds no module$"),
     (NO_CELL, "create_clock -name virtual -period 10\n",
      r"\S+netlist.v: sdf_small holds no cell of bumtbf_typ$"),
@@ -415,24 +415,6 @@ def test_garbled_kit_liberty_fails(tmp_path, capsys, monkeypatch, kit_text, garb
     assert leftovers(build) == []
 
 
-@pytest.mark.parametrize("text, top", [
-    ("module top (a);\n  input a;\n  sub u (.A(a));\nendmodule\nmodule sub (A);\n  input A;\n"
-     "endmodule\n", "top"),
-    ("module sub (A);\n  input A;\nendmodule\nmodule top (a);\n  input a;\n  sub u (.A(a));\n"
-     "endmodule\n", "top"),
-    ("// module old (a);\nmodule top (a);\n  input a;\nendmodule\n", "top"),
-])
-def test_top_module(tmp_path, text, top):
-    assert sdf.top_module(text, "netlist.v") == top
-
-
-def test_top_module_must_be_one():
-    with pytest.raises(sdf.SdfError, match=r"^netlist.v holds no module$"):
-        sdf.top_module("/* module a; */\n", "netlist.v")
-    with pytest.raises(sdf.SdfError, match=r"^netlist.v has 2 top modules \(a, b\)$"):
-        sdf.top_module("module a;\nendmodule\nmodule b;\nendmodule\n", "netlist.v")
-
-
 def test_digits_resolve_a_tenth_of_a_picosecond():
     assert sdf.digits_for(1e-9) == 4
     assert sdf.digits_for(1.01e-9) == 5
@@ -474,10 +456,13 @@ def test_liberty_then_sdf_in_one_emit(characterised, capsys):
 
 def test_script_output():
     facts = sdf.parse_output(["", "bumtbf kit_cell sg13g2_inv_1",
-                              "bumtbf instance u_inv sg13g2_inv_1 kit", "bumtbf section delay",
-                              "Annotated Arcs", "bumtbf section check", "Unannotated Arcs"])
+                              "bumtbf instance sg13g2_inv_1 kit u_inv",
+                              r"bumtbf instance sg13g2_dfrbp_1 lib u.b[1] r/a[0]$x\\y.z",
+                              "bumtbf section delay", "Annotated Arcs", "bumtbf section check",
+                              "Unannotated Arcs"])
     assert facts.kit_cells == ["sg13g2_inv_1"]
-    assert facts.instances == [("u_inv", "sg13g2_inv_1", "kit")]
+    assert facts.instances == [(("u_inv",), "sg13g2_inv_1", "kit"),
+                               (("u.b[1]", "r/a[0]$x\\y.z"), "sg13g2_dfrbp_1", "lib")]
     assert facts.sections == {"delay": ["Annotated Arcs"], "check": ["Unannotated Arcs"]}
     with pytest.raises(sdf.SdfError, match=r"^OpenSTA printed a line that was not expected: "
                                            r"Information: something$"):
@@ -487,7 +472,8 @@ def test_script_output():
 def test_missing_sdf_is_an_error(tmp_path, capsys, monkeypatch):
     build = make_build(tmp_path)
     monkeypatch.setattr(sdf, "run_sta", lambda *arguments: sdf.Facts([], [], {}))
-    monkeypatch.setattr(sdf, "check_linking", lambda *arguments: [("u_ff1", "sg13g2_dfrbp_1")])
+    monkeypatch.setattr(sdf, "check_linking", lambda *arguments: [(("u_ff1",),
+                                                                    "sg13g2_dfrbp_1")])
     assert emit_sdf(build) == 1
     assert capsys.readouterr().err.splitlines() == ["emit: OpenSTA wrote no SDF"]
     assert leftovers(build) == []

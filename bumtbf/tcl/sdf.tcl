@@ -30,10 +30,17 @@ read_sdc $sdc
 foreach cell [get_lib_cells $kit_library/*] {
   puts "bumtbf kit_cell [get_name $cell]"
 }
+# An instance is printed level by level, because get_full_name does not escape a divider
+# inside an escaped name (r/a[0] of u1 gives u1/r/a[0]).
+set top_instance [sta::top_instance]
 foreach instance [sta::network_leaf_instances] {
   set cell [get_property $instance liberty_cell]
-  puts "bumtbf instance [get_full_name $instance] [get_name $cell]\
-        [get_name [get_property $cell library]]"
+  set levels {}
+  for {set level $instance} {$level ne $top_instance} {set level [$level parent]} {
+    set levels [linsert $levels 0 [get_name $level]]
+  }
+  puts "bumtbf instance [get_name $cell] [get_name [get_property $cell library]]\
+        [join $levels { }]"
 }
 
 if {$step == "write"} {
