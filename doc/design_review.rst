@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, and the first runs of the changed family added M6. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, and the first runs of the changed family added M6. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,34 @@ The plan was checked against the specification by working concrete cases through
      - The check takes the deepest runs in which Q makes a last crossing at all, which on a failing side is its move after the master resolves.
      - * tests/test_metastability.py (test_edge_whose_both_sides_fail_takes_the_larger_tau_and_sums_windows, whose other side lags by -40 ps)
        * the library build at typ, in which both edges of sg13g2_dlhq_1 pass the check
+   * - N1
+     - The flow's flat gcd was refused as having five top modules, with no option to pick one. The reader missed the instantiation of an escaped module name (``\ALU_16_0_16_0_16_unused_CO[14:0]_X_HAN_CARLSON``), so the count held the used ALU beside the three unused ones and gcd.
+     - high
+     - bumtbf/design.py reads escaped names. The top is the module that ``--top`` names, else the SDC's current_design, else the one uninstantiated module, and several are listed in one line that names ``--top``.
+     - * tests/test_design.py (test_flat_netlist_of_the_flow, test_instantiations, test_current_design_chooses_gcd_among_five, test_top_option_chooses_gcd_among_five, test_several_tops_are_listed_with_the_option)
+       * tests/test_sdf_netlists.py (test_flat_gcd_of_the_flow, test_top_option_chooses_gcd_among_five, test_bad_netlist_input[several_tops])
+       * the SDF of both netlists of tests/fixtures/gcd in CI
+   * - N2
+     - With its top given, the flat gcd failed the read back with 280 register arcs not annotated, though OpenSTA had annotated them. The instance list gave ``ctrl.state.out[0]$_DFF_P_`` and the reports ``ctrl.state.out\[0\]$_DFF_P_/CLK``. Every register that Yosys infers in a flattened design is named so.
+     - high
+     - The script prints each instance level by level, and the reports are split at their unescaped dividers, so both are compared level by level without their escapes.
+     - * tests/test_sdf_netlists.py (test_read_back_of_the_flows_escaped_names, test_escaped_names_at_two_levels on tests/cases/sdf_names.v)
+       * tests/test_design.py (test_report_names, test_report_name_that_cannot_be_split, test_names_by_level_match_the_report)
+       * tests/test_sdf.py (test_script_output)
+   * - N3
+     - (found by the hierarchical fixture) write_sdf of OpenSTA 3.1.0 drops the backslash of ``\out\ALU_16_0_16_0_16_unused_CO_X_HAN_CARLSON``, so OpenSTA's read back of the hierarchical gcd warned 574 times and left 522 cell delay arcs unannotated.
+     - medium
+     - emit writes every instance path so dropped again with the backslash escaped before the read back, and refuses a netlist in which the dropped path names another instance.
+     - * tests/test_sdf_netlists.py (test_hierarchical_gcd_of_the_flow, test_sdf_names, test_backslashes_put_back, test_backslash_dropped_onto_another_name_is_refused, test_escaped_names_at_two_levels)
+   * - N4
+     - ``emit --sdf`` read only the written Liberty of the build folder, so a netlist of cells outside the characterised sample (the 35 sg13g2_dfrbpq_1 of gcd) could not be written against the committed library Liberty.
+     - medium
+     - ``--library LIB`` names the written Liberty, which must be readable and of the corner, and is not taken with ``--liberty``. The build folder is made when missing and removed again when nothing is placed.
+     - * tests/test_sdf_netlists.py (test_flat_gcd_of_the_flow, test_library_refused for a missing, garbled, foreign-corner and non-Liberty file, test_options_that_go_with_sdf)
+   * - N5
+     - Bad input of the same kind had no clear line. A ``--top`` could not be given. A top that instantiates an undefined module gave OpenSTA's warning 199 with "(and 1 more message)". An SDC whose current_design names another module gave OpenSTA's warning 347, which names neither module.
+     - low
+     - Before OpenSTA runs, a ``--top`` that names no module, an instance under the top whose module neither the netlist nor a Liberty defines (with its line, parent and module), and a current_design that names no module or another module than the top each stop emit with one line and nothing written.
+     - * tests/test_sdf_netlists.py (test_bad_netlist_input[top_names_no_module, undefined_module, other_current_design, current_design_names_no_module])
+       * tests/test_design.py (test_top_refused, test_undefined_module_under_the_top)
+       * tests/test_sdf.py (test_failure_is_one_line_and_leaves_nothing for sg13g2_nand7_1)

@@ -574,7 +574,7 @@ With the library Liberty of the six cells (liberty/bumtbf_library_typ.lib, emitt
 SDF
 ---
 
-``bumtbf emit --sdf NETLIST --sdc SDC --corner C`` writes build/sdf/TOP_C.sdf with OpenSTA's write_sdf, run from the template bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links every other cell from build/lib/C/kit_C.lib, a copy of the kit's Liberty of the same corner without the characterised cells. The kit's cells have no pg_pins, so the kit's whole Liberty makes OpenSTA warn (1110) for every characterised cell, and the copy avoids that without suppressing any message. Every warning or error that OpenSTA prints stops emit with one line, and no output of that emit is placed. The SDF and the copy are staged with the Liberty, report and models of the same emit and renamed into place with them, and OpenSTA reads the staged Liberty when the same emit writes one. OpenSTA runs in a session of its own, which a signal to emit or the time limit of 600 s ends whole, and the kernel kills OpenSTA if emit itself is killed.
+``bumtbf emit --sdf NETLIST --sdc SDC --corner C`` writes build/sdf/TOP_C.sdf with OpenSTA's write_sdf, run from the template bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner (build/lib/C/bumtbf_C.lib, or the file that ``--library LIB`` names) first and links every other cell from build/lib/C/kit_C.lib, a copy of the kit's Liberty of the same corner without the characterised cells. The kit's cells have no pg_pins, so the kit's whole Liberty makes OpenSTA warn (1110) for every characterised cell, and the copy avoids that without suppressing any message. Every warning or error that OpenSTA prints stops emit with one line, and no output of that emit is placed. The SDF and the copy are staged with the Liberty, report and models of the same emit and renamed into place with them, and OpenSTA reads the staged Liberty when the same emit writes one. OpenSTA runs in a session of its own, which a signal to emit or the time limit of 600 s ends whole, and the kernel kills OpenSTA if emit itself is killed.
 
 Clear and preset arcs are enabled in delay calculation (sta_preset_clear_arcs_enabled), because write_sdf otherwise writes them as zero. write_sdf has no comment, so the PROGRAM field of the header names the kit's Liberty and the cells that were linked from it. The SDF takes the time unit of the written Liberty (1 ns), and its values carry four decimals, which resolve 0.1 ps. OpenSTA 3.1.0 writes the setup and hold of a register as separate SETUP and HOLD entries rather than SETUPHOLD, and does not write the non_seq checks of sg13g2_sdfbbp_1. After writing, OpenSTA reads the SDF back onto the same netlist, and every timing arc of each characterised register must appear in report_annotated_delay or report_annotated_check.
 
@@ -590,3 +590,44 @@ HOLD D, falling     fall_constraint at 19.28 ps (D), 100 ps    -0.0058      -0.0
 ==================  =========================================  ===========  ============
 
 CI maps tests/cases/sync_sample.v with the freshly written sample Liberty, writes its SDF with tests/cases/sync_top.sdc and reads it back.
+
+The top and the names
+^^^^^^^^^^^^^^^^^^^^^
+
+The top is the module named by ``--top``, else by the SDC's current_design, else the one module of the netlist that no other instantiates. bumtbf/design.py reads the netlist only as far as this choice and the check of module definitions need, and OpenSTA links the design itself. It is meant to be shared by every command that reads a mapped netlist. The following stop emit with one line before OpenSTA runs, and nothing is written:
+
+=================================================  ======================================================
+input                                              the line names
+=================================================  ======================================================
+several uninstantiated modules, no other choice    every such module and the option ``--top``
+``--top`` naming no module of the netlist          the name and the netlist
+current_design naming no module                    the SDC line and the name
+current_design naming another module than the top  the SDC line, the module and the top
+an instance under the top of an undefined module   the netlist line, the instance, its parent, the module
+a ``--library`` file missing or unreadable         the file
+a ``--library`` file of another corner             its nominal voltage or temperature and the corner's
+=================================================  ======================================================
+
+OpenSTA prints a name in two forms. get_full_name gives ``ctrl.state.out[0]$_DFF_P_``, and the annotation reports give ``ctrl.state.out\[0\]$_DFF_P_/CLK``, with every bracket, backslash and hierarchy divider inside a name escaped by a backslash. get_full_name leaves a divider inside a name unescaped, so the script prints each instance level by level (get_name of the instance and of each parent below the top). The reports are split at the unescaped dividers, and both are compared level by level without their escapes.
+
+write_sdf of OpenSTA 3.1.0 drops a backslash inside an escaped instance name rather than escaping it. The hierarchical gcd of the flow holds the instance ``\out\ALU_16_0_16_0_16_unused_CO_X_HAN_CARLSON``, which write_sdf writes as ``outALU_16_0_16_0_16_unused_CO_X_HAN_CARLSON``. Written and read back by OpenSTA alone with the kit's Liberty, that netlist gave 574 warnings and left 522 of its 1,460 cell delay arcs unannotated. emit writes every path so dropped again with the backslash escaped (``out\\ALU_16_0_16_0_16_unused_CO_X_HAN_CARLSON``), which read_sdf takes, and refuses the netlist when a dropped path is that of another instance.
+
+The flow's gcd
+^^^^^^^^^^^^^^
+
+tests/fixtures/gcd holds the design gcd of OpenROAD-flow-scripts synthesised on the platform ihp-sg13g2 by the flow installed on the machine (``make synth`` with the design's config.mk), once flat and once with SYNTH_HIERARCHICAL=1. The netlists (1_2_yosys.v) and constraints (1_2_yosys.sdc) are the flow's files unedited, and the fixture's README gives the commands and the tool versions. Every register is sg13g2_dfrbpq_1, which the CI sample does not characterise, so CI writes the SDF against the committed library Liberty::
+
+    python3 -m bumtbf emit --build build/gcd_flat --sdf tests/fixtures/gcd/flat/1_2_yosys.v \
+        --sdc tests/fixtures/gcd/flat/1_2_yosys.sdc --library liberty/bumtbf_library_typ.lib --corner typ
+
+and the same for the hierarchical netlist into build/gcd_hierarchical. The flat netlist holds five modules. gcd instantiates one of four ALU architectures that Yosys wrote for its subtractor, and the SDC's current_design gcd chooses it among gcd and the three unused ALUs. The hierarchical netlist holds 18 modules, and its registers sit two levels down (ctrl/state/out[0]$_SDFF_PP0_). The table gives the annotation reports of the read back at commit bdae13b, in which report_annotated_delay counts cell arcs alone.
+
+============  ==================  ======================  =========================
+netlist       registers           cell delay arcs         timing checks
+                                  annotated               annotated
+============  ==================  ======================  =========================
+flat          35 sg13g2_dfrbpq_1  1,145 of 1,145          210 of 210
+hierarchical  34 sg13g2_dfrbpq_1  1,460 of 1,460          204 of 204
+============  ==================  ======================  =========================
+
+Each register carries its CLK and RESET_B arcs to Q, setup and hold of both D edges, recovery and removal of RESET_B, and the pulse widths of CLK and RESET_B. tests/test_sdf_netlists.py holds both netlists to these counts, and tests/cases/sdf_names.v holds escaped names with each of . [ ] $ / and a backslash at two levels of hierarchy.

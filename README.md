@@ -16,7 +16,7 @@ The tests:
 
     python3 -m pip install -e . && python3 -m pytest -q
 
-`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures every setup, hold, recovery, removal and minimum pulse width again against the kit's own netlist, maps the test design with Yosys, writes and reads back its SDF, prints the open items and runs the sign-off.
+`.ci/run` calls the second command, then characterises the sample afresh, emits it, runs the metastability checks and model playback, measures every setup, hold, recovery, removal and minimum pulse width again against the kit's own netlist, maps the test design with Yosys, writes and reads back its SDF and that of the flow's gcd (tests/fixtures/gcd), prints the open items and runs the sign-off.
 
 ## Requirements
 
@@ -40,7 +40,7 @@ libngspice is driven through the project's own ctypes binding (bumtbf/spice.py) 
 | | build/reports/metastability_CORNER.csv, one row for each cell and data edge |
 | | build/reports/scan_metastability_CORNER.csv, the same for the scan cells with data through SCD |
 | `bumtbf emit --specify` | build/verilog/CELL.v, a Verilog model of each cell with its specify block |
-| `bumtbf emit --sdf NETLIST --sdc SDC` | build/sdf/TOP_CORNER.sdf, SDF of a mapped netlist |
+| `bumtbf emit --sdf NETLIST --sdc SDC [--top MODULE] [--library LIB]` | build/sdf/TOP_CORNER.sdf, SDF of a mapped netlist |
 | | build/lib/CORNER/kit_CORNER.lib, the kit's Liberty without the characterised cells |
 
 The families are delay, capacitance, metastability, balance (the second method for tau), the four parts of the constraint family (constraint_setup_rise, constraint_setup_fall, constraint_hold_rise and constraint_hold_fall) and pulse (minimum pulse widths), and for a cell with a clear or preset pin also clear (its delay arcs), constraint_recovery and constraint_removal, and for a scan cell scan_metastability (the metastability and balance-point runs with data through SCD), each a unit of work with its own file. A scan cell's clock arcs are measured through D with SCE low and through SCD with SCE high, and each carries the `when` and `sdf_cond` of the kit's arc, the arc without a condition taking the slower of the two at each entry. Its constraint parts hold D, SCD and SCE, SCE with D and SCD at opposite levels. Units start longest first.
@@ -59,7 +59,13 @@ Every output of one emit, the SDF and the kit copy included, is written first to
 
 `emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written.
 
-`emit --sdf NETLIST --sdc SDC` writes the SDF of a mapped netlist with OpenSTA's write_sdf, run from bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links the other cells from a copy of the kit's Liberty of the same corner without the characterised cells, because the kit's cells have no pg_pins and OpenSTA warns (1110) when one cell name comes from two libraries whose ports differ. The copy names its generator in its first line. The SDF's PROGRAM field names the cells that were linked from the kit. Times are in the Liberty's time unit with the decimals that resolve 0.1 ps (four in ns). Clear and preset arcs are enabled in delay calculation, which OpenSTA otherwise leaves out, so that write_sdf does not write them as zero. OpenSTA then reads the SDF back onto the same netlist, and every timing arc of each characterised register must be annotated. The top is the one module of the netlist that no other module instantiates.
+`emit --sdf NETLIST --sdc SDC` writes the SDF of a mapped netlist with OpenSTA's write_sdf, run from bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links the other cells from a copy of the kit's Liberty of the same corner without the characterised cells, because the kit's cells have no pg_pins and OpenSTA warns (1110) when one cell name comes from two libraries whose ports differ. The copy names its generator in its first line. The SDF's PROGRAM field names the cells that were linked from the kit. Times are in the Liberty's time unit with the decimals that resolve 0.1 ps (four in ns). Clear and preset arcs are enabled in delay calculation, which OpenSTA otherwise leaves out, so that write_sdf does not write them as zero. OpenSTA then reads the SDF back onto the same netlist, and every timing arc of each characterised register must be annotated.
+
+The top is the module that `--top` names, else the one that the SDC's current_design names, else the one module of the netlist that no other instantiates. A netlist with several such modules and neither of the other two, a `--top` that names no module, an SDC whose current_design is not the top, and an instance under the top whose module neither the netlist nor a Liberty defines are each refused with one line. `--library LIB` links the netlist to that written Liberty in place of build/lib/CORNER/bumtbf_CORNER.lib, so that a netlist of cells outside the characterised sample, such as the flow's gcd, is written against the committed liberty/bumtbf_library_typ.lib:
+
+    bumtbf emit --sdf tests/fixtures/gcd/flat/1_2_yosys.v --sdc tests/fixtures/gcd/flat/1_2_yosys.sdc --library liberty/bumtbf_library_typ.lib --corner typ
+
+The Liberty must be of the corner, and it is not taken together with `--liberty`, whose staged Liberty the SDF otherwise reads. With `--library` the build folder is made when it is missing.
 
 Any warning or error that OpenSTA prints, a netlist without a cell of the written library, or an arc left unannotated stops `emit --sdf` with one line, and no output of that emit is placed. A failed `emit --liberty --sdf` therefore leaves the previous Liberty and report as they were. Given alone, `--sdf` needs no characterised families. Without `--liberty` OpenSTA reads the Liberty already in the build folder, and with it the Liberty staged by the same emit.
 
