@@ -370,7 +370,7 @@ The plan was checked against the specification by working concrete cases through
        * tests/test_sdf_netlists.py (test_flat_gcd_of_the_flow, test_top_option_chooses_gcd_among_five, test_bad_netlist_input[several_tops])
        * the SDF of both netlists of tests/fixtures/gcd in CI
    * - N2
-     - With its top given, the flat gcd failed the read back with 280 register arcs not annotated, though OpenSTA had annotated them. The instance list gave ``ctrl.state.out[0]$_DFF_P_`` and the reports ``ctrl.state.out\[0\]$_DFF_P_/CLK``. Every register that Yosys infers in a flattened design is named so.
+     - Cut to gcd alone by Yosys, the flat gcd failed the read back with 280 register arcs not annotated, though OpenSTA had annotated them. The instance list gave ``ctrl.state.out[0]$_DFF_P_`` and the reports ``ctrl.state.out\[0\]$_DFF_P_/CLK``. Every register that Yosys infers in a flattened design is named so.
      - high
      - The script prints each instance level by level, and the reports are split at their unescaped dividers, so both are compared level by level without their escapes.
      - * tests/test_sdf_netlists.py (test_read_back_of_the_flows_escaped_names, test_escaped_names_at_two_levels on tests/cases/sdf_names.v)
