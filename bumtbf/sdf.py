@@ -5,14 +5,14 @@ import re
 import shutil
 import signal
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
 from . import design as netlists
-from . import files, kit
+from . import files, kit, sdf_checks
 from .workers import end_with_parent
 
 SCRIPT = Path(__file__).resolve().parent / "tcl" / "sdf.tcl"
@@ -63,6 +63,7 @@ class Facts:
     kit_cells: list
     instances: list           # (instance levels, cell, library)
     sections: dict            # report name: lines
+    non_seq: list = field(default_factory=list)
 
 
 def show(levels):
@@ -154,6 +155,10 @@ def sdf_name(level, backslash=True):
                    for character in level if backslash or character != "\\")
 
 
+def sdf_path(levels):
+    return "/".join(sdf_name(level) for level in levels)
+
+
 _SDF_PATH = r"(?:\\.|[^\s()\\])+"
 
 
@@ -169,7 +174,7 @@ def restore_backslashes(text, instances):
     for levels, _, _ in instances:
         for end in range(1, len(levels) + 1):
             prefix = levels[:end]
-            paths["/".join(sdf_name(level) for level in prefix)] = prefix
+            paths[sdf_path(prefix)] = prefix
     for right, prefix in paths.items():
         if "\\" in "".join(prefix):
             wrong = "/".join(sdf_name(level, False) for level in prefix)
@@ -259,6 +264,11 @@ def parse_output(lines):
             section = facts.sections.setdefault(marker.group(1), [])
         elif section is not None:
             section.append(line)
+        elif line.startswith("bumtbf non_seq"):
+            try:
+                facts.non_seq.append(sdf_checks.parse(line))
+            except sdf_checks.CheckError as error:
+                raise SdfError(str(error)) from None
         elif cell:
             facts.kit_cells.append(cell.group(1))
         elif instance:
@@ -338,9 +348,11 @@ def annotation(lines, name):
     return lists["Annotated Arcs"], lists["Unannotated Arcs"]
 
 
-def read_back(design, sdf, registers=None):
+def read_back(design, sdf, registers=None, non_seq=(), digits=0):
     """Read the SDF onto the netlist and require every arc of a characterised register.
 
+    The non-sequential checks that emit added (non_seq) are missing from OpenSTA's annotation
+    reports, so each is required among them and then read back with its written value.
     Gives the number of arcs annotated and of those not annotated in each report.
     """
     facts = run_sta(design, "check", sdf)
@@ -359,8 +371,15 @@ def read_back(design, sdf, registers=None):
     names = {instance for instance, _ in registers}
     expected = {(role, (*instance, source), (*instance, target))
                 for instance, cell in registers
-                for role, source, target in design.written.arcs[cell]}
+                for role, source, target in design.written.arcs[cell]
+                if not role.startswith("non_seq_")}
+    added = {(check.instance, check.role, check.related, check.constrained) for check in non_seq}
     problems = (expected - annotated) | {arc for arc in unannotated if arc[1][:-1] in names}
+    problems |= {(role, (*instance, source), (*instance, target))
+                 for instance, cell in registers
+                 for role, source, target in design.written.arcs[cell]
+                 if role.startswith("non_seq_")
+                 and (instance, role.split("_")[2], source, target) not in added}
     if problems:
         listed = [f"{role} {show(source)} -> {show(target)}"
                   for role, source, target in sorted(problems)]
@@ -368,6 +387,10 @@ def read_back(design, sdf, registers=None):
         what = ("1 arc of a characterised register is" if len(listed) == 1 else
                 f"{len(listed)} arcs of characterised registers are")
         raise SdfError(f"{what} not annotated by {Path(sdf).name}: {shown}")
+    try:
+        sdf_checks.compare(non_seq, facts.non_seq, digits)
+    except sdf_checks.CheckError as error:
+        raise SdfError(f"{Path(sdf).name}: {error}") from None
     return counts
 
 
@@ -431,10 +454,14 @@ def stage(netlist, sdc, corner, settings, liberty, staging, top=None, named=Fals
     if not staged.is_file():
         raise SdfError("OpenSTA wrote no SDF")
     text = restore_backslashes(staged.read_text(), facts.instances)
+    try:
+        text = sdf_checks.add(text, facts.non_seq, digits, sdf_path)
+    except sdf_checks.CheckError as error:
+        raise SdfError(str(error)) from None
     check_times(text, written.time_unit, digits)
     used = sorted({cell for _, cell, name in facts.instances if name == design.kit_library})
     files.write_whole(staged, name_kit_cells(text, generator, library.group(1), used))
 
     # read back onto the same netlist
-    read_back(design, staged, registers)
+    read_back(design, staged, registers, facts.non_seq, digits)
     return [design.kit_liberty, staged]

@@ -2,13 +2,14 @@ import math
 import re
 from dataclasses import dataclass
 
+from .design import unescape
+
 # OpenSTA's write_sdf writes no non_seq_setup or non_seq_hold, so emit adds them as SETUP and
 # HOLD entries of the constrained pin against the related one, in CELL entries of their own
 KEYWORDS = {"setup": "SETUP", "hold": "HOLD"}
 EDGES = {"^": "posedge", "v": "negedge"}
 LINE = re.compile(r"bumtbf non_seq (setup|hold) ([v^]) (\S+) ([v^]) (\S+) (\S+) (\S+) ([01]) "
-                  r"(\S+) (\S+)")
-PLAIN = re.compile(r"[A-Za-z0-9_]")
+                  r"(\S+) (\S+(?: \S+)*)")
 
 
 class CheckError(ValueError):
@@ -26,7 +27,7 @@ class Check:
     high: float
     annotated: bool
     cell: str
-    instance: str
+    instance: tuple           # levels of the instance path
 
     @property
     def key(self):
@@ -42,7 +43,8 @@ def parse(line):
     if not match:
         raise CheckError(f"unparsed non_seq line {line.strip()!r}")
     role, related_edge, related, constrained_edge, constrained, low, high, flag, cell, \
-        instance = match.groups()
+        levels = match.groups()
+    instance = tuple(unescape(level) for level in levels.split())
     values = []
     for text in (low, high):
         try:
@@ -50,32 +52,11 @@ def parse(line):
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
-            raise CheckError(f"non_seq {role} of {instance} is {text!r}, not a finite time")
+            raise CheckError(f"non_seq {role} of {'/'.join(instance)} is {text!r}, not a finite "
+                             f"time")
         values.append(value)
     return Check(role, related_edge, related, constrained_edge, constrained, *values,
                  flag == "1", cell, instance)
-
-
-def sdf_name(instance):
-    """An instance's full name as an SDF identifier: every character other than a letter, a
-    digit or an underscore escaped, and the hierarchy separator kept as the divider."""
-    parts, part, escaped = [], "", False
-    for character in instance:
-        if escaped:
-            part += "\\" + character
-            escaped = False
-        elif character == "\\":
-            escaped = True
-        elif character == "/":
-            parts.append(part)
-            part = ""
-        elif PLAIN.fullmatch(character):
-            part += character
-        else:
-            part += "\\" + character
-    if escaped or not part or not all(parts):
-        raise CheckError(f"instance name {instance!r} has an empty or unfinished part")
-    return "/".join(parts + [part])
 
 
 def number(value, digits):
@@ -83,8 +64,9 @@ def number(value, digits):
     return text[1:] if float(text) == 0 and text.startswith("-") else text
 
 
-def entries(checks, digits):
-    """CELL entries that hold the checks, one for each instance, in the order of the names."""
+def entries(checks, digits, path):
+    """CELL entries that hold the checks, one for each instance in the order of the names, with
+    path giving the SDF path of an instance's levels."""
     by_instance = {}
     for check in checks:
         by_instance.setdefault(check.instance, []).append(check)
@@ -92,8 +74,8 @@ def entries(checks, digits):
     for instance in sorted(by_instance):
         found = sorted(by_instance[instance], key=lambda check: check.key)
         if len({check.cell for check in found}) != 1:
-            raise CheckError(f"instance {instance} is given two cells")
-        lines += [" (CELL", f'  (CELLTYPE "{found[0].cell}")', f"  (INSTANCE {sdf_name(instance)})",
+            raise CheckError(f"instance {'/'.join(instance)} is given two cells")
+        lines += [" (CELL", f'  (CELLTYPE "{found[0].cell}")', f"  (INSTANCE {path(instance)})",
                   "  (TIMINGCHECK"]
         for check in found:
             lines.append(f"    ({KEYWORDS[check.role]} ({EDGES[check.constrained_edge]} "
@@ -103,14 +85,19 @@ def entries(checks, digits):
     return lines
 
 
-def add(text, checks, digits):
+def add(text, checks, digits, path):
     """The SDF with the checks added ahead of the closing parenthesis of its DELAYFILE."""
     if not checks:
         return text
     body = text.rstrip()
     if not body.endswith(")"):
         raise CheckError("the SDF does not end with the DELAYFILE's closing parenthesis")
-    return body[:-1].rstrip() + "\n" + "\n".join(entries(checks, digits)) + "\n)\n"
+    return body[:-1].rstrip() + "\n" + "\n".join(entries(checks, digits, path)) + "\n)\n"
+
+
+def arc(key):
+    instance = "/".join(key[0])
+    return f"{key[1]} {instance}/{key[3]} -> {instance}/{key[5]}"
 
 
 def compare(written, read, digits):
@@ -120,16 +107,15 @@ def compare(written, read, digits):
     read_back = {}
     for check in read:
         if check.key in read_back:
-            raise CheckError(f"non_seq {check.role} of {check.instance} is read twice")
+            raise CheckError(f"{arc(check.key)} is read twice")
         read_back[check.key] = check
-    problems = [f"{key[1]} {key[0]}/{key[3]} -> {key[0]}/{key[5]} not read back"
-                for key in sorted(set(written) - set(read_back))]
-    problems += [f"{key[1]} {key[0]}/{key[3]} -> {key[0]}/{key[5]} read back but not written"
+    problems = [f"{arc(key)} not read back" for key in sorted(set(written) - set(read_back))]
+    problems += [f"{arc(key)} read back but not written"
                  for key in sorted(set(read_back) - set(written))]
     step = 10.0 ** -digits
     for key in sorted(set(written) & set(read_back)):
         check, found = written[key], read_back[key]
-        where = f"{key[1]} {key[0]}/{key[3]} -> {key[0]}/{key[5]}"
+        where = arc(key)
         if not found.annotated:
             problems.append(f"{where} not annotated by the SDF")
             continue

@@ -12,6 +12,7 @@ set sdf $env(BUMTBF_SDF)
 set digits $env(BUMTBF_DIGITS)
 
 set sta_continue_on_error 0
+source [file join [file dirname [info script]] non_seq.tcl]
 
 # Clear and preset arcs are left out of delay calculation by default, and write_sdf would
 # then write them as zero.
@@ -44,9 +45,11 @@ foreach instance [sta::network_leaf_instances] {
 }
 
 if {$step == "write"} {
+  bumtbf_non_seq
   write_sdf -digits $digits -no_timestamp $sdf
 } elseif {$step == "check"} {
   read_sdf $sdf
+  bumtbf_non_seq
   puts "bumtbf section delay"
   report_annotated_delay -cell -report_annotated -report_unannotated -constant_arcs
   puts "bumtbf section check"
