@@ -576,7 +576,7 @@ SDF
 
 ``bumtbf emit --sdf NETLIST --sdc SDC --corner C`` writes build/sdf/TOP_C.sdf with OpenSTA's write_sdf, run from the template bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner (build/lib/C/bumtbf_C.lib, or the file that ``--library LIB`` names) first and links every other cell from build/lib/C/kit_C.lib, a copy of the kit's Liberty of the same corner without the characterised cells. The kit's cells have no pg_pins, so the kit's whole Liberty makes OpenSTA warn (1110) for every characterised cell, and the copy avoids that without suppressing any message. Every warning or error that OpenSTA prints stops emit with one line, and no output of that emit is placed. The SDF and the copy are staged with the Liberty, report and models of the same emit and renamed into place with them, and OpenSTA reads the staged Liberty when the same emit writes one. OpenSTA runs in a session of its own, which a signal to emit or the time limit of 600 s ends whole, and the kernel kills OpenSTA if emit itself is killed.
 
-Clear and preset arcs are enabled in delay calculation (sta_preset_clear_arcs_enabled), because write_sdf otherwise writes them as zero. write_sdf has no comment, so the PROGRAM field of the header names the kit's Liberty and the cells that were linked from it. The SDF takes the time unit of the written Liberty (1 ns), and its values carry four decimals, which resolve 0.1 ps. OpenSTA 3.1.0 writes the setup and hold of a register as separate SETUP and HOLD entries rather than SETUPHOLD, and does not write the non_seq checks of sg13g2_sdfbbp_1. After writing, OpenSTA reads the SDF back onto the same netlist, and every timing arc of each characterised register must appear in report_annotated_delay or report_annotated_check.
+Clear and preset arcs are enabled in delay calculation (sta_preset_clear_arcs_enabled), because write_sdf otherwise writes them as zero. write_sdf has no comment, so the PROGRAM field of the header names the kit's Liberty and the cells that were linked from it. The SDF takes the time unit of the written Liberty (1 ns), and its values carry four decimals, which resolve 0.1 ps. OpenSTA 3.1.0 writes the setup and hold of a register as separate SETUP and HOLD entries rather than SETUPHOLD, and does not write the non_seq checks of sg13g2_sdfbbp_1. emit therefore adds them. The script (bumtbf/tcl/non_seq.tcl) prints each non-sequential setup and hold arc with the value that OpenSTA computes from the written Liberty at the transitions of SET_B and RESET_B, and emit writes it as ``(SETUP (posedge SET_B) (posedge RESET_B) (v::v))`` or HOLD, the constrained pin first, in a CELL entry of its own for the instance. After writing, OpenSTA reads the SDF back onto the same netlist, and every timing arc of each characterised register must appear in report_annotated_delay or report_annotated_check. Those reports leave out non-sequential arcs, so each one that emit added must be read back annotated and with its written value, and every non_seq arc of the written Liberty must be among them. tests/cases/sdf_non_seq.v holds two sg13g2_sdfbbp_1 whose SDC puts SET_B and RESET_B at 0.3 and 0.7 ns and in the tables' last interval at 2.0 and 1.8 ns. The setup of the second is 0.3499 ns in the SDF, and bilinear interpolation of the written table by hand gives 0.349923 ns. CI writes and reads back its SDF.
 
 The values are held to the written tables by tests/test_sdf.py on tests/cases/sdf_small.v with the committed sample Liberty. Each value is the table of liberty/bumtbf_sample_typ.lib interpolated by the project's own interpolation at the slew and load that report_dcalc gives for the instance, and must agree within half a unit of the SDF's last digit (0.05 ps). The table gives the figures of u_ff1 (sg13g2_dfrbp_1) from that test's setup at commit 9740d6f.
 

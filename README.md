@@ -59,7 +59,7 @@ Every output of one emit, the SDF and the kit copy included, is written first to
 
 `emit --specify` writes one Verilog model for each cell from the same families: a register or latch built from the ff or latch group, and a specify block whose paths, setup and hold, recovery and removal and pulse widths are the Liberty tables read at the input transition and load of settings.toml [specify], in ns. A missing or garbled table stops emit before any model is written.
 
-`emit --sdf NETLIST --sdc SDC` writes the SDF of a mapped netlist with OpenSTA's write_sdf, run from bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links the other cells from a copy of the kit's Liberty of the same corner without the characterised cells, because the kit's cells have no pg_pins and OpenSTA warns (1110) when one cell name comes from two libraries whose ports differ. The copy names its generator in its first line. The SDF's PROGRAM field names the cells that were linked from the kit. Times are in the Liberty's time unit with the decimals that resolve 0.1 ps (four in ns). Clear and preset arcs are enabled in delay calculation, which OpenSTA otherwise leaves out, so that write_sdf does not write them as zero. OpenSTA then reads the SDF back onto the same netlist, and every timing arc of each characterised register must be annotated.
+`emit --sdf NETLIST --sdc SDC` writes the SDF of a mapped netlist with OpenSTA's write_sdf, run from bumtbf/tcl/sdf.tcl. OpenSTA reads the written Liberty of the corner first and links the other cells from a copy of the kit's Liberty of the same corner without the characterised cells, because the kit's cells have no pg_pins and OpenSTA warns (1110) when one cell name comes from two libraries whose ports differ. The copy names its generator in its first line. The SDF's PROGRAM field names the cells that were linked from the kit. Times are in the Liberty's time unit with the decimals that resolve 0.1 ps (four in ns). Clear and preset arcs are enabled in delay calculation, which OpenSTA otherwise leaves out, so that write_sdf does not write them as zero. write_sdf writes no non_seq checks, so emit adds the SETUP and HOLD of SET_B against RESET_B of each sg13g2_sdfbbp_1 with OpenSTA's values. OpenSTA then reads the SDF back onto the same netlist, and every timing arc of each characterised register must be annotated, the non_seq checks with their written values.
 
 The top is the module that `--top` names, else the one that the SDC's current_design names, else the one module of the netlist that no other instantiates. A netlist with several such modules and neither of the other two, a `--top` that names no module, an SDC whose current_design is not the top, and an instance under the top whose module neither the netlist nor a Liberty defines are each refused with one line. `--library LIB` links the netlist to that written Liberty in place of build/lib/CORNER/bumtbf_CORNER.lib, so that a netlist of cells outside the characterised sample, such as the flow's gcd, is written against the committed liberty/bumtbf_library_typ.lib:
 
