@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from .. import files, kit
-from ..workers import SIGNALS, Interrupted
+from ..workers import SIGNALS, Interrupted, held
 
 FIRST_CELL = re.compile(r"^[ \t]*cell\s*\(", re.MULTILINE)
 
@@ -98,16 +98,6 @@ def check_corner(liberty, corner_name, settings=None):
 
 
 # signals
-
-@contextlib.contextmanager
-def held():
-    """Signals wait until the block is done."""
-    previous = signal.pthread_sigmask(signal.SIG_BLOCK, SIGNALS)
-    try:
-        yield
-    finally:
-        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
-
 
 class Stop:
     """SIGINT, SIGTERM or SIGHUP ends the check with one line and status 128 plus the signal,
