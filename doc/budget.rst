@@ -215,3 +215,5 @@ commit   cores                load on the other cores                           
 The script counts its workers with ``nproc`` run without OMP_NUM_THREADS, because nproc honours that variable and the script sets it to 1. A run of the script that counted with OMP_NUM_THREADS=1 set characterised on one worker and took 1,925 s.
 
 The SDF of the flow's gcd (tests/fixtures/gcd, flat and hierarchical, each written against the committed library Liberty and read back) was added to the script after the whole run of commit 0ae7b37 above. Timed alone three times each on two cores (``taskset -c 0,1``) at commit bdae13b, the flat netlist took 2.6 to 3.5 s and the hierarchical one 3.0 to 4.0 s, and their tests (tests/test_sdf_netlists.py and tests/test_design.py) add 11 s to the pytest step, so the script grows by under 20 s.
+
+The SDF of tests/cases/sdf_non_seq.v, whose two sg13g2_sdfbbp_1 carry the non-sequential checks that emit adds, was added at the same time. Timed alone three times on the eight cores of this machine at commit f6d2fd2 (a whole CI run shared them), it took 3.6 to 3.7 s, and tests/test_sdf_checks.py adds 5 s to the pytest step.
