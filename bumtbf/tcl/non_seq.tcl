@@ -1,15 +1,9 @@
 # write_sdf writes no non-sequential checks, so their arcs are printed for emit to add, and
-# printed again after read_sdf with the reader's values and whether it annotated them. The
-# instance is printed level by level, as the instance lines of sdf.tcl are.
+# printed again after read_sdf with the reader's values and whether it annotated them
 proc bumtbf_non_seq {} {
   set scene [sta::cmd_scene]
-  set top_instance [sta::top_instance]
   foreach instance [sta::network_leaf_instances] {
     set cell [get_name [get_property $instance liberty_cell]]
-    set levels {}
-    for {set level $instance} {$level ne $top_instance} {set level [$level parent]} {
-      set levels [linsert $levels 0 [get_name $level]]
-    }
     foreach edge [join [get_timing_edges -of_objects $instance]] {
       if {![regexp {non-sequential (setup|hold)$} [get_full_name $edge] -> role]} {
         continue
@@ -22,7 +16,7 @@ proc bumtbf_non_seq {} {
                              && [$edge delay_annotated $arc $scene max]}]
         puts "bumtbf non_seq $role [$arc from_edge] $from [$arc to_edge] $to\
               [get_property $edge delay_min_$sense] [get_property $edge delay_max_$sense]\
-              $annotated $cell [join $levels { }]"
+              $annotated $cell [bumtbf_levels $instance]"
       }
     }
   }

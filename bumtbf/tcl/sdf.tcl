@@ -12,6 +12,17 @@ set sdf $env(BUMTBF_SDF)
 set digits $env(BUMTBF_DIGITS)
 
 set sta_continue_on_error 0
+
+# An instance is printed level by level, because get_full_name does not escape a divider
+# inside an escaped name (r/a[0] of u1 gives u1/r/a[0]).
+proc bumtbf_levels {instance} {
+  set top_instance [sta::top_instance]
+  set levels {}
+  for {set level $instance} {$level ne $top_instance} {set level [$level parent]} {
+    set levels [linsert $levels 0 [get_name $level]]
+  }
+  return [join $levels { }]
+}
 source [file join [file dirname [info script]] non_seq.tcl]
 
 # Clear and preset arcs are left out of delay calculation by default, and write_sdf would
@@ -31,17 +42,10 @@ read_sdc $sdc
 foreach cell [get_lib_cells $kit_library/*] {
   puts "bumtbf kit_cell [get_name $cell]"
 }
-# An instance is printed level by level, because get_full_name does not escape a divider
-# inside an escaped name (r/a[0] of u1 gives u1/r/a[0]).
-set top_instance [sta::top_instance]
 foreach instance [sta::network_leaf_instances] {
   set cell [get_property $instance liberty_cell]
-  set levels {}
-  for {set level $instance} {$level ne $top_instance} {set level [$level parent]} {
-    set levels [linsert $levels 0 [get_name $level]]
-  }
   puts "bumtbf instance [get_name $cell] [get_name [get_property $cell library]]\
-        [join $levels { }]"
+        [bumtbf_levels $instance]"
 }
 
 if {$step == "write"} {
