@@ -78,7 +78,7 @@ Latches
 
 sg13g2_dlhq_1 is transparent while GATE is high and captures on the falling GATE. Its arcs are GATE to Q as rising_edge (the latch opening, measured with the delay deck as a flip-flop's clock-to-Q), D to Q as combinational and positive_unate (measured with GATE held high, decks/transparent.sp), and setup_falling and hold_falling of D against GATE.
 
-The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the falling-data setup and both holds agree within 10 ps. The rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer, because with GATE closing slowly D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. At a 2.5 ns GATE and 18.6 ps data transition it is 261 ps where the kit gives 138 ps, in the characterisation of the tree of commit 414145a. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset).
+The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the falling-data setup and both holds agree within 10 ps. The rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer, because with GATE closing slowly D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. At a 2.5 ns GATE and 18.6 ps data transition it is 261 ps where the kit gives 138 ps, in the characterisation of the tree of commit 414145a. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset). It is searched twice, with the kept value also stored at the previous closing edge (data levels 1, 1, 0 for falling D) and with the other value stored there (0, 1, 0), and the stricter boundary is kept. The second history matters because the internal nodes of the clocked feedback inverter (net8 and net9 between XP5 and XP6 and between XN5 and XN6 on sg13g2_dlhq_1) float while GATE is high and keep the level that the previous closing edge left. In the capture deck at 18.6 ps transitions, 15.5 ps before the closing edge's 50 percent point, net9 sits at -0.21 V after the other value was stored and at 0.41 V after the same value, and as GATE falls and XN5 turns on, that charge pulls the storage node towards the new data. With the kept value stored alone, the hold of the tree of commit b9f0659 was short by 4.3 to 9.4 ps at four entries (tests/test_latch_hold_history.py).
 
 In the capture deck the clock levels of a latch are swapped. GATE starts high, closes to store the first level, opens again and the capturing edge is its fall, so the metastability method runs unchanged at the closing edge with tcq0 the GATE to Q delay. Because the latch's Q stops following its storage pair on the capture side of rising data, the windows of the bisection are drawn from the later of Q's and the pair's last crossing of every run.
 

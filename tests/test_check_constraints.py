@@ -244,16 +244,19 @@ class FakeSearches:
 
 
 class FakeLatch:
-    """Criteria with the signs of LatchConstraints; it has no clock-to-Q pushout."""
+    """Criteria with the signs of LatchConstraints; it has no clock-to-Q pushout, and its
+    disturbance boundary may differ with the value stored at the previous closing edge."""
 
-    def __init__(self, setup, disturbance):
-        self.setup, self.hold = setup, disturbance
+    def __init__(self, setup, disturbance, opposite=None):
+        self.setup = setup
+        self.holds = {"same": disturbance,
+                      "opposite": disturbance if opposite is None else opposite}
 
     def data_pushout(self, edge, transition_data, transition_clock):
         return lambda offset: self.setup - offset
 
-    def disturbance(self, edge, transition_data, transition_clock):
-        return lambda offset: self.hold - offset
+    def disturbance(self, edge, transition_data, transition_clock, history="same"):
+        return lambda offset: self.holds[history] - offset
 
 
 class FakeRelease:
@@ -289,6 +292,14 @@ def test_setup_measured_from_published():
     searches = FakeSearches(137e-12, 0.0, 0.0)
     measured = constraints.measure(searches, "setup", "rise", 0.0, 0.0, 100e-12, TOLERANCE)
     assert abs(measured - 137e-12) <= 0.025e-12
+
+
+@pytest.mark.parametrize("same, opposite", [(-12e-12, -5e-12), (-5e-12, -12e-12)])
+def test_latch_hold_takes_the_stricter_stored_value(same, opposite):
+    searches = FakeLatch(84e-12, same, opposite)
+    measured = constraints.measure(searches, "hold", "fall", 0.0, 0.0, 0.0, TOLERANCE,
+                                   latch=True)
+    assert abs(measured - 12e-12) <= 0.025e-12
 
 
 @pytest.mark.parametrize("kind, expected", [("setup", 84e-12), ("hold", 12e-12)])
@@ -481,7 +492,7 @@ class Truth:
             def data_pushout(self, edge, transition_data, transition_clock):
                 return self.pushout("setup", edge, transition_data, transition_clock)
 
-            def disturbance(self, edge, transition_data, transition_clock):
+            def disturbance(self, edge, transition_data, transition_clock, history="same"):
                 if cell.kind == "latch":
                     return self.pushout("hold", edge, transition_data, transition_clock)
                 value = truth.disturbance(cell.data_pin, edge, (transition_data, transition_clock))

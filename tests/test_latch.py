@@ -199,6 +199,25 @@ def test_constraint_part_of_the_latch(monkeypatch, cell, corner, kind, edge):
     store.check_result(f"constraint_{kind}_{edge}", result)
 
 
+@pytest.mark.parametrize("same, opposite", [(-40e-12, -30e-12), (-30e-12, -40e-12)])
+def test_latch_hold_takes_the_stricter_stored_value(same, opposite):
+    searches = object.__new__(latch.LatchConstraints)
+    searches.settings = kit.load_settings()["constraint"]
+    searches.bench = SimpleNamespace(vdd=1.2)
+    boundaries = {"same": same, "opposite": opposite}
+    histories = []
+
+    def disturbance(edge, transition_data, transition_clock, history="same"):
+        histories.append(history)
+        return lambda offset: (boundaries[history] - offset) * 1e10
+
+    searches.disturbance = disturbance
+    hold, peak = searches.hold("fall", 18.6e-12, 18.6e-12, 0.0)
+    assert hold == pytest.approx(40e-12, abs=0.1e-12)
+    assert peak == pytest.approx(0.12, rel=1e-2)
+    assert sorted(histories) == ["opposite", "same"]
+
+
 def test_workers_time_a_latch_at_its_enable(monkeypatch, cell):
     called = []
     monkeypatch.setattr(latch, "run_delay", lambda bench: called.append("latch delay"))

@@ -10,7 +10,7 @@ from ..bench import Bench
 from ..measure import capture
 from ..measure.clear import asynchronous_pins
 from ..measure.constraint import ConstraintBench, ReleaseBench, sensitising_states
-from ..measure.latch import LatchConstraints
+from ..measure.latch import HISTORIES, LatchConstraints
 from ..measure.non_seq import NonSeqBench
 from ..measure.pulse import PulseBench, pulses
 from ..measure.waveform import MeasureError
@@ -211,13 +211,14 @@ def outcome(searches, kind, edge, transition_constrained, transition_related, la
         criterion = searches.removal_criterion(*transitions)
         return lambda offset: criterion(offset) > 0
 
-    # a latch follows the old data while it is open, so its hold is the disturbance alone
+    # a latch follows the old data while it is open, so its hold is the disturbance alone,
+    # with either value stored at the previous closing edge
     if latch:
         if kind == "setup":
             criterion = searches.data_pushout(edge, *transitions)
             return lambda offset: criterion(offset) <= 0
-        criterion = searches.disturbance(edge, *transitions)
-        return lambda offset: criterion(offset) > 0
+        criteria = [searches.disturbance(edge, *transitions, history) for history in HISTORIES]
+        return lambda offset: all(criterion(offset) > 0 for criterion in criteria)
 
     # the pushout criterion is positive on the failing side for setup and on the passing side
     # for hold, where the kept output must also stay below its disturbance limit

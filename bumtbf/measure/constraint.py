@@ -14,11 +14,12 @@ class SearchError(MeasureError):
     pass
 
 
-def search(criterion, guess, settings):
+def search(criterion, guess, settings, width=None):
     """Root of a criterion that is positive below the boundary offset and negative above it.
 
-    The bracket starts at guess +/- the initial half width and is widened by doubling.
-    Every evaluation counts against the cap, the bracket's included.
+    The bracket starts at guess +/- width (the initial half width of the settings by default)
+    and is widened by doubling. Every evaluation counts against the cap, the bracket's
+    included.
     """
     cache = {}
     cap = settings["max_evaluations"]
@@ -30,7 +31,8 @@ def search(criterion, guess, settings):
             cache[offset] = criterion(offset)
         return cache[offset]
 
-    width = settings["initial_half_width_ps"] * 1e-12
+    if width is None:
+        width = settings["initial_half_width_ps"] * 1e-12
     low, high = guess - width, guess + width
     for _ in range(settings["max_doublings"] + 1):
         low_value, high_value = evaluate(low), evaluate(high)

@@ -82,6 +82,10 @@ def setup_criterion(delay_value, window, limit):
     return math.log((window if delay_value is None else delay_value) / limit)
 
 
+# data levels of the hold by the value that the previous closing edge stored
+HISTORIES = {"same": "disturb", "opposite": "hold"}
+
+
 class LatchConstraints(constraint.ConstraintBench):
     """Setup and hold of a latch at its closing edge."""
 
@@ -121,13 +125,15 @@ class LatchConstraints(constraint.ConstraintBench):
             return setup_criterion(run.data_delay(levels[2]), window, limit)
         return criterion
 
-    def disturbance(self, edge_name, transition_data, transition_clock):
+    def disturbance(self, edge_name, transition_data, transition_clock, history="same"):
         """Criterion for hold: the kept output's peak against its limit, in log.
 
-        Within a picosecond of the balance point the peak grows by decades, so the criterion
-        is taken in log as the pushout's is; in volts Brent's method ran past its cap.
+        history "same" stores the kept value at the previous closing edge too, "opposite"
+        stores the other one. Within a picosecond of the balance point the peak grows by
+        decades, so the criterion is taken in log as the pushout's is; in volts Brent's method
+        ran past its cap.
         """
-        levels = capture.LEVELS[("disturb", edge_name)]
+        levels = capture.LEVELS[(HISTORIES[history], edge_name)]
         limit = self.settings["disturbance"] * self.bench.vdd
 
         def criterion(offset):
@@ -136,18 +142,26 @@ class LatchConstraints(constraint.ConstraintBench):
             return -math.log(run.peak(levels[1]) / limit)
         return criterion
 
-    def setup(self, edge_name, transition_data, transition_clock, guess):
+    def setup(self, edge_name, transition_data, transition_clock, guess, width=None):
         return constraint.search(self.data_pushout(edge_name, transition_data, transition_clock),
-                                 guess, self.settings)
+                                 guess, self.settings, width)
 
-    def hold(self, edge_name, transition_data, transition_clock, guess):
+    def hold(self, edge_name, transition_data, transition_clock, guess, width=None):
         """Hold time and the disturbance of the kept output at it.
 
         The output follows the old data while the latch is open, so at the closing edge it
-        always holds the old value; only the disturbance boundary applies.
+        always holds the old value and only the disturbance applies. The floating nodes of
+        the clocked feedback inverter keep what the previous closing edge stored, so the
+        boundary is searched with each stored value and the stricter one is kept.
         """
-        disturbance = self.disturbance(edge_name, transition_data, transition_clock)
-        boundary = constraint.search(disturbance, -guess, self.settings)
+        found = []
+        for history in HISTORIES:
+            disturbance = self.disturbance(edge_name, transition_data, transition_clock,
+                                           history)
+            start = found[-1][0] if found else -guess
+            found.append((constraint.search(disturbance, start, self.settings, width),
+                          disturbance))
+        boundary, disturbance = min(found, key=lambda pair: pair[0])
         limit = self.settings["disturbance"] * self.bench.vdd
         return -boundary, limit * math.exp(-disturbance(boundary))
 
