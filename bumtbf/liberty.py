@@ -129,6 +129,16 @@ def timing_arcs(cell, families, header):
     return arcs
 
 
+def table_index(arc, name):
+    """index_1 and index_2 of one table of an arc. The setup, hold, recovery and removal
+    tables of the two data edges are refined apart, so a joined arc may give each table an
+    index of its own."""
+    found = arc.get("indices", {}).get(name)
+    if found is not None:
+        return found
+    return arc["index_1"], arc.get("index_2")
+
+
 def format_arc(arc, header, where):
     """One timing group of an arc that the store and timing_arcs have checked."""
     timing_type = arc["timing_type"]
@@ -149,7 +159,7 @@ def format_arc(arc, header, where):
     for name in names:
         if name in tables:
             try:
-                body += format_table(name, arc["template"], arc["index_1"], arc.get("index_2"),
+                body += format_table(name, arc["template"], *table_index(arc, name),
                                      tables[name], scales, header.time_unit)
             except ValueError as error:
                 raise LibertyError(f"{where}: {error}") from None

@@ -22,7 +22,8 @@ class Reads(NamedTuple):
 # inputs of each family besides the shared ones below, so that a change redoes only the
 # families that read it
 CONSTRAINT = Reads(("constraint",), ("capture.sp",),
-                   ("measure/constraint.py", "measure/capture.py", "measure/latch.py"))
+                   ("measure/constraint.py", "measure/capture.py", "measure/latch.py",
+                    "table.py"))
 FAMILIES = {
     "delay": Reads(("delay",), ("delay.sp", "transparent.sp"),
                    ("measure/delay.py", "measure/latch.py", "table.py")),
@@ -42,7 +43,7 @@ FAMILIES = {
                    ("measure/clear.py", "measure/delay.py", "table.py")),
     **{f"constraint_{kind}": Reads(("constraint",), ("release.sp",),
                                    ("measure/constraint.py", "measure/capture.py",
-                                    "measure/clear.py"))
+                                    "measure/clear.py", "table.py"))
        for kind in ("recovery", "removal")},
     "pulse": Reads(("pulse",), ("pulse.sp",),
                    ("measure/pulse.py", "measure/capture.py", "measure/clear.py")),
@@ -515,21 +516,27 @@ def is_current(path, expected_hash):
 
 
 def merge_constraint(parts):
-    """The constraint family as the writer takes it: each arc with the tables of its parts."""
+    """The constraint family as the writer takes it: each arc with the tables of its parts,
+    each table with the index that its part refined."""
     arcs = {}
     for name in CONSTRAINT_PARTS:
         for arc in parts[name]["arcs"]:
             key = (arc["pin"], arc["related_pin"], arc["timing_type"])
             where = f"{key[1]}->{key[0]} {key[2]}"
+            index = [arc["index_1"], arc.get("index_2")]
             if key not in arcs:
-                arcs[key] = dict(arc, tables=dict(arc["tables"]))
+                arcs[key] = dict(arc, tables=dict(arc["tables"]),
+                                 indices={table: index for table in arc["tables"]})
+                arcs[key].pop("points_added", None)
                 continue
             merged = arcs[key]
-            for field in ("template", "index_1", "index_2"):
-                if arc.get(field) != merged.get(field):
-                    raise StoreError(f"constraint parts give {where} other {field} values")
+            if arc.get("template") != merged.get("template"):
+                raise StoreError(f"constraint parts give {where} other template values")
+            if (arc.get("index_2") is None) != (merged.get("index_2") is None):
+                raise StoreError(f"constraint parts give {where} tables of other dimensions")
             for table, values in arc["tables"].items():
                 if table in merged["tables"]:
                     raise StoreError(f"constraint parts give {where} {table} twice")
                 merged["tables"][table] = values
+                merged["indices"][table] = index
     return {"arcs": list(arcs.values())}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import logic
 from .files import write_whole
-from .liberty import DELAY_TYPES, LARGEST_TIME, LibertyError, timing_arcs
+from .liberty import DELAY_TYPES, LARGEST_TIME, LibertyError, table_index, timing_arcs
 from .table import interpolate, interpolate_1d
 
 # template variables by [specify] setting
@@ -160,10 +160,11 @@ def table_value(arc, name, templates, point, where):
             at.append(point.load)
         else:
             raise VerilogError(f"{where}: template variable {variable} has no specify setting")
-    if arc.get("index_2") is None:
-        value = interpolate_1d(arc["index_1"], arc["tables"][name], *at)
+    index_1, index_2 = table_index(arc, name)
+    if index_2 is None:
+        value = interpolate_1d(index_1, arc["tables"][name], *at)
     else:
-        value = interpolate(arc["index_1"], arc["index_2"], arc["tables"][name], *at)
+        value = interpolate(index_1, index_2, arc["tables"][name], *at)
     nanoseconds(value, where)
     return value
 

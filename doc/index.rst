@@ -38,6 +38,7 @@ table                             index                                       me
 cell_rise, cell_fall              clock transition by output load, 7 x 7      clock 50 percent to output 50 percent
 rise_transition, fall_transition  as above                                    output 20 to 80 percent
 setup_rising, hold_rising         data transition by clock transition, 4 x 4  see below
+                                  refined
 capacitance                       one 100 ps ramp                             charge over swing, rise and fall
 ================================  ==========================================  =====================================
 
@@ -47,12 +48,14 @@ The offset is the time of the clock edge minus the time of the data edge, both a
 
 Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts 64 ps either side of a guess taken from the entries already found (the neighbour in the row, or the neighbour plus the step between the two entries beside it in the previous row) and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
 
+The constraint tables are then refined between the kit's index points. The cell is run at the centre of every grid cell with the offset at the table's interpolated value plus and minus the specification's bound (5 percent or 2 ps), two runs that tell whether the entry there lies within the bound. Where it does not, the midpoints of the grid cell's lower edges are searched, and the midpoint of the axis along which the table misses more is added to the index, for at most five rounds. Added entries are searched from their interpolated values with a bracket of 8 ps either side. A table taken over more than one state (SCE of a scan cell) is refined on its larger entry, and a latch hold counts both stored values. Each table carries its own index, so the rise and fall tables of one timing group may differ. On the kit's index alone the tables bend too strongly between 18.6 and 516 ps to be interpolated. FIGURES_BETWEEN_POINTS
+
 Asynchronous pins and pulse widths
 ----------------------------------
 
 The clear family measures RESET_B to Q as clear (positive_unate, cell_fall and fall_transition) and RESET_B to Q_N as preset (negative_unate, cell_rise and rise_transition) of sg13g2_dfrbp_1, on the 7 by 7 index of RESET_B transition by output load and refined like the delay tables. Each point is run with CLK low and with CLK high and the table takes the larger delay, because with CLK low alone the slow ramps came out up to 20 percent short.
 
-Recovery and removal of RESET_B against the rising CLK are their own families (constraint_recovery and constraint_removal), with rise_constraint tables only, because only the release of RESET_B is constrained. Recovery follows the setup rule. Removal follows the hold rule with Q already cleared, because Q cannot start opposite while RESET_B holds it, and removal = -(boundary offset). Near its boundary the kept output either stays within a few mV or flips to the far rail within 0.1 ps, so the removal criterion gives only its side (plus or minus 1) and Brent's method works as a bisection there. The search, bracket and cap are those of the constraint family.
+Recovery and removal of RESET_B against the rising CLK are their own families (constraint_recovery and constraint_removal), with rise_constraint tables only, because only the release of RESET_B is constrained. Recovery follows the setup rule. Removal follows the hold rule with Q already cleared, because Q cannot start opposite while RESET_B holds it, and removal = -(boundary offset). Near its boundary the kept output either stays within a few mV or flips to the far rail within 0.1 ps, so the removal criterion gives only its side (plus or minus 1) and Brent's method works as a bisection there. The search, bracket, cap and refinement are those of the constraint family.
 
 The pulse family measures min_pulse_width of CLK high and low and of RESET_B low (and GATE high on a latch) on the kit's 4-point index of the pulsed pin's transition. A run passes when the output ends within 10 percent of VDD of the state that the pulse must set or keep, and each table takes the widest of the states that it was run in. The width is found by bisection to 0.1 ps within 20 runs. The search starts at the full ramp, because a narrower pulse would not reach the far rail and so would not have the table's transition on both edges, and ends at the full ramp plus the cell's delay. At the slow transitions the width is therefore the full ramp (1.667 times the transition).
 

@@ -12,7 +12,8 @@ import pytest
 
 from bumtbf import kit
 from bumtbf.check import constraints
-from bumtbf.check.constraints import CheckError, bisect, entries, judge, pulse_width, widest_entry
+from bumtbf.check.constraints import (CheckError, bisect, common_grid, entries, judge, pulse_width,
+                                     widest_entry)
 from bumtbf.liberty import write_library
 from bumtbf.measure.pulse import pulses
 from conftest import make_results
@@ -146,6 +147,27 @@ def test_entries_add_widest_once():
     assert entries([[0, 0], [1, 2]], table) == [(0, 0), (1, 2), (0, 1)]
     with pytest.raises(CheckError, match="outside"):
         entries([[2, 0]], table)
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_common_grid_of_tables_refined_apart(first, second):
+    # the first edge gained a row at 2 and a column at 15, the second a column at 25
+    tables = {first: ([1.0, 2.0, 3.0], [10.0, 15.0, 20.0, 30.0],
+                      [[1.0, 9.0, 2.0, 3.0], [4.0, 9.0, 5.0, 6.0], [7.0, 9.0, 8.0, 9.0]]),
+              second: ([1.0, 3.0], [10.0, 20.0, 25.0, 30.0],
+                       [[1.0, 2.0, 9.0, 3.0], [7.0, 8.0, 9.0, 12.0]])}
+    axis_1, axis_2, common = common_grid(tables)
+    assert (axis_1, axis_2) == ([1.0, 3.0], [10.0, 20.0, 30.0])
+    assert common[first] == [[1.0, 2.0, 3.0], [7.0, 8.0, 9.0]]
+    assert common[second] == [[1.0, 2.0, 3.0], [7.0, 8.0, 12.0]]
+    assert widest_entry(common["rise"], common["fall"]) == (1, 2)
+
+
+def test_tables_without_a_common_point_fail():
+    tables = {"rise": ([1.0, 2.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]]),
+              "fall": ([1.5, 2.5], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]])}
+    with pytest.raises(CheckError, match="share no index point"):
+        common_grid(tables)
 
 
 def test_fixed_entries_alone_for_one_table():

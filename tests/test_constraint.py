@@ -1,9 +1,11 @@
 import json
+import math
 
 import pytest
 
 from bumtbf import kit
 from bumtbf.measure.constraint import SearchError, search
+from bumtbf.measure.waveform import MeasureError
 
 SETTINGS = kit.load_settings()["constraint"]
 
@@ -127,3 +129,218 @@ def test_inverted_pin_searches_the_opposite_state_edge(inverted, kind, edge, pin
     searches = ConstraintBench.__new__(ConstraintBench)
     searches.inverted = inverted
     assert searches.levels(kind, edge) == (pin, state)
+
+
+# refinement of the tables between the kit's index points
+
+def table_bench():
+    from types import SimpleNamespace
+    settings = kit.load_settings()
+    corner = kit.corner("typ", settings)
+    return SimpleNamespace(settings=settings, header=kit.read_header(corner, settings))
+
+
+# the kit's constraint index, 18.6 ps to 2.507 ns on both axes
+KIT = list(kit.index_values(table_bench().header, SETTINGS["template"])[0])
+
+
+def counted(function, sign=1):
+    """A table state of a made-up cell whose entry is function(x, y), and the calls of its
+    searches and of its criteria."""
+    from bumtbf.measure.constraint import TableState
+    calls, runs = [], []
+
+    def find(x, y, guess, width):
+        calls.append((x, y, width))
+        return function(x, y)
+
+    def criteria(x, y):
+        def criterion(offset):
+            runs.append((x, y, offset))
+            return sign * function(x, y) - offset
+        return [criterion]
+    return TableState(find, criteria, sign), calls, runs
+
+
+def centre_errors(axis_1, axis_2, values, function):
+    from bumtbf import table
+    errors = []
+    for i in range(len(axis_1) - 1):
+        for j in range(len(axis_2) - 1):
+            x, y = 0.5 * (axis_1[i] + axis_1[i + 1]), 0.5 * (axis_2[j] + axis_2[j + 1])
+            errors.append(abs(function(x, y) - table.interpolate(axis_1, axis_2,
+                                                                 values.tolist(), x, y)))
+    return errors
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_plane_needs_no_point(sign):
+    from bumtbf.measure.constraint import refined_table
+    state, calls, runs = counted(lambda x, y: 100e-12 + 0.2 * x - 0.05 * y, sign)
+    axis_1, axis_2, values, added = refined_table(table_bench(), [state], 100e-12, "plane")
+    assert (axis_1, axis_2, added) == (KIT, KIT, 0)
+    # the grid is searched, and each of the nine centres is run just outside the bound
+    # around its interpolation on both sides
+    assert len(calls) == 16 and all(width is None for _, _, width in calls)
+    assert len(runs) == 18
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_bend_along_one_axis_adds_points_on_it_alone(axis):
+    from bumtbf.measure.constraint import refine_bound, refined_table
+
+    def bend(x, y):
+        u = (x, y)[axis]
+        return 300e-12 * math.sqrt(u / 2.5074e-9) + 0.01 * (y, x)[axis]
+
+    state, calls, _ = counted(bend)
+    axis_1, axis_2, values, added = refined_table(table_bench(), [state], 100e-12, "bend")
+    bent, flat = (axis_1, axis_2) if axis == 0 else (axis_2, axis_1)
+    assert flat == KIT
+    assert len(bent) > len(KIT) and set(KIT) <= set(bent)
+    assert added == len(bent) - len(KIT)
+    assert all(width == SETTINGS["refine_half_width_ps"] * 1e-12 for _, _, width in calls[16:])
+    for i, x in enumerate(axis_1):
+        for j, y in enumerate(axis_2):
+            assert values[i, j] == bend(x, y)
+    interpolated = [value - error for value, error in zip(
+        [bend(0.5 * (axis_1[i] + axis_1[i + 1]), 0.5 * (axis_2[j] + axis_2[j + 1]))
+         for i in range(len(axis_1) - 1) for j in range(len(axis_2) - 1)],
+        centre_errors(axis_1, axis_2, values, bend))]
+    for error, value in zip(centre_errors(axis_1, axis_2, values, bend), interpolated):
+        assert error <= refine_bound(SETTINGS, value)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("excess, added", [(1.99e-12, 0), (2.01e-12, 1), (-1.99e-12, 0),
+                                           (-2.01e-12, 1)])
+def test_centre_just_inside_and_just_past_the_bound(sign, excess, added):
+    from bumtbf.measure.constraint import refined_table
+    centre = (0.5 * (KIT[1] + KIT[2]), 0.5 * (KIT[2] + KIT[3]))
+
+    def bump(x, y):
+        return excess if (x, y) == centre else 0.0
+
+    state, _, _ = counted(bump, sign)
+    axis_1, axis_2, values, found = refined_table(table_bench(), [state], 0.0, "bump")
+    assert found == added
+    if added:
+        # the two edge midpoints miss alike, so the related axis takes the point
+        assert (axis_1, axis_2) == (KIT, sorted(KIT + [centre[1]]))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_states_give_the_larger_entry_and_refine_on_it(order):
+    from bumtbf.measure.constraint import refined_table
+
+    def flat(x, y):
+        return 50e-12 + 0.01 * x
+
+    def bent(x, y):
+        return 300e-12 * math.sqrt(x / 2.5074e-9)
+
+    functions = [flat, bent] if order == 0 else [bent, flat]
+    states = [counted(function)[0] for function in functions]
+    axis_1, axis_2, values, added = refined_table(table_bench(), states, 100e-12, "states")
+    assert added > 0 and axis_2 == KIT
+    for i, x in enumerate(axis_1):
+        for j, y in enumerate(axis_2):
+            assert values[i, j] == max(flat(x, y), bent(x, y))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_composite_boundary_is_the_lowest_root(sign):
+    # a hold whose boundary is the lower of the pushout and disturbance roots
+    from bumtbf.measure.constraint import TableState
+    roots = [-30e-12, -42e-12]
+    state = TableState(None, lambda x, y: [lambda offset, root=root: root - offset
+                                           for root in roots], sign)
+    value = -min(roots) if sign < 0 else min(roots)
+    assert state.exceeds(0.0, 0.0, value - 0.5e-12)
+    assert not state.exceeds(0.0, 0.0, value + 0.5e-12)
+
+
+def test_table_that_still_misses_after_its_rounds_fails():
+    from bumtbf.measure.constraint import refined_table
+    bench = table_bench()
+    bench.settings["constraint"] = dict(SETTINGS, refine_rounds=0)
+    state, _, _ = counted(lambda x, y: 300e-12 * math.sqrt(x / 2.5074e-9))
+    with pytest.raises(MeasureError, match="still misses after 0 refinement rounds at 267.5 ps"):
+        refined_table(bench, [state], 100e-12, "sg13g2_dfrbp_1 D setup rise")
+
+
+def test_failed_search_off_the_grid_is_no_entry():
+    from bumtbf.measure.constraint import TableState, refined_table
+
+    def find(x, y, guess, width):
+        if width is not None:
+            raise SearchError("no bracket after 6 doublings")
+        return 300e-12 * math.sqrt(x / 2.5074e-9)
+
+    state = TableState(find, lambda x, y: [lambda offset: 1.0], 1)
+    with pytest.raises(SearchError, match="no bracket"):
+        refined_table(table_bench(), [state], 0.0, "failing")
+
+
+def test_guesses_off_the_grid_come_from_the_interpolation():
+    from bumtbf import table
+    from bumtbf.measure.constraint import TableState, refined_table
+    guesses = []
+
+    def bend(x, y):
+        return 300e-12 * math.sqrt(x / 2.5074e-9)
+
+    def find(x, y, guess, width):
+        guesses.append((x, y, guess, width))
+        return bend(x, y)
+
+    kit_table = [[bend(x, y) for y in KIT] for x in KIT]
+    state = TableState(find, lambda x, y: [lambda offset: bend(x, y) - offset], 1)
+    refined_table(table_bench(), [state], 100e-12, "bend")
+    first = [(x, y, guess) for x, y, guess, width in guesses[16:] if x < KIT[1]
+             and y in KIT]
+    assert first
+    for x, y, guess in first[:4]:
+        assert guess == pytest.approx(table.interpolate(KIT, KIT, kit_table, x, y), abs=1e-18)
+
+
+def test_each_state_runs_on_its_own_deck(monkeypatch, tmp_path):
+    # SCE of sg13g2_sdfrbpq_1 is searched at two side states, whose decks differ
+    from bumtbf.bench import Bench
+    from bumtbf.measure import capture, constraint
+    loaded = []
+    monkeypatch.setattr(capture, "load_deck", lambda bench: loaded.append(dict(bench.side)))
+
+    class Searches:
+        relaxed = {}
+
+        def __init__(self, bench, inverted=False):
+            self.side = dict(bench.side)
+            capture.load_deck(bench)
+
+        def on_own_deck(self):
+            assert loaded[-1] == self.side
+
+        def value(self, x, y):
+            bend = 300e-12 * math.sqrt(x / 2.5074e-9)
+            return bend + (10e-12 if self.side["D"] else 0.0)
+
+        def setup(self, edge, x, y, guess, width=None):
+            self.on_own_deck()
+            return self.value(x, y)
+
+        def criteria(self, kind, edge, x, y):
+            self.on_own_deck()
+
+            def criterion(offset):
+                self.on_own_deck()
+                return self.value(x, y) - offset
+            return [criterion]
+
+    monkeypatch.setattr(constraint, "ConstraintBench", Searches)
+    monkeypatch.setattr(constraint.logic, "launch_pins", lambda cell: ["SCE"])
+    bench = Bench.create("sg13g2_sdfrbpq_1", "typ", tmp_path)
+    result = constraint.run_part(bench, "setup", "rise")
+    arc, = result["arcs"]
+    assert arc["points_added"] > 0
+    assert len({json.dumps(side, sort_keys=True) for side in loaded}) == 2

@@ -184,11 +184,17 @@ def test_constraint_part_of_the_latch(monkeypatch, cell, corner, kind, edge):
         def __init__(self, bench):
             pass
 
-        def setup(self, edge, transition_data, transition_clock, guess):
+        def setup(self, edge, transition_data, transition_clock, guess, width=None):
             return 100e-12 + 0.1 * transition_data
 
-        def hold(self, edge, transition_data, transition_clock, guess):
+        def hold(self, edge, transition_data, transition_clock, guess, width=None):
             return -90e-12 - 0.1 * transition_data, 0.12
+
+        def criteria(self, kind, edge, transition_data, transition_clock):
+            boundary = self.setup(edge, transition_data, transition_clock, 0.0) \
+                if kind == "setup" else -self.hold(edge, transition_data, transition_clock,
+                                                   0.0)[0]
+            return [lambda offset: boundary - offset]
 
     monkeypatch.setattr(latch, "LatchConstraints", Searches)
     result = latch.run_part(latch_bench(cell, corner), kind, edge)

@@ -238,6 +238,24 @@ def test_constraint_arcs_keep_sign_and_have_no_sense(library):
     assert pulse.get_array("values").tolist() == [[0.13976, 0.936176, 2.1308, 4.12184]]
 
 
+def test_tables_of_one_arc_with_indices_of_their_own(tmp_path, header, corner, cell):
+    # the fall table gained a data transition at 267.5 ps that the rise table lacks
+    families = make_families()
+    setup = families["constraint"]["arcs"][0]
+    refined = sorted([*CONSTRAINED, 267.48e-12])
+    setup["indices"] = {"rise_constraint": [list(CONSTRAINED), list(CONSTRAINED)],
+                        "fall_constraint": [refined, list(CONSTRAINED)]}
+    setup["tables"]["fall_constraint"] = grid(lambda x, y: 120e-12 + 0.25 * x - 0.08 * y,
+                                              refined, CONSTRAINED)
+    path = write_library(tmp_path / "bumtbf_typ.lib", header, corner, [(cell, families)],
+                         generator=GENERATOR)
+    tables = kit.read_constraint_tables(path, CELL)[("setup_rising", "D", "CLK")]
+    assert len(tables["rise"][0]) == 4 and len(tables["fall"][0]) == 5
+    assert tables["fall"][0][1] == pytest.approx(267.48e-12)
+    assert tables["fall"][2][1][0] == pytest.approx(120e-12 + 0.25 * 267.48e-12 - 0.08 * 18.6e-12,
+                                                    rel=1e-5)
+
+
 def test_number_has_six_significant_digits():
     assert number(0.1234564) == "0.123456"
     assert number(0.1234566) == "0.123457"

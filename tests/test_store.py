@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from bumtbf import kit, store
+from bumtbf import kit, liberty, store
 
 from conftest import LAG, make_preset_results, metastability_family, rejected_edge
 
@@ -78,8 +78,12 @@ def test_changed_setting_redoes_only_its_family(tmp_path):
     assert changed(same, hashes(settings_path=settings)) == ["non_seq"]
     settings.write_text(text.replace("max_evaluations = 20", "max_evaluations = 21"))
     assert changed(same, hashes(settings_path=settings)) == ["pulse"]
-    settings.write_text(text.replace("refine_rounds = 5", "refine_rounds = 6"))
+    settings.write_text(text.replace("refine_rounds = 5\n\n[constraint]",
+                                     "refine_rounds = 6\n\n[constraint]"))
     assert changed(same, hashes(settings_path=settings)) == ["clear", "delay"]
+    settings.write_text(text.replace("refine_half_width_ps = 8.0", "refine_half_width_ps = 9.0"))
+    assert changed(same, hashes(settings_path=settings)) == sorted(
+        [*store.CONSTRAINT_PARTS, *store.RELEASES, "non_seq"])
     settings.write_text(text.replace("settle_ps = 1000.0", "settle_ps = 1001.0"))
     assert changed(same, hashes(settings_path=settings)) == sorted(store.FAMILIES)
 
@@ -409,9 +413,21 @@ def test_parts_merge_into_two_arcs(results):
     assert "fall_constraint" not in results["constraint_setup_rise"]["arcs"][0]["tables"]
 
 
-def test_parts_with_other_indices_fail(results):
-    results["constraint_hold_fall"]["arcs"][0]["index_2"][0] = 20e-12
-    with pytest.raises(store.StoreError, match="other index_2"):
+def test_parts_with_other_indices_keep_their_own(results):
+    fall = results["constraint_hold_fall"]["arcs"][0]
+    fall["index_2"] = [fall["index_2"][0], 100e-12, *fall["index_2"][1:]]
+    fall["tables"]["fall_constraint"] = [[row[0], row[0], *row[1:]]
+                                         for row in fall["tables"]["fall_constraint"]]
+    merged = store.merge_constraint({name: results[name] for name in store.CONSTRAINT_PARTS})
+    hold = merged["arcs"][1]
+    rise = results["constraint_hold_rise"]["arcs"][0]
+    assert liberty.table_index(hold, "fall_constraint") == [fall["index_1"], fall["index_2"]]
+    assert liberty.table_index(hold, "rise_constraint") == [rise["index_1"], rise["index_2"]]
+
+
+def test_parts_of_other_dimensions_fail(results):
+    del results["constraint_hold_fall"]["arcs"][0]["index_2"]
+    with pytest.raises(store.StoreError, match="other dimensions"):
         store.merge_constraint({name: results[name] for name in store.CONSTRAINT_PARTS})
 
 

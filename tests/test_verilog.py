@@ -233,6 +233,32 @@ def test_value_against_hand_interpolation(corner, header):
     assert "(posedge CLK => (Q +: D)) = (0.160, 0.180);" in lines
 
 
+def test_constraint_value_on_the_table_index_of_its_own(corner, header):
+    families = flip_flop_families()
+    setup = next(arc for arc in families["constraint"]["arcs"]
+                 if arc["timing_type"] == "setup_rising")
+    # the fall table gained 50 ps on the data axis and 200 ps on the clock axis, with
+    # corners that all differ around the specify point (100 ps, 100 ps)
+    index_1 = [18.6e-12, 50e-12, 516.36e-12, 1.263e-9, 2.5074e-9]
+    index_2 = [18.6e-12, 200e-12, 516.36e-12, 1.263e-9, 2.5074e-9]
+    rows = [[100e-12 + 1e-12 * i * i + 7e-12 * j for j in range(5)] for i in range(5)]
+    rows[1][1], rows[2][0], rows[2][1] = 150e-12, 170e-12, 230e-12
+    setup["indices"] = {"rise_constraint": [setup["index_1"], setup["index_2"]],
+                        "fall_constraint": [index_1, index_2]}
+    setup["tables"]["fall_constraint"] = rows
+
+    # x = 100 ps in [50, 516.36] ps: dx = 50 / 466.36 = 0.107213
+    # y = 100 ps in [18.6, 200] ps: dy = 81.4 / 181.4 = 0.448732
+    # (1 - dx)(1 - dy) rows[1][0] = 0.492165 * 101.0 = 49.7086
+    # (1 - dx) dy rows[1][1]      = 0.400622 * 150.0 = 60.0933
+    # dx (1 - dy) rows[2][0]      = 0.059103 * 170.0 = 10.0476
+    # dx dy rows[2][1]            = 0.048110 * 230.0 = 11.0653
+    # sum 130.9148 ps
+    value = table_value(setup, "fall_constraint", template_variables(header),
+                        Point(SPECIFY), "test")
+    assert abs(value - 130.9148e-12) < 0.01e-12
+
+
 # hand-made latch
 
 def latch_families():

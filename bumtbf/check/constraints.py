@@ -111,6 +111,22 @@ def widest_entry(rise, fall):
     return entry
 
 
+def common_grid(tables):
+    """The index points that the rise and fall tables of a setup or hold both hold, and the
+    two tables on them. The two data edges are refined apart, so each may hold points of its
+    own."""
+    (rise_1, rise_2, _), (fall_1, fall_2, _) = tables["rise"], tables["fall"]
+    axis_1 = [x for x in rise_1 if x in fall_1]
+    axis_2 = [y for y in rise_2 if y in fall_2]
+    if not axis_1 or not axis_2:
+        raise CheckError("the rise and fall tables share no index point")
+    common = {}
+    for edge, (index_1, index_2, rows) in tables.items():
+        common[edge] = [[rows[index_1.index(x)][index_2.index(y)] for y in axis_2]
+                        for x in axis_1]
+    return axis_1, axis_2, common
+
+
 def entries(fixed, table, widest=True):
     """Fixed entries of the settings, then, with widest, the entry where the table's rise and
     fall values differ most if it is not one of them.
@@ -305,14 +321,20 @@ def plan(cell, written, expected, check):
         kind = kind_of(timing_type)
         tables = written[(timing_type, pin, related_pin)]
         if kind in ("setup", "hold"):
-            if tables["rise"][:2] != tables["fall"][:2]:
-                raise CheckError(f"{cell.name} {timing_type}: rise and fall tables have other "
-                                 f"indices")
-            widest = entries(check["entries"], {edge: table[2] for edge, table in tables.items()})
+            try:
+                axis_1, axis_2, common = common_grid(tables)
+            except CheckError as error:
+                raise CheckError(f"{cell.name} {timing_type}: {error}") from None
+            i, j = widest_entry(common["rise"], common["fall"])
+            widest = (axis_1[i], axis_2[j])
 
         for edge, (index_1, index_2, rows) in tables.items():
             if kind in ("setup", "hold"):
-                group, chosen = ("data", pin), widest
+                group = ("data", pin)
+                chosen = entries(check["entries"], {edge: rows}, False)
+                at = (index_1.index(widest[0]), index_2.index(widest[1]))
+                if at not in chosen:
+                    chosen.append(at)
             elif kind == "min_pulse_width":
                 group, chosen = "pulse", entries(check["pulse_entries"], {edge: rows}, False)
             elif kind.startswith("non_seq_"):

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import kit, logic
+from .. import kit, logic, table
 from . import capture, clear
 from .waveform import MeasureError
 
@@ -146,11 +146,18 @@ class ConstraintBench:
             return -(run.peak(levels[1]) - limit)
         return criterion
 
-    def setup(self, edge, transition_data, transition_clock, guess):
-        return search(self.pushout("setup", edge, transition_data, transition_clock), guess,
-                      self.settings)
+    def criteria(self, kind, edge, transition_data, transition_clock):
+        """The criteria whose lowest root is the boundary offset."""
+        if kind == "setup":
+            return [self.pushout("setup", edge, transition_data, transition_clock)]
+        return [self.pushout("hold", edge, transition_data, transition_clock),
+                self.disturbance(edge, transition_data, transition_clock)]
 
-    def hold(self, edge, transition_data, transition_clock, guess):
+    def setup(self, edge, transition_data, transition_clock, guess, width=None):
+        return search(self.pushout("setup", edge, transition_data, transition_clock), guess,
+                      self.settings, width)
+
+    def hold(self, edge, transition_data, transition_clock, guess, width=None):
         """Hold time and the disturbance of the kept output at it.
 
         The pushout boundary (output starting opposite to the kept value) is searched first.
@@ -158,11 +165,11 @@ class ConstraintBench:
         not, the disturbance boundary is searched and the stricter of the two is published.
         """
         boundary = search(self.pushout("hold", edge, transition_data, transition_clock),
-                          -guess, self.settings)
+                          -guess, self.settings, width)
         disturbance = self.disturbance(edge, transition_data, transition_clock)
         margin = disturbance(boundary)
         if margin <= 0:
-            boundary = min(boundary, search(disturbance, boundary, self.settings))
+            boundary = min(boundary, search(disturbance, boundary, self.settings, width))
         return -boundary, self.settings["disturbance"] * self.bench.vdd - margin
 
 
@@ -244,14 +251,14 @@ class ReleaseBench:
             return 1.0 if run.peak(self.kept) <= limit else -1.0
         return criterion
 
-    def recovery(self, transition_release, transition_clock, guess):
+    def recovery(self, transition_release, transition_clock, guess, width=None):
         return search(self.recovery_criterion(transition_release, transition_clock), guess,
-                      self.settings)
+                      self.settings, width)
 
-    def removal(self, transition_release, transition_clock, guess):
+    def removal(self, transition_release, transition_clock, guess, width=None):
         """Removal, -(boundary offset)."""
         return -search(self.removal_criterion(transition_release, transition_clock), -guess,
-                       self.settings)
+                       self.settings, width)
 
 
 def predict(values, i, j, first):
@@ -267,61 +274,190 @@ def predict(values, i, j, first):
     return first
 
 
-def search_table(bench, kind, edge, searches):
-    """Setup or hold of one data edge on the kit's constraint index, each entry's guess
-    predicted from the entries already found, with the hold disturbance at each entry."""
-    settings = bench.settings["constraint"]
-    index_1, index_2 = kit.index_values(bench.header, settings["template"])
+class TableState:
+    """One state of a constraint table: find(x, y, guess, width) searches the entry at
+    constrained transition x and related transition y, and criteria(x, y) gives the criteria
+    whose lowest root is the boundary offset there. sign is +1 where the entry is the boundary
+    (setup, recovery) and -1 where it is its negation (hold, removal)."""
 
-    values = np.full((len(index_1), len(index_2)), np.nan)
-    disturbance = []
-    for i, transition_data in enumerate(index_1):
-        for j, transition_clock in enumerate(index_2):
-            if kind == "setup":
-                values[i, j] = searches.setup(edge, transition_data, transition_clock,
-                                              predict(values, i, j, 100e-12))
-            else:
-                values[i, j], peak = searches.hold(edge, transition_data, transition_clock,
-                                                   predict(values, i, j, 0.0))
-                disturbance.append([i, j, peak])
-    return index_1, index_2, values, disturbance
+    def __init__(self, find, criteria, sign):
+        self.find, self.criteria, self.sign = find, criteria, sign
+
+    def exceeds(self, x, y, value):
+        """Whether the entry at (x, y) is larger than value, from one run of each criterion
+        at most."""
+        offset = self.sign * value
+        criteria = self.criteria(x, y)
+        if self.sign > 0:
+            return all(criterion(offset) > 0 for criterion in criteria)
+        return any(criterion(offset) <= 0 for criterion in criteria)
+
+
+def refine_bound(settings, value):
+    return max(settings["refine_error_pct"] / 100 * abs(value),
+               settings["refine_error_ps"] * 1e-12)
+
+
+def refined_table(bench, states, first, what):
+    """A constraint table on the kit's index, with index points added where bilinear
+    interpolation misses the cell at the centre of a grid cell.
+
+    The table takes the largest entry over the states. The kit's grid is searched first,
+    each guess predicted from the entries already found. Each centre is then run just inside
+    and just outside the bound around its interpolated value, which tells whether the entry
+    lies within it. Where it does not, the midpoints of the cell's lower edges along each axis
+    are searched, and the midpoint of the axis that misses more is added, as in the delay
+    tables. Added rows and columns are searched from their interpolated values.
+    """
+    settings = bench.settings["constraint"]
+    axis_1, axis_2 = (list(axis) for axis in kit.index_values(bench.header,
+                                                              settings["template"]))
+    narrow = settings["refine_half_width_ps"] * 1e-12
+    found = [{} for _ in states]
+
+    def tables(index_1, index_2):
+        return [np.array([[values[(x, y)] for y in index_2] for x in index_1])
+                for values in found]
+
+    # entries off the kit's grid, each state guessed from its own table
+    def entry(x, y, index_1, index_2, previous):
+        for number, state in enumerate(states):
+            if (x, y) not in found[number]:
+                guess = table.interpolate(index_1, index_2, previous[number].tolist(), x, y)
+                found[number][(x, y)] = state.find(x, y, guess, narrow)
+        return max(values[(x, y)] for values in found)
+
+    # the kit's grid
+    for number, state in enumerate(states):
+        values = np.full((len(axis_1), len(axis_2)), np.nan)
+        for i, x in enumerate(axis_1):
+            for j, y in enumerate(axis_2):
+                values[i, j] = state.find(x, y, predict(values, i, j, first), None)
+                found[number][(x, y)] = values[i, j]
+
+    added = 0
+    for round_number in range(settings["refine_rounds"] + 1):
+        previous = tables(axis_1, axis_2)
+        combined = np.maximum.reduce(previous)
+        new_1, new_2, misses = set(), set(), []
+
+        # cell centres against the interpolation
+        for i in range(len(axis_1) - 1):
+            for j in range(len(axis_2) - 1):
+                x = 0.5 * (axis_1[i] + axis_1[i + 1])
+                y = 0.5 * (axis_2[j] + axis_2[j + 1])
+                expected = table.interpolate(axis_1, axis_2, combined.tolist(), x, y)
+                bound = refine_bound(settings, expected)
+                if any(state.exceeds(x, y, expected + bound) for state in states):
+                    side = "above"
+                elif not any(state.exceeds(x, y, expected - bound) for state in states):
+                    side = "below"
+                else:
+                    continue
+                misses.append(f"{x * 1e12:.1f} ps, {y * 1e12:.1f} ps: {side} "
+                              f"{expected * 1e12:.2f} +/- {bound * 1e12:.2f} ps")
+
+                # axis that misses more
+                along_1 = entry(x, axis_2[j], axis_1, axis_2, previous)
+                along_2 = entry(axis_1[i], y, axis_1, axis_2, previous)
+                miss_1 = abs(along_1 - 0.5 * (combined[i, j] + combined[i + 1, j]))
+                miss_2 = abs(along_2 - 0.5 * (combined[i, j] + combined[i, j + 1]))
+                if miss_1 > miss_2:
+                    new_1.add(x)
+                else:
+                    new_2.add(y)
+
+        if not new_1 and not new_2:
+            return axis_1, axis_2, combined, added
+        if round_number == settings["refine_rounds"]:
+            break
+
+        # added rows and columns
+        index_1, index_2 = axis_1, axis_2
+        axis_1, axis_2 = sorted(set(axis_1) | new_1), sorted(set(axis_2) | new_2)
+        for x in axis_1:
+            for y in axis_2:
+                entry(x, y, index_1, index_2, previous)
+        added += len(new_1) + len(new_2)
+    raise MeasureError(f"{what}: table still misses after {settings['refine_rounds']} "
+                       f"refinement rounds at " + "; ".join(misses))
+
+
+def part_state(searches, kind, edge, peaks, key=()):
+    """One state of a setup or hold table, recording the hold disturbance at each entry."""
+    def find(x, y, guess, width):
+        if kind == "setup":
+            return searches.setup(edge, x, y, guess, width)
+        value, peaks[(*key, x, y)] = searches.hold(edge, x, y, guess, width)
+        return value
+
+    return TableState(find, lambda x, y: searches.criteria(kind, edge, x, y),
+                      1 if kind == "setup" else -1)
 
 
 def run_part(bench, kind, edge):
     """One part of the family: setup or hold for one edge of each input that can set the
-    next state (D, and SCD and SCE of a scan cell), each at its own side states."""
+    next state (D, and SCD and SCE of a scan cell), each at its own side states and the
+    table taking the stricter entry over them."""
     settings = bench.settings["constraint"]
     cell = bench.cell
     result = {"arcs": [], "relaxed_delay": []}
     if kind == "hold":
         result["hold_disturbance"] = []
     for pin in logic.launch_pins(cell):
-        # stricter entry over sensitising states
-        tables = []
-        for number, (side, inverted) in enumerate(sensitising_states(cell, pin)):
-            through = replace(bench.through(pin), side=side)
-            searches = ConstraintBench(through, inverted)
-            index_1, index_2, values, disturbance = search_table(through, kind, edge, searches)
-            tables.append(values)
+        states = [(replace(bench.through(pin), side=side), inverted)
+                  for side, inverted in sensitising_states(cell, pin)]
+        searches = [ConstraintBench(through, inverted) for through, inverted in states]
+
+        # the states' decks differ in their side sources, so a state's deck is loaded again
+        # whenever the refinement turns to it
+        loaded = [len(states) - 1]
+        peaks = {}
+
+        def loading(number, function):
+            def run(*arguments):
+                if loaded[0] != number:
+                    capture.load_deck(states[number][0])
+                    loaded[0] = number
+                return function(*arguments)
+            return run
+
+        # a criterion runs the relaxed capture when it is made, so making it loads the deck
+        # too
+        table_states = []
+        for number, state in enumerate(searches):
+            plain = part_state(state, kind, edge, peaks, (number,))
+            table_states.append(TableState(
+                loading(number, plain.find),
+                lambda x, y, plain=plain, number=number: [
+                    loading(number, criterion)
+                    for criterion in loading(number, plain.criteria)(x, y)],
+                plain.sign))
+
+        axis_1, axis_2, values, added = refined_table(
+            bench, table_states, 100e-12 if kind == "setup" else 0.0,
+            f"{cell.name} {pin} {kind} {edge}")
+        for number, state in enumerate(searches):
             result["relaxed_delay"] += [[pin, number, *key, value]
-                                        for key, value in searches.relaxed.items()]
-            if kind == "hold":
-                result["hold_disturbance"] += [[pin, number, *entry] for entry in disturbance]
+                                        for key, value in state.relaxed.items()]
+        if kind == "hold":
+            result["hold_disturbance"] += [[pin, number, x, y, peak]
+                                           for (number, x, y), peak in peaks.items()
+                                           if x in axis_1 and y in axis_2]
         result["arcs"].append({
             "pin": pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
-            "template": settings["template"], "index_1": index_1, "index_2": index_2,
-            "tables": {f"{edge}_constraint": np.maximum.reduce(tables).tolist()}})
+            "template": settings["template"], "index_1": axis_1, "index_2": axis_2,
+            "points_added": added, "tables": {f"{edge}_constraint": values.tolist()}})
     return result
 
 
 def run_release(bench, kind):
     """Recovery or removal of every clear and preset pin against the capturing clock edge,
-    on the kit's index (release transition by clock transition)."""
+    on the kit's index (release transition by clock transition), refined."""
     settings = bench.settings["constraint"]
     cell = bench.cell
     if cell.kind != "ff":
         raise MeasureError(f"{cell.name}: {kind} is built for flip-flops only")
-    index_1, index_2 = kit.index_values(bench.header, settings["template"])
     pins = clear.asynchronous_pins(cell)
     if not pins:
         raise MeasureError(f"{cell.name} has no clear or preset pin")
@@ -330,19 +466,25 @@ def run_release(bench, kind):
     for key, pin, active in pins:
         searches = ReleaseBench(bench, key, pin, active)
         measure = searches.recovery if kind == "recovery" else searches.removal
-        values = np.full((len(index_1), len(index_2)), np.nan)
-        for i, transition_release in enumerate(index_1):
-            for j, transition_clock in enumerate(index_2):
-                guess = predict(values, i, j, 100e-12 if kind == "recovery" else 0.0)
-                try:
-                    values[i, j] = measure(transition_release, transition_clock, guess)
-                except SearchError as error:
-                    raise SearchError(f"{cell.name} {pin} {kind} at {transition_release * 1e12:.1f}"
-                                      f" ps, clock {transition_clock * 1e12:.1f} ps: "
-                                      f"{error}") from None
+        what = f"{cell.name} {pin} {kind}"
+
+        criterion = searches.recovery_criterion if kind == "recovery" \
+            else searches.removal_criterion
+
+        def find(x, y, guess, width, measure=measure, what=what):
+            try:
+                return measure(x, y, guess, width)
+            except SearchError as error:
+                raise SearchError(f"{what} at {x * 1e12:.1f} ps, clock {y * 1e12:.1f} ps: "
+                                  f"{error}") from None
+
+        state = TableState(find, lambda x, y, criterion=criterion: [criterion(x, y)],
+                           1 if kind == "recovery" else -1)
+        axis_1, axis_2, values, added = refined_table(
+            bench, [state], 100e-12 if kind == "recovery" else 0.0, what)
         edge = "fall" if active else "rise"
         arcs.append({"pin": pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_rising",
-                     "template": settings["template"], "index_1": index_1, "index_2": index_2,
-                     "tables": {f"{edge}_constraint": values.tolist()}})
+                     "template": settings["template"], "index_1": axis_1, "index_2": axis_2,
+                     "points_added": added, "tables": {f"{edge}_constraint": values.tolist()}})
         relaxed += [[pin, transition, value] for transition, value in searches.relaxed.items()]
     return {"arcs": arcs, "relaxed_delay": relaxed}

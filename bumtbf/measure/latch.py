@@ -142,6 +142,13 @@ class LatchConstraints(constraint.ConstraintBench):
             return -math.log(run.peak(levels[1]) / limit)
         return criterion
 
+    def criteria(self, kind, edge_name, transition_data, transition_clock):
+        """The criteria whose lowest root is the boundary offset."""
+        if kind == "setup":
+            return [self.data_pushout(edge_name, transition_data, transition_clock)]
+        return [self.disturbance(edge_name, transition_data, transition_clock, history)
+                for history in HISTORIES]
+
     def setup(self, edge_name, transition_data, transition_clock, guess, width=None):
         return constraint.search(self.data_pushout(edge_name, transition_data, transition_clock),
                                  guess, self.settings, width)
@@ -167,21 +174,23 @@ class LatchConstraints(constraint.ConstraintBench):
 
 
 def run_part(bench, kind, edge_name):
-    """One part of the constraint family at the closing edge, on the kit's index."""
+    """One part of the constraint family at the closing edge, on the kit's index, refined."""
     settings = bench.settings["constraint"]
     searches = LatchConstraints(bench)
     cell = bench.cell
-    index_1, index_2, values, disturbance = constraint.search_table(bench, kind, edge_name,
-                                                                    searches)
+    peaks = {}
+    axis_1, axis_2, values, added = constraint.refined_table(
+        bench, [constraint.part_state(searches, kind, edge_name, peaks)],
+        100e-12 if kind == "setup" else 0.0, f"{cell.name} {cell.data_pin} {kind} {edge_name}")
 
     arc = {"pin": cell.data_pin, "related_pin": cell.clock_pin, "timing_type": f"{kind}_falling",
-           "template": settings["template"], "index_1": index_1, "index_2": index_2,
-           "tables": {f"{edge_name}_constraint": values.tolist()}}
+           "template": settings["template"], "index_1": axis_1, "index_2": axis_2,
+           "points_added": added, "tables": {f"{edge_name}_constraint": values.tolist()}}
     result = {"arcs": [arc]}
     if kind == "setup":
         result["transparent_delay"] = [[*key, value]
                                        for key, value in searches.transparent.items()]
     else:
-        result["hold_disturbance"] = disturbance
+        result["hold_disturbance"] = [[x, y, peak] for (x, y), peak in peaks.items()
+                                      if x in axis_1 and y in axis_2]
     return result
-
