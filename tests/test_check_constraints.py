@@ -12,7 +12,8 @@ import pytest
 
 from bumtbf import kit
 from bumtbf.check import constraints
-from bumtbf.check.constraints import CheckError, bisect, entries, judge, pulse_width, widest_entry
+from bumtbf.check.constraints import (CheckError, bisect, common_grid, entries, judge, pulse_width,
+                                     widest_entry)
 from bumtbf.liberty import write_library
 from bumtbf.measure.pulse import pulses
 from conftest import make_results
@@ -148,6 +149,27 @@ def test_entries_add_widest_once():
         entries([[2, 0]], table)
 
 
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_common_grid_of_tables_refined_apart(first, second):
+    # the first edge gained a row at 2 and a column at 15, the second a column at 25
+    tables = {first: ([1.0, 2.0, 3.0], [10.0, 15.0, 20.0, 30.0],
+                      [[1.0, 9.0, 2.0, 3.0], [4.0, 9.0, 5.0, 6.0], [7.0, 9.0, 8.0, 9.0]]),
+              second: ([1.0, 3.0], [10.0, 20.0, 25.0, 30.0],
+                       [[1.0, 2.0, 9.0, 3.0], [7.0, 8.0, 9.0, 12.0]])}
+    axis_1, axis_2, common = common_grid(tables)
+    assert (axis_1, axis_2) == ([1.0, 3.0], [10.0, 20.0, 30.0])
+    assert common[first] == [[1.0, 2.0, 3.0], [7.0, 8.0, 9.0]]
+    assert common[second] == [[1.0, 2.0, 3.0], [7.0, 8.0, 12.0]]
+    assert widest_entry(common["rise"], common["fall"]) == (1, 2)
+
+
+def test_tables_without_a_common_point_fail():
+    tables = {"rise": ([1.0, 2.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]]),
+              "fall": ([1.5, 2.5], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]])}
+    with pytest.raises(CheckError, match="share no index point"):
+        common_grid(tables)
+
+
 def test_fixed_entries_alone_for_one_table():
     assert entries([[0, 0], [1, 2]], {"rise": [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]},
                    widest=False) == [(0, 0), (1, 2)]
@@ -244,16 +266,19 @@ class FakeSearches:
 
 
 class FakeLatch:
-    """Criteria with the signs of LatchConstraints; it has no clock-to-Q pushout."""
+    """Criteria with the signs of LatchConstraints; it has no clock-to-Q pushout, and its
+    disturbance boundary may differ with the value stored at the previous closing edge."""
 
-    def __init__(self, setup, disturbance):
-        self.setup, self.hold = setup, disturbance
+    def __init__(self, setup, disturbance, opposite=None):
+        self.setup = setup
+        self.holds = {"same": disturbance,
+                      "opposite": disturbance if opposite is None else opposite}
 
     def data_pushout(self, edge, transition_data, transition_clock):
         return lambda offset: self.setup - offset
 
-    def disturbance(self, edge, transition_data, transition_clock):
-        return lambda offset: self.hold - offset
+    def disturbance(self, edge, transition_data, transition_clock, history="same"):
+        return lambda offset: self.holds[history] - offset
 
 
 class FakeRelease:
@@ -289,6 +314,14 @@ def test_setup_measured_from_published():
     searches = FakeSearches(137e-12, 0.0, 0.0)
     measured = constraints.measure(searches, "setup", "rise", 0.0, 0.0, 100e-12, TOLERANCE)
     assert abs(measured - 137e-12) <= 0.025e-12
+
+
+@pytest.mark.parametrize("same, opposite", [(-12e-12, -5e-12), (-5e-12, -12e-12)])
+def test_latch_hold_takes_the_stricter_stored_value(same, opposite):
+    searches = FakeLatch(84e-12, same, opposite)
+    measured = constraints.measure(searches, "hold", "fall", 0.0, 0.0, 0.0, TOLERANCE,
+                                   latch=True)
+    assert abs(measured - 12e-12) <= 0.025e-12
 
 
 @pytest.mark.parametrize("kind, expected", [("setup", 84e-12), ("hold", 12e-12)])
@@ -481,7 +514,7 @@ class Truth:
             def data_pushout(self, edge, transition_data, transition_clock):
                 return self.pushout("setup", edge, transition_data, transition_clock)
 
-            def disturbance(self, edge, transition_data, transition_clock):
+            def disturbance(self, edge, transition_data, transition_clock, history="same"):
                 if cell.kind == "latch":
                     return self.pushout("hold", edge, transition_data, transition_clock)
                 value = truth.disturbance(cell.data_pin, edge, (transition_data, transition_clock))

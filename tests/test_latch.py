@@ -184,11 +184,17 @@ def test_constraint_part_of_the_latch(monkeypatch, cell, corner, kind, edge):
         def __init__(self, bench):
             pass
 
-        def setup(self, edge, transition_data, transition_clock, guess):
+        def setup(self, edge, transition_data, transition_clock, guess, width=None):
             return 100e-12 + 0.1 * transition_data
 
-        def hold(self, edge, transition_data, transition_clock, guess):
+        def hold(self, edge, transition_data, transition_clock, guess, width=None):
             return -90e-12 - 0.1 * transition_data, 0.12
+
+        def criteria(self, kind, edge, transition_data, transition_clock):
+            boundary = self.setup(edge, transition_data, transition_clock, 0.0) \
+                if kind == "setup" else -self.hold(edge, transition_data, transition_clock,
+                                                   0.0)[0]
+            return [lambda offset: boundary - offset]
 
     monkeypatch.setattr(latch, "LatchConstraints", Searches)
     result = latch.run_part(latch_bench(cell, corner), kind, edge)
@@ -197,6 +203,25 @@ def test_constraint_part_of_the_latch(monkeypatch, cell, corner, kind, edge):
                                                                      f"{kind}_falling")
     assert set(arc["tables"]) == {f"{edge}_constraint"}
     store.check_result(f"constraint_{kind}_{edge}", result)
+
+
+@pytest.mark.parametrize("same, opposite", [(-40e-12, -30e-12), (-30e-12, -40e-12)])
+def test_latch_hold_takes_the_stricter_stored_value(same, opposite):
+    searches = object.__new__(latch.LatchConstraints)
+    searches.settings = kit.load_settings()["constraint"]
+    searches.bench = SimpleNamespace(vdd=1.2)
+    boundaries = {"same": same, "opposite": opposite}
+    histories = []
+
+    def disturbance(edge, transition_data, transition_clock, history="same"):
+        histories.append(history)
+        return lambda offset: (boundaries[history] - offset) * 1e10
+
+    searches.disturbance = disturbance
+    hold, peak = searches.hold("fall", 18.6e-12, 18.6e-12, 0.0)
+    assert hold == pytest.approx(40e-12, abs=0.1e-12)
+    assert peak == pytest.approx(0.12, rel=1e-2)
+    assert sorted(histories) == ["opposite", "same"]
 
 
 def test_workers_time_a_latch_at_its_enable(monkeypatch, cell):
