@@ -65,18 +65,44 @@ def _slope_run(slopes, tolerance):
     return bool(np.all(slopes > 0) and np.all(np.abs(slopes - median) <= tolerance * median))
 
 
-def log_region(distances, times, settings):
+def following(times, outputs, settings):
+    """Whether the output's own crossing of each run lies within the unseen bound of the run's
+    resolution time. A run whose output makes no crossing (None) does not follow."""
+    t = np.asarray(times, dtype=float)
+    if t.ndim != 1 or len(outputs) != len(t):
+        raise FitError(f"{len(t)} resolution times against {len(outputs)} output crossings")
+    found = np.array([value is not None for value in outputs], dtype=bool)
+    for value in outputs:
+        if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                  or not math.isfinite(value) or value <= 0):
+            raise FitError(f"output crossing {value!r} is not a positive finite time")
+    crossing = np.array([value if value is not None else 1.0 for value in outputs], dtype=float)
+    error = np.abs(crossing - t)
+    within = np.asarray(unseen_within(error, error / crossing, settings), dtype=bool)
+    return found & within
+
+
+def log_region(distances, times, outputs, settings):
     """The log region of one side: offsets and resolution times, deepest last.
 
-    Of the runs of consecutive points that meet both rules (every slope within the tolerance
-    of the run's median, tau of its halves in agreement), the one with the largest tau is
-    taken, ties going to the longer and then the deeper run.
+    Only runs whose output crosses within the unseen bound of their resolution time can lie
+    in a region. Of the runs of consecutive such points that meet both rules (every slope
+    within the tolerance of the run's median, tau of its halves in agreement), the one with the
+    largest tau is taken, ties going to the longer and then the deeper run.
     """
     d, t = _side(distances, times, 2)
+    try:
+        outputs = list(outputs)
+    except TypeError:
+        raise FitError(f"output crossings {outputs!r} are not a list") from None
+    if len(outputs) != len(d):
+        raise FitError(f"{len(d)} offsets against {len(outputs)} output crossings")
     order = np.argsort(-d)
     d, t = d[order], t[order]
+    outputs = [outputs[index] for index in order]
     if np.any(np.diff(d) == 0):
         raise FitError("an offset appears twice")
+    follows = following(t, outputs, settings)
 
     slopes = np.diff(t) / np.diff(-np.log(d))
     tolerance = settings["region_slope_tolerance"]
@@ -87,7 +113,11 @@ def log_region(distances, times, settings):
     candidates = []
     longest = None
     for start in range(len(d) - 1):
+        if not follows[start]:
+            continue
         for stop in range(start + 2, len(d) + 1):
+            if not follows[stop - 1]:
+                break
             if not _slope_run(slopes[start:stop - 1], tolerance):
                 continue
             if longest is None or stop - start > longest[1] - longest[0]:
@@ -100,16 +130,45 @@ def log_region(distances, times, settings):
                 candidates.append((tau, stop - start, stop, start))
 
     if not candidates:
-        raise FitError(_no_region(d, t, longest, settings))
+        raise FitError(_no_region(d, t, outputs, follows, longest, settings))
     largest = max(tau for tau, *_ in candidates)
     tied = [entry for entry in candidates if entry[0] >= largest * (1 - TIE)]
     _, count, stop, start = max(tied, key=lambda entry: (entry[1], entry[2]))
     return d[start:stop], t[start:stop]
 
 
-def _no_region(d, t, longest, settings):
-    count = 0 if longest is None else longest[1] - longest[0]
+def _following_run(follows):
+    """Start and stop of the longest run of consecutive following points, the deeper of two
+    equal ones."""
+    best, start = (0, 0), None
+    for index, value in enumerate(list(follows) + [False]):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            if index - start >= best[1] - best[0]:
+                best = (start, index)
+            start = None
+    return best
+
+
+def _no_region(d, t, outputs, follows, longest, settings):
     minimum = settings["region_min_points"]
+    start, stop = _following_run(follows)
+    if stop - start < minimum:
+        missing = sum(value is None for value in outputs)
+        errors = [(abs(value - time), abs(value - time) / value)
+                  for value, time in zip(outputs, t) if value is not None]
+        where = f" ({d[start]:.3g} to {d[stop - 1]:.3g} s)" if stop > start else ""
+        text = (f"the output crosses within {settings['unseen_error_pct']:g} percent or "
+                f"{settings['unseen_error_ps']:g} ps of t_master plus the lag at "
+                f"{stop - start} consecutive points{where}, at least {minimum} needed; "
+                f"it makes no crossing at {missing} of {len(outputs)} points")
+        if errors:
+            text += (f" and misses by up to {max(error for error, _ in errors) * 1e12:.2f} ps "
+                     f"or {max(share for _, share in errors) * 100:.2f} percent where it "
+                     f"crosses")
+        return text
+    count = 0 if longest is None else longest[1] - longest[0]
     if count < minimum:
         return f"log region holds {count} points, at least {minimum} needed"
     start, stop = longest
@@ -122,8 +181,8 @@ def _no_region(d, t, longest, settings):
             f"{settings['half_agreement']:.0%}; no shorter run agrees")
 
 
-def fit_side(distances, times, settings):
-    d, t = log_region(distances, times, settings)
+def fit_side(distances, times, outputs, settings):
+    d, t = log_region(distances, times, outputs, settings)
     a, tau = _line(d, t)
     tau_upper, tau_lower = _halves(d, t)
     residual = np.abs(t - (a - tau * np.log(d)))

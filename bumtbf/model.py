@@ -89,6 +89,39 @@ def _not_positive(where, name, value):
     return f"{where}: {name} is {value!r}, not a positive number"
 
 
+def _whole(value):
+    return not isinstance(value, bool) and isinstance(value, int) and value >= 0
+
+
+def _worst(error, relative):
+    """Worst error and share as a miss gives them, a figure that is no number as it stands."""
+    texts = []
+    for value, unit, name in ((error, PICOSECOND, "ps"), (relative, 0.01, "percent")):
+        number = finite(value)
+        texts.append(f"{value!r} {name}" if number is None else f"{number / unit:.2f} {name}")
+    return " or ".join(texts)
+
+
+def _output_misses(where, unseen, limits):
+    """Misses of the output's own last crossing at the unseen points, where a point without
+    a crossing misses whatever the others give."""
+    missing, offsets = unseen.get("output_missing"), unseen.get("offsets")
+    error, relative = unseen.get("output_error"), unseen.get("output_error_relative")
+    if not (_whole(missing) and _whole(offsets) and 0 < offsets and missing <= offsets):
+        return [f"{where}: unseen points give {missing!r} without an output crossing of "
+                f"{offsets!r}, not a count of points"]
+    if missing:
+        text = f"{where}: the output makes no crossing at {missing} of {offsets} unseen points"
+        if missing < offsets:
+            text += f" and misses the fit by up to {_worst(error, relative)} where it crosses"
+        return [text]
+    if finite(error) is None or finite(relative) is None \
+            or not fit.unseen_within(error, relative, limits):
+        return [f"{where}: the output's last crossing missed the fit at the unseen points by "
+                f"up to {_worst(error, relative)}"]
+    return []
+
+
 def _edge_misses(where, edge, tau_balance, limits):
     if edge["rejected"] is not None:
         return [f"{where}: fit rejected: {_one_line(edge['rejected'])}"]
@@ -109,6 +142,9 @@ def _edge_misses(where, edge, tau_balance, limits):
         misses.append(f"{where}: unseen points missed the fit by up to "
                       f"{unseen['error'] / PICOSECOND:.2f} ps or "
                       f"{unseen['error_relative'] * 100:.2f} percent")
+
+    # the output's own crossing at the same points
+    misses += _output_misses(where, unseen, limits)
 
     # the output's own crossing at the deepest runs
     check = edge["q_check"]

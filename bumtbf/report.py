@@ -6,9 +6,10 @@ from .model import EDGES, PICOSECOND, judge, positive
 
 COLUMNS = ("cell", "edge", "delta0_ps", "failing_side", "lag_ps", "bound_ps", "tau_ps",
            "window_ps", "tcq0_ps", "min_offset_s", "max_offset_s", "points", "unseen_error_ps",
-           "unseen_error_pct", "q_check_error_ps", "q_check_error_pct", "balance_tau_ps",
-           "tau_difference_pct", "window_check_tau_ps", "window_check_window_ps",
-           "cell_tau_ps", "cell_window_ps", "status")
+           "unseen_error_pct", "unseen_q_error_ps", "unseen_q_error_pct", "unseen_q_missing",
+           "q_check_error_ps", "q_check_error_pct", "balance_tau_ps", "tau_difference_pct",
+           "window_check_tau_ps", "window_check_window_ps", "cell_tau_ps", "cell_window_ps",
+           "status")
 
 NOTES = (
     "times in ps and offsets from delta0 in s as the names say",
@@ -16,7 +17,11 @@ NOTES = (
     "lag_ps: the output's crossing less the master pair's on the failing side, added to t_master",
     "bound_ps: latest output crossing of a side that does not fail",
     "points: fitted points of the edge's steepest side",
-    "unseen_error_pct and q_check_error_pct: of the resolution time at the point",
+    "unseen_q_error_ps: Q's own last crossing at the unseen points against the law, of the "
+    "points where Q crosses",
+    "unseen_q_missing: unseen points without a Q crossing, of all unseen points",
+    "unseen_error_pct, unseen_q_error_pct and q_check_error_pct: of the measured time at the "
+    "point",
     "tau_difference_pct: (tau - balance tau) / balance tau",
     "window checks are judged against tau_ps and window_ps of their own edge",
     "status: ok or why the cell has no metastability model (commas written as semicolons)",
@@ -57,6 +62,9 @@ def _figures(edge, tau_balance, cell_figures):
         str(edge["sides"][edge["side"]]["fit"]["points"]),
         _text(unseen["error"], ".2f", ps),
         _text(unseen["error_relative"], ".2f", 100),
+        _text(unseen["output_error"], ".2f", ps),
+        _text(unseen["output_error_relative"], ".2f", 100),
+        f"{unseen['output_missing']} of {unseen['offsets']}",
         _text(deepest["error"], ".2f", ps),
         _text(deepest["error_relative"], ".2f", 100),
         _text(tau_balance, ".2f", ps),

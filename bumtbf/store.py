@@ -296,6 +296,14 @@ def _count(value):
     return not isinstance(value, bool) and isinstance(value, int) and value > 0
 
 
+def _tally(value):
+    return not isinstance(value, bool) and isinstance(value, int) and value >= 0
+
+
+def _nothing(value):
+    return value is None
+
+
 def _reason(value):
     return value is None or (isinstance(value, str) and bool(value))
 
@@ -311,7 +319,8 @@ def _boolean(value):
 # figure tests by the words that name them in a refusal
 KINDS = {_number: "a number", _finite: "a finite number", _positive: "a positive number",
          _not_negative: "a finite number of zero or more",
-         _count: "a count", _reason: "a reason or null", _name: "a name",
+         _count: "a count", _tally: "a count of zero or more", _nothing: "null",
+         _reason: "a reason or null", _name: "a name",
          _boolean: "a boolean"}
 
 
@@ -380,6 +389,16 @@ def _check_edge(edge, where, tcq0):
         found = _group(edge, group, where)
         for key in ("error", "error_relative"):
             _figure(found, key, _not_negative, where, group)
+
+    # the output's own crossing at the unseen points, with no figure where it never crosses
+    unseen = edge["unseen"]
+    offsets = _figure(unseen, "offsets", _count, where, "unseen")
+    missing = _figure(unseen, "output_missing", _tally, where, "unseen")
+    if missing > offsets:
+        raise ValueError(f"{where} unseen output_missing {missing} is more than its {offsets} "
+                         f"offsets")
+    for key in ("output_error", "output_error_relative"):
+        _figure(unseen, key, _nothing if missing == offsets else _not_negative, where, "unseen")
 
     check = _group(edge, "window_check", where)
     for key in ("tau", "window"):

@@ -102,6 +102,7 @@ EDGES = {
              "q_check": [(1e-19, 1.36166e-09, 1.32074e-09, 1.36767e-09),
                          (3.1622776601683794e-19, 1.28634e-09, 1.24535e-09, 1.29228e-09)],
              "q_error": (6.01e-12, 0.00462), "unseen": (0.10e-12, 0.000103),
+             "unseen_q": (11.50e-12, 0.01293, 7),
              "window_check": {"t1": 9.71888e-10, "t2": 1.23574e-09,
                               "widths": [4.27917e-17, 7.62183e-19], "tau": 65.51e-12,
                               "window": 5.325e-12, "runs": 22}},
@@ -113,6 +114,7 @@ EDGES = {
              "q_check": [(3.1622776601683794e-22, 1.73364e-09, 1.72007e-09, 1.767e-09),
                          (1e-21, 1.65984e-09, 1.64481e-09, 1.69174e-09)],
              "q_error": (33.36e-12, 0.01924), "unseen": (0.21e-12, 0.000168),
+             "unseen_q": (21.7e-12, 0.0131, 16),
              "window_check": {"t1": 8.63883e-10, "t2": 1.46596e-09,
                               "widths": [3.20683e-16, 3.21866e-20], "tau": 65.40e-12,
                               "window": 7.804e-12, "runs": 26}},
@@ -136,6 +138,8 @@ def fitted_edge(name="rise"):
     checks = [{"d": d, "t_q": t_q, "t_master": t_master, "predicted": predicted}
               for d, t_q, t_master, predicted in figures["q_check"]]
     error, relative = figures["unseen"]
+    q_unseen = dict(zip(("output_error", "output_error_relative", "offsets"),
+                        figures["unseen_q"]), output_missing=0)
     q_error, q_relative = figures["q_error"]
     return {"level": figures["level"], "delta0": figures["delta0"],
             "bracket": [figures["delta0"] - 1e-22, figures["delta0"] + 1e-22],
@@ -151,8 +155,8 @@ def fitted_edge(name="rise"):
                                          "error_relative": q_relative}},
                         "error": q_error, "error_relative": q_relative},
             "unseen": {"sides": {side: {"points": [], "error": error,
-                                        "error_relative": relative}},
-                       "error": error, "error_relative": relative},
+                                        "error_relative": relative, **q_unseen}},
+                       "error": error, "error_relative": relative, **q_unseen},
             "side": side, "tau": fit["tau"], "lag": LAG, "d_min": fit["d_min"],
             "d_max": fit["d_max"], "windows": {side: figures["window"]},
             "window": figures["window"], "window_check": dict(figures["window_check"]),

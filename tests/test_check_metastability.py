@@ -94,7 +94,7 @@ def test_cell_pair_is_held_to_the_larger_tau_and_the_mean_window(tmp_path, steep
 def test_clean_cell_passes(clean):
     found, _, path = clean
     lines, failures = judge_cell(path, CELL, found, BALANCE, [], SETTINGS)
-    assert failures == [] and len(lines) == 10 + len(ATTRIBUTES)
+    assert failures == [] and len(lines) == 12 + len(ATTRIBUTES)
     for name in ATTRIBUTES:
         assert any(line.startswith(f"{CELL} {name}: written ") for line in lines), name
 
@@ -121,7 +121,7 @@ def test_written_model_off_its_measurement_fails(clean, tmp_path, change):
 
 def missing(found):
     missed = copy.deepcopy(found)
-    missed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061}
+    missed["edges"]["fall"]["unseen"].update(error=3.1e-12, error_relative=0.061)
     return missed
 
 
@@ -509,7 +509,7 @@ def test_main_fails_on_a_stale_row(clean, tmp_path, monkeypatch, capsys):
 
 def at_300_percent(found, group):
     judged = copy.deepcopy(found)
-    judged["edges"]["rise"][group] = {"error": 5e-9, "error_relative": 3.0}
+    judged["edges"]["rise"][group].update(error=5e-9, error_relative=3.0)
     return judged
 
 
@@ -552,7 +552,7 @@ def test_check_holds_each_check_to_both_parts_of_the_bound(clean, group, error, 
                                                            passes):
     found, _, path = clean
     judged = copy.deepcopy(found)
-    judged["edges"]["fall"][group] = {"error": error, "error_relative": relative}
+    judged["edges"]["fall"][group].update(error=error, error_relative=relative)
     lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
     assert (failures == []) == passes, failures
     if passes:
@@ -568,6 +568,51 @@ def test_check_lines_give_the_bound_and_the_verdict(clean):
            f"2 ps), passed, tau 65.00 ps against the balance tau 65.00 ps (+0.00 percent)" in lines
     assert f"{CELL} data rise: output crossing at the deepest runs worst 6.01 ps (0.46 " \
            f"percent) off t_master plus the lag 47.14 ps, passed" in lines
+    assert f"{CELL} data rise: output crossing at the unseen points worst 11.50 ps (1.29 " \
+           f"percent), no crossing at 0 of 7 points, passed" in lines
+
+
+@pytest.mark.parametrize("error, relative, passes", [
+    (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True),
+    (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True),
+])
+def test_check_holds_the_output_at_the_unseen_points_to_both_parts_of_the_bound(
+        clean, error, relative, passes):
+    found, _, path = clean
+    judged = copy.deepcopy(found)
+    judged["edges"]["fall"]["unseen"].update(output_error=error, output_error_relative=relative)
+    lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
+    if passes:
+        assert failures == []
+        assert f"{CELL} data fall: output crossing at the unseen points worst " \
+               f"{error * 1e12:.2f} ps ({relative * 100:.2f} percent), no crossing at 0 of 7 " \
+               f"points, passed" in lines
+    else:
+        assert failures == lines[:1] and lines[0] == (
+            f"{CELL} data fall: the output's last crossing missed the fit at the unseen points "
+            f"by up to {error * 1e12:.2f} ps or {relative * 100:.2f} percent: NOT left out, its "
+            f"model stands in clean.lib and is NOT on signoff/pending with its figure")
+
+
+@pytest.mark.parametrize("written", [True, False])
+def test_unseen_point_without_an_output_crossing_fails_unless_left_out_and_listed(
+        clean, tmp_path, written):
+    found, _, path = clean
+    judged = copy.deepcopy(found)
+    judged["edges"]["fall"]["unseen"].update(output_missing=1)
+    if not written:
+        path = write(tmp_path / "without.lib", {})
+    cause = (f"{CELL} data fall: the output makes no crossing at 1 of 7 unseen points and "
+             f"misses the fit by up to 11.50 ps or 1.29 percent where it crosses")
+    lines, failures = judge_cell(path, CELL, judged, BALANCE, [], SETTINGS)
+    assert len(failures) == 1 and failures[0].startswith(f"{cause}: ")
+    assert ("NOT left out" in failures[0]) is written
+
+    rows = [(5, f"open:metastability:{CELL}/fall",
+             "no Q crossing at 1 of 7 unseen points, 11.50 ps where it crosses")]
+    lines, failures = judge_cell(path, CELL, judged, BALANCE, rows, SETTINGS)
+    assert (failures == []) is not written
+    assert lines[0].startswith(cause)
 
 
 def test_q_check_line_of_a_miss_written_in_the_model_fails(clean):

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from bumtbf.fit import (FitError, SideFit, cell_tau, cell_window, edge_window, fit_side,
-                        law_error, log_region, predict, side_window, sweep_distances,
-                        unseen_distances, unseen_error, unseen_within)
+                        following, law_error, log_region, predict, side_window,
+                        sweep_distances, unseen_distances, unseen_error, unseen_within)
 
 with open(Path(__file__).resolve().parents[1] / "bumtbf" / "settings.toml", "rb") as handle:
     SETTINGS = tomllib.load(handle)["metastability"]
@@ -40,6 +40,16 @@ def made_fit(a=A, tau=TAU, d_min=1e-19, d_max=1e-11):
     return SideFit(a, tau, 17, d_min, d_max, tau, tau, 0.0)
 
 
+# the output crossing at each resolution time, where only the times decide the region
+
+def region(distances, times, settings):
+    return log_region(distances, times, list(times), settings)
+
+
+def side(distances, times, settings):
+    return fit_side(distances, times, list(times), settings)
+
+
 def test_limits_are_the_ones_these_cases_straddle():
     assert SETTINGS["region_slope_tolerance"] == 0.03
     assert SETTINGS["region_min_points"] == 8
@@ -62,10 +72,10 @@ def test_sweep_and_unseen_offsets():
 
 def test_clean_law_is_taken_whole_in_any_order():
     order = np.random.default_rng(7).permutation(len(D))
-    d, t = log_region(D[order], law(D)[order], SETTINGS)
+    d, t = region(D[order], law(D)[order], SETTINGS)
     assert len(d) == 17 and np.all(np.diff(d) < 0)
 
-    fit = fit_side(D[order], law(D)[order], SETTINGS)
+    fit = side(D[order], law(D)[order], SETTINGS)
     assert fit.tau == near(TAU, rel=1e-6)
     assert fit.a == near(A, rel=1e-6)
     assert fit.points == 17
@@ -87,7 +97,7 @@ def bent(law_points):
 
 
 def test_region_of_eight_points_passes():
-    fit = fit_side(D, bent(8), SETTINGS)
+    fit = side(D, bent(8), SETTINGS)
     assert fit.points == 8
     assert fit.d_max == near(1e-13) and fit.d_min == near(10 ** -16.5)
     assert fit.tau == near(TAU, rel=1e-9)
@@ -95,7 +105,7 @@ def test_region_of_eight_points_passes():
 
 def test_region_of_seven_points_fails():
     with pytest.raises(FitError, match="holds 7 points"):
-        fit_side(D, bent(7), SETTINGS)
+        side(D, bent(7), SETTINGS)
 
 
 def framed(run_slopes):
@@ -107,7 +117,7 @@ def framed(run_slopes):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_slope_within_tolerance_stays(sign):
-    d, t = log_region(D, framed([1, 1, 1, 1 + sign * 0.029, 1, 1, 1]), SETTINGS)
+    d, t = region(D, framed([1, 1, 1, 1 + sign * 0.029, 1, 1, 1]), SETTINGS)
     assert len(d) == 8
     assert d[0] == near(1e-13) and d[-1] == near(10 ** -16.5)
 
@@ -115,7 +125,7 @@ def test_slope_within_tolerance_stays(sign):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_slope_past_tolerance_splits(sign):
     with pytest.raises(FitError, match="holds 4 points"):
-        log_region(D, framed([1, 1, 1, 1 + sign * 0.031, 1, 1, 1]), SETTINGS)
+        region(D, framed([1, 1, 1, 1 + sign * 0.031, 1, 1, 1]), SETTINGS)
 
 
 PER_DECADE = TAU * math.log(10)
@@ -125,7 +135,7 @@ PER_DECADE = TAU * math.log(10)
 def test_two_plateaus_give_the_larger_tau_in_either_order(shallow, deep):
     # 9 points at one slope per decade and 8 at the other, apart by a steep step
     slopes = [shallow / 150] * 8 + [3.0] + [deep / 150] * 7
-    fit = fit_side(D, from_slopes(slopes) * 150 / 150, dict(SETTINGS))
+    fit = side(D, from_slopes(slopes) * 150 / 150, dict(SETTINGS))
     steep = 150 / 150 * TAU
     assert fit.tau == near(steep, rel=1e-9)
     assert fit.points == (8 if deep == 150 else 9)
@@ -134,13 +144,13 @@ def test_two_plateaus_give_the_larger_tau_in_either_order(shallow, deep):
 
 @pytest.mark.parametrize("first, second", [(8, 7), (7, 8)])
 def test_equal_taus_go_to_the_longer_run(first, second):
-    d, t = log_region(D, from_slopes([1.0] * first + [3.0] + [1.0] * second), SETTINGS)
+    d, t = region(D, from_slopes([1.0] * first + [3.0] + [1.0] * second), SETTINGS)
     assert len(d) == 9
     assert d[-1] == near(1e-19 if second > first else 1e-15)
 
 
 def test_equal_taus_and_lengths_go_to_the_deeper_run():
-    d, t = log_region(D, from_slopes([1.0] * 7 + [3.0, 2.0] + [1.0] * 7), SETTINGS)
+    d, t = region(D, from_slopes([1.0] * 7 + [3.0, 2.0] + [1.0] * 7), SETTINGS)
     assert len(d) == 8 and d[-1] == near(1e-19)
 
 
@@ -167,7 +177,7 @@ def test_creeping_slope_takes_the_deepest_run_that_converges():
     k = np.arange(22, 38) + 0.5
     per_decade = 149.6 - 100 / (k - 16)
     t = from_slopes(per_decade / (TAU * 1e12 * math.log(10)))
-    fit = fit_side(D, t, SETTINGS)
+    fit = side(D, t, SETTINGS)
     assert fit.points == 8 and fit.d_min == near(1e-19)
     assert abs(fit.tau_upper - fit.tau_lower) / fit.tau < 0.02
 
@@ -179,7 +189,7 @@ def test_sg13g2_dfrbp_1_rising_capture_converges_in_its_deepest_points():
     # the rising edge that the longest-run rule rejected (halves 63.46 and 64.75 ps)
     d, t = np.loadtxt(Path(__file__).parent / "cases" / "sg13g2_dfrbp_1_typ_rise_capture.txt",
                       unpack=True)
-    fit = fit_side(d, t, SETTINGS)
+    fit = side(d, t, SETTINGS)
     assert fit.points == 8
     assert fit.d_max == near(10 ** -15.5) and fit.d_min == near(1e-19)
     assert fit.tau * 1e12 == pytest.approx(64.625, abs=0.005)
@@ -192,13 +202,13 @@ def test_slope_that_creeps_everywhere_gives_no_region():
     # 0.6 percent more slope at every step: any 8 points hold the slope rule, no halves agree
     slopes = 1.006 ** np.arange(16)
     with pytest.raises(FitError, match="no run of at least 8 points meets both rules"):
-        fit_side(D, from_slopes(slopes), SETTINGS)
+        side(D, from_slopes(slopes), SETTINGS)
 
 
 def test_flattened_tail_is_left_out():
     # falling-edge shape: the law holds from 1e-12 s and flattens below 1e-16 s
     t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
-    fit = fit_side(D, t, SETTINGS)
+    fit = side(D, t, SETTINGS)
     assert fit.points == 9
     assert fit.d_max == near(1e-12) and fit.d_min == near(1e-16)
     assert fit.tau == near(TAU, rel=1e-9)
@@ -207,7 +217,7 @@ def test_flattened_tail_is_left_out():
 @pytest.mark.parametrize("slope", [0.0, -1.0])
 def test_flat_or_falling_slopes_make_no_region(slope):
     with pytest.raises(FitError, match="holds 0 points"):
-        log_region(D, from_slopes([slope] * 16, start=2e-9), SETTINGS)
+        region(D, from_slopes([slope] * 16, start=2e-9), SETTINGS)
 
 
 # half agreement
@@ -219,7 +229,7 @@ def halves(spread):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halves_within_agreement_converge(sign):
-    fit = fit_side(D, halves(sign * 0.019), SETTINGS)
+    fit = side(D, halves(sign * 0.019), SETTINGS)
     assert fit.points == 8
     assert fit.d_max == near(1e-13) and fit.d_min == near(10 ** -16.5)
     assert fit.tau_upper == near(TAU * (1 + sign * 0.0095), rel=1e-9)
@@ -230,7 +240,7 @@ def test_halves_within_agreement_converge(sign):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halves_past_agreement_raise(sign):
     with pytest.raises(FitError) as raised:
-        fit_side(D, halves(sign * 0.021), SETTINGS)
+        side(D, halves(sign * 0.021), SETTINGS)
     upper, lower = (float(x) for x in re.findall(r"([\d.]+) ps", str(raised.value)))
     assert upper == pytest.approx(TAU * (1 + sign * 0.0105) * 1e12, abs=0.01)
     assert lower == pytest.approx(TAU * (1 - sign * 0.0105) * 1e12, abs=0.01)
@@ -240,12 +250,102 @@ def test_odd_region_shares_its_middle_point():
     # nine points, of which only the steps beside the middle point depart from TAU
     t = from_slopes([0.3, 0.7] + [1.0] * 3 + [1.01, 0.99] + [1.0] * 3
                     + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
-    fit = fit_side(D, t, dict(SETTINGS, region_min_points=9))
+    fit = side(D, t, dict(SETTINGS, region_min_points=9))
     assert fit.points == 9
 
     # five points at unit spacing rising 0, 1, 2, 3, 4.01 have a least-squares slope of 10.02 / 10
     assert fit.tau_upper == near(1.002 * TAU, rel=1e-9)
     assert fit.tau_lower == near(0.998 * TAU, rel=1e-9)
+
+
+# the output's own crossing, which every point of a region must follow
+
+def off_at(index, times, shift=None, share=None):
+    """The output crossing at each time, the one at index moved by shift (s) or off by share
+    of the crossing itself, or None there."""
+    outputs = list(times)
+    if shift is not None:
+        outputs[index] = times[index] + shift
+    elif share is not None:
+        outputs[index] = times[index] / (1 - share)
+    else:
+        outputs[index] = None
+    return outputs
+
+
+@pytest.mark.parametrize("share, points", [(0.049, 17), (-0.049, 17), (0.051, 8), (-0.051, 8)])
+def test_output_off_its_resolution_time_by_five_percent(share, points):
+    # the middle point breaks the law into two runs of 8, and the deeper is taken
+    t = law(D)
+    fit = fit_side(D, t, off_at(8, t, share=share), SETTINGS)
+    assert fit.points == points
+    assert fit.d_max == near(1e-11 if points == 17 else 10 ** -15.5)
+    assert fit.d_min == near(1e-19)
+    assert following(t, off_at(8, t, share=share), SETTINGS).tolist() == \
+        [True] * 8 + [points == 17] + [True] * 8
+
+
+@pytest.mark.parametrize("shift, points", [(1.9e-12, 17), (-1.9e-12, 17), (2.1e-12, 8),
+                                           (-2.1e-12, 8)])
+def test_output_off_a_short_resolution_time_by_two_ps(shift, points):
+    # 20 to 36 ps, where 5 percent is under 2 ps
+    t = 20e-12 + 1e-12 * np.arange(17)
+    fit = fit_side(D, t, off_at(8, t, shift=shift), SETTINGS)
+    assert fit.points == points and fit.d_min == near(1e-19)
+
+
+@pytest.mark.parametrize("index, d_max, d_min", [(8, 10 ** -15.5, 1e-19), (7, 1e-15, 1e-19),
+                                                 (9, 1e-11, 1e-15)])
+def test_run_without_an_output_crossing_breaks_the_region(index, d_max, d_min):
+    t = law(D)
+    d, _ = log_region(D, t, off_at(index, t), SETTINGS)
+    assert d[0] == near(d_max) and d[-1] == near(d_min)
+
+
+def test_output_that_crosses_too_rarely_gives_no_region_with_its_figures():
+    t = law(D)
+    outputs = off_at(12, off_at(4, t))
+    with pytest.raises(FitError) as raised:
+        fit_side(D, t, outputs, SETTINGS)
+    assert str(raised.value) == (
+        "the output crosses within 5 percent or 2 ps of t_master plus the lag at 7 consecutive "
+        "points (3.16e-14 to 3.16e-17 s), at least 8 needed; it makes no crossing at 2 of 17 "
+        "points and misses by up to 0.00 ps or 0.00 percent where it crosses")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_no_region_gives_the_worst_miss_of_each_figure_either_way(order):
+    # 80 ps off at 1e-18 s (6.28 percent) and 30 ps off at 1e-12 s (9.20 percent), no
+    # crossing elsewhere
+    t = law(D)
+    outputs = [None] * 17
+    outputs[2], outputs[14] = t[2] + 30e-12, t[14] + 80e-12
+    assert 30e-12 / outputs[2] == pytest.approx(0.0920, abs=1e-4)
+    assert 80e-12 / outputs[14] == pytest.approx(0.0628, abs=1e-4)
+    with pytest.raises(FitError) as raised:
+        fit_side(D[::order], t[::order], outputs[::order], SETTINGS)
+    assert str(raised.value) == (
+        "the output crosses within 5 percent or 2 ps of t_master plus the lag at 0 consecutive "
+        "points, at least 8 needed; it makes no crossing at 15 of 17 points and misses by up "
+        "to 80.00 ps or 9.20 percent where it crosses")
+
+
+def test_output_that_follows_leaves_the_slope_rules_to_decide():
+    # every point follows, so a collapsing tail is left out by the slopes as before
+    t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
+    assert fit_side(D, t, list(t), SETTINGS).points == 9
+
+
+@pytest.mark.parametrize("outputs", [
+    [math.nan] + list(law(D)[1:]), [-1e-12] + list(law(D)[1:]), [0.0] + list(law(D)[1:]),
+    [math.inf] + list(law(D)[1:]), ["3e-10"] + list(law(D)[1:]), [True] + list(law(D)[1:]),
+    list(law(D)[1:]), None, 3e-10,
+])
+def test_garbled_output_crossings_raise(outputs):
+    with pytest.raises(FitError):
+        log_region(D, law(D), outputs, SETTINGS)
+    with pytest.raises(FitError):
+        fit_side(D, law(D), outputs, SETTINGS)
 
 
 # windows
@@ -302,7 +402,7 @@ def test_cell_figures_refuse_garbled_values():
 # unseen points
 
 def test_unseen_points_on_the_law_pass():
-    fit = fit_side(D, law(D), SETTINGS)
+    fit = side(D, law(D), SETTINGS)
     unseen = unseen_distances(22, 38)
     worst, relative = unseen_error(fit, unseen, law(unseen))
     assert worst < 1e-15 and relative < 1e-6
@@ -311,7 +411,7 @@ def test_unseen_points_on_the_law_pass():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_unseen_percent_bound(sign):
-    fit = fit_side(D, law(D), SETTINGS)
+    fit = side(D, law(D), SETTINGS)
     d = [10 ** -16.25]
     expected = predict(fit, d[0])
 
@@ -337,7 +437,7 @@ def test_unseen_floor_of_two_ps():
 
 @pytest.mark.parametrize("errors", [(1e-12, 60e-12), (60e-12, 1e-12)])
 def test_unseen_reports_the_worst_point_either_way(errors):
-    fit = fit_side(D, law(D), SETTINGS)
+    fit = side(D, law(D), SETTINGS)
     d = np.array([10 ** -15.25, 10 ** -17.25])
     times = law(d) + np.array(errors)
     worst, relative = unseen_error(fit, d, times)
@@ -348,7 +448,7 @@ def test_unseen_reports_the_worst_point_either_way(errors):
 
 def test_unseen_refuses_offsets_outside_the_fitted_range():
     t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
-    fit = fit_side(D, t, SETTINGS)
+    fit = side(D, t, SETTINGS)
     for d in [fit.d_max * 1.01, fit.d_min * 0.99, 10 ** -11.25, 10 ** -17.25]:
         with pytest.raises(FitError, match="outside the fitted range"):
             unseen_error(fit, [d], predict(fit, [d]))
@@ -413,9 +513,9 @@ def test_garbled_law_error_raises(distances, times):
 ])
 def test_garbled_side_raises(distances, times):
     with pytest.raises(FitError):
-        log_region(distances, times, SETTINGS)
+        log_region(distances, times, list(times), SETTINGS)
     with pytest.raises(FitError):
-        fit_side(distances, times, SETTINGS)
+        fit_side(distances, times, list(times), SETTINGS)
 
 
 def test_garbled_unseen_raises():

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,7 @@ import numpy as np
 import pytest
 
 from bumtbf.measure import metastability
-from bumtbf.measure.metastability import (MetastabilityError, Unresolved, balance_point,
+from bumtbf.measure.metastability import (SIDES, MetastabilityError, Unresolved, balance_point,
                                           expected_resolution, launching_delays, measure_edge,
                                           outcome, resolve)
 from bumtbf.spice import SpiceError
@@ -390,27 +391,50 @@ def test_edge_whose_capture_side_fails():
 
 
 def test_edge_whose_other_side_fails_with_late_returns_only_when_deep():
-    # the output returns through 50 percent on the other side only from 1e-20 s, as on falling
-    # data of sg13g2_dfrbp_1, so the check of the output sweeps deeper
+    # the output returns through 50 percent on the other side only from 2e-17 s, so the
+    # region needs the deeper sweep, and the capture side goes as deep for its bound
     def returns(d):
-        return law(d) + LAG if d < 2e-20 else None
+        return law(d) + LAG if d < 2e-17 else None
 
     flop = Flop(capture=lambda d: np.minimum(law(d), 1266e-12), other=returns)
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, {"other": LAG})
-    assert result["rejected"] is None and result["deep"] == ["other"]
+    assert result["rejected"] is None and result["deep"] == ["other", "capture"]
     assert set(fits) == {"other"}
+    assert fits["other"].d_max == pytest.approx(1e-17, rel=1e-2)
     assert result["sides"]["capture"] == {"fails": False, "events": True,
                                           "bound": pytest.approx(1266e-12)}
+    for side in SIDES:
+        assert min(row["d"] for row in result["sweep"][side]) == pytest.approx(1e-22, rel=1e-2)
     points = result["q_check"]["sides"]["other"]["points"]
     assert [point["d"] for point in points] == pytest.approx([1e-22, 10 ** -21.5], rel=1e-2)
     assert len(result["bisection"]) == SETTINGS["bisection_steps_deep"] + 2
 
 
+def test_edge_whose_output_returns_at_too_few_points_is_rejected_with_its_figures():
+    # as on falling data of sg13g2_dfrbp_1: Q on the failing side crosses only from 2e-20 s,
+    # while Q on the capture side keeps moving later down to the deepest run
+    def returns(d):
+        return law(d) + LAG if d < 2e-20 else None
+
+    flop = Flop(capture=lambda d: law(d) - 100e-12, other=returns)
+    result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, {"other": LAG})
+    assert not fits and "unseen" not in result and "q_check" not in result
+    assert result["rejected"] == (
+        "other side: the output crosses within 5 percent or 2 ps of t_master plus the lag at 5 "
+        "consecutive points (1e-20 to 1e-22 s), at least 8 needed; it makes no crossing at 18 "
+        "of 23 points and misses by up to 0.00 ps or 0.00 percent where it crosses")
+    deepest = min(row["d"] for row in result["sweep"]["capture"])
+    assert deepest == pytest.approx(1e-22, rel=1e-2)
+    assert result["sides"]["capture"]["bound"] == pytest.approx(law(deepest) - 100e-12)
+
+
 def test_edge_whose_output_never_crosses_on_its_failing_side_is_rejected():
     flop = Flop(capture=lambda d: None)
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
-    assert result["deep"] == ["capture"]
-    assert "fewer than 2 runs cross" in result["rejected"]
+    assert result["deep"] == ["capture", "other"]
+    assert result["rejected"] == (
+        "capture side: the output crosses within 5 percent or 2 ps of t_master plus the lag at "
+        "0 consecutive points, at least 8 needed; it makes no crossing at 23 of 23 points")
     assert "q_check" not in result and "unseen" not in result
 
 
@@ -427,6 +451,99 @@ def test_output_off_the_lag_at_the_deepest_runs_misses_the_check(shift, fails):
     assert check["error"] == pytest.approx(abs(shift), rel=1e-6)
     within = metastability.fit.unseen_within(check["error"], check["error_relative"], SETTINGS)
     assert within is not fails
+
+
+@pytest.mark.parametrize("failing, bounded", [("capture", "other"), ("other", "capture")])
+def test_bounded_side_is_swept_as_deep_as_the_failing_side(failing, bounded):
+    # the failing side's output follows only from 2e-17 s, so that side is swept to 1e-22 s,
+    # and the bounded side's output keeps moving later down to there
+    def follows(d):
+        return law(d) + LAG if d < 2e-17 else None
+
+    outputs = {failing: follows, bounded: lambda d: law(d) - 100e-12}
+    flop = Flop(capture=outputs["capture"], other=outputs["other"])
+    result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, {failing: LAG})
+    assert result["rejected"] is None and set(fits) == {failing}
+    assert result["deep"] == [failing, bounded]
+    depths = {side: min(row["d"] for row in result["sweep"][side]) for side in SIDES}
+    assert depths == {side: pytest.approx(1e-22, rel=1e-2) for side in SIDES}
+    assert result["sides"][bounded]["bound"] == pytest.approx(law(depths[bounded]) - 100e-12)
+
+
+def test_bounded_side_of_an_edge_fitted_at_the_usual_depth_stays_there():
+    flop = Flop(capture=lagged(), other=lambda d: law(d) - 100e-12)
+    result, _ = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
+    assert result["deep"] == []
+    deepest = min(row["d"] for row in result["sweep"]["other"])
+    assert deepest == pytest.approx(1e-19, rel=1e-2)
+    assert result["sides"]["other"]["bound"] == pytest.approx(law(deepest) - 100e-12)
+
+
+def unseen_offset(d):
+    """Whether d lies between two sweep offsets, at 10^(-k/2 - 1/4) s."""
+    return 0.4 < (-2 * math.log10(d)) % 1 < 0.6
+
+
+def edge_misses(result):
+    from bumtbf import kit, model
+
+    found = {"cell": "sg13g2_dfrbp_1", "tcq0": TCQ0, "edges": {"rise": result, "fall": result}}
+    return model.judge(found, {"tau": TAU}, kit.load_settings())["rise"]
+
+
+def test_unseen_offset_without_an_output_crossing_fails_the_gate_with_its_figure():
+    # the output crosses at every sweep offset, and at no unseen offset deeper than 1e-17 s
+    def output(d):
+        return None if unseen_offset(d) and d < 1e-17 else law(d) + LAG
+
+    result, fits = measure_edge(Flop(capture=output), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
+    assert result["rejected"] is None
+    unseen = result["unseen"]
+    assert unseen["offsets"] == len(unseen["sides"]["capture"]["points"]) == 7
+    assert unseen["output_missing"] == 4
+    assert unseen["error"] < 0.1e-12 and unseen["output_error"] < 0.1e-12
+    assert edge_misses(result) == [
+        f"sg13g2_dfrbp_1 data rise: the output makes no crossing at 4 of 7 unseen points and "
+        f"misses the fit by up to {unseen['output_error'] * 1e12:.2f} ps or 0.00 percent where "
+        f"it crosses"]
+
+
+@pytest.mark.parametrize("share, passes", [(0.049, True), (0.051, False)])
+def test_output_off_the_law_at_the_unseen_offsets_only(share, passes):
+    # t_master plus the lag stays on the law, the output's own crossing moves at the unseen
+    # offsets only
+    def output(d):
+        time = law(d) + LAG
+        return time / (1 - share) if unseen_offset(d) else time
+
+    result, _ = measure_edge(Flop(capture=output), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
+    unseen = result["unseen"]
+    assert unseen["error"] < 0.1e-12 and unseen["output_missing"] == 0
+    assert unseen["output_error_relative"] == pytest.approx(share, rel=1e-3)
+    misses = edge_misses(result)
+    assert (misses == []) is passes
+    if not passes:
+        assert misses == [
+            f"sg13g2_dfrbp_1 data rise: the output's last crossing missed the fit at the unseen "
+            f"points by up to {unseen['output_error'] * 1e12:.2f} ps or 5.10 percent"]
+
+
+def side_check(error, relative, missing, offsets):
+    return {"output_error": error, "output_error_relative": relative,
+            "output_missing": missing, "offsets": offsets}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_figures_of_an_edge_take_the_worst_of_its_sides_either_way(order):
+    # the larger error in ps and the larger share come from two sides, and a side that never
+    # crosses adds only its count
+    checks = [side_check(30e-12, 0.021, 0, 7), side_check(12e-12, 0.043, 1, 6),
+              side_check(None, None, 5, 5)][::order]
+    assert metastability.worst_output(checks) == {
+        "output_error": 30e-12, "output_error_relative": 0.043, "output_missing": 6,
+        "offsets": 18}
+    assert metastability.worst_output(checks[-1:] if order == 1 else checks[:1]) == \
+        side_check(None, None, 5, 5)
 
 
 def test_run_with_no_master_crossing_stops_the_edge():
@@ -450,12 +567,13 @@ def test_edge_with_no_region_even_when_swept_deeper_is_rejected_with_its_figures
     flop = Flop(master=master, capture=lagged(master=master))
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
     assert not fits
-    assert result["deep"] == ["capture"]
+    assert result["deep"] == ["capture", "other"]
     assert "log region holds" in result["rejected"] and "capture side" in result["rejected"]
     assert "unseen" not in result and "tau" not in result
-    assert len(result["sweep"]["capture"]) == SETTINGS["k_deep"] - SETTINGS["k_first"] + 1
+    for side in SIDES:
+        assert len(result["sweep"][side]) == SETTINGS["k_deep"] - SETTINGS["k_first"] + 1
+        assert min(row["d"] for row in result["sweep"][side]) == pytest.approx(1e-22, rel=1e-2)
     assert len(result["bisection"]) == SETTINGS["bisection_steps_deep"] + 2
-    assert min(row["d"] for row in result["sweep"]["capture"]) == pytest.approx(1e-22, rel=1e-2)
 
 
 def test_side_that_converges_only_when_swept_deeper():
@@ -463,7 +581,7 @@ def test_side_that_converges_only_when_swept_deeper():
     master = curving(135, 105, 2)
     flop = Flop(master=master, capture=lagged(master=master))
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
-    assert result["rejected"] is None and result["deep"] == ["capture"]
+    assert result["rejected"] is None and result["deep"] == ["capture", "other"]
     # the steepest run that qualifies reaches past the usual depth
     assert fits["capture"].d_min < 1e-19
     assert result["tau"] == pytest.approx(135e-12 / math.log(10), rel=3e-2)
@@ -756,17 +874,20 @@ def master(d):
 
 flop = case.Flop(master=master, capture=case.lagged(lag, master))
 result, _ = metastability.measure_edge(flop, 1, case.SETTINGS, case.LAUNCH, case.TCQ0, lags)
-check = result["q_check"]
-print(json.dumps({"lag": lags["capture"], "error": check["error"],
-                  "within": fit.unseen_within(check["error"], check["error_relative"],
-                                              case.SETTINGS),
-                  "deepest": max(point["t_q"] for point in check["sides"]["capture"]["points"])}))
+found = {"lag": lags["capture"], "rejected": result["rejected"]}
+if result["rejected"] is None:
+    check = result["q_check"]
+    found.update(error=check["error"],
+                 within=fit.unseen_within(check["error"], check["error_relative"],
+                                          case.SETTINGS),
+                 deepest=max(point["t_q"] for point in check["sides"]["capture"]["points"]))
+print(json.dumps(found))
 """
 
 
 def planted_q_check(tmp_path, patch, tau, a):
-    """The check of the output at the deepest runs, run by a copy of the package with patch
-    applied, on a flop whose output lags its master pair by 47.14 ps."""
+    """The edge's rejection, or its check of the output at the deepest runs, run by a copy of
+    the package with patch applied, on a flop whose output lags its master pair by 47.14 ps."""
     shutil.copytree(ROOT / "bumtbf", tmp_path / "bumtbf",
                     ignore=shutil.ignore_patterns("__pycache__"))
     if patch is not None:
@@ -783,13 +904,18 @@ def planted_q_check(tmp_path, patch, tau, a):
 SHORT = (20e-12, 200e-12 - 20e-12 * math.log(1e11))
 
 
-@pytest.mark.parametrize("patch, within", [(None, True), (LAG_FAULT, False)])
-def test_lag_50_ps_off_fails_the_check_of_the_output(tmp_path, patch, within):
-    found = planted_q_check(tmp_path, patch, *SHORT)
-    assert found["within"] is within
+def test_lag_50_ps_off_fails_the_check_of_the_output(tmp_path):
+    found = planted_q_check(tmp_path, None, *SHORT)
+    assert found["rejected"] is None and found["within"] is True
     assert found["deepest"] < 0.65e-9
-    if patch is not None:
-        assert found["error"] == pytest.approx(50e-12, abs=0.1e-12)
+
+    # with the fault the output follows t_master plus the lag nowhere, so no region is left
+    found = planted_q_check(tmp_path / "planted", LAG_FAULT, *SHORT)
+    assert found["rejected"].startswith(
+        "capture side: the output crosses within 5 percent or 2 ps of t_master plus the lag at "
+        "0 consecutive points")
+    worst = re.search(r"misses by up to ([\d.]+) ps", found["rejected"])
+    assert float(worst[1]) == pytest.approx(50, abs=0.1)
 
 
 @pytest.mark.xfail(strict=True, reason="listed on signoff/pending as "
@@ -797,5 +923,4 @@ def test_lag_50_ps_off_fails_the_check_of_the_output(tmp_path, patch, within):
 def test_lag_50_ps_off_fails_the_check_at_the_resolution_times_of_the_cells(tmp_path):
     # the cells' deepest runs end 1.3 to 1.8 ns after the edge, where 5 percent is 65 to 90 ps
     found = planted_q_check(tmp_path, LAG_FAULT, TAU, A)
-    assert found["deepest"] > 1.3e-9
-    assert not found["within"]
+    assert found["rejected"] is not None or not found["within"]

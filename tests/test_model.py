@@ -27,7 +27,9 @@ def edge(tau=TAU, window=10e-12, d_min=1e-19, d_max=3.1622776601683793e-16, lag=
                                                      "fit": {"points": 8}},
                                          "other": {"fails": False, "events": True,
                                                    "bound": 1265.9e-12}},
-            "unseen": {"error": 0.354e-12, "error_relative": 0.000327},
+            "unseen": {"error": 0.354e-12, "error_relative": 0.000327,
+                       "output_error": 11.50e-12, "output_error_relative": 0.01293,
+                       "output_missing": 0, "offsets": 7},
             "q_check": {"error": 6.01e-12, "error_relative": 0.0046},
             "window_check": {"t1": 1.2e-9, "t2": 1.4e-9, "widths": [1e-17, 4.6e-19],
                              "tau": tau, "window": window}}
@@ -114,7 +116,7 @@ def test_each_gate_holds_to_its_limit(change, limit, sign):
 
 def test_failed_unseen_points_miss_with_their_error():
     failed = result()
-    failed["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061}
+    failed["edges"]["fall"]["unseen"].update(error=3.1e-12, error_relative=0.061)
     assert cell_model(failed, BALANCE, SETTINGS) == (
         {}, [f"{CELL} data fall: unseen points missed the fit by up to 3.10 ps or 6.10 percent"])
 
@@ -307,19 +309,20 @@ def test_report_rows_sorted_in_fixed_formats():
     assert [row[:2] for row in rows] == [[CELL, "fall"], [CELL, "rise"], [LATCH, "fall"],
                                          [LATCH, "rise"]]
     assert rows[1] == [CELL, "rise", "94.667", "capture", "47.14", "1265.9", "65.00", "10",
-                       "203.40", "1.000e-19", "3.162e-16", "8", "0.35", "0.03", "6.01", "0.46",
-                       "65.00", "0.00", "65.00", "10", "65.00", "11", "ok"]
+                       "203.40", "1.000e-19", "3.162e-16", "8", "0.35", "0.03", "11.50", "1.29",
+                       "0 of 7", "6.01", "0.46", "65.00", "0.00", "65.00", "10", "65.00", "11",
+                       "ok"]
     columns = dict(zip(COLUMNS, rows[0]))
     assert columns["tau_difference_pct"] == "-7.69" and columns["window_ps"] == "12"
 
     # the other edge of a cell with a rejected edge keeps its figures but not the cell's
-    assert rows[2][3:20] == ["capture", "47.14", "1265.9", "60.00", "12", "203.40",
-                             "1.000e-16", "3.162e-16", "8", "0.35", "0.03", "6.01", "0.46",
-                             "61.00", "-1.64", "60.00", "12"]
-    assert rows[2][20:] == ["", "", "ok"]
+    assert rows[2][3:23] == ["capture", "47.14", "1265.9", "60.00", "12", "203.40",
+                             "1.000e-16", "3.162e-16", "8", "0.35", "0.03", "11.50", "1.29",
+                             "0 of 7", "6.01", "0.46", "61.00", "-1.64", "60.00", "12"]
+    assert rows[2][23:] == ["", "", "ok"]
 
     # a rejected edge gives its failing side, lag and bound, and nothing of a fit
-    assert rows[3] == [LATCH, "rise", "81.235", "capture", "-12.60", "912.4"] + [""] * 16 + [
+    assert rows[3] == [LATCH, "rise", "81.235", "capture", "-12.60", "912.4"] + [""] * 19 + [
         f"{LATCH} data rise: fit rejected: capture side: no run; of 8 points"]
 
 
@@ -444,7 +447,7 @@ def test_check_refuses_a_check_without_its_figures(characterised, capsys, group)
 
 def judged(group, error, relative, name="rise"):
     found = result()
-    found["edges"][name][group] = {"error": error, "error_relative": relative}
+    found["edges"][name][group].update(error=error, error_relative=relative)
     return found
 
 
@@ -485,11 +488,85 @@ def test_q_check_figures_that_are_no_error_miss(error, relative):
 
 def test_unseen_and_q_check_miss_each_on_its_own():
     found = judged("q_check", 33.36e-12, 0.0192)
-    found["edges"]["fall"]["unseen"] = {"error": 3.1e-12, "error_relative": 0.061}
+    found["edges"]["fall"]["unseen"].update(error=3.1e-12, error_relative=0.061)
     found["edges"]["fall"]["q_check"] = {"error": 120e-12, "error_relative": 0.07}
     assert cell_model(found, BALANCE, SETTINGS) == ({}, [
         f"{CELL} data fall: " + MISSES["unseen"].format(error="3.10", relative="6.10"),
         f"{CELL} data fall: " + MISSES["q_check"].format(error="120.00", relative="7.00")])
+
+
+# the output's own crossing at the unseen points
+
+def output_at_unseen(name="rise", **figures):
+    found = result()
+    found["edges"][name]["unseen"].update(figures)
+    return found
+
+
+OUTPUT_MISS = "the output's last crossing missed the fit at the unseen points by up to {}"
+
+
+@pytest.mark.parametrize("error, relative, passes", [
+    (2.01e-12, 2.01 / 20, False), (1.99e-12, 1.99 / 20, True),
+    (50.1e-12, 0.0501, False), (49.9e-12, 0.0499, True),
+])
+@pytest.mark.parametrize("name", ["rise", "fall"])
+def test_output_at_the_unseen_points_holds_to_both_parts_of_the_bound(name, error, relative,
+                                                                      passes):
+    found = output_at_unseen(name, output_error=error, output_error_relative=relative)
+    attributes, misses = cell_model(found, BALANCE, SETTINGS)
+    assert bool(attributes) == passes
+    if passes:
+        assert misses == []
+    else:
+        assert misses == [f"{CELL} data {name}: " + OUTPUT_MISS.format(
+            f"{error * 1e12:.2f} ps or {relative * 100:.2f} percent")]
+
+
+@pytest.mark.parametrize("missing, text", [
+    (1, "the output makes no crossing at 1 of 7 unseen points and misses the fit by up to "
+        "11.50 ps or 1.29 percent where it crosses"),
+    (6, "the output makes no crossing at 6 of 7 unseen points and misses the fit by up to "
+        "11.50 ps or 1.29 percent where it crosses"),
+])
+def test_unseen_point_without_an_output_crossing_misses_whatever_the_others_give(missing,
+                                                                                  text):
+    found = output_at_unseen(output_missing=missing)
+    assert cell_model(found, BALANCE, SETTINGS) == ({}, [f"{CELL} data rise: {text}"])
+
+
+def test_unseen_points_none_of_which_cross_miss_with_their_count():
+    found = output_at_unseen(output_missing=7, output_error=None, output_error_relative=None)
+    assert cell_model(found, BALANCE, SETTINGS) == (
+        {}, [f"{CELL} data rise: the output makes no crossing at 7 of 7 unseen points"])
+
+
+@pytest.mark.parametrize("figures, text", [
+    ({"output_missing": None}, "unseen points give None without an output crossing of 7"),
+    ({"output_missing": -1}, "unseen points give -1 without an output crossing of 7"),
+    ({"output_missing": True}, "unseen points give True without an output crossing of 7"),
+    ({"output_missing": 8}, "unseen points give 8 without an output crossing of 7"),
+    ({"output_missing": 0.0}, "unseen points give 0.0 without an output crossing of 7"),
+    ({"offsets": 0, "output_missing": 0}, "unseen points give 0 without an output crossing of 0"),
+    ({"output_error": None}, OUTPUT_MISS.format("None ps or 1.29 percent")),
+    ({"output_error_relative": "0.0129"}, OUTPUT_MISS.format("11.50 ps or '0.0129' percent")),
+    ({"output_error": float("nan")}, OUTPUT_MISS.format("nan ps or 1.29 percent")),
+    ({"output_error": -1e-15}, OUTPUT_MISS.format("-0.00 ps or 1.29 percent")),
+])
+def test_garbled_output_figures_at_the_unseen_points_miss(figures, text):
+    attributes, misses = cell_model(output_at_unseen(**figures), BALANCE, SETTINGS)
+    assert attributes == {}
+    assert len(misses) == 1 and misses[0].startswith(f"{CELL} data rise: {text}"), misses
+
+
+def test_output_figures_missing_from_the_unseen_block_miss():
+    found = result()
+    for key in ("output_error", "output_error_relative", "output_missing", "offsets"):
+        del found["edges"]["fall"]["unseen"][key]
+    attributes, misses = cell_model(found, BALANCE, SETTINGS)
+    assert attributes == {} and misses == [
+        f"{CELL} data fall: unseen points give None without an output crossing of None, not a "
+        f"count of points"]
 
 
 @pytest.mark.parametrize("name", ["unseen_error_pct", "unseen_error_ps"])

@@ -115,8 +115,9 @@ def test_release_without_one_failing_side_of_two_values_is_an_error(runs):
 class Played:
     """Stands in for the bisection and the sweep, which need a simulator."""
 
-    def __init__(self, masters):
+    def __init__(self, masters, outputs=None):
         self.masters = masters
+        self.outputs = outputs
         self.sides = []
 
     def bisect(self, run_offset, level, settings, floor, low, high, steps, runs):
@@ -126,16 +127,17 @@ class Played:
 
     def sweep(self, run_offset, level, delta0, distances, side, points, floor, settings):
         self.sides.append(side)
-        return [{"d": d, "t_q": None, "t_master": master}
-                for d, master in zip(distances, self.masters(distances))], 0
+        outputs = self.outputs(distances) if self.outputs else [None] * len(distances)
+        return [{"d": d, "t_q": output, "t_master": master}
+                for d, master, output in zip(distances, self.masters(distances), outputs)], 0
 
 
 LAGGED = SimpleNamespace(tau=EDGE.tau, window=EDGE.window, min_offset=EDGE.min_offset,
                          max_offset=EDGE.max_offset, lag=-12.6e-12)
 
 
-def play(monkeypatch, masters, side="other"):
-    played = Played(masters)
+def play(monkeypatch, masters, side="other", outputs=None):
+    played = Played(masters, outputs or (lambda found: on_the_model(found, lag=0.0)))
     monkeypatch.setattr(metastability, "bisect", played.bisect)
     monkeypatch.setattr(metastability, "sweep", played.sweep)
     result = play_edge(None, "fall", LAGGED, TCQ0, side, ("net6", "net4"), SETTINGS)
@@ -143,32 +145,46 @@ def play(monkeypatch, masters, side="other"):
     return result
 
 
-def on_the_model(found, share=0.0):
-    """t_master that gives the written model's time once the lag is added, the deepest point
-    off it by share of its simulated time."""
+def on_the_model(found, share=0.0, lag=LAGGED.lag):
+    """Times that give the written model's time once lag is added, the deepest point off it
+    by share of its simulated time."""
     times = [predicted(LAGGED, TCQ0, d) for d in found]
     deepest = found.index(min(found))
     times[deepest] /= 1 - share
-    return [time - LAGGED.lag for time in times]
+    return [time - lag for time in times]
 
 
 def test_playback_adds_the_written_lag_to_t_master(monkeypatch):
     result = play(monkeypatch, on_the_model)
-    assert result["passed"] and result["error"] < 1e-18
+    assert result["passed"] and result["lagged"]["error"] < 1e-18
+    assert result["output"]["passed"] and result["output"]["error"] < 1e-18
     assert (result["edge"], result["side"], result["points"]) == ("fall", "other", 7)
 
     # t_master alone, the model's time, comes out one lag off
     result = play(monkeypatch, lambda found: [predicted(LAGGED, TCQ0, d) for d in found])
-    assert result["error"] == pytest.approx(12.6e-12, rel=1e-6)
+    assert result["lagged"]["error"] == pytest.approx(12.6e-12, rel=1e-6)
 
 
 @pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
                                            (-0.049, True), (-0.051, False)])
 def test_playback_holds_the_lagged_time_to_the_bound(monkeypatch, share, passed):
     result = play(monkeypatch, lambda found: on_the_model(found, share), "capture")
-    assert result["passed"] is passed
-    assert result["error_relative"] == pytest.approx(abs(share), rel=1e-6)
-    assert result["distance"] == min(distances(LAGGED, SETTINGS))
+    assert result["passed"] is passed and result["lagged"]["passed"] is passed
+    assert result["output"]["passed"]
+    assert result["lagged"]["error_relative"] == pytest.approx(abs(share), rel=1e-6)
+    assert result["lagged"]["distance"] == min(distances(LAGGED, SETTINGS))
+
+
+@pytest.mark.parametrize("share, passed", [(0.049, True), (0.051, False),
+                                           (-0.049, True), (-0.051, False)])
+def test_playback_holds_the_output_to_the_bound(monkeypatch, share, passed):
+    # t_master plus the lag on the model, the output's own crossing off it at the deepest point
+    result = play(monkeypatch, on_the_model, "capture",
+                  lambda found: on_the_model(found, share, lag=0.0))
+    assert result["passed"] is passed and result["output"]["passed"] is passed
+    assert result["lagged"]["passed"]
+    assert result["output"]["error_relative"] == pytest.approx(abs(share), rel=1e-6)
+    assert result["output"]["distance"] == min(distances(LAGGED, SETTINGS))
 
 
 @pytest.mark.parametrize("missing", [0, -1])
@@ -178,8 +194,32 @@ def test_playback_without_a_master_crossing_fails(monkeypatch, missing):
         times[missing] = None
         return times
     result = play(monkeypatch, masters)
-    assert not result["passed"] and result["missing"] == 1
-    assert result["distance"] == distances(LAGGED, SETTINGS)[missing]
+    assert not result["passed"] and result["lagged"]["missing"] == 1
+    assert result["lagged"]["distance"] == distances(LAGGED, SETTINGS)[missing]
+
+
+@pytest.mark.parametrize("missing", [0, -1])
+def test_playback_without_an_output_crossing_fails(monkeypatch, missing):
+    # t_master plus the lag follows the model, as on falling data of sg13g2_dfrbp_1
+    def outputs(found):
+        times = on_the_model(found, lag=0.0)
+        times[missing] = None
+        return times
+    result = play(monkeypatch, on_the_model, outputs=outputs)
+    assert result["lagged"]["passed"] and result["lagged"]["error"] < 1e-18
+    assert not result["passed"] and result["output"]["missing"] == 1
+    assert result["output"]["distance"] == distances(LAGGED, SETTINGS)[missing]
+
+
+def test_playback_lines_name_both_times():
+    passed = {"distance": 1e-17, "error": 1.2e-12, "bound": 45e-12, "error_relative": 0.0013,
+              "passed": True}
+    missing = {"distance": 1e-17, "error": math.inf, "bound": 0.0, "error_relative": math.inf,
+               "passed": False, "missing": 2}
+    assert playback.summary(passed, "the output", "the output") == (
+        "the output worst error 1.20 ps (0.13%) at 1e-17 s, bound 45.00 ps")
+    assert playback.summary(missing, "t_master plus the lag", "the master pair") == (
+        "the master pair makes no crossing at 2 of them, where the model predicts a resolution")
 
 
 # bad arguments, refused before any run

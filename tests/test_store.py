@@ -514,6 +514,33 @@ FALL = ("edges", "fall")
     (remove(("cell",)), "the result names no cell"),
     (put(("cell",), ""), "the result names no cell"),
 
+    # the output's own crossing at the unseen points
+    (remove((*RISE, "unseen", "offsets")), "data rise has no unseen offsets"),
+    (put((*RISE, "unseen", "offsets"), 0), "data rise unseen offsets is 0, not a count"),
+    (put((*RISE, "unseen", "offsets"), 7.0), "data rise unseen offsets is 7.0, not a count"),
+    (remove((*FALL, "unseen", "output_missing")), "data fall has no unseen output_missing"),
+    (put((*RISE, "unseen", "output_missing"), -1),
+     "data rise unseen output_missing is -1, not a count of zero or more"),
+    (put((*RISE, "unseen", "output_missing"), False),
+     "data rise unseen output_missing is False, not a count of zero or more"),
+    (put((*RISE, "unseen", "output_missing"), None),
+     "data rise unseen output_missing is None, not a count of zero or more"),
+    (put((*RISE, "unseen", "output_missing"), 8),
+     "data rise unseen output_missing 8 is more than its 7 offsets"),
+    (remove((*RISE, "unseen", "output_error")), "data rise has no unseen output_error"),
+    (remove((*FALL, "unseen", "output_error_relative")),
+     "data fall has no unseen output_error_relative"),
+    (put((*RISE, "unseen", "output_error"), None),
+     "data rise unseen output_error is None, not a finite number of zero or more"),
+    (put((*RISE, "unseen", "output_error"), -1e-18),
+     "data rise unseen output_error is -1e-18, not a finite number of zero or more"),
+    (put((*RISE, "unseen", "output_error_relative"), math.nan),
+     "data rise unseen output_error_relative is nan, not a finite number of zero or more"),
+    (put((*RISE, "unseen", "output_error"), "1.15e-11"),
+     "data rise unseen output_error is '1.15e-11', not a finite number"),
+    (put((*RISE, "unseen", "output_missing"), 7),
+     "data rise unseen output_error is 1.15e-11, not null"),
+
     # the output's own crossing at the deepest runs
     (remove((*RISE, "q_check")), "data rise has no q_check"),
     (put((*RISE, "q_check"), [6.01e-12]), "data rise q_check is a list, not an object"),
@@ -677,6 +704,16 @@ def exact_figures(results):
     falling(results)["q_check"].update(error=0.0, error_relative=0.0)
 
 
+def output_missing_at_some_unseen_points(results):
+    # the output's miss is the model's to judge, with the figure of the points that cross
+    fitted(results)["unseen"].update(output_missing=3)
+
+
+def output_missing_at_every_unseen_point(results):
+    fitted(results)["unseen"].update(output_missing=7, output_error=None,
+                                     output_error_relative=None)
+
+
 def rejected_fall(results):
     results["metastability"] = metastability_family(fall=rejected_edge())
 
@@ -714,7 +751,9 @@ def side_without_events(results):
 
 
 @pytest.mark.parametrize("change", [None, window_check_off, failed_unseen, failed_q_check,
-                                    exact_figures, rejected_fall, both_rejected,
+                                    exact_figures, output_missing_at_some_unseen_points,
+                                    output_missing_at_every_unseen_point, rejected_fall,
+                                    both_rejected,
                                     negative_delta0, negative_lag, zero_lag, both_sides_fail,
                                     bound_just_above_zero, side_without_events])
 def test_metastability_as_the_run_writes_it_is_read(tmp_path, results, change):

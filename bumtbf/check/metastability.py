@@ -210,6 +210,17 @@ def judge_cell(liberty, cell, metastability, balance, rows, settings):
             if not within:
                 failures.append(lines[-1])
 
+            # the output's own crossing at the same points, where a point without one misses
+            error, relative = unseen["output_error"], unseen["output_error_relative"]
+            missing, offsets = unseen["output_missing"], unseen["offsets"]
+            within = missing == 0 and fit.unseen_within(error, relative, section)
+            lines.append(f"{cell} data {edge}: output crossing at the unseen points worst "
+                         f"{error * 1e12:.2f} ps ({relative * 100:.2f} percent), no crossing "
+                         f"at {missing} of {offsets} points, "
+                         f"{'passed' if within else 'FAILED'}")
+            if not within:
+                failures.append(lines[-1])
+
             # the output's own crossing at the deepest runs
             deepest = metastability["edges"][edge]["q_check"]
             error, relative = deepest["error"], deepest["error_relative"]

@@ -33,8 +33,8 @@ def distances(edge_model, settings):
 def judge(points, settings):
     """Worst error of (distance, simulated, predicted) points against the bound.
 
-    A point whose master pair made no crossing after the clock edge (simulated None) misses by
-    an infinite error, because the model predicts a resolution there.
+    A point without a crossing after the clock edge (simulated None) misses by an infinite
+    error, because the model predicts a resolution there.
     """
     if not points:
         raise PlaybackError("no point to judge")
@@ -69,8 +69,9 @@ def failing_side(edge, release):
 
 
 def play_edge(bench, edge, edge_model, tcq0, side, pair, settings):
-    """Resolution times t_master plus the written lag on the kit's own netlist at the unseen
-    offsets of one edge, on its failing side."""
+    """Resolution times t_master plus the written lag, and the output's own last crossing, on
+    the kit's own netlist at the unseen offsets of one edge, on its failing side, each judged
+    against the written model."""
     transition = settings["transition_ps"] * 1e-12
     load = settings["load_ff"] * 1e-15
     levels = metastability.LEVELS[edge]
@@ -90,12 +91,25 @@ def play_edge(bench, edge, edge_model, tcq0, side, pair, settings):
     chosen = distances(edge_model, settings)
     rows, _ = metastability.sweep(run_offset, levels[2], delta0, chosen, side, points, floor,
                                   settings)
-    simulated = [(row["d"], None if row["t_master"] is None else row["t_master"] + edge_model.lag)
-                 for row in rows]
-    result = judge([(d, value, predicted(edge_model, tcq0, d)) for d, value in simulated],
-                   settings)
-    result.update(edge=edge, side=side, delta0=delta0, points=len(simulated))
-    return result
+    lagged = judge([(row["d"], None if row["t_master"] is None
+                     else row["t_master"] + edge_model.lag,
+                     predicted(edge_model, tcq0, row["d"])) for row in rows], settings)
+    output = judge([(row["d"], row["t_q"], predicted(edge_model, tcq0, row["d"]))
+                    for row in rows], settings)
+    return {"edge": edge, "side": side, "delta0": delta0, "points": len(rows),
+            "lagged": lagged, "output": output,
+            "passed": bool(lagged["passed"] and output["passed"])}
+
+
+def summary(result, timed, crossing):
+    """One judged set of points as the check prints it: the time judged, and the node whose
+    crossing it needs."""
+    if "missing" in result:
+        return (f"{crossing} makes no crossing at {result['missing']} of them, where the model "
+                f"predicts a resolution")
+    return (f"{timed} worst error {result['error'] * 1e12:.2f} ps "
+            f"({result['error_relative'] * 100:.2f}%) at {result['distance']:.3g} s, bound "
+            f"{result['bound'] * 1e12:.2f} ps")
 
 
 def main(argv=None):
@@ -132,16 +146,11 @@ def main(argv=None):
                                        side, pair, settings)
                     result["cell"] = cell
                     results.append(result)
-                    if "missing" in result:
-                        summary = (f"no master crossing at {result['missing']} of them, where "
-                                   f"the model predicts a resolution")
-                    else:
-                        summary = (f"worst error {result['error'] * 1e12:.2f} ps "
-                                   f"({result['error_relative'] * 100:.2f}%) at "
-                                   f"{result['distance']:.3g} s, bound "
-                                   f"{result['bound'] * 1e12:.2f} ps")
+                    lagged = summary(result["lagged"], "t_master plus the lag",
+                                     "the master pair")
+                    output = summary(result["output"], "the output", "the output")
                     print(f"{cell} data {edge}: {result['points']} points on the "
-                          f"{result['side']} side, {summary}, "
+                          f"{result['side']} side, {lagged}, {output}, "
                           f"{'passed' if result['passed'] else 'FAILED'}", flush=True)
         except (PlaybackError, InputError, model.ModelError, MeasureError, SpiceError,
                 kit.KitError, netlist.NetlistError, OSError) as error:

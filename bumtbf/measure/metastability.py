@@ -204,7 +204,8 @@ def resolution_times(rows, lag, side):
 
 
 def unseen(run_offset, level, delta0, side_fit, side, lag, points, floor, settings):
-    """Resolution times at the unseen offsets inside a side's fitted range."""
+    """Resolution times and the output's own crossings at the unseen offsets inside a side's
+    fitted range, each against the fitted law."""
     distances = [d for d in fit.unseen_distances(settings["k_first"], settings["k_deep"])
                  if side_fit.d_min < d < side_fit.d_max]
     if not distances:
@@ -216,7 +217,31 @@ def unseen(run_offset, level, delta0, side_fit, side, lag, points, floor, settin
     for row, value in zip(rows, times):
         row["t_res"] = value
         row["predicted"] = float(fit.predict(side_fit, row["d"]))
-    return {"points": rows, "error": error, "error_relative": relative}, reruns
+    return dict({"points": rows, "error": error, "error_relative": relative},
+                **output_error(side_fit, rows)), reruns
+
+
+def output_error(side_fit, rows):
+    """The output's own last crossing against the fitted law at the given runs: the worst
+    error and share of the runs that cross (None where none does), the count of runs without a
+    crossing and the count of runs."""
+    crossing = [row for row in rows if row["t_q"] is not None]
+    error = relative = None
+    if crossing:
+        error, relative = fit.unseen_error(side_fit, [row["d"] for row in crossing],
+                                           [row["t_q"] for row in crossing])
+    return {"output_error": error, "output_error_relative": relative,
+            "output_missing": len(rows) - len(crossing), "offsets": len(rows)}
+
+
+def worst_output(checks):
+    """The output figures of an edge from those of its sides."""
+    crossing = [check for check in checks if check["output_error"] is not None]
+    return {"output_error": max((check["output_error"] for check in crossing), default=None),
+            "output_error_relative": max((check["output_error_relative"] for check in crossing),
+                                         default=None),
+            "output_missing": sum(check["output_missing"] for check in checks),
+            "offsets": sum(check["offsets"] for check in checks)}
 
 
 def crossing_rows(rows):
@@ -401,7 +426,7 @@ def judge_side(rows, lag, settings):
     for row, value in zip(rows, t):
         row["t_res"] = value
     try:
-        side_fit = fit.fit_side(d, t, settings)
+        side_fit = fit.fit_side(d, t, [row["t_q"] for row in rows], settings)
     except fit.FitError as error:
         return {"fails": True, "lag": lag, "rejected": str(error)}, None
     return {"fails": True, "lag": lag, "fit": asdict(side_fit)}, side_fit
@@ -453,8 +478,11 @@ def measure_edge(run_offset, level, settings, launch, tcq0, lags):
             reruns += sum(run["reruns"] for run in bisection[before:])
             for rows in sweeps.values():
                 _distances(rows, delta0)
+
+        # a bounded side goes as deep as the failing side, so that its bound covers the sweep
         deeper = fit.sweep_distances(settings["k_last"], settings["k_deep"])[1:]
-        for side in sides:
+        bounded = [side for side in SIDES if side not in lags and side not in deep]
+        for side in list(sides) + bounded:
             rows, count = sweep(run_offset, level, delta0, deeper, side, points, launch,
                                 settings)
             sweeps[side] += rows
@@ -509,6 +537,7 @@ def measure_edge(run_offset, level, settings, launch, tcq0, lags):
         "sides": unseen_checks,
         "error": max(check["error"] for check in unseen_checks.values()),
         "error_relative": max(check["error_relative"] for check in unseen_checks.values()),
+        **worst_output(list(unseen_checks.values())),
     }
 
     # steepest side's tau, lag and range
