@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, and the first runs of the changed family added M6. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5, and a netlist with sg13g2_sdfbbp_1 gave N6. Direct searches of the constraint tables off their grid gave C1 and C2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, the first runs of the changed family added M6, and a test of the written law against Q at every unseen offset added M7. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5, and a netlist with sg13g2_sdfbbp_1 gave N6. Direct searches of the constraint tables off their grid gave C1 and C2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +362,11 @@ The plan was checked against the specification by working concrete cases through
      - The check takes the deepest runs in which Q makes a last crossing at all, which on a failing side is its move after the master resolves.
      - * tests/test_metastability.py (test_edge_whose_both_sides_fail_takes_the_larger_tau_and_sums_windows, whose other side lags by -40 ps)
        * the library build at typ, in which both edges of sg13g2_dlhq_1 pass the check
+   * - M7
+     - Region, unseen points and playback timed t_master + L, so laws that Q missed passed (falling sg13g2_dfrbp_1, rising sg13g2_dlhq_1).
+     - high
+     - Region points, unseen points and playback hold Q's crossing to the law. Bounded sides sweep as deep.
+     - tests/test_fit.py, tests/test_metastability.py, tests/test_metastability_law.py
    * - N1
      - The flow's flat gcd was refused as having five top modules, with no option to pick one. The reader missed the instantiation of an escaped module name (``\ALU_16_0_16_0_16_unused_CO[14:0]_X_HAN_CARLSON``), so the count held the used ALU beside the three unused ones and gcd.
      - high

@@ -120,11 +120,11 @@ The pair is found in the cell's transistor netlist as the first cross-coupled pa
 
 1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose master pair is still less than half of VDD apart, is repeated once with the window doubled, and if it is still unresolved, or the transient stopped early, the search stops with an error. The same rule holds for every later run of the edge.
 2. The failing side and its lag come from two hold-and-release runs on the balance deck, with the metastability load on Q. The master is held at its equilibrium, with the clock where it regenerates, for 40 balance taus (about 2.6 ns at typ), and released by 10 nV towards each value. The balance tau of this hold is measured by the same deck, so the hold scales with the corner. A final value fails when Q makes a 50 percent crossing after the release, and its lag L is that crossing less t_master of the same run. The capture side ends at the new data level and the other side at the old one, and a side that ends at a failing value fails. Where neither value fails, or a release run ends early or unresolved, the family stops with an error. Where both fail, both sides count, each with its own lag.
-3. t_master and Q's last crossing are recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the later of Q's and the pair's crossing of the runs already made. A run of a failing side without a master crossing after the clock edge stops the family with an error. A side that does not fail is bounded. It is reported with its bound, Q's latest crossing, because a following stage that samples before the bound still sees the move, and it adds no window. A failing side with no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0.
-4. On each failing side the log region is chosen among the runs of consecutive points that meet two rules at once. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
-5. Q is held to the model at the two deepest runs of each failing side in which Q makes a last crossing at all. On a failing side that crossing is Q's move after the master resolves. Q's crossing must agree with a - tau ln(d) within 5 percent or 2 ps. Where the sweep has fewer than two such runs, the side is swept on to k = 44 as in step 3, and where it still has fewer, the edge is rejected. This is the one check that can see a wrong lag, because every other check times t_master + L.
+3. t_master and Q's last crossing are recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the later of Q's and the pair's crossing of the runs already made. A run of a failing side without a master crossing after the clock edge stops the family with an error. A side that does not fail is bounded. It is reported with its bound, Q's latest crossing, because a following stage that samples before the bound still sees the move, and it adds no window. A failing side with no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0. A side that does not fail is then swept as deep, so that its bound covers the whole sweep.
+4. On each failing side the log region is chosen among the runs of consecutive points that meet three rules at once. At every point Q must follow t_res, which it does when its own last crossing lies within the larger of 5 percent of that crossing and 2 ps of t_res. A point at which Q makes no crossing does not follow. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures. Where Q follows at fewer than 8 consecutive points, the rejection gives the longest such run, the number of points without a Q crossing and Q's worst miss where it crosses.
+5. Q is held to the model at the two deepest runs of each failing side in which Q makes a last crossing at all. On a failing side that crossing is Q's move after the master resolves. Q's crossing must agree with a - tau ln(d) within 5 percent or 2 ps. Where the sweep has fewer than two such runs, the side is swept on to k = 44 as in step 3, and where it still has fewer, the edge is rejected. These runs can lie deeper than the fitted range.
 6. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its failing sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau, lag and fitted range of an edge are those of its steepest side.
-7. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and the error of each t_res against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml).
+7. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and the error of each t_res against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml). Q's own last crossing at the same points is held to the fit by the same bound, and a point at which Q makes no crossing misses.
 8. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose t_res ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
 
 Step 5 looks for a crossing at all rather than a crossing after t_master, because the lag of sg13g2_dlhq_1 is negative (-40.39 ps). Q is driven from qint_b by one inverter, which switches before the pair is half of VDD apart. On both failing sides Q crossed before t_master in every run deeper than 3e-12 s, 46.4 ps before it at 1e-19 s on rising data and 39.8 ps on falling data, so no deep run would have qualified.
@@ -216,11 +216,11 @@ metastability_min_offset_rise_ps, _max_..._ps    fitted offset range of rising d
 metastability_lag_rise_ps, _fall_ps              lag L of each data edge's steepest failing side
 ===============================================  =========================================================
 
-A cell gets the attributes only when both data edges were fitted, passed their unseen points and the check of Q at the deepest runs, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Each of these is judged by its figures, never by a flag stored beside them. A lag may be negative, and every other attribute must be positive. Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
+A cell gets the attributes only when both data edges were fitted, passed their unseen points with t_res and with Q's own crossing, passed the check of Q at the deepest runs, agree with the balance tau within 10 percent, and agree with their own window check within 10 percent (tau) and 20 percent (window). Each of these is judged by its figures, never by a flag stored beside them. A lag may be negative, and every other attribute must be positive. Otherwise emit names each miss, writes the cell's timing without the model, and the miss must stand on signoff/pending by name with its figure. bumtbf.model.read_model is the one reader of the attributes. It refuses a missing, garbled, unknown or unit-less attribute.
 
-The unseen points of an edge, and Q at its deepest runs, are each judged from the two figures that its family file stores, the worst error and the worst error as a share of the resolution time. The edge passes when the worst error is within unseen_error_ps or the worst share within unseen_error_pct. The two worst figures can come from different points, so the edge is held at least as strictly as each point. A passed flag stored beside the figures is neither required nor read, because it can disagree with them. emit and bumtbf.check.metastability apply the same rule (fit.unseen_within), and the check prints the bound and its verdict on each edge's lines.
+The unseen points of an edge, with t_res and with Q, and Q at its deepest runs, are each judged from the two figures that its family file stores, the worst error and the worst error as a share of the measured time. The edge passes when the worst error is within unseen_error_ps or the worst share within unseen_error_pct. The two worst figures can come from different points, so the edge is held at least as strictly as each point. Q at the unseen points also misses when the stored count of points without a Q crossing is not zero. A passed flag stored beside the figures is neither required nor read, because it can disagree with them. emit and bumtbf.check.metastability apply the same rule (fit.unseen_within), and the check prints the bound and its verdict on each edge's lines.
 
-emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, the failing side, its lag and the bound of the other side, tau, the window, tcq0, the fitted range, the point count, the unseen-point error, the error of Q at the deepest runs, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
+emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, the failing side, its lag and the bound of the other side, tau, the window, tcq0, the fitted range, the point count, the unseen-point error of t_res and of Q with the count of unseen points at which Q makes no crossing, the error of Q at the deepest runs, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
 
 
 Slopes of Q and of the master pair
@@ -331,10 +331,11 @@ bumtbf.check.playback                  The written edge attributes predict the r
                                        unseen offsets inside the written range, simulated on the kit's
                                        own netlist file with a 52-step bisection. The failing side comes
                                        from hold-and-release runs of the kit's netlist, and t_res is the
-                                       measured t_master plus the written lag.
+                                       measured t_master plus the written lag. Q's own last crossing is
+                                       held to the same prediction, and an offset without one fails.
 =====================================  =====================================================================  ======================
 
-Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP5 of the master latch at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback.
+Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP7 of the storage pair of sg13g2_dlhq_1 at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback. The three are planted on sg13g2_dlhq_1, the sample cell that carries a model.
 
 Inputs and signals of the checks
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
