@@ -405,3 +405,9 @@ The plan was checked against the specification by working concrete cases through
      - Each entry takes the stricter of both stored values.
      - * tests/test_latch_hold_history.py
        * tests/test_latch.py, tests/test_check_constraints.py (the stricter history)
+   * - C2
+     - Constraint tables were searched on the kit's 4 x 4 index alone. At 267.5 ps and 889.7 ps every table of the sample missed direct searches, by up to 5.7 times the bound.
+     - high
+     - Tables gain index points where a grid cell's centre misses, as delay tables do.
+     - * tests/test_constraint_between_points.py
+       * tests/test_constraint.py (refinement of made-up tables)

@@ -48,7 +48,7 @@ The offset is the time of the clock edge minus the time of the data edge, both a
 
 Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts 64 ps either side of a guess taken from the entries already found (the neighbour in the row, or the neighbour plus the step between the two entries beside it in the previous row) and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
 
-The constraint tables are then refined between the kit's index points. The cell is run at the centre of every grid cell with the offset at the table's interpolated value plus and minus the specification's bound (5 percent or 2 ps), two runs that tell whether the entry there lies within the bound. Where it does not, the midpoints of the grid cell's lower edges are searched, and the midpoint of the axis along which the table misses more is added to the index, for at most five rounds. Added entries are searched from their interpolated values with a bracket of 8 ps either side. A table taken over more than one state (SCE of a scan cell) is refined on its larger entry, and a latch hold counts both stored values. Each table carries its own index, so the rise and fall tables of one timing group may differ. On the kit's index alone the tables bend too strongly between 18.6 and 516 ps to be interpolated. FIGURES_BETWEEN_POINTS
+The constraint tables are then refined between the kit's index points. The cell is run at the centre of every grid cell with the offset at the table's interpolated value plus and minus the specification's bound (5 percent or 2 ps), two runs that tell whether the entry there lies within the bound. Where it does not, the midpoints of the grid cell's lower edges are searched, and the midpoint of the axis along which the table misses more is added to the index, for at most five rounds. Added entries are searched from their interpolated values with a bracket of 8 ps either side. A table taken over more than one state (SCE of a scan cell) is refined on its larger entry, and a latch hold counts both stored values. Each table carries its own index, so the rise and fall tables of one timing group may differ. On the kit's index alone, interpolated at 267.5 ps and 889.7 ps (the centre of a grid cell), the ten tables of the two sample cells missed direct searches by 5.2 to 13.8 ps, up to 5.7 times the bound, in the tree of commit a560472, because they bend strongly between 18.6 and 516 ps (tests/test_constraint_between_points.py).
 
 Asynchronous pins and pulse widths
 ----------------------------------
