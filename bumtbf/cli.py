@@ -11,10 +11,11 @@ from . import files, kit, store
 from .liberty import LibertyError, check_both_active
 
 SAMPLE = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
-# longest units first, so that the workers end together
-ORDER = ("delay", "clear", "pulse", "constraint_hold_rise", "constraint_hold_fall",
-         "constraint_setup_rise", "constraint_setup_fall", "constraint_removal",
-         "metastability", "scan_metastability", "constraint_recovery", "non_seq", "balance",
+# longest units first, so that the workers end together; the refined hold tables of
+# sg13g2_dlhq_1 and sg13g2_dfrbp_1 are the longest units of the sample
+ORDER = ("constraint_hold_fall", "constraint_hold_rise", "constraint_setup_fall", "clear",
+         "delay", "non_seq", "constraint_setup_rise", "constraint_removal",
+         "constraint_recovery", "metastability", "scan_metastability", "pulse", "balance",
          "capacitance")
 
 

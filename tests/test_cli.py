@@ -83,8 +83,8 @@ def test_constraint_stands_for_its_parts(tmp_path, queued):
     assert cli.main(["char", "--cells", CELL, "--build", str(tmp_path), "--only",
                      "capacitance,constraint,constraint_hold_fall,delay"]) == 0
     assert [family for _, family in families_of(queued)] == [
-        "delay", "constraint_hold_rise", "constraint_hold_fall", "constraint_setup_rise",
-        "constraint_setup_fall", "capacitance"]
+        "constraint_hold_fall", "constraint_hold_rise", "constraint_setup_fall", "delay",
+        "constraint_setup_rise", "capacitance"]
     queued.clear()
     assert cli.main(["char", "--cells", CELL, "--build", str(tmp_path), "--only", "constraint_setup_rise"]) == 0
     assert families_of(queued) == [(CELL, "constraint_setup_rise")]
