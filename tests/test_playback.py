@@ -278,8 +278,9 @@ def test_run_dir_that_is_a_file_refused(tmp_path, monkeypatch, capsys):
 
 
 def test_signal_ends_playback_and_removes_its_run_folder(tmp_path):
+    # the sample cell that carries a model
     status, lines, left = signalled(tmp_path, ["bumtbf.check.playback", str(SAMPLE), "--cells",
-                                               CELL], "bumtbf_playback_*/capture.sp",
+                                               "sg13g2_dlhq_1"], "bumtbf_playback_*/capture.sp",
                                     signal.SIGTERM)
     assert status == 128 + signal.SIGTERM, lines
     assert lines == ["playback: interrupted by SIGTERM, its temporary run folder removed"]
