@@ -894,3 +894,37 @@ def test_signal_keeps_a_given_run_folder(tmp_path):
     assert status == 128 + signal.SIGTERM, lines
     assert lines == [f"constraints: interrupted by SIGTERM, decks kept in {run_dir}"]
     assert left == ["run"] and (run_dir / "capture.sp").is_file()
+
+
+# the kinds that --kinds names
+
+def test_kinds_parsed_and_unknown_refused():
+    from bumtbf.check.common import InputError
+    assert constraints.parse_kinds(None) is None
+    assert constraints.parse_kinds("setup, hold,setup") == ["setup", "hold"]
+    for text in ("", ",", "setup,holds", "nokind"):
+        with pytest.raises(InputError, match="--kinds"):
+            constraints.parse_kinds(text)
+
+
+def planned_items():
+    def item(kind):
+        return {"kind": kind, "pin": "D"}
+    return [(("data", "D"), [item("setup"), item("hold"), item("setup")]),
+            (("release", "clear", "RESET_B", 0), [item("recovery"), item("removal")]),
+            ("pulse", [item("min_pulse_width")])]
+
+
+def test_only_the_kinds_named_are_measured():
+    planned = planned_items()
+    assert constraints.only_kinds(planned, None, "cell") is planned
+    chosen = constraints.only_kinds(planned, ["setup"], "cell")
+    assert chosen == [(("data", "D"), [{"kind": "setup", "pin": "D"}] * 2)]
+    chosen = constraints.only_kinds(planned, ["removal", "min_pulse_width"], "cell")
+    assert [group for group, _ in chosen] == [("release", "clear", "RESET_B", 0), "pulse"]
+
+
+def test_a_kind_without_a_table_fails():
+    with pytest.raises(CheckError, match="sg13g2_dlhq_1 has no non_seq_hold table"):
+        constraints.only_kinds(planned_items(), ["setup", "non_seq_hold"], "sg13g2_dlhq_1")
+

@@ -24,6 +24,10 @@ EDGE_OF = {name: edge for edge, name in TABLES.items()}
 # kinds published as the boundary offset, the others as its negation
 AHEAD = ("setup", "recovery")
 
+# kinds that --kinds may name
+KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width", "non_seq_setup",
+         "non_seq_hold")
+
 CHECK_KEYS = ("entries", "pulse_entries", "error_pct", "error_ps", "tolerance_ps")
 
 # bracket step from the published value, doubled on each probe
@@ -353,6 +357,32 @@ def plan(cell, written, expected, check):
     return [(group, items) for group, items in groups.items() if items]
 
 
+def parse_kinds(text):
+    """The kinds that --kinds names, or None for all of them."""
+    if text is None:
+        return None
+    kinds = list(dict.fromkeys(name.strip() for name in text.split(",") if name.strip()))
+    unknown = [name for name in kinds if name not in KINDS]
+    if not kinds or unknown:
+        raise InputError(f"--kinds {text!r} names {', '.join(unknown) or 'no kind'}, where "
+                         f"{', '.join(KINDS)} are known")
+    return kinds
+
+
+def only_kinds(planned, kinds, cell_name):
+    """The planned groups with the items of the given kinds alone; every kind named must have
+    an item."""
+    if kinds is None:
+        return planned
+    chosen = [(group, [item for item in items if item["kind"] in kinds])
+              for group, items in planned]
+    found = {item["kind"] for _, items in chosen for item in items}
+    missing = [kind for kind in kinds if kind not in found]
+    if missing:
+        raise CheckError(f"{cell_name} has no {', '.join(missing)} table to measure")
+    return [(group, items) for group, items in chosen if items]
+
+
 def open_searches(bench, group):
     """The bench of one group, its deck loaded into the session."""
     if group[0] == "data":
@@ -394,9 +424,10 @@ def measure_item(searches, item, bench, tolerance):
                    item["published"], tolerance, latch=cell.kind == "latch")
 
 
-def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, on_item=None):
-    """Every constraint of a cell in a written Liberty, measured again on the kit's own
-    netlist file."""
+def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, on_item=None,
+              kinds=None):
+    """Every constraint of a cell in a written Liberty, or those of the given kinds, measured
+    again on the kit's own netlist file."""
     settings = settings or kit.load_settings()
     check = settings.get("check", {})
     missing = [name for name in CHECK_KEYS if name not in check]
@@ -415,7 +446,7 @@ def remeasure(liberty_path, cell, corner, run_dir, settings=None, session=None, 
     except kit.KitError as error:
         raise CheckError(str(error)) from None
     expected = coverage(bench.cell, written, kit_found)
-    planned = plan(bench.cell, written, expected, check)
+    planned = only_kinds(plan(bench.cell, written, expected, check), kinds, cell)
 
     # the session moves the process into the run folder, so every path is resolved above
     bench.session = session or Session(run_dir, kit.pdk_root(),
@@ -451,6 +482,8 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--report", help="JSON file for the items")
     parser.add_argument("--run-dir", help="folder kept for the decks (default: a temporary one)")
+    parser.add_argument("--kinds", help=f"measure only these kinds, comma separated, of "
+                                        f"{', '.join(KINDS)}")
     args = parser.parse_args(argv)
     liberty = Path(args.liberty).resolve()
 
@@ -461,11 +494,12 @@ def main(argv=None):
         # every argument and output path before the first run
         try:
             cell = cell_names(args.cell, "--cell", single=True)[0]
+            kinds = parse_kinds(args.kinds)
             report = None if args.report is None else output_file(args.report, "--report",
                                                                    [args.liberty])
             run_dir = stop.run_folder(run_folder(args.run_dir), "bumtbf_check_")
             started = time.monotonic()
-            items = remeasure(liberty, cell, args.corner, run_dir, on_item=show)
+            items = remeasure(liberty, cell, args.corner, run_dir, on_item=show, kinds=kinds)
         except (CheckError, InputError, MeasureError, SpiceError, kit.KitError,
                 OSError) as error:
             print(f"constraints: cannot run: {error}", file=sys.stderr)
