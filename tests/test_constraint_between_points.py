@@ -96,10 +96,7 @@ def direct(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("path", [
-    pytest.param(LIBERTIES[0], marks=pytest.mark.xfail(strict=True, reason="listed miss open:constraint:between_points: the "
-                   "constraint tables are searched on the kit's index alone")),
-    LIBERTIES[1]])
+@pytest.mark.parametrize("path", LIBERTIES)
 @pytest.mark.parametrize("cell", list(TABLES))
 def test_interpolated_constraint_within_the_bound_between_grid_points(direct, path, cell):
     misses = []

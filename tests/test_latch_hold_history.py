@@ -67,10 +67,7 @@ def opposite(tmp_path_factory):
     return json.loads(done.stdout.splitlines()[-1])
 
 
-@pytest.mark.parametrize("path", [
-    pytest.param(LIBERTIES[0], marks=pytest.mark.xfail(strict=True, reason="listed miss open:constraint:sg13g2_dlhq_1/hold_history: "
-                   "the latch hold is searched with the kept value stored alone")),
-    LIBERTIES[1]])
+@pytest.mark.parametrize("path", LIBERTIES)
 def test_written_hold_covers_the_opposite_history(opposite, path):
     short = []
     for (edge, transition_data, transition_clock), needed, written in zip(
