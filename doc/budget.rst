@@ -174,6 +174,35 @@ sg13g2_dlhq_1     196, 121
 
 The earlier family, timed on Q's crossing, took 186 to 210 runs a cell (the library table above), so the change costs at most 38 runs a cell, mostly in the deep sweep of a falling edge.
 
+Refined constraint tables
+-------------------------
+
+Refining the setup, hold, recovery and removal tables between the kit's index points, and searching the latch hold with both stored values, raised the runs of the constraint units about three to five times. The table gives the runs and seconds of every unit of the library build at typ named in the reference manual. The timing units ran from the tree of commit 8c5d4ab in one call of ``bumtbf char`` on seven workers, which started at 10:10 and, with other characterisations and test runs loading the eighth core and at times more, ended after 177.9 minutes with the hold_rise unit of sg13g2_sdfbbp_1 (3,499 runs, 9,430 s). The metastability units ran in two other calls (two and three workers), from trees whose files that the inputs hashes cover are those of commit a0bccf2. A time is that unit's own under this load.
+
+======================  ================  ================  ================  ================  ================  ================
+family                  sg13g2_dfrbp_1    sg13g2_dfrbp_2    sg13g2_dfrbpq_1   sg13g2_sdfrbpq_1  sg13g2_sdfbbp_1   sg13g2_dlhq_1
+======================  ================  ================  ================  ================  ================  ================
+delay                   258, 640          195, 336          105, 172          170, 332          478, 1,502        190, 133
+clear                   428, 609          390, 527          170, 175          296, 723          982, 1,996
+constraint_setup_rise   414, 429          413, 541          399, 447          1,201, 1,875      1,531, 2,630      501, 253
+constraint_setup_fall   459, 582          464, 464          453, 427          1,443, 2,392      1,766, 3,459      1,000, 533
+constraint_hold_rise    637, 750          622, 705          561, 589          2,623, 5,523      3,499, 9,430      794, 477
+constraint_hold_fall    860, 958          761, 806          710, 735          1,610, 2,560      3,019, 6,191      2,084, 1,142
+constraint_recovery     411, 344          412, 400          403, 395          558, 636          1,667, 2,080
+constraint_removal      423, 343          423, 345          423, 298          423, 341          1,562, 1,748
+non_seq                                                                                         848, 1,372
+pulse                   140, 146          142, 165          140, 151          138, 197          188, 288          46, 26
+metastability           203, 212          207, 236          204, 210          214, 284          203, 256          219, 138
+scan_metastability                                                            222, 262          213, 310
+balance                 10, 16            14, 18            11, 15            12, 24            10, 25            10, 9
+capacitance             3, 10             3, 8              3, 9              5, 19             6, 24             2, 4
+all                     4,246, 5,039      4,046, 4,551      3,582, 3,622      8,915, 15,169     15,972, 31,311    4,846, 2,715
+======================  ================  ================  ================  ================  ================  ================
+
+Each entry is runs, then seconds.
+
+The six cells took 41,607 runs and 62,405 unit-seconds, against 17,030 runs and 25,056 unit-seconds before the refinement. The refined tables hold 25 to 110 entries where the kit's index has 16, the most on the recovery of SET_B (10 by 11). The hold of sg13g2_dlhq_1 costs most per entry, because each entry is searched with both stored values.
+
 Single runs
 -----------
 
@@ -192,7 +221,38 @@ The slow ramp with a light load is the costliest run, because the output still s
 Continuous integration
 ----------------------
 
-The whole ``.ci/run`` on two cores must stay under 45 minutes, and where it does not, the sample is cut before any bound is. With the sample of two cells it was run on a fresh clone of commit 0ae7b37 with an empty HOME, CI=true and ``taskset -c 0,1``. The other six cores were idle but for a signoff run of the same tree in its first minutes. The run ended SIGNOFF PASS in 1,473 s (24.6 minutes).
+The whole ``.ci/run`` must stay under 30 minutes on eight cores, so that it ends within 60 minutes on a day when the machine runs at half speed. With the refined constraint tables the characterisation of the sample takes most of it, so the README's test command runs beside it, and the characterisation takes every core but one. The hold_fall unit of sg13g2_dlhq_1 (2,084 runs), which starts first, sets its length. The four model and constraint checks then run at once, each in a temporary run folder of its own, and the sign-off runs beside them. The planted setup swap re-measures setup alone (``--kinds setup``), 6 items where the whole cell has 22.
+
+The script was run on a fresh clone of commit 5ab932d with an empty HOME and CI=true on the eight cores, while the last unit of the library build ran on one core for its first 22 minutes, and other tests and the library's sign-off used two to four cores in its last seven minutes. The sign-off still ran after the checks then. The run ended SIGNOFF PASS in 1,758 s (29.3 minutes).
+
+=====================================================================  ========
+step                                                                   time (s)
+=====================================================================  ========
+characterisation of sg13g2_dfrbp_1 and sg13g2_dlhq_1, seven workers    1,302
+pytest (1,640 passed, 4 xfailed), beside the characterisation          840
+install, emit, the four checks at once, mapping and SDF                187
+signoff run (its faults 243 s)                                         269
+whole ``.ci/run``                                                      1,758
+=====================================================================  ========
+
+The slowest units of the characterisation, each under the load of the others, were these.
+
+======================  =========================  ======================
+unit                    sg13g2_dfrbp_1 runs, s     sg13g2_dlhq_1 runs, s
+======================  =========================  ======================
+constraint_hold_fall    860, 1,139                 2,084, 1,296
+constraint_hold_rise    637, 824                   794, 501
+constraint_setup_fall   459, 583                   1,000, 650
+clear                   428, 625                   not a family of a latch
+delay                   258, 615                   190, 164
+======================  =========================  ======================
+
+The runs below were made before the constraint tables were refined.
+
+Two cores
+^^^^^^^^^
+
+Before the refinement the whole ``.ci/run`` on two cores had to stay under 45 minutes, and where it did not, the sample was cut before any bound was. With the sample of two cells it was run on a fresh clone of commit 0ae7b37 with an empty HOME, CI=true and ``taskset -c 0,1``. The other six cores were idle but for a signoff run of the same tree in its first minutes. The run ended SIGNOFF PASS in 1,473 s (24.6 minutes).
 
 =====================================================================  ========
 step                                                                   time (s)

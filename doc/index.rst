@@ -131,56 +131,70 @@ Step 5 looks for a crossing at all rather than a crossing after t_master, becaus
 
 The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades.
 
-The hold-and-release runs give each cell one failing value, and so one failing side per edge. The table is from the library build at typ named in Library results at typ (50 ps transitions, 4 fF on Q). The hover level is Q at the end of the hold, and the bound is the latest crossing of Q on the side that does not fail.
+The hold-and-release runs give each cell one failing value, and so one failing side per edge. The table is from the library build at typ named in Library results at typ (50 ps transitions, 4 fF on Q). The hover level is Q at the end of the hold, and the bound is the latest crossing of Q on the side that does not fail, swept as deep as the failing side.
 
 ================  ===============  ============  ===========  ============  ============  ============
 cell              hover level (V)  failing Q     L (ps)       rising data   falling data  bound (ps)
 ================  ===============  ============  ===========  ============  ============  ============
-sg13g2_dfrbp_1    0.0003           high          47.14        capture       other         1265.9 (fall)
-sg13g2_dfrbp_2    0.0001           high          78.00        capture       other         1367.3 (fall)
-sg13g2_dfrbpq_1   0.0003           high          28.86        capture       other         1069.6 (fall)
+sg13g2_dfrbp_1    0.0003           high          47.14        capture       other         1365.2 (fall)
+sg13g2_dfrbp_2    0.0001           high          78.00        capture       other         1683.9 (fall)
+sg13g2_dfrbpq_1   0.0003           high          28.86        capture       other         1077.5 (fall)
 sg13g2_dlhq_1     0.9613           low           -40.39       other         capture       376.0 (rise)
-sg13g2_sdfrbpq_1  0.5052           high          -79.78       capture       other         1285.7 (fall)
-sg13g2_sdfbbp_1   0.0000           high          207.53       capture       other         1217.1 (fall)
+sg13g2_sdfrbpq_1  0.5052           high          -79.78       capture       other         1683.4 (fall)
+sg13g2_sdfbbp_1   0.0000           high          207.53       capture       other         1240.9 (fall)
 ================  ===============  ============  ===========  ============  ============  ============
 
 Where the failing side is the capture side, the other side's Q keeps its old value through the hover and has no crossing, so that edge has no bound.
 
 The lag of sg13g2_dfrbp_1 was read by hand from the samples of its release towards a high, 0.5 ps apart. Q passes 0.6 V between 3644.4885 ps (0.591837 V) and 3644.9885 ps (0.602370 V), which interpolates to 3644.876 ps, and the pair difference passes 0.6 V between 3597.4885 ps (0.598221 V) and 3597.9885 ps (0.601845 V), which interpolates to 3597.734 ps. The hand reading is 47.142 ps, and the family gives 47.14 ps. tests/test_metastability.py holds the release run to these readings within 1 ps.
 
-The fits of the same build are below. Every edge agrees with its balance tau within the specification's 10 percent.
+The fits of the same build are below. Q at the unseen points is Q's own last crossing against the law, as the worst error and its share of the crossing, and every unseen point of a fitted edge has a Q crossing. Every fitted edge agrees with its balance tau within the specification's 10 percent.
 
-================  =====  ======  ==========  ===========================  =============  ==========  ===========
-cell              edge   tau     window      fitted range (s)             Q at deepest   unseen      balance tau
-                         (ps)    (ps)                                     runs (ps, %)   (ps)        (ps, diff.)
-================  =====  ======  ==========  ===========================  =============  ==========  ===========
-sg13g2_dfrbp_1    rise   65.48   5.272       3.16e-16 to 1e-19            5.98, 0.46     0.05        65.59, -0.17
-sg13g2_dfrbp_1    fall   65.37   7.727       3.16e-14 to 3.16e-22         33.36, 1.92    0.77        65.59, -0.32
-sg13g2_dfrbp_2    rise   66.65   4.716       3.16e-16 to 1e-19            7.49, 0.55     0.08        66.82, -0.26
-sg13g2_dfrbp_2    fall   none    none        none                         no crossing    none        66.82
-sg13g2_dfrbpq_1   rise   63.20   6.602       3.16e-16 to 1e-19            3.61, 0.29     0.06        63.25, -0.08
-sg13g2_dfrbpq_1   fall   63.14   10.93       3.16e-13 to 1e-16            17.97, 1.07    0.20        63.25, -0.17
-sg13g2_dlhq_1     rise   58.46   1.043       1e-12 to 3.16e-16            10.55, 1.01    0.23        61.91, -5.57
-sg13g2_dlhq_1     fall   57.71   1.415       3.16e-16 to 1e-19            0.78, 0.07     0.07        61.91, -6.78
-sg13g2_sdfrbpq_1  rise   59.04   0.6741      3.16e-16 to 1e-19            135.83, 11.41  0.03        58.86, +0.32
-sg13g2_sdfrbpq_1  fall   none    none        none                         no crossing    none        58.86
-sg13g2_sdfbbp_1   rise   59.78   20.06       3.16e-16 to 1e-19            1.77, 0.12     0.08        59.80, -0.03
-sg13g2_sdfbbp_1   fall   60.00   25.71       1e-18 to 3.16e-22            22.69, 1.27    0.43        59.80, +0.35
-================  =====  ======  ==========  ===========================  =============  ==========  ===========
+================  =====  ======  ==========  ===========================  =============  ============  ===========
+cell              edge   tau     window      fitted range (s)             Q at deepest   Q at unseen   balance tau
+                         (ps)    (ps)                                     runs (ps, %)   (ps, %)       (ps, diff.)
+================  =====  ======  ==========  ===========================  =============  ============  ===========
+sg13g2_dfrbp_1    rise   65.48   5.272       3.16e-16 to 1e-19            5.98, 0.46     11.50, 1.29   65.59, -0.17
+sg13g2_dfrbp_1    fall   none    none        none                         none           none          65.59
+sg13g2_dfrbp_2    rise   66.65   4.716       3.16e-16 to 1e-19            7.49, 0.55     13.33, 1.43   66.82, -0.26
+sg13g2_dfrbp_2    fall   none    none        none                         none           none          66.82
+sg13g2_dfrbpq_1   rise   63.20   6.602       3.16e-16 to 1e-19            3.61, 0.29     7.96, 0.94    63.25, -0.08
+sg13g2_dfrbpq_1   fall   none    none        none                         none           none          63.25
+sg13g2_dlhq_1     rise   58.01   1.113       1e-16 to 3.16e-20            1.67, 0.12     24.36, 3.37   61.91, -6.30
+sg13g2_dlhq_1     fall   57.71   1.415       3.16e-16 to 1e-19            0.78, 0.07     3.19, 0.46    61.91, -6.78
+sg13g2_sdfrbpq_1  rise   none    none        none                         none           none          58.86
+sg13g2_sdfrbpq_1  fall   none    none        none                         none           none          58.86
+sg13g2_sdfbbp_1   rise   59.78   20.06       3.16e-16 to 1e-19            1.77, 0.12     2.36, 0.24    59.80, -0.03
+sg13g2_sdfbbp_1   fall   none    none        none                         none           none          59.80
+================  =====  ======  ==========  ===========================  =============  ============  ===========
 
-Three edges miss, and their cells are written without the model. Two are rejected, because Q makes no crossing on the failing side down to 1e-22 s and the lag cannot be checked, and one misses its check of Q. Each stands on signoff/pending with its figure.
+Seven edges have no region in which Q follows t_master + L at 8 consecutive points, so only sg13g2_dlhq_1 carries its model. Each miss stands on signoff/pending with its figures, which the table below gives for the failing side swept to 1e-22 s (23 points).
 
-sg13g2_sdfrbpq_1 hovers with Q at 0.5052 V, 95 mV under the 50 percent point, so its slave stage sits near its own trip and moves Q slowly. On the capture side of rising data Q's lag behind the pair falls from 117.6 ps at 1e-11 s to 54.5 ps at 1e-19 s, about 3 ps per decade at the deep end, far from the -79.78 ps that the hold gives. Q at the deepest runs therefore misses t_master + L by 135.83 ps (11.41 percent), and the window written from that lag would be 0.6741 ps against 10.66 ps from Q's own crossing. On the other side of falling data Q stays at 1.187 V or above down to 1e-22 s, so it never crosses.
+================  =====  ==================================  =========================  ==================
+cell              edge   longest run in which Q follows      points without a Q         Q's worst miss
+                                                             crossing                   where it crosses
+================  =====  ==================================  =========================  ==================
+sg13g2_dfrbp_1    fall   3 points, 1e-21 to 1e-22 s          19 of 23                   83.87 ps, 5.47 %
+sg13g2_dfrbp_2    fall   none                                23 of 23                   none
+sg13g2_dfrbpq_1   fall   7 points, 9.96e-20 to 1e-22 s       16 of 23                   62.68 ps, 4.92 %
+sg13g2_sdfrbpq_1  rise   none                                0 of 23                    197.34 ps, 83.67 %
+sg13g2_sdfrbpq_1  fall   none                                23 of 23                   none
+sg13g2_sdfbbp_1   fall   6 points, 3.16e-20 to 1e-22 s       17 of 23                   70.82 ps, 4.84 %
+================  =====  ==================================  =========================  ==================
+
+On falling data of the flip-flops the other side fails in the hold-and-release run, which holds the pair at its balance for 40 taus, so Q first reaches the level that the hover gives it (near 0 V on every flip-flop but sg13g2_sdfrbpq_1) and then returns high. In the sweep the pair resolves sooner. Over the shallow part of the range it resolves before Q has left its high level, so Q on the other side makes no crossing, and Q's late move is made on the capture side, which the hold-and-release run does not count as failing. On sg13g2_dfrbp_1 Q on the other side makes its first crossing at 3.16e-21 s, 83.8 ps before t_master + L, and follows from 1e-21 s. On the capture side, which does not fail, Q crosses later with depth over the shallow range (1097.6 ps at 3.16e-18 s) and stops growing at 1365.2 ps near 1e-22 s, where t_master still grows by about 70 ps per half decade. The deeper the pair's balance, the more of the hover Q sees, so the run in which Q follows lies at the deep end of the sweep and is shorter than 8 points on every flip-flop. Offsets below 1e-22 s were not tried, because the balance point repeats only to about 6e-24 s between runs.
+
+sg13g2_sdfrbpq_1 hovers with Q at 0.5052 V, 95 mV under the 50 percent point, so its slave stage sits near its own trip and moves Q slowly. On the capture side of rising data Q's lag behind the pair falls from 117.6 ps at 1e-11 s to 54.5 ps at 1e-19 s, about 3 ps per decade at the deep end, far from the -79.78 ps that the hold gives, so Q crosses at every point but never within the bound of t_master + L. On the other side of falling data Q stays at 1.187 V or above down to 1e-22 s, so it never crosses.
 
 On sg13g2_dfrbp_2 the hover reads as a low at Q, as on sg13g2_dfrbp_1, but Q is pulled down more slowly. On the other side of falling data Q's lowest point at 1e-19, 1e-20, 1e-21 and 1e-22 s was 1.151, 1.068, 0.890 and 0.674 V, where sg13g2_dfrbp_1 reached 0.948, 0.672, 0.370 and 0.108 V. Q therefore does not dip through 50 percent and come back within the sweep, and the lag of that side cannot be checked. These figures come from capture-deck runs at delta0 - d with a 3.5 ns window, delta0 taken from the family.
 
 sg13g2_dlhq_1 sits 5.57 and 6.78 percent under its balance tau, inside the specification's 10 percent. The cause is the load on Q. The latch's output inverter hangs on its storage pair, and the balance family runs with the 1 fF side load while the metastability family has 4 fF on Q. The release run of the metastability family, made with the 4 fF, gives 57.90 ps for the latch against 61.97 ps for the same release at 1 fF. On every flip-flop the two releases agree within 0.1 ps, because the slave stands between the master and Q.
 
-The windows of rising data moved against those fitted on Q's crossing (reports of the build of commit f05bcc9), although Q follows the master there. Q's lag behind the pair falls with depth over the fitted range, from about 119 ps at 1e-11 s to 52 ps at 1e-19 s on sg13g2_dfrbp_1, towards the 47.14 ps of the hold. Q's crossing therefore grew more slowly than t_master, and its tau sat 1.0 to 1.4 percent under the pair's. Extrapolated over about 16 taus from the fitted range back to tcq0, that difference moves the window by more than the tau.
+When the resolution time moved onto the master pair (the library build of commit 6e84d17), the windows of rising data moved against those fitted on Q's crossing (reports of the build of commit f05bcc9), although Q follows the master there. Q's lag behind the pair falls with depth over the fitted range, from about 119 ps at 1e-11 s to 52 ps at 1e-19 s on sg13g2_dfrbp_1, towards the 47.14 ps of the hold. Q's crossing therefore grew more slowly than t_master, and its tau sat 1.0 to 1.4 percent under the pair's. Extrapolated over about 16 taus from the fitted range back to tcq0, that difference moves the window by more than the tau.
 
 ================  =================  =================  ===================
 cell              tau of Q (ps)      tau of t_res (ps)  window, Q to t_res
-                                                        (ps)
+                  at f05bcc9         at 6e84d17         (ps)
 ================  =================  =================  ===================
 sg13g2_dfrbp_1    64.63              65.48 (+1.32%)     7.187 to 5.272
 sg13g2_dfrbp_2    65.74              66.65 (+1.38%)     6.618 to 4.716
@@ -305,13 +319,13 @@ minimum pulse width                                 entries 0 and 1, the widest 
 
 The data pin's setup and hold are setup_rising and hold_rising of a flip-flop, and setup_falling and hold_falling of a latch. Every constraint arc that the kit's Liberty has for the cell must be in the written Liberty, and a written arc that the check cannot measure stops it with status 2. From 516 ps on, every pulse width of the sample sits at the full ramp, below which no pulse is tried, so entry 1 only confirms that a pulse of the full ramp passes. The planted fault tests/faults/setup_edges_swapped.patch swaps the written rise and fall setup tables and must fail that check.
 
-``signoff run signoff/bumtbf.toml`` on the CI sample characterised from the tree of commit 0ae7b37 ended SIGNOFF PASS.
+``signoff run signoff/bumtbf.toml`` on the CI sample characterised afresh by the CI run of commit 5ab932d ended SIGNOFF PASS. Its constraint median counts every entry of the refined tables against the kit's table interpolated there.
 
 =========================================  ============  ====================================
 item                                       result        bound
 =========================================  ============  ====================================
 kit median error of delays and slews       1.70 percent  25 percent for plain netlists
-constraint median error                    3.07 percent  25 percent (goal)
+constraint median error                    6.77 percent  25 percent (goal)
 arc items                                  59 of 59
 Liberty items                              12 of 12
 logic items                                6 of 6
@@ -368,7 +382,7 @@ A key is NAME:CHECK or NAME:CHECK:ITEM in lower case (open:metastability:sg13g2_
 Library results at typ
 ----------------------
 
-The library at typ holds all six cells of the first release. The build named here gives every figure of this manual that is not given another run. With the resolution time on the master pair (commit 6e84d17) the six cells were characterised afresh, the metastability, scan_metastability and balance units with ``--only metastability,scan_metastability,balance --jobs 4`` and the other 58 units with ``--jobs 4``, then ``--jobs 7``, in trees whose files that the inputs hashes cover are those of 6e84d17. All 72 family files carry the inputs hashes of 6e84d17. The build was emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml`` in the tree of the commit that adds its Liberty and reports. The fast and slow corners carry no Liberty and stand on signoff/pending. The timing figures of the signoff run are those of the earlier builds of commits 009fac6 and f05bcc9, whose measuring code for timing is unchanged.
+The library at typ holds all six cells of the first release. The build named here gives every figure of this manual that is not given another run. With the constraint tables refined, the latch hold taken over both stored values and the metastability law held to Q's own crossing, the six cells were characterised afresh. The timing units ran from the tree of commit 8c5d4ab in one call with ``--jobs 7``, and the metastability and scan_metastability units in two calls of two and three workers, from trees whose files that the inputs hashes cover are those of commit a0bccf2. The inputs hashes of all 72 family files are those of the tree of commit fac0af0, which adds the Liberty and reports. The build was emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml`` in that tree. The fast and slow corners carry no Liberty and stand on signoff/pending.
 
 The run ended SIGNOFF FAIL on the goals check alone, and every other check passed, is open or had nothing to judge (spec and faults). The goals check fails, reported as ERROR, because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
@@ -381,59 +395,48 @@ liberty     OPEN           28 of 30. The two that fail are the fast and slow cor
 reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
 logic       PASS           18 of 18
 arcs        PASS           243 of 243. signoff does not simulate non_seq_setup and non_seq_hold.
-goals       ERROR          kit_median_error_typ_constraints_pct 3.88 percent (goal 25) passed. Fast and slow
+goals       ERROR          kit_median_error_typ_constraints_pct 6.48 percent (goal 25) passed. Fast and slow
                            have no figure.
 ==========  =============  ====================================================================================
 
-The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 3.88 percent.
+The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 6.48 percent. signoff takes every entry of the written tables and interpolates the kit's table there, so the refined points, where the kit's 4 by 4 table is itself interpolated, count too. Over the kit's index alone the constraint median was 3.88 percent (the build of commit 6e84d17).
 
 ================  ==========================  ==============================
 cell              delays and slews, entries   constraints, entries
 ================  ==========================  ==============================
-sg13g2_dfrbp_1    1.95 percent, 728           3.81 percent, 108
-sg13g2_dfrbp_2    2.79 percent, 630           3.71 percent, 108
-sg13g2_dfrbpq_1   1.89 percent, 322           4.21 percent, 108
-sg13g2_sdfrbpq_1  1.87 percent, 728           3.91 percent, 236
-sg13g2_sdfbbp_1   2.48 percent, 1454          4.72 percent, 304
-sg13g2_dlhq_1     1.29 percent, 420           1.90 percent, 68
+sg13g2_dfrbp_1    1.95 percent, 728           5.65 percent, 230
+sg13g2_dfrbp_2    2.79 percent, 630           5.63 percent, 223
+sg13g2_dfrbpq_1   1.89 percent, 322           5.31 percent, 217
+sg13g2_sdfrbpq_1  1.87 percent, 728           4.96 percent, 438
+sg13g2_sdfbbp_1   2.48 percent, 1454          7.92 percent, 780
+sg13g2_dlhq_1     1.29 percent, 420           8.14 percent, 198
 ================  ==========================  ==============================
 
-The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. Four cells carry their model. sg13g2_dfrbp_2 and sg13g2_sdfrbpq_1 are written without it, because an edge of each misses (see Metastability), and the three misses stand on signoff/pending. The four models passed bumtbf.check.metastability and playback (``python3 -m bumtbf.check.playback LIB --cells CELL --corner typ``, one call a cell).
+The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. Only sg13g2_dlhq_1 carries its model. The other five are written without it, because an edge of each has no region in which Q follows t_master + L (see Metastability), and the seven misses stand on signoff/pending. The model of sg13g2_dlhq_1 passed bumtbf.check.metastability and playback (``python3 -m bumtbf.check.playback LIB --cells CELL --corner typ``) in CI.
 
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
 cell              tau rise     tau fall     cell tau  Tw         tcq0       balance tau  model
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
-sg13g2_dfrbp_1    65.48        65.37        65.48     6.5        203.40     65.59        written
+sg13g2_dfrbp_1    65.48        no fit                            203.40     65.59        left out
 sg13g2_dfrbp_2    66.65        no fit                            241.83     66.82        left out
-sg13g2_dfrbpq_1   63.20        63.14        63.20     8.765      170.24     63.25        written
-sg13g2_sdfrbpq_1  59.04        no fit                            194.73     58.86        left out
-sg13g2_sdfbbp_1   59.78        60.00        60.00     22.88      304.03     59.80        written
-sg13g2_dlhq_1     58.46        57.71        58.46     1.229      173.19     61.91        written
+sg13g2_dfrbpq_1   63.20        no fit                            170.24     63.25        left out
+sg13g2_sdfrbpq_1  no fit       no fit                            194.73     58.86        left out
+sg13g2_sdfbbp_1   59.78        no fit                            304.03     59.80        left out
+sg13g2_dlhq_1     58.01        57.71        58.01     1.264      173.19     61.91        written
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
-
-The rising tau of sg13g2_sdfrbpq_1 is fitted, but the edge misses its check of Q. Playback on the kit's netlist gave the worst errors below, each at 7 unseen offsets of the edge but the falling data of sg13g2_dfrbp_1, whose written range holds 16.
-
-================  ======================  ======================
-cell              rise (ps, percent)      fall (ps, percent)
-================  ======================  ======================
-sg13g2_dfrbp_1    0.10, 0.01              0.77, 0.05
-sg13g2_dfrbpq_1   0.07, 0.01              0.19, 0.04
-sg13g2_sdfbbp_1   0.08, 0.01              0.43, 0.03
-sg13g2_dlhq_1     0.23, 0.11              0.07, 0.01
-================  ======================  ======================
 
 Times are in ps. The scan path (SCD with SCE high) gives the figures below beside those of D.
 
 ================  ==========  ========  ========
 cell              data input  tau rise  tau fall
 ================  ==========  ========  ========
-sg13g2_sdfrbpq_1  D           59.04     no fit
-sg13g2_sdfrbpq_1  SCD         59.05     no fit
-sg13g2_sdfbbp_1   D           59.78     60.00
-sg13g2_sdfbbp_1   SCD         59.76     59.96
+sg13g2_sdfrbpq_1  D           no fit    no fit
+sg13g2_sdfrbpq_1  SCD         no fit    no fit
+sg13g2_sdfbbp_1   D           59.78     no fit
+sg13g2_sdfbbp_1   SCD         59.76     no fit
 ================  ==========  ========  ========
 
-Both paths end on the same master pair and the same hold-and-release runs, so the scan path gives the figures of D within 0.1 percent and misses where D misses. On sg13g2_sdfrbpq_1 its check of Q misses by 135.37 ps (11.37 percent) on rising data.
+Both paths end on the same master pair and the same hold-and-release runs, so the scan path gives the figures of D within 0.1 percent and misses where D misses.
 
 The constraint re-measurement was run for each cell with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` on the build of commit 009fac6, against its six-cell Liberty for sg13g2_sdfbbp_1 and against a Liberty of the other five cells emitted from the same family files, whose cell groups are identical to the six-cell Liberty's. Every item passed within 0.08 ps.
 
@@ -451,7 +454,7 @@ sg13g2_dlhq_1     14     137   0.02 ps (setup_falling of D, rise_constraint at [
 Drive strength
 ^^^^^^^^^^^^^^
 
-sg13g2_dfrbp_2 shares the master latch of sg13g2_dfrbp_1 but has doubled Q and Q_N drivers, and its Q_N inverter sits on the slave node net5, which the transparent slave ties to the master node net4 while CLK is high. The table gives the gate width that net5 drives (the Q_N inverter, the inverter to net1 and the slave's feedback inverter) beside the metastability figures of the same run.
+sg13g2_dfrbp_2 shares the master latch of sg13g2_dfrbp_1 but has doubled Q and Q_N drivers, and its Q_N inverter sits on the slave node net5, which the transparent slave ties to the master node net4 while CLK is high. The table gives the gate width that net5 drives (the Q_N inverter, the inverter to net1 and the slave's feedback inverter) beside the metastability figures of the build of commit f05bcc9, whose resolution time was Q's own crossing.
 
 ===============  ==============  ============  ============  ========  ======  ==========  ===========
 cell             net5 gate (um)  tau rise      tau fall      cell tau  Tw      tcq0        balance tau
