@@ -1,7 +1,7 @@
 bumtbf reference manual
 =======================
 
-bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty for OpenSTA and Yosys. Every figure in a written model comes from the project's own runs on the kit's transistor netlists. The kit's shipped Liberty of the same corner gives the header (units, thresholds, derates, operating conditions, table templates) and the cell interfaces (pins, functions, the ff group), and the kit's LEF gives the area. No table value is read from the kit's Liberty except in the comparisons that judge the models.
+bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty for OpenSTA and Yosys. Every figure in a written model comes from the project's own runs on the kit's transistor netlists. These netlists carry no layout parasitics, so every table, tau and window describes the unextracted cell, and the laid-out cells are not characterised. The kit's shipped Liberty of the same corner gives the header (units, thresholds, derates, operating conditions, table templates) and the cell interfaces (pins, functions, the ff group), and the kit's LEF gives the area. No table value is read from the kit's Liberty except in the comparisons that judge the models.
 
 Two more pages belong to this manual. The Design review lists the failing cases found in the plan with the test or run that covers each, and the Budget gives the runs and times of characterisation and CI.
 

@@ -1,6 +1,6 @@
 # bumtbf
 
-bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice. For each flip-flop and latch it measures the launching and clear delays, setup, hold, recovery, removal, minimum pulse widths and pin capacitance on the kit's own index grids, adding points to the delay, clear, setup, hold, recovery and removal tables where interpolation between them misses, sweeps the data-to-clock offset around the balance point to fit the metastability resolution constant tau and window Tw, and writes Liberty that OpenSTA and Yosys read and Verilog models with specify blocks. Every number in a written model comes from the project's own ngspice runs on the kit's transistor netlists. The kit's shipped Liberty gives only the header (units, thresholds, templates, operating conditions) and the cell interfaces, and serves as the reference that the models are compared with.
+bumtbf characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice. For each flip-flop and latch it measures the launching and clear delays, setup, hold, recovery, removal, minimum pulse widths and pin capacitance on the kit's own index grids, adding points to the delay, clear, setup, hold, recovery and removal tables where interpolation between them misses, sweeps the data-to-clock offset around the balance point to fit the metastability resolution constant tau and window Tw, and writes Liberty that OpenSTA and Yosys read and Verilog models with specify blocks. Every number in a written model comes from the project's own ngspice runs on the kit's transistor netlists. These netlists carry no layout parasitics, so every table, tau and window describes the unextracted cell, and the laid-out cells are not characterised. The kit's shipped Liberty gives only the header (units, thresholds, templates, operating conditions) and the cell interfaces, and serves as the reference that the models are compared with.
 
 The reference manual is in doc/, starting with doc/index.rst.
 
