@@ -235,7 +235,9 @@ signoff run (its faults 243 s)                                         269
 whole ``.ci/run``                                                      1,758
 =====================================================================  ========
 
-The slowest units of the characterisation, each under the load of the others, were these.
+The script in its present form, with the sign-off beside the checks, was then run on a fresh clone of commit 9b321e2 in the same way, while four constraint re-measurements of library cells took four other cores for its first 25 minutes. It ended SIGNOFF PASS in 1,767 s (29.5 minutes). The characterisation took 1,413 s under that load and pytest (1,643 passed, 1 xfailed) 937 s beside it, and the install, emit, mapping, SDF and the checks with the sign-off beside them took the other 354 s.
+
+The slowest units of the characterisation of commit 5ab932d, each under the load of the others, were these.
 
 ======================  =========================  ======================
 unit                    sg13g2_dfrbp_1 runs, s     sg13g2_dlhq_1 runs, s

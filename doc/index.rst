@@ -438,17 +438,17 @@ sg13g2_sdfbbp_1   SCD         59.76     no fit
 
 Both paths end on the same master pair and the same hold-and-release runs, so the scan path gives the figures of D within 0.1 percent and misses where D misses.
 
-The constraint re-measurement was run for each cell with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` on the build of commit 009fac6, against its six-cell Liberty for sg13g2_sdfbbp_1 and against a Liberty of the other five cells emitted from the same family files, whose cell groups are identical to the six-cell Liberty's. Every item passed within 0.08 ps.
+The constraint re-measurement was run on the refined tables of liberty/bumtbf_library_typ.lib, for sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` in the tree of commit fac0af0, and for the two sample cells by the CI run of commit 5ab932d on the sample Liberty, whose cell groups are identical. Every item passed within 0.08 ps. The fixed entries [0,0] and [1,2] are positions in each table's own index, so on a refined table [1,2] lies between the kit's points.
 
 ================  =====  ====  ====================================================================
 cell              items  runs  worst error
 ================  =====  ====  ====================================================================
-sg13g2_dfrbp_1    22     260   0.08 ps (removal of RESET_B at [0,0])
-sg13g2_dfrbp_2    22     250   0.08 ps (removal of RESET_B at [0,0])
-sg13g2_dfrbpq_1   22     260   0.05 ps (min_pulse_width of CLK, rise_constraint at entry 0)
-sg13g2_sdfrbpq_1  46     816   0.05 ps (removal of RESET_B at [0,0])
-sg13g2_sdfbbp_1   56     958   0.08 ps (non_seq_setup and non_seq_hold of SET_B, rise_constraint at [1,2])
-sg13g2_dlhq_1     14     137   0.02 ps (setup_falling of D, rise_constraint at [1,2])
+sg13g2_dfrbp_1    22     260   0.08 ps (removal of RESET_B at [1,2])
+sg13g2_dfrbp_2    22     243   0.08 ps (removal of RESET_B at [0,0])
+sg13g2_dfrbpq_1   22     254   0.05 ps (hold of D, rise_constraint at [1,2])
+sg13g2_sdfrbpq_1  46     811   0.08 ps (removal of RESET_B at [1,2])
+sg13g2_sdfbbp_1   56     907   0.08 ps (non_seq_setup of SET_B, rise_constraint at [1,2])
+sg13g2_dlhq_1     14     190   0.05 ps (hold_falling of D, fall_constraint at [0,0])
 ================  =====  ====  ====================================================================
 
 Drive strength
