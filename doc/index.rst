@@ -364,6 +364,10 @@ input                   refused when
 --run-dir               empty, a file, a folder that cannot be written, or a path where no
                         folder can be made
 --report                empty, a folder, a path under a file, or the Liberty under check
+--kinds                 (constraint check) empty or naming a kind other than setup, hold,
+                        recovery, removal, min_pulse_width, non_seq_setup and non_seq_hold,
+                        and, once the Liberty is read, naming a kind that the cell has no
+                        table of
 the Liberty             missing, unreadable, or without the corner's nom_voltage and
                         nom_temperature
 ======================  =========================================================================
