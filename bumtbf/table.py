@@ -92,3 +92,12 @@ def interpolate(index_1, index_2, values, x, y):
             + dx * (1.0 - dy) * rows[i_upper][j]
             + dx * dy * rows[i_upper][j_upper]
             + (1.0 - dx) * dy * rows[i][j_upper])
+
+
+def wider_miss(values, i, j, along_1, along_2):
+    """The axis (0 or 1) along which grid cell (i, j) misses more: along_1 and along_2 are the
+    entries at the midpoints of its lower edges along each axis, each against the mean of
+    that edge's corners. A tie goes to the second axis."""
+    miss_1 = abs(along_1 - 0.5 * (values[i][j] + values[i + 1][j]))
+    miss_2 = abs(along_2 - 0.5 * (values[i][j] + values[i][j + 1]))
+    return 0 if miss_1 > miss_2 else 1

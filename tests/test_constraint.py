@@ -179,10 +179,10 @@ def test_plane_needs_no_point(sign):
     state, calls, runs = counted(lambda x, y: 100e-12 + 0.2 * x - 0.05 * y, sign)
     axis_1, axis_2, values, added = refined_table(table_bench(), [state], 100e-12, "plane")
     assert (axis_1, axis_2, added) == (KIT, KIT, 0)
-    # the grid is searched, and each of the nine centres is run just outside the bound
-    # around its interpolation on both sides
+    # the grid is searched, and the 24 edge midpoints and nine centres are each run just
+    # outside the bound around their interpolation on both sides
     assert len(calls) == 16 and all(width is None for _, _, width in calls)
-    assert len(runs) == 18
+    assert len(runs) == 66
 
 
 @pytest.mark.parametrize("axis", [0, 1])
@@ -212,8 +212,8 @@ def test_bend_along_one_axis_adds_points_on_it_alone(axis):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("excess, added", [(1.99e-12, 0), (2.01e-12, 1), (-1.99e-12, 0),
-                                           (-2.01e-12, 1)])
+@pytest.mark.parametrize("excess, added", [(1.99e-12, 0), (2.01e-12, 2), (-1.99e-12, 0),
+                                           (-2.01e-12, 2)])
 def test_centre_just_inside_and_just_past_the_bound(sign, excess, added):
     from bumtbf.measure.constraint import refined_table
     centre = (0.5 * (KIT[1] + KIT[2]), 0.5 * (KIT[2] + KIT[3]))
@@ -225,8 +225,75 @@ def test_centre_just_inside_and_just_past_the_bound(sign, excess, added):
     axis_1, axis_2, values, found = refined_table(table_bench(), [state], 0.0, "bump")
     assert found == added
     if added:
-        # the two edge midpoints miss alike, so the related axis takes the point
-        assert (axis_1, axis_2) == (KIT, sorted(KIT + [centre[1]]))
+        # the two edge midpoints miss alike, so the related axis takes the point, and the
+        # centre is then the midpoint of an added edge, which takes the other axis's point
+        assert (axis_1, axis_2) == (sorted(KIT + [centre[0]]), sorted(KIT + [centre[1]]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("excess, added", [(1.99e-12, 0), (2.01e-12, 1), (-1.99e-12, 0),
+                                           (-2.01e-12, 1)])
+@pytest.mark.parametrize("axis", [0, 1])
+def test_edge_just_inside_and_just_past_the_bound(sign, excess, added, axis):
+    from bumtbf.measure.constraint import refined_table
+    middle = 0.5 * (KIT[1] + KIT[2])
+    point = (middle, KIT[0]) if axis == 0 else (KIT[0], middle)
+
+    def bump(x, y):
+        return excess if (x, y) == point else 0.0
+
+    state, _, _ = counted(bump, sign)
+    axis_1, axis_2, values, found = refined_table(table_bench(), [state], 0.0, "bump")
+    assert found == added
+    if added:
+        assert (axis_1, axis_2) == ((sorted(KIT + [middle]), KIT) if axis == 0
+                                    else (KIT, sorted(KIT + [middle])))
+
+
+def test_bend_along_the_first_row_alone_adds_points():
+    # the fastest data transition bends along the clock axis and the rows after it do not,
+    # so the centres miss by half as much as the first row's edge: every centre passes and
+    # the edge misses (3.0 ps against 2 ps between 18.6 and 516.36 ps)
+    from bumtbf import table
+    from bumtbf.measure.constraint import allowed, refined_table
+
+    def first_row(x, y):
+        weight = max(0.0, 1 - (x - KIT[0]) / (KIT[1] - KIT[0]))
+        return 53e-12 * math.sqrt(y / 2.5074e-9) * weight
+
+    kit_table = [[first_row(x, y) for y in KIT] for x in KIT]
+    for i in range(len(KIT) - 1):
+        for j in range(len(KIT) - 1):
+            x, y = 0.5 * (KIT[i] + KIT[i + 1]), 0.5 * (KIT[j] + KIT[j + 1])
+            low, high = allowed(SETTINGS, table.interpolate(KIT, KIT, kit_table, x, y))
+            assert low <= first_row(x, y) <= high
+
+    state, _, _ = counted(first_row)
+    axis_1, axis_2, values, added = refined_table(table_bench(), [state], 0.0, "first row")
+    assert (axis_1, axis_2, added) == (KIT, sorted(KIT + [0.5 * (KIT[0] + KIT[1])]), 1)
+    for j in range(len(axis_2) - 1):
+        y = 0.5 * (axis_2[j] + axis_2[j + 1])
+        low, high = allowed(SETTINGS, 0.5 * (values[0, j] + values[0, j + 1]))
+        assert low <= first_row(KIT[0], y) <= high
+
+
+def test_points_decided_once_are_not_run_again():
+    from bumtbf.measure.constraint import refined_table
+
+    def bend(x, y):
+        return 300e-12 * math.sqrt(x / 2.5074e-9) + 0.01 * y
+
+    state, _, runs = counted(bend)
+    refined_table(table_bench(), [state], 100e-12, "bend")
+    assert len(runs) == len(set(runs))
+
+
+@pytest.mark.parametrize("value, low, high", [
+    (100e-12, 100e-12 / 1.05, 105e-12), (-100e-12, -105e-12, -100e-12 / 1.05),
+    (10e-12, 8e-12, 12e-12), (-10e-12, -12e-12, -8e-12), (0.0, -2e-12, 2e-12)])
+def test_allowed_entries_hold_the_bound_of_the_value_and_of_the_entry(value, low, high):
+    from bumtbf.measure.constraint import allowed
+    assert allowed(SETTINGS, value) == pytest.approx((low, high), rel=1e-12)
 
 
 @pytest.mark.parametrize("order", [0, 1])

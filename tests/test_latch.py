@@ -224,6 +224,28 @@ def test_latch_hold_takes_the_stricter_stored_value(same, opposite):
     assert sorted(histories) == ["opposite", "same"]
 
 
+@pytest.mark.parametrize("opposite, searched", [(-30.01e-12, True), (-29.99e-12, False)])
+def test_latch_hold_searches_the_second_value_only_where_it_fails_at_the_first(opposite,
+                                                                               searched):
+    # the second value's boundary just below and just above the first's
+    searches = object.__new__(latch.LatchConstraints)
+    searches.settings = kit.load_settings()["constraint"]
+    searches.bench = SimpleNamespace(vdd=1.2)
+    boundaries = {"same": -30e-12, "opposite": opposite}
+    runs = {"same": 0, "opposite": 0}
+
+    def disturbance(edge, transition_data, transition_clock, history="same"):
+        def criterion(offset):
+            runs[history] += 1
+            return (boundaries[history] - offset) * 1e10
+        return criterion
+
+    searches.disturbance = disturbance
+    hold, _ = searches.hold("fall", 18.6e-12, 18.6e-12, 0.0)
+    assert hold == pytest.approx(-min(boundaries.values()), abs=0.1e-12)
+    assert (runs["opposite"] > 1) == searched
+
+
 def test_workers_time_a_latch_at_its_enable(monkeypatch, cell):
     called = []
     monkeypatch.setattr(latch, "run_delay", lambda bench: called.append("latch delay"))

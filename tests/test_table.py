@@ -187,3 +187,12 @@ def test_integers_are_numbers():
     axis_1, axis_2, rows = check_table([1, 2], [3, 4], [[5, 6], [7, 8]])
     assert (axis_1, axis_2, rows) == ([1.0, 2.0], [3.0, 4.0], [[5.0, 6.0], [7.0, 8.0]])
     assert all(type(value) is float for value in axis_1 + axis_2 + rows[0] + rows[1])
+
+
+@pytest.mark.parametrize("along_1, along_2, axis", [
+    (2.5, 4.0, 1), (3.0, 3.5, 0), (2.5, 3.5, 1), (1.0, 3.5, 0), (2.5, 2.0, 1)])
+def test_wider_miss_takes_the_axis_that_misses_more(along_1, along_2, axis):
+    # corners 1 and 3 down the first axis and 1 and 5 across, so the edge means are 2 and 3;
+    # misses of 0.5 and 1.0 in both orders, a tie, and misses below the means
+    from bumtbf.table import wider_miss
+    assert wider_miss([[1.0, 5.0], [3.0, 7.0]], 0, 0, along_1, along_2) == axis

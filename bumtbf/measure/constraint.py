@@ -298,22 +298,39 @@ def refine_bound(settings, value):
                settings["refine_error_ps"] * 1e-12)
 
 
+def allowed(settings, value):
+    """The entries that an interpolated value may stand for: within the bound of the value,
+    and within the bound of the entry itself, the specification's form."""
+    share, floor = settings["refine_error_pct"] / 100, settings["refine_error_ps"] * 1e-12
+    bound = refine_bound(settings, value)
+    if value >= 0:
+        low, high = min(value - floor, value / (1 + share)), max(value + floor,
+                                                                 value / (1 - share))
+    else:
+        low, high = min(value - floor, value / (1 - share)), max(value + floor,
+                                                                 value / (1 + share))
+    return max(low, value - bound), min(high, value + bound)
+
+
 def refined_table(bench, states, first, what):
     """A constraint table on the kit's index, with index points added where bilinear
-    interpolation misses the cell at the centre of a grid cell.
+    interpolation misses the cell between its points.
 
     The table takes the largest entry over the states. The kit's grid is searched first,
-    each guess predicted from the entries already found. Each centre is then run just inside
-    and just outside the bound around its interpolated value, which tells whether the entry
-    lies within it. Where it does not, the midpoints of the cell's lower edges along each axis
-    are searched, and the midpoint of the axis that misses more is added, as in the delay
-    tables. Added rows and columns are searched from their interpolated values.
+    each guess predicted from the entries already found. The midpoint of every grid cell's
+    edges and then its centre are run just inside and just outside the bound around the
+    interpolated value, which tells whether the entry there lies within it. An edge that
+    misses adds its midpoint to the index. A centre that misses in a cell that no edge
+    splits gets the midpoint of the axis that misses more, found by searching the midpoints
+    of the cell's lower edges, as in the delay tables. Added rows and columns are searched
+    from their interpolated values. A point already decided or searched is not run again.
     """
     settings = bench.settings["constraint"]
     axis_1, axis_2 = (list(axis) for axis in kit.index_values(bench.header,
                                                               settings["template"]))
     narrow = settings["refine_half_width_ps"] * 1e-12
     found = [{} for _ in states]
+    decided = {}
 
     def tables(index_1, index_2):
         return [np.array([[values[(x, y)] for y in index_2] for x in index_1])
@@ -326,6 +343,25 @@ def refined_table(bench, states, first, what):
                 guess = table.interpolate(index_1, index_2, previous[number].tolist(), x, y)
                 found[number][(x, y)] = state.find(x, y, guess, narrow)
         return max(values[(x, y)] for values in found)
+
+    # whether the table's entry at a point is larger than a value
+    def exceeds(x, y, value):
+        if all((x, y) in values for values in found):
+            return max(values[(x, y)] for values in found) > value
+        if (x, y, value) not in decided:
+            decided[(x, y, value)] = any(state.exceeds(x, y, value) for state in states)
+        return decided[(x, y, value)]
+
+    def miss(x, y, expected):
+        low, high = allowed(settings, expected)
+        if exceeds(x, y, high):
+            side = "above"
+        elif not exceeds(x, y, low):
+            side = "below"
+        else:
+            return None
+        return (f"{x * 1e12:.1f} ps, {y * 1e12:.1f} ps: {side} {low * 1e12:.2f} to "
+                f"{high * 1e12:.2f} ps")
 
     # the kit's grid
     for number, state in enumerate(states):
@@ -341,28 +377,39 @@ def refined_table(bench, states, first, what):
         combined = np.maximum.reduce(previous)
         new_1, new_2, misses = set(), set(), []
 
-        # cell centres against the interpolation
+        # edge midpoints against the two corners
+        for i in range(len(axis_1) - 1):
+            x = 0.5 * (axis_1[i] + axis_1[i + 1])
+            for j, y in enumerate(axis_2):
+                missed = miss(x, y, 0.5 * (combined[i, j] + combined[i + 1, j]))
+                if missed:
+                    misses.append(missed)
+                    new_1.add(x)
+        for j in range(len(axis_2) - 1):
+            y = 0.5 * (axis_2[j] + axis_2[j + 1])
+            for i, x in enumerate(axis_1):
+                missed = miss(x, y, 0.5 * (combined[i, j] + combined[i, j + 1]))
+                if missed:
+                    misses.append(missed)
+                    new_2.add(y)
+
+        # centres of the cells that no added point splits
         for i in range(len(axis_1) - 1):
             for j in range(len(axis_2) - 1):
                 x = 0.5 * (axis_1[i] + axis_1[i + 1])
                 y = 0.5 * (axis_2[j] + axis_2[j + 1])
-                expected = table.interpolate(axis_1, axis_2, combined.tolist(), x, y)
-                bound = refine_bound(settings, expected)
-                if any(state.exceeds(x, y, expected + bound) for state in states):
-                    side = "above"
-                elif not any(state.exceeds(x, y, expected - bound) for state in states):
-                    side = "below"
-                else:
+                if x in new_1 or y in new_2:
                     continue
-                misses.append(f"{x * 1e12:.1f} ps, {y * 1e12:.1f} ps: {side} "
-                              f"{expected * 1e12:.2f} +/- {bound * 1e12:.2f} ps")
+                missed = miss(x, y, table.interpolate(axis_1, axis_2, combined.tolist(),
+                                                      x, y))
+                if not missed:
+                    continue
+                misses.append(missed)
 
                 # axis that misses more
                 along_1 = entry(x, axis_2[j], axis_1, axis_2, previous)
                 along_2 = entry(axis_1[i], y, axis_1, axis_2, previous)
-                miss_1 = abs(along_1 - 0.5 * (combined[i, j] + combined[i + 1, j]))
-                miss_2 = abs(along_2 - 0.5 * (combined[i, j] + combined[i, j + 1]))
-                if miss_1 > miss_2:
+                if table.wider_miss(combined, i, j, along_1, along_2) == 0:
                     new_1.add(x)
                 else:
                     new_2.add(y)

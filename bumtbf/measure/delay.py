@@ -113,9 +113,7 @@ def refine(bench, output, index_1, index_2, tables, measured, point=None):
                 for key in missed:
                     misses.append(f"{key} at {x * 1e12:.1f} ps, {y * 1e15:.2f} fF: "
                                   f"{errors[key] * 1e12:+.2f} ps")
-                    miss_1 = abs(along_1[key] - 0.5 * (tables[key][i, j] + tables[key][i + 1, j]))
-                    miss_2 = abs(along_2[key] - 0.5 * (tables[key][i, j] + tables[key][i, j + 1]))
-                    if miss_1 > miss_2:
+                    if table.wider_miss(tables[key], i, j, along_1[key], along_2[key]) == 0:
                         new_1.add(x)
                     else:
                         new_2.add(y)

@@ -159,16 +159,18 @@ class LatchConstraints(constraint.ConstraintBench):
         The output follows the old data while the latch is open, so at the closing edge it
         always holds the old value and only the disturbance applies. The floating nodes of
         the clocked feedback inverter keep what the previous closing edge stored, so the
-        boundary is searched with each stored value and the stricter one is kept.
+        boundary is searched with each stored value and the stricter one is kept. The
+        second value is run once at the first boundary and searched only where it fails
+        there, because its boundary otherwise lies above.
         """
-        found = []
-        for history in HISTORIES:
-            disturbance = self.disturbance(edge_name, transition_data, transition_clock,
-                                           history)
-            start = found[-1][0] if found else -guess
-            found.append((constraint.search(disturbance, start, self.settings, width),
-                          disturbance))
-        boundary, disturbance = min(found, key=lambda pair: pair[0])
+        first, second = (self.disturbance(edge_name, transition_data, transition_clock,
+                                          history) for history in HISTORIES)
+        boundary = constraint.search(first, -guess, self.settings, width)
+        disturbance = first
+        if second(boundary) <= 0:
+            other = constraint.search(second, boundary, self.settings, width)
+            if other < boundary:
+                boundary, disturbance = other, second
         limit = self.settings["disturbance"] * self.bench.vdd
         return -boundary, limit * math.exp(-disturbance(boundary))
 
