@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, the first runs of the changed family added M6, and a test of the written law against Q at every unseen offset added M7. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5, and a netlist with sg13g2_sdfbbp_1 gave N6. Direct searches of the constraint tables off their grid gave C1 and C2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, the first runs of the changed family added M6, and a test of the written law against Q at every unseen offset added M7. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5, and a netlist with sg13g2_sdfbbp_1 gave N6. Direct searches of the constraint tables off their grid gave C1 to C3. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -416,3 +416,9 @@ The plan was checked against the specification by working concrete cases through
      - Tables gain index points where a grid cell's centre misses, as delay tables do.
      - * tests/test_constraint_between_points.py
        * tests/test_constraint.py (refinement of made-up tables)
+   * - C3
+     - The refinement checked grid cells at their centres alone. Tables bend sharply along the clock transition at the fastest data transition, so centres passed while edges missed by up to 2.1 times the bound.
+     - high
+     - Every edge midpoint is checked too.
+     - * tests/test_constraint_edges.py
+       * tests/test_constraint.py (test_edge_just_inside_and_just_past_the_bound, test_bend_along_the_first_row_alone_adds_points)

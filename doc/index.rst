@@ -48,7 +48,9 @@ The offset is the time of the clock edge minus the time of the data edge, both a
 
 Each entry is found by Brent's method on the log of the clock-to-Q ratio (or on the disturbance), to 0.1 ps, within 16 evaluations counted with those of the bracket. The bracket starts 64 ps either side of a guess taken from the entries already found (the neighbour in the row, or the neighbour plus the step between the two entries beside it in the previous row) and is widened by doubling at most six times. A search with no bracket, or one that reaches its cap, raises an error.
 
-The constraint tables are then refined between the kit's index points. The cell is run at the centre of every grid cell with the offset at the table's interpolated value plus and minus the specification's bound (5 percent or 2 ps), two runs that tell whether the entry there lies within the bound. Where it does not, the midpoints of the grid cell's lower edges are searched, and the midpoint of the axis along which the table misses more is added to the index, for at most five rounds. Added entries are searched from their interpolated values with a bracket of 8 ps either side. A table taken over more than one state (SCE of a scan cell) is refined on its larger entry, and a latch hold counts both stored values. Each table carries its own index, so the rise and fall tables of one timing group may differ. On the kit's index alone, interpolated at 267.5 ps and 889.7 ps (the centre of a grid cell), the ten tables of the two sample cells missed direct searches by 5.2 to 13.8 ps, up to 5.7 times the bound, in the tree of commit a560472, because they bend strongly between 18.6 and 516 ps (tests/test_constraint_between_points.py).
+The constraint tables are then refined between the kit's index points. The cell is run at the midpoint of every edge of every grid cell, with the offset at each end of the specification's bound (5 percent or 2 ps) around the mean of the edge's two entries, two runs that tell whether the entry there lies within the bound. The ends are the stricter of the bound taken on the interpolated value and on the entry itself. An edge that misses adds its midpoint to the index. The centre of every grid cell that no added point splits is then run the same way around its bilinear interpolation. Where a centre misses, the midpoints of the grid cell's lower edges are searched, and the midpoint of the axis along which the table misses more is added, as in the delay tables. At most five rounds are run. A point that has been decided or searched is not run again, because a grid cell that no added point splits keeps its interpolation from one round to the next. Added entries are searched from their interpolated values with a bracket of 8 ps either side. A table taken over more than one state (SCE of a scan cell) is refined on its larger entry, and a latch hold counts both stored values. Each table carries its own index, so the rise and fall tables of one timing group may differ.
+
+The edges are run as well as the centres, because at the fastest data transition these tables bend sharply along the clock transition and the rows after it bend less. The centre of a grid cell averages the two, so it can pass while its edge misses by up to twice the bound. Refined on the centres alone, the tables of the two sample cells missed direct searches at 14 of the midpoints of their first row and column, the worst being the removal of RESET_B of sg13g2_dfrbp_1 at 18.6 ps and 143.0 ps (-80.84 ps written, -73.16 ps needed, 2.1 times the bound), in the library build of the tree of commit 8c5d4ab (tests/test_constraint_edges.py). On the kit's index alone, interpolated at 267.5 ps and 889.7 ps (the centre of a grid cell), the same ten tables missed by 5.2 to 13.8 ps, up to 5.7 times the bound, in the tree of commit a560472 (tests/test_constraint_between_points.py).
 
 Asynchronous pins and pulse widths
 ----------------------------------
@@ -81,7 +83,7 @@ Latches
 
 sg13g2_dlhq_1 is transparent while GATE is high and captures on the falling GATE. Its arcs are GATE to Q as rising_edge (the latch opening, measured with the delay deck as a flip-flop's clock-to-Q), D to Q as combinational and positive_unate (measured with GATE held high, decks/transparent.sp), and setup_falling and hold_falling of D against GATE.
 
-The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the falling-data setup and both holds agree within 10 ps. The rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer, because with GATE closing slowly D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. At a 2.5 ns GATE and 18.6 ps data transition it is 261 ps where the kit gives 138 ps, in the characterisation of the tree of commit 414145a. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset). It is searched twice, with the kept value also stored at the previous closing edge (data levels 1, 1, 0 for falling D) and with the other value stored there (0, 1, 0), and the stricter boundary is kept. The second history matters because the internal nodes of the clocked feedback inverter (net8 and net9 between XP5 and XP6 and between XN5 and XN6 on sg13g2_dlhq_1) float while GATE is high and keep the level that the previous closing edge left. In the capture deck at 18.6 ps transitions, 15.5 ps before the closing edge's 50 percent point, net9 sits at -0.21 V after the other value was stored and at 0.41 V after the same value, and as GATE falls and XN5 turns on, that charge pulls the storage node towards the new data. With the kept value stored alone, the hold of the tree of commit b9f0659 was short by 4.3 to 9.4 ps at four entries (tests/test_latch_hold_history.py).
+The setup time of a latch is the offset before the closing edge at which D to Q has grown 10 percent over its transparent value, taken with the data ramp ending 1.5 ns before the GATE ramp starts. The flip-flop's clock-to-Q rule would give the deck's pulse width instead. Against the kit's tables the falling-data setup and both holds agree within 10 ps. The rising-data setup agrees within a few ps except at the slow GATE transitions, where it is up to 122 ps longer, because with GATE closing slowly D to Q of rising data has grown 10 percent well before the GATE's 50 percent point. At a 2.5 ns GATE and 18.6 ps data transition it is 261 ps where the kit gives 138 ps, in the characterisation of the tree of commit 414145a. For hold, Q already holds the old value at the closing edge, because it follows D while the latch is open, so the flip-flop's state with Q starting opposite cannot be set up. The hold boundary is the offset at which the kept output moves by 10 percent of VDD, searched on the log of its peak because the peak grows by decades within a picosecond, and hold = -(boundary offset). It is searched with the kept value also stored at the previous closing edge (data levels 1, 1, 0 for falling D). The cell is then run once at that boundary with the other value stored there (0, 1, 0), and where the kept output moves by more than the limit in that run, the boundary is searched with the other value too and the stricter one is kept. The second history matters because the internal nodes of the clocked feedback inverter (net8 and net9 between XP5 and XP6 and between XN5 and XN6 on sg13g2_dlhq_1) float while GATE is high and keep the level that the previous closing edge left. In the capture deck at 18.6 ps transitions, 15.5 ps before the closing edge's 50 percent point, net9 sits at -0.21 V after the other value was stored and at 0.41 V after the same value, and as GATE falls and XN5 turns on, that charge pulls the storage node towards the new data. With the kept value stored alone, the hold of the tree of commit b9f0659 was short by 4.3 to 9.4 ps at four entries (tests/test_latch_hold_history.py).
 
 In the capture deck the clock levels of a latch are swapped. GATE starts high, closes to store the first level, opens again and the capturing edge is its fall, so the metastability method runs unchanged at the closing edge with tcq0 the GATE to Q delay. Because the latch's Q stops following its storage pair on the capture side of rising data, the windows of the bisection are drawn from the later of Q's and the pair's last crossing of every run.
 
