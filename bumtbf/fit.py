@@ -10,6 +10,8 @@ class FitError(RuntimeError):
 
 @dataclass(frozen=True)
 class SideFit:
+    """The law of one side, fitted on its log region, and the range that the model claims,
+    where the output's own crossing follows that law."""
     a: float
     tau: float
     points: int
@@ -18,6 +20,9 @@ class SideFit:
     tau_upper: float
     tau_lower: float
     residual_max: float
+    region_points: int
+    region_d_min: float
+    region_d_max: float
 
 
 def _side(distances, times, minimum):
@@ -65,44 +70,46 @@ def _slope_run(slopes, tolerance):
     return bool(np.all(slopes > 0) and np.all(np.abs(slopes - median) <= tolerance * median))
 
 
-def following(times, outputs, settings):
-    """Whether the output's own crossing of each run lies within the unseen bound of the run's
-    resolution time. A run whose output makes no crossing (None) does not follow."""
-    t = np.asarray(times, dtype=float)
-    if t.ndim != 1 or len(outputs) != len(t):
-        raise FitError(f"{len(t)} resolution times against {len(outputs)} output crossings")
-    found = np.array([value is not None for value in outputs], dtype=bool)
+def _outputs(outputs, count):
+    try:
+        outputs = list(outputs)
+    except TypeError:
+        raise FitError(f"output crossings {outputs!r} are not a list") from None
+    if len(outputs) != count:
+        raise FitError(f"{count} offsets against {len(outputs)} output crossings")
     for value in outputs:
         if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
                                   or not math.isfinite(value) or value <= 0):
             raise FitError(f"output crossing {value!r} is not a positive finite time")
+    return outputs
+
+
+def following(times, outputs, settings):
+    """Whether the output's own crossing of each run lies within the unseen bound of the time
+    given for it. A run whose output makes no crossing (None) does not follow."""
+    t = np.asarray(times, dtype=float)
+    if t.ndim != 1:
+        raise FitError("times must be a flat list")
+    outputs = _outputs(outputs, len(t))
+    found = np.array([value is not None for value in outputs], dtype=bool)
     crossing = np.array([value if value is not None else 1.0 for value in outputs], dtype=float)
     error = np.abs(crossing - t)
     within = np.asarray(unseen_within(error, error / crossing, settings), dtype=bool)
     return found & within
 
 
-def log_region(distances, times, outputs, settings):
+def log_region(distances, times, settings):
     """The log region of one side: offsets and resolution times, deepest last.
 
-    Only runs whose output crosses within the unseen bound of their resolution time can lie
-    in a region. Of the runs of consecutive such points that meet both rules (every slope
-    within the tolerance of the run's median, tau of its halves in agreement), the one with the
-    largest tau is taken, ties going to the longer and then the deeper run.
+    Of the runs of consecutive points that meet both rules (every slope within the tolerance
+    of the run's median, tau of its halves in agreement), the one with the largest tau is
+    taken, ties going to the longer and then the deeper run.
     """
     d, t = _side(distances, times, 2)
-    try:
-        outputs = list(outputs)
-    except TypeError:
-        raise FitError(f"output crossings {outputs!r} are not a list") from None
-    if len(outputs) != len(d):
-        raise FitError(f"{len(d)} offsets against {len(outputs)} output crossings")
     order = np.argsort(-d)
     d, t = d[order], t[order]
-    outputs = [outputs[index] for index in order]
     if np.any(np.diff(d) == 0):
         raise FitError("an offset appears twice")
-    follows = following(t, outputs, settings)
 
     slopes = np.diff(t) / np.diff(-np.log(d))
     tolerance = settings["region_slope_tolerance"]
@@ -113,11 +120,7 @@ def log_region(distances, times, outputs, settings):
     candidates = []
     longest = None
     for start in range(len(d) - 1):
-        if not follows[start]:
-            continue
         for stop in range(start + 2, len(d) + 1):
-            if not follows[stop - 1]:
-                break
             if not _slope_run(slopes[start:stop - 1], tolerance):
                 continue
             if longest is None or stop - start > longest[1] - longest[0]:
@@ -130,7 +133,7 @@ def log_region(distances, times, outputs, settings):
                 candidates.append((tau, stop - start, stop, start))
 
     if not candidates:
-        raise FitError(_no_region(d, t, outputs, follows, longest, settings))
+        raise FitError(_no_region(d, t, longest, settings))
     largest = max(tau for tau, *_ in candidates)
     tied = [entry for entry in candidates if entry[0] >= largest * (1 - TIE)]
     _, count, stop, start = max(tied, key=lambda entry: (entry[1], entry[2]))
@@ -151,23 +154,8 @@ def _following_run(follows):
     return best
 
 
-def _no_region(d, t, outputs, follows, longest, settings):
+def _no_region(d, t, longest, settings):
     minimum = settings["region_min_points"]
-    start, stop = _following_run(follows)
-    if stop - start < minimum:
-        missing = sum(value is None for value in outputs)
-        errors = [(abs(value - time), abs(value - time) / value)
-                  for value, time in zip(outputs, t) if value is not None]
-        where = f" ({d[start]:.3g} to {d[stop - 1]:.3g} s)" if stop > start else ""
-        text = (f"the output crosses within {settings['unseen_error_pct']:g} percent or "
-                f"{settings['unseen_error_ps']:g} ps of t_master plus the lag at "
-                f"{stop - start} consecutive points{where}, at least {minimum} needed; "
-                f"it makes no crossing at {missing} of {len(outputs)} points")
-        if errors:
-            text += (f" and misses by up to {max(error for error, _ in errors) * 1e12:.2f} ps "
-                     f"or {max(share for _, share in errors) * 100:.2f} percent where it "
-                     f"crosses")
-        return text
     count = 0 if longest is None else longest[1] - longest[0]
     if count < minimum:
         return f"log region holds {count} points, at least {minimum} needed"
@@ -181,22 +169,56 @@ def _no_region(d, t, outputs, follows, longest, settings):
             f"{settings['half_agreement']:.0%}; no shorter run agrees")
 
 
+def _no_claim(d, law, outputs, run, region, tau, settings):
+    minimum = settings["claim_min_points"]
+    start, stop = run
+    missing = sum(value is None for value in outputs)
+    errors = [(abs(value - time), abs(value - time) / value)
+              for value, time in zip(outputs, law) if value is not None]
+    where = f" ({d[start]:.3g} to {d[stop - 1]:.3g} s)" if stop > start else ""
+    text = (f"the output crosses within {settings['unseen_error_pct']:g} percent or "
+            f"{settings['unseen_error_ps']:g} ps of the law fitted on t_master plus the lag "
+            f"(tau {tau * 1e12:.2f} ps, {region[0]:.3g} to {region[-1]:.3g} s) at "
+            f"{stop - start} consecutive points{where}, at least {minimum} needed; "
+            f"it makes no crossing at {missing} of {len(outputs)} points")
+    if errors:
+        text += (f" and misses by up to {max(error for error, _ in errors) * 1e12:.2f} ps "
+                 f"or {max(share for _, share in errors) * 100:.2f} percent where it crosses")
+    return text
+
+
 def fit_side(distances, times, outputs, settings):
-    d, t = log_region(distances, times, outputs, settings)
-    a, tau = _line(d, t)
-    tau_upper, tau_lower = _halves(d, t)
-    residual = np.abs(t - (a - tau * np.log(d)))
-    return SideFit(a, tau, len(d), float(d.min()), float(d.max()), tau_upper, tau_lower,
-                   float(residual.max()))
+    """The law t = a - tau ln(d) fitted on the log region of the resolution times, and the
+    range it claims: the longest run of consecutive points, the deeper of two equal ones, at
+    which the output's own crossing lies within the unseen bound of the law."""
+    d, t = _side(distances, times, 2)
+    outputs = _outputs(outputs, len(d))
+    order = np.argsort(-d)
+    d, t = d[order], t[order]
+    outputs = [outputs[index] for index in order]
+
+    region_d, region_t = log_region(d, t, settings)
+    a, tau = _line(region_d, region_t)
+    tau_upper, tau_lower = _halves(region_d, region_t)
+    residual = np.abs(region_t - (a - tau * np.log(region_d)))
+
+    law = a - tau * np.log(d)
+    start, stop = _following_run(following(law, outputs, settings))
+    if stop - start < settings["claim_min_points"]:
+        raise FitError(_no_claim(d, law, outputs, (start, stop), region_d, tau, settings))
+    return SideFit(a, tau, stop - start, float(d[stop - 1]), float(d[start]), tau_upper,
+                   tau_lower, float(residual.max()), len(region_d), float(region_d.min()),
+                   float(region_d.max()))
 
 
 def fit_on(distances, times, region):
     """The law t = a - tau ln(d) fitted to other times over a region already chosen."""
     d, t = _side(distances, times, 2)
-    inside = (d >= region.d_min * (1 - 1e-9)) & (d <= region.d_max * (1 + 1e-9))
-    if int(inside.sum()) != region.points:
-        raise FitError(f"{int(inside.sum())} points lie in the fitted range "
-                       f"{region.d_min:.3g} to {region.d_max:.3g} s, {region.points} expected")
+    inside = (d >= region.region_d_min * (1 - 1e-9)) & (d <= region.region_d_max * (1 + 1e-9))
+    if int(inside.sum()) != region.region_points:
+        raise FitError(f"{int(inside.sum())} points lie in the fitted region "
+                       f"{region.region_d_min:.3g} to {region.region_d_max:.3g} s, "
+                       f"{region.region_points} expected")
     a, tau = _line(d[inside], t[inside])
     return a, tau
 
@@ -236,7 +258,7 @@ def unseen_error(fit, distances, times):
     outside = d[(d < fit.d_min) | (d > fit.d_max)]
     if len(outside):
         raise FitError(f"offsets {', '.join(f'{x:.3g}' for x in outside)} s lie outside "
-                       f"the fitted range {fit.d_min:.3g} to {fit.d_max:.3g} s")
+                       f"the claimed range {fit.d_min:.3g} to {fit.d_max:.3g} s")
     return law_error(fit, d, t)
 
 

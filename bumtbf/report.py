@@ -16,7 +16,8 @@ NOTES = (
     "failing_side: the side of delta0 whose final value the hold-and-release run shows failing",
     "lag_ps: the output's crossing less the master pair's on the failing side, added to t_master",
     "bound_ps: latest output crossing of a side that does not fail",
-    "points: fitted points of the edge's steepest side",
+    "min_offset_s, max_offset_s and points: the claimed range of the edge's steepest side and "
+    "its points",
     "unseen_q_error_ps: Q's own last crossing at the unseen points against the law, of the "
     "points where Q crosses",
     "unseen_q_missing: unseen points without a Q crossing, of all unseen points",

@@ -379,7 +379,11 @@ def _check_edge(edge, where, tcq0):
         raise ValueError(f"{where} side {side!r} has no fit")
     if not chosen["fails"]:
         raise ValueError(f"{where} side {side!r} is no failing side with a fit")
+    # the claimed range and the log region that the law was fitted on
     _figure(chosen["fit"], "points", _count, where, "fit")
+    _figure(chosen["fit"], "region_points", _count, where, "fit")
+    for key in ("region_d_min", "region_d_max"):
+        _figure(chosen["fit"], key, _positive, where, "fit")
     if _figure(edge, "lag", _finite, where) != chosen["lag"]:
         raise ValueError(f"{where} lag {edge['lag']!r} s is not the {side} side's "
                          f"{chosen['lag']!r} s")

@@ -89,7 +89,8 @@ def release_block():
 
 def side_fit(a, tau, points, d_min, d_max):
     return {"a": a, "tau": tau, "points": points, "d_min": d_min, "d_max": d_max,
-            "tau_upper": tau * 1.0006, "tau_lower": tau * 0.9995, "residual_max": 0.38e-12}
+            "tau_upper": tau * 1.0006, "tau_lower": tau * 0.9995, "residual_max": 0.38e-12,
+            "region_points": points, "region_d_min": d_min, "region_d_max": d_max}
 
 
 # figures of each edge: level, delta0, failing side and its fit, the bound of the other side,

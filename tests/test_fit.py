@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bumtbf.fit import (FitError, SideFit, cell_tau, cell_window, edge_window, fit_side,
+from bumtbf.fit import (FitError, SideFit, cell_tau, cell_window, edge_window, fit_on, fit_side,
                         following, law_error, log_region, predict, side_window,
                         sweep_distances, unseen_distances, unseen_error, unseen_within)
 
@@ -37,13 +37,14 @@ def from_slopes(relative_slopes, start=300e-12):
 
 
 def made_fit(a=A, tau=TAU, d_min=1e-19, d_max=1e-11):
-    return SideFit(a, tau, 17, d_min, d_max, tau, tau, 0.0)
+    return SideFit(a, tau, 17, d_min, d_max, tau, tau, 0.0, 17, d_min, d_max)
 
-
-# the output crossing at each resolution time, where only the times decide the region
 
 def region(distances, times, settings):
-    return log_region(distances, times, list(times), settings)
+    return log_region(distances, times, settings)
+
+
+# the output crossing at each resolution time, so that the region decides the fit
 
 
 def side(distances, times, settings):
@@ -53,6 +54,7 @@ def side(distances, times, settings):
 def test_limits_are_the_ones_these_cases_straddle():
     assert SETTINGS["region_slope_tolerance"] == 0.03
     assert SETTINGS["region_min_points"] == 8
+    assert SETTINGS["claim_min_points"] == 3
     assert SETTINGS["half_agreement"] == 0.02
     assert SETTINGS["unseen_error_pct"] == 5.0
     assert SETTINGS["unseen_error_ps"] == 2.0
@@ -78,15 +80,17 @@ def test_clean_law_is_taken_whole_in_any_order():
     fit = side(D[order], law(D)[order], SETTINGS)
     assert fit.tau == near(TAU, rel=1e-6)
     assert fit.a == near(A, rel=1e-6)
-    assert fit.points == 17
+    assert fit.points == fit.region_points == 17
     assert fit.d_min == near(1e-19) and fit.d_max == near(1e-11)
+    assert fit.region_d_min == near(1e-19) and fit.region_d_max == near(1e-11)
     assert fit.tau_upper == near(TAU, rel=1e-6) and fit.tau_lower == near(TAU, rel=1e-6)
     assert fit.residual_max < 1e-15
 
 
 def test_side_fit_holds_only_figures_that_are_stored():
     assert [field.name for field in fields(SideFit)] == [
-        "a", "tau", "points", "d_min", "d_max", "tau_upper", "tau_lower", "residual_max"]
+        "a", "tau", "points", "d_min", "d_max", "tau_upper", "tau_lower", "residual_max",
+        "region_points", "region_d_min", "region_d_max"]
 
 
 def bent(law_points):
@@ -98,8 +102,8 @@ def bent(law_points):
 
 def test_region_of_eight_points_passes():
     fit = side(D, bent(8), SETTINGS)
-    assert fit.points == 8
-    assert fit.d_max == near(1e-13) and fit.d_min == near(10 ** -16.5)
+    assert fit.region_points == 8
+    assert fit.region_d_max == near(1e-13) and fit.region_d_min == near(10 ** -16.5)
     assert fit.tau == near(TAU, rel=1e-9)
 
 
@@ -138,8 +142,8 @@ def test_two_plateaus_give_the_larger_tau_in_either_order(shallow, deep):
     fit = side(D, from_slopes(slopes) * 150 / 150, dict(SETTINGS))
     steep = 150 / 150 * TAU
     assert fit.tau == near(steep, rel=1e-9)
-    assert fit.points == (8 if deep == 150 else 9)
-    assert fit.d_min == near(1e-19 if deep == 150 else 1e-15)
+    assert fit.region_points == (8 if deep == 150 else 9)
+    assert fit.region_d_min == near(1e-19 if deep == 150 else 1e-15)
 
 
 @pytest.mark.parametrize("first, second", [(8, 7), (7, 8)])
@@ -178,7 +182,7 @@ def test_creeping_slope_takes_the_deepest_run_that_converges():
     per_decade = 149.6 - 100 / (k - 16)
     t = from_slopes(per_decade / (TAU * 1e12 * math.log(10)))
     fit = side(D, t, SETTINGS)
-    assert fit.points == 8 and fit.d_min == near(1e-19)
+    assert fit.region_points == 8 and fit.region_d_min == near(1e-19)
     assert abs(fit.tau_upper - fit.tau_lower) / fit.tau < 0.02
 
     count, spread = longest_slope_run(D, t)
@@ -190,8 +194,8 @@ def test_sg13g2_dfrbp_1_rising_capture_converges_in_its_deepest_points():
     d, t = np.loadtxt(Path(__file__).parent / "cases" / "sg13g2_dfrbp_1_typ_rise_capture.txt",
                       unpack=True)
     fit = side(d, t, SETTINGS)
-    assert fit.points == 8
-    assert fit.d_max == near(10 ** -15.5) and fit.d_min == near(1e-19)
+    assert fit.region_points == 8
+    assert fit.region_d_max == near(10 ** -15.5) and fit.region_d_min == near(1e-19)
     assert fit.tau * 1e12 == pytest.approx(64.625, abs=0.005)
 
     count, spread = longest_slope_run(d, t)
@@ -209,8 +213,8 @@ def test_flattened_tail_is_left_out():
     # falling-edge shape: the law holds from 1e-12 s and flattens below 1e-16 s
     t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
     fit = side(D, t, SETTINGS)
-    assert fit.points == 9
-    assert fit.d_max == near(1e-12) and fit.d_min == near(1e-16)
+    assert fit.region_points == 9
+    assert fit.region_d_max == near(1e-12) and fit.region_d_min == near(1e-16)
     assert fit.tau == near(TAU, rel=1e-9)
 
 
@@ -230,8 +234,8 @@ def halves(spread):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_halves_within_agreement_converge(sign):
     fit = side(D, halves(sign * 0.019), SETTINGS)
-    assert fit.points == 8
-    assert fit.d_max == near(1e-13) and fit.d_min == near(10 ** -16.5)
+    assert fit.region_points == 8
+    assert fit.region_d_max == near(1e-13) and fit.region_d_min == near(10 ** -16.5)
     assert fit.tau_upper == near(TAU * (1 + sign * 0.0095), rel=1e-9)
     assert fit.tau_lower == near(TAU * (1 - sign * 0.0095), rel=1e-9)
     assert abs(fit.tau_upper - fit.tau_lower) / fit.tau == pytest.approx(0.019, rel=1e-2)
@@ -251,14 +255,14 @@ def test_odd_region_shares_its_middle_point():
     t = from_slopes([0.3, 0.7] + [1.0] * 3 + [1.01, 0.99] + [1.0] * 3
                     + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
     fit = side(D, t, dict(SETTINGS, region_min_points=9))
-    assert fit.points == 9
+    assert fit.region_points == 9
 
     # five points at unit spacing rising 0, 1, 2, 3, 4.01 have a least-squares slope of 10.02 / 10
     assert fit.tau_upper == near(1.002 * TAU, rel=1e-9)
     assert fit.tau_lower == near(0.998 * TAU, rel=1e-9)
 
 
-# the output's own crossing, which every point of a region must follow
+# the claimed range, where the output's own crossing follows the fitted law
 
 def off_at(index, times, shift=None, share=None):
     """The output crossing at each time, the one at index moved by shift (s) or off by share
@@ -273,12 +277,18 @@ def off_at(index, times, shift=None, share=None):
     return outputs
 
 
+def crossing_at(indices, times):
+    """The output crossing on its resolution time at the given points only."""
+    return [time if index in indices else None for index, time in enumerate(times)]
+
+
 @pytest.mark.parametrize("share, points", [(0.049, 17), (-0.049, 17), (0.051, 8), (-0.051, 8)])
 def test_output_off_its_resolution_time_by_five_percent(share, points):
-    # the middle point breaks the law into two runs of 8, and the deeper is taken
+    # the middle point breaks the claim into two runs of 8, and the deeper is taken, while
+    # the law is fitted on every point
     t = law(D)
     fit = fit_side(D, t, off_at(8, t, share=share), SETTINGS)
-    assert fit.points == points
+    assert fit.points == points and fit.region_points == 17
     assert fit.d_max == near(1e-11 if points == 17 else 10 ** -15.5)
     assert fit.d_min == near(1e-19)
     assert following(t, off_at(8, t, share=share), SETTINGS).tolist() == \
@@ -296,25 +306,65 @@ def test_output_off_a_short_resolution_time_by_two_ps(shift, points):
 
 @pytest.mark.parametrize("index, d_max, d_min", [(8, 10 ** -15.5, 1e-19), (7, 1e-15, 1e-19),
                                                  (9, 1e-11, 1e-15)])
-def test_run_without_an_output_crossing_breaks_the_region(index, d_max, d_min):
+def test_run_without_an_output_crossing_breaks_the_claim(index, d_max, d_min):
     t = law(D)
-    d, _ = log_region(D, t, off_at(index, t), SETTINGS)
-    assert d[0] == near(d_max) and d[-1] == near(d_min)
+    fit = fit_side(D, t, off_at(index, t), SETTINGS)
+    assert fit.d_max == near(d_max) and fit.d_min == near(d_min)
+    assert fit.region_points == 17
 
 
-def test_output_that_crosses_too_rarely_gives_no_region_with_its_figures():
+@pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
+def test_longer_of_two_claims_wins_either_way(first, second):
+    # two following runs apart by a point without a crossing
     t = law(D)
-    outputs = off_at(12, off_at(4, t))
+    outputs = crossing_at(set(range(first)) | set(range(first + 1, first + 1 + second)), t)
+    fit = fit_side(D, t, outputs, SETTINGS)
+    assert fit.points == max(first, second)
+    assert fit.d_max == near(D[0] if first > second else D[first + 1])
+
+
+def test_deeper_of_two_equal_claims_wins():
+    t = law(D)
+    fit = fit_side(D, t, crossing_at({2, 3, 4, 10, 11, 12}, t), SETTINGS)
+    assert fit.points == 3
+    assert fit.d_max == near(D[10]) and fit.d_min == near(D[12])
+
+
+def test_claim_of_three_points_passes():
+    # one decade at the deep end, where only the output crosses, with the law fitted on all
+    t = law(D)
+    fit = fit_side(D, t, crossing_at({14, 15, 16}, t), SETTINGS)
+    assert fit.points == 3 and fit.region_points == 17
+    assert fit.d_max == near(1e-18) and fit.d_min == near(1e-19)
+    assert fit.tau == near(TAU, rel=1e-9)
+    assert len([d for d in unseen_distances(22, 38) if fit.d_min < d < fit.d_max]) == 2
+
+
+def test_claim_of_two_points_fails_with_its_figures():
+    t = law(D)
     with pytest.raises(FitError) as raised:
-        fit_side(D, t, outputs, SETTINGS)
+        fit_side(D, t, crossing_at({15, 16}, t), SETTINGS)
     assert str(raised.value) == (
-        "the output crosses within 5 percent or 2 ps of t_master plus the lag at 7 consecutive "
-        "points (3.16e-14 to 3.16e-17 s), at least 8 needed; it makes no crossing at 2 of 17 "
-        "points and misses by up to 0.00 ps or 0.00 percent where it crosses")
+        "the output crosses within 5 percent or 2 ps of the law fitted on t_master plus the lag "
+        "(tau 65.00 ps, 1e-11 to 1e-19 s) at 2 consecutive points (3.16e-19 to 1e-19 s), at "
+        "least 3 needed; it makes no crossing at 15 of 17 points and misses by up to 0.00 ps or "
+        "0.00 percent where it crosses")
+
+
+def test_claim_may_lie_past_the_log_region():
+    # the law holds from 1e-12 s and flattens below 1e-16 s, and the output follows the law,
+    # not the flattened resolution times, at the deepest three points
+    t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
+    first = side(D, t, SETTINGS)
+    outputs = crossing_at({14, 15, 16}, predict(first, D))
+    fit = fit_side(D, t, outputs, SETTINGS)
+    assert fit.region_points == 9
+    assert fit.region_d_max == near(1e-12) and fit.region_d_min == near(1e-16)
+    assert fit.points == 3 and fit.d_max == near(1e-18) and fit.d_min == near(1e-19)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_no_region_gives_the_worst_miss_of_each_figure_either_way(order):
+def test_no_claim_gives_the_worst_miss_of_each_figure_either_way(order):
     # 80 ps off at 1e-18 s (6.28 percent) and 30 ps off at 1e-12 s (9.20 percent), no
     # crossing elsewhere
     t = law(D)
@@ -325,27 +375,41 @@ def test_no_region_gives_the_worst_miss_of_each_figure_either_way(order):
     with pytest.raises(FitError) as raised:
         fit_side(D[::order], t[::order], outputs[::order], SETTINGS)
     assert str(raised.value) == (
-        "the output crosses within 5 percent or 2 ps of t_master plus the lag at 0 consecutive "
-        "points, at least 8 needed; it makes no crossing at 15 of 17 points and misses by up "
-        "to 80.00 ps or 9.20 percent where it crosses")
+        "the output crosses within 5 percent or 2 ps of the law fitted on t_master plus the lag "
+        "(tau 65.00 ps, 1e-11 to 1e-19 s) at 0 consecutive points, at least 3 needed; it makes "
+        "no crossing at 15 of 17 points and misses by up to 80.00 ps or 9.20 percent where it "
+        "crosses")
 
 
-def test_output_that_follows_leaves_the_slope_rules_to_decide():
-    # every point follows, so a collapsing tail is left out by the slopes as before
+def test_region_is_chosen_on_the_resolution_times_alone():
+    # the output crosses nowhere but at the deepest three points, and the law is still
+    # fitted on the whole log region of t_master plus the lag
     t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
-    assert fit_side(D, t, list(t), SETTINGS).points == 9
+    d, _ = region(D, t, SETTINGS)
+    assert len(d) == 9 and d[0] == near(1e-12) and d[-1] == near(1e-16)
 
 
 @pytest.mark.parametrize("outputs", [
     [math.nan] + list(law(D)[1:]), [-1e-12] + list(law(D)[1:]), [0.0] + list(law(D)[1:]),
     [math.inf] + list(law(D)[1:]), ["3e-10"] + list(law(D)[1:]), [True] + list(law(D)[1:]),
-    list(law(D)[1:]), None, 3e-10,
+    list(law(D)[1:]), list(law(D)) + [3e-10], None, 3e-10,
 ])
 def test_garbled_output_crossings_raise(outputs):
     with pytest.raises(FitError):
-        log_region(D, law(D), outputs, SETTINGS)
-    with pytest.raises(FitError):
         fit_side(D, law(D), outputs, SETTINGS)
+    with pytest.raises(FitError):
+        following(law(D), outputs, SETTINGS)
+
+
+# the law fitted again on other times over the log region
+
+def test_fit_on_takes_the_log_region_not_the_claim():
+    t = law(D)
+    fit = fit_side(D, t, crossing_at({14, 15, 16}, t), SETTINGS)
+    a, tau = fit_on(D, law(D, a=A + 10e-12, tau=1.01 * TAU), fit)
+    assert a == near(A + 10e-12, rel=1e-9) and tau == near(1.01 * TAU, rel=1e-9)
+    with pytest.raises(FitError, match="16 points lie in the fitted region"):
+        fit_on(D[:-1], t[:-1], fit)
 
 
 # windows
@@ -446,11 +510,10 @@ def test_unseen_reports_the_worst_point_either_way(errors):
     assert not unseen_within(worst, relative, SETTINGS)
 
 
-def test_unseen_refuses_offsets_outside_the_fitted_range():
-    t = from_slopes([0.3, 0.7] + [1.0] * 8 + [0.5, 0.2, 0.1, 0.05, 0.03, 0.02])
-    fit = side(D, t, SETTINGS)
+def test_unseen_refuses_offsets_outside_the_claimed_range():
+    fit = made_fit(d_min=1e-16, d_max=1e-12)
     for d in [fit.d_max * 1.01, fit.d_min * 0.99, 10 ** -11.25, 10 ** -17.25]:
-        with pytest.raises(FitError, match="outside the fitted range"):
+        with pytest.raises(FitError, match="outside the claimed range"):
             unseen_error(fit, [d], predict(fit, [d]))
     worst, relative = unseen_error(fit, [fit.d_min, fit.d_max],
                                    predict(fit, [fit.d_min, fit.d_max]))
@@ -480,12 +543,12 @@ def test_law_error_takes_the_worst_of_each_figure_either_way(order):
 
 def test_law_error_reaches_past_the_fitted_range():
     # the output's own crossing is held to the law at the deepest runs, which may lie
-    # deeper than the fitted range, and the error sign does not matter
+    # deeper than the claimed range, and the error sign does not matter
     fit = made_fit(d_min=1e-19, d_max=1e-16)
     d = [1e-22, 1e-12]
     error, relative = law_error(fit, d, law(d) - 1e-12)
     assert error == near(1e-12) and relative > 0
-    with pytest.raises(FitError, match="outside the fitted range"):
+    with pytest.raises(FitError, match="outside the claimed range"):
         unseen_error(fit, d, law(d))
 
 
@@ -513,7 +576,7 @@ def test_garbled_law_error_raises(distances, times):
 ])
 def test_garbled_side_raises(distances, times):
     with pytest.raises(FitError):
-        log_region(distances, times, list(times), SETTINGS)
+        log_region(distances, times, SETTINGS)
     with pytest.raises(FitError):
         fit_side(distances, times, list(times), SETTINGS)
 

@@ -391,16 +391,18 @@ def test_edge_whose_capture_side_fails():
 
 
 def test_edge_whose_other_side_fails_with_late_returns_only_when_deep():
-    # the output returns through 50 percent on the other side only from 2e-17 s, so the
-    # region needs the deeper sweep, and the capture side goes as deep for its bound
+    # the output returns through 50 percent on the other side only from 2e-19 s, so the
+    # claim needs the deeper sweep, and the capture side goes as deep for its bound
     def returns(d):
-        return law(d) + LAG if d < 2e-17 else None
+        return law(d) + LAG if d < 2e-19 else None
 
     flop = Flop(capture=lambda d: np.minimum(law(d), 1266e-12), other=returns)
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, {"other": LAG})
     assert result["rejected"] is None and result["deep"] == ["other", "capture"]
     assert set(fits) == {"other"}
-    assert fits["other"].d_max == pytest.approx(1e-17, rel=1e-2)
+    assert fits["other"].d_max == pytest.approx(1e-19, rel=1e-2)
+    assert fits["other"].d_min == pytest.approx(1e-22, rel=1e-2)
+    assert fits["other"].points == 7 and fits["other"].region_points >= 8
     assert result["sides"]["capture"] == {"fails": False, "events": True,
                                           "bound": pytest.approx(1266e-12)}
     for side in SIDES:
@@ -410,55 +412,100 @@ def test_edge_whose_other_side_fails_with_late_returns_only_when_deep():
     assert len(result["bisection"]) == SETTINGS["bisection_steps_deep"] + 2
 
 
-def test_edge_whose_output_returns_at_too_few_points_is_rejected_with_its_figures():
-    # as on falling data of sg13g2_dfrbp_1: Q on the failing side crosses only from 2e-20 s,
-    # while Q on the capture side keeps moving later down to the deepest run
-    def returns(d):
-        return law(d) + LAG if d < 2e-20 else None
+def returning(first):
+    """The output on the failing side crosses on t_master plus the lag from first down."""
+    return lambda d: law(d) + LAG if d < first * 1.01 else None
 
-    flop = Flop(capture=lambda d: law(d) - 100e-12, other=returns)
+
+def test_edge_whose_output_returns_at_too_few_points_is_rejected_with_its_figures():
+    # Q on the failing side crosses only at the two deepest runs, while Q on the capture side
+    # keeps moving later down to the deepest run
+    flop = Flop(capture=lambda d: law(d) - 100e-12, other=returning(10 ** -21.5))
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, {"other": LAG})
     assert not fits and "unseen" not in result and "q_check" not in result
-    assert result["rejected"] == (
-        "other side: the output crosses within 5 percent or 2 ps of t_master plus the lag at 5 "
-        "consecutive points (1e-20 to 1e-22 s), at least 8 needed; it makes no crossing at 18 "
-        "of 23 points and misses by up to 0.00 ps or 0.00 percent where it crosses")
+    assert re.fullmatch(
+        r"other side: the output crosses within 5 percent or 2 ps of the law fitted on t_master "
+        r"plus the lag \(tau 65\.\d\d ps, [-.e\d]+ to 1e-22 s\) at 2 consecutive points "
+        r"\(3\.16e-22 to 1e-22 s\), at least 3 needed; it makes no crossing at 21 of 23 "
+        r"points and misses by up to 0\.\d\d ps or 0\.\d\d percent where it crosses",
+        result["rejected"]), result["rejected"]
     deepest = min(row["d"] for row in result["sweep"]["capture"])
     assert deepest == pytest.approx(1e-22, rel=1e-2)
     assert result["sides"]["capture"]["bound"] == pytest.approx(law(deepest) - 100e-12)
+
+
+def test_edge_whose_output_returns_at_three_points_claims_them():
+    # one decade, which holds two unseen offsets
+    flop = Flop(capture=lambda d: law(d) - 100e-12, other=returning(1e-21))
+    result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, {"other": LAG})
+    assert result["rejected"] is None
+    claim = fits["other"]
+    assert claim.points == 3 and claim.region_points >= 8
+    assert (claim.d_min, claim.d_max) == (pytest.approx(1e-22, rel=1e-2),
+                                          pytest.approx(1e-21, rel=1e-2))
+    assert (result["d_min"], result["d_max"]) == (claim.d_min, claim.d_max)
+    unseen = result["unseen"]
+    assert [row["d"] for row in unseen["sides"]["other"]["points"]] == \
+        pytest.approx([10 ** -21.25, 10 ** -21.75], rel=1e-6)
+    assert unseen["output_missing"] == 0 and unseen["output_error"] < 0.1e-12
+    assert [point["d"] for point in result["q_check"]["sides"]["other"]["points"]] == \
+        pytest.approx([1e-22, 10 ** -21.5], rel=1e-2)
+
+    # the window check measures the law on its region, not on the claim
+    check = result["window_check"]
+    shortest, longest = law(claim.region_d_max) + LAG, law(claim.region_d_min) + LAG
+    assert check["t1"] == pytest.approx(shortest + 0.25 * (longest - shortest), rel=1e-3)
+    assert check["t2"] == pytest.approx(shortest + 0.75 * (longest - shortest), rel=1e-3)
 
 
 def test_edge_whose_output_never_crosses_on_its_failing_side_is_rejected():
     flop = Flop(capture=lambda d: None)
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
     assert result["deep"] == ["capture", "other"]
-    assert result["rejected"] == (
-        "capture side: the output crosses within 5 percent or 2 ps of t_master plus the lag at "
-        "0 consecutive points, at least 8 needed; it makes no crossing at 23 of 23 points")
+    assert re.fullmatch(
+        r"capture side: the output crosses within 5 percent or 2 ps of the law fitted on "
+        r"t_master plus the lag \(tau 65\.\d\d ps, [-.e\d]+ to [-.e\d]+ s\) at 0 "
+        r"consecutive points, at least 3 needed; it makes no crossing at 23 of 23 points",
+        result["rejected"]), result["rejected"]
     assert "q_check" not in result and "unseen" not in result
 
 
-@pytest.mark.parametrize("shift, fails", [(-4e-12, False), (4e-12, False), (80e-12, True),
-                                          (-80e-12, True)])
-def test_output_off_the_lag_at_the_deepest_runs_misses_the_check(shift, fails):
+@pytest.mark.parametrize("shift, follows", [(-4e-12, True), (4e-12, True), (80e-12, False),
+                                            (-80e-12, False)])
+def test_output_off_the_lag_at_the_deepest_runs_ends_the_claim(shift, follows):
     # the output's crossing moves by shift at the two deepest runs only; at about 1.35 ns the
-    # bound is 5 percent, 67 ps
+    # bound is 5 percent, 67 ps, so an output that misses leaves those runs out of the claim
     def output(d):
         return law(d) + LAG + (shift if d < 4e-19 else 0.0)
 
-    result, _ = measure_edge(Flop(capture=output), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
+    result, fits = measure_edge(Flop(capture=output), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
+    assert fits["capture"].d_min == pytest.approx(1e-19 if follows else 1e-18, rel=1e-2)
     check = result["q_check"]
-    assert check["error"] == pytest.approx(abs(shift), rel=1e-6)
-    within = metastability.fit.unseen_within(check["error"], check["error_relative"], SETTINGS)
-    assert within is not fails
+    assert check["error"] == pytest.approx(abs(shift) if follows else 0.0, abs=0.2e-12)
+    assert metastability.fit.unseen_within(check["error"], check["error_relative"], SETTINGS)
+
+
+def test_check_of_the_output_needs_a_crossing_at_the_deepest_runs_of_the_claim():
+    side_fit = metastability.fit.SideFit(A + LAG, TAU, 3, 1e-21, 1e-20, TAU, TAU, 0.0, 8,
+                                         1e-19, 1e-15)
+    rows = [{"d": d, "t_q": law(d) + LAG, "t_master": law(d)}
+            for d in (1e-19, 10 ** -19.5, 1e-20, 10 ** -20.5, 1e-21, 10 ** -21.5)]
+    check = metastability.q_check(side_fit, rows, 2)
+    assert [point["d"] for point in check["points"]] == pytest.approx([1e-21, 10 ** -20.5])
+    assert check["error"] < 1e-15
+
+    # a run of the claim without a crossing, or a claim of fewer runs
+    rows[4]["t_q"] = None
+    assert metastability.q_check(side_fit, rows, 2) is None
+    assert metastability.q_check(side_fit, rows[:3] + rows[4:], 2) is None
 
 
 @pytest.mark.parametrize("failing, bounded", [("capture", "other"), ("other", "capture")])
 def test_bounded_side_is_swept_as_deep_as_the_failing_side(failing, bounded):
-    # the failing side's output follows only from 2e-17 s, so that side is swept to 1e-22 s,
+    # the failing side's output follows only from 2e-19 s, so that side is swept to 1e-22 s,
     # and the bounded side's output keeps moving later down to there
     def follows(d):
-        return law(d) + LAG if d < 2e-17 else None
+        return law(d) + LAG if d < 2e-19 else None
 
     outputs = {failing: follows, bounded: lambda d: law(d) - 100e-12}
     flop = Flop(capture=outputs["capture"], other=outputs["other"])
@@ -499,12 +546,13 @@ def test_unseen_offset_without_an_output_crossing_fails_the_gate_with_its_figure
     result, fits = measure_edge(Flop(capture=output), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
     assert result["rejected"] is None
     unseen = result["unseen"]
-    assert unseen["offsets"] == len(unseen["sides"]["capture"]["points"]) == 7
+    assert unseen["offsets"] == len(unseen["sides"]["capture"]["points"]) == 16
     assert unseen["output_missing"] == 4
-    assert unseen["error"] < 0.1e-12 and unseen["output_error"] < 0.1e-12
+    assert unseen["error"] < 0.2e-12 and unseen["output_error"] < 0.2e-12
     assert edge_misses(result) == [
-        f"sg13g2_dfrbp_1 data rise: the output makes no crossing at 4 of 7 unseen points and "
-        f"misses the fit by up to {unseen['output_error'] * 1e12:.2f} ps or 0.00 percent where "
+        f"sg13g2_dfrbp_1 data rise: the output makes no crossing at 4 of 16 unseen points and "
+        f"misses the fit by up to {unseen['output_error'] * 1e12:.2f} ps or "
+        f"{unseen['output_error_relative'] * 100:.2f} percent where "
         f"it crosses"]
 
 
@@ -517,15 +565,18 @@ def test_output_off_the_law_at_the_unseen_offsets_only(share, passes):
         return time / (1 - share) if unseen_offset(d) else time
 
     result, _ = measure_edge(Flop(capture=output), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
+    # the law is fitted on the deepest 8 points and claimed over all 17, so the shallow
+    # unseen offsets lie a little off it
     unseen = result["unseen"]
-    assert unseen["error"] < 0.1e-12 and unseen["output_missing"] == 0
-    assert unseen["output_error_relative"] == pytest.approx(share, rel=1e-3)
+    assert unseen["error"] < 0.2e-12 and unseen["output_missing"] == 0
+    assert unseen["output_error_relative"] == pytest.approx(share, abs=5e-4)
     misses = edge_misses(result)
     assert (misses == []) is passes
     if not passes:
         assert misses == [
             f"sg13g2_dfrbp_1 data rise: the output's last crossing missed the fit at the unseen "
-            f"points by up to {unseen['output_error'] * 1e12:.2f} ps or 5.10 percent"]
+            f"points by up to {unseen['output_error'] * 1e12:.2f} ps or "
+            f"{unseen['output_error_relative'] * 100:.2f} percent"]
 
 
 def side_check(error, relative, missing, offsets):
@@ -623,8 +674,8 @@ def test_output_law_that_curves_is_fitted_at_its_steepest_run():
     flop = Flop(master=curved, capture=lagged(master=curved))
     result, fits = measure_edge(flop, 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
     assert result["rejected"] is None
-    assert fits["capture"].points == 8
-    assert fits["capture"].d_max == pytest.approx(1e-11, rel=1e-6)
+    assert fits["capture"].region_points == 8
+    assert fits["capture"].region_d_max == pytest.approx(1e-11, rel=1e-6)
 
 
 @pytest.mark.parametrize("taus, lags", [((65e-12, 60e-12), (47e-12, -40e-12)),
@@ -743,7 +794,7 @@ def test_window_check_measures_the_law_by_hand():
     result, fits = measure_edge(Flop(), 1, SETTINGS, LAUNCH, TCQ0, CAPTURE_FAILS)
     check = result["window_check"]
     region = fits["capture"]
-    shortest, longest = law(region.d_max) + LAG, law(region.d_min) + LAG
+    shortest, longest = law(region.region_d_max) + LAG, law(region.region_d_min) + LAG
     assert check["t1"] == pytest.approx(shortest + 0.25 * (longest - shortest), rel=1e-12)
     assert check["t2"] == pytest.approx(shortest + 0.75 * (longest - shortest), rel=1e-12)
 
@@ -768,14 +819,16 @@ def test_window_check_sums_the_sides(lags):
 
 def test_window_search_without_a_bracket_raises():
     flop = Flop(master=lambda d: np.minimum(law(d), 411e-12))
-    side_fit = metastability.fit.SideFit(A + LAG, TAU, 8, 1e-19, 1e-16, TAU, TAU, 0.0)
+    side_fit = metastability.fit.SideFit(A + LAG, TAU, 8, 1e-19, 1e-16, TAU, TAU, 0.0, 8,
+                                         1e-19, 1e-16)
     with pytest.raises(MetastabilityError, match="no bracket"):
         metastability.width_at(flop, 1, DELTA0, "capture", side_fit, LAG, 600e-12, [], LAUNCH,
                                SETTINGS)
 
 
 def test_window_search_past_its_cap_raises():
-    side_fit = metastability.fit.SideFit(A + LAG, TAU, 8, 1e-19, 1e-16, TAU, TAU, 0.0)
+    side_fit = metastability.fit.SideFit(A + LAG, TAU, 8, 1e-19, 1e-16, TAU, TAU, 0.0, 8,
+                                         1e-19, 1e-16)
     capped = dict(SETTINGS, window_check_max_evaluations=3)
     with pytest.raises(MetastabilityError, match="cap of 3"):
         metastability.width_at(Flop(), 1, DELTA0, "capture", side_fit, LAG, 800e-12, [], LAUNCH,
@@ -909,11 +962,12 @@ def test_lag_50_ps_off_fails_the_check_of_the_output(tmp_path):
     assert found["rejected"] is None and found["within"] is True
     assert found["deepest"] < 0.65e-9
 
-    # with the fault the output follows t_master plus the lag nowhere, so no region is left
+    # with the fault the output follows the law of t_master plus the lag nowhere, so nothing
+    # is claimed
     found = planted_q_check(tmp_path / "planted", LAG_FAULT, *SHORT)
-    assert found["rejected"].startswith(
-        "capture side: the output crosses within 5 percent or 2 ps of t_master plus the lag at "
-        "0 consecutive points")
+    assert re.match(r"capture side: the output crosses within 5 percent or 2 ps of the law "
+                    r"fitted on t_master plus the lag \(tau [\d.]+ ps, [-.e\d]+ to [-.e\d]+ s\) "
+                    r"at 0 consecutive points", found["rejected"]), found["rejected"]
     worst = re.search(r"misses by up to ([\d.]+) ps", found["rejected"])
     assert float(worst[1]) == pytest.approx(50, abs=0.1)
 

@@ -205,11 +205,11 @@ def resolution_times(rows, lag, side):
 
 def unseen(run_offset, level, delta0, side_fit, side, lag, points, floor, settings):
     """Resolution times and the output's own crossings at the unseen offsets inside a side's
-    fitted range, each against the fitted law."""
+    claimed range, each against the fitted law."""
     distances = [d for d in fit.unseen_distances(settings["k_first"], settings["k_deep"])
                  if side_fit.d_min < d < side_fit.d_max]
     if not distances:
-        raise MetastabilityError(f"no unseen offset inside the fitted range "
+        raise MetastabilityError(f"no unseen offset inside the claimed range "
                                  f"{side_fit.d_min:.3g} to {side_fit.d_max:.3g} s")
     rows, reruns = sweep(run_offset, level, delta0, distances, side, points, floor, settings)
     times = resolution_times(rows, lag, side)
@@ -244,19 +244,19 @@ def worst_output(checks):
             "offsets": sum(check["offsets"] for check in checks)}
 
 
-def crossing_rows(rows):
-    """Runs of a failing side whose output makes a last crossing after the clock edge, deepest
-    first. On a failing side that crossing is the move that follows the master's resolution,
-    which comes before the pair's own crossing where the lag is negative (sg13g2_dlhq_1)."""
-    found = [row for row in rows if row["t_q"] is not None and row["t_master"] is not None]
+def claimed_rows(side_fit, rows):
+    """Runs of a failing side inside its claimed range, deepest first."""
+    found = [row for row in rows
+             if side_fit.d_min * (1 - 1e-9) <= row["d"] <= side_fit.d_max * (1 + 1e-9)]
     return sorted(found, key=lambda row: row["d"])
 
 
 def q_check(side_fit, rows, count):
-    """The output's own last crossing at the deepest runs that make one, against the fitted
-    law of t_res, or None where fewer than count runs do."""
-    chosen = crossing_rows(rows)[:count]
-    if len(chosen) < count:
+    """The output's own last crossing at the deepest runs of the claimed range, against the
+    fitted law of t_res, or None where the range holds fewer than count runs or one of them
+    has no output crossing."""
+    chosen = claimed_rows(side_fit, rows)[:count]
+    if len(chosen) < count or any(row["t_q"] is None for row in chosen):
         return None
     distances = [row["d"] for row in chosen]
     times = [row["t_q"] for row in chosen]
@@ -309,11 +309,11 @@ def width_at(run_offset, level, delta0, side, side_fit, lag, target, points, flo
 
 def window_check(run_offset, level, delta0, fits, lags, steepest, tcq0, points, floor,
                  settings):
-    """Unresolved width of the edge measured at two resolution times inside its fitted range,
-    and the tau and window that they give."""
+    """Unresolved width of the edge measured at two resolution times inside the log region of
+    its steepest side, and the tau and window that they give."""
     region = fits[steepest]
-    shortest = float(fit.predict(region, region.d_max))
-    longest = float(fit.predict(region, region.d_min))
+    shortest = float(fit.predict(region, region.region_d_max))
+    longest = float(fit.predict(region, region.region_d_min))
     times = [shortest + share * (longest - shortest)
              for share in settings["window_check_shares"]]
     widths, runs = [], 0
@@ -496,8 +496,8 @@ def measure_edge(run_offset, level, settings, launch, tcq0, lags):
     if deep:
         judgement = judged()
 
-    # the output itself at the deepest runs that cross, swept deeper where the usual depth
-    # has too few
+    # the output itself at the deepest runs of the claimed range, swept deeper where the
+    # usual depth has too few
     count = settings["q_check_points"]
     fits = {side: side_fit for side, (_, side_fit) in judgement.items() if side_fit is not None}
     short = [side for side, side_fit in fits.items()
@@ -515,8 +515,8 @@ def measure_edge(run_offset, level, settings, launch, tcq0, lags):
     rejected = [f"{side} side: {entry['rejected']}" for side, entry in sides.items()
                 if "rejected" in entry]
     checks = {side: q_check(side_fit, sweeps[side], count) for side, side_fit in fits.items()}
-    rejected += [f"{side} side: fewer than {count} runs cross 50 percent at the output, even "
-                 f"at {settings['k_deep']} half decades"
+    rejected += [f"{side} side: the output does not cross 50 percent at the {count} deepest "
+                 f"runs of the claimed range, even at {settings['k_deep']} half decades"
                  for side, check in checks.items() if check is None]
     result["rejected"] = "; ".join(rejected) or None
     if result["rejected"]:
