@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, the first runs of the changed family added M6, and a test of the written law against Q at every unseen offset added M7. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5, and a netlist with sg13g2_sdfbbp_1 gave N6. Direct searches of the constraint tables off their grid gave C1 and C2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
+The plan was checked against the specification by working concrete cases through it, one kind of failure at a time (ordinary operation, limits and errors, budgets), which gave R1 to R15. A later reading of the plan added the cases S1 to S4. After the first characterisation the metastability method was checked again with runs of sg13g2_dfrbp_1 swept deeper than CI sweeps it and with its internal nodes probed, which gave V1 to V8. Probes of the commands as a new user would try them gave P1 to P4. The review of the six-cell library at typ (commit 7a88d17) tried 102 bad inputs and read the checks and their tests for cases that could not fail, which gave F1 to F13. A full test run on a loaded machine during the same work added F14. The review of issues 15 and 16 on a clone of commit 0d292a4 tried about 95 bad inputs with the sample characterised, which gave B1 to B11. Moving the resolution time onto the master pair was checked by working each cell's edges through the changed rule by reading, which gave M1 to M5, the first runs of the changed family added M6, a test of the written law against Q at every unseen offset added M7, and the loss of the flip-flops' models that followed gave M8. Netlists written by the flow on this machine (OpenROAD-flow-scripts, its design gcd on ihp-sg13g2, synthesised flat and hierarchical) and given to ``emit --sdf`` gave N1 to N5, and a netlist with sg13g2_sdfbbp_1 gave N6. Direct searches of the constraint tables off their grid gave C1 and C2. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that holds it is named.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +337,7 @@ The plan was checked against the specification by working concrete cases through
      - Every check timed t_master and added the same lag, so a wrong lag passed all of them, and the Liberty carried no lag, so playback could not rebuild t_res.
      - high
      - Q's last crossing at the two deepest runs of the failing side is held to the model within 5 percent or 2 ps. The lag is written per edge beside tcq0, and playback adds it to the t_master that it measures. The check sees a lag error only past 5 percent of the deepest resolution times, 65 to 90 ps on the cells at typ, which stands on signoff/pending.
-     - * tests/test_metastability.py (test_output_off_the_lag_at_the_deepest_runs_misses_the_check, test_lag_50_ps_off_fails_the_check_of_the_output, and the listed miss test_lag_50_ps_off_fails_the_check_at_the_resolution_times_of_the_cells)
+     - * tests/test_metastability.py (test_output_off_the_lag_at_the_deepest_runs_ends_the_claim, test_lag_50_ps_off_fails_the_check_of_the_output, and the listed miss test_lag_50_ps_off_fails_the_check_at_the_resolution_times_of_the_cells)
        * the check of the output in CI on the sample
        * signoff/pending open:check:q_check_lag_resolution
    * - M3
@@ -367,6 +367,11 @@ The plan was checked against the specification by working concrete cases through
      - high
      - Region points, unseen points and playback hold Q's crossing to the law. Bounded sides sweep as deep.
      - tests/test_fit.py, tests/test_metastability.py, tests/test_metastability_law.py
+   * - M8
+     - Under M7 no flip-flop's falling data had a region, because Q follows t_master + L only at its deepest 3 to 6 points.
+     - high
+     - The law is fitted on the pair alone and claimed only where Q follows it.
+     - tests/test_fit.py, tests/test_metastability.py, tests/test_flip_flop_model.py
    * - N1
      - The flow's flat gcd was refused as having five top modules, with no option to pick one. The reader missed the instantiation of an escaped module name (``\ALU_16_0_16_0_16_unused_CO[14:0]_X_HAN_CARLSON``), so the count held the used ALU beside the three unused ones and gcd.
      - high

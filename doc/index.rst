@@ -120,16 +120,18 @@ The pair is found in the cell's transistor netlist as the first cross-coupled pa
 
 1. Bisection finds the balance point delta0, the offset at which the captured value changes. It runs a fixed 40 steps from a bracket of +/-500 ps. A run counts as captured when Q has passed 50 percent towards the new value at the end of its window. A run whose Q is still between 10 and 90 percent of VDD there, or whose master pair is still less than half of VDD apart, is repeated once with the window doubled, and if it is still unresolved, or the transient stopped early, the search stops with an error. The same rule holds for every later run of the edge.
 2. The failing side and its lag come from two hold-and-release runs on the balance deck, with the metastability load on Q. The master is held at its equilibrium, with the clock where it regenerates, for 40 balance taus (about 2.6 ns at typ), and released by 10 nV towards each value. The balance tau of this hold is measured by the same deck, so the hold scales with the corner. A final value fails when Q makes a 50 percent crossing after the release, and its lag L is that crossing less t_master of the same run. The capture side ends at the new data level and the other side at the old one, and a side that ends at a failing value fails. Where neither value fails, or a release run ends early or unresolved, the family stops with an error. Where both fail, both sides count, each with its own lag.
-3. t_master and Q's last crossing are recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the later of Q's and the pair's crossing of the runs already made. A run of a failing side without a master crossing after the clock edge stops the family with an error. A side that does not fail is bounded. It is reported with its bound, Q's latest crossing, because a following stage that samples before the bound still sees the move, and it adds no window. A failing side with no log region at k = 38 is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0. A side that does not fail is then swept as deep, so that its bound covers the whole sweep.
-4. On each failing side the log region is chosen among the runs of consecutive points that meet three rules at once. At every point Q must follow t_res, which it does when its own last crossing lies within the larger of 5 percent of that crossing and 2 ps of t_res. A point at which Q makes no crossing does not follow. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures. Where Q follows at fewer than 8 consecutive points, the rejection gives the longest such run, the number of points without a Q crossing and Q's worst miss where it crosses.
-5. Q is held to the model at the two deepest runs of each failing side in which Q makes a last crossing at all. On a failing side that crossing is Q's move after the master resolves. Q's crossing must agree with a - tau ln(d) within 5 percent or 2 ps. Where the sweep has fewer than two such runs, the side is swept on to k = 44 as in step 3, and where it still has fewer, the edge is rejected. These runs can lie deeper than the fitted range.
-6. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its failing sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau, lag and fitted range of an edge are those of its steepest side.
-7. Points at d = 10^(-k/2 - 1/4) s inside the fitted range, never used in the fit, are run directly, and the error of each t_res against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml). Q's own last crossing at the same points is held to the fit by the same bound, and a point at which Q makes no crossing misses.
-8. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the edge's fitted range, Brent's method on the log of the distance finds on each fitted side the offset whose t_res ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
+3. t_master and Q's last crossing are recorded at delta0 +/- d for d = 10^(-k/2) s, k = 22 to 38, on both sides. The window of each run is the expected resolution time plus 500 ps, extrapolated from the later of Q's and the pair's crossing of the runs already made. A run of a failing side without a master crossing after the clock edge stops the family with an error. A side that does not fail is bounded. It is reported with its bound, Q's latest crossing, because a following stage that samples before the bound still sees the move, and it adds no window. A failing side that is rejected at k = 38 (steps 4 and 5) is swept on to k = 44 (1e-22 s), after the bisection has been continued to 52 steps, and every distance is then taken from the finer delta0. A side that does not fail is then swept as deep, so that its bound covers the whole sweep.
+4. The law of each failing side is fitted on its master pair, where the pair regenerates. The log region is chosen on t_res at every point of the side, whatever Q does there, among the runs of consecutive points that meet two rules. Every slope d(t_res)/d(-ln d) must lie within 3 percent of the run's median slope, and tau fitted to the upper and lower halves of the run must agree within 2 percent. A run holds at least 8 points. Of the runs that qualify, the one with the largest tau is taken, because it gives the more pessimistic MTBF, and ties go to the longer, then the deeper run. t_res = a - tau ln(d) is fitted there by least squares. Where no run qualifies the fit is rejected, and the edge gets no figures.
+5. The model claims only the range in which Q follows that law. Q follows at a swept point when its own last crossing lies within the larger of 5 percent of that crossing and 2 ps of a - tau ln(d). A point at which Q makes no crossing does not follow. The claimed range is the longest run of consecutive points at which Q follows, the deeper of two equal runs, and it must hold at least 3 points (claim_min_points), one decade, so that two unseen offsets lie inside it. It can lie outside the log region. Where no run is long enough the fit is rejected, and the rejection gives the longest run, the number of points without a Q crossing and Q's worst miss where it crosses. Q's error at the two deepest runs of the claimed range is kept as the check of Q at the deepest runs. It lies within the bound because the range is chosen so, and a run there without a Q crossing rejects the edge.
+6. tcq0 is the cell's launching delay at the same transition and load, taken with the delay deck. It must be positive. The cell uses the later of the two edges' delays, so that Tw refers to one tcq0. The window of a side is exp((a - tcq0)/tau), the window of an edge is the sum over its failing sides, and Tw is the mean of the two edges' windows. tau of the cell is the larger of the two edges' values. The tau, lag and claimed range of an edge are those of its steepest side.
+7. Points at d = 10^(-k/2 - 1/4) s inside the claimed range, never used in the fit, are run directly, and the error of each t_res against the fit must be at most the larger of 5 percent of its resolution time and 2 ps (unseen_error_pct and unseen_error_ps in settings.toml). Q's own last crossing at the same points is held to the fit by the same bound, and a point at which Q makes no crossing misses.
+8. The window check measures the window a second way. At two resolution times t1 and t2, a quarter and three quarters of the way through the resolution times of the log region of the edge's steepest side, Brent's method on the log of the distance finds on each fitted side the offset whose t_res ends exactly then, and the widths are summed per edge. The measured tau of the edge is (t2 - t1) / ln(W(t1)/W(t2)) and its window is W(t1) exp((t1 - tcq0)/tau).
 
-Step 5 looks for a crossing at all rather than a crossing after t_master, because the lag of sg13g2_dlhq_1 is negative (-40.39 ps). Q is driven from qint_b by one inverter, which switches before the pair is half of VDD apart. On both failing sides Q crossed before t_master in every run deeper than 3e-12 s, 46.4 ps before it at 1e-19 s on rising data and 39.8 ps on falling data, so no deep run would have qualified.
+The law is fitted on the pair because Q carries it only where the pair resolves late enough. In the hold-and-release run the pair is held for 40 balance taus, so Q reaches its hover level and its lag is L by construction, and with growing resolution time Q approaches t_master + L. At shallow offsets of falling data on the flip-flops Q moves before the pair resolves, because the hover drags it, so those crossings cannot carry the pair's law.
 
-The model is claimed only over the fitted range of each edge, which is kept per edge because the two edges' regions can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades.
+Step 5 takes Q's last crossing after the clock edge, before or after t_master, because the lag of sg13g2_dlhq_1 is negative (-40.39 ps). Q is driven from qint_b by one inverter, which switches before the pair is half of VDD apart. On both failing sides Q crossed before t_master in every run deeper than 3e-12 s, 46.4 ps before it at 1e-19 s on rising data and 39.8 ps on falling data, so no deep run would have qualified.
+
+The model holds only over the claimed range of each edge, which is kept per edge because the two edges' ranges can be disjoint. sync will use only the cell pair (the larger tau and the mean window), which is conservative against both edges' own laws by at most log10(1 + W_fall/W_rise) decades.
 
 The hold-and-release runs give each cell one failing value, and so one failing side per edge. The table is from the library build at typ named in Library results at typ (50 ps transitions, 4 fF on Q). The hover level is Q at the end of the hold, and the bound is the latest crossing of Q on the side that does not fail, swept as deep as the failing side.
 
@@ -148,41 +150,38 @@ Where the failing side is the capture side, the other side's Q keeps its old val
 
 The lag of sg13g2_dfrbp_1 was read by hand from the samples of its release towards a high, 0.5 ps apart. Q passes 0.6 V between 3644.4885 ps (0.591837 V) and 3644.9885 ps (0.602370 V), which interpolates to 3644.876 ps, and the pair difference passes 0.6 V between 3597.4885 ps (0.598221 V) and 3597.9885 ps (0.601845 V), which interpolates to 3597.734 ps. The hand reading is 47.142 ps, and the family gives 47.14 ps. tests/test_metastability.py holds the release run to these readings within 1 ps.
 
-The fits of the same build are below. Q at the unseen points is Q's own last crossing against the law, as the worst error and its share of the crossing, and every unseen point of a fitted edge has a Q crossing. Every fitted edge agrees with its balance tau within the specification's 10 percent.
+The fits below come from the characterisation of the tree of commit 17c962c at typ (``--only metastability,scan_metastability,balance``), whose hold-and-release figures are those of the table above. The log region is where the law was fitted, and the claimed range is what the Liberty writes. Q at the unseen points is Q's own last crossing against the law, as the worst error and its share of the crossing, and every unseen point of a fitted edge has a Q crossing. Every fitted edge agrees with its balance tau within the specification's 10 percent.
 
-================  =====  ======  ==========  ===========================  =============  ============  ===========
-cell              edge   tau     window      fitted range (s)             Q at deepest   Q at unseen   balance tau
-                         (ps)    (ps)                                     runs (ps, %)   (ps, %)       (ps, diff.)
-================  =====  ======  ==========  ===========================  =============  ============  ===========
-sg13g2_dfrbp_1    rise   65.48   5.272       3.16e-16 to 1e-19            5.98, 0.46     11.50, 1.29   65.59, -0.17
-sg13g2_dfrbp_1    fall   none    none        none                         none           none          65.59
-sg13g2_dfrbp_2    rise   66.65   4.716       3.16e-16 to 1e-19            7.49, 0.55     13.33, 1.43   66.82, -0.26
-sg13g2_dfrbp_2    fall   none    none        none                         none           none          66.82
-sg13g2_dfrbpq_1   rise   63.20   6.602       3.16e-16 to 1e-19            3.61, 0.29     7.96, 0.94    63.25, -0.08
-sg13g2_dfrbpq_1   fall   none    none        none                         none           none          63.25
-sg13g2_dlhq_1     rise   58.01   1.113       1e-16 to 3.16e-20            1.67, 0.12     24.36, 3.37   61.91, -6.30
-sg13g2_dlhq_1     fall   57.71   1.415       3.16e-16 to 1e-19            0.78, 0.07     3.19, 0.46    61.91, -6.78
-sg13g2_sdfrbpq_1  rise   none    none        none                         none           none          58.86
-sg13g2_sdfrbpq_1  fall   none    none        none                         none           none          58.86
-sg13g2_sdfbbp_1   rise   59.78   20.06       3.16e-16 to 1e-19            1.77, 0.12     2.36, 0.24    59.80, -0.03
-sg13g2_sdfbbp_1   fall   none    none        none                         none           none          59.80
-================  =====  ======  ==========  ===========================  =============  ============  ===========
+================  =====  ======  ==========  ===================  ====================  =============  ============  ===========
+cell              edge   tau     window      claimed range (s)    log region (s)        Q at deepest   Q at unseen   balance tau
+                         (ps)    (ps)                                                   runs (ps, %)   (ps, %)       (ps, diff.)
+================  =====  ======  ==========  ===================  ====================  =============  ============  ===========
+sg13g2_dfrbp_1    rise   65.48   5.272       3.16e-14 to 1e-19    3.16e-16 to 1e-19     5.98, 0.46     20.69, 3.47   65.59, -0.17
+sg13g2_dfrbp_1    fall   65.37   7.727       1e-21 to 1e-22       3.16e-14 to 3.16e-22  33.36, 1.92    43.69, 2.59   65.59, -0.32
+sg13g2_dfrbp_2    rise   66.65   4.716       3.16e-14 to 1e-19    3.16e-16 to 1e-19     7.49, 0.55     23.37, 3.67   66.82, -0.26
+sg13g2_dfrbp_2    fall   none    none        none                 none                  none           none          66.82
+sg13g2_dfrbpq_1   rise   63.20   6.602       1e-13 to 1e-19       3.16e-16 to 1e-19     3.61, 0.29     18.58, 3.79   63.25, -0.08
+sg13g2_dfrbpq_1   fall   63.14   10.93       3.16e-20 to 1e-22    3.16e-13 to 1e-16     17.97, 1.07    35.94, 2.55   63.25, -0.17
+sg13g2_dlhq_1     rise   58.46   1.043       1e-16 to 1e-19       1e-12 to 3.16e-16     10.55, 1.01    25.02, 3.46   61.91, -5.57
+sg13g2_dlhq_1     fall   57.71   1.415       1e-13 to 1e-19       3.16e-16 to 1e-19     0.78, 0.07     13.29, 3.57   61.91, -6.78
+sg13g2_sdfrbpq_1  rise   none    none        none                 none                  none           none          58.86
+sg13g2_sdfrbpq_1  fall   none    none        none                 none                  none           none          58.86
+sg13g2_sdfbbp_1   rise   59.78   20.06       3.16e-12 to 1e-19    3.16e-16 to 1e-19     1.77, 0.12     14.46, 3.12   59.80, -0.03
+sg13g2_sdfbbp_1   fall   60.00   25.71       3.16e-20 to 1e-22    1e-18 to 3.16e-22     22.69, 1.27    58.55, 3.87   59.80, +0.35
+================  =====  ======  ==========  ===================  ====================  =============  ============  ===========
 
-Seven edges have no region in which Q follows t_master + L at 8 consecutive points, so only sg13g2_dlhq_1 carries its model. Each miss stands on signoff/pending with its figures, which the table below gives for the failing side swept to 1e-22 s (23 points).
+Three edges claim no range, so sg13g2_dfrbp_2 and sg13g2_sdfrbpq_1 carry no model, and the other four cells carry theirs. Each miss stands on signoff/pending with its figures, which the table below gives for the failing side swept to 1e-22 s (23 points).
 
-================  =====  ==================================  =========================  ==================
-cell              edge   longest run in which Q follows      points without a Q         Q's worst miss
-                                                             crossing                   where it crosses
-================  =====  ==================================  =========================  ==================
-sg13g2_dfrbp_1    fall   3 points, 1e-21 to 1e-22 s          19 of 23                   83.87 ps, 5.47 %
-sg13g2_dfrbp_2    fall   none                                23 of 23                   none
-sg13g2_dfrbpq_1   fall   7 points, 9.96e-20 to 1e-22 s       16 of 23                   62.68 ps, 4.92 %
-sg13g2_sdfrbpq_1  rise   none                                0 of 23                    197.34 ps, 83.67 %
-sg13g2_sdfrbpq_1  fall   none                                23 of 23                   none
-sg13g2_sdfbbp_1   fall   6 points, 3.16e-20 to 1e-22 s       17 of 23                   70.82 ps, 4.84 %
-================  =====  ==================================  =========================  ==================
+================  =====  ===========================  ==================================  =================  ==================
+cell              edge   law of t_res (tau, log       longest run in which Q follows      points without a   Q's worst miss
+                         region)                      the law                             Q crossing         where it crosses
+================  =====  ===========================  ==================================  =================  ==================
+sg13g2_dfrbp_2    fall   66.61 ps, 1e-16 to 3.16e-20  none                                23 of 23           none
+sg13g2_sdfrbpq_1  rise   59.04 ps, 1e-14 to 3.16e-18  none                                0 of 23            200.26 ps, 84.91 %
+sg13g2_sdfrbpq_1  fall   59.06 ps, 1e-13 to 3.16e-17  none                                23 of 23           none
+================  =====  ===========================  ==================================  =================  ==================
 
-On falling data of the flip-flops the other side fails in the hold-and-release run, which holds the pair at its balance for 40 taus, so Q first reaches the level that the hover gives it (near 0 V on every flip-flop but sg13g2_sdfrbpq_1) and then returns high. In the sweep the pair resolves sooner. Over the shallow part of the range it resolves before Q has left its high level, so Q on the other side makes no crossing, and Q's late move is made on the capture side, which the hold-and-release run does not count as failing. On sg13g2_dfrbp_1 Q on the other side makes its first crossing at 3.16e-21 s, 83.8 ps before t_master + L, and follows from 1e-21 s. On the capture side, which does not fail, Q crosses later with depth over the shallow range (1097.6 ps at 3.16e-18 s) and stops growing at 1365.2 ps near 1e-22 s, where t_master still grows by about 70 ps per half decade. The deeper the pair's balance, the more of the hover Q sees, so the run in which Q follows lies at the deep end of the sweep and is shorter than 8 points on every flip-flop. Offsets below 1e-22 s were not tried, because the balance point repeats only to about 6e-24 s between runs.
+On falling data of the flip-flops the other side fails in the hold-and-release run, which holds the pair at its balance for 40 taus, so Q first reaches the level that the hover gives it (near 0 V on every flip-flop but sg13g2_sdfrbpq_1) and then returns high. In the sweep the pair resolves sooner. Over the shallow part of the range it resolves before Q has left its high level, so Q on the other side makes no crossing, and Q's late move is made on the capture side, which the hold-and-release run does not count as failing. On sg13g2_dfrbp_1 Q on the other side makes its first crossing at 3.16e-21 s, 83.8 ps before t_master + L, and follows from 1e-21 s. On the capture side, which does not fail, Q crosses later with depth over the shallow range (1097.6 ps at 3.16e-18 s) and stops growing at 1365.2 ps near 1e-22 s, where t_master still grows by about 70 ps per half decade. The deeper the pair's balance, the more of the hover Q sees, so the run in which Q follows lies at the deep end of the sweep, and the claimed range of falling data is 3 to 6 points there. Offsets below 1e-22 s were not tried, because the balance point repeats only to about 6e-24 s between runs.
 
 sg13g2_sdfrbpq_1 hovers with Q at 0.5052 V, 95 mV under the 50 percent point, so its slave stage sits near its own trip and moves Q slowly. On the capture side of rising data Q's lag behind the pair falls from 117.6 ps at 1e-11 s to 54.5 ps at 1e-19 s, about 3 ps per decade at the deep end, far from the -79.78 ps that the hold gives, so Q crosses at every point but never within the bound of t_master + L. On the other side of falling data Q stays at 1.187 V or above down to 1e-22 s, so it never crosses.
 
@@ -226,7 +225,7 @@ metastability_window_ps                          Tw, the mean of the two edges' 
 metastability_tcq0_ps                            tcq0, to which the windows refer
 metastability_tau_rise_ps, _fall_ps              tau of each data edge
 metastability_window_rise_ps, _fall_ps           window of each data edge
-metastability_min_offset_rise_ps, _max_..._ps    fitted offset range of rising data, and the same for fall
+metastability_min_offset_rise_ps, _max_..._ps    claimed offset range of rising data, and the same for fall
 metastability_lag_rise_ps, _fall_ps              lag L of each data edge's steepest failing side
 ===============================================  =========================================================
 
@@ -234,7 +233,7 @@ A cell gets the attributes only when both data edges were fitted, passed their u
 
 The unseen points of an edge, with t_res and with Q, and Q at its deepest runs, are each judged from the two figures that its family file stores, the worst error and the worst error as a share of the measured time. The edge passes when the worst error is within unseen_error_ps or the worst share within unseen_error_pct. The two worst figures can come from different points, so the edge is held at least as strictly as each point. Q at the unseen points also misses when the stored count of points without a Q crossing is not zero. A passed flag stored beside the figures is neither required nor read, because it can disagree with them. emit and bumtbf.check.metastability apply the same rule (fit.unseen_within), and the check prints the bound and its verdict on each edge's lines.
 
-emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, the failing side, its lag and the bound of the other side, tau, the window, tcq0, the fitted range, the point count, the unseen-point error of t_res and of Q with the count of unseen points at which Q makes no crossing, the error of Q at the deepest runs, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
+emit also writes build/reports/metastability_CORNER.csv, one row per cell and data edge with delta0, the failing side, its lag and the bound of the other side, tau, the window, tcq0, the claimed range and its point count, the unseen-point error of t_res and of Q with the count of unseen points at which Q makes no crossing, the error of Q at the deepest runs, the balance tau and the difference, the window check and the cell pair. The CI sample's report is committed as reports/metastability_typ.csv.
 
 
 Slopes of Q and of the master pair
