@@ -155,8 +155,6 @@ def direct(tmp_path_factory):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="listed on signoff/pending as "
-                                       "open:constraint:edge_midpoints")
 @pytest.mark.parametrize("path", LIBERTIES)
 @pytest.mark.parametrize("cell", list(TABLES))
 def test_constraint_within_the_bound_at_the_midpoints_of_the_first_rows(direct, path, cell):

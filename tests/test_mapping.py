@@ -31,8 +31,8 @@ NAMED = {name: "sg13g2_dfrbp_1" for name in
           "u_fanout_s1", "u_open_s0", "u_open_s1", "u_lone", "u_latch_s1", "u_div",
           "u_gen_src", "u_gen_dst", "u_div2_s0", "u_div2_s1"]}
 NAMED["u_latch_s0"] = "sg13g2_dlhq_1"
-WHOLE = dict(NAMED, u_mixed_s1="sg13g2_dfrbp_2", u_nomodel_s0="sg13g2_dfrbpq_1",
-             u_nomodel_s1="sg13g2_dfrbpq_1")
+WHOLE = dict(NAMED, u_mixed_s1="sg13g2_dfrbpq_1", u_nomodel_s0="sg13g2_dfrbp_2",
+             u_nomodel_s1="sg13g2_dfrbp_2")
 SAMPLE_NAMED = dict(NAMED, u_mixed_s1="sg13g2_dfrbp_1", u_nomodel_s0="sg13g2_dfrbp_1",
                     u_nomodel_s1="sg13g2_dfrbp_1")
 OUTPUTS = {"Q", "Q_N", "X", "Y", "L_HI", "L_LO"}
@@ -169,7 +169,7 @@ def test_whole_design_with_the_sample_liberty_fails(tmp_path, capsys):
                                  capsys)
     assert status == 1
     assert err.count("\n") == 1
-    assert "u_mixed_s1 is sg13g2_dfrbp_2, a register that bumtbf_sample_typ.lib does not hold" \
+    assert "u_mixed_s1 is sg13g2_dfrbpq_1, a register that bumtbf_sample_typ.lib does not hold" \
         in err and "(and 2 more)" in err, err
     assert not netlist.exists()
 

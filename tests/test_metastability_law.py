@@ -173,16 +173,24 @@ def modelled(rows):
 
 def test_offsets_of_the_sample_edges():
     rows = report_rows()
-    written = model.read_model(LIBERTY, "sg13g2_dlhq_1")
-    asked = plan("sg13g2_dlhq_1", written, rows)["edges"]
-    # rising data fails on the other side from 3.16e-20 s, so the capture side is checked down
-    # to the deep sweep's 1e-22 s
-    assert len(asked["rise"]["sides"]["other"]) == 7
-    assert len(asked["rise"]["sides"]["capture"]) == 12
-    assert len(asked["fall"]["sides"]["capture"]) == len(asked["fall"]["sides"]["other"]) == 7
-    assert asked["rise"]["steps"] > asked["fall"]["steps"]
-    assert 2 * BRACKET / 2 ** asked["rise"]["steps"] < PRECISION * 10 ** -21.75
-    assert 2 * BRACKET / 2 ** (asked["rise"]["steps"] - 1) > PRECISION * 10 ** -21.75
+    latch = plan("sg13g2_dlhq_1", model.read_model(LIBERTY, "sg13g2_dlhq_1"), rows)["edges"]
+    flip_flop = plan("sg13g2_dfrbp_1", model.read_model(LIBERTY, "sg13g2_dfrbp_1"),
+                     rows)["edges"]
+    # the latch claims 1e-16 to 1e-19 s of rising data and 1e-13 to 1e-19 s of falling data,
+    # both inside the usual sweep, so the side that does not fail is checked over the same
+    # offsets
+    assert len(latch["rise"]["sides"]["other"]) == len(latch["rise"]["sides"]["capture"]) == 6
+    assert len(latch["fall"]["sides"]["capture"]) == len(latch["fall"]["sides"]["other"]) == 12
+    assert latch["rise"]["steps"] == latch["fall"]["steps"]
+
+    # falling data of the flip-flop claims 1e-21 to 1e-22 s, from the deep sweep, so its
+    # bisection is the first to reach the precision at 10^-21.75 s
+    assert len(flip_flop["fall"]["sides"]["other"]) == 2
+    assert len(flip_flop["fall"]["sides"]["capture"]) == 2
+    steps = flip_flop["fall"]["steps"]
+    assert steps > max(latch["rise"]["steps"], flip_flop["rise"]["steps"])
+    assert 2 * BRACKET / 2 ** steps < PRECISION * 10 ** -21.75
+    assert 2 * BRACKET / 2 ** (steps - 1) > PRECISION * 10 ** -21.75
 
 
 def test_sample_cells_with_a_model_or_listed():

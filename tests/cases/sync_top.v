@@ -54,13 +54,13 @@ module sync_top (
     sg13g2_nand2_1 u_two_down1 (.A(two_d0), .B(in_clk_a), .Y(two_d1));
     sg13g2_xor2_1  u_two_down2 (.A(two_d1), .B(two_s1_q), .X(two_out));
 
-    // three stages, drive strengths mixed
+    // three stages, two flip-flop cells
     wire mixed_s0_q, mixed_s1_q, mixed_s2_q, mixed_d0, mixed_d1;
     sg13g2_dfrbp_1 u_mixed_s0 (.CLK(clk_a), .D(async_mixed), .RESET_B(1'b1), .Q(mixed_s0_q), .Q_N());
 `ifdef SAMPLE_CELLS
     sg13g2_dfrbp_1 u_mixed_s1 (.CLK(clk_a), .D(mixed_s0_q), .RESET_B(1'b1), .Q(mixed_s1_q), .Q_N());
 `else
-    sg13g2_dfrbp_2 u_mixed_s1 (.CLK(clk_a), .D(mixed_s0_q), .RESET_B(1'b1), .Q(mixed_s1_q), .Q_N());
+    sg13g2_dfrbpq_1 u_mixed_s1 (.CLK(clk_a), .D(mixed_s0_q), .RESET_B(1'b1), .Q(mixed_s1_q));
 `endif
     sg13g2_dfrbp_1 u_mixed_s2 (.CLK(clk_a), .D(mixed_s1_q), .RESET_B(1'b1), .Q(mixed_s2_q), .Q_N());
 
@@ -134,14 +134,14 @@ module sync_top (
     sg13g2_nand2_1 u_latch_down1 (.A(latch_d0), .B(in_clk_a), .Y(latch_d1));
     sg13g2_xor2_1  u_latch_down2 (.A(latch_d1), .B(latch_s1_q), .X(latch_out));
 
-    // sg13g2_dfrbpq_1 has no metastability model at typ
+    // sg13g2_dfrbp_2 has no metastability model at typ
     wire nomodel_s0_q, nomodel_s1_q, nomodel_d0, nomodel_d1;
 `ifdef SAMPLE_CELLS
-    sg13g2_dfrbp_1  u_nomodel_s0 (.CLK(clk_a), .D(async_nomodel), .RESET_B(1'b1), .Q(nomodel_s0_q), .Q_N());
-    sg13g2_dfrbp_1  u_nomodel_s1 (.CLK(clk_a), .D(nomodel_s0_q), .RESET_B(1'b1), .Q(nomodel_s1_q), .Q_N());
+    sg13g2_dfrbp_1 u_nomodel_s0 (.CLK(clk_a), .D(async_nomodel), .RESET_B(1'b1), .Q(nomodel_s0_q), .Q_N());
+    sg13g2_dfrbp_1 u_nomodel_s1 (.CLK(clk_a), .D(nomodel_s0_q), .RESET_B(1'b1), .Q(nomodel_s1_q), .Q_N());
 `else
-    sg13g2_dfrbpq_1 u_nomodel_s0 (.CLK(clk_a), .D(async_nomodel), .RESET_B(1'b1), .Q(nomodel_s0_q));
-    sg13g2_dfrbpq_1 u_nomodel_s1 (.CLK(clk_a), .D(nomodel_s0_q), .RESET_B(1'b1), .Q(nomodel_s1_q));
+    sg13g2_dfrbp_2 u_nomodel_s0 (.CLK(clk_a), .D(async_nomodel), .RESET_B(1'b1), .Q(nomodel_s0_q), .Q_N());
+    sg13g2_dfrbp_2 u_nomodel_s1 (.CLK(clk_a), .D(nomodel_s0_q), .RESET_B(1'b1), .Q(nomodel_s1_q), .Q_N());
 `endif
 
     sg13g2_inv_1   u_nomodel_down0 (.A(nomodel_s1_q), .Y(nomodel_d0));
