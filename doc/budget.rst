@@ -203,6 +203,33 @@ Each entry is runs, then seconds.
 
 The six cells took 41,607 runs and 62,405 unit-seconds, against 17,030 runs and 25,056 unit-seconds before the refinement. The refined tables hold 25 to 110 entries where the kit's index has 16, the most on the recovery of SET_B (10 by 11). The hold of sg13g2_dlhq_1 costs most per entry, because each entry is searched with both stored values.
 
+Constraint tables held at their edges
+-------------------------------------
+
+Running every grid cell's edge midpoints as well as its centre raised the runs of the setup, hold, recovery, removal and non_seq units of the six cells from 35,377 to 59,885. The refined tables now hold 30 to 120 entries, the most on the recovery of SET_B (10 by 12). Points that were decided or searched are not run again, and the latch hold searches its second stored value only where one run at the first boundary fails. The hold_fall unit of sg13g2_dlhq_1 went from 2,084 to 3,043 runs. Neither saving was measured apart. The table gives the runs and seconds of every unit of the library build at typ named in the reference manual. The timing units ran in four calls of ``bumtbf char`` from the tree of commit 0ec2a1f: the hold_rise units on two workers, the other timing units on four, and the units that end that list (recovery, removal, pulse, balance and capacitance) and the rest of the sample on two workers each, in build folders of their own. The metastability units ran on two workers from the tree of commit 88e7c52. Up to eight workers shared the eight cores. The calls started at 16:37 and the last unit, the setup_rise of sg13g2_sdfbbp_1, ended at 18:58, 141 minutes later. The call of four workers was stopped once every unit that no other call ran was written, and each unit written by two calls gave the same result in both. A time is that unit's own under this load.
+
+======================  ================  ================  ================  ================  ================  ================
+family                  sg13g2_dfrbp_1    sg13g2_dfrbp_2    sg13g2_dfrbpq_1   sg13g2_sdfrbpq_1  sg13g2_sdfbbp_1   sg13g2_dlhq_1
+======================  ================  ================  ================  ================  ================  ================
+delay                   258, 252          195, 146          105, 78           170, 146          478, 614          190, 63
+clear                   428, 254          390, 210          170, 73           296, 307          982, 872
+constraint_setup_rise   767, 349          768, 350          745, 312          1,758, 1,405      2,406, 2,595      592, 133
+constraint_setup_fall   1,095, 533        1,102, 560        1,085, 507        2,955, 2,621      2,851, 2,928      1,240, 331
+constraint_hold_rise    972, 483          962, 468          975, 444          2,979, 3,422      3,913, 5,280      1,406, 344
+constraint_hold_fall    1,428, 693        1,427, 694        1,400, 622        5,014, 4,234      5,977, 6,629      3,043, 747
+constraint_recovery     765, 256          774, 279          754, 251          874, 377          2,610, 1,347
+constraint_removal      831, 294          831, 281          727, 228          727, 292          3,284, 1,684
+non_seq                                                                                         848, 592
+pulse                   140, 55           142, 56           140, 53           138, 69           188, 98           46, 10
+metastability           220, 158          211, 140          224, 143          214, 164          228, 213          200, 59
+scan_metastability                                                            222, 179          234, 223
+balance                 10, 6             14, 7             11, 6             12, 8             10, 9             10, 4
+capacitance             3, 2              3, 2              3, 2              5, 5              6, 6              2, 1
+all                     6,917, 3,337      6,819, 3,194      6,339, 2,720      15,364, 13,229    24,015, 23,091    6,729, 1,693
+======================  ================  ================  ================  ================  ================  ================
+
+Each entry is runs, then seconds. The six cells took 66,183 runs and 47,263 unit-seconds. The same units took about half as long per run as in the build of the refined tables above (0.49 s against 1.11 s a run of the hold_fall of sg13g2_dfrbp_1), because that build shared the machine with CI runs and re-measurements and the host's speed varies from day to day.
+
 Single runs
 -----------
 
@@ -221,9 +248,22 @@ The slow ramp with a light load is the costliest run, because the output still s
 Continuous integration
 ----------------------
 
-The whole ``.ci/run`` must stay under 30 minutes on eight cores, so that it ends within 60 minutes on a day when the machine runs at half speed. With the refined constraint tables the characterisation of the sample takes most of it, so the README's test command runs beside it, and the characterisation takes every core but one. The hold_fall unit of sg13g2_dlhq_1 (2,084 runs), which starts first, sets its length. The four model and constraint checks then run at once, each in a temporary run folder of its own, and the sign-off runs beside them. The planted setup swap re-measures setup alone (``--kinds setup``), 6 items where the whole cell has 22.
+The whole ``.ci/run`` must stay under 30 minutes on eight cores, so that it ends within 60 minutes on a day when the machine runs at half speed. With the refined constraint tables the characterisation of the sample takes most of it, so the README's test command runs beside it, and the characterisation takes every core but one. The hold_fall unit of sg13g2_dlhq_1, which starts first, sets its length. The four model and constraint checks then run at once, each in a temporary run folder of its own, and the sign-off runs beside them. The planted setup swap re-measures setup alone (``--kinds setup``), 6 items where the whole cell has 22.
 
-The script was run on a fresh clone of commit 5ab932d with an empty HOME and CI=true on the eight cores, while the last unit of the library build ran on one core for its first 22 minutes, and other tests and the library's sign-off used two to four cores in its last seven minutes. The sign-off still ran after the checks then. The run ended SIGNOFF PASS in 1,758 s (29.3 minutes).
+With the tables held at their edges, the script was run on a fresh clone of commit e41ed14 with an empty HOME and CI=true on the eight cores, while two constraint re-measurements of library cells took two other cores for its first seven minutes. It ended SIGNOFF PASS in 883 s (14.7 minutes). The hold_fall unit of sg13g2_dlhq_1 took 3,043 runs in 694 s. Both sample cells are played back now.
+
+=====================================================================  ========
+step                                                                   time (s)
+=====================================================================  ========
+characterisation of sg13g2_dfrbp_1 and sg13g2_dlhq_1, seven workers    745
+pytest (1,697 passed, 1 xfailed), beside the characterisation          431
+install, emit, the four checks at once, mapping and SDF, signoff run   138
+whole ``.ci/run``                                                      883
+=====================================================================  ========
+
+The runs of the library build took about half as long on the day of this run as on the day of the runs below (0.49 s against 1.11 s a run of the hold_fall of sg13g2_dfrbp_1), so at that day's speed the same script would take about 34 minutes, over the 30 that this page sets and under the 60 of the limit. The slowest units of this run were the hold_fall units of sg13g2_dlhq_1 (3,043 runs, 694 s) and sg13g2_dfrbp_1 (1,428 runs, 646 s) and the setup_fall unit of sg13g2_dfrbp_1 (1,095 runs, 506 s).
+
+The script was run before on a fresh clone of commit 5ab932d with an empty HOME and CI=true on the eight cores, while the last unit of the library build ran on one core for its first 22 minutes, and other tests and the library's sign-off used two to four cores in its last seven minutes. The sign-off still ran after the checks then. The run ended SIGNOFF PASS in 1,758 s (29.3 minutes).
 
 =====================================================================  ========
 step                                                                   time (s)

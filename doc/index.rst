@@ -152,7 +152,7 @@ Where the failing side is the capture side, the other side's Q keeps its old val
 
 The lag of sg13g2_dfrbp_1 was read by hand from the samples of its release towards a high, 0.5 ps apart. Q passes 0.6 V between 3644.4885 ps (0.591837 V) and 3644.9885 ps (0.602370 V), which interpolates to 3644.876 ps, and the pair difference passes 0.6 V between 3597.4885 ps (0.598221 V) and 3597.9885 ps (0.601845 V), which interpolates to 3597.734 ps. The hand reading is 47.142 ps, and the family gives 47.14 ps. tests/test_metastability.py holds the release run to these readings within 1 ps.
 
-The fits below come from the characterisation of the tree of commit 17c962c at typ (``--only metastability,scan_metastability,balance``), whose hold-and-release figures are those of the table above. The log region is where the law was fitted, and the claimed range is what the Liberty writes. Q at the unseen points is Q's own last crossing against the law, as the worst error and its share of the crossing, and every unseen point of a fitted edge has a Q crossing. Every fitted edge agrees with its balance tau within the specification's 10 percent.
+The fits below are those of the same library build. The log region is where the law was fitted, and the claimed range is what the Liberty writes. Q at the unseen points is Q's own last crossing against the law, as the worst error and its share of the crossing, and every unseen point of a fitted edge has a Q crossing. Every fitted edge agrees with its balance tau within the specification's 10 percent.
 
 ================  =====  ======  ==========  ===================  ====================  =============  ============  ===========
 cell              edge   tau     window      claimed range (s)    log region (s)        Q at deepest   Q at unseen   balance tau
@@ -350,7 +350,7 @@ bumtbf.check.playback                  The written edge attributes predict the r
                                        held to the same prediction, and an offset without one fails.
 =====================================  =====================================================================  ======================
 
-Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP7 of the storage pair of sg13g2_dlhq_1 at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback. The three are planted on sg13g2_dlhq_1, the sample cell that carries a model.
+Three more faults are planted by signoff, each a patch under tests/faults. tau_in_ns.patch writes the cell tau in ns under its name in ps, and tw_tau_swapped.patch swaps the cell tau and window. Both must fail the window check of bumtbf.check.metastability. latch_length.patch draws XP7 of the storage pair of sg13g2_dlhq_1 at twice its length in the netlist copy of the metastability and balance families, which are characterised again, and must fail playback. The three are planted on sg13g2_dlhq_1.
 
 Inputs and signals of the checks
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -387,7 +387,7 @@ A key is NAME:CHECK or NAME:CHECK:ITEM in lower case (open:metastability:sg13g2_
 Library results at typ
 ----------------------
 
-The library at typ holds all six cells of the first release. The build named here gives every figure of this manual that is not given another run. With the constraint tables refined, the latch hold taken over both stored values and the metastability law held to Q's own crossing, the six cells were characterised afresh. The timing units ran from the tree of commit 8c5d4ab in one call with ``--jobs 7``, and the metastability and scan_metastability units in two calls of two and three workers, from trees whose files that the inputs hashes cover are those of commit a0bccf2. The inputs hashes of all 72 family files are those of the tree of commit fac0af0, which adds the Liberty and reports. The build was emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml`` in that tree. The fast and slow corners carry no Liberty and stand on signoff/pending.
+The library at typ holds all six cells of the first release. The build named here gives every figure of this manual that is not given another run. With the constraint tables held to the bound at the edges of every grid cell and the metastability law fitted on the master pair, the six cells were characterised afresh. The timing units ran from the tree of commit 0ec2a1f and the metastability and scan_metastability units from the tree of commit 88e7c52, in five calls of ``bumtbf char`` on up to eight cores, and the inputs hashes of all 72 family files are those of the tree of commit e41ed14, which adds the Liberty and reports. The build was emitted with ``bumtbf emit --liberty --specify --corner typ`` and judged with ``signoff run signoff/library.toml`` in that tree. The fast and slow corners carry no Liberty and stand on signoff/pending.
 
 The run ended SIGNOFF FAIL on the goals check alone, and every other check passed, is open or had nothing to judge (spec and faults). The goals check fails, reported as ERROR, because the locked limits hold a constraint-median goal for the fast and slow corners, and no figure exists for a corner that was not characterised. A kit-median goal may not stand on signoff/pending, so the verdict stays FAIL until those corners are built.
 
@@ -400,34 +400,34 @@ liberty     OPEN           28 of 30. The two that fail are the fast and slow cor
 reference   PASS           kit median error of delays and slews 2.18 percent (bound 25)
 logic       PASS           18 of 18
 arcs        PASS           243 of 243. signoff does not simulate non_seq_setup and non_seq_hold.
-goals       ERROR          kit_median_error_typ_constraints_pct 6.48 percent (goal 25) passed. Fast and slow
+goals       ERROR          kit_median_error_typ_constraints_pct 6.51 percent (goal 25) passed. Fast and slow
                            have no figure.
 ==========  =============  ====================================================================================
 
-The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell. Taken over all cells, the same definition gives signoff's 2.18 and 6.48 percent. signoff takes every entry of the written tables and interpolates the kit's table there, so the refined points, where the kit's 4 by 4 table is itself interpolated, count too. Over the kit's index alone the constraint median was 3.88 percent (the build of commit 6e84d17).
+The medians of each cell below were taken from signoff's table of the comparison with the kit (models/reference.typ.csv of the same run), as the median of abs(own - kit) / kit over the entries of each cell, with setup, hold, recovery, removal, non_seq and minimum pulse width as constraints. Taken over all cells, the same definition gives signoff's 2.18 and 6.51 percent. signoff takes every entry of the written tables and interpolates the kit's table there, so the refined points, where the kit's 4 by 4 table is itself interpolated, count too. Over the kit's index alone the constraint median was 3.88 percent (the build of commit 6e84d17).
 
 ================  ==========================  ==============================
 cell              delays and slews, entries   constraints, entries
 ================  ==========================  ==============================
-sg13g2_dfrbp_1    1.95 percent, 728           5.65 percent, 230
-sg13g2_dfrbp_2    2.79 percent, 630           5.63 percent, 223
-sg13g2_dfrbpq_1   1.89 percent, 322           5.31 percent, 217
-sg13g2_sdfrbpq_1  1.87 percent, 728           4.96 percent, 438
-sg13g2_sdfbbp_1   2.48 percent, 1454          7.92 percent, 780
-sg13g2_dlhq_1     1.29 percent, 420           8.14 percent, 198
+sg13g2_dfrbp_1    1.95 percent, 728           5.77 percent, 386
+sg13g2_dfrbp_2    2.79 percent, 630           5.64 percent, 386
+sg13g2_dfrbpq_1   1.89 percent, 322           5.68 percent, 380
+sg13g2_sdfrbpq_1  1.87 percent, 728           5.39 percent, 732
+sg13g2_sdfbbp_1   2.48 percent, 1454          7.64 percent, 1120
+sg13g2_dlhq_1     1.29 percent, 420           8.07 percent, 266
 ================  ==========================  ==============================
 
-The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. Only sg13g2_dlhq_1 carries its model. The other five are written without it, because an edge of each has no region in which Q follows t_master + L (see Metastability), and the seven misses stand on signoff/pending. The model of sg13g2_dlhq_1 passed bumtbf.check.metastability and playback (``python3 -m bumtbf.check.playback LIB --cells CELL --corner typ``) in CI.
+The metastability figures of every cell are in reports/metastability_library_typ.csv and the scan path's in reports/scan_metastability_library_typ.csv, both held to the build by the library configuration. sg13g2_dfrbp_1, sg13g2_dfrbpq_1, sg13g2_sdfbbp_1 and sg13g2_dlhq_1 carry their models. sg13g2_dfrbp_2 and sg13g2_sdfrbpq_1 are written without one, because an edge of each claims no range in which Q follows the law (see Metastability), and the three misses stand on signoff/pending. On the library Liberty of the same tree, bumtbf.check.metastability passed for all six cells and playback (``python3 -m bumtbf.check.playback LIB --cells CELL --corner typ``) passed for sg13g2_dfrbpq_1 and sg13g2_sdfbbp_1. The two sample cells passed both in CI.
 
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
 cell              tau rise     tau fall     cell tau  Tw         tcq0       balance tau  model
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
-sg13g2_dfrbp_1    65.48        no fit                            203.40     65.59        left out
+sg13g2_dfrbp_1    65.48        65.37        65.48     6.500      203.40     65.59        written
 sg13g2_dfrbp_2    66.65        no fit                            241.83     66.82        left out
-sg13g2_dfrbpq_1   63.20        no fit                            170.24     63.25        left out
+sg13g2_dfrbpq_1   63.20        63.14        63.20     8.765      170.24     63.25        written
 sg13g2_sdfrbpq_1  no fit       no fit                            194.73     58.86        left out
-sg13g2_sdfbbp_1   59.78        no fit                            304.03     59.80        left out
-sg13g2_dlhq_1     58.01        57.71        58.01     1.264      173.19     61.91        written
+sg13g2_sdfbbp_1   59.78        60.00        60.00     22.88      304.03     59.80        written
+sg13g2_dlhq_1     58.46        57.71        58.46     1.229      173.19     61.91        written
 ================  ===========  ===========  ========  =========  =========  ===========  ==========
 
 Times are in ps. The scan path (SCD with SCE high) gives the figures below beside those of D.
@@ -437,22 +437,22 @@ cell              data input  tau rise  tau fall
 ================  ==========  ========  ========
 sg13g2_sdfrbpq_1  D           no fit    no fit
 sg13g2_sdfrbpq_1  SCD         no fit    no fit
-sg13g2_sdfbbp_1   D           59.78     no fit
-sg13g2_sdfbbp_1   SCD         59.76     no fit
+sg13g2_sdfbbp_1   D           59.78     60.00
+sg13g2_sdfbbp_1   SCD         59.76     59.96
 ================  ==========  ========  ========
 
 Both paths end on the same master pair and the same hold-and-release runs, so the scan path gives the figures of D within 0.1 percent and misses where D misses.
 
-The constraint re-measurement was run on the refined tables of liberty/bumtbf_library_typ.lib, for sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` in the tree of commit fac0af0, and for the two sample cells by the CI run of commit 5ab932d on the sample Liberty, whose cell groups are identical. Every item passed within 0.08 ps. The fixed entries [0,0] and [1,2] are positions in each table's own index, so on a refined table [1,2] lies between the kit's points.
+The constraint re-measurement was run on the refined tables with ``python3 -m bumtbf.check.constraints LIB --cell CELL --corner typ`` in the tree of commit e41ed14, on liberty/bumtbf_library_typ.lib for the four library cells and on the sample Liberty, whose cell groups are emitted from the same families, for the two sample cells. Every item passed within 0.08 ps. The fixed entries [0,0] and [1,2] are positions in each table's own index, so on a refined table [1,2] lies between the kit's points.
 
 ================  =====  ====  ====================================================================
 cell              items  runs  worst error
 ================  =====  ====  ====================================================================
-sg13g2_dfrbp_1    22     260   0.08 ps (removal of RESET_B at [1,2])
+sg13g2_dfrbp_1    22     246   0.08 ps (removal of RESET_B at [0,0])
 sg13g2_dfrbp_2    22     243   0.08 ps (removal of RESET_B at [0,0])
-sg13g2_dfrbpq_1   22     254   0.05 ps (hold of D, rise_constraint at [1,2])
-sg13g2_sdfrbpq_1  46     811   0.08 ps (removal of RESET_B at [1,2])
-sg13g2_sdfbbp_1   56     907   0.08 ps (non_seq_setup of SET_B, rise_constraint at [1,2])
+sg13g2_dfrbpq_1   22     260   0.05 ps (removal of RESET_B at [1,2])
+sg13g2_sdfrbpq_1  46     780   0.05 ps (removal of RESET_B at [0,0])
+sg13g2_sdfbbp_1   56     920   0.08 ps (non_seq_setup of SET_B, rise_constraint at [1,2])
 sg13g2_dlhq_1     14     190   0.05 ps (hold_falling of D, fall_constraint at [0,0])
 ================  =====  ====  ====================================================================
 
@@ -524,8 +524,8 @@ first stage    case                                      status          reason
 =============  ========================================  ==============  ===============================================
 u_two_s0       two stages of sg13g2_dfrbp_1 from         ok              two stages on clk_a
                the port async_two
-u_mixed_s0     three stages, sg13g2_dfrbp_2 in the       ok              three stages on clk_a with both drive
-               middle                                                    strengths, every cell with a model
+u_mixed_s0     three stages, sg13g2_dfrbpq_1 in the      ok              three stages on clk_a of two flip-flop
+               middle                                                    cells, every cell with a model
 u_cross_s0     the clk_b counter through u_cross_gate    ok              D reaches registers on clk_b through
                (XOR2) into clk_a                                         u_cross_gate, which the reason names
 u_vclk_s0      in_vclk, input delay on vclk              ok              an input delay on a virtual clock leaves the
@@ -540,18 +540,18 @@ u_lone         one register from the port async_lone     unsynchronised  it stan
 u_latch_s0     sg13g2_dlhq_1 open while clk_a is high,   ok              the latch captures at the falling edge of
                then sg13g2_dfrbp_1                                       clk_a and the next stage at the rising edge,
                                                                          so it settles for T/2 - tcq - setup
-u_nomodel_s0   two stages of sg13g2_dfrbpq_1             no_model        sg13g2_dfrbpq_1 has no metastability model at
-                                                                         typ (its falling-data fit failed)
+u_nomodel_s0   two stages of sg13g2_dfrbp_2              no_model        sg13g2_dfrbp_2 has no metastability model at
+                                                                         typ (its falling data claims no range)
 u_gen_dst      clk_div2 register fed by u_gen_src on     no row          clk_div2's master is clk_a, so the path is
                clk_a                                                     inside one domain
 u_div2_s0      two stages on clk_div2                    ok              two stages at 50 MHz
-infer_s0       two inferred stages                       no_model        dfflibmap maps them to sg13g2_dfrbpq_1, the
+infer_s0       two inferred stages                       ok              dfflibmap maps them to sg13g2_dfrbpq_1, the
                                                                          written flip-flop with the fewest pins
 =============  ========================================  ==============  ===============================================
 
 The inferred chain has no instance name of its own, so it is listed by its Q net. No other register starts a chain. u_div, u_gen_src and the clk_b counter take D from their own clock, and the later stages take it from the stage before. No case is expected to give no_settling.
 
-tests/cases/sync_sample.v defines SAMPLE_CELLS and includes the design, so that every register is one of the CI sample cells. u_mixed_s1, u_nomodel_s0 and u_nomodel_s1 are then sg13g2_dfrbp_1, and dfflibmap has only sg13g2_dfrbp_1 for the inferred registers, so u_nomodel_s0 and infer_s0 become ok chains of two stages. CI characterises only the sample, so it maps this variant with the Liberty that it has just written and the whole design with the committed library Liberty.
+tests/cases/sync_sample.v defines SAMPLE_CELLS and includes the design, so that every register is one of the CI sample cells. u_mixed_s1, u_nomodel_s0 and u_nomodel_s1 are then sg13g2_dfrbp_1, and dfflibmap has only sg13g2_dfrbp_1 for the inferred registers, so u_nomodel_s0 becomes an ok chain of two stages. CI characterises only the sample, so it maps this variant with the Liberty that it has just written and the whole design with the committed library Liberty.
 
 Mapping
 ^^^^^^^
@@ -581,7 +581,7 @@ ABC's scorr step prints "The network is combinational" for every network without
 
 ``python3 -m bumtbf.check.mapping tests/cases/sync_sample.v --liberty liberty/bumtbf_sample_typ.lib --corner typ`` at commit 88169e5, with Yosys 0.69, gave 30 registers of the written Liberty (29 sg13g2_dfrbp_1 and one sg13g2_dlhq_1) and 71 kit cells (28 sg13g2_tiehi, 15 sg13g2_xor2_1, 14 sg13g2_inv_1, 13 sg13g2_nand2_1 and one sg13g2_buf_1 on the feed-through in_clk_a_thru). Linked in OpenSTA 3.1.0 with the sample Liberty and a copy of the kit's typ Liberty without the two sample cells, the netlist read sync_top.sdc without an error or warning.
 
-With the library Liberty of the six cells (liberty/bumtbf_library_typ.lib, emitted from the build of commit 009fac6), the whole design mapped to 30 registers of the written Liberty (22 sg13g2_dfrbp_1, one sg13g2_dfrbp_2, six sg13g2_dfrbpq_1 and one sg13g2_dlhq_1) and 72 kit cells.
+With the library Liberty of the six cells (liberty/bumtbf_library_typ.lib, emitted from the build named in Library results at typ), the whole design mapped at commit e41ed14 to 30 registers of the written Liberty (22 sg13g2_dfrbp_1, two sg13g2_dfrbp_2, five sg13g2_dfrbpq_1 and one sg13g2_dlhq_1) and 72 kit cells.
 
 SDF
 ---

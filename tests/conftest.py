@@ -22,6 +22,18 @@ def run_python(tmp_path):
 
 
 # made-up results of every family of one cell, shaped as the families write them
+# setup, hold, recovery and removal tables of the sample cells: (timing type, constrained
+# pin, related pin, table edge)
+SAMPLE_TABLES = {
+    "sg13g2_dfrbp_1": [("setup_rising", "D", "CLK", "rise"), ("setup_rising", "D", "CLK", "fall"),
+                       ("hold_rising", "D", "CLK", "rise"), ("hold_rising", "D", "CLK", "fall"),
+                       ("recovery_rising", "RESET_B", "CLK", "rise"),
+                       ("removal_rising", "RESET_B", "CLK", "rise")],
+    "sg13g2_dlhq_1": [("setup_falling", "D", "GATE", "rise"),
+                      ("setup_falling", "D", "GATE", "fall"),
+                      ("hold_falling", "D", "GATE", "rise"), ("hold_falling", "D", "GATE", "fall")],
+}
+
 TRANSITIONS = [18.6e-12, 516.36e-12, 2.5074e-9]
 LOADS = [1e-15, 39e-15, 300e-15]
 

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from bumtbf import kit, table
-from conftest import ROOT
+from conftest import ROOT, SAMPLE_TABLES as TABLES
 
 LIBERTIES = ("liberty/bumtbf_library_typ.lib", "liberty/bumtbf_sample_typ.lib")
 
@@ -14,16 +14,6 @@ LIBERTIES = ("liberty/bumtbf_library_typ.lib", "liberty/bumtbf_sample_typ.lib")
 # 18.6 and 516.36 ps, related pin midway between 516.36 ps and 1.263 ns
 POINT = (0.5 * (18.6e-12 + 516.36e-12), 0.5 * (516.36e-12 + 1.263e-9))
 
-# (timing type, constrained pin, related pin, table edge) of each cell
-TABLES = {
-    "sg13g2_dfrbp_1": [("setup_rising", "D", "CLK", "rise"), ("setup_rising", "D", "CLK", "fall"),
-                       ("hold_rising", "D", "CLK", "rise"), ("hold_rising", "D", "CLK", "fall"),
-                       ("recovery_rising", "RESET_B", "CLK", "rise"),
-                       ("removal_rising", "RESET_B", "CLK", "rise")],
-    "sg13g2_dlhq_1": [("setup_falling", "D", "GATE", "rise"),
-                      ("setup_falling", "D", "GATE", "fall"),
-                      ("hold_falling", "D", "GATE", "rise"), ("hold_falling", "D", "GATE", "fall")],
-}
 
 # each table searched at the point by the family's own rules on the kit's netlist, starting
 # from the written value

@@ -6,21 +6,9 @@ import sys
 import pytest
 
 from bumtbf import kit, table
-from conftest import ROOT
+from conftest import ROOT, SAMPLE_TABLES as TABLES
 
 LIBERTIES = ("liberty/bumtbf_library_typ.lib", "liberty/bumtbf_sample_typ.lib")
-
-# (timing type, constrained pin, related pin, table edge) of each cell
-TABLES = {
-    "sg13g2_dfrbp_1": [("setup_rising", "D", "CLK", "rise"), ("setup_rising", "D", "CLK", "fall"),
-                       ("hold_rising", "D", "CLK", "rise"), ("hold_rising", "D", "CLK", "fall"),
-                       ("recovery_rising", "RESET_B", "CLK", "rise"),
-                       ("removal_rising", "RESET_B", "CLK", "rise")],
-    "sg13g2_dlhq_1": [("setup_falling", "D", "GATE", "rise"),
-                      ("setup_falling", "D", "GATE", "fall"),
-                      ("hold_falling", "D", "GATE", "rise"), ("hold_falling", "D", "GATE", "fall")],
-}
-
 ERROR_PCT, ERROR_PS = 5.0, 2.0
 
 # each item is run on the kit's netlist at both ends of the values that the bound allows,
