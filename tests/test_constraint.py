@@ -211,18 +211,21 @@ def test_bend_along_one_axis_adds_points_on_it_alone(axis):
         assert error <= refine_bound(SETTINGS, value)
 
 
+def bumped(point, excess, sign):
+    """The refined index of a flat table of zeros with excess at one point, and the count of
+    points added."""
+    from bumtbf.measure.constraint import refined_table
+    state, _, _ = counted(lambda x, y: excess if (x, y) == point else 0.0, sign)
+    axis_1, axis_2, _, found = refined_table(table_bench(), [state], 0.0, "bump")
+    return axis_1, axis_2, found
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("excess, added", [(1.99e-12, 0), (2.01e-12, 2), (-1.99e-12, 0),
                                            (-2.01e-12, 2)])
 def test_centre_just_inside_and_just_past_the_bound(sign, excess, added):
-    from bumtbf.measure.constraint import refined_table
     centre = (0.5 * (KIT[1] + KIT[2]), 0.5 * (KIT[2] + KIT[3]))
-
-    def bump(x, y):
-        return excess if (x, y) == centre else 0.0
-
-    state, _, _ = counted(bump, sign)
-    axis_1, axis_2, values, found = refined_table(table_bench(), [state], 0.0, "bump")
+    axis_1, axis_2, found = bumped(centre, excess, sign)
     assert found == added
     if added:
         # the two edge midpoints miss alike, so the related axis takes the point, and the
@@ -235,15 +238,9 @@ def test_centre_just_inside_and_just_past_the_bound(sign, excess, added):
                                            (-2.01e-12, 1)])
 @pytest.mark.parametrize("axis", [0, 1])
 def test_edge_just_inside_and_just_past_the_bound(sign, excess, added, axis):
-    from bumtbf.measure.constraint import refined_table
     middle = 0.5 * (KIT[1] + KIT[2])
     point = (middle, KIT[0]) if axis == 0 else (KIT[0], middle)
-
-    def bump(x, y):
-        return excess if (x, y) == point else 0.0
-
-    state, _, _ = counted(bump, sign)
-    axis_1, axis_2, values, found = refined_table(table_bench(), [state], 0.0, "bump")
+    axis_1, axis_2, found = bumped(point, excess, sign)
     assert found == added
     if added:
         assert (axis_1, axis_2) == ((sorted(KIT + [middle]), KIT) if axis == 0
